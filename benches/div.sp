@@ -1,0 +1,122 @@
+* Divider ratios and restart latency at 4.95 GHz
+.param fin=4.95g
+.param tin={1/fin}
+.param nval=10
+.param trel={3.75*tin}
+.param tstop={trel + (3*nval + 2)*tin}
+
+* supply ramp and divide ratio
+vsup vdd 0 pwl(0 0 100p {vdd})
+vn0 n0 0 {vdd*(floor(nval/1) - 2*floor(nval/2))}
+vn1 n1 0 {vdd*(floor(nval/2) - 2*floor(nval/4))}
+vn2 n2 0 {vdd*(floor(nval/4) - 2*floor(nval/8))}
+vn3 n3 0 {vdd*(floor(nval/8) - 2*floor(nval/16))}
+vn4 n4 0 {vdd*(floor(nval/16) - 2*floor(nval/32))}
+
+* clock driver, two inverters after a 15 ps pulse
+* The first edge is set off the step grid, and the step is kept below 3 ps, because a 4 ps step stopped
+* at ff with a time step of 1e-24 s at the first inverter.
+vsrc src 0 pulse(0 {vdd} {tin/4 + 1.3p} 15p 15p {tin/2-15p} {tin})
+Ndp1 srcb src vdd vdd pmos_lvt nfin=4 l=21n
+Ndn1 srcb src 0 0 nmos_lvt nfin=4 l=21n
+Ndp2 ck srcb vdd vdd pmos_lvt nfin=8 l=21n
+Ndn2 ck srcb 0 0 nmos_lvt nfin=8 l=21n
+
+* restart released between clock edges, through one inverter
+vrel relb 0 pwl(0 {vdd} {trel} {vdd} {trel+15p} 0)
+Nrp rstb relb vdd vdd pmos_lvt nfin=2 l=21n
+Nrn rstb relb 0 0 nmos_lvt nfin=2 l=21n
+
+xdiv ck n0 n1 n2 n3 n4 rstb fb vdd 0 divn
+
+* detector input as the load
+Nlp fbl fb vdd vdd pmos_lvt nfin=2 l=21n
+Nln fbl fb 0 0 nmos_lvt nfin=2 l=21n
+Cfbl fbl 0 0.15f
+
+.options method=trap klu
+.tran {tin/80} {tstop} uic
+
+.control
+set num_threads=1
+let fin = 4.95e9
+alterparam fin = $&fin
+let half = 0
+let ratio_errors = 0
+let latency_errors = 0
+let latency_offset_min = 99
+let latency_offset_max = -99
+let fb_high_min = 99
+let fb_held_max = 0
+let nn = 10
+while nn le 18
+  alterparam nval = $&nn
+  reset
+  run
+  let half = vdd[length(vdd) - 1]/2
+  let period = 1/fin
+  let trel = 3.75*period
+  let tstart = 2*period
+  let miss = 0
+  let p1 = -1
+  let p2 = -1
+
+  * first clock edge after the release, and the held level of fb
+  let tck = -1
+  meas tran tck when v(ck)=$&half rise=1 td=$&trel
+  let held = -1
+  meas tran held max v(fb) from=$&tstart to=$&trel
+
+  * fb edges after the release
+  let tr1 = -1
+  let tr2 = -1
+  let tr3 = -1
+  let tf1 = -1
+  meas tran tr1 when v(fb)=$&half rise=1 td=$&trel
+  meas tran tr2 when v(fb)=$&half rise=2 td=$&trel
+  meas tran tr3 when v(fb)=$&half rise=3 td=$&trel
+  meas tran tf1 when v(fb)=$&half fall=1 td=$&tr1
+  if tck lt 0 | held lt 0 | tr1 lt 0 | tr2 lt 0 | tr3 lt 0 | tf1 lt 0
+    let miss = 1
+    let latency = -1
+    let high = 0
+  else
+    let latency = floor((tr1 - tck)/period) + 1
+    let high = (tf1 - tr1)/period
+    let p1 = floor((tr2 - tr1)/period + 0.5)
+    let p2 = floor((tr3 - tr2)/period + 0.5)
+    if p1 ne nn | p2 ne nn
+      let miss = 1
+    end
+    if held gt half
+      let miss = 1
+    end
+    if held gt fb_held_max
+      let fb_held_max = held
+    end
+  end
+  echo "N $&nn: periods $&p1 $&p2, latency $&latency, high $&high cycles"
+  let ratio_errors = ratio_errors + miss
+  if latency ne nn
+    let latency_errors = latency_errors + 1
+  end
+  if latency - nn lt latency_offset_min
+    let latency_offset_min = latency - nn
+  end
+  if latency - nn gt latency_offset_max
+    let latency_offset_max = latency - nn
+  end
+  if high lt fb_high_min
+    let fb_high_min = high
+  end
+  let nn = nn + 1
+end
+let fb_held_max_mv = 1000*fb_held_max
+echo "ratio_errors = $&ratio_errors"
+echo "latency_errors = $&latency_errors"
+echo "latency_offset_min = $&latency_offset_min"
+echo "latency_offset_max = $&latency_offset_max"
+echo "fb_high_min_cycles = $&fb_high_min"
+echo "fb_held_max_mv = $&fb_held_max_mv"
+.endc
+.end

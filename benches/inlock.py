@@ -1,0 +1,166 @@
+"""Ten reference cycles in lock on transistors"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import calibrate  # noqa: E402
+import loopdeck  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+import waves  # noqa: E402
+
+N = calibrate.N
+T_REF = 1 / calibrate.F_REF
+TMAX = 1e-12
+CYCLES = 10
+STEP = 30e-12
+RSTB_RELEASE = 10e-9
+
+
+def log(text):
+    print(f"inlock: {text}", flush=True)
+
+
+def lock_voltage(low, mid, high, target):
+    """vi at which the oscillator runs at target, from the three presets."""
+    span = calibrate.PRESET_SPAN / 2
+    volts = np.array([-span, 0.0, span])
+    fit = np.polyfit(volts, [low, mid, high], 2)
+    fit[-1] -= target
+    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-12 and abs(root.real) < 4 * span]
+    if not roots:
+        raise SystemExit("inlock: no control voltage within reach gives the target frequency")
+    return 0.45 + min(roots, key=abs)
+
+
+def static_offset(corner, code, vi_lock):
+    """Phase offset (fb - ref) at which the net charge into vi per cycle is zero.
+
+    The detector, both pumps and the filter run with ref and fb from sources,
+    vi starting at its lock value, for five reference cycles at three offsets.
+    """
+    offsets = (-20e-12, 0.0, 20e-12)
+    tstop = 5 * T_REF + 1e-9
+
+    def slope(offset):
+        lines = loopdeck.sources(N, 0, code, release=0.5e-9, psel=1, preset=False,
+                                 ic={"xpll.vi": vi_lock})
+        lines = [line for line in lines if not line.startswith(("xpll", "+ icp", "Cout", "Cck8", "Cfb", "Cq"))]
+        lines += [f"Vfbsrc fbsrc 0 pulse(0 {{vdd}} {1e-9 + offset:.6e} 20p 20p 1.98n 4n)",
+                  "Rfb fbsrc fb 500",
+                  "xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd 0 bias",
+                  "xpfd ref fb pfdrst up upb dn dnb hold inphase vdd 0 pfd",
+                  "xcpp up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibp vp vdd 0 cp_prop",
+                  "xcpi up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibi vx vdd 0 cp_int",
+                  "xlpf vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_mid vpre_hi vdd 0 lpf"]
+        lines = [line.replace("v(xpll.vi)", "v(vi)").replace("xpll.vi", "vi") for line in lines]
+        name = f"offset_{offset * 1e12:+.0f}ps"
+        folder, deck = corner.deck(name, lines, tstop, TMAX, ["v(vi)"])
+        deck = deck.replace(f".include {folder / 'pll_top.sp'}\n", "")
+        spice.run(deck, folder, "run", expect=["waves.dat"])
+        data = waves.read(folder / "waves.dat", tstop, ["v(vi)"])
+        at = np.interp([1e-9 + 1.5 * T_REF, 1e-9 + 4.5 * T_REF], data["time"], data["v(vi)"])
+        return (at[1] - at[0]) / 3
+
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        slopes = list(pool.map(slope, offsets))
+    for offset, value in zip(offsets, slopes):
+        log(f"offset {offset * 1e12:+.0f} ps moves vi by {value * 1e6:+.2f} uV a cycle")
+    fit = np.polyfit(offsets, slopes, 1)
+    if fit[0] <= 0:
+        raise SystemExit("inlock: vi does not rise with a late feedback edge, so the loop's sign is wrong")
+    return -fit[1] / fit[0]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner when run outside signoff")
+    parser.add_argument("--behavioural", default="", help="development only: blocks to model")
+    args = parser.parse_args()
+
+    behavioural = tuple(filter(None, args.behavioural.split(",")))
+    if behavioural == ("all",):
+        behavioural = tuple(loopdeck.CELLS)
+    work = spice.ROOT / "build" / "work" / "inlock" / args.corner if args.corner else None
+    corner = calibrate.Corner(args.corner, behavioural, work)
+    vdd = corner.vdd
+
+    # Calibrate, and find the lock point
+    band, seen = calibrate.band_search(corner, log=log)
+    code, kv, low, high = calibrate.gain_code(corner, band, log=log)
+    vi_lock = lock_voltage(low, seen[band], high, N / T_REF)
+    log(f"vi in lock {vi_lock:.4f} V")
+    offset = 0.0 if "pfd" in behavioural else static_offset(corner, code, vi_lock)
+    log(f"static offset {offset * 1e12:+.2f} ps")
+
+    # Find where the feedback edges fall with the detector held
+    probes = ["v(fb)", "v(xpll.ck)"]
+    tstop = RSTB_RELEASE + 3 * T_REF
+    common = dict(psel=1, preset=False, ic={"xpll.vi": vi_lock}, rstb_release=RSTB_RELEASE)
+    data = corner.simulate("align", loopdeck.sources(N, band, code, release=None, **common),
+                           tstop, TMAX, probes)
+    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > RSTB_RELEASE]
+    if fb.size < 2:
+        raise SystemExit("inlock: the divider gave fewer than two feedback edges after release")
+    first = fb[1]
+
+    # Run ten cycles at the static offset, and with late and early feedback
+    ref_delay = (first - offset) % T_REF
+    release = (first - offset - ref_delay) - T_REF
+    tstop = release + ref_delay + (CYCLES + 1) * T_REF + 0.5 * T_REF
+    cases = {"static": offset, "late": offset + STEP, "early": offset - STEP}
+
+    def case(item):
+        name, error = item
+        delay = (first - error) % T_REF
+        start = first - error - delay - T_REF
+        return name, corner.simulate(name, loopdeck.sources(N, band, code, release=start,
+                                                            ref_delay=delay, **common),
+                                     tstop, TMAX)
+
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        results = dict(pool.map(case, cases.items()))
+
+    # Measure
+    static = results["static"]
+    t = static["time"]
+    t0 = release + ref_delay + T_REF
+    t1 = t0 + CYCLES * T_REF
+    ref = measure.crossings(t, static["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, static["v(fb)"], vdd / 2, "rise")
+    ck = measure.crossings(t, static["v(xpll.ck)"], vdd / 2, "rise")
+    window = (fb >= t0 - T_REF / 2) & (fb <= t1 + T_REF / 2)
+    count = measure.count_error(ck, fb[window], N)
+    errors = measure.phase_errors(ref[(ref >= t0) & (ref <= t1)], fb)
+    out = measure.crossings(t, static["v(clk_out)"], vdd / 2, "rise")
+    spur = measure.spur_dbc(out[(out >= t0) & (out < t1)], 1 / T_REF)
+    power = measure.average_power(t, static["i(vsupply)"], vdd, t0, t1)
+
+    # Integral control moved by each step, against the static run
+    def moved(name):
+        data = results[name]
+        return float(np.interp(t1, data["time"], data["v(xpll.vi)"]) -
+                     np.interp(t0 - T_REF, data["time"], data["v(xpll.vi)"]))
+
+    print(f"band = {band}")
+    print(f"code = {code}")
+    print(f"vi_lock_v = {vi_lock:.4f}")
+    print(f"static_offset_ps = {offset * 1e12:.2f}")
+    print(f"phase_error_max_ps = {np.max(np.abs(errors)) * 1e12:.2f}")
+    print(f"count_error = {abs(count.worst)}")
+    print(f"vi_drift_static_mv = {moved('static') * 1e3:.4f}")
+    print(f"correction_up_mv = {(moved('late') - moved('static')) * 1e3:.4f}")
+    print(f"correction_dn_mv = {(moved('static') - moved('early')) * 1e3:.4f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it,
+each working concrete cases through it to break it. A second review of the
+plan and the specification added DR-11 to DR-15. Every finding below has been
+folded into the design. A finding is closed only by the test or run named in
+its last column. Where that part is not built yet, the finding is marked not
+yet covered and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - fatal
+     - A 6.5 MHz crossover with the zero at fc/5, the ripple pole at 5 fc, a
+       100 MHz regulator pole and the half-period delay gives a closed-loop
+       bandwidth of 11.3 to 11.8 MHz, over the 10.4 MHz limit, because those
+       lags raise the bandwidth to about 1.7 times the crossover.
+     - Crossover of 4.8 MHz taken from the whole L(s), bandwidth read from the
+       closed loop, calibration holds the gain within +-20 %.
+     - Not yet covered: the model's rows bandwidth_low, bandwidth_high and
+       phase_margin over every corner and N, and a model test against a loop
+       with a known closed form.
+   * - DR-2
+     - fatal
+     - At N = 16 a one-sided band decision picks a band that cannot reach
+       4.0 GHz, so ``vi`` rails and lock never comes. Bands of 8 % cannot
+       hold a step plus two counts.
+     - Bands of 14 % or more, nearest-band decision on ring-cycle counts, one
+       band move during calibration, out-of-band codes only after the end
+       bands are counted at their extreme presets.
+     - Partly: the osc bench's ``span_min_pct`` and band_overlap at every
+       corner and temperature. Not yet covered: cold_start over every N
+       with targets across band boundaries (model and logic).
+   * - DR-3
+     - serious
+     - Binary-weighted loads give equal period steps, from 4.4 % at the
+       bottom to 11.7 % at the top, leaving gaps in the top bands.
+     - A decoder grades the ring's loads so each band step is about the same
+       frequency ratio.
+     - band_overlap (osc bench) at every corner and temperature.
+   * - DR-4
+     - serious
+     - At N = 10 a 64-cycle ``ck8`` count resolves the gain to +32 % or
+       -18 %, which fails bandwidth_high.
+     - The prescaler's Johnson state is sampled with the ``ck8`` count, so
+       counts resolve one ring cycle.
+     - Not yet covered: bandwidth rows at N = 10 and 18, and a logic test of
+       the count against a known ring frequency.
+   * - DR-5
+     - serious
+     - With ``rstb`` holding the divider, the first reference edge latches UP,
+       both pumps load the presets and the loop starts a whole period off.
+     - ``pfd`` has ``rst``, held by ``pfdrst`` and released with ``preset``
+       and ``rstb`` at one reference edge; ``vp`` is not forced.
+     - settle (starts from the presets through that release, lock_typical),
+       and the pfd bench's rows pfd_reset_up and pfd_reset_down. The pfdcp
+       case with ``rst`` held is not yet covered.
+   * - DR-6
+     - serious
+     - A ring stuck 1.6 % low counts within one of 4N, so a count-only
+       detector raises lock while the loop slips cycles.
+     - ``inphase`` from the detector; lock needs 64 in-phase cycles and two
+       counts within one ring cycle of 32 N.
+     - Not yet covered: false_lock in the logic bench.
+   * - DR-7
+     - serious
+     - When the reference stops, DN sticks on and ``vreg`` collapses, and
+       ``ref_dead`` could not be read.
+     - Registers on ``pclk``, ``ref_dead`` holds the detector reset
+       (holdover), the sequencer restarts when the reference returns, the
+       model steps in time.
+     - Not yet covered: selftest_deadref and a transistor run with the
+       reference stopped.
+   * - DR-8
+     - serious
+     - A microsecond of closed loop on transistors costs about 40 minutes of
+       CPU, so the longest benches break CI's time.
+     - A CPU budget per bench, agree started in lock, the cost per evaluation
+       measured on the first ring run.
+     - ``doc/simulator_speed.rst`` (measured), and CI's wall time. settle runs
+       the ring and dividers behavioural, fitted at the corner, as that
+       record requires.
+   * - DR-9
+     - minor
+     - inlock started at zero phase error builds only a few ps of the static
+       offset in 40 ns, so the spur misses its largest term.
+     - inlock finds its own static offset first and starts there.
+     - inlock (``static_offset_ps``, ref_spur).
+   * - DR-10
+     - minor
+     - The power split left out the pass device's dropout.
+     - Budget of 4.0 mW.
+     - power (inlock).
+   * - DR-11
+     - serious
+     - ``presc`` has no reset, and a plain Johnson counter that powers up in
+       an invalid state (0100) cycles through the eight invalid states for
+       ever with ``ck8`` at 3/8 of the input rate, so every count is wrong.
+     - The first stage's input corrects every invalid state into the valid
+       cycle within five input cycles.
+     - prescaler_ratio and presc_recover: the presc bench starts from every
+       invalid state at every corner.
+   * - DR-12
+     - serious
+     - With weak coupling between the phases, the ring can power up with both
+       phases of each stage equal, a stable latch, so there is no ``ck8``
+       and calibration fails.
+     - The cross-coupled inverters are as strong as the main ones, which
+       makes the equal-phase state unstable.
+     - ring_start and ring_latch: the osc bench starts the ring from that
+       state with mismatch at every corner and temperature.
+   * - DR-13
+     - serious
+     - The Gray count of ``ck8`` changes later than the Johnson state, so a
+       reference edge in that gap reads 8 ring cycles low, about one
+       calibration in ten, and the loop gain moves by 18 %.
+     - Rule for ``freqmon``: keep a second coarse count on the falling edge
+       of ``ck8`` and let the sampled Johnson state select the stable one.
+     - Not yet covered: the logic bench with the counter's delay and the
+       reference phase swept (``freqmon`` is not built).
+   * - DR-14
+     - serious
+     - An early feedback edge is reset by the reference edge before the
+       sample 150 ps after it, so ``inphase`` is high at any early error and
+       lock can be raised 1 ns off.
+     - ``pfd`` also samples the pumps after each feedback edge, and
+       ``inphase`` needs both samples to find them off.
+     - pfd_inphase: the pfd bench at 0, +-30, +-300 and +-1000 ps, both
+       signs. The ``lockdet`` test with steady early and late errors is not
+       yet covered.
+   * - DR-15
+     - serious
+     - ``vp`` returns to ``vcm`` in lock, so ``vreg`` spans only 0.375 to
+       0.50 V, while an oscillator bench that moves ``vp`` too flatters the
+       range rows by 0.5 to 1 GHz.
+     - The ``vreg`` target is 0.375 to 0.50 V, and the osc bench holds ``vp``
+       at ``vcm`` and sweeps only ``vi`` over 0.3 to 0.55 V.
+     - range_low, range_high and band_overlap as the osc bench measures them.

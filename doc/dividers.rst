@@ -1,0 +1,170 @@
+Feedback divider and prescaler
+==============================
+
+Both counters are built from true single-phase clock (TSPC) flops clocked by
+the full-swing ring clock ``ck`` from ``r2c``. ``divn`` divides ``ck`` by N
+for the phase detector, and ``presc`` divides it by 8 for the logic, with its
+state brought out so that the frequency monitor can resolve single ring
+cycles. Every figure on this page comes from transistor-level runs of the
+schematic (BSIM-CMG through OSDI, ngspice 45) of the div and presc benches,
+unless it says otherwise.
+
+Divider
+-------
+
+``divn`` is a five-bit up counter. The first bit is a synchronous TSPC flop
+on ``ck``, and the upper four bits ripple, each toggling when the bit below it
+falls. A static detector finds the first count that holds every bit that is
+set in N. Because the count rises from a value below N, that count is N
+itself, so the detector needs no comparator. The load flop samples the
+detector on the next ``ck`` edge and loads the count with 2, which takes two
+cycles (the load cycle and the one after it) and so closes a period of exactly
+N cycles. The output flop raises ``fb`` on the same edge as the load and
+holds it for two cycles.
+
+The first bit is held at 0 during the load and during the cycle before it. Its
+falling edge, which clocks the second bit, therefore never coincides with the
+release of the load. The second bit is loaded with 1 and is built so that a
+release while its clock is high takes no edge.
+
+.. table:: Ports of divn
+
+   ========= ========= =====================================================
+   Port      Direction Function
+   ========= ========= =====================================================
+   ck        in        Ring clock, full swing, up to 4.95 GHz
+   n0..n4    in        Divide ratio N in binary, 10 to 18, held static
+   rstb      in        Low holds the counter loaded and ``fb`` low
+   fb        out       Feedback clock, high for two ``ck`` cycles per period
+   vdd, vss  supply
+   ========= ========= =====================================================
+
+Restart
+~~~~~~~
+
+While ``rstb`` is low, the load flop keeps the counter at 2 and the output
+flop keeps ``fb`` low. ``rstb`` is sampled by the load flop on each rising
+edge of ``ck``. If you count the first rising edge of ``ck`` after ``rstb``
+rises as edge 1, ``fb`` rises on edge N, one clock-to-output delay later. The
+first ``fb`` edge after a release therefore comes one reference period after
+the release, for every N. An ``rstb`` edge that lands within the setup time of
+a ``ck`` edge may be taken on that edge or on the next, which moves the first
+``fb`` edge by one ``ck`` cycle.
+
+Loading
+~~~~~~~
+
+``ck`` drives 27 fins of gate in ``divn`` and 32 in ``presc``, about 3.7 fF
+together at about 0.062 fF a fin (tt, lvt, 21 nm, device tables), before
+wiring. ``fb`` is driven by an inverter of 3 fins and is tested with the
+detector's input modelled as an inverter of 2 fins.
+
+Prescaler
+---------
+
+``presc`` is a four-stage Johnson counter. Each TSPC stage inverts, so the
+ring is closed through the ``q3`` buffer, and the stage outputs alternate in
+sense. Every state bit and ``ck8`` leave through their own inverter, so a
+load on a port never touches a dynamic node. The first stage of stage 1
+computes ``s0 & (s2 | s3)`` in place of ``s0`` alone. In the valid cycle both
+give the same next state, while from any of the eight invalid states the
+counter returns to the valid cycle within five input cycles.
+
+.. table:: Port states of presc in counting order (``ck8`` equals ``q3``)
+
+   ===== === === === ===
+   Cycle q0  q1  q2  q3
+   ===== === === === ===
+   0     1   0   1   0
+   1     0   0   1   0
+   2     0   1   1   0
+   3     0   1   0   0
+   4     0   1   0   1
+   5     1   1   0   1
+   6     1   0   0   1
+   7     1   0   1   1
+   ===== === === === ===
+
+Note that ``q0`` and ``q2`` carry their Johnson bits inverted. The port state
+is the Johnson state Q0..Q3, which runs 0000, 1000, 1100, 1110, 1111, 0111,
+0011 and 0001, with ``q0`` and ``q2`` complemented. Exactly one port changes on
+each input cycle, so the logic can sample the ports at any time and still read
+one of two neighbouring states.
+
+Benches
+-------
+
+The div bench drives ``ck`` through two inverters from a pulse with 15 ps
+edges at 4.95 GHz, loads ``fb`` with an inverter of 2 fins, and runs every N
+from 10 to 18. It holds ``rstb`` low for 3.75 cycles, releases it between
+clock edges, and measures the latency and two whole ``fb`` periods. It prints
+``ratio_errors`` (values of N whose periods miss N, or whose ``fb`` rises
+while held), ``latency_errors`` and the offsets of the latency from N,
+``fb_high_min_cycles`` and ``fb_held_max_mv``. The bench ramps the supply and
+starts without an operating point, because the counter has no unique DC
+solution. Both benches step at most 1/80 of the input period, because a step
+of 4 ps or more stopped the ff runs on a time step of 1e-24 s.
+
+The presc bench drives ``ck`` the same way at 5 GHz and loads each state port
+with an inverter of 2 fins and ``ck8`` with one of 4 fins. It starts from each
+of the eight invalid Johnson states in turn, set with ``.ic``, and then from a
+valid one. It prints ``ratio`` (the ``ck8`` period in input cycles that lies
+furthest from 8 over the last three periods of every run),
+``recover_cycles`` (the most input cycles any invalid start needs to reach the
+valid cycle) and ``valid_start_misses`` (input cycles spent outside the valid
+cycle from a valid start).
+
+Results
+-------
+
+All runs below are transistor-level runs of the schematic with the cells'
+wire capacitance (0.15 fF a net). The corner figures come from the div and
+presc benches run through ``signoff sim`` at tt, ss and ff.
+
+.. table:: Bench figures at the three corners (div at 4.95 GHz, presc at 5 GHz)
+
+   ====== ============ ======================= ============== ========== ===== ==============
+   Corner ratio_errors First ``fb`` edge       ``fb`` high    ck to fb   ratio recover_cycles
+   ====== ============ ======================= ============== ========== ===== ==============
+   tt     0            edge N for N = 10..18   2.03 cycles    10.8 ps    8     5
+   ss     0            edge N for N = 10..18   2.04 cycles    13.7 ps    8     5
+   ff     0            edge N for N = 10..18   2.02 cycles    8.5 ps     8     5
+   ====== ============ ======================= ============== ========== ===== ==============
+
+The delay from ``ck`` to ``fb`` is taken between the 50 % crossings and is the
+same for every N, because ``fb`` always comes from the output flop. While
+``rstb`` is held, ``fb`` stays below 58 mV. The prescaler reaches the valid
+cycle after 5, 2, 3, 5, 1, 4, 4 and 3 input cycles from the invalid states
+0100, 0010, 0101, 0110, 1001, 1010, 1011 and 1101 at every corner, as a
+cycle-level model of the logic predicts, and a valid start never leaves the
+cycle.
+
+The divider's speed is set by N = 16, whose terminal count follows a carry
+through all five bits. The table gives the runs of the div bench at higher
+input frequencies (standalone, same deck with only the frequency changed).
+
+.. table:: Divide ratios that the div bench counts correctly against input frequency
+
+   ====== ======== ======== ================= =========================
+   Corner 4.95 GHz 6 GHz    7.5 GHz           10 GHz
+   ====== ======== ======== ================= =========================
+   tt     all      not run  all               all but 16 (counts 17)
+   ss     all      all      all but 16 (17)   all but 12 and 16
+   ff     all      not run  all               all
+   ====== ======== ======== ================= =========================
+
+Every N therefore passes at 6 GHz at ss, at 7.5 GHz at tt and at 10 GHz at ff.
+Only N = 16 fails at 7.5 GHz at ss and at 10 GHz at tt. Frequencies between
+the points in the table were not run.
+
+Two runs cover the ends of the specified range that the corners leave out.
+With ss models at -40 C and 0.665 V, the div bench counts every N at
+4.95 GHz with the first ``fb`` edge on edge N, and the presc bench counts by 8
+and recovers within 5 cycles at 5 GHz. With ff models at 125 C and 0.665 V,
+where the dynamic nodes leak most, the div bench counts every N at 2 GHz
+(a 2.5 ps step) with the first ``fb`` edge on edge N, and the presc bench
+counts by 8 and recovers within 5 cycles at 2 GHz.
+
+An earlier version of the presc bench, with a 4 ps step (25 steps a cycle),
+counted by 8 and recovered within 5 cycles at 10 GHz at tt and ss. That run
+did not complete at ff, and it was not repeated with the final bench.

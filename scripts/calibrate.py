@@ -1,0 +1,139 @@
+"""Band search and gain calibration on the transistor loop"""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+
+import numpy as np
+
+import loopdeck
+import measure
+import spice
+import waves
+
+N = 16
+F_REF = 250e6
+
+# Largest step with the transistor ring: at 4 ps and above the solver's
+# Newton iteration fails at isolated points (doc/failures/loop-timestep-stall.rst)
+RING_STEP = 3e-12
+
+# Loop design constants (Architecture, Loop)
+FC = 4.8e6
+G_P = 0.5
+G_I = 0.5
+PRESET_SPAN = 0.060
+UNIT_IR = 2e-6 * 3e3
+
+
+class Corner:
+    """One corner's decks, each in its own folder under one work folder."""
+
+    def __init__(self, corner=None, behavioural=(), work=None):
+        if corner:
+            self.vdd = spice.corners()[corner]["vdd"]
+            self.work = pathlib.Path(work or spice.ROOT / "build" / "work" / corner).resolve()
+        else:
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.corner = corner
+        self.behavioural = behavioural
+        self.params = {}
+        self.vreg = {}
+
+    def deck(self, name, source_lines, tstop, tmax, probes=loopdeck.PROBES, tstart=0.0, ic=None,
+             behavioural=None):
+        """A loop deck that starts from the analog blocks' operating point."""
+        behavioural = self.behavioural if behavioural is None else behavioural
+        folder = self.work / name
+        folder.mkdir(parents=True, exist_ok=True)
+        params = [f".param {key}={value:.9g}" for key, value in self.params.items()]
+
+        # Operating point with the same sources
+        models = behavioural
+        if not isinstance(models, dict):
+            models = {cell: f"{cell}_beh" for cell in models}
+        models = {**models, **loopdeck.STUBS}
+        op_folder = folder / "op"
+        op_folder.mkdir(exist_ok=True)
+        state = loopdeck.operating_point(
+            op_folder, loopdeck.netlist_lines(op_folder, self.corner, models) + params + source_lines)
+        state.update(ic or {})
+
+        # Transient from that state
+        lines = [f"puttick {name}"]
+        lines += loopdeck.netlist_lines(folder, self.corner, behavioural)
+        lines += params
+        lines += source_lines
+        lines += [f".ic v({node})={value:.9g}" for node, value in sorted(state.items())]
+        lines += loopdeck.control(tstop, tmax, "waves.dat", probes, tstart)
+        return folder, "\n".join(lines) + "\n"
+
+    def simulate(self, name, source_lines, tstop, tmax, probes=loopdeck.PROBES, tstart=0.0,
+                 ic=None, behavioural=None, timeout=3 * 3600):
+        for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
+            folder, deck = self.deck(name, source_lines, tstop, step, probes, tstart, ic, behavioural)
+            try:
+                spice.run(deck, folder, "run", timeout=timeout, expect=["waves.dat"])
+                break
+            except spice.SpiceError as error:
+                # Retry once with a smaller step, because ngspice's step
+                # control can stall at an isolated point of these decks
+                # (doc/failures/loop-timestep-stall.rst).
+                if attempt or "Timestep too small" not in str(error):
+                    raise
+                print(f"{name}: the step stalled, running again with a smaller maximum step", flush=True)
+        return waves.read(folder / "waves.dat", tstop, [probe for probe in probes])
+
+    def frequency(self, band, psel, code=16):
+        """Open-loop oscillator frequency with vi held at a preset.
+
+        Bias, filter, regulator, ring and converter run as transistors, and
+        the blocks that are idle while the loop is open are left out. The
+        mean of vreg over the same cycles is kept in self.vreg.
+        """
+        models = self.behavioural
+        if not isinstance(models, dict):
+            models = {cell: f"{cell}_beh" for cell in models}
+        models = {**loopdeck.OPEN_LOOP_STUBS, **models}
+        tstop = 12e-9
+        data = self.simulate(f"open_b{band}_p{psel}",
+                             loopdeck.sources(N, band, code, release=None, psel=psel),
+                             tstop, RING_STEP, ["v(xpll.ck)", "v(xpll.vreg)"], behavioural=models)
+        t = data["time"]
+        late = t >= 6e-9
+        self.vreg[band, psel] = float(np.mean(data["v(xpll.vreg)"][late]))
+        return measure.frequency(t, data["v(xpll.ck)"], self.vdd / 2, t_start=6e-9)
+
+
+def band_search(corner, target=N * F_REF, log=print):
+    """Binary search of the band at vpre_mid, then the nearer neighbour."""
+    band = 0
+    seen = {}
+    for bit in (3, 2, 1, 0):
+        trial = band | 1 << bit
+        seen[trial] = corner.frequency(trial, 1)
+        log(f"band {trial:2d} at vpre_mid runs at {seen[trial] / 1e9:.4f} GHz")
+        if seen[trial] <= target:
+            band = trial
+    for neighbour in (band, band + 1):
+        if 0 <= neighbour <= 15 and neighbour not in seen:
+            seen[neighbour] = corner.frequency(neighbour, 1)
+            log(f"band {neighbour:2d} at vpre_mid runs at {seen[neighbour] / 1e9:.4f} GHz")
+    return min(seen, key=lambda key: abs(seen[key] - target)), seen
+
+
+def gain_code(corner, band, log=print):
+    """Pump code from the two preset frequencies, as gain calibration sets it.
+
+    Returns the code, Kv in Hz per volt of vreg, and the frequencies at the
+    low and high presets.
+    """
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        low, high = pool.map(lambda psel: corner.frequency(band, psel), (0, 2))
+    kv = (high - low) / (PRESET_SPAN * G_I)
+    code = round(2 * math.pi * FC * N / (kv * G_P * UNIT_IR))
+    log(f"band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the presets, "
+        f"Kv {kv / 1e9:.2f} GHz/V, code {code}")
+    return min(max(code, 1), 31), kv, low, high

@@ -1,0 +1,86 @@
+"""Behavioural ring and divider fitted to their transistor runs"""
+
+import concurrent.futures
+
+import numpy as np
+
+import calibrate
+import loopdeck
+import measure
+import spice
+import waves
+
+T_STOP = 12e-9
+T_MEASURE = 6e-9
+
+
+def _run(corner, name, lines, tstop, tmax, probes):
+    folder = corner.work / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = "\n".join([f"puttick fit {name}"] + loopdeck.cell_lines(corner.corner) + lines +
+                     loopdeck.control(tstop, tmax, "waves.dat", probes)) + "\n"
+    spice.run(deck, folder, "run", expect=["waves.dat"])
+    return waves.read(folder / "waves.dat", tstop, probes)
+
+
+def ring_point(corner, band, vreg):
+    """Frequency and mean supply current of the transistor ring at one vreg."""
+    controls = [f"Vband{index} band{index} 0 {{vdd}}" if band >> index & 1 else
+                f"Vband{index} band{index} 0 0" for index in range(4)]
+    lines = [f"Vreg vreg 0 pwl(0 0 0.5n {vreg:.5f})",
+             "Vsupply vdd 0 {vdd}", *controls,
+             "xring vreg band0 band1 band2 band3 ckp ckn 0 ring",
+             "xr2c ckp ckn ck vdd 0 r2c",
+             "Cck ck 0 3f"]
+    data = _run(corner, f"fit_ring_{vreg * 1e3:.0f}mv", lines, T_STOP, calibrate.RING_STEP,
+                ["v(ck)", "i(vreg)"])
+    t = data["time"]
+    edges = measure.crossings(t, data["v(ck)"], corner.vdd / 2, "rise")
+    edges = edges[edges >= T_STOP - T_MEASURE]
+    if edges.size < 3:
+        raise spice.SpiceError(f"the ring gave {edges.size} edges at vreg {vreg} V")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    current = measure.average_power(t, data["i(vreg)"], 1.0, edges[0], edges[-1])
+    return frequency, current
+
+
+def fit_ring(corner, band, v0, span=0.03):
+    """ring_fit parameters: quadratic frequency and linear current about v0."""
+    volts = np.array([v0 - span, v0, v0 + span])
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        points = list(pool.map(lambda value: ring_point(corner, band, value), volts))
+    frequency = np.array([point[0] for point in points])
+    current = np.array([point[1] for point in points])
+    f2, f1, f0 = np.polyfit(volts - v0, frequency, 2)
+    i1, i0 = np.polyfit(volts - v0, current, 1)
+    return {"beh_fit_v0": v0, "beh_fit_f0": f0, "beh_fit_f1": f1, "beh_fit_f2": f2,
+            "beh_fit_i0": i0, "beh_fit_i1": i1}
+
+
+def fit_divider(corner, n, frequency):
+    """divn_fit parameters: clock-to-output delay, and latency after rstb."""
+    period = 1 / frequency
+    release = 20.25 * period
+    tstop = release + 3 * n * period
+    controls = [f"Vn{index} n{index} 0 {{vdd}}" if n >> index & 1 else f"Vn{index} n{index} 0 0"
+                for index in range(5)]
+    lines = ["Vsupply vdd 0 pwl(0 0 100p {vdd})", *controls,
+             f"Vck cksrc 0 pulse(0 {{vdd}} 0 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
+             "Rck cksrc ck 200",
+             f"Vrstb rstb 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})",
+             "xdiv ck n0 n1 n2 n3 n4 rstb fb vdd 0 divn",
+             "Cfb fb 0 1f"]
+    data = _run(corner, "fit_divider", lines, tstop, 2e-12, ["v(ck)", "v(fb)"])
+    t = data["time"]
+    ck = measure.crossings(t, data["v(ck)"], corner.vdd / 2, "rise")
+    fb = measure.crossings(t, data["v(fb)"], corner.vdd / 2, "rise")
+    fb = fb[fb > release]
+    if fb.size < 2:
+        raise spice.SpiceError("the divider gave fewer than two edges after release")
+    ratio = np.sum((ck > fb[0]) & (ck <= fb[1]))
+    if ratio != n:
+        raise spice.SpiceError(f"the divider counts {ratio} cycles, not {n}")
+    before = ck[ck < fb[0]]
+    delay = fb[0] - before[-1]
+    latency = int(np.sum((ck > release) & (ck < fb[0])))
+    return {"beh_fit_div_delay": delay, "beh_fit_n": n, "beh_fit_count": (n - latency) % n}

@@ -1,0 +1,153 @@
+"""Closed-loop decks around cells/pll.sp"""
+
+import os
+import pathlib
+import re
+
+import spice
+
+ROOT = spice.ROOT
+CELLS = ["bias", "pfd", "cp_prop", "cp_int", "lpf", "reg", "ring", "r2c", "divn", "presc", "obuf"]
+REF_PERIOD = 4e-9
+
+# Blocks that the starting operating point leaves out
+STUBS = {cell: f"{cell}_stub" for cell in ("pfd", "ring", "r2c", "divn", "presc", "obuf")}
+
+# Blocks left out of the open-loop runs that calibrate the oscillator
+OPEN_LOOP_STUBS = {cell: f"{cell}_stub" for cell in ("pfd", "cp_prop", "cp_int", "divn", "presc",
+                                                    "obuf")}
+
+# Nets saved for the measurements
+PROBES = ["v(ref)", "v(fb)", "v(xpll.ck)", "v(clk_out)", "v(xpll.vi)", "v(xpll.vp)",
+          "v(xpll.vreg)", "v(inphase)", "i(vsupply)"]
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def cell_lines(corner=None, skip=()):
+    """Model, parameter and cell lines: signoff's under signoff, else the corner's."""
+    if os.environ.get("SIGNOFF_HEADER") and corner is None:
+        return [spice.signoff_header(), f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return [spice.header(corner)] + [f".include {ROOT / 'cells' / (cell + '.sp')}"
+                                     for cell in CELLS if cell not in skip]
+
+
+def netlist_lines(work, corner=None, behavioural=()):
+    """Model, parameter and cell lines for a loop deck.
+
+    behavioural maps blocks to the subcircuits of benches/behavioural.sp that
+    replace them (a list of blocks takes each one's development model).
+    """
+    if not isinstance(behavioural, dict):
+        behavioural = {cell: f"{cell}_beh" for cell in behavioural}
+    lines = cell_lines(corner, behavioural)
+    top = (ROOT / "cells" / "pll.sp").read_text()
+    if behavioural:
+        lines.append(f".include {ROOT / 'benches' / 'behavioural.sp'}")
+        for cell, model in behavioural.items():
+            if cell not in CELLS:
+                raise ValueError(f"no such block: {cell}")
+            top = re.sub(rf"(^x\w+ .*\s){cell}$", rf"\g<1>{model}", top, flags=re.MULTILINE)
+    path = pathlib.Path(work) / "pll_top.sp"
+    path.write_text(top)
+    lines.append(f".include {path}")
+    return lines
+
+
+def sources(n, band, code, release, ref_delay=0.0, psel=1, release_delay=40e-12, ic=None,
+            rstb_release=None, preset=True):
+    """Supply, reference, static controls and the release of the loop.
+
+    pfdrst, preset and rstb change together release_delay after the
+    reference edge at release, as the sequencer's flip-flops release them;
+    a release of None holds the loop open.
+    psel selects the preset that vi holds until then (0 lo, 1 mid, 2 hi).
+    An in-lock start passes preset=False with vi in ic, and may release
+    rstb earlier, at rstb_release, so that the divider runs before the
+    detector does.
+    """
+    lines = ["* Supply", "Vsupply vdd 0 {vdd}"]
+
+    # Reference through a source resistance
+    lines += ["* Reference", f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p 1.98n 4n)",
+              "Rref refsrc ref 500"]
+
+    # Static controls
+    controls = {"en": 1, "psel0": psel & 1, "psel1": psel >> 1 & 1}
+    controls.update({f"n{index}": bit for index, bit in enumerate(bits(n, 5))})
+    controls.update({f"band{index}": bit for index, bit in enumerate(bits(band, 4))})
+    controls.update({f"icp{index}": bit for index, bit in enumerate(bits(code, 5))})
+    lines.append("* Static controls")
+    for name, level in controls.items():
+        value = "{vdd}" if level else "0"
+        lines.append(f"V{name} {name}_src 0 {value}")
+        lines.append(f"R{name} {name}_src {name} 1k")
+
+    # Release at one reference edge
+    lines.append("* Release")
+    def falling(time):
+        return "{vdd}" if time is None else f"pwl(0 {{vdd}} {time:.9e} {{vdd}} {time + 20e-12:.9e} 0)"
+
+    def rising(time):
+        return "0" if time is None else f"pwl(0 0 {time:.9e} 0 {time + 20e-12:.9e} {{vdd}})"
+
+    t0 = None if release is None else release + ref_delay + release_delay
+    t1 = t0 if rstb_release is None else rstb_release
+    lines.append(f"Vpfdrst pfdrst_src 0 {falling(t0)}")
+    lines.append("Rpfdrst pfdrst_src pfdrst 1k")
+    lines.append(f"Vpreset preset_src 0 {falling(t0) if preset else 0}")
+    lines.append("Rpreset preset_src preset 1k")
+    lines.append(f"Vrstb rstb_src 0 {rising(t1)}")
+    lines.append("Rrstb rstb_src rstb 1k")
+
+    # Loop and its loads
+    lines += ["* Loop",
+              "xpll ref clk_out ck8 q0 q1 q2 q3 fb en n0 n1 n2 n3 n4 band0 band1 band2 band3",
+              "+ icp0 icp1 icp2 icp3 icp4 preset psel0 psel1 rstb pfdrst inphase vdd 0 pll",
+              "Cout clk_out 0 20f", "Cck8 ck8 0 1f", "Cfb fb 0 0.5f", "Cinphase inphase 0 0.5f",
+              "Cq0 q0 0 0.5f", "Cq1 q1 0 0.5f", "Cq2 q2 0 0.5f", "Cq3 q3 0 0.5f"]
+    if ic:
+        lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in ic.items()))
+    return lines
+
+
+def operating_point(folder, lines):
+    """Node voltages of the analog blocks at DC, for a transient's .ic.
+
+    The whole loop has no operating point that the solver finds from rest
+    (TSPC nodes float while the clock is low, and the ring and converter sit
+    at their trip points). Loop decks therefore start with uic from the DC
+    state of bias, pumps, filter and regulator, computed with the other
+    blocks stubbed, and every digital node at zero.
+    """
+    folder = pathlib.Path(folder)
+    deck = "\n".join(["puttick operating point", *lines, ".options itl1=1000", ".control", "op",
+                      "print all",
+                      ".endc", ".end", ""])
+    log = spice.run(deck, folder, "op")
+    state = {}
+    for line in log.splitlines():
+        match = re.match(r"^(xpll\.[\w.]+)\s*=\s*([-+0-9.eE]+)$", line.strip())
+        if match and "#" not in match.group(1):
+            state[match.group(1)] = float(match.group(2))
+    if not any(name.startswith("xpll.xbias.") for name in state):
+        raise spice.SpiceError(f"{folder}: the operating point printed no bias node")
+    return {name: value for name, value in state.items()
+            if not name.startswith(tuple(f"xpll.x{key}." for key in ("pfd", "ring", "r2c", "div",
+                                                                     "presc", "obuf")))}
+
+
+def control(tstop, tmax, wave_file, probes=PROBES, tstart=0.0):
+    # A tighter truncation tolerance than the default, because with
+    # trtol=7 the step collapses at some divider and prescaler edges.
+    return [".options method=trap trtol=1",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran {tmax:.3e} {tstop:.9e} {tstart:.9e} {tmax:.3e} uic",
+            f"wrdata {wave_file} " + " ".join(probes),
+            "rusage all",
+            ".endc",
+            ".end"]

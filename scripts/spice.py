@@ -1,0 +1,97 @@
+"""ngspice runs on the ASAP7 models"""
+
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "asap7" / "models"
+LIMITS = ROOT / "signoff" / "puttick.limits.toml"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set numdgt=10
+osdi {osdi}
+"""
+
+# Messages after which ngspice may still exit 0
+FATAL = re.compile(
+    r"(^Error|^ERROR|Timestep too small|singular matrix|simulation\(s\) aborted"
+    r"|could not find a valid modelname|Unknown model|unknown subckt|no such vector"
+    r"|doAnalyses: TRAN:)",
+    re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corners():
+    """Corners of the specification, by name."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner_name, **overrides):
+    """Model include, temperature and parameters for one corner."""
+    corner = corners()[corner_name]
+    params = dict(corner.get("params", {}))
+    params["vdd"] = corner["vdd"]
+    params.update(overrides)
+    model = MODELS / "ngspice" / f"7nm_{corner['process'].upper()}.pm"
+    lines = [f"* {corner_name}", f".include {model}", f".temp {corner['temp']}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def signoff_header():
+    """The header that signoff wrote for a command bench, with its corner."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path:
+        raise SpiceError("SIGNOFF_HEADER is not set: run this through signoff, or pass a corner")
+    return pathlib.Path(path).read_text()
+
+
+def write_spiceinit(folder):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=MODELS / "osdi" / "bsimcmg.osdi"))
+
+
+def run(deck, folder, name="run", timeout=3600, expect=()):
+    """Run one deck in batch mode and return its log.
+
+    Raises SpiceError on a non-zero exit, a time-out, a fatal message in the
+    log, or a file named in expect that the run did not write.
+    """
+    folder = pathlib.Path(folder)
+    write_spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    for item in expect:
+        target = folder / item
+        if target.exists():
+            target.unlink()
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as stream:
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise SpiceError(f"{path}: ngspice timed out after {timeout} s") from error
+    log = log_path.read_text(errors="replace")
+    match = FATAL.search(log)
+    if result.returncode != 0 and not match:
+        raise SpiceError(f"{path}: ngspice exited {result.returncode}; see {log_path}")
+    if match:
+        stall = re.search(r"Timestep too small[^\n]*", log)
+        detail = stall.group(0) if stall else match.group(0)
+        raise SpiceError(f"{path}: ngspice reported '{detail}'; see {log_path}")
+    for item in expect:
+        if not (folder / item).is_file():
+            raise SpiceError(f"{path}: the run wrote no {item}; see {log_path}")
+    return log
