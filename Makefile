@@ -20,7 +20,8 @@ $(VENV)/ready: requirements.txt
 # Closed loop at tt, its figures and the lock-transient plot
 lock: $(VENV)/ready
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) settle --corner tt
-	$(PY) scripts/plot_lock.py build/signoff/puttick.sim.settle/spec/settle/tt doc/lock_transient.png
+	$(PY) scripts/plot_lock.py build/signoff/puttick.sim.settle/spec/settle/tt doc/lock_transient.png \
+	  --title "Closed loop from preset codes, tt (settle bench, fitted ring and dividers)"
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q tests

@@ -115,13 +115,16 @@ Bn ckn vss V = 0.5*v(vreg)*(1 - tanh(8*sin(6.283185307*v(phase))))
 .ends
 
 * Divider fitted at one corner: its clock-to-output delay, and its latency
-* after rstb as the count it starts from
+* after rstb as the count it starts from. rstb is sampled on the clock's
+* rising edge, as the transistor divider's load flop does.
 .model beh_adc_fit adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model beh_dff_fit d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0)
 .subckt divn_fit ck n0 n1 n2 n3 n4 rstb fb vdd vss
-ain [ck rstb] [ckd rstbd] beh_adc_fit
-agate [ckd rstbd] ckg beh_and
+ain [ck rstb vss] [ckd rstbd zero] beh_adc_fit
+async rstbd ckd zero zero run runb beh_dff_fit
+agate [ckd run] ckg beh_and
 adiv ckg fbd beh_div_fit
-.model beh_div_fit d_fdiv(div_factor={beh_fit_n} high_cycles=4 i_count={beh_fit_count}
+.model beh_div_fit d_fdiv(div_factor={beh_fit_n} high_cycles=2 i_count={beh_fit_count}
 + rise_delay={beh_fit_div_delay} fall_delay={beh_fit_div_delay})
 aout [fbd] [fb] beh_dac_fit
 .model beh_dac_fit dac_bridge(out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12)
@@ -164,4 +167,7 @@ Rbias ibp vss 40k
 .ends
 .subckt cp_int_stub up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibi vx vdd vss
 Rbias ibi vss 100k
+.ends
+.subckt divn_open ck n0 n1 n2 n3 n4 rstb fb vdd vss
+Cfb fb vss 1f
 .ends

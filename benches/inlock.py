@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import os
 import pathlib
 import sys
 
@@ -12,70 +11,61 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 import calibrate  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
-import spice  # noqa: E402
-import waves  # noqa: E402
 
 N = calibrate.N
 T_REF = 1 / calibrate.F_REF
 TMAX = 1e-12
 CYCLES = 10
-STEP = 30e-12
-RSTB_RELEASE = 10e-9
+
+# Feedback edge late and early by a fortieth of the reference period, so the
+# correction stands clear of the static offset and the loop's own drift
+STEP = 100e-12
+RSTB_RELEASE = 5e-9
 
 
 def log(text):
     print(f"inlock: {text}", flush=True)
 
 
-def lock_voltage(low, mid, high, target):
+def lock_voltage(corner, band, frequencies, target):
     """vi at which the oscillator runs at target, from the three presets."""
-    span = calibrate.PRESET_SPAN / 2
-    volts = np.array([-span, 0.0, span])
-    fit = np.polyfit(volts, [low, mid, high], 2)
-    fit[-1] -= target
-    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-12 and abs(root.real) < 4 * span]
-    if not roots:
-        raise SystemExit("inlock: no control voltage within reach gives the target frequency")
-    return 0.45 + min(roots, key=abs)
+    volts = [corner.vi[band, psel] for psel in (0, 1, 2)]
+    try:
+        return measure.quadratic_root(volts, frequencies, target, volts[1])
+    except measure.MeasureError as error:
+        raise SystemExit(f"inlock: {error}") from error
 
 
 def static_offset(corner, code, vi_lock):
     """Phase offset (fb - ref) at which the net charge into vi per cycle is zero.
 
-    The detector, both pumps and the filter run with ref and fb from sources,
-    vi starting at its lock value, for five reference cycles at three offsets.
+    Detector, pumps, filter, regulator and bias run as transistors with ref
+    and fb from sources, vi starting at its lock value, for five reference
+    cycles at three offsets. The oscillator and counters are left out.
     """
     offsets = (-20e-12, 0.0, 20e-12)
-    tstop = 5 * T_REF + 1e-9
+    first = 1e-9
+    tstop = first + 5 * T_REF
+    open_loop = {"ring": "ring_stub", "r2c": "r2c_stub", "divn": "divn_open", "presc": "presc_stub",
+                 "obuf": "obuf_stub"}
 
     def slope(offset):
-        lines = loopdeck.sources(N, 0, code, release=0.5e-9, psel=1, preset=False,
-                                 ic={"xpll.vi": vi_lock})
-        lines = [line for line in lines if not line.startswith(("xpll", "+ icp", "Cout", "Cck8", "Cfb", "Cq"))]
-        lines += [f"Vfbsrc fbsrc 0 pulse(0 {{vdd}} {1e-9 + offset:.6e} 20p 20p 1.98n 4n)",
-                  "Rfb fbsrc fb 500",
-                  "xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd 0 bias",
-                  "xpfd ref fb pfdrst up upb dn dnb hold inphase vdd 0 pfd",
-                  "xcpp up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibp vp vdd 0 cp_prop",
-                  "xcpi up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibi vx vdd 0 cp_int",
-                  "xlpf vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_mid vpre_hi vdd 0 lpf"]
-        lines = [line.replace("v(xpll.vi)", "v(vi)").replace("xpll.vi", "vi") for line in lines]
-        name = f"offset_{offset * 1e12:+.0f}ps"
-        folder, deck = corner.deck(name, lines, tstop, TMAX, ["v(vi)"])
-        deck = deck.replace(f".include {folder / 'pll_top.sp'}\n", "")
-        spice.run(deck, folder, "run", expect=["waves.dat"])
-        data = waves.read(folder / "waves.dat", tstop, ["v(vi)"])
-        at = np.interp([1e-9 + 1.5 * T_REF, 1e-9 + 4.5 * T_REF], data["time"], data["v(vi)"])
+        lines = loopdeck.sources(N, 0, code, release=0.0, ref_delay=first, psel=1, preset=False)
+        lines += [f"Vfbsrc fbsrc 0 pulse(0 {{vdd}} {first + offset:.6e} 20p 20p 1.98n 4n)",
+                  "Rfb fbsrc fb 500"]
+        data = corner.simulate(f"offset_{offset * 1e12:+.0f}ps", lines, tstop, TMAX, ["v(xpll.vi)"],
+                               ic={"xpll.vi": vi_lock, "xpll.vx": vi_lock}, behavioural=open_loop)
+        at = np.interp([first + 1.5 * T_REF, first + 4.5 * T_REF], data["time"], data["v(xpll.vi)"])
         return (at[1] - at[0]) / 3
 
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         slopes = list(pool.map(slope, offsets))
     for offset, value in zip(offsets, slopes):
         log(f"offset {offset * 1e12:+.0f} ps moves vi by {value * 1e6:+.2f} uV a cycle")
-    fit = np.polyfit(offsets, slopes, 1)
-    if fit[0] <= 0:
+    zero, slope = measure.zero_crossing(offsets, slopes)
+    if slope <= 0:
         raise SystemExit("inlock: vi does not rise with a late feedback edge, so the loop's sign is wrong")
-    return -fit[1] / fit[0]
+    return zero
 
 
 def main():
@@ -87,14 +77,14 @@ def main():
     behavioural = tuple(filter(None, args.behavioural.split(",")))
     if behavioural == ("all",):
         behavioural = tuple(loopdeck.CELLS)
-    work = spice.ROOT / "build" / "work" / "inlock" / args.corner if args.corner else None
+    work = calibrate.spice.ROOT / "build" / "work" / "inlock" / args.corner if args.corner else None
     corner = calibrate.Corner(args.corner, behavioural, work)
     vdd = corner.vdd
 
     # Calibrate, and find the lock point
     band, seen = calibrate.band_search(corner, log=log)
     code, kv, low, high = calibrate.gain_code(corner, band, log=log)
-    vi_lock = lock_voltage(low, seen[band], high, N / T_REF)
+    vi_lock = lock_voltage(corner, band, (low, seen[band], high), N / T_REF)
     log(f"vi in lock {vi_lock:.4f} V")
     offset = 0.0 if "pfd" in behavioural else static_offset(corner, code, vi_lock)
     log(f"static offset {offset * 1e12:+.2f} ps")
@@ -102,14 +92,15 @@ def main():
     # Find where the feedback edges fall with the detector held
     probes = ["v(fb)", "v(xpll.ck)"]
     tstop = RSTB_RELEASE + 3 * T_REF
-    common = dict(psel=1, preset=False, ic={"xpll.vi": vi_lock}, rstb_release=RSTB_RELEASE)
+    common = dict(psel=1, preset=False, rstb_release=RSTB_RELEASE)
+    start = {"xpll.vi": vi_lock, "xpll.vx": vi_lock}
     data = corner.simulate("align", loopdeck.sources(N, band, code, release=None, **common),
-                           tstop, TMAX, probes)
+                           tstop, TMAX, probes, ic=start)
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > RSTB_RELEASE]
     if fb.size < 2:
         raise SystemExit("inlock: the divider gave fewer than two feedback edges after release")
-    first = fb[1]
+    first = fb[0]
 
     # Run ten cycles at the static offset, and with late and early feedback
     ref_delay = (first - offset) % T_REF
@@ -120,10 +111,10 @@ def main():
     def case(item):
         name, error = item
         delay = (first - error) % T_REF
-        start = first - error - delay - T_REF
-        return name, corner.simulate(name, loopdeck.sources(N, band, code, release=start,
+        release = first - error - delay - T_REF
+        return name, corner.simulate(name, loopdeck.sources(N, band, code, release=release,
                                                             ref_delay=delay, **common),
-                                     tstop, TMAX)
+                                     tstop, TMAX, ic=start)
 
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         results = dict(pool.map(case, cases.items()))

@@ -8,12 +8,14 @@ import os
 import pathlib
 import re
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 import spice  # noqa: E402
+import waves  # noqa: E402
 
 CELLS = ("ring", "reg", "r2c", "bias")
 VCM = 0.45
@@ -21,21 +23,43 @@ VI_LOW = 0.3
 VI_HIGH = 0.55
 CODES = range(16)
 F_TARGET = 4.0e9
-
-# Band steps: the bits move with 15 ps edges, then every band dwells long
-# enough to settle and count several whole cycles at its slowest. The first
-# band waits longer for the regulator, which recovers slowly at ss with vi low.
-EDGE = 15e-12
-SETTLE = 1.0e-9
-LEAD = 25e-9
-CYCLES = 4
-F_FLOOR = 0.6e9
 STEPS_PER_CYCLE = 50
-
-# A 4 ps step stopped with a time step too small in the bias cell (ff 125 C,
-# tt -40 C), so every run keeps 2 ps, which also covers 10 GHz at 50 steps
-TMAX = 2e-12
 BIT_SOURCE_OHMS = 1000
+
+# The ring current is read across a shunt. A 0 V source in its place made the
+# operating point singular at ss 125 C.
+METER_OHMS = 0.1
+
+
+class Sweep(NamedTuple):
+    vi: float
+    lead: float
+    floor: float
+    stub_ohms: float
+
+
+# Every tuning run steps through the bands in code order. The floor is band
+# 0's lowest frequency at any corner with some 15 % to spare, so that every
+# band gets two whole cycles or more.
+# The lead is the wait before band 0 is measured. A run starts with uic, and
+# the models' internal nodes then start at 0 V because ngspice takes no .ic
+# for them, so vreg dips at once and the regulator takes up to 11 ns (ss
+# -40 C, vi low) to bring band 0 within 0.1 % of its final frequency.
+SWEEPS = (Sweep(VI_LOW, lead=12e-9, floor=0.67e9, stub_ohms=380),
+          Sweep(VCM, lead=8e-9, floor=1.25e9, stub_ohms=215),
+          Sweep(VI_HIGH, lead=8e-9, floor=1.55e9, stub_ohms=160))
+
+# Steps of 2.5 and 3 ps stopped with a time step too small at ff, at nodes vd
+# and x of the bias cell and at p1 of the ring, so every run keeps 2 ps, which
+# also covers 10 GHz at 50 steps
+TMAX = 2e-12
+EDGE = 15e-12
+SETTLE = 1.5e-9
+CYCLES = 3
+BAND_RATIO = 1.07
+
+# A band fails when its last cycles run this much faster or slower than its first
+DRIFT_LIMIT = 0.005
 
 # Start from the equal-phase latch
 START_RAMP = 1e-9
@@ -44,21 +68,24 @@ START_SEED = 20260
 SIGMA_VT = 0.020
 NEVER = 1000.0
 
+# Travelling-edge state of the ring as a share of vreg, with stage 4 at its crossing
+RING_PHASES = {"p1": 0.0, "n1": 1.0, "p2": 1.0, "n2": 0.0, "p3": 0.0, "n3": 1.0, "ckp": 0.5, "ckn": 0.5}
+
 
 def log(text):
     print(f"osc: {text}", flush=True)
 
 
-def dwell(code):
-    return SETTLE + CYCLES / (F_FLOOR * 1.07 ** code)
+def dwell(sweep, code):
+    return SETTLE + CYCLES / (sweep.floor * BAND_RATIO ** code)
 
 
-def schedule():
+def schedule(sweep):
     """Start of the dwell of every band code, and the end of the run."""
-    starts, time = [], LEAD
+    starts, time = [], sweep.lead - SETTLE
     for code in CODES:
         starts.append(time)
-        time += dwell(code)
+        time += dwell(sweep, code)
     return starts, time
 
 
@@ -90,18 +117,22 @@ Cw_ld_presc ld_presc 0 {cwire}
 Cw_ld_obuf ld_obuf 0 {cwire}
 """
 
+RING = "xring vreg band0 band1 band2 band3 ckp ckn 0 ring"
+
+# In the operating point a resistor draws about the current of the ring in
+# band 0 at tt. The ring itself would sit balanced there and draw several
+# times as much, which leaves the regulator far from its running state.
+RING_STUB = """rstub vreg 0 {ohms}
+vstub_p ckp 0 0
+vstub_n ckn 0 0"""
+
 # Equal phases in every stage, the state that a weak coupling would latch in
 LATCH_IC = (".ic v(xring.p1)=0 v(xring.n1)=0 v(xring.p2)={v} v(xring.n2)={v} "
             "v(xring.p3)=0 v(xring.n3)=0 v(ckp)={v} v(ckn)={v}")
 
 
-def tuning_deck(header, netlist, vi, starts, tstop):
-    return f"""osc bench, vi = {vi} V
-{header}
-{netlist}
-.options method=trap
-
-* Supply and bias
+def tuning_bench(sweep, starts, ring):
+    return f"""* Supply and bias
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd 0 bias
@@ -110,30 +141,114 @@ Nterm_ibi ibi ibi 0 0 nmos_lvt nfin=1 l=42n
 
 * Control, vp held at vcm and vi through a resistor
 vvp vp 0 {VCM}
-vvi vi_src 0 {vi}
+vvi vi_src 0 {sweep.vi}
 rvi vi_src vi 10k
 
 * Regulator, ring and converter
 xreg vp vi en ibr vreg_out vdd 0 reg
-vmeter vreg_out vreg 0
-xring vreg band0 band1 band2 band3 ckp ckn 0 ring
+rmeter vreg_out vreg {METER_OHMS}
+{ring}
 xr2c ckp ckn ck vdd 0 r2c
 {CK_LOAD}
 * Band code, one step per dwell
 {band_sources(starts)}
+"""
 
-* One charge kick into ckp starts the ring from its balanced operating point.
-* Initial conditions on the ring would load the regulator through the operating
-* point and can end it with a singular matrix (tt 125 C).
-ikick 0 ckp pulse(0 2m 0.1n 10p 10p 50p 1)
 
-.tran {TMAX} {tstop:.6e} 0 {TMAX}
+def operating_point_deck(header, netlist, sweep, starts):
+    return f"""osc bench operating point, vi = {sweep.vi} V
+{header}
+{netlist}
+* The operating point goes straight to gmin stepping, with the converter's
+* self-biased inverters near their trip point. Otherwise it can report a
+* singular matrix in r2c before it converges.
+.options noopiter
+.nodeset v(xr2c.gate_p)={{vdd/2}} v(xr2c.gate_n)={{vdd/2}} v(xr2c.out_p)={{vdd/2}} v(xr2c.out_n)={{vdd/2}}
+
+{tuning_bench(sweep, starts, RING_STUB.format(ohms=sweep.stub_ohms))}
+.control
+op
+print all
+.endc
+.end
+"""
+
+
+def read_operating_point(log_text):
+    """Node voltages that `print all` wrote, without branch currents and model-internal nodes."""
+    state = {}
+    for line in log_text.splitlines():
+        match = re.match(r"^([\w.]+)\s*=\s*([-+0-9.eE]+)$", line.strip())
+        if match:
+            state[match.group(1).lower()] = float(match.group(2))
+    for node in ("vreg", "vdd", "xreg.gate", "xr2c.gate_p"):
+        if node not in state:
+            raise spice.SpiceError(f"the operating point printed no {node}")
+    return state
+
+
+def ring_nodes(netlist):
+    """Internal nets of the ring cell."""
+    body = re.search(r"^\.subckt\s+ring\s+(.*?)$(.*?)^\.ends", netlist,
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise spice.SpiceError("the netlist holds no ring cell")
+    ports = set(body.group(1).split())
+    nodes = set()
+    for line in body.group(2).splitlines():
+        fields = line.partition(";")[0].split()
+        if not fields:
+            continue
+        kind = fields[0][0].upper()
+        if kind == "N":
+            nodes.update(fields[1:5])
+        elif kind in "RC":
+            nodes.update(fields[1:3])
+    return sorted(nodes - ports - {"0"})
+
+
+def start_state(state, netlist):
+    """Initial voltages: the stubbed operating point, and the ring on a travelling edge.
+
+    Band 0 closes every load switch, so every load node of the ring starts
+    at vreg.
+    """
+    vreg = state["vreg"]
+    ic = {node: value for node, value in state.items() if node not in ("ckp", "ckn")}
+    for node in ring_nodes(netlist):
+        ic[f"xring.{node}"] = vreg
+    for node, share in RING_PHASES.items():
+        ic[node if node.startswith("ck") else f"xring.{node}"] = share * vreg
+    missing = set(RING_PHASES) - {"ckp", "ckn"} - set(ring_nodes(netlist))
+    if missing:
+        raise spice.SpiceError(f"the ring has no node {', '.join(sorted(missing))}")
+    return ic
+
+
+def ic_lines(ic):
+    items = [f"v({node})={value:.6g}" for node, value in sorted(ic.items())]
+    return "\n".join([".ic " + " ".join(items[:6])] +
+                     ["+ " + " ".join(items[index:index + 6]) for index in range(6, len(items), 6)])
+
+
+def tuning_deck(header, netlist, sweep, starts, tstop, ic):
+    return f"""osc bench, vi = {sweep.vi} V
+{header}
+{netlist}
+.options method=trap
+
+{tuning_bench(sweep, starts, RING)}
+* Start from the operating point with the ring already running
+{ic_lines(ic)}
+
+.tran {TMAX} {tstop:.6e} 0 {TMAX} uic
+* Write 15 digits. At 8, the short steps after a band edge repeat a time.
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=15
 run
-wrdata waves.dat v(ckp) v(ckn) v(ck) v(vreg) i(vmeter)
+wrdata waves.dat v(ckp) v(ckn) v(ck) v(vreg) v(vreg_out)
 .endc
 .end
 """
@@ -158,11 +273,11 @@ xring vreg band0 band1 band2 band3 ckp ckn 0 ring
 xr2c ckp ckn ck vdd 0 r2c
 {CK_LOAD}
 {LATCH_IC.format(v=VCM)}
-.tran {TMAX} {START_STOP} uic
+.tran {TMAX} {START_STOP} 0 {TMAX} uic
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=15
 run
 wrdata waves.dat v(ckp) v(ckn) v(ck)
 .endc
@@ -186,53 +301,72 @@ def with_mismatch(netlist, seed):
     return "\n".join(lines) + "\n"
 
 
-def load_waves(folder):
-    path = folder / "waves.dat"
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != len(names):
-        raise spice.SpiceError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def simulate(deck, folder, timeout=3600):
+def simulate(deck, folder, stop, names, timeout=3600):
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(deck, folder, "run", timeout=timeout, expect=("waves.dat",))
-    return load_waves(folder)
+    return waves.read(folder / "waves.dat", stop, names)
 
 
-def band_figures(waves, starts, tstop, vdd):
+def drift(times):
+    """Frequency of the second half of the edges against the first, less one."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < 3:
+        raise measure.MeasureError(f"{times.size} edges, 3 needed to compare two halves")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("edge times must be finite and increase")
+    half = times.size // 2
+    early = half / (times[half] - times[0])
+    late = (times.size - 1 - half) / (times[-1] - times[half])
+    return float(late / early - 1)
+
+
+def check_steps(frequency, tmax, what):
+    """Fail a run whose step gives fewer than STEPS_PER_CYCLE steps a cycle."""
+    if not (math.isfinite(frequency) and frequency > 0 and tmax > 0):
+        raise measure.MeasureError(f"{what}: no step count for {frequency} Hz at {tmax} s")
+    if frequency * tmax * STEPS_PER_CYCLE > 1:
+        raise measure.MeasureError(f"{what}: {frequency / 1e9:.3f} GHz gets fewer than "
+                                   f"{STEPS_PER_CYCLE} steps a cycle at {tmax * 1e12:g} ps")
+
+
+def band_figures(waves_by_name, starts, tstop, vdd):
     """Frequency, vreg and ring current in every band's dwell."""
-    t = waves["time"]
+    t = waves_by_name["time"]
+    ck = waves_by_name["v(ck)"]
     ends = list(starts[1:]) + [tstop]
+    if len(starts) != len(CODES):
+        raise measure.MeasureError(f"{len(starts)} band starts for {len(CODES)} bands")
+    if t[-1] < tstop * (1 - 1e-6):
+        raise measure.MeasureError(f"the run ends at {t[-1]:.6g} s, before {tstop:.6g} s")
     rows = []
     for code, start, end in zip(CODES, starts, ends):
         window = (t >= start + SETTLE) & (t <= end)
-        times = measure.crossings(t[window], waves["v(ck)"][window], vdd / 2, "rise")
+        times = measure.crossings(t[window], ck[window], vdd / 2, "rise")
         if times.size < 3:
-            raise measure.MeasureError(f"band {code}: {times.size} rising edges of ck after settling")
-        frequency = (times.size - 1) / (times[-1] - times[0])
+            raise measure.MeasureError(f"band {code}: {times.size} rising edges of ck after settling, "
+                                       f"3 needed")
+        frequency = measure.frequency(t[window], ck[window], vdd / 2)
 
-        # Check that the first and last halves agree, so the band had settled
-        half = times.size // 2
-        early = half / (times[half] - times[0])
-        late = (times.size - 1 - half) / (times[-1] - times[half])
-        if abs(late / early - 1) > 0.01:
-            raise measure.MeasureError(f"band {code}: frequency still moving, "
-                                       f"{early / 1e9:.4f} then {late / 1e9:.4f} GHz")
+        # Fail a band whose frequency still moves within its window
+        moved = drift(times)
+        if abs(moved) > DRIFT_LIMIT:
+            raise measure.MeasureError(f"band {code}: frequency still moving, {moved * 100:+.2f} % "
+                                       f"from the first half of the window to the second")
+
         cycle = (t >= times[0]) & (t <= times[-1])
-        vreg = float(np.mean(waves["v(vreg)"][cycle]))
-        current = -measure.average_power(t, waves["i(vmeter)"], 1.0, times[0], times[-1])
+        vreg = float(np.mean(waves_by_name["v(vreg)"][cycle]))
+        # Mean current into the ring, as a 1 V supply delivering it
+        shunt = (waves_by_name["v(vreg_out)"] - waves_by_name["v(vreg)"]) / METER_OHMS
+        current = measure.average_power(t, -shunt, 1.0, times[0], times[-1])
         rows.append((frequency, vreg, current))
     return rows
 
 
-def start_time(waves):
+def start_time(waves_by_name, vreg=VCM):
     """Time at which ckp - ckn first reaches 80 % of vreg, in every later cycle too."""
-    t = waves["time"]
-    swing = waves["v(ckp)"] - waves["v(ckn)"]
-    level = 0.8 * VCM
+    t = waves_by_name["time"]
+    swing = waves_by_name["v(ckp)"] - waves_by_name["v(ckn)"]
+    level = 0.8 * vreg
     ups = measure.crossings(t, swing, level, "rise")
     downs = measure.crossings(t, -swing, level, "rise")
     if ups.size < 4 or downs.size < 4:
@@ -249,8 +383,60 @@ def start_time(waves):
 
 def parabola_slope(x, y, at):
     """Slope at `at` of the parabola through three points."""
-    coefficients = np.polyfit(np.asarray(x, float), np.asarray(y, float), 2)
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != (3,) or y.shape != (3,):
+        raise measure.MeasureError(f"a parabola needs three points, not {x.shape} and {y.shape}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and math.isfinite(at)):
+        raise measure.MeasureError("a point of the parabola is not finite")
+    if np.min(np.abs(np.diff(np.sort(x)))) <= 1e-9 * np.ptp(x):
+        raise measure.MeasureError("two points of the parabola share one x")
+    coefficients = np.polyfit(x, y, 2)
     return float(2 * coefficients[0] * at + coefficients[1])
+
+
+def worst_start(found, kind):
+    """Latest start of one kind of run, NEVER where a run did not start."""
+    times = [NEVER if time is None else time * 1e9 for (which, _), time in found.items() if which == kind]
+    if not times:
+        raise measure.MeasureError(f"no start runs of kind {kind}")
+    return max(times)
+
+
+def figures(table):
+    """Printed figures from the table of (frequency, vreg, current) by vi and band."""
+    for vi in (VI_LOW, VCM, VI_HIGH):
+        if vi not in table or len(table[vi]) != len(CODES):
+            raise measure.MeasureError(f"the tuning table lacks bands at vi = {vi} V")
+    low = np.array([table[VI_LOW][code][0] for code in CODES])
+    mid = np.array([table[VCM][code][0] for code in CODES])
+    high = np.array([table[VI_HIGH][code][0] for code in CODES])
+    overlap = measure.band_overlap(np.column_stack([low, high]))
+    steps = (mid[1:] / mid[:-1] - 1) * 100
+    spans = (high / low - 1) * 100
+
+    # Gain at the band nearest 4 GHz, from vreg as measured
+    band = int(np.argmin(np.abs(mid - F_TARGET)))
+    vis = (VI_LOW, VCM, VI_HIGH)
+    kv = parabola_slope([table[vi][band][1] for vi in vis], [table[vi][band][0] for vi in vis],
+                        table[VCM][band][1])
+    return {"f_low_ghz": low[0] / 1e9,
+            "f_high_ghz": high[15] / 1e9,
+            "overlap_min_pct": overlap.min_pct,
+            "step_min_pct": steps.min(),
+            "step_max_pct": steps.max(),
+            "span_min_pct": spans.min(),
+            "kv_ghz_per_v": kv / 1e9,
+            "band_at_4ghz": band,
+            "f_at_4ghz_band_ghz": mid[band] / 1e9,
+            "ring_ma_at_4ghz": table[VCM][band][2] * 1e3,
+            "vreg_at_4ghz": table[VCM][band][1]}
+
+
+FORMATS = {"f_low_ghz": ".4f", "f_high_ghz": ".4f", "overlap_min_pct": ".2f", "step_min_pct": ".2f",
+           "step_max_pct": ".2f", "span_min_pct": ".2f", "kv_ghz_per_v": ".3f", "band_at_4ghz": "d",
+           "f_at_4ghz_band_ghz": ".4f", "ring_ma_at_4ghz": ".3f", "vreg_at_4ghz": ".4f",
+           "start_ns": ".3f", "latch_ns": ".3f"}
 
 
 def plot(path, vis, table, label):
@@ -273,6 +459,41 @@ def plot(path, vis, table, label):
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=120)
+
+
+def tuning(header, netlist, sweep, run_root, vdd):
+    """One run through every band at one vi, from its own operating point."""
+    folder = run_root / f"vi_{sweep.vi:.3f}"
+    starts, tstop = schedule(sweep)
+    log(f"vi = {sweep.vi} V: operating point with the ring stubbed")
+    op_log = spice.run(operating_point_deck(header, netlist, sweep, starts), folder / "op", "op")
+    state = read_operating_point(op_log)
+    log(f"vi = {sweep.vi} V: vreg {state['vreg']:.4f} V at the operating point, "
+        f"16 bands over {tstop * 1e9:.1f} ns")
+
+    names = ("v(ck)", "v(vreg)", "v(vreg_out)")
+    found = simulate(tuning_deck(header, netlist, sweep, starts, tstop, start_state(state, netlist)),
+                     folder, tstop, names)
+    rows = band_figures(found, starts, tstop, vdd)
+    check_steps(max(row[0] for row in rows), TMAX, f"vi = {sweep.vi} V")
+    log(f"vi = {sweep.vi} V: band 0 {rows[0][0] / 1e9:.4f} GHz, band 15 {rows[15][0] / 1e9:.4f} GHz")
+    return rows
+
+
+def starting(header, netlist, code, ramp, run_root):
+    kind = "ramp" if ramp else "held"
+    folder = run_root / f"start_{kind}_{code}"
+    log(f"start from the latched state in band {code}, vreg {kind}")
+    found = simulate(start_deck(header, with_mismatch(netlist, START_SEED), code, ramp), folder,
+                     START_STOP, ("v(ckp)", "v(ckn)"))
+    time = start_time(found)
+    if time is not None:
+        swing = found["v(ckp)"] - found["v(ckn)"]
+        ups = measure.crossings(found["time"], swing, 0.0, "rise")
+        check_steps(measure.frequency(found["time"], swing, 0.0, ups[-4]), TMAX, f"start in band {code}")
+    log(f"band {code}, vreg {kind}: " +
+        ("never reached full swing" if time is None else f"full swing at {time * 1e9:.2f} ns"))
+    return time
 
 
 def main():
@@ -307,56 +528,34 @@ def main():
     run_root = run_root or out
     log(f"{label}, runs in {run_root}")
 
-    # Tuning runs, one per vi, in parallel
-    starts, tstop = schedule()
-    vis = (VI_LOW, VCM, VI_HIGH)
-
-    def tuning(vi):
-        folder = run_root / f"vi_{vi:.3f}"
-        log(f"vi = {vi} V: 16 bands over {tstop * 1e9:.0f} ns")
-        waves = simulate(tuning_deck(header, netlist, vi, starts, tstop), folder)
-        rows = band_figures(waves, starts, tstop, vdd)
-        fastest = max(row[0] for row in rows)
-        if fastest * TMAX * STEPS_PER_CYCLE > 1:
-            raise measure.MeasureError(f"vi = {vi} V: {fastest / 1e9:.3f} GHz gets fewer than "
-                                       f"{STEPS_PER_CYCLE} steps a cycle at {TMAX * 1e12:g} ps")
-        log(f"vi = {vi} V: band 0 {rows[0][0] / 1e9:.3f} GHz, band 15 {rows[15][0] / 1e9:.3f} GHz")
-        return vi, rows
-
-    def starting(code, ramp):
-        kind = "ramp" if ramp else "held"
-        folder = run_root / f"start_{kind}_{code}"
-        log(f"start from the latched state in band {code}, vreg {kind}")
-        waves = simulate(start_deck(header, with_mismatch(netlist, START_SEED), code, ramp), folder)
-        time = start_time(waves)
-        log(f"band {code}, vreg {kind}: " +
-            ("never reached full swing" if time is None else f"full swing at {time * 1e9:.2f} ns"))
-        return (kind, code), time
-
+    # Tuning and start runs, three at a time
     table = {}
     starts_found = {}
     failures = []
+    errors = (spice.SpiceError, measure.MeasureError, waves.WaveError, OSError, ValueError)
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = [pool.submit(tuning, vi) for vi in vis]
+        jobs = {pool.submit(tuning, header, netlist, sweep, run_root, vdd): ("tune", sweep.vi)
+                for sweep in SWEEPS}
+        jobs.update({pool.submit(starting, header, netlist, code, ramp, run_root):
+                     ("ramp" if ramp else "held", code) for ramp in (True, False) for code in (0, 15)})
         for job in concurrent.futures.as_completed(jobs):
+            key = jobs[job]
             try:
-                vi, rows = job.result()
-                table[vi] = rows
-            except (spice.SpiceError, measure.MeasureError, OSError, ValueError) as error:
+                result = job.result()
+            except errors as error:
                 failures.append(str(error))
-        jobs = [pool.submit(starting, code, ramp) for ramp in (True, False) for code in (0, 15)]
-        for job in concurrent.futures.as_completed(jobs):
-            try:
-                key, time = job.result()
-                starts_found[key] = time
-            except (spice.SpiceError, measure.MeasureError, OSError, ValueError) as error:
-                failures.append(str(error))
+                continue
+            if key[0] == "tune":
+                table[key[1]] = result
+            else:
+                starts_found[key] = result
     if failures:
         for failure in failures:
             log(f"FAILED: {failure}")
         return 1
 
     # Tuning table
+    vis = tuple(sweep.vi for sweep in SWEEPS)
     with open(out / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band"] + [f"{kind}_vi{vi:.3f}" for vi in vis for kind in ("f_ghz", "vreg_v", "i_ma")])
@@ -365,41 +564,16 @@ def main():
                                       (table[vi][code][0] / 1e9, table[vi][code][1], table[vi][code][2] * 1e3)])
     log(f"wrote {out / 'tuning.csv'}")
 
-    # Range, overlap, steps and spans
-    low = np.array([table[VI_LOW][code][0] for code in CODES])
-    mid = np.array([table[VCM][code][0] for code in CODES])
-    high = np.array([table[VI_HIGH][code][0] for code in CODES])
+    # Figures
     try:
-        overlap = measure.band_overlap(np.column_stack([low, high]))
+        results = figures(table)
+        results["start_ns"] = worst_start(starts_found, "ramp")
+        results["latch_ns"] = worst_start(starts_found, "held")
     except measure.MeasureError as error:
         log(f"FAILED: {error}")
         return 1
-    steps = (mid[1:] / mid[:-1] - 1) * 100
-    spans = (high / low - 1) * 100
-
-    # Gain at the band nearest 4 GHz, from vreg as measured
-    band = int(np.argmin(np.abs(mid - F_TARGET)))
-    vregs = [table[vi][band][1] for vi in vis]
-    freqs = [table[vi][band][0] for vi in vis]
-    kv = parabola_slope(vregs, freqs, table[VCM][band][1])
-
-    def worst_start(kind):
-        return max(NEVER if time is None else time * 1e9
-                   for (which, _), time in starts_found.items() if which == kind)
-
-    print(f"f_low_ghz = {low[0] / 1e9:.4f}")
-    print(f"f_high_ghz = {high[15] / 1e9:.4f}")
-    print(f"overlap_min_pct = {overlap.min_pct:.2f}")
-    print(f"step_min_pct = {steps.min():.2f}")
-    print(f"step_max_pct = {steps.max():.2f}")
-    print(f"span_min_pct = {spans.min():.2f}")
-    print(f"kv_ghz_per_v = {kv / 1e9:.3f}")
-    print(f"band_at_4ghz = {band}")
-    print(f"f_at_4ghz_band_ghz = {mid[band] / 1e9:.4f}")
-    print(f"ring_ma_at_4ghz = {table[VCM][band][2] * 1e3:.3f}")
-    print(f"vreg_at_4ghz = {table[VCM][band][1]:.4f}")
-    print(f"start_ns = {worst_start('ramp'):.3f}")
-    print(f"latch_ns = {worst_start('held'):.3f}")
+    for key, value in results.items():
+        print(f"{key} = {value:{FORMATS[key]}}")
 
     if args.plot:
         plot(args.plot, vis, table, label)

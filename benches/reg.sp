@@ -1,15 +1,17 @@
 Regulator bandwidth, supply rejection and load step
 
-* Stand-in for the ring on vreg. An oscillating ring draws its average
-* current from vreg with a conductance of about I/vreg below its own
-* frequency, and the regulator's loop crosses over far below 4 GHz, so the
-* ring is seen as that conductance in parallel with the capacitance of its
-* supply rails. Rring is vreg/I at 3 mA, the ring's share of the power
-* budget at 4 GHz. Cring is a first estimate of the capacitance of the
-* ring's rails and must be replaced by the value measured on the ring cell,
-* together with its measured average current. The load is not scaled by
-* rscale or cscale because it stands for transistors.
-.param rring=150 cring=0.2p istep=0.3m
+* Stand-in for the ring on vreg
+* An oscillating ring draws a mean current from vreg that rises with vreg,
+* and the regulator's loop crosses over far below the ring's frequency, so
+* the ring is seen as that current with its incremental conductance, in
+* parallel with the capacitance of its rails. The regulator with the ring in
+* band 8 at tt (schematic, 2 ps transient, r2c on ckp and ckn) gave a mean
+* current of 2.10 mA at vreg 0.450 V and 20 mA/V around it. Cring is the
+* ring's capacitance on vreg in band 8 from .ac at its balanced operating
+* point at tt, which leaves out the switching of its stages. The load is not
+* scaled by rscale or cscale because it stands for transistors, and the same
+* load is used at every corner.
+.param iring=2.10m gring=20m vring=0.45 cring=0.45p istep=0.3m
 
 * Supplies and bias
 vsup vdd 0 {vdd}
@@ -24,22 +26,26 @@ ven en 0 {vdd}
 
 * Integral path driven
 xreg1 vcm vcmx en ibr1 vreg1 vdd 0 reg
-rring1 vreg1 0 {rring}
+rring1 vreg1 0 {1/gring}
+iring1 vreg1 0 {iring - gring*vring}
 cring1 vreg1 0 {cring}
 
 * Proportional path driven
 xreg2 vcmx vcm en ibr2 vreg2 vdd 0 reg
-rring2 vreg2 0 {rring}
+rring2 vreg2 0 {1/gring}
+iring2 vreg2 0 {iring - gring*vring}
 cring2 vreg2 0 {cring}
 
 * Supply driven
 xreg3 vcm vcm en ibr3 vreg3 vddx 0 reg
-rring3 vreg3 0 {rring}
+rring3 vreg3 0 {1/gring}
+iring3 vreg3 0 {iring - gring*vring}
 cring3 vreg3 0 {cring}
 
 * Load step of one band, about a tenth of the ring's current
 xreg4 vcm vcm en ibr4 vreg4 vdd 0 reg
-rring4 vreg4 0 {rring}
+rring4 vreg4 0 {1/gring}
+iring4 vreg4 0 {iring - gring*vring}
 cring4 vreg4 0 {cring}
 istep vreg4 0 pwl(0 0 20n 0 20.05n {istep})
 

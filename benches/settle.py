@@ -25,7 +25,7 @@ def main():
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--behavioural", default="", help="development only: blocks to model")
     parser.add_argument("--tstop", type=float, default=float(os.environ.get("SETTLE_TSTOP", 600e-9)))
-    parser.add_argument("--release-delay", type=float, default=250e-12)
+    parser.add_argument("--release-delay", type=float, default=400e-12)
     parser.add_argument("--transistors", action="store_true",
                         help="run the ring and dividers as transistors too (about 40 min a corner)")
     args = parser.parse_args()
@@ -42,7 +42,7 @@ def main():
     code, kv, _, _ = calibrate.gain_code(run, band, log=log)
 
     # Fit the ring and divider, because the whole loop on transistors takes
-    # longer than 30 minutes a corner (doc/simulator_speed.rst)
+    # longer than 30 minutes a corner (Simulator speed, Consequences)
     if not args.transistors and not behavioural:
         run.params.update(fit.fit_ring(run, band, run.vreg[band, 1]))
         run.params.update(fit.fit_divider(run, N, N * F_REF))
@@ -65,8 +65,7 @@ def main():
     ref = ref[(ref > fb[0] - 2e-9) & (ref < t[-1] - 2e-9)]
     errors = measure.phase_errors(ref, fb)
     final = measure.final_error(ref, fb, 10)
-    settled = next((index for index in range(len(errors))
-                    if all(abs(value) < 60e-12 for value in errors[index:])), None)
+    settled = measure.settled_index(errors, 60e-12)
     (folder / "errors.csv").write_text("".join(f"{a:.6e},{b:.6e}\n" for a, b in zip(ref, errors)))
 
     print(f"band = {band}")

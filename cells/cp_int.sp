@@ -29,16 +29,16 @@ Npen2 vbp en vdd vdd pmos_lvt nfin=1 l=21n ; holds the source gate at vdd
 
 * Output sources and steering
 Npup sup vbp vdd vdd pmos_lvt nfin=16 l=42n ; area for matching, gm/ID 34, lvt leaks 33 nA at ss 125 C
-Npsa vx upb sup vdd pmos_rvt nfin=2 l=42n ; reverse gate drive when off, low leakage into vx
-Npsb dum up sup vdd pmos_rvt nfin=2 l=42n ; as the output switch
-Nsa vx dn sdn vss nmos_rvt nfin=2 l=42n ; reverse gate drive when off, low leakage into vx
-Nsb dum dnb sdn vss nmos_rvt nfin=2 l=42n ; as the output switch
+Npsa vx upb sup vdd pmos_rvt nfin=1 l=42n ; one fin keeps channel charge into vx small, 2 uA at most
+Npsb dum up sup vdd pmos_rvt nfin=1 l=42n ; as the output switch
+Nsa vx dn sdn vss nmos_lvt nfin=1 l=42n ; lvt brings its channel charge near the PMOS switch's
+Nsb dum dnb sdn vss nmos_lvt nfin=1 l=42n ; as the output switch
 Ndn sdn vbn vss vss nmos_lvt nfin=32 l=42n ; area for matching, gm/ID 38 at 31 nA a fin, tt table
 
 * Replica branch, always on
 Nprp rp vbp vdd vdd pmos_lvt nfin=16 l=42n ; copy of the UP source
-Nprs vr vss rp vdd pmos_rvt nfin=2 l=42n ; copy of the on switch
-Nrs vr vdd rn vss nmos_rvt nfin=2 l=42n ; copy of the on switch
+Nprs vr vss rp vdd pmos_rvt nfin=1 l=42n ; copy of the on switch
+Nrs vr vdd rn vss nmos_lvt nfin=1 l=42n ; copy of the on switch
 Nrp rn vbn vss vss nmos_lvt nfin=32 l=42n ; copy of the DN sink
 
 * Replica amplifier, holds vr at vx
@@ -54,12 +54,12 @@ Nn1 vbp m1 vss vss nmos_lvt nfin=4 l=42n ; as its diode
 Cc vbp vr {100f*cscale} ; Miller, crossover near 8 MHz at code 16
 
 * Dummy follower, holds dum at vx
-Nt2 t2 ibi vss vss nmos_lvt nfin=4 l=42n ; 250 nA tail from the 2 uA input
-Na2 a2 vx t2 vss nmos_slvt nfin=4 l=42n ; gm/ID 38 at 31 nA a fin, tt table
+Nt2 t2 ibi vss vss nmos_lvt nfin=16 l=42n ; 1 uA tail, dum slews 20 mV/ns
+Na2 a2 vx t2 vss nmos_slvt nfin=4 l=42n ; few fins, its gate capacitance hangs on the floating vx
 Nb2 dum dum t2 vss nmos_slvt nfin=4 l=42n ; as the replica pair
-Npa2 a2 a2 vdd vdd pmos_lvt nfin=1 l=42n ; vsg 0.15 to 0.25 V keeps a2 near dum, little DIBL offset
-Npb2 dum a2 vdd vdd pmos_lvt nfin=1 l=42n ; as its diode
-Cdum dum vss {100f*cscale} ; holds dum within 1 mV over a 30 ps single pulse
+Npa2 a2 a2 vdd vdd pmos_lvt nfin=4 l=42n ; 125 nA a fin as before, keeps a2 near dum
+Npb2 dum a2 vdd vdd pmos_lvt nfin=4 l=42n ; as its diode
+Cdum dum vss {50f*cscale} ; dum moves 1.2 mV over a 30 ps single pulse at code 31
 
 * Wiring
 Cw1 up 0 {cwire}

@@ -85,7 +85,7 @@ yet covered and the part stands in ``signoff/pending``.
        CPU, so the longest benches break CI's time.
      - A CPU budget per bench, agree started in lock, the cost per evaluation
        measured on the first ring run.
-     - ``doc/simulator_speed.rst`` (measured), and CI's wall time. settle runs
+     - The measured record in Simulator speed, and CI's wall time. settle runs
        the ring and dividers behavioural, fitted at the corner, as that
        record requires.
    * - DR-9

@@ -16,7 +16,8 @@ N = 16
 F_REF = 250e6
 
 # Largest step with the transistor ring: at 4 ps and above the solver's
-# Newton iteration fails at isolated points (doc/failures/loop-timestep-stall.rst)
+# Newton iteration fails at isolated points (design failure "Loop decks stall
+# on the time step")
 RING_STEP = 3e-12
 
 # Loop design constants (Architecture, Loop)
@@ -41,10 +42,16 @@ class Corner:
         self.behavioural = behavioural
         self.params = {}
         self.vreg = {}
+        self.vi = {}
 
     def deck(self, name, source_lines, tstop, tmax, probes=loopdeck.PROBES, tstart=0.0, ic=None,
              behavioural=None):
-        """A loop deck that starts from the analog blocks' operating point."""
+        """A loop deck that starts from the analog blocks' operating point.
+
+        Nodes in ic are held at their values through 1 kOhm for the operating
+        point alone, so that every node around them (the pumps' internal
+        nodes beside vx, say) starts settled, and then start there.
+        """
         behavioural = self.behavioural if behavioural is None else behavioural
         folder = self.work / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -57,8 +64,11 @@ class Corner:
         models = {**models, **loopdeck.STUBS}
         op_folder = folder / "op"
         op_folder.mkdir(exist_ok=True)
-        state = loopdeck.operating_point(
-            op_folder, loopdeck.netlist_lines(op_folder, self.corner, models) + params + source_lines)
+        held = [line for index, (node, value) in enumerate((ic or {}).items())
+                for line in (f"Vhold{index} hold{index} 0 {value:.9g}", f"Rhold{index} hold{index} {node} 1k")]
+        lines = loopdeck.netlist_lines(op_folder, self.corner, models) + params + source_lines + held
+        state = loopdeck.operating_point(op_folder, lines)
+        state = {node: value for node, value in state.items() if not node.startswith("hold")}
         state.update(ic or {})
 
         # Transient from that state
@@ -80,7 +90,7 @@ class Corner:
             except spice.SpiceError as error:
                 # Retry once with a smaller step, because ngspice's step
                 # control can stall at an isolated point of these decks
-                # (doc/failures/loop-timestep-stall.rst).
+                # (design failure "Loop decks stall on the time step").
                 if attempt or "Timestep too small" not in str(error):
                     raise
                 print(f"{name}: the step stalled, running again with a smaller maximum step", flush=True)
@@ -91,7 +101,8 @@ class Corner:
 
         Bias, filter, regulator, ring and converter run as transistors, and
         the blocks that are idle while the loop is open are left out. The
-        mean of vreg over the same cycles is kept in self.vreg.
+        means of vreg and vi over the same cycles are kept in self.vreg and
+        self.vi.
         """
         models = self.behavioural
         if not isinstance(models, dict):
@@ -100,10 +111,12 @@ class Corner:
         tstop = 12e-9
         data = self.simulate(f"open_b{band}_p{psel}",
                              loopdeck.sources(N, band, code, release=None, psel=psel),
-                             tstop, RING_STEP, ["v(xpll.ck)", "v(xpll.vreg)"], behavioural=models)
+                             tstop, RING_STEP, ["v(xpll.ck)", "v(xpll.vreg)", "v(xpll.vi)"],
+                             behavioural=models)
         t = data["time"]
         late = t >= 6e-9
         self.vreg[band, psel] = float(np.mean(data["v(xpll.vreg)"][late]))
+        self.vi[band, psel] = float(np.mean(data["v(xpll.vi)"][late]))
         return measure.frequency(t, data["v(xpll.ck)"], self.vdd / 2, t_start=6e-9)
 
 
@@ -133,6 +146,9 @@ def gain_code(corner, band, log=print):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         low, high = pool.map(lambda psel: corner.frequency(band, psel), (0, 2))
     kv = (high - low) / (PRESET_SPAN * G_I)
+    if kv <= 0:
+        raise spice.SpiceError(f"band {band} runs at {low / 1e9:.4f} GHz at the low preset and "
+                               f"{high / 1e9:.4f} GHz at the high one, so its gain is not positive")
     code = round(2 * math.pi * FC * N / (kv * G_P * UNIT_IR))
     log(f"band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the presets, "
         f"Kv {kv / 1e9:.2f} GHz/V, code {code}")

@@ -57,8 +57,8 @@ def fit_ring(corner, band, v0, span=0.03):
             "beh_fit_i0": i0, "beh_fit_i1": i1}
 
 
-def fit_divider(corner, n, frequency):
-    """divn_fit parameters: clock-to-output delay, and latency after rstb."""
+def divider_run(corner, name, n, frequency, model="divn", params=None):
+    """Clock and feedback edges of one divider after its release, with the release time."""
     period = 1 / frequency
     release = 20.25 * period
     tstop = release + 3 * n * period
@@ -68,19 +68,33 @@ def fit_divider(corner, n, frequency):
              f"Vck cksrc 0 pulse(0 {{vdd}} 0 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
              "Rck cksrc ck 200",
              f"Vrstb rstb 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})",
-             "xdiv ck n0 n1 n2 n3 n4 rstb fb vdd 0 divn",
+             f"xdiv ck n0 n1 n2 n3 n4 rstb fb vdd 0 {model}",
              "Cfb fb 0 1f"]
-    data = _run(corner, "fit_divider", lines, tstop, 2e-12, ["v(ck)", "v(fb)"])
+    if params:
+        lines = [f".include {loopdeck.ROOT / 'benches' / 'behavioural.sp'}"] + \
+                [f".param {key}={value:.9g}" for key, value in params.items()] + lines
+    data = _run(corner, name, lines, tstop, 2e-12, ["v(ck)", "v(fb)"])
     t = data["time"]
     ck = measure.crossings(t, data["v(ck)"], corner.vdd / 2, "rise")
     fb = measure.crossings(t, data["v(fb)"], corner.vdd / 2, "rise")
-    fb = fb[fb > release]
-    if fb.size < 2:
-        raise spice.SpiceError("the divider gave fewer than two edges after release")
-    ratio = np.sum((ck > fb[0]) & (ck <= fb[1]))
-    if ratio != n:
-        raise spice.SpiceError(f"the divider counts {ratio} cycles, not {n}")
-    before = ck[ck < fb[0]]
-    delay = fb[0] - before[-1]
-    latency = int(np.sum((ck > release) & (ck < fb[0])))
-    return {"beh_fit_div_delay": delay, "beh_fit_n": n, "beh_fit_count": (n - latency) % n}
+    return measure.divider_timing(ck, fb, release, n)
+
+
+def fit_divider(corner, n, frequency):
+    """divn_fit parameters: clock-to-output delay, and latency after rstb.
+
+    The behavioural divider is run once with the fitted parameters, and must
+    give the transistor divider's latency and ratio.
+    """
+    timing = divider_run(corner, "fit_divider", n, frequency)
+    if not 1 <= timing.latency <= n:
+        raise spice.SpiceError(f"the divider's latency of {timing.latency} cycles lies outside 1 to {n}")
+
+    # d_fdiv with two high cycles gives its first edge n + 5 - count edges after release
+    params = {"beh_fit_div_delay": timing.delay, "beh_fit_n": n,
+              "beh_fit_count": (n + 5 - timing.latency) % n}
+    check = divider_run(corner, "fit_divider_check", n, frequency, "divn_fit", params)
+    if check.latency != timing.latency:
+        raise spice.SpiceError(f"the fitted divider starts after {check.latency} cycles, "
+                               f"the transistor divider after {timing.latency}")
+    return params

@@ -56,13 +56,15 @@ def netlist_lines(work, corner=None, behavioural=()):
     return lines
 
 
-def sources(n, band, code, release, ref_delay=0.0, psel=1, release_delay=40e-12, ic=None,
+def sources(n, band, code, release, ref_delay=0.0, psel=1, release_delay=250e-12, ic=None,
             rstb_release=None, preset=True):
     """Supply, reference, static controls and the release of the loop.
 
     pfdrst, preset and rstb change together release_delay after the
     reference edge at release, as the sequencer's flip-flops release them;
-    a release of None holds the loop open.
+    a release of None holds the loop open. The default delay keeps the
+    release clear of the 30 to 40 ps after a reference edge in which that
+    edge can still set the detector's UP latch.
     psel selects the preset that vi holds until then (0 lo, 1 mid, 2 hi).
     An in-lock start passes preset=False with vi in ic, and may release
     rstb earlier, at rstb_release, so that the divider runs before the
@@ -113,30 +115,64 @@ def sources(n, band, code, release, ref_delay=0.0, psel=1, release_delay=40e-12,
     return lines
 
 
+def _parse_state(log):
+    state = {}
+    for line in log.splitlines():
+        match = re.match(r"^([\w.]+)\s*=\s*([-+0-9.eE]+)$", line.strip())
+        if match and "#" not in match.group(1):
+            state[match.group(1)] = float(match.group(2))
+    return state
+
+
+def _last_row(path, stop):
+    """Every vector's last value in a wrdata file of all vectors.
+
+    Such a file repeats time before each vector, so it is read here rather
+    than by waves.read, which refuses repeated names.
+    """
+    lines = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or len(lines[-1]) != len(lines[0]):
+        raise spice.SpiceError(f"{path}: no complete row under the header")
+    try:
+        row = [float(field) for field in lines[-1]]
+    except ValueError as error:
+        raise spice.SpiceError(f"{path}: {error}") from error
+    if row[0] < stop * (1 - 1e-6):
+        raise spice.SpiceError(f"{path}: the run ended early, at {row[0]:.6g} s")
+    return {name: value for name, value in zip(lines[0], row) if name != "time" and "#" not in name}
+
+
 def operating_point(folder, lines):
-    """Node voltages of the analog blocks at DC, for a transient's .ic.
+    """Node voltages of the analog blocks at rest, for a transient's .ic.
 
     The whole loop has no operating point that the solver finds from rest
     (TSPC nodes float while the clock is low, and the ring and converter sit
     at their trip points). Loop decks therefore start with uic from the DC
     state of bias, pumps, filter and regulator, computed with the other
-    blocks stubbed, and every digital node at zero.
+    blocks stubbed, and every digital node at zero. Where the solver finds
+    no DC solution (ff at -40 C), the supply is ramped over 100 ns and the
+    state 400 ns later is taken instead, as a power-on would reach it.
     """
     folder = pathlib.Path(folder)
     deck = "\n".join(["puttick operating point", *lines, ".options itl1=1000", ".control", "op",
-                      "print all",
-                      ".endc", ".end", ""])
-    log = spice.run(deck, folder, "op")
-    state = {}
-    for line in log.splitlines():
-        match = re.match(r"^(xpll\.[\w.]+)\s*=\s*([-+0-9.eE]+)$", line.strip())
-        if match and "#" not in match.group(1):
-            state[match.group(1)] = float(match.group(2))
-    if not any(name.startswith("xpll.xbias.") for name in state):
-        raise spice.SpiceError(f"{folder}: the operating point printed no bias node")
-    return {name: value for name, value in state.items()
-            if not name.startswith(tuple(f"xpll.x{key}." for key in ("pfd", "ring", "r2c", "div",
-                                                                     "presc", "obuf")))}
+                      "print all", ".endc", ".end", ""])
+    try:
+        state = _parse_state(spice.run(deck, folder, "op"))
+    except spice.SpiceError as error:
+        print(f"{folder}: {error}; ramping the supply instead", flush=True)
+        ramped = [line.replace("Vsupply vdd 0 {vdd}", "Vsupply vdd 0 pwl(0 0 100n {vdd})") for line in lines]
+        deck = "\n".join(["puttick power-on", *ramped, ".control", "set wr_singlescale", "set wr_vecnames",
+                          "tran 1n 400n 380n uic", "wrdata state.dat all", ".endc", ".end", ""])
+        spice.run(deck, folder, "ramp", expect=["state.dat"])
+        state = _last_row(folder / "state.dat", 400e-9)
+    if "xpll.vcm" not in state:
+        raise spice.SpiceError(f"{folder}: the operating point holds no vcm")
+
+    # Keep every node but the stubs' own, supplies and controls included: a
+    # capacitor to a node left out would start charged to that node's
+    # voltage once the node's source sets it.
+    stubbed = tuple(f"xpll.x{key}." for key in ("pfd", "ring", "r2c", "div", "presc", "obuf"))
+    return {name: value for name, value in state.items() if not name.startswith(stubbed)}
 
 
 def control(tstop, tmax, wave_file, probes=PROBES, tstart=0.0):

@@ -243,3 +243,78 @@ def band_overlap(bands):
     narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
     pct = [float(value) for value in shared / narrower * 100]
     return Overlap(min(pct), float(low.min()), float(high.max()), pct)
+
+
+def settled_index(errors, limit):
+    """First index from which every |error| stays below limit, or None."""
+    errors = np.abs(np.asarray(errors, dtype=float))
+    if errors.ndim != 1 or errors.size == 0:
+        raise MeasureError("no phase errors to judge")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error is not finite")
+    outside = np.flatnonzero(errors >= limit)
+    if outside.size == 0:
+        return 0
+    index = int(outside[-1]) + 1
+    return index if index < errors.size else None
+
+
+def divider_timing(t_ck_edges, t_fb_edges, release, n):
+    """Clock-to-output delay and latency of a divider after its release.
+
+    The latency counts the clock's rising edges after release up to and
+    including the one that the first feedback edge follows. Raises
+    MeasureError unless the next feedback period holds exactly n edges.
+    """
+    ck = _edges("clock", t_ck_edges, 2)
+    fb = _edges("feedback", t_fb_edges, 1)
+    fb = fb[fb > release]
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} feedback edges after release, 2 needed")
+    ratio = int(np.sum((ck > fb[0]) & (ck <= fb[1])))
+    if ratio != n:
+        raise MeasureError(f"the divider counts {ratio} cycles, not {n}")
+    before = ck[(ck > release) & (ck < fb[0])]
+    if before.size == 0:
+        raise MeasureError("no clock edge between release and the first feedback edge")
+    return Divider(float(fb[0] - before[-1]), int(before.size))
+
+
+class Divider(NamedTuple):
+    delay: float
+    latency: int
+
+
+def zero_crossing(x, y):
+    """x at which a least-squares line through (x, y) crosses zero, and its slope."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MeasureError(f"points do not pair up: {x.shape} and {y.shape}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a point is not finite")
+    slope, offset = np.polyfit(x, y, 1)
+    if abs(slope) * np.ptp(x) <= 1e-9 * np.max(np.abs(y)):
+        raise MeasureError("the line is flat, so it has no zero")
+    return float(-offset / slope), float(slope)
+
+
+def quadratic_root(x, y, target, near):
+    """x at which a quadratic through (x, y) reaches target, the root nearest near.
+
+    Only roots within the span of x widened by its own width are returned.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 3:
+        raise MeasureError(f"a quadratic needs three points or more, not {x.shape} and {y.shape}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a point is not finite")
+    fit = np.polyfit(x, y, 2)
+    fit[-1] -= target
+    width = x.max() - x.min()
+    roots = [root.real for root in np.roots(fit)
+             if abs(root.imag) < 1e-9 * max(width, 1e-30) and x.min() - width <= root.real <= x.max() + width]
+    if not roots:
+        raise MeasureError(f"no point within reach gives {target:.6g}")
+    return float(min(roots, key=lambda root: abs(root - near)))

@@ -1,7 +1,6 @@
 """Simulator speed on the ring alone"""
 
 import argparse
-import pathlib
 import re
 import resource
 
@@ -24,8 +23,8 @@ def rusage_value(log, label):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--band", type=int, default=8)
-    parser.add_argument("--vreg", type=float, default=0.4375)
+    parser.add_argument("--band", type=int, default=10)
+    parser.add_argument("--vreg", type=float, default=0.45)
     parser.add_argument("--tstop", type=float, default=20e-9)
     parser.add_argument("--tmax", type=float, default=5e-12)
     args = parser.parse_args()

@@ -23,8 +23,8 @@ at 1 mA is now 26 and ``vreg`` is 0.458 V with a 450 Ohm load.
 
 Still open
 ----------
-Below about 0.5 mA at ff, 125 C and 0.665 V the regulator still loses control
-(0.645 V with a 10 kOhm load). The fix moved ``out`` up, which cost gain at
-ss and heavy load (see the note on the slow corner). A drive stage that the
-first stage can switch fully off, such as a PMOS from ``vdd`` feeding
-``Nmirror`` through an NMOS mirror, removes the floor and is the next change.
+Below about 0.5 mA at ff, 125 C and 0.665 V the regulator still lost control
+(0.645 V with a 10 kOhm load). This drive stage has since been replaced by a
+PMOS from ``vdd`` feeding the pass mirror through an NMOS mirror, which the
+first stage can switch fully off, and ``Rsrc`` was removed with it (see the
+note on regulation lost with the ring as load).

@@ -18,3 +18,8 @@ Fix
 ---
 The load is ``pmos_slvt`` with four fins at ``l=42n``. The mirror node now
 sits at 0.41 V at tt and 0.38 V at ss, and the first stage gains 10 to 35.
+
+With the PMOS drive stage the pairs' drains must also stay out of triode
+with 0.55 V on ``vi`` at ss, where the tail of that pair rises to 0.34 V.
+The load is therefore 16 fins at 0.63 uA per fin, which puts the mirror node
+at 0.49 V at tt and ss (schematic, ``.op``).

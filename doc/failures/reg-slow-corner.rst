@@ -20,3 +20,10 @@ Fix
 None yet. At the bench's 3 mA stand-in the bandwidth at ss is 101 MHz. The
 drive stage named in the note on light-load regulation lets ``out`` stay
 centred at every corner. It is proposed and has not been simulated.
+
+With the PMOS drive stage and the ring as the load at ss (schematic, 2 ps
+transient, bands 0, 8 and 15), ``vreg`` is 0.499 V with ``vi`` at 0.55 V at
+2.4 to 2.5 mA, and 0.452 V with ``vi`` at 0.45 V. The bench's ``.ac`` with
+the band-8 stand-in gives 133 MHz at ss. The open items at ss are now the low
+end of ``vi`` and the loop gain of about 20 (see the note on regulation lost
+with the ring as load).

@@ -1,0 +1,74 @@
+Simulator speed
+===============
+
+The loop benches are bound by the cost of evaluating the BSIM-CMG model, which
+ngspice loads through OSDI. Every device is evaluated at every time point and
+every Newton iteration, whether it switches or not, so the cost of a run is
+close to devices x time points x iterations x the cost of one evaluation.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Devices
+     - Time points
+     - Iterations
+     - CPU
+     - One evaluation
+     - Simulated ns per CPU s
+   * - Ring alone at 4.05 GHz, band 10, vreg 0.45 V, 20 ns, 5 ps step
+       (``make speed``, tt, transistors)
+     - 68
+     - 4,008
+     - 16,019
+     - 11.9 s
+     - 10.6 us
+     - 1.68
+   * - Whole loop held open, 12 ns, 5 ps step (tt, transistors)
+     - 479
+     - 3,125
+     - 12,984
+     - 88 s
+     - 14 us
+     - 0.14
+   * - settle's closed loop with the ring and dividers fitted, 650 ns, 3 ps
+       step (tt; 275 transistors and behavioural ring and dividers)
+     - 275
+     - 231,831
+     - 732,342
+     - 2,427 s
+     - 11 us
+     - 0.27
+
+The first row is the ring alone driven from an ideal ``vreg``, which
+``scripts/sim_speed.py`` runs and reports. The other two were read from
+ngspice's own accounting (``rusage``) in the logs of a development run of the
+settle bench, before the converter's dummy load was fixed, which is why that
+run took a 3 ps step.
+
+Consequences
+------------
+
+The settle bench must run about 600 ns after the loop closes, because the
+integral path's zero sits near 1 MHz and a start in a band 3 % off target
+leaves a phase excursion of about 1 ns that decays with a time constant of
+roughly 200 ns. With every block as transistors that is 600 ns / 0.14 ns per
+CPU second, or about 70 minutes at each corner, which is over the 30 minutes
+that a corner may take. settle therefore runs the ring and both counters as
+behavioural models fitted at its own corner (Architecture, Benches):
+
+* the ring's frequency is a quadratic and its supply current a line in
+  ``vreg``, both fitted to three transistor runs of the ring with its
+  converter at the chosen band;
+* the divider's clock-to-output delay and its latency after ``rstb`` are
+  taken from a transistor run of ``divn``;
+* the prescaler, which the loop does not use, counts by 8.
+
+The band and the pump code come from transistor runs of bias, filter,
+regulator, ring and converter held open at the presets, as the sequencer's
+band search and gain calibration would set them. The inlock bench carries the
+evidence on transistors alone: ten reference cycles with every block as
+transistors, at a 1 ps step, about 50 ns a run.

@@ -1,0 +1,74 @@
+"""Band search and gain calibration"""
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import calibrate  # noqa: E402
+import spice  # noqa: E402
+
+
+class Oscillator:
+    """Bands 7 % apart, with a gain of kv Hz per volt of vreg."""
+
+    def __init__(self, f0=2.0e9, step=1.07, kv=20e9):
+        self.f0, self.step, self.kv = f0, step, kv
+        self.asked = []
+
+    def frequency(self, band, psel, code=16):
+        self.asked.append((band, psel))
+        vreg = calibrate.G_I * calibrate.PRESET_SPAN / 2 * (psel - 1)
+        return self.f0 * self.step ** band + self.kv * vreg
+
+
+def quiet(text):
+    pass
+
+
+def test_band_search_picks_the_nearest_band():
+    oscillator = Oscillator()
+    band, seen = calibrate.band_search(oscillator, 4.0e9, log=quiet)
+    expected = min(range(16), key=lambda code: abs(2.0e9 * 1.07 ** code - 4.0e9))
+    assert band == expected == 10
+    assert all(psel == 1 for _, psel in oscillator.asked)
+
+
+def test_band_search_nearest_on_either_side():
+    # Target just above band 9 and just below band 10, in both orders
+    low = Oscillator(f0=4.0e9 / 1.07 ** 9 * 0.999)
+    assert calibrate.band_search(low, 4.0e9, log=quiet)[0] == 9
+    high = Oscillator(f0=4.0e9 / 1.07 ** 10 * 1.001)
+    assert calibrate.band_search(high, 4.0e9, log=quiet)[0] == 10
+
+
+def test_band_search_at_the_range_ends():
+    assert calibrate.band_search(Oscillator(f0=5e9), 4.0e9, log=quiet)[0] == 0
+    assert calibrate.band_search(Oscillator(f0=1e9), 4.0e9, log=quiet)[0] == 15
+
+
+def test_gain_code_known_answer():
+    oscillator = Oscillator(kv=20e9)
+    code, kv, low, high = calibrate.gain_code(oscillator, 10, log=quiet)
+    assert kv == pytest.approx(20e9, rel=1e-9)
+    ideal = 2 * math.pi * calibrate.FC * calibrate.N / (20e9 * calibrate.G_P * calibrate.UNIT_IR)
+    assert code == round(ideal) == 8
+    assert high > low
+
+
+def test_gain_code_halves_with_twice_the_gain():
+    code_low, _, _, _ = calibrate.gain_code(Oscillator(kv=10e9), 10, log=quiet)
+    code_high, _, _, _ = calibrate.gain_code(Oscillator(kv=20e9), 10, log=quiet)
+    assert code_low == 2 * code_high
+
+
+def test_gain_code_clamps_to_the_code_range():
+    assert calibrate.gain_code(Oscillator(kv=1e9), 10, log=quiet)[0] == 31
+    assert calibrate.gain_code(Oscillator(kv=1e12), 10, log=quiet)[0] == 1
+
+
+def test_gain_code_refuses_a_falling_gain():
+    with pytest.raises(spice.SpiceError, match="not positive"):
+        calibrate.gain_code(Oscillator(kv=-20e9), 10, log=quiet)
