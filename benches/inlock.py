@@ -74,11 +74,8 @@ def main():
     parser.add_argument("--behavioural", default="", help="development only: blocks to model")
     args = parser.parse_args()
 
-    behavioural = tuple(filter(None, args.behavioural.split(",")))
-    if behavioural == ("all",):
-        behavioural = tuple(loopdeck.CELLS)
-    work = calibrate.spice.ROOT / "build" / "work" / "inlock" / args.corner if args.corner else None
-    corner = calibrate.Corner(args.corner, behavioural, work)
+    corner = calibrate.open_corner("inlock", args.corner, args.behavioural)
+    behavioural = corner.behavioural
     vdd = corner.vdd
 
     # Calibrate, and find the lock point

@@ -1,7 +1,6 @@
 """Closed loop from preset codes to lock"""
 
 import argparse
-import os
 import pathlib
 import sys
 
@@ -24,17 +23,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--behavioural", default="", help="development only: blocks to model")
-    parser.add_argument("--tstop", type=float, default=float(os.environ.get("SETTLE_TSTOP", 600e-9)))
-    parser.add_argument("--release-delay", type=float, default=400e-12)
+    parser.add_argument("--tstop", type=float, default=600e-9)
+    # Release 700 ps after the reference edge, so the first feedback edge is
+    # at least 200 ps late even when the divider's first counted edge comes a
+    # ring cycle after release and the band misses its target by 3.5 %
+    parser.add_argument("--release-delay", type=float, default=700e-12)
     parser.add_argument("--transistors", action="store_true",
                         help="run the ring and dividers as transistors too (about 40 min a corner)")
     args = parser.parse_args()
 
-    behavioural = tuple(filter(None, args.behavioural.split(",")))
-    if behavioural == ("all",):
-        behavioural = tuple(loopdeck.CELLS)
-    work = calibrate.spice.ROOT / "build" / "work" / "settle" / args.corner if args.corner else None
-    run = calibrate.Corner(args.corner, behavioural, work)
+    run = calibrate.open_corner("settle", args.corner, args.behavioural)
+    behavioural = run.behavioural
     vdd = run.vdd
 
     # Calibrate as the sequencer does

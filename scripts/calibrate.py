@@ -120,6 +120,19 @@ class Corner:
         return measure.frequency(t, data["v(xpll.ck)"], self.vdd / 2, t_start=6e-9)
 
 
+def open_corner(bench, corner, behavioural=""):
+    """The Corner of one bench: signoff's when corner is None, else the named one.
+
+    behavioural lists blocks to replace by their development models, with
+    commas, or "all"; it is a development aid that no row reads.
+    """
+    blocks = tuple(filter(None, behavioural.split(",")))
+    if blocks == ("all",):
+        blocks = tuple(loopdeck.CELLS)
+    work = spice.ROOT / "build" / "work" / bench / corner if corner else None
+    return Corner(corner, blocks, work)
+
+
 def band_search(corner, target=N * F_REF, log=print):
     """Binary search of the band at vpre_mid, then the nearer neighbour."""
     band = 0

@@ -41,6 +41,17 @@ def _trace(t, v):
     return t, v
 
 
+def _points(name, x, y, least):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < least:
+        raise MeasureError(f"{name} points do not pair up, or are fewer than {least}: "
+                           f"{x.shape} and {y.shape}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"a {name} point is not finite")
+    return x, y
+
+
 def _edges(name, values, least):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1:
@@ -204,12 +215,7 @@ def tuning_gain(v, f):
     The curvature is the largest departure of the slope between neighbouring
     points from that gain, in percent of the gain.
     """
-    v = np.asarray(v, dtype=float)
-    f = np.asarray(f, dtype=float)
-    if v.ndim != 1 or v.shape != f.shape or v.size < 2:
-        raise MeasureError(f"tuning points do not pair up: {v.shape} and {f.shape}")
-    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
-        raise MeasureError("a tuning point is not finite")
+    v, f = _points("tuning", v, f, 2)
     order = np.argsort(v)
     v = v[order]
     f = f[order]
@@ -287,12 +293,7 @@ class Divider(NamedTuple):
 
 def zero_crossing(x, y):
     """x at which a least-squares line through (x, y) crosses zero, and its slope."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
-        raise MeasureError(f"points do not pair up: {x.shape} and {y.shape}")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise MeasureError("a point is not finite")
+    x, y = _points("line", x, y, 2)
     slope, offset = np.polyfit(x, y, 1)
     if abs(slope) * np.ptp(x) <= 1e-9 * np.max(np.abs(y)):
         raise MeasureError("the line is flat, so it has no zero")
@@ -304,12 +305,7 @@ def quadratic_root(x, y, target, near):
 
     Only roots within the span of x widened by its own width are returned.
     """
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or x.size < 3:
-        raise MeasureError(f"a quadratic needs three points or more, not {x.shape} and {y.shape}")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise MeasureError("a point is not finite")
+    x, y = _points("quadratic", x, y, 3)
     fit = np.polyfit(x, y, 2)
     fit[-1] -= target
     width = x.max() - x.min()
