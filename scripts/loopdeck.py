@@ -158,8 +158,9 @@ def operating_point(folder, lines):
                       "print all", ".endc", ".end", ""])
     try:
         state = _parse_state(spice.run(deck, folder, "op"))
-    except spice.SpiceError as error:
-        print(f"{folder}: {error}; ramping the supply instead", flush=True)
+    except spice.SpiceError:
+        # Say it in the bench's own words: the failed DC run is not a failed result
+        print(f"{folder}: no DC solution, so the state after a supply ramp is used", flush=True)
         ramped = [line.replace("Vsupply vdd 0 {vdd}", "Vsupply vdd 0 pwl(0 0 100n {vdd})") for line in lines]
         deck = "\n".join(["puttick power-on", *ramped, ".control", "set wr_singlescale", "set wr_vecnames",
                           "tran 1n 400n 380n uic", "wrdata state.dat all", ".endc", ".end", ""])
