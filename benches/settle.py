@@ -23,7 +23,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--behavioural", default="", help="development only: blocks to model")
-    parser.add_argument("--tstop", type=float, default=600e-9)
+    # 320 ns after release: twice the slowest settling seen (160 ns at ff),
+    # and the last 10 reference cycles of it are judged
+    parser.add_argument("--tstop", type=float, default=320e-9)
     # Release 700 ps after the reference edge, so the first feedback edge is
     # at least 200 ps late even when the divider's first counted edge comes a
     # ring cycle after release and the band misses its target by 3.5 %

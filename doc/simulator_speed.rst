@@ -52,12 +52,16 @@ run took a 3 ps step.
 Consequences
 ------------
 
-The settle bench must run about 600 ns after the loop closes, because the
-integral path's zero sits near 1 MHz and a start in a band 3 % off target
-leaves a phase excursion of about 1 ns that decays with a time constant of
-roughly 200 ns. With every block as transistors that is 600 ns / 0.14 ns per
-CPU second, or about 70 minutes at each corner, which is over the 30 minutes
-that a corner may take. settle therefore runs the ring and both counters as
+The settle bench must run a few hundred ns after the loop closes. The first
+estimate was 600 ns, because the integral path's zero sits near 1 MHz and a
+start in a band 3 % off target leaves a phase excursion that decays with a
+time constant of roughly 200 ns. Runs of the settle bench with the fitted ring
+and dividers (``signoff sim signoff/puttick.toml settle``, schematic, 600 ns
+after release) came within 60 ps and stayed there 48 ns after release at tt,
+44 ns at ss and 160 ns at ff, so the bench now runs 320 ns after release,
+twice the slowest of them. With every block as transistors that is 320 ns /
+0.14 ns per CPU second, or about 38 minutes at each corner, which is over the
+30 minutes that a corner may take. settle therefore runs the ring and both counters as
 behavioural models fitted at its own corner (Architecture, Benches):
 
 * the ring's frequency is a quadratic and its supply current a line in
