@@ -1,6 +1,5 @@
 """Ten reference cycles in lock on transistors"""
 
-import argparse
 import concurrent.futures
 import pathlib
 import sys
@@ -69,9 +68,7 @@ def static_offset(corner, code, vi_lock):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="corner when run outside signoff")
-    parser.add_argument("--behavioural", default="", help="development only: blocks to model")
+    parser = calibrate.loop_parser(__doc__)
     args = parser.parse_args()
 
     corner = calibrate.open_corner("inlock", args.corner, args.behavioural)
@@ -79,8 +76,7 @@ def main():
     vdd = corner.vdd
 
     # Calibrate, and find the lock point
-    band, seen = calibrate.band_search(corner, log=log)
-    code, kv, low, high = calibrate.gain_code(corner, band, log=log)
+    band, seen, code, kv, low, high = calibrate.sequence(corner, log=log)
     vi_lock = lock_voltage(corner, band, (low, seen[band], high), N / T_REF)
     log(f"vi in lock {vi_lock:.4f} V")
     offset = 0.0 if "pfd" in behavioural else static_offset(corner, code, vi_lock)

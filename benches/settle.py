@@ -1,6 +1,5 @@
 """Closed loop from preset codes to lock"""
 
-import argparse
 import pathlib
 import sys
 
@@ -20,9 +19,7 @@ def log(text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="corner when run outside signoff")
-    parser.add_argument("--behavioural", default="", help="development only: blocks to model")
+    parser = calibrate.loop_parser(__doc__)
     # 320 ns after release: twice the slowest settling seen (160 ns at ff),
     # and the last 10 reference cycles of it are judged
     parser.add_argument("--tstop", type=float, default=320e-9)
@@ -39,8 +36,7 @@ def main():
     vdd = run.vdd
 
     # Calibrate as the sequencer does
-    band, _ = calibrate.band_search(run, log=log)
-    code, kv, _, _ = calibrate.gain_code(run, band, log=log)
+    band, _, code, kv, _, _ = calibrate.sequence(run, log=log)
 
     # Fit the ring and divider, because the whole loop on transistors takes
     # longer than 30 minutes a corner (Simulator speed, Consequences)

@@ -1,5 +1,6 @@
 """Band search and gain calibration on the transistor loop"""
 
+import argparse
 import concurrent.futures
 import math
 import os
@@ -120,6 +121,14 @@ class Corner:
         return measure.frequency(t, data["v(xpll.ck)"], self.vdd / 2, t_start=6e-9)
 
 
+def loop_parser(description):
+    """Arguments that every loop bench takes when run outside signoff."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", help="corner when run outside signoff")
+    parser.add_argument("--behavioural", default="", help="development only: blocks to model")
+    return parser
+
+
 def open_corner(bench, corner, behavioural=""):
     """The Corner of one bench: signoff's when corner is None, else the named one.
 
@@ -131,6 +140,17 @@ def open_corner(bench, corner, behavioural=""):
         blocks = tuple(loopdeck.CELLS)
     work = spice.ROOT / "build" / "work" / bench / corner if corner else None
     return Corner(corner, blocks, work)
+
+
+def sequence(corner, log=print):
+    """Band search, then gain calibration in the band found, as the sequencer runs them.
+
+    Returns the band, the frequencies seen at vpre_mid by band, the pump
+    code, Kv and the frequencies at the low and high presets.
+    """
+    band, seen = band_search(corner, log=log)
+    code, kv, low, high = gain_code(corner, band, log=log)
+    return band, seen, code, kv, low, high
 
 
 def band_search(corner, target=N * F_REF, log=print):

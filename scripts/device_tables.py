@@ -246,15 +246,20 @@ def build(corner):
     print(f"{corner}: op-point Id within {100 * worst['drain current']:.2f} % of the terminal "
           f"current, swept gm within {100 * worst['gm']:.2f} % of the model's, "
           f"op-point Cgg within {100 * worst_cgg:.2f} % of AC", flush=True)
-    TABLES.mkdir(parents=True, exist_ok=True)
-    path = TABLES / f"gmid_{corner}.csv"
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=FIELDS)
-        writer.writeheader()
-        for row in table:
-            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
-                             for key, value in row.items()})
+    path = write_csv(TABLES / f"gmid_{corner}.csv", FIELDS, table, 6)
     print(f"{corner}: wrote {path} ({len(table)} points)", flush=True)
+    return path
+
+
+def write_csv(path, fields, rows, digits):
+    """Write rows of a table, floats to the given significant digits."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.{digits}g}" if isinstance(value, float) else value)
+                             for key, value in row.items()})
     return path
 
 

@@ -198,17 +198,10 @@ def build(corners):
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise
-    TABLES.mkdir(parents=True, exist_ok=True)
     for corner in corners:
         rows = [row for (c, _, _), part in results.items() if c == corner for row in part]
         rows.sort(key=lambda row: (FLAVOURS.index(row["flavour"]), row["load"] != "fo4", row["supply"]))
-        path = TABLES / f"inv_delay_{corner}.csv"
-        with open(path, "w", newline="") as handle:
-            writer = csv.DictWriter(handle, fieldnames=FIELDS)
-            writer.writeheader()
-            for row in rows:
-                writer.writerow({key: (f"{value:.5g}" if isinstance(value, float) else value)
-                                 for key, value in row.items()})
+        path = device_tables.write_csv(TABLES / f"inv_delay_{corner}.csv", FIELDS, rows, 5)
         print(f"{corner}: wrote {path}", flush=True)
 
 
