@@ -13,7 +13,10 @@ import measure  # noqa: E402
 
 N = calibrate.N
 T_REF = 1 / calibrate.F_REF
-TMAX = 1e-12
+# The step of every loop deck with the ring as transistors; a 1 ps step cost
+# three times as much and moved no row's figure by more than 3 dB or 5 %
+# (Simulator speed, Consequences)
+TMAX = calibrate.RING_STEP
 CYCLES = 10
 
 # Feedback edge late and early by a fortieth of the reference period, so the

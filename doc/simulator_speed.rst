@@ -75,4 +75,13 @@ The band and the pump code come from transistor runs of bias, filter,
 regulator, ring and converter held open at the presets, as the sequencer's
 band search and gain calibration would set them. The inlock bench carries the
 evidence on transistors alone: ten reference cycles with every block as
-transistors, at a 1 ps step, about 50 ns a run.
+transistors, about 50 ns a run, at the 3 ps step of every loop deck whose ring
+runs as transistors. At a 1 ps step each of its three 50 ns runs took about
+1550 CPU seconds (CI run of the schematic, all three corners), which made CI
+take 58 minutes. At 3 ps the whole bench took 29 CPU minutes at tt
+(``signoff sim signoff/puttick.toml inlock --corner tt``, schematic), and its
+figures moved by little against the 1 ps run of the same corner: static offset
+-7.18 against -6.98 ps, corrections 0.188 and 0.178 against 0.184 and
+0.177 mV, spur -55.3 against -57.8 dBc, power 1.6967 against 1.6958 mW, count
+error 0 in both. The largest phase error over the ten cycles, which no row
+reads, moved most: 17.7 against 21.8 ps.

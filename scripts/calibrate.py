@@ -94,6 +94,10 @@ class Corner:
                 # (design failure "Loop decks stall on the time step").
                 if attempt or "Timestep too small" not in str(error):
                     raise
+                # Keep the stalled attempt's log beside the retry's
+                log = folder / "run.log"
+                if log.exists():
+                    log.rename(folder / "run.stalled.log")
                 print(f"{name}: the step stalled, running again with a smaller maximum step", flush=True)
         return waves.read(folder / "waves.dat", tstop, [probe for probe in probes])
 

@@ -28,3 +28,10 @@ corner with a 5 ps step, as the divider and prescaler benches also found, so
 the loop decks use a maximum step of 3 ps wherever the ring runs as
 transistors, and a loop deck that stalls is run once more at 3 ps. A second
 stall fails the bench.
+
+The fitted loop of the settle bench (ring and dividers behavioural, the rest
+transistors) stalls the same way at ff: in the CI run of the schematic at a
+5 ps step it stopped 8 ns after release (time 56.667 ns, step 6.25e-24 s,
+"cause unrecorded"), and ran through at 3 ps. The cause is not found yet. A
+retry now keeps the stalled attempt's log as ``run.stalled.log`` beside the
+retry's, and the stall costs the ff corner about a quarter of its settle time.
