@@ -23,15 +23,67 @@ kit's predictive BSIM-CMG models.
 
 ## Results
 
-RESULTS_TABLE
+Figures from one CI run of `signoff run signoff/puttick.toml` on the
+schematic netlists (CI of commit b62de5e, 48 minutes on 8 cores), worst over the tt, ss and ff corners unless a
+corner is named; the `osc` rows also run at -40, 25 and 125 C at each corner.
+
+| Row | Limit | Worst | Where | Run | Source |
+|---|---|---|---|---|---|
+| range_low: lowest frequency reached | at most 2.5 GHz | 2.127 GHz | ff, 125 C | osc | transistors: ring, regulator, converter, bias |
+| range_high: highest frequency reached | at least 4.5 GHz | 5.684 GHz | ss, 125 C | osc | transistors: ring, regulator, converter, bias |
+| band_overlap: smallest overlap of adjacent bands | at least 10 % | 82.8 % | ss, 125 C | osc | transistors: ring, regulator, converter, bias |
+| lock_typical: phase error over the last 10 reference cycles | at most 60 ps | 13.0 ps | tt | settle | transistors, ring and dividers fitted |
+| lock_corners: the same at every corner | at most 60 ps | 34.2 ps | ff (tt 13.0, ss 11.8) | settle | transistors, ring and dividers fitted |
+| settle_start: phase error at the first feedback edge | at least 200 ps | 530 ps | tt | settle | transistors, ring and dividers fitted |
+| inlock_count: cycles per feedback cycle minus N | at most 0 | 0 | all | inlock | transistors |
+| inlock_correction_up: vi moved by a late edge | at least 0.1 mV | 0.188 mV | tt | inlock | transistors |
+| inlock_correction_down: vi moved by an early edge | at least 0.1 mV | 0.178 mV | tt | inlock | transistors |
+| ref_spur: reference spur at 4.0 GHz | at most -35 dBc | -55.0 dBc | ff | inlock | transistors |
+| power: supply power at 4.0 GHz | at most 14 mW (stretch 8) | 1.70 mW | tt | inlock | transistors |
+| prescaler_ratio | 8 | 8 | all | presc | transistors |
+| divider_ratios: ratios 10 to 18 missed | at most 0 | 0 | all | div | transistors |
+| regulator_bandwidth | at least 80 MHz | 133 MHz | ss | reg | transistors |
+| psr_stretch: supply rejection at 10 MHz | at least 20 dB | 37.4 dB | ss | reg | transistors |
+| ring_start: start from the latched state, supply ramped | at most 5 ns | 0.96 ns | ss, 125 C | osc | transistors |
+| ring_latch: start from the latched state, supply held | at most 5 ns | 0.20 ns | ss, 25 C | osc | transistors |
+| presc_recover: input cycles to leave the worst invalid state | at most 8 | 5 | all | presc | transistors |
+| pfd_inphase: wrong inphase readings | at most 0 | 0 | all | pfd | transistors |
+| pfd_reset_up / pfd_reset_down: pump gate with rst held | at most 35 mV | 0.056 mV | ss | pfd | transistors |
+
+Not met yet, because the parts that make them are not built yet: the loop's
+bandwidth and phase margin, jitter, static phase error, cold start, the
+monitor, the model's agreement with the transistors, the logic's rows and the
+flow's rows. `signoff/pending` lists each with its reason.
 
 Every figure above comes from a run that CI makes, `signoff run
 signoff/puttick.toml`, at the corner named. "Transistors" means the
 schematic netlists of the cells in ngspice 45 with the kit's BSIM-CMG models;
 "fitted" means that the ring and dividers were behavioural models fitted at
-that corner to their own transistor runs (see Simulator speed below). The rows
+that corner to their own transistor runs, because the whole loop on
+transistors would take over 30 minutes a corner (doc/simulator_speed.rst). The rows
 that are not met yet, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
+
+Plots: `doc/lock_transient.png` is the phase error and control voltages of
+the settle bench at tt in that CI run (transistors, ring and dividers fitted),
+drawn by `scripts/plot_lock.py`; `doc/tuning_tt.png` is the tuning curve of
+every band at tt, 25 C, from `make osc-plot` (osc bench, transistors: ring,
+regulator, converter and bias).
+
+Known weaknesses, read from the same run:
+
+* Each band spans 50 % or more of its frequency over the integral path's
+  range (0.3 to 0.55 V), against the 14 % that the plan needs, because Kv at
+  4 GHz is 15 to 25 GHz/V (osc, every corner and temperature), near the 5*f
+  per volt of a regulated ring. Band steps are 4.4 to 10.5 %. So the
+  oscillator reaches 0.77 to 8.65 GHz over all bands and corners, and noise
+  on `vi` moves the frequency more than a narrower band would let it; the
+  noise model will weigh this.
+* At ff the loop overshoots after the frequency settles: from 654 ps late the
+  phase error swings to about 170 ps early and decays with a time constant of
+  about 100 ns, so its last 10 cycles still read 34 ps at 320 ns.
+* The fitted loop stalls on the time step at ff with a 5 ps step and is run
+  again at 3 ps (doc/failures/loop-timestep-stall.rst); the cause is not found.
 
 ## Using it
 
