@@ -45,13 +45,13 @@ class Corner:
         self.vreg = {}
         self.vi = {}
 
-    def deck(self, name, source_lines, tstop, tmax, probes=loopdeck.PROBES, tstart=0.0, ic=None,
-             behavioural=None):
-        """A loop deck that starts from the analog blocks' operating point.
+    def start(self, name, source_lines, ic=None, behavioural=None):
+        """The lines of a loop deck that starts from the analog blocks' operating point.
 
         Nodes in ic are held at their values through 1 kOhm for the operating
         point alone, so that every node around them (the pumps' internal
-        nodes beside vx, say) starts settled, and then start there.
+        nodes beside vx, say) starts settled, and then start there. The
+        transient's control lines are left for the caller.
         """
         behavioural = self.behavioural if behavioural is None else behavioural
         folder = self.work / name
@@ -78,20 +78,21 @@ class Corner:
         lines += params
         lines += source_lines
         lines += [f".ic v({node})={value:.9g}" for node, value in sorted(state.items())]
-        lines += loopdeck.control(tstop, tmax, "waves.dat", probes, tstart)
-        return folder, "\n".join(lines) + "\n"
+        return folder, lines
 
     def simulate(self, name, source_lines, tstop, tmax, probes=loopdeck.PROBES, tstart=0.0,
                  ic=None, behavioural=None, timeout=3 * 3600):
+        folder, lines = self.start(name, source_lines, ic, behavioural)
         for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
-            folder, deck = self.deck(name, source_lines, tstop, step, probes, tstart, ic, behavioural)
+            deck = "\n".join(lines + loopdeck.control(tstop, step, "waves.dat", probes, tstart)) + "\n"
             try:
                 spice.run(deck, folder, "run", timeout=timeout, expect=["waves.dat"])
                 break
             except spice.SpiceError as error:
                 # Retry once with a smaller step, because ngspice's step
                 # control can stall at an isolated point of these decks
-                # (design failure "Loop decks stall on the time step").
+                # (design failure "Loop decks stall on the time step"). The
+                # start state does not depend on the step, so it is kept.
                 if attempt or "Timestep too small" not in str(error):
                     raise
                 # Keep the stalled attempt's log beside the retry's
