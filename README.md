@@ -24,7 +24,7 @@ kit's predictive BSIM-CMG models.
 ## Results
 
 Figures from one CI run of `signoff run signoff/puttick.toml` on the
-schematic netlists (CI of commit b62de5e, 48 minutes on 8 cores), worst over the tt, ss and ff corners unless a
+schematic netlists (CI of commit b62de5e, 48 minutes on 8 cores; the CI run of the next code commit, 40 minutes, gave the same values.csv to the last digit), worst over the tt, ss and ff corners unless a
 corner is named; the `osc` rows also run at -40, 25 and 125 C at each corner.
 
 | Row | Limit | Worst | Where | Run | Source |
