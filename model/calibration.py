@@ -1,0 +1,101 @@
+"""Sequencer arithmetic, as the logic computes it"""
+
+import math
+
+F_REF = 250e6
+
+# Loop targets (Architecture, Loop)
+FC = 4.8e6
+GAIN_RATIO = 1.0  # gI / gP, a ratio of matched pairs in the regulator
+SPAN_RATIO = 20  # preset span over one code unit of Ip times R
+
+# Counting windows in reference cycles
+SEARCH_WINDOW = 16
+GAIN_WINDOW = 32
+SETTLE_CYCLES = 8
+
+# Code range of both pumps
+CODE_MIN = 1
+CODE_MAX = 31
+
+# K0 in sixteenths, as the logic holds it
+K0 = 2 * math.pi * FC * GAIN_WINDOW * SPAN_RATIO * GAIN_RATIO / F_REF
+K0_X16 = round(16 * K0)
+
+# Failure codes
+FAIL_NONE = 0
+FAIL_ABOVE = 1
+FAIL_BELOW = 2
+FAIL_CLAMP = 3
+FAIL_NO_LOCK = 4
+
+
+def pump_code(n, count_lo, count_hi):
+    """Pump code from the two preset counts: round(K0 * N / span), clamped.
+
+    Returns the code and whether it clamped. A span of zero or less clamps
+    to the top code.
+    """
+    span = count_hi - count_lo
+    if span <= 0:
+        return CODE_MAX, True
+    code = (2 * K0_X16 * n + 16 * span) // (32 * span)
+    if code < CODE_MIN:
+        return CODE_MIN, True
+    if code > CODE_MAX:
+        return CODE_MAX, True
+    return code, False
+
+
+def band_search(count_mid, n):
+    """Band whose count at vpre_mid lies nearest to SEARCH_WINDOW * N.
+
+    count_mid(band) returns the ring cycles counted over SEARCH_WINDOW
+    reference cycles. A binary search sets the bits from the top, keeping
+    a bit while the count stays at or below the target, and then the
+    nearer of the band found and the one above wins (ties go to the lower
+    band). Returns the band and the list of bands counted, in order.
+    """
+    target = SEARCH_WINDOW * n
+    counts = {}
+
+    def count(band):
+        if band not in counts:
+            counts[band] = count_mid(band)
+        return counts[band]
+
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | 1 << bit
+        if count(trial) <= target:
+            band = trial
+    candidates = [band] + ([band + 1] if band < 15 else [])
+    best = min(candidates, key=lambda candidate: (abs(count(candidate) - target), candidate))
+    return best, list(counts)
+
+
+def gain_calibration(count_presets, band, n):
+    """Band and pump code after gain calibration.
+
+    count_presets(band) returns the counts over GAIN_WINDOW reference
+    cycles at vpre_lo and vpre_hi. Where GAIN_WINDOW * N lies outside them
+    the band moves one step toward it and is counted once more. Returns
+    the band, the code and a failure code.
+    """
+    target = GAIN_WINDOW * n
+    for attempt in range(2):
+        count_lo, count_hi = count_presets(band)
+        if count_lo <= target <= count_hi:
+            break
+        if target > count_hi:
+            if band == 15:
+                return band, CODE_MAX, FAIL_ABOVE
+            step = 1
+        else:
+            if band == 0:
+                return band, CODE_MIN, FAIL_BELOW
+            step = -1
+        if attempt == 0:
+            band += step
+    code, clamped = pump_code(n, count_lo, count_hi)
+    return band, code, FAIL_CLAMP if clamped else FAIL_NONE
