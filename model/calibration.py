@@ -18,6 +18,10 @@ SETTLE_CYCLES = 8
 CODE_MIN = 1
 CODE_MAX = 31
 
+# Monitor window and its loss-of-lock limit as a share of the target count
+MONITOR_WINDOW = 256
+MONITOR_LIMIT = 0.02
+
 # K0 in sixteenths, as the logic holds it
 K0 = 2 * math.pi * FC * GAIN_WINDOW * SPAN_RATIO * GAIN_RATIO / F_REF
 K0_X16 = round(16 * K0)
@@ -99,3 +103,8 @@ def gain_calibration(count_presets, band, n):
             band += step
     code, clamped = pump_code(n, count_lo, count_hi)
     return band, code, FAIL_CLAMP if clamped else FAIL_NONE
+
+
+def monitor_limit(n):
+    """Counts off target over one monitor window that set the loss-of-lock flag when exceeded."""
+    return round(MONITOR_LIMIT * MONITOR_WINDOW * n)

@@ -1,0 +1,99 @@
+"""Logic bench: cocotb on Icarus and Verilator around the loop model"""
+
+import argparse
+import os
+import pathlib
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+import runner  # noqa: E402
+
+# Figures, and how each is taken from one simulator's results
+FIGURES = {
+    "drift_detect_windows": lambda r: max(r["drift_up_windows"], r["drift_down_windows"]),
+    "false_flags": lambda r: r["quiet_high_flags"] + r["quiet_low_flags"],
+    "false_locks": lambda r: (r["false_lock_slow"] + r["false_lock_fast"]
+                              + r["false_lock_late"] + r["false_lock_early"]),
+    "deadref_detect_ns": lambda r: r["deadref_ns"],
+    "outofband_end_us": lambda r: max(r["outofband_above_us"], r["outofband_below_us"]),
+}
+
+RUNS = [
+    ("icarus", "puttick_logic", "test_logic", "logic"),
+    ("icarus", "freqmon", "test_freqmon", "freqmon"),
+    ("icarus", "puttick_logic", "test_reset", "reset"),
+    ("verilator", "puttick_logic", "test_logic", "logic"),
+    ("verilator", "freqmon", "test_freqmon", "freqmon"),
+]
+
+
+def summarize(results):
+    """Worst of the simulators for each figure, and the figures that could not be taken."""
+    figures = {}
+    missing = []
+    for name, take in FIGURES.items():
+        values = []
+        for simulator in runner.SIMULATORS:
+            try:
+                values.append(take(results[simulator]))
+            except KeyError:
+                missing.append(f"{name} on {simulator}")
+        if len(values) == len(runner.SIMULATORS):
+            figures[name] = max(values)
+    try:
+        figures["reset_unknown_outputs"] = results["icarus"]["reset_unknown_outputs"]
+    except KeyError:
+        missing.append("reset_unknown_outputs on icarus")
+    return figures, missing
+
+
+def progress(text):
+    print(f"[logic {time.strftime('%H:%M:%S')}] {text}", file=sys.stderr, flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", type=pathlib.Path,
+                        default=pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
+    args = parser.parse_args()
+    work = args.work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    results = {}
+    failed = []
+    built = {}
+    for simulator, toplevel, module, name in RUNS:
+        key = (simulator, toplevel)
+        start = time.time()
+        try:
+            if key not in built:
+                progress(f"building {toplevel} for {simulator}")
+                built[key] = runner.build(simulator, toplevel, work)[0]
+            progress(f"running {module} on {simulator}")
+            figures, tests, failures, log = runner.run(simulator, toplevel, module, work,
+                                                       runner=built[key], name=name)
+        except runner.SimulationError as error:
+            progress(f"error: {error}")
+            failed.append(f"{module} on {simulator}")
+            continue
+        progress(f"{module} on {simulator}: {tests - failures} of {tests} tests passed "
+                 f"in {time.time() - start:.0f} s (log in {log})")
+        if failures:
+            failed.append(f"{module} on {simulator}")
+        results.setdefault(simulator, {}).update(figures)
+
+    figures, missing = summarize(results)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}", flush=True)
+    failed += missing
+
+    if failed:
+        progress("failed: " + ", ".join(sorted(set(failed))))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,235 @@
+Logic
+=====
+
+The logic in ``rtl/`` calibrates the loop after reset, closes it, raises lock
+and then watches the output frequency and the reference. It is synthesisable
+SystemVerilog with three clocks. ``pclk`` is the system's bus clock and runs
+the register port, so status stays readable when the reference is lost.
+``ref_clk`` (the 250 MHz reference) runs the sequencer, the count windows and
+the lock detector. ``ck8`` (the prescaler's output, up to 625 MHz) runs the
+coarse ring-cycle counts and the reference watchdog. Each clock has its own
+reset synchroniser, which asserts asynchronously and releases on the second
+edge of its clock. Every signal that crosses between clocks goes through a
+two-flop synchroniser, a Gray count or a request and acknowledge handshake.
+
+The top is ``puttick_logic``. Note that ``ref`` is a keyword in
+SystemVerilog, so the reference input is called ``ref_clk``.
+
+.. table:: Ports of puttick_logic
+
+   ============== ====== ===== ========================================================
+   Port           Dir    Width Function
+   ============== ====== ===== ========================================================
+   pclk           in     1     Register clock
+   rst_n          in     1     Reset, low active, asynchronous
+   addr           in     4     Register address
+   wdata          in     16    Write data
+   we             in     1     Write strobe, taken on the rising edge of ``pclk``
+   rdata          out    16    Read data of ``addr``, combinational
+   ref_clk        in     1     Reference clock
+   ck8            in     1     Prescaler output (``presc`` port ``ck8``)
+   q              in     4     Prescaler state ``q0..q3``
+   inphase        in     1     Detector's in-phase sample
+   band           out    4     Ring band
+   icp            out    5     Pump code
+   psel           out    2     Preset select: 0 ``vpre_lo``, 1 ``vpre_mid``, 2 ``vpre_hi``
+   preset         out    1     Holds ``vi`` at the selected preset
+   pfdrst         out    1     Holds the detector reset
+   rstb           out    1     Releases the divider when high
+   n              out    5     Divide ratio for ``divn``
+   en             out    1     Enables bias, pumps and regulator
+   lock           out    1     Lock, low while the reference is dead
+   loss_of_lock   out    1     A monitor window was off target since the last start
+   ref_dead       out    1     No reference edge for 8 expected periods
+   ============== ====== ===== ========================================================
+
+Registers
+---------
+
+Writes to an address that the table marks read-only are ignored. A write of
+a divide ratio outside 10 to 18, or of pump code 0, is refused. The register
+then reads back its old value and flag bit 2 is set. The sequencer takes the
+divide ratio and both overrides at the end of its preset wait, so you write
+them first and then start. The register port ignores writes for the first two
+``pclk`` cycles after reset, while its reset synchroniser releases.
+
+.. table:: Register map
+
+   ======= =========== ===== =========================================================
+   Address Name        Reset Fields
+   ======= =========== ===== =========================================================
+   0x0     CONTROL     0     Write bit 0 = 1 to start the sequence again. Reads 0.
+   0x1     DIVIDE      16    Bits 4:0, N from 10 to 18
+   0x2     BAND        0     Bit 4 enables the band override, bits 3:0 hold the band
+   0x3     CODE        0x10  Bit 5 enables the code override, bits 4:0 hold the code (1 to 31)
+   0x4     STATUS      ro    Bits 3:0 state, bit 4 lock, bit 5 ``ref_dead``, bits 9:6
+                             monitor windows completed (modulo 16)
+   0x5     MONITOR     ro    Ring cycles counted in the last 256-cycle window
+   0x6     FLAGS       0     Bit 0 loss of lock, bit 1 reference dead, bit 2 write
+                             refused. Sticky. Write 1 to a bit to clear it.
+   0x7     FAIL        ro    Bits 2:0, failure code of the last sequence
+   0x8     CALIBRATION ro    Bits 3:0 band, bits 8:4 pump code
+   ======= =========== ===== =========================================================
+
+STATUS, MONITOR, FAIL and CALIBRATION come from the reference domain through a
+handshake, so they lag the sequencer by about six clock cycles. The loss-of-lock
+and reference-dead flags set on the event itself, so a short event is never
+missed.
+
+Sequence
+--------
+
+The sequencer starts by itself when the reset is released, with the register
+values (N = 16), and starts again on a write to CONTROL or when the reference
+returns after it was lost. Every state ends within a fixed number of reference
+cycles.
+
+.. table:: Sequencer states (reference cycles of 4 ns)
+
+   ===== ============ ============================ =====================================================
+   State Name         Cycles                       Action
+   ===== ============ ============================ =====================================================
+   0     PRESET       50                           ``pfdrst`` and ``preset`` high at ``vpre_mid``, band 8,
+                                                   while bias and regulator start. Takes the configuration.
+   1, 2  SEARCH       28 a count, 4 or 5 counts    Binary search of the band bits from the top at
+                                                   ``vpre_mid``. A bit is kept while the count over 16
+                                                   cycles stays at or below 16*N.
+   11    CHOOSE       1                            Takes the nearer of the band found and the one above.
+   3, 4  GAIN         44 a count, 2 or 4 counts    Counts over 32 cycles at ``vpre_lo`` and ``vpre_hi``.
+                                                   If 32*N lies outside them, the band moves one step
+                                                   toward it and both are counted again, once.
+   5, 12 DIVIDE, CODE 23                           Pump code = round(K0*N/(count_hi - count_lo)),
+                                                   clamped to 1..31
+   6     RELEASE      1                            ``rstb`` rises at this reference edge, ``pfdrst`` and
+                                                   ``preset`` fall at the next falling edge, 2 ns later.
+   7     LOCK_WAIT    at most 384                  Waits for ``lockdet``.
+   8     LOCKED       until restart                Monitor windows of 256 cycles.
+   9     FAIL         until restart                Loop open at ``vpre_mid``, failure code held, monitor
+                                                   windows of 256 cycles.
+   10    NO_REF       while ``ref_dead`` is high   Loop open. The sequence starts again when the reference
+                                                   returns.
+   ===== ============ ============================ =====================================================
+
+Each count waits 8 cycles after its band or preset changed. The count's
+samples run three reference edges behind the sequencer, so the window opens
+12 cycles after the change and the sequencer sees the result 28 cycles (16-cycle
+count) or 44 cycles (32-cycle count) after it. The search needs a fifth count
+only when every bit is refused, because it then still has to count band 0.
+The band above the band found has always been counted already, as the last band
+the search refused.
+
+From the start of the sequence to the release of the loop this gives 275
+cycles (1.10 us), 363 cycles (1.45 us) with a band move and 391 cycles
+(1.56 us) at most. The cold-start time then adds the loop's own
+settling and the lock detector's 64 cycles. With the band override the search
+is skipped, and gain calibration counts once in the chosen band, moves no band
+and gives no ABOVE or BELOW code. With the code override the pump code is the
+register's value and cannot clamp.
+
+The pump code is computed by a restoring divider, one quotient bit a cycle, as
+``(2*K0_X16*N + 16*span) / (32*span)`` with ``K0_X16 = 1235`` and ``span =
+count_hi - count_lo``. Exact halves round up. A span of zero or less clamps to 31.
+
+.. table:: Failure codes
+
+   ==== ======== =======================================================================
+   Code Name     Cause
+   ==== ======== =======================================================================
+   0    NONE     Calibration succeeded (or is still running)
+   1    ABOVE    32*N lies above the count of band 15 at ``vpre_hi`` (code reads 31)
+   2    BELOW    32*N lies below the count of band 0 at ``vpre_lo`` (code reads 1)
+   3    CLAMP    The pump code fell outside 1..31
+   4    NO_LOCK  No lock within 384 cycles of the release
+   ==== ======== =======================================================================
+
+Frequency monitor
+-----------------
+
+``freqmon`` counts ring cycles over a window of W reference cycles (16 or 32
+during calibration, 32 during lock detection, 256 as the monitor). A binary
+counter on the rising edge of ``ck8`` is kept in Gray code, and a second copy
+of it is taken on the falling edge. At every reference edge both Gray counts and
+``q0..q3`` are sampled through two flops each. The Johnson state gives the ring
+cycle within the ``ck8`` period (p from 0 to 7). In the first half of the
+period (p from 0 to 3) the rising count has not moved for four ring cycles, and
+in the second half the falling copy has not, so the logic takes the stable one.
+The ring-cycle count is then ``8*coarse + p``, and a window's count is its
+difference between two reference edges W cycles apart. A count that lags the
+prescaler state by up to three ring cycles therefore still resolves one ring
+cycle.
+
+The monitor reads ``count * 250 MHz / 256``, so one count is 0.98 MHz. While
+locked, a window whose count differs from 256*N by more than
+``round(0.02*256*N)`` counts (51 at N = 10, 82 at N = 16, 92 at N = 18) sets the
+loss-of-lock flag and drops ``lock``.
+
+Lock detector and reference watchdog
+------------------------------------
+
+``lockdet`` raises lock when ``inphase`` has been high for 64 successive
+reference cycles and the last two 32-cycle counts both lie within one ring
+cycle of 32*N. ``refwatch`` toggles a flop on every reference edge and samples
+it on ``ck8``. When no change arrives for N cycles of ``ck8`` (8 reference
+periods at the target frequency), it raises ``ref_dead``. That holds
+``pfdrst`` directly, because the sequencer stops with its clock, so the
+pumps stay off and ``vi`` holds (holdover). ``ref_dead`` falls after 8
+reference edges have been seen again, which gives the sequencer time to see it
+and start again.
+
+Testbenches
+-----------
+
+The testbenches in ``tb/`` are cocotb 2.1 tests that close the logic around
+the z-domain loop model (``model/zdomain.py``). The model steps the loop from
+event to event, drives ``ref_clk``, ``ck8``, ``q`` and ``inphase``, and takes
+the logic's outputs back at every reference and ``ck8`` edge. They run with the
+model's plan parameters (``zdomain.plan_params``: bands 7 % apart from 2.1 GHz,
+Kv of 5*f per volt of ``vreg``, the re-centred filter), which are the plan's
+numbers and not a measurement. Run them with ``make logic``, or through
+sign-off with ``signoff sim signoff/puttick.toml logic --corner tt``. The
+bench runs every case on Icarus and on Verilator and prints the worse figure.
+
+.. table:: Logic bench (Icarus 13 and Verilator 5.046, model with plan parameters)
+
+   ===================== ===================================================================== ========
+   Figure                Case                                                                  Result
+   ===================== ===================================================================== ========
+   drift_detect_windows  Locked at N = 16, control held, ring drifting 1 %/us either way:       0.59
+                         windows from 2.5 % error to the loss-of-lock flag
+   false_flags           Locked, control held with the ring 1.5 % high, then 1.5 % low,         0
+                         8 windows each
+   false_locks           N = 10 in band 3 cut 1.6 % short of the target either way (the loop    0
+                         slips 6 or 7 times before the lock bound), and the ring at exactly
+                         N*f_ref held 1 ns late and 1 ns early
+   deadref_detect_ns     Reference stopped in lock: last edge to the flag read over ``pclk``    73
+   outofband_end_us      Every band too slow (N = 18) and too fast (N = 10): reset release to   1.22
+                         the failure code read over ``pclk``
+   reset_unknown_outputs Icarus, reset with clocks stopped and running, then every address      0
+                         read after release
+   ===================== ===================================================================== ========
+
+Four more tests are not figures of the bench. The band-boundary test makes
+four cold starts at N = 16 with the bands shifted so that the target lies 0,
+1/4, 1/2 and 3/4 of a band step above band 10 at ``vpre_mid``. Each locked
+without a failure code, the slowest 1.83 us after reset release.
+
+The counter test (``tb/test_freqmon.py``) runs ``freqmon`` with the ring 1/32
+of a cycle per reference period off 10, 16 and 18 times the reference, so the
+reference phase sweeps a whole ``ck8`` period, and delays ``ck8`` by 0, 60 ps,
+one and three ring cycles against the prescaler state. All 204 windows counted
+within one ring cycle. A copy of ``freqmon`` with one coarse count in place of
+the pair, run once through the same test, counted 15 of them 8 cycles off.
+
+The register test writes out-of-range values and reads them back. The mirror
+test (``tb/test_seq.py``, run by ``tests/test_calibration.py``) drives ``seq``
+with count tables and compares its band, pump code, failure code and the bands
+it counted with ``model/calibration.py``. It covers 147 pump codes (every N,
+clamps at both ends, spans of zero and less, exact halves) and 62 band
+searches with gain calibration (ties with the band found odd and even, band
+moves in both directions, both failure codes).
+
+The holdover is only as good as the watchdog is quick. Before ``ref_dead``
+holds the detector, the last feedback edges find no reference edge and hold DN
+on. In the dead-reference case of the bench the ring moved 2.7 % low in this
+time (model, plan parameters). When the reference returned, the sequence
+started again and locked 1.81 us later.

@@ -1,0 +1,378 @@
+"""Sampled loop in time"""
+
+import bisect
+import math
+
+# Port states of the prescaler in counting order (q0..q3, q0 and q2 inverted)
+PRESCALER_STATES = (
+    (1, 0, 1, 0),
+    (0, 0, 1, 0),
+    (0, 1, 1, 0),
+    (0, 1, 0, 0),
+    (0, 1, 0, 1),
+    (1, 1, 0, 1),
+    (1, 0, 0, 1),
+    (1, 0, 1, 1),
+)
+
+# Detector timing
+PFD_RESET_S = 55e-12
+INPHASE_SAMPLE_S = 150e-12
+
+# Pump compliance on vi
+VI_MIN = 0.1
+VI_MAX = 0.65
+
+
+def plan_params(corner="plan"):
+    """Loop parameters from the plan's numbers, not from a measurement.
+
+    Kv is 5*f per volt of vreg (about 20 GHz/V at 4 GHz), bands step 7 %
+    from 2.1 GHz at vpre_mid, every band spans vi from 0.3 to 0.55 V, and
+    the filter is the re-centred one (R 1.5 kOhm, Cp 4.4 pF, Ci 3.4 pF).
+    """
+    vcm = 0.45
+    g_p = g_i = 0.5
+    ip_unit = 2e-6
+    r_ohm = 1.5e3
+    span = 20 * ip_unit * r_ohm
+    vi_points = [0.15 + 0.05 * k for k in range(10)]
+    ring = {}
+    for band in range(16):
+        f_mid = 2.1e9 * 1.07 ** band
+        vreg_mid = (g_p + g_i) * vcm
+        vreg = [g_p * vcm + g_i * vi for vi in vi_points]
+        freq = [f_mid * (1 + 5 * (v - vreg_mid)) for v in vreg]
+        ring[str(band)] = {"vi": vi_points, "vreg": vreg, "freq_hz": freq}
+    return {
+        "corner": corner,
+        "vdd": 0.7,
+        "temp": 25,
+        "f_ref": 250e6,
+        "vcm": vcm,
+        "vpre_lo": vcm - span / 2,
+        "vpre_mid": vcm,
+        "vpre_hi": vcm + span / 2,
+        "ring": ring,
+        "g_p": g_p,
+        "g_i": g_i,
+        "reg_pole_hz": 133e6,
+        "ip_unit_a": ip_unit,
+        "alpha": 1 / 32,
+        "r_ohm": r_ohm,
+        "cp_f": 4.4e-12,
+        "ci_f": 3.4e-12,
+        "div_delay_s": 11e-12,
+        "seeds": [{"ip_unit_a": ip_unit, "alpha": 1 / 32, "span_v": span}],
+    }
+
+
+def settled_since(errors, limit_s=60e-12):
+    """Time of the first feedback edge after the last one off by more than limit_s.
+
+    errors holds (time, error) pairs in time order. Returns inf while the
+    last edge is still off, or when there is no edge at all.
+    """
+    last_bad = None
+    for index, (t, error) in enumerate(errors):
+        if abs(error) > limit_s:
+            last_bad = index
+    if not errors or last_bad == len(errors) - 1:
+        return math.inf
+    return errors[0 if last_bad is None else last_bad + 1][0]
+
+
+class Table:
+    """Piecewise-linear curve, extended linearly past its ends."""
+
+    def __init__(self, x, y):
+        pairs = sorted(zip(x, y))
+        if len(pairs) < 2:
+            raise ValueError("a tuning curve needs two points or more")
+        self.x = [float(p[0]) for p in pairs]
+        self.y = [float(p[1]) for p in pairs]
+        if any(b <= a for a, b in zip(self.x, self.x[1:])):
+            raise ValueError("a tuning curve's abscissa must rise strictly")
+
+    def __call__(self, value):
+        index = bisect.bisect_right(self.x, value) - 1
+        index = min(max(index, 0), len(self.x) - 2)
+        x0, x1 = self.x[index], self.x[index + 1]
+        y0, y1 = self.y[index], self.y[index + 1]
+        return y0 + (y1 - y0) * (value - x0) / (x1 - x0)
+
+
+class Loop:
+    """The loop stepped event by event: ring edges, reference edges,
+    feedback edges, detector resets and inphase samples.
+
+    The logic's outputs come in through set_controls(); step() runs to the
+    next event and returns it, so that a testbench can drive the logic's
+    clock inputs from it.
+    """
+
+    def __init__(self, params, n=16, ref_phase_s=0.0, start_s=0.0):
+        self.params = params
+        self.f_ref = float(params["f_ref"])
+        self.t_ref = 1 / self.f_ref
+        self.vcm = float(params["vcm"])
+        self.presets = [float(params[k]) for k in ("vpre_lo", "vpre_mid", "vpre_hi")]
+        self.g_p = float(params["g_p"])
+        self.tau_reg = 1 / (2 * math.pi * float(params["reg_pole_hz"]))
+        self.ip_unit = float(params["ip_unit_a"])
+        self.alpha = float(params["alpha"])
+        self.r = float(params["r_ohm"])
+        self.cp = float(params["cp_f"])
+        self.ci = float(params["ci_f"])
+        self.div_delay = float(params["div_delay_s"])
+        self.pfd_reset = float(params.get("pfd_reset_s", PFD_RESET_S))
+        self.vreg_of_vi = {}
+        self.freq_of_vreg = {}
+        for band in range(16):
+            curve = params["ring"][str(band)]
+            self.vreg_of_vi[band] = Table(curve["vi"], curve["vreg"])
+            self.freq_of_vreg[band] = Table(curve["vreg"], curve["freq_hz"])
+
+        # controls from the logic
+        self.n = n
+        self.band = 8
+        self.code = 16
+        self.psel = 1
+        self.preset = True
+        self.pfdrst = True
+        self.rstb = False
+        self.en = False
+
+        # analog state
+        self.t = start_s
+        self.vp = self.vcm
+        self.vi = self.presets[1]
+        self.vreg = self.vreg_of_vi[self.band](self.vi)
+        self.phase = 0.0
+        self.edges = 0
+        self.hold_control = False
+        self.forced_hz = None
+        self.scale = lambda t: 1.0
+
+        # reference
+        self.ref_start = start_s + ref_phase_s
+        self.ref_stop = math.inf
+        self.ref_level = 0
+        self.next_ref = self.ref_start
+
+        # prescaler, divider and ck8 delay
+        self.presc_index = 0
+        self.ck8_delay = 0.0
+        self.ck8_pending = []
+        self.ck8 = 0
+        self.div_count = 0
+        self.fb_pending = []
+
+        # detector
+        self.up = False
+        self.dn = False
+        self.reset_at = math.inf
+        self.samples = []
+        self.ref_ok = True
+        self.fb_ok = True
+        self.inphase = 1
+
+        # records
+        self.ref_edges = []
+        self.fb_edges = []
+        self.errors = []
+
+    # controls
+
+    def set_controls(self, band=None, code=None, psel=None, preset=None, pfdrst=None,
+                     rstb=None, n=None, en=None):
+        if band is not None:
+            self.band = int(band)
+        if code is not None:
+            self.code = int(code)
+        if psel is not None:
+            self.psel = min(int(psel), 2)
+        if preset is not None:
+            self.preset = bool(preset)
+        if pfdrst is not None:
+            self.pfdrst = bool(pfdrst)
+            if self.pfdrst:
+                self.up = self.dn = False
+                self.reset_at = math.inf
+        if rstb is not None:
+            if rstb and not self.rstb:
+                self.div_count = 0
+            self.rstb = bool(rstb)
+        if n is not None:
+            self.n = int(n)
+        if en is not None:
+            self.en = bool(en)
+        if self.preset:
+            self.vi = self.presets[self.psel]
+
+    def stop_reference(self, at_s):
+        self.ref_stop = at_s
+
+    def restart_reference(self, at_s):
+        self.ref_stop = math.inf
+        self.next_ref = at_s
+        self.ref_level = 0
+
+    # analog
+
+    def frequency(self):
+        if not self.en:
+            return 0.0
+        if self.forced_hz is not None:
+            return self.forced_hz
+        return self.freq_of_vreg[self.band](self.vreg) * self.scale(self.t)
+
+    def pump_current(self):
+        if self.hold_control:
+            return 0.0
+        return self.code * self.ip_unit * (int(self.up) - int(self.dn))
+
+    def advance(self, t_next):
+        h = t_next - self.t
+        if h <= 0:
+            return
+        self.phase += self.frequency() * h
+        current = self.pump_current()
+        tau = self.r * self.cp
+        target = self.vcm + current * self.r
+        self.vp = target + (self.vp - target) * math.exp(-h / tau)
+        if self.preset:
+            self.vi = self.presets[self.psel]
+        else:
+            self.vi += self.alpha * current * h / self.ci
+            self.vi = min(max(self.vi, VI_MIN), VI_MAX)
+        vreg_target = self.vreg_of_vi[self.band](self.vi) + self.g_p * (self.vp - self.vcm)
+        self.vreg = vreg_target + (self.vreg - vreg_target) * math.exp(-h / self.tau_reg)
+        self.t = t_next
+
+    # events
+
+    def next_ring_edge(self):
+        f = self.frequency()
+        if f <= 0:
+            return math.inf
+        return self.t + max(self.edges + 1 - self.phase, 0.0) / f
+
+    def candidates(self):
+        return [
+            (self.next_ref if self.next_ref < self.ref_stop else math.inf, "ref"),
+            (self.next_ring_edge(), "ring"),
+            (self.reset_at, "reset"),
+            (self.samples[0][0] if self.samples else math.inf, "sample"),
+            (self.fb_pending[0] if self.fb_pending else math.inf, "fb"),
+            (self.ck8_pending[0][0] if self.ck8_pending else math.inf, "ck8"),
+        ]
+
+    def next_event_time(self):
+        return min(c[0] for c in self.candidates())
+
+    def step(self):
+        """Run to the next event and return (time, kind).
+
+        kind is "ref" (ref_level changed), "ring" (q changed), "ck8",
+        "inphase" (inphase changed) or "internal".
+        """
+        candidates = self.candidates()
+        t_event, kind = min(candidates, key=lambda c: c[0])
+        if t_event == math.inf:
+            raise RuntimeError("the loop has no further event: no reference and no ring")
+        self.advance(t_event)
+
+        if kind == "ref":
+            self.ref_level ^= 1
+            self.next_ref = t_event + self.t_ref / 2
+            if self.ref_level:
+                self.ref_edges.append(t_event)
+                if not self.pfdrst:
+                    self.up = True
+                    self.arm_reset()
+                self.samples.append((t_event + INPHASE_SAMPLE_S, "ref"))
+                self.samples.sort()
+            return t_event, "ref"
+
+        if kind == "ring":
+            self.edges += 1
+            self.phase = float(self.edges)
+            self.presc_index = (self.presc_index + 1) % 8
+            if self.presc_index in (0, 4):
+                self.ck8_pending.append((t_event + self.ck8_delay, int(self.presc_index == 4)))
+                self.ck8_pending.sort()
+            if self.rstb:
+                self.div_count += 1
+                if self.div_count >= self.n:
+                    self.div_count = 0
+                    self.fb_pending.append(t_event + self.div_delay)
+            return t_event, "ring"
+
+        if kind == "ck8":
+            self.ck8 = self.ck8_pending.pop(0)[1]
+            return t_event, "ck8"
+
+        if kind == "fb":
+            self.fb_pending.pop(0)
+            self.fb_edges.append(t_event)
+            if self.ref_edges and self.ref_stop == math.inf:
+                nearest = self.ref_start + round((t_event - self.ref_start) / self.t_ref) * self.t_ref
+                self.errors.append((t_event, t_event - nearest))
+            if not self.pfdrst:
+                self.dn = True
+                self.arm_reset()
+            self.samples.append((t_event + INPHASE_SAMPLE_S, "fb"))
+            self.samples.sort()
+            return t_event, "internal"
+
+        if kind == "reset":
+            self.up = self.dn = False
+            self.reset_at = math.inf
+            return t_event, "internal"
+
+        _, source = self.samples.pop(0)
+        quiet = not (self.up or self.dn)
+        if source == "ref":
+            self.ref_ok = quiet
+        else:
+            self.fb_ok = quiet
+        level = int(self.ref_ok and self.fb_ok)
+        if level != self.inphase:
+            self.inphase = level
+            return t_event, "inphase"
+        return t_event, "internal"
+
+    def arm_reset(self):
+        if self.up and self.dn and self.reset_at == math.inf:
+            self.reset_at = self.t + self.pfd_reset
+
+    def shift_phase(self, seconds):
+        """Delay every later ring edge by seconds (zero or more)."""
+        if seconds < 0:
+            raise ValueError("the ring's phase can only be delayed")
+        self.phase -= seconds * self.frequency()
+
+    def reset_detector(self):
+        """Clear both detector latches, as a pulse on its reset would."""
+        self.up = self.dn = False
+        self.reset_at = math.inf
+
+    def run_to_reference_edge(self):
+        """Run to the next rising reference edge."""
+        while True:
+            t, kind = self.step()
+            if kind == "ref" and self.ref_level:
+                return t
+
+    def q(self):
+        return PRESCALER_STATES[self.presc_index]
+
+    def run_until(self, t_end):
+        while self.next_event_time() <= t_end:
+            self.step()
+        self.advance(t_end)
+
+    def phase_error_s(self):
+        """Feedback minus nearest reference edge at the last feedback edge."""
+        return self.errors[-1][1] if self.errors else math.nan

@@ -1,0 +1,112 @@
+"""Sequencer arithmetic, and the logic against it"""
+
+import math
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tb"))
+import calibration  # noqa: E402
+
+
+def test_k0_from_the_loop_targets():
+    expected = 2 * math.pi * 4.8e6 * 32 * 20 * 1.0 / 250e6
+    assert calibration.K0 == pytest.approx(expected)
+    assert calibration.K0 == pytest.approx(77.21, abs=0.01)
+    assert calibration.K0_X16 == 1235
+
+
+@pytest.mark.parametrize("n, span, code, clamped", [
+    (16, 77, 16, False),    # 77.19 * 16 / 77 = 16.04
+    (10, 50, 15, False),    # 15.44
+    (18, 40, 31, True),     # 34.7
+    (16, 130, 10, False),   # exactly 9.5 rounds up
+    (16, 190, 7, False),    # exactly 6.5 rounds up
+    (16, 131, 9, False),    # 9.43
+    (10, 2000, 1, True),    # 0.39
+])
+def test_pump_code_known_answers(n, span, code, clamped):
+    assert calibration.pump_code(n, 400, 400 + span) == (code, clamped)
+
+
+def test_pump_code_clamps_a_span_of_zero_or_less():
+    assert calibration.pump_code(16, 500, 500) == (31, True)
+    assert calibration.pump_code(16, 500, 480) == (31, True)
+
+
+def test_pump_code_halves_the_code_for_twice_the_span():
+    low, _ = calibration.pump_code(16, 0, 40)
+    high, _ = calibration.pump_code(16, 0, 80)
+    assert (low, high) == (31, 15)
+
+
+def counts(f0=2.1e9, step=1.07, window=16):
+    return lambda band: int(window * f0 * step ** band / 250e6)
+
+
+def test_band_search_nearest_band():
+    band, counted = calibration.band_search(counts(), 16)
+    frequencies = [2.1e9 * 1.07 ** b for b in range(16)]
+    assert band == min(range(16), key=lambda b: abs(int(16 * frequencies[b] / 250e6) - 256))
+    assert counted[:4] == [8, 12, 10, 9]
+
+
+@pytest.mark.parametrize("below, above, expected", [(250, 262, 5), (251, 260, 6), (252, 261, 5)])
+def test_band_search_ties_go_to_the_lower_band(below, above, expected):
+    table = [below - 10 * (5 - b) if b <= 5 else above + 10 * (b - 6) for b in range(16)]
+    assert calibration.band_search(lambda b: table[b], 16)[0] == expected
+    table = [below - 10 * (6 - b) if b <= 6 else above + 10 * (b - 7) for b in range(16)]
+    assert calibration.band_search(lambda b: table[b], 16)[0] == expected + 1
+
+
+def test_band_search_at_the_range_ends():
+    band, counted = calibration.band_search(counts(f0=9e9), 10)
+    assert band == 0 and counted == [8, 4, 2, 1, 0]
+    band, counted = calibration.band_search(counts(f0=0.5e9), 18)
+    assert band == 15 and counted == [8, 12, 14, 15]
+
+
+def presets(f0, step, gain):
+    def count(band):
+        f = f0 * step ** band
+        return int(32 * f * (1 - gain) / 250e6), int(32 * f * (1 + gain) / 250e6)
+    return count
+
+
+def test_gain_calibration_moves_one_band_toward_the_target():
+    # Band 5 too slow at vpre_hi: one move up, and band 6 holds the target
+    band, code, fail = calibration.gain_calibration(presets(4.0e9 / 1.10 ** 6, 1.10, 0.075), 5, 16)
+    assert (band, fail) == (6, calibration.FAIL_NONE)
+    band, code, fail = calibration.gain_calibration(presets(4.0e9 / 1.10 ** 6, 1.10, 0.075), 7, 16)
+    assert (band, fail) == (6, calibration.FAIL_NONE)
+
+
+def test_gain_calibration_failure_codes():
+    assert calibration.gain_calibration(presets(1e9, 1.07, 0.05), 15, 18)[2] == calibration.FAIL_ABOVE
+    assert calibration.gain_calibration(presets(9e9, 1.07, 0.05), 0, 10)[2] == calibration.FAIL_BELOW
+    clamp = calibration.gain_calibration(lambda band: (500, 520), 3, 16)
+    assert clamp == (3, 31, calibration.FAIL_CLAMP)
+
+
+def test_monitor_limit_rounds_two_percent_of_the_window():
+    assert [calibration.monitor_limit(n) for n in (10, 16, 18)] == [51, 82, 92]
+
+
+def test_monitor_limit_matches_the_logic():
+    text = (ROOT / "rtl" / "seq.sv").read_text()
+    table = {int(n): int(limit) for n, limit in
+             re.findall(r"5'd(\d+):\s+monitor_limit = 16'd(\d+);", text)}
+    assert table == {n: calibration.monitor_limit(n) for n in range(10, 19)}
+
+
+def test_logic_matches_the_model(tmp_path):
+    import runner
+    figures, tests, failures, log = runner.run("icarus", "seq", "test_seq", tmp_path,
+                                               name="mirror")
+    assert failures == 0, f"the logic differs from the model (log in {log})"
+    assert figures["mirror_mismatches"] == 0
+    assert figures["mirror_cases"] > 150
