@@ -4,9 +4,9 @@ Charge pumps, charge per pulse
 
 * Supply and bias
 vsup vdd 0 {vdd}
-ibp vdd bp 8u
+ibp vdd bp 32u
 ibi vdd bi 2u
-ibpo vdd bpo 8u
+ibpo vdd bpo 32u
 ibio vdd bio 2u
 
 * Pump commands, 15 ps edges

@@ -81,7 +81,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata lpf_waves.dat v(vi1) v(vx1) v(hold1) i(vmu) v(vi2) v(vx2) v(vi3) v(vcm) v(vpre_lo) v(vpre_mid) v(vpre_hi)
-let ci = 1.7p*v(cs)[0]
+let ci = 3.4p*v(cs)[0]
 
 * Switch edges with no pump current, in the fifth hold period
 meas tran base1 find v(vi1) at=323.9n

@@ -20,7 +20,6 @@ vcm vcm 0 0.45
 vcmx vcmx 0 0.45 ac 1
 ibias1 vdd ibr1 20u
 ibias2 vdd ibr2 20u
-ibias3 vddx ibr3 20u
 ibias4 vdd ibr4 20u
 ven en 0 {vdd}
 
@@ -36,8 +35,30 @@ rring2 vreg2 0 {1/gring}
 iring2 vreg2 0 {iring - gring*vring}
 cring2 vreg2 0 {cring}
 
-* Supply driven
-xreg3 vcm vcm en ibr3 vreg3 vddx 0 reg
+* Supply driven, with the bias cell and the filter on the same supply
+* The filter holds vi on Ci (hold high), and R1 returns vp to the bias
+* cell's own vcm, as in lock. Rvi only sets vi's DC level.
+xbias3 en3 ibp3 ibi3 ibr3 vcm3 vlo3 vmid3 vhi3 vddx 0 bias
+xlpf3 vp3 vx3 vi3 vcm3 vddx zero zero zero vlo3 vmid3 vhi3 vddx 0 lpf
+xreg3 vp3 vi3 en3 ibr3 vreg3 vddx 0 reg
+ven3 en3 0 {vdd}
+vzero zero 0 0
+Rvi vi3 vcm 1meg
+Rvx vx3 vcm 1meg
+Nlp3 ibp3 ibp3 0 0 nmos_lvt nfin=16 l=42n
+Nli3 ibi3 ibi3 0 0 nmos_lvt nfin=32 l=42n
+Cw_en3 en3 0 {cwire}
+Cw_ibr3 ibr3 0 {cwire}
+Cw_ibp3 ibp3 0 {cwire}
+Cw_ibi3 ibi3 0 {cwire}
+Cw_vcm3 vcm3 0 {cwire}
+Cw_vp3 vp3 0 {cwire}
+Cw_vi3 vi3 0 {cwire}
+Cw_vx3 vx3 0 {cwire}
+Cw_vlo3 vlo3 0 {cwire}
+Cw_vmid3 vmid3 0 {cwire}
+Cw_vhi3 vhi3 0 {cwire}
+Cw_vreg3 vreg3 0 {cwire}
 rring3 vreg3 0 {1/gring}
 iring3 vreg3 0 {iring - gring*vring}
 cring3 vreg3 0 {cring}

@@ -7,50 +7,115 @@ Rbot vd vdiv {1.8meg*rscale}
 Nen vdiv en vss vss nmos_lvt nfin=1 l=21n ; on resistance under 1 % of Rbot
 
 * V/R core, 10 uA = vd over Rref
-Np0 x g vdd vdd pmos_lvt nfin=5 l=42n ; 2 uA a fin, gm/ID 15, tt table
+* Every mirror from g or nb is a stack of four 42 nm devices at 1 uA a fin,
+* so each behaves as one 168 nm device. The sigma beside each stack is
+* gm/ID * 20 mV / sqrt(fins in the stack), gm/ID at tt.
+Np0a p0a g vdd vdd pmos_lvt nfin=10 l=42n ; 10 uA, gm/ID 10.6, sigma 3.4 %
+Np0b p0b g p0a vdd pmos_lvt nfin=10 l=42n
+Np0c p0c g p0b vdd pmos_lvt nfin=10 l=42n
+Np0d x g p0c vdd pmos_lvt nfin=10 l=42n
 Rref x vss {45k*rscale}
 Cc1 g vdd {0.5p*cscale}
 
 * Core amplifier
 Nip1 d1 x t1 vss nmos_lvt nfin=2 l=42n ; 0.5 uA a fin, gm/ID 29, gain 106
 Nim1 g vd t1 vss nmos_lvt nfin=2 l=42n ; pair with Nip1
-Nld1 d1 d1 vdd vdd pmos_lvt nfin=1 l=42n ; 1 uA, gm/ID 19
-Nlo1 g d1 vdd vdd pmos_lvt nfin=1 l=42n ; mirror of Nld1
-Nt1 t1 nb vss vss nmos_lvt nfin=1 l=42n ; 2 uA tail, copy of Nnd
+Nld1 d1 d1 vdd vdd pmos_lvt nfin=2 l=42n ; 1 uA, gm/ID 22
+Nlo1 g d1 vdd vdd pmos_lvt nfin=2 l=42n ; mirror of Nld1
+Nt1a t1a nb vss vss nmos_lvt nfin=2 l=42n ; 2 uA tail, copy of Nnd
+Nt1b t1b nb t1a vss nmos_lvt nfin=2 l=42n
+Nt1c t1c nb t1b vss nmos_lvt nfin=2 l=42n
+Nt1d t1 nb t1c vss nmos_lvt nfin=2 l=42n
 
 * NMOS bias line
-Npn nb g vdd vdd pmos_lvt nfin=1 l=42n ; 2 uA, same density as Np0
-Nnd nb nb vss vss nmos_lvt nfin=1 l=42n ; 2 uA a fin, gm/ID 19
+Npna pna g vdd vdd pmos_lvt nfin=20 l=42n ; 20 uA, sigma 2.4 %
+Npnb pnb g pna vdd pmos_lvt nfin=20 l=42n
+Npnc pnc g pnb vdd pmos_lvt nfin=20 l=42n
+Npnd nb g pnc vdd pmos_lvt nfin=20 l=42n
+Nnda nda nb vss vss nmos_lvt nfin=20 l=42n ; 20 uA, gm/ID 14, sigma 3.1 %
+Nndb ndb nb nda vss nmos_lvt nfin=20 l=42n
+Nndc ndc nb ndb vss nmos_lvt nfin=20 l=42n
+Nndd nb nb ndc vss nmos_lvt nfin=20 l=42n
 
-* Output currents
-Npb ibp g vdd vdd pmos_lvt nfin=4 l=42n ; 8 uA at 2 uA a fin
-Npi ibi g vdd vdd pmos_lvt nfin=1 l=42n ; 2 uA at 2 uA a fin
-Npr ibr g vdd vdd pmos_lvt nfin=10 l=42n ; 20 uA at 2 uA a fin
+* Proportional pump current, 16 code units
+Npba pba g vdd vdd pmos_lvt nfin=32 l=42n ; 32 uA, sigma 1.9 %
+Npbb pbb g pba vdd pmos_lvt nfin=32 l=42n
+Npbc pbc g pbb vdd pmos_lvt nfin=32 l=42n
+Npbd ibp g pbc vdd pmos_lvt nfin=32 l=42n
+
+* Integral pump current
+Npia pia g vdd vdd pmos_lvt nfin=2 l=42n ; 2 uA, sigma 7.5 %
+Npib pib g pia vdd pmos_lvt nfin=2 l=42n
+Npic pic g pib vdd pmos_lvt nfin=2 l=42n
+Npid ibi g pic vdd pmos_lvt nfin=2 l=42n
+
+* Regulator current
+Npra pra g vdd vdd pmos_lvt nfin=20 l=42n ; 20 uA, sigma 2.4 %
+Nprb prb g pra vdd pmos_lvt nfin=20 l=42n
+Nprc prc g prb vdd pmos_lvt nfin=20 l=42n
+Nprd ibr g prc vdd pmos_lvt nfin=20 l=42n
+
+* Reference filter, pole near 10 kHz
+Rf x vf {8meg*rscale}
+Cf vf vss {2p*cscale}
 
 * Common-mode driver
-Nip2 d2 vcm t2 vss nmos_lvt nfin=2 l=21n ; short for low gain, keeps the vcm loop stable
-Nim2 gv vd t2 vss nmos_lvt nfin=2 l=21n ; pair with Nip2
-Nld2 d2 d2 vdd vdd pmos_lvt nfin=1 l=21n ; 1 uA, gm/ID 22, gain 34
-Nlo2 gv d2 vdd vdd pmos_lvt nfin=1 l=21n ; mirror of Nld2
-Nt2 t2 nb vss vss nmos_lvt nfin=1 l=42n ; 2 uA tail, copy of Nnd
+Nip2 d2 vcm t2 vss nmos_slvt nfin=32 l=42n ; 1 uA a fin, gm/ID 27, sets the noise of vcm above the filter pole
+Nim2 gv vf t2 vss nmos_slvt nfin=32 l=42n ; pair with Nip2
+Nld2 d2 d2 vdd vdd pmos_lvt nfin=16 l=42n ; 2 uA a fin, gm/ID 14, less noise than the pair
+Nlo2 gv d2 vdd vdd pmos_lvt nfin=16 l=42n ; mirror of Nld2
+Nt2a t2a nb vss vss nmos_lvt nfin=64 l=42n ; 64 uA tail, copy of Nnd
+Nt2b t2b nb t2a vss nmos_lvt nfin=64 l=42n
+Nt2c t2c nb t2b vss nmos_lvt nfin=64 l=42n
+Nt2d t2 nb t2c vss nmos_lvt nfin=64 l=42n
 Npv vcm gv vdd vdd pmos_lvt nfin=5 l=42n ; 10 uA standing, sources up to 40 uA
-Nnv vcm nb vss vss nmos_lvt nfin=5 l=42n ; 10 uA sink, the most vcm can absorb
+Nnva nva nb vss vss nmos_lvt nfin=10 l=42n ; 10 uA sink, the most vcm can absorb
+Nnvb nvb nb nva vss nmos_lvt nfin=10 l=42n
+Nnvc nvc nb nvb vss nmos_lvt nfin=10 l=42n
+Nnvd vcm nb nvc vss nmos_lvt nfin=10 l=42n
 * Decouple vcm through a series resistor. Its zero near 50 MHz keeps the
 * driver's loop stable with the decoupling as the dominant pole.
 Cdec vcm esr {10p*cscale}
 Resr esr vss {300*rscale}
 
-* Calibration presets on replicas of R
-Nph vpre_hi g vdd vdd pmos_lvt nfin=5 l=42n ; Iref, matches Np0
-Rhi vpre_hi vcm {3k*rscale}
-Rlo vcm vpre_lo {3k*rscale}
-Nnl vpre_lo nb vss vss nmos_lvt nfin=5 l=42n ; Iref, same density as Nnd
+* Calibration presets
+* Ten code units of the proportional pump through replicas of R1 on each
+* side of vcm, so vpre_hi - vpre_lo = 20 units times R1
+Npha pha g vdd vdd pmos_lvt nfin=20 l=42n ; 20 uA, sigma 2.4 %
+Nphb phb g pha vdd pmos_lvt nfin=20 l=42n
+Nphc phc g phb vdd pmos_lvt nfin=20 l=42n
+Nphd vpre_hi g phc vdd pmos_lvt nfin=20 l=42n
+Rhi vpre_hi vcm {1.5k*rscale}
+Rlo vcm vpre_lo {1.5k*rscale}
+Nnla nla nb vss vss nmos_lvt nfin=20 l=42n ; 20 uA, sigma 3.1 %
+Nnlb nlb nb nla vss nmos_lvt nfin=20 l=42n
+Nnlc nlc nb nlb vss nmos_lvt nfin=20 l=42n
+Nnld vpre_lo nb nlc vss nmos_lvt nfin=20 l=42n
 Rmid vcm vpre_mid {1k*rscale}
 
 * Start-up, pulled up from en so that it draws nothing in power-down
 Rs en s {1meg*rscale}
-Nsn s nb vss vss nmos_lvt nfin=1 l=42n ; holds s low once nb carries current
-Nst g s vss vss nmos_lvt nfin=1 l=21n ; pulls g low from the zero-current state
+Nsn s nb vss vss nmos_lvt nfin=1 l=42n ; holds s low once nb carries current, weak so that the core is well on first
+Nst g s vss vss nmos_lvt nfin=2 l=21n ; pulls g low from the zero-current state
+
+* Filter pre-charge for about 0.6 us after en rises
+* A pass gate bypasses Rf until the timer trips, because Rf and Cf alone
+* take 16 us. Rb keeps Cf from ringing the core's loop while it starts, and
+* once vf has settled the open gate sees no voltage and leaks nothing.
+Rtm vdd tm {2meg*rscale}
+Ctm tm vss {0.4p*cscale}
+Ntmc tm enb vss vss nmos_lvt nfin=2 l=21n ; clears the timer while en is low
+Nenbn enb en vss vss nmos_lvt nfin=1 l=21n ; local inverter
+Nenbp enb en vdd vdd pmos_lvt nfin=1 l=21n ; local inverter
+Npc1 pcm enb vdd vdd pmos_lvt nfin=2 l=21n ; NOR of enb and the timer
+Npc2 pc tm pcm vdd pmos_lvt nfin=2 l=21n ; NOR of enb and the timer
+Npc3 pc enb vss vss nmos_lvt nfin=1 l=21n ; NOR of enb and the timer
+Npc4 pc tm vss vss nmos_lvt nfin=1 l=21n ; NOR of enb and the timer
+Npcbn pcb pc vss vss nmos_lvt nfin=1 l=21n ; drives the pass gate
+Npcbp pcb pc vdd vdd pmos_lvt nfin=1 l=21n ; drives the pass gate
+Rb x xb {10k*rscale}
+Ntgn xb pc vf vss nmos_lvt nfin=4 l=21n ; on resistance well below Rb
+Ntgp xb pcb vf vdd pmos_lvt nfin=4 l=21n ; on resistance well below Rb
 
 * Power-down
 Npg g en vdd vdd pmos_lvt nfin=1 l=21n ; turns every mirror off
@@ -79,4 +144,44 @@ C_t2 t2 0 {cwire}
 C_gv gv 0 {cwire}
 C_esr esr 0 {cwire}
 C_s s 0 {cwire}
+C_vf vf 0 {cwire}
+C_xb xb 0 {cwire}
+C_tm tm 0 {cwire}
+C_enb enb 0 {cwire}
+C_pcm pcm 0 {cwire}
+C_pc pc 0 {cwire}
+C_pcb pcb 0 {cwire}
+C_p0a p0a 0 {cwire}
+C_p0b p0b 0 {cwire}
+C_p0c p0c 0 {cwire}
+C_t1a t1a 0 {cwire}
+C_t1b t1b 0 {cwire}
+C_t1c t1c 0 {cwire}
+C_pna pna 0 {cwire}
+C_pnb pnb 0 {cwire}
+C_pnc pnc 0 {cwire}
+C_nda nda 0 {cwire}
+C_ndb ndb 0 {cwire}
+C_ndc ndc 0 {cwire}
+C_pba pba 0 {cwire}
+C_pbb pbb 0 {cwire}
+C_pbc pbc 0 {cwire}
+C_pia pia 0 {cwire}
+C_pib pib 0 {cwire}
+C_pic pic 0 {cwire}
+C_pra pra 0 {cwire}
+C_prb prb 0 {cwire}
+C_prc prc 0 {cwire}
+C_t2a t2a 0 {cwire}
+C_t2b t2b 0 {cwire}
+C_t2c t2c 0 {cwire}
+C_nva nva 0 {cwire}
+C_nvb nvb 0 {cwire}
+C_nvc nvc 0 {cwire}
+C_pha pha 0 {cwire}
+C_phb phb 0 {cwire}
+C_phc phc 0 {cwire}
+C_nla nla 0 {cwire}
+C_nlb nlb 0 {cwire}
+C_nlc nlc 0 {cwire}
 .ends

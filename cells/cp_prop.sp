@@ -2,48 +2,93 @@
 .subckt cp_prop up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibp vp vdd vss
 
 * Bias input and code DAC
-Nib ibp ibp sb vss nmos_lvt nfin=4 l=42n ; 2 uA a fin from the 8 uA input
-Ncb sb vdd vss vss nmos_lvt nfin=4 l=21n ; same drop as the code switches
-Nd0 sum ibp s0 vss nmos_lvt nfin=1 l=42n ; weight 1, 2 uA
-Nd1 sum ibp s1 vss nmos_lvt nfin=2 l=42n ; weight 2
-Nd2 sum ibp s2 vss nmos_lvt nfin=4 l=42n ; weight 4
-Nd3 sum ibp s3 vss nmos_lvt nfin=8 l=42n ; weight 8
-Nd4 sum ibp s4 vss nmos_lvt nfin=16 l=42n ; weight 16, gm/ID 19 at 2 uA a fin, tt table
-Nc0 s0 icp0 vss vss nmos_lvt nfin=1 l=21n ; 2 uA a fin, as in the diode
-Nc1 s1 icp1 vss vss nmos_lvt nfin=2 l=21n ; scaled with its weight
-Nc2 s2 icp2 vss vss nmos_lvt nfin=4 l=21n ; scaled with its weight
-Nc3 s3 icp3 vss vss nmos_lvt nfin=8 l=21n ; scaled with its weight
-Nc4 s4 icp4 vss vss nmos_lvt nfin=16 l=21n ; scaled with its weight
-Npx sum sum vdd vdd pmos_lvt nfin=16 l=42n ; gm/ID 14.5 at 2 uA a fin, code 16, tt table
-Npm vbn sum vdd vdd pmos_lvt nfin=4 l=42n ; quarter copy saves 24 uA at code 16
-Nnd vbn vbn vss vss nmos_lvt nfin=4 l=42n ; quarter of the sink
+* Every mirror is a stack of four 42 nm devices, so each behaves as one
+* 168 nm device. The sigma beside each stack is gm/ID * 20 mV / sqrt(fins in
+* the stack), gm/ID at tt and code 16.
+Niba ibp ibp ib1 vss nmos_lvt nfin=32 l=42n ; 1 uA a fin from the 32 uA input, gm/ID 14, sigma 2.5 %
+Nibb ib1 ibp ib2 vss nmos_lvt nfin=32 l=42n
+Nibc ib2 ibp ib3 vss nmos_lvt nfin=32 l=42n
+Nibd ib3 ibp sb vss nmos_lvt nfin=32 l=42n
+Ncb sb vdd vss vss nmos_lvt nfin=32 l=21n ; same drop as the code switches
+Nd0a sum ibp d01 vss nmos_lvt nfin=2 l=42n ; weight 1, 2 uA, sigma 9.9 %
+Nd0b d01 ibp d02 vss nmos_lvt nfin=2 l=42n
+Nd0c d02 ibp d03 vss nmos_lvt nfin=2 l=42n
+Nd0d d03 ibp s0 vss nmos_lvt nfin=2 l=42n
+Nd1a sum ibp d11 vss nmos_lvt nfin=4 l=42n ; weight 2, sigma 7.0 %
+Nd1b d11 ibp d12 vss nmos_lvt nfin=4 l=42n
+Nd1c d12 ibp d13 vss nmos_lvt nfin=4 l=42n
+Nd1d d13 ibp s1 vss nmos_lvt nfin=4 l=42n
+Nd2a sum ibp d21 vss nmos_lvt nfin=8 l=42n ; weight 4, sigma 4.9 %
+Nd2b d21 ibp d22 vss nmos_lvt nfin=8 l=42n
+Nd2c d22 ibp d23 vss nmos_lvt nfin=8 l=42n
+Nd2d d23 ibp s2 vss nmos_lvt nfin=8 l=42n
+Nd3a sum ibp d31 vss nmos_lvt nfin=16 l=42n ; weight 8, sigma 3.5 %
+Nd3b d31 ibp d32 vss nmos_lvt nfin=16 l=42n
+Nd3c d32 ibp d33 vss nmos_lvt nfin=16 l=42n
+Nd3d d33 ibp s3 vss nmos_lvt nfin=16 l=42n
+Nd4a sum ibp d41 vss nmos_lvt nfin=32 l=42n ; weight 16, sigma 2.5 %
+Nd4b d41 ibp d42 vss nmos_lvt nfin=32 l=42n
+Nd4c d42 ibp d43 vss nmos_lvt nfin=32 l=42n
+Nd4d d43 ibp s4 vss nmos_lvt nfin=32 l=42n
+Nc0 s0 icp0 vss vss nmos_lvt nfin=2 l=21n ; 1 uA a fin, as Ncb
+Nc1 s1 icp1 vss vss nmos_lvt nfin=4 l=21n ; 1 uA a fin, as Ncb
+Nc2 s2 icp2 vss vss nmos_lvt nfin=8 l=21n ; 1 uA a fin, as Ncb
+Nc3 s3 icp3 vss vss nmos_lvt nfin=16 l=21n ; 1 uA a fin, as Ncb
+Nc4 s4 icp4 vss vss nmos_lvt nfin=32 l=21n ; 1 uA a fin, as Ncb
+Npxa sum sum px1 vdd pmos_lvt nfin=64 l=42n ; 0.5 uA a fin at code 16, gm/ID 14, sigma 1.8 %
+Npxb px1 sum px2 vdd pmos_lvt nfin=64 l=42n
+Npxc px2 sum px3 vdd pmos_lvt nfin=64 l=42n
+Npxd px3 sum vdd vdd pmos_lvt nfin=64 l=42n
+Npma vbn sum pm1 vdd pmos_lvt nfin=64 l=42n ; 1:1 copy of Npx, sigma 1.8 %
+Npmb pm1 sum pm2 vdd pmos_lvt nfin=64 l=42n
+Npmc pm2 sum pm3 vdd pmos_lvt nfin=64 l=42n
+Npmd pm3 sum vdd vdd pmos_lvt nfin=64 l=42n
+Nnda vbn vbn nd1 vss nmos_lvt nfin=32 l=42n ; 1 uA a fin at code 16, gm/ID 14, sigma 2.5 %
+Nndb nd1 vbn nd2 vss nmos_lvt nfin=32 l=42n
+Nndc nd2 vbn nd3 vss nmos_lvt nfin=32 l=42n
+Nndd nd3 vbn vss vss nmos_lvt nfin=32 l=42n
 
 * Turn off with en low
 Nenp enb en vdd vdd pmos_lvt nfin=1 l=21n ; local inverter, drives two gates
 Nenn enb en vss vss nmos_lvt nfin=1 l=21n ; local inverter, drives two gates
-Nof1 ibp enb vss vss nmos_lvt nfin=2 l=21n ; takes the bias current, DAC and tails off
-Nof2 vbn enb vss vss nmos_lvt nfin=1 l=21n ; holds the sink gates at vss
+Nof1 ibp enb vss vss nmos_lvt nfin=4 l=21n ; takes the bias current, DAC and tails off
+Nof2 vbn enb vss vss nmos_lvt nfin=2 l=21n ; holds the sink gates at vss
 Nof3 vr enb vss vss nmos_lvt nfin=1 l=21n ; defines the replica node, which floats otherwise
 Nof4 dum enb vss vss nmos_lvt nfin=1 l=21n ; defines the dummy node, which floats otherwise
 Npen1 sum en vdd vdd pmos_lvt nfin=1 l=21n ; holds the DAC gate at vdd
 Npen2 vbp en vdd vdd pmos_lvt nfin=1 l=21n ; holds the source gate at vdd
 
 * Output sources and steering
-Npup sup vbp vdd vdd pmos_slvt nfin=48 l=42n ; gm/ID 22 at 0.67 uA a fin, vsg 0.22 V keeps vbp above the amplifier tail
+Npupa sup vbp uq1 vdd pmos_slvt nfin=48 l=42n ; 0.67 uA a fin at code 16, weak inversion for headroom, gm/ID about 26, sigma 3.7 %
+Npupb uq1 vbp uq2 vdd pmos_slvt nfin=48 l=42n
+Npupc uq2 vbp uq3 vdd pmos_slvt nfin=48 l=42n
+Npupd uq3 vbp vdd vdd pmos_slvt nfin=48 l=42n
 Npsa vp upb sup vdd pmos_slvt nfin=8 l=21n ; 43 mV drop at 32 uA and vp 0.45 V, tt
 Npsb dum up sup vdd pmos_slvt nfin=8 l=21n ; as the output switch
-Nsa vp dn sdn vss nmos_lvt nfin=8 l=21n ; keeps sdn above 0.25 V at code 31 and ss, cascodes the sink above vp 0.35 V
+Nsa vp dn sdn vss nmos_lvt nfin=8 l=21n ; cascodes the sink above vp 0.35 V
 Nsb dum dnb sdn vss nmos_lvt nfin=8 l=21n ; as the output switch
-Ndn sdn vbn vss vss nmos_lvt nfin=16 l=42n ; gm/ID 19 at 2 uA a fin, code 16, tt table
+Ndna sdn vbn dq1 vss nmos_lvt nfin=32 l=42n ; copy of Nnd, sigma 2.5 %
+Ndnb dq1 vbn dq2 vss nmos_lvt nfin=32 l=42n
+Ndnc dq2 vbn dq3 vss nmos_lvt nfin=32 l=42n
+Ndnd dq3 vbn vss vss nmos_lvt nfin=32 l=42n
 
 * Replica branch, always on
-Nprp rp vbp vdd vdd pmos_slvt nfin=48 l=42n ; copy of the UP source
+Nprpa rp vbp rq1 vdd pmos_slvt nfin=48 l=42n ; copy of the UP source, sigma 3.7 %
+Nprpb rq1 vbp rq2 vdd pmos_slvt nfin=48 l=42n
+Nprpc rq2 vbp rq3 vdd pmos_slvt nfin=48 l=42n
+Nprpd rq3 vbp vdd vdd pmos_slvt nfin=48 l=42n
 Nprs vr vss rp vdd pmos_slvt nfin=8 l=21n ; copy of the on switch
 Nrs vr vdd rn vss nmos_lvt nfin=8 l=21n ; copy of the on switch
-Nrp rn vbn vss vss nmos_lvt nfin=16 l=42n ; copy of the DN sink
+Nrpa rn vbn nq1 vss nmos_lvt nfin=32 l=42n ; copy of the DN sink, sigma 2.5 %
+Nrpb nq1 vbn nq2 vss nmos_lvt nfin=32 l=42n
+Nrpc nq2 vbn nq3 vss nmos_lvt nfin=32 l=42n
+Nrpd nq3 vbn vss vss nmos_lvt nfin=32 l=42n
 
 * Replica amplifier, holds vr at vp
-Nt1 t1 vbn vss vss nmos_lvt nfin=1 l=42n ; Ip/16 from the sink gate, so gm tracks the replica's gm
+Nt1a t1 vbn tq1 vss nmos_lvt nfin=2 l=42n ; Ip/16 from the sink gate, so gm tracks the replica's gm
+Nt1b tq1 vbn tq2 vss nmos_lvt nfin=2 l=42n
+Nt1c tq2 vbn tq3 vss nmos_lvt nfin=2 l=42n
+Nt1d tq3 vbn vss vss nmos_lvt nfin=2 l=42n
 Na1 a1 vr t1 vss nmos_slvt nfin=4 l=42n ; gm/ID 33, vgs 0.17 V keeps the tail saturated from vp 0.3 to 0.55 V
 Nb1 b1 vp t1 vss nmos_slvt nfin=4 l=42n ; as its pair
 Npa1 a1 a1 vdd vdd pmos_slvt nfin=4 l=42n ; vsg 0.17 V at 0.25 uA a fin, four fins for matching
@@ -55,7 +100,10 @@ Nn1 vbp m1 vss vss nmos_lvt nfin=4 l=42n ; as its diode
 Cc vbp vr {100f*cscale} ; Miller, crossover near 50 MHz at code 16
 
 * Dummy follower, holds dum at vp
-Nt2 t2 ibp vss vss nmos_lvt nfin=2 l=42n ; 4 uA tail from the 8 uA input
+Nt2a t2 ibp wq1 vss nmos_lvt nfin=4 l=42n ; 4 uA tail, copy of Nib
+Nt2b wq1 ibp wq2 vss nmos_lvt nfin=4 l=42n
+Nt2c wq2 ibp wq3 vss nmos_lvt nfin=4 l=42n
+Nt2d wq3 ibp vss vss nmos_lvt nfin=4 l=42n
 Na2 a2 vp t2 vss nmos_slvt nfin=4 l=42n ; gm/ID 30 at 0.5 uA a fin, tt table
 Nb2 dum dum t2 vss nmos_slvt nfin=4 l=42n ; as the replica pair
 Npa2 a2 a2 vdd vdd pmos_lvt nfin=4 l=42n ; vsg 0.2 to 0.3 V keeps a2 near dum, little DIBL offset
@@ -99,4 +147,49 @@ Cw33 b1 0 {cwire}
 Cw34 m1 0 {cwire}
 Cw35 t2 0 {cwire}
 Cw36 a2 0 {cwire}
+Cw37 ib1 0 {cwire}
+Cw38 ib2 0 {cwire}
+Cw39 ib3 0 {cwire}
+Cw40 d01 0 {cwire}
+Cw41 d02 0 {cwire}
+Cw42 d03 0 {cwire}
+Cw43 d11 0 {cwire}
+Cw44 d12 0 {cwire}
+Cw45 d13 0 {cwire}
+Cw46 d21 0 {cwire}
+Cw47 d22 0 {cwire}
+Cw48 d23 0 {cwire}
+Cw49 d31 0 {cwire}
+Cw50 d32 0 {cwire}
+Cw51 d33 0 {cwire}
+Cw52 d41 0 {cwire}
+Cw53 d42 0 {cwire}
+Cw54 d43 0 {cwire}
+Cw55 px1 0 {cwire}
+Cw56 px2 0 {cwire}
+Cw57 px3 0 {cwire}
+Cw58 pm1 0 {cwire}
+Cw59 pm2 0 {cwire}
+Cw60 pm3 0 {cwire}
+Cw61 nd1 0 {cwire}
+Cw62 nd2 0 {cwire}
+Cw63 nd3 0 {cwire}
+Cw64 uq1 0 {cwire}
+Cw65 uq2 0 {cwire}
+Cw66 uq3 0 {cwire}
+Cw67 dq1 0 {cwire}
+Cw68 dq2 0 {cwire}
+Cw69 dq3 0 {cwire}
+Cw70 rq1 0 {cwire}
+Cw71 rq2 0 {cwire}
+Cw72 rq3 0 {cwire}
+Cw73 nq1 0 {cwire}
+Cw74 nq2 0 {cwire}
+Cw75 nq3 0 {cwire}
+Cw76 tq1 0 {cwire}
+Cw77 tq2 0 {cwire}
+Cw78 tq3 0 {cwire}
+Cw79 wq1 0 {cwire}
+Cw80 wq2 0 {cwire}
+Cw81 wq3 0 {cwire}
 .ends

@@ -1,10 +1,10 @@
 * Loop filter
 .subckt lpf vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_mid vpre_hi vdd vss
 
-* Filter elements, first cut for Kv = 10 GHz/V and gP = 0.5
-R1 vp vcm {3k*rscale} ; Ip*R = 97 mV at 32 uA sets the 4.8 MHz crossover
-Cp vp vss {2.2p*cscale} ; ripple pole 1/(R*Cp) at 5 times the crossover
-Ci vi vss {1.7p*cscale} ; Ci/a = 55 pF puts the zero at a fifth of the crossover
+* Filter elements for the measured Kv of 15 to 25 GHz/V and gP = 0.5
+R1 vp vcm {1.5k*rscale} ; Ip*R = 48 mV at code 16 (32 uA) sets the 4.8 MHz crossover at Kv = 20 GHz/V
+Cp vp vss {4.4p*cscale} ; ripple pole 1/(R*Cp) at 5 times the crossover, 24 MHz
+Ci vi vss {3.4p*cscale} ; Ci/a = 109 pF puts the zero a*gI/(gP*R*Ci) at a fifth of the crossover
 
 * Hold switch
 Nhn holdb hold vss vss nmos_lvt nfin=1 l=21n ; drives two gates only

@@ -10,18 +10,18 @@ Noff_pass gate en vdd vdd pmos_lvt nfin=2 l=21n ; holds the pass device off
 
 * Bias and tails
 Nbias ibr ibr vss vss nmos_lvt nfin=8 l=42n ; 2.5 uA per fin, gm/ID 17, tt table
-Ntail_p tail_p ibr vss vss nmos_lvt nfin=4 l=42n ; 10 uA, same density as Nbias
-Ntail_i tail_i ibr vss vss nmos_lvt nfin=4 l=42n ; 10 uA, same density as Nbias
+Ntail_p tail_p ibr vss vss nmos_lvt nfin=16 l=42n ; 40 uA, same density as Nbias
+Ntail_i tail_i ibr vss vss nmos_lvt nfin=16 l=42n ; 40 uA, same density as Nbias
 
 * Summing pairs, one per path
-Nin_p out vp tail_p vss nmos_slvt nfin=8 l=42n ; 0.63 uA per fin, gm/ID 28, tt table
-Nfb_p mirror vreg tail_p vss nmos_slvt nfin=8 l=42n ; matched to Nin_p
-Nin_i out vi tail_i vss nmos_slvt nfin=8 l=42n ; matched to Nin_p, so gP = gI
-Nfb_i mirror vreg tail_i vss nmos_slvt nfin=8 l=42n ; matched to Nin_p
+Nin_p out vp tail_p vss nmos_slvt nfin=32 l=42n ; 0.63 uA per fin, gm/ID 28, 20 uA a side sets the output noise near 7 nV/rtHz at ss
+Nfb_p mirror vreg tail_p vss nmos_slvt nfin=32 l=42n ; matched to Nin_p
+Nin_i out vi tail_i vss nmos_slvt nfin=32 l=42n ; matched to Nin_p, so gP = gI
+Nfb_i mirror vreg tail_i vss nmos_slvt nfin=32 l=42n ; matched to Nin_p
 
 * Mirror load
-Nload_d mirror mirror vdd vdd pmos_slvt nfin=16 l=42n ; 0.63 uA per fin keeps the pairs out of triode with 0.55 V in, ss
-Nload_o out mirror vdd vdd pmos_slvt nfin=16 l=42n ; matched to Nload_d
+Nload_d mirror mirror vdd vdd pmos_slvt nfin=64 l=42n ; 0.63 uA per fin keeps the pairs out of triode with 0.55 V in, ss
+Nload_o out mirror vdd vdd pmos_slvt nfin=64 l=42n ; matched to Nload_d
 
 * Drive stage and mirrors to the pass device
 Ndrive sink out vdd vdd pmos_slvt nfin=32 l=42n ; load density at 2.5 mA, so out sits at the mirror node
@@ -31,7 +31,7 @@ Nmirror gate gate vdd vdd pmos_slvt nfin=24 l=21n ; 1:32 to Npass
 Npass vreg gate vdd vdd pmos_slvt nfin=768 l=21n ; 6 mA at vsg 0.35 V, tt table
 
 * Compensation
-Cc out vdd {0.3p*cscale}
+Cc out vdd {1.2p*cscale} ; dominant pole, in step with the pairs' gm
 
 * Wiring
 Cw_vp vp 0 {cwire}

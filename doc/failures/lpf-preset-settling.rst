@@ -32,3 +32,11 @@ The switches were doubled to 8 fins, which took the lo-to-hi settling from
 16 settling cycles (64 ns) before each calibration count, or by halving
 ``Rrep`` and doubling the reference current (about 15 uW more). Neither is
 applied yet, so the calibration's settling wait is still open.
+
+With the filter re-centred for the measured Kv (``Ci`` 3.4 pF, replicas of
+1.5 kOhm), the same bench at tt gives 89.5 ns from ``vpre_lo`` to
+``vpre_hi`` (was 55 ns) and 182 ns from 0 V to ``vpre_lo`` (was 107 ns).
+The halved replica resistors do not make up for the doubled ``Ci``, because
+the three switches dominate. The sequencer's settling wait before each
+calibration count must therefore cover about 90 ns at tt and, scaling the
+first figures, about 160 ns at ss.
