@@ -89,13 +89,13 @@ cycles.
    ===== ============ ============================ =====================================================
    State Name         Cycles                       Action
    ===== ============ ============================ =====================================================
-   0     PRESET       50                           ``pfdrst`` and ``preset`` high at ``vpre_mid``, band 8,
+   0     PRESET       160                          ``pfdrst`` and ``preset`` high at ``vpre_mid``, band 8,
                                                    while bias and regulator start. Takes the configuration.
    1, 2  SEARCH       28 a count, 4 or 5 counts    Binary search of the band bits from the top at
                                                    ``vpre_mid``. A bit is kept while the count over 16
                                                    cycles stays at or below 16*N.
    11    CHOOSE       1                            Takes the nearer of the band found and the one above.
-   3, 4  GAIN         44 a count, 2 or 4 counts    Counts over 32 cycles at ``vpre_lo`` and ``vpre_hi``.
+   3, 4  GAIN         68 a count, 2 or 4 counts    Counts over 32 cycles at ``vpre_lo`` and ``vpre_hi``.
                                                    If 32*N lies outside them, the band moves one step
                                                    toward it and both are counted again, once.
    5, 12 DIVIDE, CODE 23                           Pump code = round(K0*N/(count_hi - count_lo)),
@@ -110,17 +110,21 @@ cycles.
                                                    returns.
    ===== ============ ============================ =====================================================
 
-Each count waits 8 cycles after its band or preset changed. The count's
-samples run three reference edges behind the sequencer, so the window opens
-12 cycles after the change and the sequencer sees the result 28 cycles (16-cycle
-count) or 44 cycles (32-cycle count) after it. The search needs a fifth count
+A search count waits 8 cycles after its band changed, and a gain count 32
+cycles after its preset changed, because ``vi`` settles on Ci through the
+preset switch (90 ns from ``vpre_lo`` to ``vpre_hi`` at tt, lpf bench). The
+preset state lasts 160 cycles (640 ns) to cover the bias start-up, 364 ns at
+tt and 584 ns at ss (bias bench, transistors). The count's samples run three
+reference edges behind the sequencer, so a search window opens 12 cycles after
+the change and the sequencer sees its result 28 cycles after it. A gain count's
+result comes 68 cycles after its change. The search needs a fifth count
 only when every bit is refused, because it then still has to count band 0.
 The band above the band found has always been counted already, as the last band
 the search refused.
 
-From the start of the sequence to the release of the loop this gives 275
-cycles (1.10 us), 363 cycles (1.45 us) with a band move and 391 cycles
-(1.56 us) at most. The cold-start time then adds the loop's own
+From the start of the sequence to the release of the loop this gives 433
+cycles (1.73 us), 569 cycles (2.28 us) with a band move and 597 cycles
+(2.39 us) at most. The cold-start time then adds the loop's own
 settling and the lock detector's 64 cycles. With the band override the search
 is skipped, and gain calibration counts once in the chosen band, moves no band
 and gives no ABOVE or BELOW code. With the code override the pump code is the

@@ -13,6 +13,8 @@ SPAN_RATIO = 20  # preset span over one code unit of Ip times R
 SEARCH_WINDOW = 16
 GAIN_WINDOW = 32
 SETTLE_CYCLES = 8
+GAIN_SETTLE_CYCLES = 32
+PRESET_CYCLES = 160
 
 # Code range of both pumps
 CODE_MIN = 1

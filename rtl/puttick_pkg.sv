@@ -7,8 +7,9 @@ package puttick_pkg;
   localparam int MONITOR_WINDOW = 256;
 
   // Sequencer timing in reference cycles
-  localparam int PRESET_CYCLES = 50;
+  localparam int PRESET_CYCLES = 160;
   localparam int SETTLE_CYCLES = 8;
+  localparam int GAIN_SETTLE_CYCLES = 32;
   localparam int SAMPLE_LAG = 3;
   localparam int LOCK_CYCLES = 384;
 

@@ -195,8 +195,10 @@ module seq
 
           // The restart reaches the counter one edge later and its sampling runs
           // SAMPLE_LAG edges behind, so the window opens SETTLE_CYCLES after the change.
+          // A preset change waits longer, because vi settles on Ci through the preset switch.
           S_SEARCH_SETTLE, S_GAIN_SETTLE: begin
-            if (timer == 10'(SETTLE_CYCLES + SAMPLE_LAG - 2)) begin
+            if (timer == (state == S_SEARCH_SETTLE ? 10'(SETTLE_CYCLES + SAMPLE_LAG - 2)
+                                                   : 10'(GAIN_SETTLE_CYCLES + SAMPLE_LAG - 2))) begin
               timer <= '0;
               count_restart <= 1'b1;
               if (state == S_SEARCH_SETTLE) begin
