@@ -54,13 +54,13 @@ def test_gain_code_known_answer():
     code, kv, low, high = calibrate.gain_code(oscillator, 10, log=quiet)
     assert kv == pytest.approx(20e9, rel=1e-9)
     ideal = 2 * math.pi * calibrate.FC * calibrate.N / (20e9 * calibrate.G_P * calibrate.UNIT_IR)
-    assert code == round(ideal) == 8
+    assert code == round(ideal) == 16
     assert high > low
 
 
 def test_gain_code_halves_with_twice_the_gain():
-    code_low, _, _, _ = calibrate.gain_code(Oscillator(kv=10e9), 10, log=quiet)
-    code_high, _, _, _ = calibrate.gain_code(Oscillator(kv=20e9), 10, log=quiet)
+    code_low, _, _, _ = calibrate.gain_code(Oscillator(kv=20e9), 10, log=quiet)
+    code_high, _, _, _ = calibrate.gain_code(Oscillator(kv=40e9), 10, log=quiet)
     assert code_low == 2 * code_high
 
 
