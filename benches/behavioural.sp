@@ -14,7 +14,8 @@
 .model beh_nor d_nor(rise_delay=1e-12 fall_delay=1e-12)
 .model beh_buf d_buffer(rise_delay=20e-12 fall_delay=20e-12)
 .model beh_delay150 d_buffer(rise_delay=150e-12 fall_delay=150e-12)
-.model beh_dff d_dff(clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 ic=0)
+.model beh_dff d_dff(clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=1e-12 fall_delay=1e-12
++ ic=0)
 
 .subckt bias_beh en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd vss
 Vcm vcm vss 0.45
@@ -51,9 +52,9 @@ Rx vx vss 1g
 .ends
 
 .subckt lpf_beh vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_mid vpre_hi vdd vss
-R1 vp vcm {3k*rscale}
-Cp vp vss {2.2p*cscale}
-Ci vi vss {1.7p*cscale}
+R1 vp vcm {1.5k*rscale}
+Cp vp vss {4.4p*cscale}
+Ci vi vss {3.4p*cscale}
 Bclose close vss V = v(vdd) - v(hold)
 S1 vx vi close vss beh_switch
 Bsel sel vss V = v(psel1) > 0.35 ? v(vpre_hi) : (v(psel0) > 0.35 ? v(vpre_mid) : v(vpre_lo))
@@ -115,19 +116,34 @@ Bn ckn vss V = 0.5*v(vreg)*(1 - tanh(8*sin(6.283185307*v(phase))))
 .ends
 
 * Divider fitted at one corner: its clock-to-output delay, and its latency
-* after rstb as the count it starts from. rstb is sampled on the clock's
-* rising edge, as the transistor divider's load flop does.
+* after rstb as the number of clock edges that rstb passes through
+* (beh_fit_stages, 1 to 3) and the count it starts from. rstb is sampled on
+* the clock's rising edge, as the transistor divider's flops do.
+* d_dff adds rise_delay and fall_delay to clk_delay, and they default to
+* 1 ns, so both are set here. The output edge takes 6 ps, so that the
+* counter's own delay, the fitted one less the bridges' and gates', stays
+* positive at ff.
 .model beh_adc_fit adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-.model beh_dff_fit d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0)
+.model beh_dff_fit d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12
++ fall_delay=1e-12 ic=0)
 .subckt divn_fit ck n0 n1 n2 n3 n4 rstb fb vdd vss
-ain [ck rstb vss] [ckd rstbd zero] beh_adc_fit
-async rstbd ckd zero zero run runb beh_dff_fit
+Vsel1 sel1 vss {beh_fit_stages < 1.5 ? vdd : 0}
+Vsel2 sel2 vss {abs(beh_fit_stages - 2) < 0.5 ? vdd : 0}
+Vsel3 sel3 vss {beh_fit_stages > 2.5 ? vdd : 0}
+ain [ck rstb vss sel1 sel2 sel3] [ckd rstbd zero pick1 pick2 pick3] beh_adc_fit
+async1 rstbd ckd zero zero run1 runb1 beh_dff_fit
+async2 run1 ckd zero zero run2 runb2 beh_dff_fit
+async3 run2 ckd zero zero run3 runb3 beh_dff_fit
+atake1 [run1 pick1] take1 beh_and
+atake2 [run2 pick2] take2 beh_and
+atake3 [run3 pick3] take3 beh_and
+arun [take1 take2 take3] run beh_or
 agate [ckd run] ckg beh_and
 adiv ckg fbd beh_div_fit
 .model beh_div_fit d_fdiv(div_factor={beh_fit_n} high_cycles=2 i_count={beh_fit_count}
 + rise_delay={beh_fit_div_delay} fall_delay={beh_fit_div_delay})
 aout [fbd] [fb] beh_dac_fit
-.model beh_dac_fit dac_bridge(out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12)
+.model beh_dac_fit dac_bridge(out_low=0 out_high={vdd} t_rise=6e-12 t_fall=6e-12)
 .ends
 
 * Stubs for the operating point that starts a loop deck. The analog blocks
@@ -163,7 +179,7 @@ Vq3 q3 vss 0
 Vout clk_out vss 0
 .ends
 .subckt cp_prop_stub up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibp vp vdd vss
-Rbias ibp vss 40k
+Rbias ibp vss 10k
 .ends
 .subckt cp_int_stub up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibi vx vdd vss
 Rbias ibi vss 100k

@@ -1,9 +1,10 @@
-* Divider ratios and restart latency at 4.95 GHz
+* Divider ratios, restart latency and release runts at 4.95 GHz
 .param fin=4.95g
 .param tin={1/fin}
 .param nval=10
 .param trel={3.75*tin}
-.param tstop={trel + (3*nval + 2)*tin}
+.param after=32
+.param tstop={trel + after*tin}
 
 * supply ramp and divide ratio
 vsup vdd 0 pwl(0 0 100p {vdd})
@@ -22,7 +23,7 @@ Ndn1 srcb src 0 0 nmos_lvt nfin=4 l=21n
 Ndp2 ck srcb vdd vdd pmos_lvt nfin=8 l=21n
 Ndn2 ck srcb 0 0 nmos_lvt nfin=8 l=21n
 
-* restart released between clock edges, through one inverter
+* restart through one inverter, released between clock edges or at a swept phase
 vrel relb 0 pwl(0 {vdd} {trel} {vdd} {trel+15p} 0)
 Nrp rstb relb vdd vdd pmos_lvt nfin=2 l=21n
 Nrn rstb relb 0 0 nmos_lvt nfin=2 l=21n
@@ -39,6 +40,8 @@ Cfbl fbl 0 0.15f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let fin = 4.95e9
 alterparam fin = $&fin
 let half = 0
@@ -48,9 +51,20 @@ let latency_offset_min = 99
 let latency_offset_max = -99
 let fb_high_min = 99
 let fb_held_max = 0
+let coarse = 12
+let fine = 8
+let first = vector(13)
+let tcycle = 1/fin
+let trel_sweep = 0
+let jump = 0
+let jump_ps = 0
+let k = 0
+let j = 0
 let nn = 10
 while nn le 18
   alterparam nval = $&nn
+  let after = 3*nn + 2
+  alterparam after = $&after
   reset
   run
   let half = vdd[length(vdd) - 1]/2
@@ -118,5 +132,52 @@ echo "latency_offset_min = $&latency_offset_min"
 echo "latency_offset_max = $&latency_offset_max"
 echo "fb_high_min_cycles = $&fb_high_min"
 echo "fb_held_max_mv = $&fb_held_max_mv"
+
+* Release rstb at every phase of one clock period, with a finer sweep across
+* the phases where the clock edge that takes the release changes, because a
+* runt can only arise there. Each run's waveforms go to a file that the
+* runt count reads. Each run lasts N + 8 cycles after the release, which holds the
+* first true fb pulse for a latency of up to N + 6.
+foreach nsweep 10 18
+  alterparam nval = $nsweep
+  let after = $nsweep + 8
+  alterparam after = $&after
+  let k = 0
+  while k le coarse
+    let trel_sweep = 3.25*tcycle + k*tcycle/coarse
+    alterparam trel = $&trel_sweep
+    reset
+    run
+    let tr1 = -1
+    meas tran tr1 when v(fb)=$&half rise=1 td=$&trel_sweep
+    let first[k] = tr1
+    if k lt coarse
+      wrdata release_n{$nsweep}_p{$&k}.dat v(ck) v(fb) v(rstb)
+    end
+    let k = k + 1
+  end
+
+  * Find where the first fb edge moves by a whole clock cycle
+  let jump = coarse
+  let k = 1
+  while k le coarse
+    if first[k] - first[k - 1] gt tcycle/2
+      let jump = k
+    end
+    let k = k + 1
+  end
+  let j = 1
+  while j le fine
+    let trel_sweep = 3.25*tcycle + (jump - 1 + j/(fine + 1))*tcycle/coarse
+    alterparam trel = $&trel_sweep
+    reset
+    run
+    let k = coarse + j - 1
+    wrdata release_n{$nsweep}_p{$&k}.dat v(ck) v(fb) v(rstb)
+    let j = j + 1
+  end
+  let jump_ps = 1e12*(jump - 0.5)*tcycle/coarse
+  echo "N $nsweep: release swept over $&coarse phases and $&fine more about the take-over $&jump_ps ps into the sweep"
+end
 .endc
 .end

@@ -60,7 +60,7 @@ def static_offset(corner, code, vi_lock):
         at = np.interp([first + 1.5 * T_REF, first + 4.5 * T_REF], data["time"], data["v(xpll.vi)"])
         return (at[1] - at[0]) / 3
 
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(calibrate.JOBS) as pool:
         slopes = list(pool.map(slope, offsets))
     for offset, value in zip(offsets, slopes):
         log(f"offset {offset * 1e12:+.0f} ps moves vi by {value * 1e6:+.2f} uV a cycle")
@@ -112,7 +112,7 @@ def main():
                                                             ref_delay=delay, **common),
                                      tstop, TMAX, ic=start)
 
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(calibrate.JOBS) as pool:
         results = dict(pool.map(case, cases.items()))
 
     # Measure

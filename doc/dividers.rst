@@ -43,13 +43,17 @@ Restart
 ~~~~~~~
 
 While ``rstb`` is low, the load flop keeps the counter at 2 and the output
-flop keeps ``fb`` low. ``rstb`` is sampled by the load flop on each rising
-edge of ``ck``. If you count the first rising edge of ``ck`` after ``rstb``
-rises as edge 1, ``fb`` rises on edge N, one clock-to-output delay later. The
-first ``fb`` edge after a release therefore comes one reference period after
-the release, for every N. An ``rstb`` edge that lands within the setup time of
-a ``ck`` edge may be taken on that edge or on the next, which moves the first
-``fb`` edge by one ``ck`` cycle.
+flop keeps ``fb`` low. ``rstb`` reaches both flops through a two-flop
+synchroniser on ``ck``, so its release is taken on a clean clock edge. If you
+count the first rising edge of ``ck`` after ``rstb`` rises as edge 1, ``fb``
+rises on edge N + 2, one clock-to-output delay later, for every N. An
+``rstb`` edge that lands within the setup time of a ``ck`` edge may be taken
+on that edge or on the next, which moves the first ``fb`` edge by one ``ck``
+cycle. The sequencer releases ``rstb`` at a reference rising edge and the
+detector half a reference period later, at the falling edge, so that nothing
+that ``fb`` does at the release reaches the detector while the first true
+``fb`` edge, one reference period and two ``ck`` cycles after ``rstb``, still
+does.
 
 Loading
 ~~~~~~~
@@ -102,7 +106,20 @@ clock edges, and measures the latency and two whole ``fb`` periods. It prints
 while held), ``latency_errors`` and the offsets of the latency from N,
 ``fb_high_min_cycles`` and ``fb_held_max_mv``. The bench ramps the supply and
 starts without an operating point, because the counter has no unique DC
-solution. Both benches step at most 1/80 of the input period, because a step
+solution.
+
+A second part of the div bench sweeps the release of ``rstb`` over one
+``ck`` period for N = 10 and N = 18: 12 phases spaced evenly, then 8 more
+spread across the interval in which the ``ck`` edge that takes the release
+changes, because a runt can only arise there. Each run lasts N + 8 cycles
+after the release, so that it holds the first true ``fb`` pulse, and writes
+``ck``, ``fb`` and ``rstb`` to a file,
+and ``benches/div_runts.py`` counts the runts on ``fb`` in every file. A
+runt is an excursion from one rail's band (below 20 % or above 80 % of the
+supply) that turns back before it reaches the other's, a pulse high or low
+narrower than one ``ck`` cycle at mid-rail (a true pulse is two cycles high),
+or an edge that crosses mid-rail more than once. The bench prints ``runts``
+(over both ratios) and ``release_phases`` (phases run for each ratio). Both benches step at most 1/80 of the input period, because a step
 of 4 ps or more stopped the ff runs on a time step of 1e-24 s.
 
 The presc bench drives ``ck`` the same way at 5 GHz and loads each state port
@@ -131,13 +148,39 @@ presc benches run through ``signoff sim`` at tt, ss and ff.
    ff     0            edge N for N = 10..18   2.02 cycles    8.5 ps     8     5
    ====== ============ ======================= ============== ========== ===== ==============
 
-The delay from ``ck`` to ``fb`` is taken between the 50 % crossings and is the
-same for every N, because ``fb`` always comes from the output flop. While
+The table comes from the first version of ``divn``. With the synchroniser,
+the div bench gives ``ratio_errors`` 0, ``fb`` high for 2.03, 2.04 and 2.02
+cycles and the first ``fb`` edge on edge N + 2 at tt, ss and ff, and ``fb``
+stays below 62 mV while ``rstb`` is held. Its delay from ``ck`` to ``fb``
+has not been measured again. The delay from ``ck`` to ``fb`` is taken between
+the 50 % crossings and is the same for every N, because ``fb`` always comes
+from the output flop. While
 ``rstb`` is held, ``fb`` stays below 58 mV. The prescaler reaches the valid
 cycle after 5, 2, 3, 5, 1, 4, 4 and 3 input cycles from the invalid states
 0100, 0010, 0101, 0110, 1001, 1010, 1011 and 1101 at every corner, as a
 cycle-level model of the logic predicts, and a valid start never leaves the
 cycle.
+
+The first version of ``divn`` took ``rstb`` directly into its load and
+output flops, and the release sweep found runts on ``fb`` at every corner,
+always with ``rstb`` crossing mid-rail just before the ``ck`` edge that took
+it, and the same for N = 10 and N = 18 (div bench through ``signoff sim``, 20
+phases a ratio). The table gives the release as the time from ``rstb``'s
+mid-rail crossing to the nearest ``ck`` edge, and the highest point of
+``fb`` there (design failure "Divider runt at the release of rstb"). With
+the synchroniser, the same sweep finds no runt at tt, ss or ff, every ratio
+is counted, and the first ``fb`` edge comes on edge N + 2 for every N
+(``latency_offset_min`` and ``_max`` are 2).
+
+.. table:: Runts on ``fb`` over the release sweep at 4.95 GHz, first version
+
+   ====== ===== ============================= =================================
+   Corner runts ``rstb`` from the ``ck`` edge Highest ``fb`` and time above mid
+   ====== ===== ============================= =================================
+   tt     4     -3.3 and -1.5 ps              0.57 V for 10 ps, 0.25 V
+   ss     8     -20.7 to -0.3 ps              0.17 to 0.58 V, up to 18 ps
+   ff     2     -2.9 ps                       0.40 V for 2.5 ps
+   ====== ===== ============================= =================================
 
 The divider's speed is set by N = 16, whose terminal count follows a carry
 through all five bits. The table gives the runs of the div bench at higher

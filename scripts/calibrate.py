@@ -10,6 +10,7 @@ import numpy as np
 
 import loopdeck
 import measure
+import session
 import spice
 import waves
 
@@ -21,12 +22,18 @@ F_REF = 250e6
 # on the time step")
 RING_STEP = 3e-12
 
-# Loop design constants (Architecture, Loop)
+# Loop design constants (Architecture, Loop), as the sequencer's arithmetic holds them
 FC = 4.8e6
 G_P = 0.5
 G_I = 0.5
-PRESET_SPAN = 0.060
-UNIT_IR = 2e-6 * 3e3
+UNIT_IR = 2e-6 * 1.5e3
+SPAN_RATIO = 20
+PRESET_SPAN = SPAN_RATIO * UNIT_IR
+
+
+# ngspice runs that one bench keeps going at once; PUTTICK_JOBS sets fewer
+# on a shared host
+JOBS = max(1, int(os.environ.get("PUTTICK_JOBS", "2")))
 
 
 class Corner:
@@ -101,6 +108,41 @@ class Corner:
                     log.rename(folder / "run.stalled.log")
                 print(f"{name}: the step stalled, running again with a smaller maximum step", flush=True)
         return waves.read(folder / "waves.dat", tstop, [probe for probe in probes])
+
+    def simulate_until(self, name, source_lines, tstop, tmax, stops, judge, watch=("v(ref)", "v(fb)"),
+                       probes=loopdeck.PROBES, ic=None, timeout=3 * 3600):
+        """A transient that pauses at each time in stops and ends early once judge says so.
+
+        At each pause judge(data, time) gets the watched vectors so far, and
+        returns True to end the run there. The run otherwise ends at tstop.
+        Returns the probes up to the end and the time the run reached.
+        """
+        folder, lines = self.start(name, source_lines, ic)
+        deck = "\n".join(lines + [".options method=trap trtol=1", ".end"]) + "\n"
+        pauses = [time for time in stops if time < tstop] + [tstop]
+        for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
+            try:
+                with session.Session(deck, folder, "run", timeout) as run:
+                    run.command("set wr_singlescale", "set wr_vecnames")
+                    command = f"tran {step:.3e} {tstop:.9e} 0 {step:.3e} uic"
+                    for pause in pauses:
+                        if pause < tstop:
+                            run.command("delete all", f"stop when time > {pause:.9e}", command)
+                        else:
+                            run.command("delete all", command)
+                        command = "resume"
+                        run.command("wrdata watch.dat " + " ".join(watch))
+                        if judge(waves.read(folder / "watch.dat", pause, watch), pause) or pause >= tstop:
+                            break
+                    run.command("wrdata waves.dat " + " ".join(probes), "rusage all")
+                break
+            except spice.SpiceError as error:
+                # Retry once with a smaller step, as simulate() does
+                if attempt or "Timestep too small" not in str(error):
+                    raise
+                (folder / "run.log").rename(folder / "run.stalled.log")
+                print(f"{name}: the step stalled, running again with a smaller maximum step", flush=True)
+        return waves.read(folder / "waves.dat", pause, probes), pause
 
     def frequency(self, band, psel, code=16):
         """Open-loop oscillator frequency with vi held at a preset.
@@ -181,7 +223,7 @@ def gain_code(corner, band, log=print):
     Returns the code, Kv in Hz per volt of vreg, and the frequencies at the
     low and high presets.
     """
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         low, high = pool.map(lambda psel: corner.frequency(band, psel), (0, 2))
     kv = (high - low) / (PRESET_SPAN * G_I)
     if kv <= 0:

@@ -10,6 +10,10 @@ ROOT = spice.ROOT
 CELLS = ["bias", "pfd", "cp_prop", "cp_int", "lpf", "reg", "ring", "r2c", "divn", "presc", "obuf"]
 REF_PERIOD = 4e-9
 
+# Clock to output of the sequencer's flip-flops: the kit's DFFHQNx1 (rvt, tt)
+# at light load
+FLOP_DELAY = 50e-12
+
 # Blocks that the starting operating point leaves out
 STUBS = {cell: f"{cell}_stub" for cell in ("pfd", "ring", "r2c", "divn", "presc", "obuf")}
 
@@ -56,19 +60,25 @@ def netlist_lines(work, corner=None, behavioural=()):
     return lines
 
 
-def sources(n, band, code, release, ref_delay=0.0, psel=1, release_delay=250e-12, ic=None,
-            rstb_release=None, preset=True):
+def release_times(release, ref_delay=0.0):
+    """Times at which rstb, then pfdrst and preset, start to change; None while held open."""
+    if release is None:
+        return None
+    edge = release + ref_delay
+    return edge + FLOP_DELAY, edge + REF_PERIOD / 2 + FLOP_DELAY
+
+
+def sources(n, band, code, release, ref_delay=0.0, psel=1, ic=None, rstb_release=None, preset=True):
     """Supply, reference, static controls and the release of the loop.
 
-    pfdrst, preset and rstb change together release_delay after the
-    reference edge at release, as the sequencer's flip-flops release them;
-    a release of None holds the loop open. The default delay keeps the
-    release clear of the 30 to 40 ps after a reference edge in which that
-    edge can still set the detector's UP latch.
-    psel selects the preset that vi holds until then (0 lo, 1 mid, 2 hi).
-    An in-lock start passes preset=False with vi in ic, and may release
-    rstb earlier, at rstb_release, so that the divider runs before the
-    detector does.
+    release is the reference rising edge (before ref_delay) at which the
+    sequencer releases rstb; pfdrst and preset follow together at the next
+    falling edge, half a reference period later, so that a runt of the
+    divider at rstb's release is over before the detector runs. Each change
+    comes one flip-flop delay after its clock edge. A release of None holds
+    the loop open. psel selects the preset that vi holds until then (0 lo,
+    1 mid, 2 hi). A start away from the presets passes preset=False with vi
+    in ic, and may move rstb to rstb_release.
     """
     lines = ["* Supply", "Vsupply vdd 0 {vdd}"]
 
@@ -87,7 +97,7 @@ def sources(n, band, code, release, ref_delay=0.0, psel=1, release_delay=250e-12
         lines.append(f"V{name} {name}_src 0 {value}")
         lines.append(f"R{name} {name}_src {name} 1k")
 
-    # Release at one reference edge
+    # Release on one reference rising edge and the falling edge after it
     lines.append("* Release")
     def falling(time):
         return "{vdd}" if time is None else f"pwl(0 {{vdd}} {time:.9e} {{vdd}} {time + 20e-12:.9e} 0)"
@@ -95,13 +105,14 @@ def sources(n, band, code, release, ref_delay=0.0, psel=1, release_delay=250e-12
     def rising(time):
         return "0" if time is None else f"pwl(0 0 {time:.9e} 0 {time + 20e-12:.9e} {{vdd}})"
 
-    t0 = None if release is None else release + ref_delay + release_delay
-    t1 = t0 if rstb_release is None else rstb_release
-    lines.append(f"Vpfdrst pfdrst_src 0 {falling(t0)}")
+    divider, detector = release_times(release, ref_delay) or (None, None)
+    if rstb_release is not None:
+        divider = rstb_release
+    lines.append(f"Vpfdrst pfdrst_src 0 {falling(detector)}")
     lines.append("Rpfdrst pfdrst_src pfdrst 1k")
-    lines.append(f"Vpreset preset_src 0 {falling(t0) if preset else 0}")
+    lines.append(f"Vpreset preset_src 0 {falling(detector) if preset else 0}")
     lines.append("Rpreset preset_src preset 1k")
-    lines.append(f"Vrstb rstb_src 0 {rising(t1)}")
+    lines.append(f"Vrstb rstb_src 0 {rising(divider)}")
     lines.append("Rrstb rstb_src rstb 1k")
 
     # Loop and its loads

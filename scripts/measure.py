@@ -314,3 +314,56 @@ def quadratic_root(x, y, target, near):
     if not roots:
         raise MeasureError(f"no point within reach gives {target:.6g}")
     return float(min(roots, key=lambda root: abs(root - near)))
+
+
+class Runt(NamedTuple):
+    time: float
+    kind: str
+
+
+def runts(t, v, vdd, min_width, low=0.2, high=0.8):
+    """Pulses of a logic signal that a following gate may misread.
+
+    A runt is an excursion from one rail's band (below low * vdd, or above
+    high * vdd) that turns back before it reaches the other's ("partial"),
+    or a whole pulse, high or low, narrower than min_width between its
+    crossings of vdd / 2 ("narrow"), or an edge that crosses vdd / 2 more
+    than once on its way ("bounce"). Returns them in order of time. The
+    trace must reach a rail's band, and the level before the first band is
+    not judged.
+    """
+    t, v = _trace(t, v)
+    if not vdd > 0 or not min_width > 0 or not 0 < low < 0.5 < high < 1:
+        raise MeasureError(f"vdd {vdd}, min_width {min_width} and the bands {low}, {high} "
+                           f"must be positive and ordered")
+
+    # Band of each sample: 0 below low, 2 above high, 1 between
+    band = np.where(v < low * vdd, 0, np.where(v > high * vdd, 2, 1))
+    change = np.flatnonzero(np.diff(band)) + 1
+    starts = np.concatenate([[0], change])
+    visits = band[starts]
+    rails = np.flatnonzero(visits != 1)
+    if rails.size == 0:
+        raise MeasureError(f"the signal never leaves the middle band, {low * vdd:.4g} to {high * vdd:.4g} V")
+
+    # Walk from one rail's band to the next
+    found = []
+    mids = []
+    for this, following in zip(rails[:-1], rails[1:]):
+        if visits[this] == visits[following]:
+            if following - this > 1:
+                found.append(Runt(float(t[starts[this + 1]]), "partial"))
+            continue
+        edge = "rise" if visits[following] == 2 else "fall"
+        back = "fall" if edge == "rise" else "rise"
+        window = slice(starts[this + 1] - 1, starts[following] + 1)
+        times = crossings(t[window], v[window], vdd / 2, edge)
+        if times.size > 1 or crossings(t[window], v[window], vdd / 2, back).size:
+            found.append(Runt(float(times[0]), "bounce"))
+        mids.append(float(times[0]))
+
+    # Whole pulses narrower than min_width
+    for before, after in zip(mids[:-1], mids[1:]):
+        if after - before < min_width:
+            found.append(Runt(before, "narrow"))
+    return sorted(found)

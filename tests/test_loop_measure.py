@@ -111,3 +111,76 @@ def test_quadratic_root_out_of_reach_fails():
     volts = np.array([-0.03, 0.0, 0.03])
     with pytest.raises(measure.MeasureError, match="within reach"):
         measure.quadratic_root(volts, 4e9 + 8e9 * volts, 6e9, 0.0)
+
+
+# Runts
+
+VDD = 0.7
+
+
+def pulses(corners, stop=3 * NS, step=0.5 * PS):
+    """Piecewise-linear trace through (time, volts) corners, from 0 V, held after the last."""
+    times = [0.0] + [time for time, _ in corners] + [stop]
+    volts = [0.0] + [volts for _, volts in corners] + [corners[-1][1]]
+    t = np.arange(0, stop, step)
+    return t, np.interp(t, times, volts)
+
+
+def clean_pulse(rise, width, slew=15 * PS):
+    return [(rise - slew / 2, 0.0), (rise + slew / 2, VDD), (rise + width - slew / 2, VDD),
+            (rise + width + slew / 2, 0.0)]
+
+
+def test_runts_clean_pulses_have_none():
+    t, v = pulses(clean_pulse(0.5 * NS, 400 * PS) + clean_pulse(1.5 * NS, 400 * PS))
+    assert measure.runts(t, v, VDD, 200 * PS) == []
+
+
+def test_runts_partial_swing_is_found_at_its_time():
+    corners = [(0.3 * NS, 0.0), (0.31 * NS, 0.57 * VDD), (0.32 * NS, 0.0)] + clean_pulse(1 * NS, 400 * PS)
+    found = measure.runts(*pulses(corners), VDD, 200 * PS)
+    assert [runt.kind for runt in found] == ["partial"]
+    assert found[0].time == pytest.approx(0.3 * NS + 10 * PS * 0.2 / 0.57, abs=1 * PS)
+
+
+def test_runts_dip_in_a_high_level_is_partial():
+    corners = [(0.5 * NS, 0.0), (0.51 * NS, VDD), (0.7 * NS, VDD), (0.71 * NS, 0.5 * VDD),
+               (0.72 * NS, VDD), (0.9 * NS, VDD), (0.91 * NS, 0.0)]
+    found = measure.runts(*pulses(corners), VDD, 100 * PS)
+    assert [runt.kind for runt in found] == ["partial"]
+    assert found[0].time == pytest.approx(0.7 * NS + 10 * PS * 0.2 / 0.5, abs=1 * PS)
+
+
+def test_runts_narrow_glitch_is_found_and_a_wide_one_is_not():
+    glitch = clean_pulse(0.5 * NS, 16 * PS, slew=6 * PS) + clean_pulse(1 * NS, 400 * PS)
+    found = measure.runts(*pulses(glitch), VDD, 200 * PS)
+    assert [(runt.kind, round(runt.time / PS)) for runt in found] == [("narrow", 500)]
+    assert measure.runts(*pulses(glitch), VDD, 10 * PS) == []
+
+
+def test_runts_narrow_low_gap_is_found():
+    corners = clean_pulse(0.5 * NS, 300 * PS) + clean_pulse(0.83 * NS, 300 * PS)
+    found = measure.runts(*pulses(corners), VDD, 100 * PS)
+    assert [(runt.kind, round(runt.time / PS)) for runt in found] == [("narrow", 800)]
+
+
+def test_runts_bounce_on_an_edge():
+    corners = [(0.5 * NS, 0.0), (0.51 * NS, 0.6 * VDD), (0.52 * NS, 0.4 * VDD), (0.53 * NS, VDD),
+               (1.0 * NS, VDD), (1.01 * NS, 0.0)]
+    found = measure.runts(*pulses(corners), VDD, 100 * PS)
+    assert [runt.kind for runt in found] == ["bounce"]
+
+
+def test_runts_fail_on_missing_or_flat_input():
+    t, v = pulses(clean_pulse(0.5 * NS, 400 * PS))
+    with pytest.raises(measure.MeasureError):
+        measure.runts(t[:1], v[:1], VDD, 100 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.runts(t, v[:-1], VDD, 100 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.runts(t, np.full(t.size, VDD / 2), VDD, 100 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.runts(t, v, VDD, 0.0)
+    v[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.runts(t, v, VDD, 100 * PS)

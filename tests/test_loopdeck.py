@@ -1,0 +1,46 @@
+"""Release order of the loop decks"""
+
+import pathlib
+import re
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import loopdeck  # noqa: E402
+
+NS = 1e-9
+PS = 1e-12
+
+
+def source(lines, name):
+    """(first time, first level, last level) of one release source's pwl, or its constant."""
+    line = next(line for line in lines if line.startswith(f"V{name} "))
+    match = re.search(r"pwl\(0 (\S+) (\S+) (\S+) (\S+) (\S+)\)", line)
+    if not match:
+        return None, line.split()[-1], line.split()[-1]
+    return float(match.group(2)), match.group(1), match.group(5)
+
+
+def test_rstb_at_the_rising_edge_and_the_detector_at_the_falling_edge():
+    lines = loopdeck.sources(16, 10, 12, release=24 * NS, ref_delay=100 * PS)
+    rstb = source(lines, "rstb")
+    pfdrst = source(lines, "pfdrst")
+    preset = source(lines, "preset")
+    assert rstb == (pytest.approx(24.1 * NS + loopdeck.FLOP_DELAY), "0", "{vdd}")
+    assert pfdrst == (pytest.approx(26.1 * NS + loopdeck.FLOP_DELAY), "{vdd}", "0")
+    assert preset == pfdrst
+
+
+def test_held_open_releases_nothing():
+    lines = loopdeck.sources(16, 10, 12, release=None)
+    assert source(lines, "rstb") == (None, "0", "0")
+    assert source(lines, "pfdrst") == (None, "{vdd}", "{vdd}")
+    assert source(lines, "preset") == (None, "{vdd}", "{vdd}")
+
+
+def test_rstb_may_move_and_preset_may_stay_off():
+    lines = loopdeck.sources(16, 10, 12, release=8 * NS, rstb_release=5 * NS, preset=False)
+    assert source(lines, "rstb")[0] == pytest.approx(5 * NS)
+    assert source(lines, "pfdrst")[0] == pytest.approx(10 * NS + loopdeck.FLOP_DELAY)
+    assert source(lines, "preset") == (None, "0", "0")
