@@ -65,12 +65,42 @@ Nhbp2 hitb hithigh vdd vdd pmos_lvt nfin=2 l=21n ; fans out to three flops
 Nhbn1 hitb hitlow hbm vss nmos_lvt nfin=3 l=21n ; two in series, 3 fins
 Nhbn2 hbm hithigh vss vss nmos_lvt nfin=3 l=21n ; two in series, 3 fins
 
-* load flop, high on the cycle after terminal count or while rstb is low
+* restart synchroniser, two flops on ck
+* A low rstb sets hold and clears run at once, so the load and output flops see the assertion
+* without waiting for ck. The release passes through both flops, so run rises just after a ck edge
+* and the load flop takes it on the next one. A release near a ck edge can leave hold part-way,
+* and the second flop resolves it a cycle later.
+Nrsp1 reset rstb vdd vdd pmos_lvt nfin=2 l=21n ; two gates, 2 fins
+Nrsn1 reset rstb vss vss nmos_lvt nfin=2 l=21n ; two gates, 2 fins
+Nhop1 hox ck hos vdd pmos_lvt nfin=1 l=21n ; 1 fin on ck, half a cycle to charge two gates
+Nhop2 hos rstb vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
+Nhon1 hox rstb vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
+Nhop3 hoy ck vdd vdd pmos_lvt nfin=1 l=21n ; 1 fin on ck, half a cycle to precharge
+Nhon2 hoy hox hom1 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
+Nhon3 hom1 ck vss vss nmos_lvt nfin=1 l=21n ; 1 fin on ck, a whole cycle to settle
+Nhop4 hold hoy vdd vdd pmos_lvt nfin=2 l=21n ; drives one flop, a cycle to settle
+Nhop5 hold rstb vdd vdd pmos_lvt nfin=2 l=21n ; sets hold while rstb is low
+Nhon4 hold ck hom2 vss nmos_lvt nfin=1 l=21n ; 1 fin on ck, a whole cycle to settle
+Nhon5 hom2 hoy hom3 vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
+Nhon6 hom3 rstb vss vss nmos_lvt nfin=3 l=21n ; at the foot, so its release moves no charge onto hold
+Nrup1 rux ck rus vdd pmos_lvt nfin=1 l=21n ; 1 fin on ck, half a cycle to charge two gates
+Nrup2 rus hold vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
+Nrun1 rux hold vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
+Nrup3 ruy ck vdd vdd pmos_lvt nfin=1 l=21n ; 1 fin on ck, half a cycle to precharge
+Nrun2 ruy rux rum1 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
+Nrun3 rum1 ck vss vss nmos_lvt nfin=1 l=21n ; 1 fin on ck, a whole cycle to settle
+Nrup4 ruu reset vdd vdd pmos_lvt nfin=2 l=21n ; two in series, slow rise adds hold margin at the load flop
+Nrup5 run ruy ruu vdd pmos_lvt nfin=2 l=21n ; two in series, slow rise adds hold margin at the load flop
+Nrun4 run ck rum2 vss nmos_lvt nfin=1 l=21n ; 1 fin on ck, a whole cycle to settle
+Nrun5 rum2 ruy vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
+Nrun6 run reset vss vss nmos_lvt nfin=2 l=21n ; clears run while rstb is low
+
+* load flop, high on the cycle after terminal count or while run is low
 Nldp1 ldx ck lds vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nldp2 lds hitb vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
-Nldp3 lds rstb vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
+Nldp3 lds run vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nldn1 ldx hitb ldm1 vss nmos_lvt nfin=3 l=21n ; two in series, 3 fins
-Nldn2 ldm1 rstb vss vss nmos_lvt nfin=3 l=21n ; two in series, 3 fins
+Nldn2 ldm1 run vss vss nmos_lvt nfin=3 l=21n ; two in series, 3 fins
 Nldp4 ldy ck vdd vdd pmos_lvt nfin=2 l=21n ; precharge within half a cycle at ss
 Nldn3 ldy ldx ldm2 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nldn4 ldm2 ck vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
@@ -81,17 +111,19 @@ Nlip1 loadb load vdd vdd pmos_lvt nfin=3 l=21n ; drives 6 gates
 Nlin1 loadb load vss vss nmos_lvt nfin=3 l=21n ; drives 6 gates
 
 * output flop, high for the two cycles after terminal count
+* run sits at the foot of the stack, because it rises while ck is high. At the top, such a rise
+* joins the discharged inner nodes to fbx, which fell to half the supply at ff with rstb there.
 Nfbp1 fbx ck fbs vdd pmos_lvt nfin=3 l=21n ; clock device below a two-high stack
-Nfbp2 fbs rstb vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
+Nfbp2 fbs run vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nfbp3 fbu hitlow vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nfbp4 fbu hithigh vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nfbp5 fbs load fbu vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nfbp6 fbs fb fbu vdd pmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
-Nfbn1 fbx rstb fbm1 vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
-Nfbn2 fbm1 hitlow fbm2 vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
-Nfbn3 fbm2 hithigh vss vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
-Nfbn4 fbm1 load fbm3 vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
-Nfbn5 fbm3 fb vss vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
+Nfbn2 fbx hitlow fbm2 vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
+Nfbn3 fbm2 hithigh fbm1 vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
+Nfbn4 fbx load fbm3 vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
+Nfbn5 fbm3 fb fbm1 vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
+Nfbn1 fbm1 run vss vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
 Nfbp7 fby ck vdd vdd pmos_lvt nfin=2 l=21n ; precharge within half a cycle at ss
 Nfbn6 fby fbx fbm4 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nfbn7 fbm4 ck vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
@@ -159,6 +191,21 @@ Cfby fby 0 {cwire}
 Cfbm4 fbm4 0 {cwire}
 Cfbb fbb 0 {cwire}
 Cfbm5 fbm5 0 {cwire}
+Creset reset 0 {cwire}
+Chos hos 0 {cwire}
+Chox hox 0 {cwire}
+Choy hoy 0 {cwire}
+Chom1 hom1 0 {cwire}
+Chold hold 0 {cwire}
+Chom2 hom2 0 {cwire}
+Chom3 hom3 0 {cwire}
+Crus rus 0 {cwire}
+Crux rux 0 {cwire}
+Cruy ruy 0 {cwire}
+Crum1 rum1 0 {cwire}
+Cruu ruu 0 {cwire}
+Crun run 0 {cwire}
+Crum2 rum2 0 {cwire}
 .ends
 
 * ripple bit that toggles on a rising clock and loads 0 (q high)
