@@ -1,0 +1,222 @@
+Loop model
+==========
+
+The loop model predicts the closed loop that gain calibration leaves at each
+divide ratio, corner and mismatch seed. It is linear and continuous in time,
+and every parameter in it comes from simulations of the cells, run at the
+corner by the ``model`` bench itself. No value is typed in and no result is
+kept between runs, so the model follows the cells as they change.
+
+Loop gain
+---------
+
+``model/loop.py`` evaluates the loop gain of Architecture, Loop:
+
+.. code-block:: text
+
+   L(s) = Ip*Kv/(N*s) * [gP*Rp/(1 + s*Rp*Cp) + gI*a/(s*Ci)] * Hreg(s) * exp(-s*Td)
+
+   Rp(s)   = R + Zvcm(s)
+   Hreg(s) = 1 / (1 + s/(2*pi*f_reg))
+   Td      = Tref/2 + t_div
+
+``Kv`` is in Hz per volt of ``vreg`` and ``Ip`` is the proportional pump's
+current, so the factors of 2*pi of the detector and the oscillator cancel.
+The proportional pump's current returns to ground through R and then through
+the source impedance of ``vcm``, ``Zvcm``, so both carry it. ``Td`` adds the
+divider's clock-to-output delay to the detector's half-period sampling delay.
+The closed loop is ``L/(1+L)``.
+
+The bandwidth is the first frequency at which ``|L/(1+L)|`` falls to
+1/sqrt(2), and the phase margin is 180 degrees plus the phase of ``L`` at the
+first frequency where ``|L|`` falls to 1. Both are found on a logarithmic grid
+from 10 kHz to 3 GHz and refined by root finding.
+
+Parameters and their runs
+-------------------------
+
+``model/params.py`` measures every parameter at the bench's corner, through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` under sign-off, or through the
+corner's header and ``cells/*.sp`` with ``--corner``. It returns a dictionary
+that can be written as JSON, and the bench writes it to ``params.json`` in its
+work folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Key
+     - Quantity
+     - Run
+   * - ``ring``
+     - Tuning by band
+     - Transients of ``bias``, ``reg``, ``ring`` and ``r2c``, with ``vp`` on
+       ``vcm`` and the clock loaded by the input stages of the counters and
+       the buffer. One run holds ``vi`` and steps through the bands, waiting
+       2.5 ns after each step and counting 3 cycles of ``ck``. Every band is
+       run at ``vpre_lo``, ``vpre_mid`` and ``vpre_hi``, and the bands that
+       band search finds at some N with either rounding of its counts also
+       at 0.30 V and 0.55 V. A band whose frequency drifts by more than 0.2 %
+       within its window fails the run. Each point keeps the frequency, the
+       mean ``vreg``, ``vi`` and the ring's mean current.
+   * - ``vcm``, ``vpre_lo``, ``vpre_mid``, ``vpre_hi``
+     - Bias outputs
+     - Operating point of ``bias`` with the pumps and the regulator as its
+       loads.
+   * - ``ip_code_a``, ``ii_code_a``, ``ip_unit_a``, ``alpha``
+     - Pump currents
+     - DC sweeps of the code from 1 to 31 with UP held and with DN held,
+       each pump fed by ``bias`` and driving a source that follows ``vcm``.
+       The current at a code is the mean of UP and DN, for the proportional
+       (``ip_code_a``) and the integral pump (``ii_code_a``). ``ip_unit_a``
+       is the proportional current at code 16 over 16, and ``alpha`` the
+       integral pump's current over the proportional pump's at code 16. The
+       loop takes ``Ip`` and ``a`` at the code that calibration picks from
+       the two lists.
+   * - ``g_p``, ``g_i``
+     - Regulator weights
+     - Two operating points each, ``vp`` or ``vi`` 5 mV either side of its
+       rest value, with ``vreg`` loaded by the ring's mean current and its
+       slope from the tuning runs of the band nearest 4.0 GHz.
+   * - ``reg_pole_hz``
+     - Regulator pole
+     - ``.ac`` from ``vi`` to ``vreg`` with that load and the ring's
+       capacitance on ``vreg``, which an ``.ac`` of the ring at its balanced
+       operating point gives (found with a 100 MOhm shunt on every node,
+       which leaves the imaginary part of the admittance as it is). The -3 dB frequency is the pole.
+   * - ``r_ohm``, ``cp_f``, ``ci_f``
+     - Filter
+     - Read from the ``lpf`` subcircuit: the one resistor from ``vp`` to
+       ``vcm``, and the sum of the capacitors from ``vp`` and from ``vi`` to
+       ground (wire load excluded), each times ``rscale`` or ``cscale``. The
+       bench fails when it finds none, or more than one resistor.
+   * - ``vcm_z``
+     - Source impedance of ``vcm``
+     - ``.ac`` of ``bias`` with 1 A injected into ``vcm``, from 10 kHz to
+       3 GHz, its real and imaginary parts. The loop interpolates it in log
+       frequency.
+   * - ``div_delay_s``
+     - Divider delay
+     - Transient of ``divn`` at N = 16 and 4.0 GHz after its release, from
+       the last clock edge before the first ``fb`` edge to that edge.
+   * - ``seeds``
+     - Mismatch
+     - The pump runs at code 16 again for 20 fixed seeds, with a threshold
+       offset drawn from N(0, 20 mV/sqrt(nfin)) on every device of ``bias``,
+       ``cp_prop`` and ``cp_int``. Each seed gives its unit current, its
+       alpha and its preset span ``vpre_hi - vpre_lo``. Every operating point
+       of a seed starts from the nominal solution.
+
+Calibration in the model
+------------------------
+
+At each N from 10 to 18 the model calibrates as the sequencer does, with the
+arithmetic of ``model/calibration.py``, which the logic shares. A count over
+W reference cycles is ``floor(W*f/f_ref + phase)`` for an unknown phase of
+the window, so it is the floor or the ceiling of ``W*f/f_ref``. The model
+takes band search with both roundings, and the preset counts with the two
+roundings that give the narrowest and the widest span. That gives four
+outcomes for each N and seed.
+
+The frequency at a preset is read from the tuning table by a parabola through
+the three nearest points. For a seed, the presets are placed about
+``vpre_mid`` with that seed's span, so the counts, and with them the code,
+move as the seed's span moves. The seed's unit current scales the pump
+current at the code, and its alpha over the nominal alpha scales ``a``.
+
+In lock ``vp`` returns to ``vcm``, and the band runs at N times the reference
+at the ``vi`` where the table's parabola meets that frequency. ``Kv`` is the
+parabola's slope there divided by ``gI``. A lock point outside 0.30 to
+0.55 V, or a calibration that ends above band 15 or below band 0, fails the
+bench.
+
+Figures of the bench
+--------------------
+
+``signoff sim signoff/puttick.toml model --corner tt`` runs the bench at one
+corner. ``build/venv/bin/python benches/model.py --corner tt`` runs it outside
+sign-off, and ``build/venv/bin/python -m model.params --corner tt`` runs the
+parameter measurement alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``bw_min_mhz``, ``bw_max_mhz``
+     - Least and greatest closed-loop bandwidth over N = 10 to 18, the
+       nominal case and every seed, and the four count roundings
+   * - ``pm_min_deg``
+     - Least phase margin over the same cases
+   * - ``cal_fail_count``
+     - Cases in which the code clamped at 1 or 31
+   * - ``band_nN``, ``code_nN``, ``kv_nN_ghz_per_v``, ``bw_nN_mhz``, ``pm_nN_deg``
+     - Nominal case at each N (first rounding)
+   * - ``code_min_nN``, ``code_max_nN``
+     - Range of the code over seeds and roundings at each N
+   * - ``coldstart_max_us``
+     - Longest cold start over N, from the logic's testbench around the
+       time-stepped model with these parameters
+   * - ``monitor_err_pct``
+     - Worst monitor error at the band edges of the tuning table and 20
+       frequencies drawn from a fixed seed across its range
+   * - ``jitter_rms_ps``, ``jitter_SOURCE_ps``
+     - At ss only, from the noise model at N = 16 in the nominal lock
+
+Results
+-------
+
+The figures below come from the loop model, with parameters from the
+schematic runs of the cells as they stood at each run. The tt run is
+``signoff sim signoff/puttick.toml model --corner tt`` started at 03:50 UTC
+on 21 December 2026, and the ss run the same command at ss, started when the
+tt run ended. The ss run printed the figures below and then stopped in the
+noise model, at a singular matrix in its ``.noise`` run of the supply path,
+so it gave no jitter figure and exited with an error. At ff the bench stops
+before the loop figures, because calibration ends below band 0 at N = 10 and
+11 (band 0 runs at 3.09 GHz at ``vpre_lo``), which the design failure
+"Calibration out of band at ff for N = 10 and 11" describes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - ``bw_min_mhz``
+     - 8.45
+     - 9.60
+     - at least 5.6
+   * - ``bw_max_mhz``
+     - 12.33
+     - 11.93
+     - at most 10.4
+   * - ``pm_min_deg``
+     - 52.8
+     - 40.3
+     - at least 50
+   * - ``coldstart_max_us``
+     - 1.80
+     - 2.62
+     - at most 3
+   * - ``monitor_err_pct``
+     - 0.048
+     - 0.045
+     - at most 0.5
+
+Calibration picks codes 15 and 16 at tt and 19 to 22 at ss for N = 10 to
+18 in the nominal case, and 12 to 19 at tt and 16 to 26 at ss over the
+seeds and roundings, so the codes lie in the middle of 1 to 31.
+
+The source impedance of ``vcm`` is 408 Ohm at tt and 926 Ohm at ss (real
+part at 4.8 MHz), and it adds to R = 1.5 kOhm (1.8 kOhm at ss) in the
+proportional path. Calibration does not see it, because the preset replicas
+drive equal and opposite currents into ``vcm``. The nominal loop therefore
+reads 10.3 to 10.8 MHz at tt and 10.6 to 11.0 MHz at ss, and 58 and 43
+degrees, where the same loop with a stiff ``vcm`` reads about 8 MHz and 60
+degrees (runs of the same command at 03:24 UTC at tt and 03:40 UTC at ss,
+before the bench measured ``vcm_z``). The widest bandwidth
+and the least margin then come from mismatch seeds, so bandwidth_high fails
+at both corners and phase_margin at ss.

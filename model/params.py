@@ -1,0 +1,855 @@
+"""Loop model parameters from block runs"""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.append(str(ROOT / "benches"))
+import fit  # noqa: E402
+import measure  # noqa: E402
+import osc  # noqa: E402
+import spice  # noqa: E402
+import waves  # noqa: E402
+
+from model import calibration, loop  # noqa: E402
+
+# Control points of the tuning table, besides the three presets
+VI_ENDS = (0.30, 0.55)
+
+# Tuning transients: maximum step, wait after each band change, cycles counted
+TMAX = osc.TMAX
+LEAD = 8e-9
+SETTLE = 2.5e-9
+CYCLES = 3
+BAND_EDGE = 15e-12
+
+# Lowest frequency of band 0 at any corner, with margin, by vi (osc bench's floors)
+FLOOR_VI = (0.30, 0.45, 0.55)
+FLOOR_HZ = (0.67e9, 1.25e9, 1.55e9)
+STUB_OHMS = (380.0, 215.0, 160.0)
+BAND_RATIO = 1.07
+
+# A band whose frequency moves more than this within its window is not settled
+DRIFT_LIMIT = 0.002
+
+# A 1 TOhm shunt on every node lets the operating point through nodes that
+# have no DC path in one state (cp_int's su2 with DN held, the bias filter's
+# MOS capacitor), where the solver otherwise stops on a singular matrix. It
+# moves a pump current by a few pA at most.
+DC_OPTIONS = "rshunt=1e12"
+
+# The ring's balanced operating point is found at ff only with a 100 MOhm
+# shunt on every node. It takes nA from nodes that carry mA and leaves the
+# capacitance, the imaginary part of the admittance, as it is.
+RING_OPTIONS = "rshunt=1e8"
+
+# Small-signal steps for the regulator's gains
+GAIN_STEP = 0.010
+
+# Mismatch of the pumps, bias and preset replica
+SEEDS = tuple(range(4101, 4121))
+MISMATCH_CELLS = ("bias", "cp_prop", "cp_int")
+PUMP_CODE = 16
+
+# Divider delay, at the default ratio and frequency
+DIVIDER_N = 16
+
+CODES = range(calibration.CODE_MIN, calibration.CODE_MAX + 1)
+
+REQUIRED = ("corner", "vdd", "temp", "f_ref", "vcm", "vcm_z", "vpre_lo", "vpre_mid", "vpre_hi", "ring",
+            "g_p", "g_i", "reg_pole_hz", "ip_unit_a", "alpha", "r_ohm", "cp_f", "ci_f",
+            "div_delay_s", "seeds")
+
+
+class ParamsError(RuntimeError):
+    pass
+
+
+class Setup:
+    """Header, cells and work folder of one corner's runs."""
+
+    def __init__(self, corner=None, work=None, cells=None):
+        if os.environ.get("SIGNOFF_HEADER") and corner is None:
+            self.header = spice.signoff_header()
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.corner = os.environ.get("SIGNOFF_CORNER", "signoff")
+            self.work = pathlib.Path(work or os.environ["SIGNOFF_DIR"]).resolve()
+            self.loop_corner = None
+        else:
+            if not corner:
+                raise ParamsError("give a corner outside signoff")
+            self.header = spice.header(corner)
+            folder = pathlib.Path(cells) if cells else ROOT / "cells"
+            self.netlist = "".join((folder / f"{cell}.sp").read_text()
+                                   for cell in fit.loopdeck.CELLS)
+            self.corner = corner
+            self.work = pathlib.Path(work or ROOT / "build" / "work" / "model" / corner).resolve()
+            self.loop_corner = corner
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.vdd = header_value(self.header, "vdd")
+        self.rscale = header_value(self.header, "rscale")
+        self.cscale = header_value(self.header, "cscale")
+        match = re.search(r"^\.temp\s+(\S+)", self.header, re.MULTILINE)
+        if not match:
+            raise ParamsError("the header sets no temperature")
+        self.temp = float(match.group(1))
+
+    def run(self, name, body, expect=()):
+        folder = self.work / name
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = f"puttick model {name}\n{self.header}\n{body}"
+        try:
+            return spice.run(deck, folder, "run", expect=expect), folder
+        except spice.SpiceError:
+            log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
+            if not stepping_recovered(log) or any(not (folder / item).is_file() for item in expect):
+                raise
+            return log, folder
+
+
+def stepping_recovered(log):
+    """Whether every fatal message of a log is a singular step that gmin or source stepping got past.
+
+    Dynamic gmin stepping can meet a singular matrix at one step, at a
+    device's internal node (the bias filter's MOS capacitor, a transistor's
+    thermal node in r2c), and then complete, which ngspice reports as a
+    warning.
+    """
+    found = list(spice.FATAL.finditer(log))
+    if not found:
+        return False
+    for match in found:
+        line_start = log.rfind("\n", 0, match.start()) + 1
+        line = log[line_start:log.find("\n", match.start())]
+        if not line.startswith("Warning: singular matrix"):
+            return False
+        began = log.rfind("stepping", 0, match.start())
+        ended = log.find("stepping completed", match.end())
+        if began < 0 or ended < 0 or "Starting" not in log[max(0, began - 40):began]:
+            return False
+    return True
+
+
+# Netlist reading
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+          "t": 1e12}
+
+
+def header_value(header, name):
+    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", header, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ParamsError(f"the header sets no {name}")
+    return spice_number(match.group(1))
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise ParamsError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def element_value(text, scales):
+    """Value of an element: a number, or {number*scale} with a known scale."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        factors = [factor.strip() for factor in text[1:-1].split("*")]
+    else:
+        factors = [text]
+    value = 1.0
+    for factor in factors:
+        if factor.lower() in scales:
+            value *= scales[factor.lower()]
+        else:
+            value *= spice_number(factor)
+    return value
+
+
+def subcircuit(netlist, name):
+    """Ports and element lines of one subcircuit, comments dropped."""
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", netlist,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ParamsError(f"the netlist holds no subcircuit {name}")
+    lines = []
+    for line in match.group(2).splitlines():
+        line = line.partition(";")[0].strip()
+        if line and not line.startswith("*"):
+            lines.append(line)
+    return match.group(1).split(), lines
+
+
+def filter_elements(netlist, rscale, cscale):
+    """R, Cp and Ci of the loop filter from its netlist, with their scales.
+
+    R is the one resistor between vp and vcm. Cp and Ci add every capacitor
+    from vp and from vi to ground that the wire load does not stand for.
+    """
+    ports, lines = subcircuit(netlist, "lpf")
+    for node in ("vp", "vi", "vcm", "vss"):
+        if node not in ports:
+            raise ParamsError(f"the loop filter has no port {node}")
+    ground = {"vss", "0"}
+    scales = {"rscale": rscale, "cscale": cscale}
+    resistors, cp, ci = [], [], []
+    for line in lines:
+        fields = line.split()
+        kind = fields[0][0].upper()
+        if kind not in "RC" or len(fields) < 4:
+            continue
+        if "cwire" in fields[3].lower():
+            continue
+        nodes = {fields[1], fields[2]}
+        if kind == "R" and nodes == {"vp", "vcm"}:
+            resistors.append(element_value(fields[3], scales))
+        elif kind == "C" and "vp" in nodes and nodes & ground:
+            cp.append(element_value(fields[3], scales))
+        elif kind == "C" and "vi" in nodes and nodes & ground:
+            ci.append(element_value(fields[3], scales))
+    if len(resistors) != 1:
+        raise ParamsError(f"the loop filter holds {len(resistors)} resistors from vp to vcm, not one")
+    if not cp or not ci:
+        raise ParamsError("the loop filter holds no capacitor from vp or from vi to ground")
+    return resistors[0], sum(cp), sum(ci)
+
+
+def with_mismatch(netlist, cells, seed):
+    """The netlist with a threshold offset on every device of the named cells."""
+    rng = np.random.default_rng(seed)
+    out = netlist
+    for cell in cells:
+        match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends[^\n]*\n?", out,
+                          re.IGNORECASE | re.MULTILINE | re.DOTALL)
+        if not match:
+            raise ParamsError(f"the netlist holds no subcircuit {cell}")
+        drawn = osc.with_mismatch(match.group(0), int(rng.integers(1 << 30)))
+        out = out[:match.start()] + drawn + out[match.end():]
+    return out
+
+
+# Operating points
+
+def read_values(log, names):
+    """Values that `print` wrote as name = number, the last of each."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([\w.#()\[\]@]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ParamsError(f"the run printed no {', '.join(missing)}")
+    return values
+
+
+PUMP_BENCH = """* Supply and bias
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd 0 bias
+
+* Regulator on ibr, its output on a stand-in for the ring
+xreg vcm vcm en ibr vreg vdd 0 reg
+rstub vreg 0 215
+
+* Pumps with {direction} held, into sources that follow vcm
+xcpp {up} {upb} {dn} {dnb} en icp0 icp1 icp2 icp3 icp4 ibp vpo vdd 0 cp_prop
+xcpi {up} {upb} {dn} {dnb} en icp0 icp1 icp2 icp3 icp4 ibi vxo vdd 0 cp_int
+vmp vpo vps 0
+evp vps 0 vcm 0 1
+vmi vxo vxs 0
+evi vxs 0 vcm 0 1
+
+* Code from one swept source
+vcode code 0 {first}
+bicp0 icp0 0 V = {{vdd}} * (floor(v(code)) - 2*floor(v(code)/2))
+bicp1 icp1 0 V = {{vdd}} * (floor(v(code)/2) - 2*floor(v(code)/4))
+bicp2 icp2 0 V = {{vdd}} * (floor(v(code)/4) - 2*floor(v(code)/8))
+bicp3 icp3 0 V = {{vdd}} * (floor(v(code)/8) - 2*floor(v(code)/16))
+bicp4 icp4 0 V = {{vdd}} * (floor(v(code)/16) - 2*floor(v(code)/32))
+
+{nodeset}
+.options itl1=1000 {DC_OPTIONS}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print all
+dc vcode {start} {stop} 1
+wrdata pumps.dat i(vmp) i(vmi) v(vcm) v(vpre_lo) v(vpre_mid) v(vpre_hi) v(icp0) v(icp4)
+.endc
+.end
+"""
+
+COLUMNS = ["i(vmp)", "i(vmi)", "v(vcm)", "v(vpre_lo)", "v(vpre_mid)", "v(vpre_hi)", "v(icp0)", "v(icp4)"]
+
+
+def pump_deck(direction, codes, nodeset=None):
+    """DC sweep through the codes with UP or DN held, the pumps fed by the bias cell.
+
+    A sweep starts each point from the last one's solution, where separate
+    operating points would each start from rest.
+    """
+    first, last = min(codes), max(codes)
+    if list(codes) != list(range(first, last + 1)):
+        raise ParamsError("the pump sweep takes a run of consecutive codes")
+    on, off = "vdd", "0"
+    levels = {"up": (on, off, off, on), "dn": (off, on, on, off)}[direction]
+    guess = ""
+    if nodeset:
+        items = [f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
+        guess = "\n".join([".nodeset " + " ".join(items[:6])] +
+                          ["+ " + " ".join(items[index:index + 6]) for index in range(6, len(items), 6)])
+    return PUMP_BENCH.format(DC_OPTIONS=DC_OPTIONS, direction=direction.upper(), first=first + 0.25,
+                             start=first + 0.25, stop=last + 0.25, nodeset=guess,
+                             **dict(zip(("up", "upb", "dn", "dnb"), levels)))
+
+
+def pump_sweep(setup, netlist, name, direction, codes, nodeset=None, part=False):
+    """Pump currents and presets by code, and the node voltages at the first code.
+
+    Where the sweep stops at a code because the solver finds no solution
+    from the code before, each half of the codes is swept again from its
+    own operating point, down to single codes.
+    """
+    codes = list(codes)
+    label = f"{name}_{direction}" + (f"_{codes[0]}_{codes[-1]}" if part else "")
+    try:
+        log, folder = setup.run(label, netlist + pump_deck(direction, codes, nodeset), expect=("pumps.dat",))
+    except spice.SpiceError:
+        if len(codes) == 1:
+            raise
+        half = len(codes) // 2
+        first = pump_sweep(setup, netlist, name, direction, codes[:half], nodeset, True)
+        second = pump_sweep(setup, netlist, name, direction, codes[half:], nodeset, True)
+        table = {column: np.concatenate([first[column], second[column]]) for column in COLUMNS}
+        table["state"] = first["state"]
+        return table
+    table = read_table(folder / "pumps.dat", COLUMNS)
+    if table["v(icp0)"].size != len(codes):
+        raise ParamsError(f"{name}: {table['v(icp0)'].size} sweep points for {len(codes)} codes")
+
+    # Check that the sweep drove the codes it was meant to
+    for index, code in enumerate(codes):
+        driven = tuple(bool(table[column][index] > setup.vdd / 2) for column in ("v(icp0)", "v(icp4)"))
+        if driven != (bool(code & 1), bool(code >> 4 & 1)):
+            raise ParamsError(f"{name}: sweep point {index} drove bits {driven}, not code {code}")
+    table["state"] = {node: value for node, value in read_state(log).items() if "#" not in node}
+    return table
+
+
+def pump_figures(up, down, codes, name):
+    """Presets from the bias cell, and both pumps' currents by code, mean of UP and DN."""
+    values = {}
+    for index, code in enumerate(codes):
+        for direction, table in (("up", up), ("dn", down)):
+            values[f"p_{direction}_{code}"] = table["i(vmp)"][index]
+            values[f"i_{direction}_{code}"] = table["i(vmi)"][index]
+    prop, integral = pump_currents(values, codes)
+    presets = {key: float(up[f"v({key})"][0]) for key in ("vcm", "vpre_lo", "vpre_mid", "vpre_hi")}
+    if not presets["vpre_lo"] < presets["vpre_mid"] < presets["vpre_hi"]:
+        raise ParamsError(f"{name}: the presets are out of order: {presets}")
+    return presets, prop, integral
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ParamsError(f"{path}: no rows")
+    header = lines[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ParamsError(f"{path}: no column {', '.join(missing)}")
+    try:
+        rows = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError as error:
+        raise ParamsError(f"{path}: {error}") from error
+    if rows.ndim != 2 or rows.shape[1] != len(header) or not np.all(np.isfinite(rows)):
+        raise ParamsError(f"{path}: garbled rows")
+    return {name: rows[:, header.index(name)] for name in names}
+
+
+def pump_currents(values, codes):
+    """Proportional and integral pump currents by code, the mean of UP and DN."""
+    prop, integral = {}, {}
+    for code in codes:
+        up_p, dn_p = values[f"p_up_{code}"], values[f"p_dn_{code}"]
+        up_i, dn_i = values[f"i_up_{code}"], values[f"i_dn_{code}"]
+        # UP sources current through the meter into the output source
+        if not (dn_p < 0 < up_p and dn_i < 0 < up_i):
+            raise ParamsError(f"code {code}: the pumps' currents have the wrong signs "
+                              f"(UP {up_p:.3g}, {up_i:.3g} A; DN {dn_p:.3g}, {dn_i:.3g} A)")
+        prop[code] = (up_p - dn_p) / 2
+        integral[code] = (up_i - dn_i) / 2
+    return prop, integral
+
+
+def seed_figures(setup, seed, states):
+    """Unit current, alpha and preset span with one seed's mismatch.
+
+    Each operating point starts from the nominal one (states, by direction),
+    because from rest the solver can fail to find it with some seeds.
+    """
+    netlist = with_mismatch(setup.netlist, MISMATCH_CELLS, seed)
+    codes = (PUMP_CODE,)
+    up, down = (pump_sweep(setup, netlist, f"seed_{seed}", direction, codes, states[direction])
+                for direction in ("up", "dn"))
+    presets, prop, integral = pump_figures(up, down, codes, f"seed {seed}")
+    return {"seed": seed,
+            "ip_unit_a": prop[PUMP_CODE] / PUMP_CODE,
+            "alpha": integral[PUMP_CODE] / prop[PUMP_CODE],
+            "span_v": presets["vpre_hi"] - presets["vpre_lo"]}
+
+
+# Tuning through bias, regulator, ring and converter
+
+def floor_hz(vi, band):
+    return float(np.interp(vi, FLOOR_VI, FLOOR_HZ)) * BAND_RATIO ** band
+
+
+def schedule(bands, vi):
+    """Start of each band's dwell, and the end of the run."""
+    starts, time = [], LEAD - SETTLE
+    for band in bands:
+        starts.append(time)
+        time += SETTLE + CYCLES / floor_hz(vi, band)
+    return starts, time
+
+
+def band_sources(bands, starts):
+    lines = []
+    for bit in range(4):
+        points, level = [], None
+        for band, start in zip(bands, starts):
+            new = "{vdd}" if (band >> bit) & 1 else "0"
+            if level is None:
+                points.append(f"0 {new}")
+            elif new != level:
+                points.append(f"{start:.6e} {level} {start + BAND_EDGE:.6e} {new}")
+            level = new
+        lines.append(f"vband{bit} band{bit}_src 0 pwl({' '.join(points)})")
+        lines.append(f"rband{bit} band{bit}_src band{bit} 1000")
+    return "\n".join(lines)
+
+
+def tuning_bench(vi, bands, starts, ring):
+    """vi is a volt value, or the name of the bias output that holds it."""
+    if isinstance(vi, str):
+        control = f"rvi {vi} vi 1"
+    else:
+        control = f"vvi vi_src 0 {vi}\nrvi vi_src vi 10k"
+    return f"""* Supply and bias
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd 0 bias
+Nterm_ibp ibp ibp 0 0 nmos_lvt nfin=4 l=42n
+Nterm_ibi ibi ibi 0 0 nmos_lvt nfin=1 l=42n
+
+* Control, vp at vcm
+{control}
+
+* Regulator, ring and converter
+xreg vcm vi en ibr vreg_out vdd 0 reg
+rmeter vreg_out vreg {osc.METER_OHMS}
+{ring}
+xr2c ckp ckn ck vdd 0 r2c
+{osc.CK_LOAD}
+* Band code, one step per dwell
+{band_sources(bands, starts)}
+"""
+
+
+def read_state(log):
+    state = {}
+    for line in log.splitlines():
+        match = re.match(r"^([\w.]+)\s*=\s*([-+0-9.eE]+)$", line.strip())
+        if match:
+            state[match.group(1).lower()] = float(match.group(2))
+    if "vreg" not in state:
+        raise ParamsError("the operating point printed no vreg")
+    return state
+
+
+def tuning_run(setup, label, vi, vi_volts, bands):
+    """Frequency, vreg, vi and ring current of each band at one vi, in one transient."""
+    starts, tstop = schedule(bands, vi_volts)
+    ohms = float(np.interp(vi_volts, FLOOR_VI, STUB_OHMS))
+    op_log, _ = setup.run(f"tune_{label}/op", setup.netlist + f"""
+.options noopiter {DC_OPTIONS}
+.nodeset v(xr2c.gate_p)={{vdd/2}} v(xr2c.gate_n)={{vdd/2}} v(xr2c.out_p)={{vdd/2}} v(xr2c.out_n)={{vdd/2}}
+{tuning_bench(vi, bands, starts, osc.RING_STUB.format(ohms=ohms))}
+.control
+op
+print all
+.endc
+.end
+""")
+    state = read_state(op_log)
+    ic = osc.start_state(state, setup.netlist)
+    probes = ("v(ck)", "v(vreg)", "v(vreg_out)", "v(vi)")
+    _, folder = setup.run(f"tune_{label}", setup.netlist + f"""
+.options method=trap
+{tuning_bench(vi, bands, starts, osc.RING)}
+{osc.ic_lines(ic)}
+.tran {TMAX} {tstop:.6e} 0 {TMAX} uic
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+run
+wrdata waves.dat {' '.join(probes)}
+.endc
+.end
+""", expect=("waves.dat",))
+    data = waves.read(folder / "waves.dat", tstop, probes)
+    return band_points(data, bands, starts, tstop, setup.vdd, label)
+
+
+def band_points(data, bands, starts, tstop, vdd, label):
+    t = data["time"]
+    ends = list(starts[1:]) + [tstop]
+    points = {}
+    for band, start, end in zip(bands, starts, ends):
+        window = (t >= start + SETTLE) & (t <= end)
+        times = measure.crossings(t[window], data["v(ck)"][window], vdd / 2, "rise")
+        if times.size < 3:
+            raise ParamsError(f"{label}, band {band}: {times.size} rising edges after settling")
+        moved = osc.drift(times)
+        if abs(moved) > DRIFT_LIMIT:
+            raise ParamsError(f"{label}, band {band}: frequency still moving, {moved * 100:+.3f} % "
+                              f"within its window")
+        frequency = (times.size - 1) / (times[-1] - times[0])
+        osc.check_steps(frequency, TMAX, f"{label}, band {band}")
+        cycle = (t >= times[0]) & (t <= times[-1])
+        # Current into the ring, read across the meter
+        shunt = (data["v(vreg_out)"] - data["v(vreg)"]) / osc.METER_OHMS
+        points[band] = {"freq_hz": float(frequency),
+                        "vreg": float(np.mean(data["v(vreg)"][cycle])),
+                        "vi": float(np.mean(data["v(vi)"][cycle])),
+                        "i_a": float(measure.average_power(t, -shunt, 1.0, times[0], times[-1]))}
+    return points
+
+
+def search_bands(mid, vpre_mid):
+    """Bands that band search at vpre_mid finds for N = 10 to 18, with either rounding of its counts."""
+    table = {"f_ref": calibration.F_REF, "vpre_mid": vpre_mid,
+             "ring": {str(band): {"vi": [vpre_mid], "freq_hz": [freq]} for band, freq in mid.items()}}
+    return sorted({loop.band_search(table, n, rounding) for n in loop.N_RANGE for rounding in loop.ROUNDINGS})
+
+
+# Regulator small signal with the ring's own load
+
+def ring_load(table, band, vreg):
+    """Mean current of the ring and its slope at vreg, from the tuning runs of one band."""
+    curve = table[str(band)]
+    volts = np.array(curve["vreg"])
+    amps = np.array(curve["i_a"])
+    slope, offset = np.polyfit(volts, amps, 1)
+    if slope <= 0:
+        raise ParamsError(f"band {band}: the ring's current does not rise with vreg")
+    return float(offset + slope * vreg), float(slope)
+
+
+def ring_capacitance(setup, band, vreg):
+    """Capacitance of the ring on vreg from .ac at its balanced operating point."""
+    levels = "\n".join(f"vband{bit} band{bit} 0 {setup.vdd * ((band >> bit) & 1):g}" for bit in range(4))
+
+    # Start the solver at the balanced point, every ring node at half of vreg
+    balanced = {f"xring.{node}": vreg / 2 for node in osc.ring_nodes(setup.netlist)}
+    balanced.update({"ckp": vreg / 2, "ckn": vreg / 2})
+    items = [f"v({node})={value:.6g}" for node, value in sorted(balanced.items())]
+    nodeset = "\n".join([".nodeset " + " ".join(items[:6])] +
+                        ["+ " + " ".join(items[index:index + 6]) for index in range(6, len(items), 6)])
+    log, _ = setup.run("ring_ac", setup.netlist + f"""
+vreg vreg 0 {vreg:.6f} ac 1
+{levels}
+xring vreg band0 band1 band2 band3 ckp ckn 0 ring
+xr2c ckp ckn ck vdd 0 r2c
+vsup vdd 0 {{vdd}}
+{osc.CK_LOAD}
+{nodeset}
+.nodeset v(xr2c.gate_p)={{vdd/2}} v(xr2c.gate_n)={{vdd/2}} v(xr2c.out_p)={{vdd/2}} v(xr2c.out_n)={{vdd/2}}
+.options itl1=1000 {RING_OPTIONS}
+.control
+ac lin 3 5meg 20meg
+let c_ring = -imag(i(vreg)) / (2 * pi * real(frequency))
+print c_ring[1]
+.endc
+.end
+""")
+    values = read_values(log, ["c_ring[1]"])
+    capacitance = values["c_ring[1]"]
+    if not 0 < capacitance < 1e-9:
+        raise ParamsError(f"the ring's capacitance on vreg reads {capacitance:.3g} F")
+    return capacitance
+
+
+REG_BENCH = """* Supply and bias
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd 0 bias
+Nterm_ibp ibp ibp 0 0 nmos_lvt nfin=4 l=42n
+Nterm_ibi ibi ibi 0 0 nmos_lvt nfin=1 l=42n
+
+* Inputs about vcm and vpre_mid
+evp vp 0 vcm 0 1
+vdp vpin vp {dp} ac {ac_p}
+evi vi 0 vpre_mid 0 1
+vdi viin vi {di} ac {ac_i}
+
+* Regulator on the ring's current, conductance and capacitance
+xreg vpin viin en ibr vreg vdd 0 reg
+rring vreg 0 {resistance:.6e}
+iring vreg 0 {offset:.6e}
+cring vreg 0 {c:.6e}
+"""
+
+
+def regulator_gains(setup, load):
+    """dvreg/dvp and dvreg/dvi from two operating points each."""
+    results = {}
+    for path in ("p", "i"):
+        vreg = []
+        for sign in (-1, 1):
+            step = {"dp": 0.0, "di": 0.0}
+            step[f"d{path}"] = sign * GAIN_STEP / 2
+            body = REG_BENCH.format(ac_p=0, ac_i=0, **step, **load)
+            log, _ = setup.run(f"reg_{path}{'m' if sign < 0 else 'p'}", setup.netlist + body +
+                               f".options itl1=1000 {DC_OPTIONS}\n.control\nop\nprint v(vreg)\n.endc\n.end\n")
+            vreg.append(read_values(log, ["v(vreg)"])["v(vreg)"])
+        results[path] = (vreg[1] - vreg[0]) / GAIN_STEP
+    return results["p"], results["i"]
+
+
+def regulator_pole(setup, load):
+    """-3 dB frequency of vreg from vi, with the ring's load."""
+    body = REG_BENCH.format(dp=0.0, di=0.0, ac_p=0, ac_i=1, **load)
+    log, folder = setup.run("reg_ac", setup.netlist + body + f""".options itl1=1000 {DC_OPTIONS}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 100 100k 10g
+wrdata ac.dat vr(vreg) vi(vreg)
+.endc
+.end
+""", expect=("ac.dat",))
+    rows = np.loadtxt(folder / "ac.dat", skiprows=1)
+    return pole_frequency(rows[:, 0], rows[:, 1] + 1j * rows[:, 2])
+
+
+def pole_frequency(freq, response):
+    """First frequency at which |response| falls to 1/sqrt(2) of its value at the lowest one."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.abs(np.asarray(response)) / abs(response[0])
+    below = np.flatnonzero(gain < 1 / math.sqrt(2))
+    if freq.size < 2 or below.size == 0 or below[0] == 0:
+        raise ParamsError("the regulator's response never falls by 3 dB within the sweep")
+    k = below[0]
+    x = np.log([freq[k - 1], freq[k]])
+    y = gain[k - 1:k + 1] - 1 / math.sqrt(2)
+    return float(np.exp(x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+# Source impedance of vcm, in series with R in the proportional path
+
+VCM_BENCH = """* Supply and bias, loaded as in the pump runs
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd 0 bias
+Nterm_ibp ibp ibp 0 0 nmos_lvt nfin=32 l=42n
+Nterm_ibi ibi ibi 0 0 nmos_lvt nfin=2 l=42n
+xreg vcm vcm en ibr vreg vdd 0 reg
+rstub vreg 0 215
+
+* One ampere of AC current into vcm
+iac 0 vcm dc 0 ac 1
+
+.options itl1=1000 {DC_OPTIONS}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 20 10k 3g
+wrdata vcm.dat vr(vcm) vi(vcm)
+.endc
+.end
+"""
+
+
+def vcm_impedance(setup):
+    """Impedance of the bias cell's vcm output against frequency, from .ac."""
+    _, folder = setup.run("vcm_ac", setup.netlist + VCM_BENCH.format(DC_OPTIONS=DC_OPTIONS), expect=("vcm.dat",))
+    table = read_table(folder / "vcm.dat", ["frequency", "vr(vcm)", "vi(vcm)"])
+    if table["frequency"].size < 2 or np.any(np.diff(table["frequency"]) <= 0):
+        raise ParamsError("the vcm sweep holds no rising frequencies")
+    if table["vr(vcm)"][0] <= 0:
+        raise ParamsError(f"vcm reads {table['vr(vcm)'][0]:.4g} Ohm at {table['frequency'][0]:g} Hz")
+    return {"freq_hz": table["frequency"].tolist(), "re_ohm": table["vr(vcm)"].tolist(),
+            "im_ohm": table["vi(vcm)"].tolist()}
+
+
+# Divider
+
+class DividerCorner:
+    def __init__(self, setup):
+        self.corner = setup.loop_corner
+        self.work = setup.work
+        self.vdd = setup.vdd
+
+
+def divider_delay(setup):
+    timing = fit.divider_run(DividerCorner(setup), "divider", DIVIDER_N, DIVIDER_N * calibration.F_REF)
+    if not 0 < timing.delay < 1 / (DIVIDER_N * calibration.F_REF) * 3:
+        raise ParamsError(f"the divider's delay reads {timing.delay:.3g} s")
+    return timing.delay
+
+
+# All of it
+
+def measure_all(setup, log=print, workers=2):
+    """Every parameter of the loop model at one corner, from its own runs."""
+    params = {"corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp, "f_ref": calibration.F_REF}
+    params["r_ohm"], params["cp_f"], params["ci_f"] = filter_elements(setup.netlist, setup.rscale,
+                                                                      setup.cscale)
+    log(f"filter from the netlist: R {params['r_ohm']:.1f} Ohm, Cp {params['cp_f'] * 1e12:.3f} pF, "
+        f"Ci {params['ci_f'] * 1e12:.3f} pF")
+
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        # Every band at vpre_mid, and the DC runs beside it
+        log("tuning of every band at vpre_mid, pumps, divider and mismatch seeds")
+        mid_job = pool.submit(tuning_run, setup, "mid", "vpre_mid", 0.45, list(range(16)))
+        nominal_jobs = [pool.submit(pump_sweep, setup, setup.netlist, "nominal", direction, (PUMP_CODE,))
+                        for direction in ("up", "dn")]
+        divider_job = pool.submit(divider_delay, setup)
+
+        # Every other pump run starts from the nominal operating point at code 16
+        states = dict(zip(("up", "dn"), (job.result()["state"] for job in nominal_jobs)))
+        pump_jobs = [pool.submit(pump_sweep, setup, setup.netlist, "pumps", direction, CODES, states[direction])
+                     for direction in ("up", "dn")]
+        seed_jobs = [pool.submit(seed_figures, setup, seed, states) for seed in SEEDS]
+
+        up, down = (job.result() for job in pump_jobs)
+        presets, prop, integral = pump_figures(up, down, CODES, "pumps")
+        params.update(presets)
+        params["ip_code_a"] = [prop[code] for code in CODES]
+        params["ii_code_a"] = [integral[code] for code in CODES]
+        params["ip_unit_a"] = prop[PUMP_CODE] / PUMP_CODE
+        params["alpha"] = integral[PUMP_CODE] / prop[PUMP_CODE]
+        log(f"vcm {presets['vcm']:.4f} V, presets {presets['vpre_lo']:.4f} / {presets['vpre_mid']:.4f} / "
+            f"{presets['vpre_hi']:.4f} V; Ip {params['ip_unit_a'] * 1e6:.3f} uA a code unit at code "
+            f"{PUMP_CODE}, alpha {params['alpha']:.5f}")
+
+        # Bands that calibration visits, at the presets and at the ends of vi
+        mid = mid_job.result()
+        log("vpre_mid: " + ", ".join(f"{band}:{point['freq_hz'] / 1e9:.3f}" for band, point in mid.items())
+            + " GHz")
+        # Every band at the presets too, so that each has a curve through three points
+        found = search_bands({band: point["freq_hz"] for band, point in mid.items()}, presets["vpre_mid"])
+        log(f"bands that band search finds, run at {VI_ENDS[0]} and {VI_ENDS[1]} V too: {found}")
+        every = list(range(16))
+        jobs = {label: pool.submit(tuning_run, setup, label, vi, volts, bands)
+                for label, vi, volts, bands in (("lo", "vpre_lo", presets["vpre_lo"], every),
+                                                ("hi", "vpre_hi", presets["vpre_hi"], every),
+                                                ("vi300", VI_ENDS[0], VI_ENDS[0], found),
+                                                ("vi550", VI_ENDS[1], VI_ENDS[1], found))}
+
+        params["div_delay_s"] = divider_job.result()
+        log(f"divider delay {params['div_delay_s'] * 1e12:.1f} ps at N = {DIVIDER_N}")
+        params["seeds"] = [job.result() for job in seed_jobs]
+        spread = {key: [entry[key] for entry in params["seeds"]] for key in ("ip_unit_a", "alpha", "span_v")}
+        log(f"{len(SEEDS)} seeds: " + ", ".join(f"{key} {min(value):.4g} to {max(value):.4g}"
+                                               for key, value in spread.items()))
+        runs = {"mid": mid}
+        for label, job in jobs.items():
+            runs[label] = job.result()
+            log(f"tuning at {label} done")
+
+    # Tuning table by band, in rising vi
+    ring = {}
+    for band in range(16):
+        points = sorted((run[band] for run in runs.values() if band in run), key=lambda point: point["vi"])
+        ring[str(band)] = {key: [point[key] for point in points] for key in ("vi", "vreg", "freq_hz", "i_a")}
+    params["ring"] = ring
+
+    # Regulator with the ring of the band nearest 4 GHz as its load
+    target = 16 * calibration.F_REF
+    band = min(mid, key=lambda key: abs(mid[key]["freq_hz"] - target))
+    vreg = mid[band]["vreg"]
+    current, conductance = ring_load(ring, band, vreg)
+    load = {"resistance": 1 / conductance, "offset": current - conductance * vreg,
+            "c": ring_capacitance(setup, band, vreg)}
+    params["vcm_z"] = vcm_impedance(setup)
+    at_fc = float(np.interp(calibration.FC, params["vcm_z"]["freq_hz"], params["vcm_z"]["re_ohm"]))
+    log(f"vcm source impedance {at_fc:.0f} Ohm (real part) at {calibration.FC / 1e6:g} MHz")
+    params["g_p"], params["g_i"] = regulator_gains(setup, load)
+    params["reg_pole_hz"] = regulator_pole(setup, load)
+    log(f"regulator with band {band}'s ring ({current * 1e3:.3f} mA, {conductance * 1e3:.2f} mS, "
+        f"{load['c'] * 1e12:.3f} pF): gP {params['g_p']:.4f}, gI {params['g_i']:.4f}, "
+        f"pole {params['reg_pole_hz'] / 1e6:.1f} MHz")
+    check(params)
+    return params
+
+
+def check(params):
+    """Raise ParamsError unless every key is there and sensible."""
+    missing = [key for key in REQUIRED if key not in params]
+    if missing:
+        raise ParamsError(f"the parameters lack {', '.join(missing)}")
+    positive = ("vdd", "f_ref", "vcm", "g_p", "g_i", "reg_pole_hz", "ip_unit_a", "alpha", "r_ohm", "cp_f",
+                "ci_f", "div_delay_s")
+    for key in positive:
+        value = params[key]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ParamsError(f"{key} is {value!r}, not a positive number")
+    if not params["vpre_lo"] < params["vpre_mid"] < params["vpre_hi"]:
+        raise ParamsError("the presets are out of order")
+    if not params["ring"]:
+        raise ParamsError("the tuning table is empty")
+    for band, curve in params["ring"].items():
+        if not (0 <= int(band) <= 15):
+            raise ParamsError(f"no band {band}")
+        lengths = {len(curve.get(key, ())) for key in ("vi", "vreg", "freq_hz")}
+        if len(lengths) != 1 or lengths == {0}:
+            raise ParamsError(f"band {band}: the tuning table's lists are missing or differ in length")
+        if np.any(np.diff(curve["vi"]) <= 0) or not all(f > 0 for f in curve["freq_hz"]):
+            raise ParamsError(f"band {band}: vi does not rise or a frequency is not positive")
+    if not params["seeds"]:
+        raise ParamsError("no mismatch seeds")
+    for entry in params["seeds"]:
+        for key in ("ip_unit_a", "alpha", "span_v"):
+            value = entry.get(key)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ParamsError(f"a seed's {key} is {value!r}")
+    return params
+
+
+def main():
+    import argparse
+    import json
+
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner when run outside signoff")
+    parser.add_argument("--out", help="write the parameters to this JSON file")
+    parser.add_argument("--cells", help="development only: a folder of cells in place of cells/")
+    parser.add_argument("--work", help="work folder outside signoff")
+    args = parser.parse_args()
+    setup = Setup(args.corner, args.work, args.cells)
+    params = measure_all(setup, log=lambda text: print(f"params: {text}", flush=True))
+    path = pathlib.Path(args.out) if args.out else setup.work / "params.json"
+    path.write_text(json.dumps(params, indent=1))
+    print(f"params: wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

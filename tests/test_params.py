@@ -1,0 +1,206 @@
+"""Measurement code of the loop model's parameters"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import params  # noqa: E402
+
+FILTER = """* Loop filter
+.subckt lpf vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_mid vpre_hi vdd vss
+R1 vp vcm {1.5k*rscale} ; comment
+Cp vp vss {4.4p*cscale}
+Ci vi vss {3.4p*cscale}
+Nsn vx holdb vi vss nmos_lvt nfin=1 l=21n
+C_vp vp 0 {cwire}
+C_vi vi 0 {cwire}
+.ends
+.subckt other a b
+R9 vp vcm 1k
+.ends
+"""
+
+
+def test_filter_elements_scale_with_the_corner():
+    r, cp, ci = params.filter_elements(FILTER, 1.2, 0.8)
+    assert r == pytest.approx(1800.0)
+    assert cp == pytest.approx(3.52e-12)
+    assert ci == pytest.approx(2.72e-12)
+
+
+def test_filter_elements_add_parallel_capacitors():
+    netlist = FILTER.replace("Ci vi vss {3.4p*cscale}", "Ci vi vss {3.4p*cscale}\nCi2 vss vi 1p")
+    assert params.filter_elements(netlist, 1.0, 1.0)[2] == pytest.approx(4.4e-12)
+
+
+@pytest.mark.parametrize("change", [
+    ("R1 vp vcm {1.5k*rscale} ; comment", ""),
+    ("R1 vp vcm {1.5k*rscale} ; comment", "R1 vp vcm {1.5k*rscale}\nR2 vp vcm 3k"),
+    ("Cp vp vss {4.4p*cscale}", ""),
+    ("Ci vi vss {3.4p*cscale}", "Ci vi vss {3.4p*kscale}"),
+    ("{1.5k*rscale}", "{r1*rscale}"),
+    (".subckt lpf", ".subckt lpf2"),
+])
+def test_filter_elements_refuse_what_they_cannot_read(change):
+    with pytest.raises(params.ParamsError):
+        params.filter_elements(FILTER.replace(*change), 1.0, 1.0)
+
+
+@pytest.mark.parametrize("text, value", [("3k", 3e3), ("1.8meg", 1.8e6), ("2.2p", 2.2e-12), ("45", 45.0),
+                                         ("1e-15", 1e-15), ("0.5PF", 0.5e-12), ("10u", 10e-6)])
+def test_spice_numbers(text, value):
+    assert params.spice_number(text) == pytest.approx(value)
+
+
+def test_header_values():
+    header = ".include x.pm\n.temp 125\n.param vdd=0.665\n.param rscale=1.2\n"
+    assert params.header_value(header, "rscale") == pytest.approx(1.2)
+    with pytest.raises(params.ParamsError):
+        params.header_value(header, "cscale")
+
+
+def test_pump_currents_take_the_mean_of_up_and_down():
+    values = {"p_up_16": 34e-6, "p_dn_16": -30e-6, "i_up_16": 1.1e-6, "i_dn_16": -0.9e-6}
+    prop, integral = params.pump_currents(values, [16])
+    assert prop[16] == pytest.approx(32e-6)
+    assert integral[16] == pytest.approx(1.0e-6)
+
+
+def test_pump_currents_refuse_a_swapped_sign():
+    values = {"p_up_16": -34e-6, "p_dn_16": 30e-6, "i_up_16": 1.1e-6, "i_dn_16": -0.9e-6}
+    with pytest.raises(params.ParamsError):
+        params.pump_currents(values, [16])
+
+
+def test_read_values_fail_on_a_missing_name():
+    log = "v(vcm) = 4.5e-01\np_up_16 = 3.4e-05\n"
+    assert params.read_values(log, ["v(vcm)"])["v(vcm)"] == pytest.approx(0.45)
+    with pytest.raises(params.ParamsError):
+        params.read_values(log, ["v(vcm)", "p_dn_16"])
+
+
+@pytest.mark.parametrize("pole", [30e6, 120e6])
+def test_pole_of_a_single_pole_response(pole):
+    freq = np.logspace(5, 10, 501)
+    response = 0.5 / (1 + 1j * freq / pole)
+    assert params.pole_frequency(freq, response) == pytest.approx(pole, rel=0.01)
+
+
+def test_pole_outside_the_sweep_fails():
+    freq = np.logspace(5, 7, 101)
+    with pytest.raises(params.ParamsError):
+        params.pole_frequency(freq, 1 / (1 + 1j * freq / 1e9))
+
+
+def test_band_points_read_frequency_and_current():
+    bands = [3, 7]
+    starts, tstop = params.schedule(bands, 0.45)
+    t = np.arange(0, tstop, 0.5e-12)
+    freq = np.where(t < starts[1], 2.5e9, 3.2e9)
+    phase = np.cumsum(freq) * 0.5e-12
+    ck = 0.35 + 0.35 * np.sin(2 * math.pi * phase)
+    vreg = np.full_like(t, 0.45)
+    data = {"time": t, "v(ck)": ck, "v(vreg)": vreg, "v(vreg_out)": vreg + 2e-3 * params.osc.METER_OHMS,
+            "v(vi)": np.full_like(t, 0.42)}
+    points = params.band_points(data, bands, starts, tstop, 0.7, "test")
+    assert points[3]["freq_hz"] == pytest.approx(2.5e9, rel=1e-3)
+    assert points[7]["freq_hz"] == pytest.approx(3.2e9, rel=1e-3)
+    assert points[7]["i_a"] == pytest.approx(2e-3, rel=1e-6)
+    assert points[3]["vi"] == pytest.approx(0.42)
+
+
+def test_band_points_refuse_a_drifting_band():
+    bands = [3]
+    starts, tstop = params.schedule(bands, 0.45)
+    t = np.arange(0, tstop, 0.5e-12)
+    freq = 2.5e9 * (1 + 0.05 * t / tstop)
+    ck = 0.35 + 0.35 * np.sin(2 * math.pi * np.cumsum(freq) * 0.5e-12)
+    data = {"time": t, "v(ck)": ck, "v(vreg)": ck * 0 + 0.45, "v(vreg_out)": ck * 0 + 0.45,
+            "v(vi)": ck * 0 + 0.45}
+    with pytest.raises(params.ParamsError):
+        params.band_points(data, bands, starts, tstop, 0.7, "test")
+
+
+def test_mismatch_touches_only_the_named_cells():
+    netlist = ".subckt bias a\nN1 a a 0 0 nmos_lvt nfin=4 l=42n\n.ends\n" \
+              ".subckt ring b\nN2 b b 0 0 nmos_lvt nfin=4 l=42n\n.ends\n"
+    first = params.with_mismatch(netlist, ["bias"], 7)
+    assert first == params.with_mismatch(netlist, ["bias"], 7)
+    assert first != params.with_mismatch(netlist, ["bias"], 8)
+    assert "delvtrand" in first.split(".subckt ring")[0]
+    assert "delvtrand" not in first.split(".subckt ring")[1]
+    with pytest.raises(params.ParamsError):
+        params.with_mismatch(netlist, ["cp_prop"], 7)
+
+
+def complete():
+    ring = {"10": {"vi": [0.42, 0.45, 0.48], "vreg": [0.43, 0.45, 0.47], "freq_hz": [3.9e9, 4.0e9, 4.1e9]}}
+    return {"corner": "tt", "vdd": 0.7, "temp": 25.0, "f_ref": 250e6, "vcm": 0.45,
+            "vcm_z": {"freq_hz": [1e4, 1e9], "re_ohm": [400.0, 10.0], "im_ohm": [0.0, -50.0]}, "vpre_lo": 0.42,
+            "vpre_mid": 0.45, "vpre_hi": 0.48, "ring": ring, "g_p": 0.5, "g_i": 0.5, "reg_pole_hz": 1.2e8,
+            "ip_unit_a": 2e-6, "alpha": 0.031, "r_ohm": 1500.0, "cp_f": 4.4e-12, "ci_f": 3.4e-12,
+            "div_delay_s": 2e-11, "seeds": [{"ip_unit_a": 2e-6, "alpha": 0.031, "span_v": 0.06}]}
+
+
+def test_check_passes_a_complete_set():
+    assert params.check(complete())["g_p"] == 0.5
+
+
+@pytest.mark.parametrize("key", params.REQUIRED)
+def test_check_refuses_a_missing_key(key):
+    values = complete()
+    del values[key]
+    with pytest.raises(params.ParamsError):
+        params.check(values)
+
+
+@pytest.mark.parametrize("key, value", [("g_i", 0.0), ("reg_pole_hz", float("inf")), ("alpha", "1/32"),
+                                        ("vpre_hi", 0.40), ("seeds", [{"ip_unit_a": 2e-6, "alpha": 0.03}])])
+def test_check_refuses_a_garbled_value(key, value):
+    values = complete()
+    values[key] = value
+    with pytest.raises(params.ParamsError):
+        params.check(values)
+
+
+class SweepSetup:
+    """Stands in for a corner's runs: a sweep that holds code 4 and others stops there."""
+
+    def __init__(self, folder, stuck=False):
+        self.folder = folder
+        self.stuck = stuck
+        self.vdd = 0.7
+        self.labels = []
+
+    def run(self, label, body, expect=()):
+        import re
+        self.labels.append(label)
+        start, stop = (float(value) for value in re.search(r"^dc vcode (\S+) (\S+) 1$", body, re.M).groups())
+        codes = list(range(int(start), int(stop) + 1))
+        if 4 in codes and (len(codes) > 1 or self.stuck):
+            raise params.spice.SpiceError("Timestep too small")
+        folder = self.folder / label
+        folder.mkdir(parents=True)
+        rows = [" ".join(params.COLUMNS)]
+        for code in codes:
+            bits = [0.7 * (code & 1), 0.7 * (code >> 4 & 1)]
+            rows.append(" ".join(f"{value:.6e}" for value in [2e-6 * code, 6e-8 * code, 0.45, 0.42, 0.45, 0.48]
+                                 + bits))
+        (folder / "pumps.dat").write_text("\n".join(rows) + "\n")
+        return "vcm = 4.5e-01\nvreg = 4.5e-01\n", folder
+
+
+def test_pump_sweep_splits_where_the_solver_stops(tmp_path):
+    setup = SweepSetup(tmp_path)
+    table = params.pump_sweep(setup, "", "pumps", "up", range(1, 9))
+    assert list(table["i(vmp)"]) == pytest.approx([2e-6 * code for code in range(1, 9)])
+    assert "pumps_up_4_4" in setup.labels and setup.labels[0] == "pumps_up"
+
+
+def test_pump_sweep_fails_on_a_single_code(tmp_path):
+    with pytest.raises(params.spice.SpiceError):
+        params.pump_sweep(SweepSetup(tmp_path, stuck=True), "", "pumps", "up", [3, 4, 5])
