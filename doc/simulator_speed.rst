@@ -58,10 +58,15 @@ start in a band 3 % off target leaves a phase excursion that decays with a
 time constant of roughly 200 ns. Runs of the settle bench with the fitted ring
 and dividers (``signoff sim signoff/puttick.toml settle``, schematic, 600 ns
 after release) came within 60 ps and stayed there 48 ns after release at tt,
-44 ns at ss and 160 ns at ff, so the bench now runs 320 ns after release,
-twice the slowest of them. With every block as transistors that is 320 ns /
-0.14 ns per CPU second, or about 38 minutes at each corner, which is over the
-30 minutes that a corner may take. settle therefore runs the ring and both counters as
+44 ns at ss and 160 ns at ff, from bands that landed close to their target.
+From the worst band landing, half a band step off target, the error decays
+with the integral zero's time constant (about 180 ns), and at tt it settled
+546 ns after release (``signoff sim signoff/puttick.toml settle --corner tt``,
+fitted ring and dividers). The bench therefore runs until its error has stayed
+within 60 ps for 30 reference cycles, checked every 10 cycles, and 800 ns after
+release at most. That run took 30 minutes on a loaded host. With every block as
+transistors 800 ns would take 800 ns / 0.14 ns per CPU second, about 95
+minutes at each corner, which is over the 30 minutes that a corner may take. settle therefore runs the ring and both counters as
 behavioural models fitted at its own corner (Architecture, Benches):
 
 * the ring's frequency is a quadratic and its supply current a line in

@@ -374,8 +374,12 @@ class Cells:
         return float(match.group(1)) * suffix * scale
 
     def deck(self, title, body, control):
-        return "\n".join([title, self.header, *self.includes, body, ".control", control, ".endc",
-                          ".end", ""])
+        # Shunt every node by 1 TOhm, because with a pump held on, the series
+        # switch between its two steering gates and the bias cell's pre-charge
+        # switch leave nodes with no DC path, and gmin stepping then reports a
+        # singular matrix. The shunts' noise is under 1e-4 of the pumps'.
+        return "\n".join([title, self.header, *self.includes, body, ".options rshunt=1e12", ".control",
+                          control, ".endc", ".end", ""])
 
 
 def ring_inner_nodes(cells):
@@ -725,10 +729,12 @@ vpsel1 psel1 0 0
 {bias_instance("biasv", "ibp_v", "ibi_v", "ibr_v", "vcm", "")}{diode("ibp_v", 4)}{diode("ibi_v", 1)}{diode("ibr_v", 8)}
 {bias_instance("biasc", "ibp_c", "ibi_c", "ibr", "vcm_c", "_c")}{diode("ibp_c", 4)}{diode("ibi_c", 1)}
 
-* Filter, with vi and vx held at the lock point by noiseless sources
+* Filter, with vi held at the lock point by a noiseless source
+* vx follows vi through a noiseless resistor, because a second source on vx
+* across the open hold switch leaves gmin stepping with a singular matrix.
 xlpf vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_mid vpre_hi vdd 0 lpf
 vvi vi 0 dc {vi:.6f}
-vvx vx 0 dc {vi:.6f}
+rvx vx vi 1meg noisy=0
 
 * Regulator and the ring as its mean current, conductance and capacitance
 xreg vp vi en ibr vreg vdd 0 reg
@@ -772,7 +778,7 @@ def split_by_instance(vectors, groups):
 
 
 SUPPLY_GROUPS = {"xreg": "regulator", "xlpf": "loop_resistor", "xbiasv": "vcm", "xbiasc": "bias",
-                 "rring": "none", "rdummy": "none", "nterm": "none"}
+                 "rring": "none", "rvx": "none", "rdummy": "none", "nterm": "none"}
 
 
 def supply_noise(cells, folder, vi, ring_current, ring_conductance, ring_capacitance, vreg, log=log_default):
