@@ -17,11 +17,13 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# Closed loop at tt, its figures and the lock-transient plot
+# Closed loop at tt, its figures and the lock-transient plot. The bench runs
+# outside signoff, which would hold its log until the end, so that each
+# calibration step and the loop's progress print as they come.
 lock: $(VENV)/ready
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) settle --corner tt
-	$(PY) scripts/plot_lock.py build/signoff/puttick.sim.settle/spec/settle/tt doc/lock_transient.png \
-	  --title "Closed loop from preset codes, tt (settle bench, fitted ring and dividers)"
+	$(PY) benches/settle.py --corner tt
+	$(PY) scripts/plot_lock.py build/work/settle/tt doc/lock_transient.png \
+	  --title "Closed loop from the worst band landing, tt (settle bench, fitted ring and dividers)"
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q tests
@@ -44,5 +46,16 @@ speed: $(VENV)/ready
 osc-plot: $(VENV)/ready
 	$(PY) benches/osc.py --corner tt --plot doc/tuning_tt.png
 
+# Logic testbenches on Icarus and Verilator, with their progress
+.PHONY: logic
+logic: $(VENV)/ready
+	$(PY) benches/logic.py
+
 clean:
 	rm -rf build
+
+# Jitter by source at ss, and the phase-noise plot of that run (model from the ISF and .noise)
+.PHONY: noise
+noise: $(VENV)/ready
+	$(PY) model/noise.py --corner ss --plot doc/phase_noise.png \
+	  --run-name "make noise, $$(date -u +%Y-%m-%d\ %H:%M) UTC"

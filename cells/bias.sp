@@ -60,23 +60,43 @@ Rf x vf {8meg*rscale}
 Cf vf vss {2p*cscale}
 
 * Common-mode driver
-Nip2 d2 vcm t2 vss nmos_slvt nfin=32 l=42n ; 1 uA a fin, gm/ID 27, sets the noise of vcm above the filter pole
-Nim2 gv vf t2 vss nmos_slvt nfin=32 l=42n ; pair with Nip2
-Nld2 d2 d2 vdd vdd pmos_lvt nfin=16 l=42n ; 2 uA a fin, gm/ID 14, less noise than the pair
-Nlo2 gv d2 vdd vdd pmos_lvt nfin=16 l=42n ; mirror of Nld2
+* The loop current through R1 returns through vcm, so the driver holds vcm
+* within 75 Ohm of an ideal source up to 25 MHz. A second stage (Ng2 into
+* the diode Ndh) drives the output device Npv as a 10:1 mirror.
+Nip2a d2 vf p2 vss nmos_slvt nfin=64 l=42n ; 0.5 uA a fin, gm/ID 27, sets the noise of vcm above the filter pole
+Nip2b p2 vf t2 vss nmos_slvt nfin=64 l=42n ; stacked for twice the length and gain
+Nim2a a2 vcm m2 vss nmos_slvt nfin=64 l=42n ; pair with Nip2
+Nim2b m2 vcm t2 vss nmos_slvt nfin=64 l=42n
+Nld2a d2 d2 l2 vdd pmos_lvt nfin=32 l=42n ; 1 uA a fin, stacked for gain, less noise than the pair
+Nld2b l2 d2 vdd vdd pmos_lvt nfin=32 l=42n
+Nlo2a a2 d2 o2 vdd pmos_lvt nfin=32 l=42n ; mirror of Nld2
+Nlo2b o2 d2 vdd vdd pmos_lvt nfin=32 l=42n
 Nt2a t2a nb vss vss nmos_lvt nfin=64 l=42n ; 64 uA tail, copy of Nnd
 Nt2b t2b nb t2a vss nmos_lvt nfin=64 l=42n
 Nt2c t2c nb t2b vss nmos_lvt nfin=64 l=42n
 Nt2d t2 nb t2c vss nmos_lvt nfin=64 l=42n
-Npv vcm gv vdd vdd pmos_lvt nfin=5 l=42n ; 10 uA standing, sources up to 40 uA
-Nnva nva nb vss vss nmos_lvt nfin=10 l=42n ; 10 uA sink, the most vcm can absorb
-Nnvb nvb nb nva vss nmos_lvt nfin=10 l=42n
-Nnvc nvc nb nvb vss nmos_lvt nfin=10 l=42n
-Nnvd vcm nb nvc vss nmos_lvt nfin=10 l=42n
-* Decouple vcm through a series resistor. Its zero near 50 MHz keeps the
-* driver's loop stable with the decoupling as the dominant pole.
-Cdec vcm esr {10p*cscale}
-Resr esr vss {300*rscale}
+Ng2a h a2 g2 vss nmos_lvt nfin=8 l=42n ; 20 uA, sized so that a2 sits near d2 and vcm moves under 1 mV
+Ng2b g2 a2 g3 vss nmos_lvt nfin=8 l=42n
+* Open the second stage at its source in power-down. A pull-down on a2
+* would draw the loads' current through the pair for microseconds, while
+* Cdec and Cf still hold vcm and vf.
+Nge g3 en vss vss nmos_lvt nfin=8 l=21n ; a few millivolts at 20 uA
+Nh2a h2a g vdd vdd pmos_lvt nfin=16 l=42n ; 16 uA of the 20 uA, so the diode carries 4 uA
+Nh2b h2b g h2a vdd pmos_lvt nfin=16 l=42n
+Nh2c h2c g h2b vdd pmos_lvt nfin=16 l=42n
+Nh2d h g h2c vdd pmos_lvt nfin=16 l=42n
+Ndh h h vdd vdd pmos_lvt nfin=2 l=42n ; 4 uA, 2 uA a fin as in Npv
+Npv vcm h vdd vdd pmos_lvt nfin=20 l=42n ; 40 uA standing, ten times Ndh
+Nnva nva nb vss vss nmos_lvt nfin=40 l=42n ; 40 uA sink, the most vcm can absorb
+Nnvb nvb nb nva vss nmos_lvt nfin=40 l=42n
+Nnvc nvc nb nvb vss nmos_lvt nfin=40 l=42n
+Nnvd vcm nb nvc vss nmos_lvt nfin=40 l=42n
+* Decouple vcm as the loop's dominant pole. Cdec puts the crossover at 35
+* MHz (ss) to 300 MHz (ff), under the poles at a2 and h. Resr must stay
+* below the driver's 6.5 Ohm at ff, or the loop gain flattens at the
+* decoupling's zero above one and reaches those poles.
+Cdec vcm esr {100p*cscale}
+Resr esr vss {3*rscale}
 
 * Calibration presets
 * Ten code units of the proportional pump through replicas of R1 on each
@@ -119,7 +139,7 @@ Ntgp xb pcb vf vdd pmos_lvt nfin=4 l=21n ; on resistance well below Rb
 
 * Power-down
 Npg g en vdd vdd pmos_lvt nfin=1 l=21n ; turns every mirror off
-Npgv gv en vdd vdd pmos_lvt nfin=1 l=21n ; turns the vcm driver off
+Npgv h en vdd vdd pmos_lvt nfin=1 l=21n ; turns the vcm driver off
 
 * Wire load
 C_en en 0 {cwire}
@@ -141,7 +161,8 @@ C_t1 t1 0 {cwire}
 C_nb nb 0 {cwire}
 C_d2 d2 0 {cwire}
 C_t2 t2 0 {cwire}
-C_gv gv 0 {cwire}
+C_a2 a2 0 {cwire}
+C_h h 0 {cwire}
 C_esr esr 0 {cwire}
 C_s s 0 {cwire}
 C_vf vf 0 {cwire}
@@ -178,6 +199,15 @@ C_t2c t2c 0 {cwire}
 C_nva nva 0 {cwire}
 C_nvb nvb 0 {cwire}
 C_nvc nvc 0 {cwire}
+C_p2 p2 0 {cwire}
+C_m2 m2 0 {cwire}
+C_l2 l2 0 {cwire}
+C_o2 o2 0 {cwire}
+C_g2 g2 0 {cwire}
+C_g3 g3 0 {cwire}
+C_h2a h2a 0 {cwire}
+C_h2b h2b 0 {cwire}
+C_h2c h2c 0 {cwire}
 C_pha pha 0 {cwire}
 C_phb phb 0 {cwire}
 C_phc phc 0 {cwire}

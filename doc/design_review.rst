@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 each working concrete cases through it to break it. A second review of the
-plan and the specification added DR-11 to DR-15. Every finding below has been
-folded into the design. A finding is closed only by the test or run named in
+plan and the specification added DR-11 to DR-15, and a review of the first
+loop on transistors added DR-16 to DR-22. Every finding below has been folded
+into the design. A finding is closed only by the test or run named in
 its last column. Where that part is not built yet, the finding is marked not
 yet covered and the part stands in ``signoff/pending``.
 
@@ -144,3 +145,105 @@ yet covered and the part stands in ``signoff/pending``.
      - The ``vreg`` target is 0.375 to 0.50 V, and the osc bench holds ``vp``
        at ``vcm`` and sweeps only ``vi`` over 0.3 to 0.55 V.
      - range_low, range_high and band_overlap as the osc bench measures them.
+   * - DR-16
+     - fatal
+     - ``vcm`` was the supply divider copied by a small driver with no
+       filtering. At ss 125 C it carried 137 to 49 nV/rtHz from 0.1 to
+       31.6 MHz, which through R1 and the measured Kv gives 18 to 31 ps of
+       jitter, and the reg bench fed ``vp`` and ``vi`` from an ideal source.
+     - The core's output is filtered near 10 kHz (8 MOhm, 2 pF, pre-charged
+       at start-up) before the ``vcm`` driver, whose pair is larger. The reg
+       bench's supply case runs through the bias cell's own ``vcm``.
+     - ``.noise`` of ``vcm`` at ss (35, 11, 6.3 and 3.7 nV/rtHz at 0.1, 1, 10
+       and 31.6 MHz, schematic), the jitter by source in the model bench at
+       ss, and psr_stretch from the reg bench through the bias cell.
+   * - DR-17
+     - serious
+     - At 15 to 25 GHz/V every nanovolt on ``vreg`` counts. The regulator's
+       own 15 nV/rtHz and R1's thermal noise alone used most of the 5 ps.
+     - Jitter is accounted by source from the ISF and ``.noise``. The
+       regulator's pairs and mirror run at four times the current and gm,
+       which halves its output noise. The ring's gain is not lowered yet.
+     - jitter (model bench at ss, by source) and ``doc/phase_noise.png``.
+       The row stays open while the estimate exceeds 5 ps.
+   * - DR-18
+     - serious
+     - The filter was still sized for 10 GHz/V, so the pump code landed at
+       5 to 9 of 31 and rounding alone moved the loop gain by 6 to 10 %.
+     - R1 = 1.5 kOhm, Cp = 4.4 pF, Ci = 3.4 pF with the 2 uA code unit, so
+       calibration lands near code 16 at N = 16.
+     - bandwidth_low, bandwidth_high and phase_margin from the model bench
+       at every corner and N, with the code that calibration picks.
+   * - DR-19
+     - serious
+     - The counts measured Kv times a preset span that came from mirror
+       chains separate from Ip and R, and one-fin mirrors gave about 50 %
+       sigma of loop gain after calibration.
+     - The preset span is 20 code units of current through replicas of R1,
+       from the same V/R core as Ip. Every mirror in the bias and
+       proportional pump is a stack of four 42 nm devices, and no one-fin
+       device carries a current.
+     - bandwidth and phase-margin rows taken as the worst of 20 fixed
+       mismatch seeds of the pumps and bias (model bench). A 20-seed run of
+       bias and ``cp_prop`` at tt gave 5.3 % sigma of Ip*R over the span.
+   * - DR-20
+     - serious
+     - ``rstb`` and ``pfdrst`` were released together, and a release just
+       before a ``ck`` edge gave a runt on ``fb`` that the detector could
+       take as a feedback edge.
+     - The sequencer releases ``rstb`` at a reference rising edge and
+       ``pfdrst`` with ``preset`` at the next falling edge. ``divn`` takes
+       ``rstb`` through a two-flop synchroniser on ``ck``.
+     - div_runts: the div bench's release sweep over one ``ck`` period at
+       N = 10 and 18 at every corner (4, 8 and 2 runts at tt, ss and ff
+       before the synchroniser, none after).
+   * - DR-21
+     - serious
+     - In ``cp_int`` UP and DN differed by about 31 % sigma and were both on
+       for the detector's 55 ps reset, which gave about 38 ps of static
+       phase error at the worst of 20 seeds.
+     - Each integral pump reaches ``vx`` only while it is on alone, so both
+       currents go to the dummy during the reset. No one-fin device carries
+       the pump current.
+     - static_phase from the pfdcp bench over 20 fixed seeds at every
+       corner.
+   * - DR-22
+     - serious
+     - settle passed at tt because band 10 landed within 0.01 % of 4.0 GHz.
+       A band half a step off leaves a standing phase error that decays with
+       the integral zero.
+     - settle starts half the straddled band step off target, on the side
+       that adds to the divider's latency, and runs until its error has
+       stayed within 60 ps for 30 cycles. The tail itself is not shortened
+       yet.
+     - lock_typical, lock_corners and settle_start from that start, and
+       cold_start over every N in the model bench.
+
+Findings from the project's own runs
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 36 30 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - ``vcm`` source impedance
+     - serious
+     - The ``vcm`` driver's output impedance (418 Ohm at tt and 1.1 kOhm at
+       ss, flat to 1 MHz) sits in series with R1. The loop gain is then 28 %
+       above what calibration measures at tt, because the preset replicas
+       push equal and opposite currents into ``vcm``.
+     - A stiffer ``vcm`` driver (failure note "Loop faster than the model by
+       the source impedance of vcm").
+     - model_freq_step (agree bench) and the bandwidth rows.
+   * - Holdover offset
+     - minor
+     - When the reference stops, DN stays on for about 36 ns before
+       ``ref_dead`` holds the detector, so the ring holds about 2.7 % low
+       (logic bench, z-domain model with the plan's numbers).
+     - None yet.
+     - selftest_deadref reads the flag; the offset is not a row.

@@ -64,6 +64,7 @@ def plan_params(corner="plan"):
         "ci_f": 3.4e-12,
         "div_delay_s": 11e-12,
         "seeds": [{"ip_unit_a": ip_unit, "alpha": 1 / 32, "span_v": span}],
+        "vcm_z": {"freq_hz": [1e3, 1e10], "re_ohm": [0.0, 0.0], "im_ohm": [0.0, 0.0]},
     }
 
 

@@ -33,8 +33,26 @@ leave ``vpre_hi - vpre_lo`` unchanged.
 
 Fix
 ---
-Not made yet. Either ``vcm`` must be made stiff well below R1 across the
-loop's band (its driver's loop gain, or its decoupling), or the model must
-take the measured impedance of ``vcm`` in series with R1, and calibration
-must then account for it. The first keeps the loop gain within the
-calibration's budget, which the 28 % here alone exceeds.
+The common-mode driver in ``bias`` now has two stages. The pair and its
+loads are stacked for gain, and the pair's output drives an NMOS stage into a
+4 uA diode that the output device ``Npv`` mirrors ten times (40 uA standing,
+with a 40 uA sink). ``Cdec`` is 100 pF with 3 Ohm in series and sets the
+dominant pole. The table gives ``|Z(vcm)|`` from the ``.ac`` of ``bias``
+alone with 1 A injected into ``vcm`` (schematic), before and after.
+
+======  ==============  ==============  ==============  ===============
+Corner  10 kHz          5 MHz           25 MHz          100 MHz
+======  ==============  ==============  ==============  ===============
+tt      418 to 13 Ohm   410 to 13 Ohm   307 to 13 Ohm   194 to 10 Ohm
+ss      1111 to 40 Ohm  981 to 40 Ohm   456 to 32 Ohm   289 to 12 Ohm
+ff      179 to 7 Ohm    179 to 7 Ohm    166 to 7 Ohm    121 to 6 Ohm
+======  ==============  ==============  ==============  ===============
+
+``|Z|`` has no peak above its low-frequency value up to 5 GHz. The driver's
+loop, broken at the gate of the pair's ``vcm`` side, crosses unity at 126,
+36 and 316 MHz with 95, 93 and 92 degrees of phase margin (tt, ss, ff). The
+series impedance is now 0.9 % of R1 at tt and 2.7 % at ss. The cost is 35 uW
+at tt and more noise on ``vcm`` above a few megahertz, because the wider loop
+no longer filters the pair's own noise there (``.noise`` at ss with the loop
+filter on ``vcm``, default solver: 34.1, 11.0, 9.6 and 6.7 nV/rtHz at 0.1, 1,
+10 and 31.6 MHz, against 34.8, 11.2, 6.3 and 3.7 before).
