@@ -134,12 +134,17 @@ point about a minute more.
 Results at ss
 -------------
 
-Run ``make noise, 2026-12-21 03:05 UTC`` (model from the ISF and ``.noise``
-of the schematic cells, 125 C, 0.665 V) found band 14 at ``vreg`` 0.4233 V
-(4.002 GHz, 1.43 mA), ``Kv`` 17.2 GHz/V, ``vi`` 0.426 V with ``vcm`` at
-0.417 V, ``gP`` 0.479, ``gI`` 0.482, the regulator's pole at 178 MHz, code 20
-of a 1.59 uA unit and a crossover of 4.79 MHz. The detector's reset pulse
-was 79.5 ps, and the ring loads ``vreg`` with 207 fF.
+The run below is ``python model/noise.py --corner ss --params FILE`` on
+2026-12-21 at 04:59 UTC (model from the ISF and ``.noise`` of the schematic
+cells, 125 C, 0.665 V), with the stiff two-stage ``vcm`` driver and the
+regulator at four times its first current. ``FILE`` was the parameter set of
+a development run of the model bench at ss, made before the ``vcm`` driver
+was changed, so the lock point carries that run's ``vcm`` source impedance in
+its L(s). The lock point was band 14 at ``vreg`` 0.4236 V (4.006 GHz,
+1.43 mA), code 21, ``vi`` 0.426 V and ``Kv`` 17.2 GHz/V. The detector's reset
+pulse was 79.6 ps, and the ring loads ``vreg`` with 207 fF. The model bench
+repeats this estimate at ss in every sign-off run with its own parameters,
+and the README gives that figure.
 
 .. list-table:: Jitter by source, 10 kHz to 100 MHz at 4.0 GHz, ss (model)
    :header-rows: 1
@@ -148,28 +153,28 @@ was 79.5 ps, and the ring loads ``vreg`` with 207 fF.
      - Jitter (ps rms)
      - Share of the budget (ps)
    * - Ring
-     - 1.42
+     - 1.36
      - 1.5
    * - Regulator
-     - 7.37
+     - 3.73
      - 1.0
    * - Loop resistor R1
-     - 1.14
+     - 1.18
      - 1.0 with ``vcm``
    * - ``vcm``
-     - 1.69
+     - 1.88
      - 1.0 with R1
    * - Pumps
-     - 0.25
+     - 0.31
      - 0.7 with the bias
    * - Bias current of the regulator and pumps
-     - 0.74
+     - 0.68
      - 0.7 with the pumps
    * - Reference path (assumed floor)
-     - 0.29
+     - 0.36
      - 0.5
    * - Total
-     - 7.82
+     - 4.62
      - 2.3
 
 .. list-table:: Impulse sensitivity by node, same run
@@ -180,48 +185,49 @@ was 79.5 ps, and the ring loads ``vreg`` with 207 fF.
      - ISF mean
      - ``q_max`` (fC)
    * - ``p1``
-     - 0.230
-     - +0.009
+     - 0.218
+     - +0.005
      - 25.6
    * - ``p2``
-     - 0.196
-     - +0.007
+     - 0.195
+     - +0.008
      - 25.1
    * - ``p3``
-     - 0.194
-     - +0.007
+     - 0.185
+     - +0.010
      - 25.0
    * - ``ckp``
-     - 0.303
-     - +0.015
+     - 0.313
+     - +0.028
      - 35.5
 
-The free-running ring reaches -88.6 dBc/Hz at 1 MHz. Its ISF has almost no
+The free-running ring reaches -88.7 dBc/Hz at 1 MHz. Its ISF has almost no
 mean, so its flicker noise folds up weakly, and inside the loop's bandwidth
-the loop removes most of it. The total exceeds the specification's 5 ps,
-and the regulator alone sets most of it, between 1 and 10 MHz (6.1 ps) and
-between 10 and 100 MHz (3.9 ps), where ``1/(1+L)`` peaks and then passes
-the regulator's noise unchanged (``doc/phase_noise.png``). Two development
-runs of the kicks alone at this lock point, with 1 and 4 fC, gave each
-node's ISF rms within 5 % of each other, which is the resolution of 12
-phases a node.
+the loop removes most of it. The total meets the specification's 5 ps with
+little margin, and it exceeds the 2.3 ps budget. The regulator still sets
+most of it, between 1 and 10 MHz, where ``1/(1+L)`` peaks and passes the
+regulator's noise unchanged (``doc/phase_noise.png``). Two development runs
+of the kicks alone at this lock point, with 1 and 4 fC, gave each node's ISF
+rms within 5 % of each other, which is the resolution of 12 phases a node.
+
+The first run of this model, ``make noise`` at 03:05 UTC on the first-loop
+regulator and the one-stage ``vcm`` driver, gave 7.82 ps in all, 7.37 ps of
+it from the regulator.
 
 Design review
 -------------
 
-The run confirms DR-17. The regulator's own noise at ``vreg`` is 15.6 to
-15.9 nV/rtHz from 1 to 10 MHz and 18.6 nV/rtHz at 100 MHz, and at ``Kv`` =
-17.2 GHz/V it gives 7.4 ps alone, more than the review's 4 ps because
-``1/(1+L)`` peaks near the crossover. Its largest parts at 1 MHz are the
-mirror load (``Nload_o``, ``Nload_d``, 8.4 and 7.2 nV/rtHz) and the four pair
-devices (5.5 to 5.7 nV/rtHz each). Within its 1.0 ps share the regulator may
-add about 2.1 nV/rtHz at this ``Kv``. R1 gives 1.14 ps at 1.5 kOhm, against
-the review's 1.6 to 2.7 ps at 3 kOhm.
+The first run (03:05 UTC) confirmed DR-17. The first-loop regulator's own
+noise at ``vreg`` was 15.6 to 15.9 nV/rtHz from 1 to 10 MHz, and at ``Kv`` =
+17.2 GHz/V it gave 7.4 ps alone, more than the review's 4 ps because
+``1/(1+L)`` peaks near the crossover. Its largest parts were the mirror load
+(``Nload_o``, ``Nload_d``) and the four pair devices. With the pairs and
+mirror at four times the current and gm the regulator gives 3.7 ps, which is
+still 3.7 times its 1.0 ps share. Within that share the regulator may add
+about 2.1 nV/rtHz at this ``Kv``. R1 gives 1.18 ps at 1.5 kOhm, against the
+review's 1.6 to 2.7 ps at 3 kOhm.
 
-The run clears DR-16 as the fatal case that it was: ``vcm``, now behind the
-bias cell's 1 MOhm and 16 pF reference filter, gives 1.69 ps against the
-review's 18 to 31 ps, and the regulator's bias current 0.74 ps with the
-pumps' bias. What remains on ``vcm`` is the driver's own pair and mirror
-(``Nim2``, ``Nip2``, 2.6 nV/rtHz each at ``vreg`` at 1 MHz, ``Nlo2`` and
-``Nld2``, 2.2 and 1.9 nV/rtHz). With R1, the ``vcm`` path is 2.04 ps, twice
-its 1.0 ps share.
+Both runs clear DR-16 as the fatal case that it was. ``vcm``, now behind the
+bias cell's 10 kHz reference filter, gives 1.7 to 1.9 ps against the review's
+18 to 31 ps. What remains on ``vcm`` is the driver's own pair. With R1, the
+``vcm`` path is 2.2 ps, twice its 1.0 ps share.
