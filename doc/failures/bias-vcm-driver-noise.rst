@@ -34,3 +34,11 @@ that the jitter budget gives the loop resistor and ``vcm`` together, while the
 loop resistor alone takes about 1.4 ps at Kv = 20 GHz/V. Halving the driver's
 part again would take four times its current, about 0.13 mW more. The gap is
 open.
+
+The driver was later made two-stage with 100 pF of decoupling, to take its
+source impedance out of the proportional path (design failure "Loop faster
+than the model by the source impedance of vcm"). Its pair is now a stack of
+two 64-fin devices, and ``vcm`` carries 34, 11, 9.6 and 6.7 nV/rtHz at 0.1,
+1, 10 and 31.6 MHz (the same ``.noise`` at ss), because the stiffer loop no
+longer filters the pair's own noise above a few MHz. The noise model gives
+1.9 ps from ``vcm`` at ss with this driver (Noise model, Results at ss).
