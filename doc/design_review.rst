@@ -26,9 +26,9 @@ yet covered and the part stands in ``signoff/pending``.
        lags raise the bandwidth to about 1.7 times the crossover.
      - Crossover of 4.8 MHz taken from the whole L(s), bandwidth read from the
        closed loop, calibration holds the gain within +-20 %.
-     - Not yet covered: the model's rows bandwidth_low, bandwidth_high and
-       phase_margin over every corner and N, and a model test against a loop
-       with a known closed form.
+     - bandwidth_low, bandwidth_high and phase_margin from the model bench
+       over every corner and N, and the model's test against a second-order
+       loop with a closed form (``tests/test_loop.py``).
    * - DR-2
      - fatal
      - At N = 16 a one-sided band decision picks a band that cannot reach
@@ -37,9 +37,9 @@ yet covered and the part stands in ``signoff/pending``.
      - Bands of 14 % or more, nearest-band decision on ring-cycle counts, one
        band move during calibration, out-of-band codes only after the end
        bands are counted at their extreme presets.
-     - Partly: the osc bench's ``span_min_pct`` and band_overlap at every
-       corner and temperature. Not yet covered: cold_start over every N
-       with targets across band boundaries (model and logic).
+     - The osc bench's ``span_min_pct`` and band_overlap at every corner and
+       temperature, cold_start over every N in the model bench, and the
+       logic bench's cold starts with targets across band boundaries.
    * - DR-3
      - serious
      - Binary-weighted loads give equal period steps, from 4.4 % at the
@@ -53,8 +53,9 @@ yet covered and the part stands in ``signoff/pending``.
        -18 %, which fails bandwidth_high.
      - The prescaler's Johnson state is sampled with the ``ck8`` count, so
        counts resolve one ring cycle.
-     - Not yet covered: bandwidth rows at N = 10 and 18, and a logic test of
-       the count against a known ring frequency.
+     - The bandwidth rows at every N from 10 to 18 (model bench), and the
+       logic bench's count against known ring frequencies (``test_freqmon``,
+       within 0.02 %).
    * - DR-5
      - serious
      - With ``rstb`` holding the divider, the first reference edge latches UP,
@@ -62,15 +63,16 @@ yet covered and the part stands in ``signoff/pending``.
      - ``pfd`` has ``rst``, held by ``pfdrst`` and released with ``preset``
        and ``rstb`` at one reference edge; ``vp`` is not forced.
      - settle (starts from the presets through that release, lock_typical),
-       and the pfd bench's rows pfd_reset_up and pfd_reset_down. The pfdcp
-       case with ``rst`` held is not yet covered.
+       the pfd bench's rows pfd_reset_up and pfd_reset_down, and the pfdcp
+       bench's case with ``rst`` held (charge per cycle printed).
    * - DR-6
      - serious
      - A ring stuck 1.6 % low counts within one of 4N, so a count-only
        detector raises lock while the loop slips cycles.
      - ``inphase`` from the detector; lock needs 64 in-phase cycles and two
        counts within one ring cycle of 32 N.
-     - Not yet covered: false_lock in the logic bench.
+     - false_lock in the logic bench (N = 10, band cut 1.6 % short either
+       way).
    * - DR-7
      - serious
      - When the reference stops, DN sticks on and ``vreg`` collapses, and
@@ -78,8 +80,9 @@ yet covered and the part stands in ``signoff/pending``.
      - Registers on ``pclk``, ``ref_dead`` holds the detector reset
        (holdover), the sequencer restarts when the reference returns, the
        model steps in time.
-     - Not yet covered: selftest_deadref and a transistor run with the
-       reference stopped.
+     - selftest_deadref in the logic bench, with the flag read over
+       ``pclk``. The transistor run with the reference stopped is not built
+       (``holdover_run`` in ``signoff/pending``).
    * - DR-8
      - serious
      - A microsecond of closed loop on transistors costs about 40 minutes of
@@ -125,8 +128,9 @@ yet covered and the part stands in ``signoff/pending``.
        calibration in ten, and the loop gain moves by 18 %.
      - Rule for ``freqmon``: keep a second coarse count on the falling edge
        of ``ck8`` and let the sampled Johnson state select the stable one.
-     - Not yet covered: the logic bench with the counter's delay and the
-       reference phase swept (``freqmon`` is not built).
+     - The logic bench's counter test with ``ck8`` delayed by 0 to 3 ring
+       cycles and the reference phase swept (every window within one ring
+       cycle).
    * - DR-14
      - serious
      - An early feedback edge is reset by the reference edge before the
@@ -135,8 +139,8 @@ yet covered and the part stands in ``signoff/pending``.
      - ``pfd`` also samples the pumps after each feedback edge, and
        ``inphase`` needs both samples to find them off.
      - pfd_inphase: the pfd bench at 0, +-30, +-300 and +-1000 ps, both
-       signs. The ``lockdet`` test with steady early and late errors is not
-       yet covered.
+       signs, and false_lock in the logic bench with steady errors of 1 ns
+       early and late.
    * - DR-15
      - serious
      - ``vp`` returns to ``vcm`` in lock, so ``vreg`` spans only 0.375 to

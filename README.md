@@ -8,8 +8,13 @@ capacitor, and an integral pump at 1/32 of that current into an integrating
 capacitor that series switches isolate between reference edges. A summing
 regulator adds the two control voltages and supplies a banded four-stage
 pseudo-differential ring. TSPC counters divide the ring's clock for the
-detector and by 8 for the frequency monitor. The design is pre-layout, on the
-kit's predictive BSIM-CMG models.
+detector and by 8 for the frequency monitor. SystemVerilog logic calibrates
+the loop from power-on: it presets the control voltage, finds the band by
+counting ring cycles, sets the pump code from two counts at preset control
+voltages, closes the loop and raises lock, and then monitors the frequency and
+the reference. The design is pre-layout, on the kit's predictive BSIM-CMG
+models, and a loop model in Python predicts its bandwidth, margin, jitter and
+cold start from the cells' own runs at each corner.
 
 ```
              +-----+ up,dn  +---------+  vp (R to vcm, Cp)     +-----+  vreg  +-----------+ ckp,ckn +-----+  ck
@@ -19,6 +24,7 @@ kit's predictive BSIM-CMG models.
          |                                                      +-----+                                        |
          +------------------------------------ divn /N (TSPC) <----------------------------------------------+
   bias sets the pump and regulator currents, vcm and the calibration presets.
+  The logic (clocks pclk, ref and ck8) takes ck8, q[3:0] and inphase, and drives band, icp, psel, preset, pfdrst and rstb.
 ```
 
 ## Results
@@ -87,25 +93,31 @@ Known weaknesses, read from the same run:
 
 ## Using it
 
-You need two commands:
+These commands cover most work:
 
 ```
-make test     # the measurement code's tests
-make lock     # the closed loop at tt: its figures, and doc/lock_transient.png
+make test     # the tests of the measurement code, the model and the logic's arithmetic
+make lock     # the closed loop at tt with its progress, and doc/lock_transient.png
+make logic    # the logic's cocotb testbenches on Icarus and Verilator
+make noise    # the jitter by source at ss, and doc/phase_noise.png
 ```
 
-Both build a Python environment under `build/venv` first, with the packages
-that the project's code imports today (numpy, matplotlib and pytest, pinned in
-`requirements.txt`). scipy, control and cocotb join it with the loop model and
-the logic's testbench, which are not built yet. ngspice 45 with OSDI, and the
-ASAP7 kit under `$PDK_ROOT`, must be installed.
+Each builds a Python environment under `build/venv` first, with the packages
+pinned in `requirements.txt` (numpy, matplotlib, pytest, scipy, control and
+cocotb). ngspice 45 with OSDI, Icarus Verilog, Verilator and the ASAP7 kit
+under `$PDK_ROOT` must be installed. `make lock` runs the settle bench outside
+the sign-off tool, so each calibration step and every 40 ns of the loop print
+as they finish. It took 37 minutes at tt on a loaded host, of which the loop
+itself took 33. `make noise` takes about 3 minutes with two ngspice runs at a
+time.
 
 `make signoff` runs the whole sign-off. It needs `signoff`, the sign-off tool
 installed on the build hosts, which runs every bench at the tt, ss and ff
 corners and holds each figure to the specification's limits. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
 stands in `signoff/pending`. To run one bench at one corner while you work,
-use `signoff sim signoff/puttick.toml BENCH --corner tt`.
+use `signoff sim signoff/puttick.toml BENCH --corner tt`. A loop bench keeps
+two ngspice runs going at once, and `PUTTICK_JOBS=1` makes it keep one.
 
 Other targets: `make tables` builds the gm/ID and inverter-delay tables that
 every device is sized from, `make speed` measures the simulator's cost on the
@@ -116,8 +128,11 @@ ring, and `make osc-plot` draws the tuning curves at tt.
 | Folder | Contents |
 |---|---|
 | `cells/` | One block a file, and `pll.sp`, which joins them |
-| `benches/` | ngspice decks and the scripts that run the loop benches |
+| `benches/` | ngspice decks and the scripts that run the command benches |
+| `rtl/` | The logic in SystemVerilog |
+| `tb/` | cocotb testbenches of the logic, and the runners that the model bench calls |
+| `model/` | The sequencer's arithmetic, the loop model, the z-domain model and the noise model |
 | `scripts/` | Device tables, ngspice runs, waveform measurements, fits, plots |
 | `signoff/` | The specification's limits (a locked copy), `puttick.toml` and `pending` |
-| `tests/` | pytest for the measurement code |
-| `doc/` | Design review, simulator speed, block notes, design failures, plots |
+| `tests/` | pytest for the measurement code and the models, and the deliberate test bugs in `tests/faults/` |
+| `doc/` | Design review, block and model notes, design failures, plots |
