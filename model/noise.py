@@ -16,9 +16,11 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.append(str(ROOT / "benches"))
 import measure  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
+from osc import CK_LOAD  # noqa: E402
 
 F_REF = 250e6
 N = 16
@@ -67,17 +69,6 @@ BUDGET = (("ring", ("ring",), 1.5), ("regulator", ("regulator",), 1.0),
           ("loop resistor and vcm", ("loop_resistor", "vcm"), 1.0),
           ("pumps and bias", ("pumps", "bias"), 0.7), ("reference path", ("reference",), 0.5))
 
-CK_LOAD = """* Clock inputs of divn, presc and obuf
-Nload_divn_n ld_divn ck 0 0 nmos_lvt nfin=2 l=21n
-Nload_divn_p ld_divn ck vdd vdd pmos_lvt nfin=2 l=21n
-Nload_presc_n ld_presc ck 0 0 nmos_lvt nfin=3 l=21n
-Nload_presc_p ld_presc ck vdd vdd pmos_lvt nfin=3 l=21n
-Nload_obuf_n ld_obuf ck 0 0 nmos_lvt nfin=4 l=21n
-Nload_obuf_p ld_obuf ck vdd vdd pmos_lvt nfin=4 l=21n
-Cw_ld_divn ld_divn 0 {cwire}
-Cw_ld_presc ld_presc 0 {cwire}
-Cw_ld_obuf ld_obuf 0 {cwire}
-"""
 
 # Travelling-edge start of the ring, as a share of vreg
 RING_START = {"p1": 0.0, "n1": 1.0, "p2": 1.0, "n2": 0.0, "p3": 0.0, "n3": 1.0, "ckp": 0.5, "ckn": 0.5}
