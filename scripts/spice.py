@@ -19,14 +19,34 @@ osdi {osdi}
 
 # Messages after which ngspice may still exit 0
 FATAL = re.compile(
-    r"(^Error|^ERROR|Timestep too small|singular matrix|simulation\(s\) aborted"
+    r"(^Error|^ERROR|Timestep too small|simulation\(s\) aborted"
     r"|could not find a valid modelname|Unknown model|unknown subckt|no such vector"
     r"|doAnalyses: TRAN:)",
     re.MULTILINE)
 
+# A singular matrix met while gmin or source stepping is under way, and
+# recovered by that stepping, is not a failure
+SINGULAR = re.compile(r"singular matrix")
+STEPPING = re.compile(r"^.*stepping.*$", re.MULTILINE)
+
 
 class SpiceError(RuntimeError):
     pass
+
+
+def unrecovered_singular(log):
+    """The first singular matrix in a log that no stepping recovered, or None.
+
+    A singular matrix counts as recovered only where it falls between the
+    start of a gmin or source stepping and that stepping's completion.
+    """
+    for match in SINGULAR.finditer(log):
+        before = [note.group(0) for note in STEPPING.finditer(log, 0, match.start())]
+        after = STEPPING.search(log, match.end())
+        stepping = bool(before) and "Starting" in before[-1]
+        if not (stepping and after and "completed" in after.group(0)):
+            return match
+    return None
 
 
 def corners():
@@ -84,7 +104,7 @@ def run(deck, folder, name="run", timeout=3600, expect=()):
         except subprocess.TimeoutExpired as error:
             raise SpiceError(f"{path}: ngspice timed out after {timeout} s") from error
     log = log_path.read_text(errors="replace")
-    match = FATAL.search(log)
+    match = FATAL.search(log) or unrecovered_singular(log)
     if result.returncode != 0 and not match:
         raise SpiceError(f"{path}: ngspice exited {result.returncode}; see {log_path}")
     if match:

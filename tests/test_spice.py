@@ -1,0 +1,49 @@
+"""Failure messages in ngspice logs"""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import spice  # noqa: E402
+
+RECOVERED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes xr2c.gate_p and vsup#branch
+
+Note: Dynamic gmin stepping completed
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+"""
+
+FAILED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes n.xlpf.nsn#t and vhold#branch
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+"""
+
+BARE = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+Warning: singular matrix:  check node ck
+"""
+
+
+def test_a_singular_matrix_that_gmin_stepping_recovers_passes():
+    assert spice.unrecovered_singular(RECOVERED) is None
+
+
+def test_a_singular_matrix_whose_stepping_failed_is_reported():
+    match = spice.unrecovered_singular(FAILED)
+    assert match is not None and match.start() == FAILED.index("singular matrix")
+
+
+def test_a_singular_matrix_outside_stepping_is_reported():
+    assert spice.unrecovered_singular(BARE) is not None
+
+
+def test_recovery_then_a_later_failure_is_reported():
+    log = RECOVERED + BARE
+    match = spice.unrecovered_singular(log)
+    assert match is not None and match.start() == len(RECOVERED) + BARE.index("singular matrix")
+
+
+def test_completion_before_the_warning_does_not_count():
+    log = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" + BARE
+    assert spice.unrecovered_singular(log) is not None
