@@ -1,0 +1,29 @@
+Oscillator bench stopped by a recovered singular matrix
+========================================================
+
+What failed
+-----------
+
+In a CI run of ``signoff run signoff/puttick.toml`` after the ``vcm`` driver
+became two-stage, the osc bench stopped at ff 25 C and at tt -40 C in the
+operating point of its ``vi`` = 0.55 V sweep, so range_low, range_high,
+band_overlap, ring_start and ring_latch had no figure there. The other seven
+corner and temperature pairs ran.
+
+Cause
+-----
+
+The log shows ``Warning: singular matrix: check nodes xr2c.gate_p and
+vsup#branch`` between ``Starting dynamic gmin stepping`` and ``Dynamic gmin
+stepping completed``. The converter's self-biased inverters sit at their trip
+point, and the stepping passed through a singular point on its way, then
+converged. ``scripts/spice.py`` took any ``singular matrix`` in a log as a
+failed run, so a solved operating point was reported as a failure.
+
+Fix
+---
+
+``spice.run`` now fails on a singular matrix only where no gmin or source
+stepping that was under way completed after it (``tests/test_spice.py``). A
+singular matrix outside stepping, or one whose stepping failed, still fails
+the run.
