@@ -466,7 +466,11 @@ def tuning(header, netlist, sweep, run_root, vdd):
     folder = run_root / f"vi_{sweep.vi:.3f}"
     starts, tstop = schedule(sweep)
     log(f"vi = {sweep.vi} V: operating point with the ring stubbed")
-    op_log = spice.run(operating_point_deck(header, netlist, sweep, starts), folder / "op", "op")
+    # The converter sits at its trip point, so gmin stepping can pass a
+    # singular matrix on its way to a solution (design failure "Oscillator
+    # bench stopped by a recovered singular matrix")
+    op_log = spice.run(operating_point_deck(header, netlist, sweep, starts), folder / "op", "op",
+                       recovered=True)
     state = read_operating_point(op_log)
     log(f"vi = {sweep.vi} V: vreg {state['vreg']:.4f} V at the operating point, "
         f"16 bands over {tstop * 1e9:.1f} ns")

@@ -24,8 +24,7 @@ FATAL = re.compile(
     r"|doAnalyses: TRAN:)",
     re.MULTILINE)
 
-# A singular matrix met while gmin or source stepping is under way, and
-# recovered by that stepping, is not a failure
+# Singular matrices, and the stepping notes that tell whether one was recovered
 SINGULAR = re.compile(r"singular matrix")
 STEPPING = re.compile(r"^.*stepping.*$", re.MULTILINE)
 
@@ -82,11 +81,13 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=MODELS / "osdi" / "bsimcmg.osdi"))
 
 
-def run(deck, folder, name="run", timeout=3600, expect=()):
+def run(deck, folder, name="run", timeout=3600, expect=(), recovered=False):
     """Run one deck in batch mode and return its log.
 
     Raises SpiceError on a non-zero exit, a time-out, a fatal message in the
-    log, or a file named in expect that the run did not write.
+    log, or a file named in expect that the run did not write. Any singular
+    matrix fails the run, unless recovered is set, when one that gmin or
+    source stepping recovered is let through.
     """
     folder = pathlib.Path(folder)
     write_spiceinit(folder)
@@ -104,7 +105,7 @@ def run(deck, folder, name="run", timeout=3600, expect=()):
         except subprocess.TimeoutExpired as error:
             raise SpiceError(f"{path}: ngspice timed out after {timeout} s") from error
     log = log_path.read_text(errors="replace")
-    match = FATAL.search(log) or unrecovered_singular(log)
+    match = FATAL.search(log) or (unrecovered_singular(log) if recovered else SINGULAR.search(log))
     if result.returncode != 0 and not match:
         raise SpiceError(f"{path}: ngspice exited {result.returncode}; see {log_path}")
     if match:

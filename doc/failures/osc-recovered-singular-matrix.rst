@@ -23,7 +23,10 @@ failed run, so a solved operating point was reported as a failure.
 Fix
 ---
 
-``spice.run`` now fails on a singular matrix only where no gmin or source
-stepping that was under way completed after it (``tests/test_spice.py``). A
-singular matrix outside stepping, or one whose stepping failed, still fails
-the run.
+The osc bench's operating point now fails on a singular matrix only where no
+gmin or source stepping that was under way completed after it
+(``spice.run`` with ``recovered=True``, ``tests/test_spice.py``). A singular
+matrix outside stepping, or one whose stepping failed, still fails it. Every
+other run still fails on any singular matrix, because several benches fall
+back to another start when their operating point fails, and their results
+were taken with that behaviour.
