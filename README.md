@@ -131,9 +131,12 @@ Known weaknesses:
 * The mirrors carry a few percent of sigma each, but the integral pump's
   a*Ip still spreads by about 24 % sigma at 62.5 nA a code unit, and Ip*R
   over the preset span by about 5 % (20-seed runs at tt).
-* A whole CI run now takes about 100 minutes on 8 cores, over the 60 that it
-  should take. The spec group alone took 74 minutes in the run above, most of
-  it in osc, settle, agree, inlock and model.
+* A whole CI run now takes 91 minutes on 8 cores, over the 60 that it should
+  take. The spec group alone took 74 minutes in the run above, most of it in
+  osc, settle, agree, inlock and model, and the faults 16 minutes.
+* The pump DAC fault cannot be judged yet, because bandwidth_low has no
+  figure at ss and ff. On the patched copy at tt the bandwidth fell to
+  4.18 MHz against 6.59 MHz clean.
 
 ## Using it
 
