@@ -375,7 +375,8 @@ def main():
     else:
         from model import params as model_params
         setup = model_params.Setup(args.corner, work=base / "model")
-        params = model_params.measure_all(setup, log=log)
+        # The steps run at the nominal lock, so no mismatch seeds
+        params = model_params.measure_all(setup, log=log, seeds=())
         (setup.work / "params.json").write_text(json.dumps(params, indent=1))
         log(f"block runs took {time.monotonic() - began:.0f} s")
     locked = loop.lock(params, N)

@@ -97,7 +97,9 @@ cycles.
    11    CHOOSE       1                            Takes the nearer of the band found and the one above.
    3, 4  GAIN         68 a count, 2 or 4 counts    Counts over 32 cycles at ``vpre_lo`` and ``vpre_hi``.
                                                    If 32*N lies outside them, the band moves one step
-                                                   toward it and both are counted again, once.
+                                                   toward it and both are counted again, once. Band 0
+                                                   and band 15 keep a target up to 1.5 spans beyond
+                                                   their counts.
    5, 12 DIVIDE, CODE 23                           Pump code = round(K0*N/(count_hi - count_lo)),
                                                    clamped to 1..31
    6     RELEASE      1                            ``rstb`` rises at this reference edge, ``pfdrst`` and
@@ -130,6 +132,15 @@ is skipped, and gain calibration counts once in the chosen band, moves no band
 and gives no ABOVE or BELOW code. With the code override the pump code is the
 register's value and cannot clamp.
 
+The span is ``count_hi - count_lo``, the ring's own gain over the preset
+span. In band 0 and band 15 no further band exists, so a target up to 1.5
+spans beyond the end band's counts is kept and the loop holds ``vi`` beyond
+the presets, about 95 mV at most, which stays inside the 0.3 to 0.55 V that
+the pumps and regulator are designed for. At ff and -40 C band 0 runs at
+3.12 GHz at ``vpre_lo``, 1.03 spans above the 2.5 GHz target of N = 10, and
+the loop locks at ``vi`` = 0.372 V (loop model, schematic runs of every
+block at ff). A target beyond the reach ends calibration with ABOVE or BELOW.
+
 The pump code is computed by a restoring divider, one quotient bit a cycle, as
 ``(2*K0_X16*N + 16*span) / (32*span)`` with ``K0_X16 = 1235`` and ``span =
 count_hi - count_lo``. Exact halves round up. A span of zero or less clamps to 31.
@@ -140,8 +151,8 @@ count_hi - count_lo``. Exact halves round up. A span of zero or less clamps to 3
    Code Name     Cause
    ==== ======== =======================================================================
    0    NONE     Calibration succeeded (or is still running)
-   1    ABOVE    32*N lies above the count of band 15 at ``vpre_hi`` (code reads 31)
-   2    BELOW    32*N lies below the count of band 0 at ``vpre_lo`` (code reads 1)
+   1    ABOVE    32*N lies over 1.5 spans above the count of band 15 at ``vpre_hi`` (code reads 31)
+   2    BELOW    32*N lies over 1.5 spans below the count of band 0 at ``vpre_lo`` (code reads 1)
    3    CLAMP    The pump code fell outside 1..31
    4    NO_LOCK  No lock within 384 cycles of the release
    ==== ======== =======================================================================

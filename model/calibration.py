@@ -85,20 +85,28 @@ def gain_calibration(count_presets, band, n):
 
     count_presets(band) returns the counts over GAIN_WINDOW reference
     cycles at vpre_lo and vpre_hi. Where GAIN_WINDOW * N lies outside them
-    the band moves one step toward it and is counted once more. Returns
-    the band, the code and a failure code.
+    the band moves one step toward it and is counted once more. Band 0 and
+    band 15 keep a target up to one and a half spans beyond their counts,
+    where the loop holds vi beyond the presets. Returns the band, the code
+    and a failure code.
     """
     target = GAIN_WINDOW * n
     for attempt in range(2):
         count_lo, count_hi = count_presets(band)
         if count_lo <= target <= count_hi:
             break
+        span = count_hi - count_lo
+        reach = span + span // 2 if span > 0 else 0
         if target > count_hi:
             if band == 15:
+                if target <= count_hi + reach:
+                    break
                 return band, CODE_MAX, FAIL_ABOVE
             step = 1
         else:
             if band == 0:
+                if target + reach >= count_lo:
+                    break
                 return band, CODE_MIN, FAIL_BELOW
             step = -1
         if attempt == 0:

@@ -11,6 +11,9 @@ from model import calibration
 N_RANGE = range(10, 19)
 VI_RANGE = (0.30, 0.55)
 
+# How far beyond a band's table a frequency may be fitted
+TABLE_REACH = 0.005
+
 # Frequency grid for the loop's responses
 F_LOW = 1e4
 F_HIGH = 3e9
@@ -98,7 +101,9 @@ def frequency(params, band, vi_at):
     exact = np.flatnonzero(np.abs(vi - vi_at) < 1e-3)
     if exact.size:
         return float(freq[exact[0]])
-    if not vi[0] - 1e-3 <= vi_at <= vi[-1] + 1e-3:
+    # A preset from the DC runs can lie a few mV off the same node's mean in
+    # a tuning transient (2.2 mV at ff), so the fit reaches that far out
+    if not vi[0] - TABLE_REACH <= vi_at <= vi[-1] + TABLE_REACH:
         raise LoopError(f"band {band}: vi {vi_at:.4f} V lies outside its table")
     return local_fit(vi, freq, vi_at)[0]
 

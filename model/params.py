@@ -106,36 +106,11 @@ class Setup:
         folder = self.work / name
         folder.mkdir(parents=True, exist_ok=True)
         deck = f"puttick model {name}\n{self.header}\n{body}"
-        try:
-            return spice.run(deck, folder, "run", expect=expect), folder
-        except spice.SpiceError:
-            log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
-            if not stepping_recovered(log) or any(not (folder / item).is_file() for item in expect):
-                raise
-            return log, folder
-
-
-def stepping_recovered(log):
-    """Whether every fatal message of a log is a singular step that gmin or source stepping got past.
-
-    Dynamic gmin stepping can meet a singular matrix at one step, at a
-    device's internal node (the bias filter's MOS capacitor, a transistor's
-    thermal node in r2c), and then complete, which ngspice reports as a
-    warning.
-    """
-    found = list(spice.FATAL.finditer(log))
-    if not found:
-        return False
-    for match in found:
-        line_start = log.rfind("\n", 0, match.start()) + 1
-        line = log[line_start:log.find("\n", match.start())]
-        if not line.startswith("Warning: singular matrix"):
-            return False
-        began = log.rfind("stepping", 0, match.start())
-        ended = log.find("stepping completed", match.end())
-        if began < 0 or ended < 0 or "Starting" not in log[max(0, began - 40):began]:
-            return False
-    return True
+        # Dynamic gmin stepping can meet a singular matrix at one step, at a
+        # device's internal node (the bias filter's MOS capacitor, a
+        # transistor's thermal node in r2c), and then complete; that is let
+        # through, any other singular matrix fails the run
+        return spice.run(deck, folder, "run", expect=expect, recovered=True), folder
 
 
 # Netlist reading
@@ -284,7 +259,7 @@ set wr_singlescale
 set wr_vecnames
 op
 print all
-dc vcode {start} {stop} 1
+dc vcode {start} {stop} {step}
 wrdata pumps.dat i(vmp) i(vmi) v(vcm) v(vpre_lo) v(vpre_mid) v(vpre_hi) v(icp0) v(icp4)
 .endc
 .end
@@ -297,10 +272,11 @@ def pump_deck(direction, codes, nodeset=None):
     """DC sweep through the codes with UP or DN held, the pumps fed by the bias cell.
 
     A sweep starts each point from the last one's solution, where separate
-    operating points would each start from rest.
+    operating points would each start from rest. The codes run up or down.
     """
-    first, last = min(codes), max(codes)
-    if list(codes) != list(range(first, last + 1)):
+    codes = list(codes)
+    step = 1 if len(codes) < 2 or codes[1] > codes[0] else -1
+    if codes != list(range(codes[0], codes[-1] + step, step)):
         raise ParamsError("the pump sweep takes a run of consecutive codes")
     on, off = "vdd", "0"
     levels = {"up": (on, off, off, on), "dn": (off, on, on, off)}[direction]
@@ -309,8 +285,8 @@ def pump_deck(direction, codes, nodeset=None):
         items = [f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
         guess = "\n".join([".nodeset " + " ".join(items[:6])] +
                           ["+ " + " ".join(items[index:index + 6]) for index in range(6, len(items), 6)])
-    return PUMP_BENCH.format(DC_OPTIONS=DC_OPTIONS, direction=direction.upper(), first=first + 0.25,
-                             start=first + 0.25, stop=last + 0.25, nodeset=guess,
+    return PUMP_BENCH.format(DC_OPTIONS=DC_OPTIONS, direction=direction.upper(), first=codes[0] + 0.25,
+                             start=codes[0] + 0.25, stop=codes[-1] + 0.25, step=step, nodeset=guess,
                              **dict(zip(("up", "upb", "dn", "dnb"), levels)))
 
 
@@ -344,6 +320,21 @@ def pump_sweep(setup, netlist, name, direction, codes, nodeset=None, part=False)
         if driven != (bool(code & 1), bool(code >> 4 & 1)):
             raise ParamsError(f"{name}: sweep point {index} drove bits {driven}, not code {code}")
     table["state"] = {node: value for node, value in read_state(log).items() if "#" not in node}
+    return table
+
+
+def pump_codes(setup, netlist, name, direction, nodeset):
+    """Pump currents at every code, swept down and up from the nominal code.
+
+    Both sweeps start at PUMP_CODE, whose operating point the nominal run
+    has found, so that no code is solved from rest. At ss with DN held, an
+    operating point at code 1 from the nominal state fails at the bias
+    cell's divider node.
+    """
+    down = pump_sweep(setup, netlist, f"{name}_down", direction, range(PUMP_CODE, CODES[0] - 1, -1), nodeset)
+    up = pump_sweep(setup, netlist, f"{name}_up", direction, range(PUMP_CODE, CODES[-1] + 1), nodeset)
+    table = {column: np.concatenate([down[column][::-1], up[column][1:]]) for column in COLUMNS}
+    table["state"] = up["state"]
     return table
 
 
@@ -541,10 +532,17 @@ def band_points(data, bands, starts, tstop, vdd, label):
 
 
 def search_bands(mid, vpre_mid):
-    """Bands that band search at vpre_mid finds for N = 10 to 18, with either rounding of its counts."""
+    """Bands that calibration can end in for N = 10 to 18.
+
+    These are the bands that band search at vpre_mid finds with either
+    rounding of its counts, and their neighbours, because gain calibration
+    moves one band at most. A mismatch seed's presets lie outside the
+    nominal ones, so every band it can lock in needs the ends of vi too.
+    """
     table = {"f_ref": calibration.F_REF, "vpre_mid": vpre_mid,
              "ring": {str(band): {"vi": [vpre_mid], "freq_hz": [freq]} for band, freq in mid.items()}}
-    return sorted({loop.band_search(table, n, rounding) for n in loop.N_RANGE for rounding in loop.ROUNDINGS})
+    found = {loop.band_search(table, n, rounding) for n in loop.N_RANGE for rounding in loop.ROUNDINGS}
+    return sorted({near for band in found for near in (band - 1, band, band + 1) if 0 <= near <= 15})
 
 
 # Regulator small signal with the ring's own load
@@ -717,8 +715,11 @@ def divider_delay(setup):
 
 # All of it
 
-def measure_all(setup, log=print, workers=2):
-    """Every parameter of the loop model at one corner, from its own runs."""
+def measure_all(setup, log=print, workers=2, seeds=SEEDS):
+    """Every parameter of the loop model at one corner, from its own runs.
+
+    A caller that judges the nominal loop alone passes no seeds.
+    """
     params = {"corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp, "f_ref": calibration.F_REF}
     params["r_ohm"], params["cp_f"], params["ci_f"] = filter_elements(setup.netlist, setup.rscale,
                                                                       setup.cscale)
@@ -735,9 +736,9 @@ def measure_all(setup, log=print, workers=2):
 
         # Every other pump run starts from the nominal operating point at code 16
         states = dict(zip(("up", "dn"), (job.result()["state"] for job in nominal_jobs)))
-        pump_jobs = [pool.submit(pump_sweep, setup, setup.netlist, "pumps", direction, CODES, states[direction])
+        pump_jobs = [pool.submit(pump_codes, setup, setup.netlist, "pumps", direction, states[direction])
                      for direction in ("up", "dn")]
-        seed_jobs = [pool.submit(seed_figures, setup, seed, states) for seed in SEEDS]
+        seed_jobs = [pool.submit(seed_figures, setup, seed, states) for seed in seeds]
 
         up, down = (job.result() for job in pump_jobs)
         presets, prop, integral = pump_figures(up, down, CODES, "pumps")
@@ -767,9 +768,10 @@ def measure_all(setup, log=print, workers=2):
         params["div_delay_s"] = divider_job.result()
         log(f"divider delay {params['div_delay_s'] * 1e12:.1f} ps at N = {DIVIDER_N}")
         params["seeds"] = [job.result() for job in seed_jobs]
-        spread = {key: [entry[key] for entry in params["seeds"]] for key in ("ip_unit_a", "alpha", "span_v")}
-        log(f"{len(SEEDS)} seeds: " + ", ".join(f"{key} {min(value):.4g} to {max(value):.4g}"
-                                               for key, value in spread.items()))
+        if seeds:
+            spread = {key: [entry[key] for entry in params["seeds"]] for key in ("ip_unit_a", "alpha", "span_v")}
+            log(f"{len(seeds)} seeds: " + ", ".join(f"{key} {min(value):.4g} to {max(value):.4g}"
+                                                   for key, value in spread.items()))
         runs = {"mid": mid}
         for label, job in jobs.items():
             runs[label] = job.result()
@@ -797,11 +799,11 @@ def measure_all(setup, log=print, workers=2):
     log(f"regulator with band {band}'s ring ({current * 1e3:.3f} mA, {conductance * 1e3:.2f} mS, "
         f"{load['c'] * 1e12:.3f} pF): gP {params['g_p']:.4f}, gI {params['g_i']:.4f}, "
         f"pole {params['reg_pole_hz'] / 1e6:.1f} MHz")
-    check(params)
+    check(params, with_seeds=bool(seeds))
     return params
 
 
-def check(params):
+def check(params, with_seeds=True):
     """Raise ParamsError unless every key is there and sensible."""
     missing = [key for key in REQUIRED if key not in params]
     if missing:
@@ -824,7 +826,7 @@ def check(params):
             raise ParamsError(f"band {band}: the tuning table's lists are missing or differ in length")
         if np.any(np.diff(curve["vi"]) <= 0) or not all(f > 0 for f in curve["freq_hz"]):
             raise ParamsError(f"band {band}: vi does not rise or a frequency is not positive")
-    if not params["seeds"]:
+    if with_seeds and not params["seeds"]:
         raise ParamsError("no mismatch seeds")
     for entry in params["seeds"]:
         for key in ("ip_unit_a", "alpha", "span_v"):

@@ -66,12 +66,19 @@ module seq
   logic closed, closed_neg;
 
   logic [15:0] search_target, gain_target, monitor_target, monitor_limit, monitor_error;
-  logic [16:0] span;
+  logic [16:0] span, count_span;
+  logic [17:0] reach;
 
   assign search_target = 16'(n) << 4;
   assign gain_target = 16'(n) << 5;
   assign monitor_target = 16'(n) << 8;
   assign span = {1'b0, count_hi} - {1'b0, count_lo};
+
+  // Reach of the end bands: the loop holds vi up to one and a half preset
+  // spans beyond vpre_lo or vpre_hi, so a target that near band 0 or band 15
+  // is kept. At ff and -40 C band 0 runs 25 % above 2.5 GHz at vpre_lo.
+  assign count_span = {1'b0, count} - {1'b0, count_lo};
+  assign reach = count_span[16] ? '0 : {1'b0, count_span} + {2'b0, count_span[16:1]};
   assign monitor_error = count > monitor_target ? count - monitor_target : monitor_target - count;
   assign accept = count <= search_target;
   assign remainder_shifted = {remainder, numerator[DIVIDE_BITS-1]};
@@ -276,13 +283,21 @@ module seq
                 if (override_band || (count_lo <= gain_target && gain_target <= count)) begin
                   state <= S_DIVIDE;
                 end else if (gain_target > count && band == 4'd15) begin
-                  icp <= 5'(CODE_MAX);
-                  fail <= FAIL_ABOVE;
-                  state <= S_FAIL;
+                  if ({2'b0, gain_target} <= {2'b0, count} + reach) begin
+                    state <= S_DIVIDE;
+                  end else begin
+                    icp <= 5'(CODE_MAX);
+                    fail <= FAIL_ABOVE;
+                    state <= S_FAIL;
+                  end
                 end else if (gain_target <= count && band == 4'd0) begin
-                  icp <= 5'(CODE_MIN);
-                  fail <= FAIL_BELOW;
-                  state <= S_FAIL;
+                  if ({2'b0, gain_target} + reach >= {2'b0, count_lo}) begin
+                    state <= S_DIVIDE;
+                  end else begin
+                    icp <= 5'(CODE_MIN);
+                    fail <= FAIL_BELOW;
+                    state <= S_FAIL;
+                  end
                 end else if (!moved) begin
                   moved <= 1'b1;
                   band <= gain_target > count ? band + 1'b1 : band - 1'b1;

@@ -45,9 +45,12 @@ def search_cases():
     cases.append(oscillator(18, 1.0e9, 1.07, 0.075))
     cases.append(oscillator(10, 5.0e9, 1.07, 0.075))
 
-    # Target beyond band 15 at vpre_hi, below band 0 at vpre_lo, after the search
+    # Target beyond band 15 at vpre_hi, below band 0 at vpre_lo, within the
+    # end bands' reach and beyond it
     cases.append(oscillator(18, 4.5e9 / 1.07 ** 15 * 0.95, 1.07, 0.03))
     cases.append(oscillator(10, 2.5e9 * 1.05, 1.07, 0.03))
+    cases.append(oscillator(18, 4.5e9 / 1.07 ** 15 * 0.88, 1.07, 0.03))
+    cases.append(oscillator(10, 2.5e9 * 1.14, 1.07, 0.03))
 
     # Narrow bands: the gain check moves one band, up and down, and once more is not enough
     for n, f0 in ((16, 2.05e9), (16, 2.09e9), (13, 1.55e9), (17, 2.3e9)):

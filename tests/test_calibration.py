@@ -92,6 +92,30 @@ def test_gain_calibration_failure_codes():
     assert clamp == (3, 31, calibration.FAIL_CLAMP)
 
 
+def test_end_bands_keep_a_target_within_one_and_a_half_spans():
+    # Span 40 counts at N = 10 and 60 at N = 18, so the reach is 60 and 90 counts
+    def table(count_lo, span):
+        return lambda band: (count_lo, count_lo + span)
+
+    target = 32 * 10
+    assert calibration.gain_calibration(table(target + 60, 40), 0, 10)[2] == calibration.FAIL_NONE
+    assert calibration.gain_calibration(table(target + 61, 40), 0, 10)[2] == calibration.FAIL_BELOW
+    target = 32 * 18
+    assert calibration.gain_calibration(table(target - 150, 60), 15, 18)[2] == calibration.FAIL_NONE
+    assert calibration.gain_calibration(table(target - 151, 60), 15, 18)[2] == calibration.FAIL_ABOVE
+
+
+def test_end_band_reach_rounds_half_a_span_down():
+    # Span 41 counts: reach 61, not 62
+    assert calibration.gain_calibration(lambda band: (381, 422), 0, 10)[2] == calibration.FAIL_NONE
+    assert calibration.gain_calibration(lambda band: (382, 423), 0, 10)[2] == calibration.FAIL_BELOW
+
+
+def test_end_band_without_a_span_has_no_reach():
+    assert calibration.gain_calibration(lambda band: (330, 330), 0, 10)[2] == calibration.FAIL_BELOW
+    assert calibration.gain_calibration(lambda band: (560, 550), 15, 18)[2] == calibration.FAIL_ABOVE
+
+
 def test_monitor_limit_rounds_two_percent_of_the_window():
     assert [calibration.monitor_limit(n) for n in (10, 16, 18)] == [51, 82, 92]
 

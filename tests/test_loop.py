@@ -224,3 +224,14 @@ def test_vcm_impedance_adds_to_r():
     params["vcm_z"]["im_ohm"] = [0.0]
     with pytest.raises(loop.LoopError):
         loop.open_loop(params, 16, 16, band=10)
+
+
+def test_frequency_fits_a_few_mv_beyond_the_table_and_no_further():
+    params = tuning_params()
+    params["ring"]["4"] = {key: values[1:4] for key, values in params["ring"]["4"].items()}
+    centre = BAND0_HZ * BAND_STEP ** 4
+    assert loop.frequency(params, 4, 0.416) == pytest.approx(centre + KV_VI * (0.416 - 0.45), rel=1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.frequency(params, 4, 0.414)
+    with pytest.raises(loop.LoopError):
+        loop.frequency(params, 4, 0.486)

@@ -179,8 +179,9 @@ class SweepSetup:
     def run(self, label, body, expect=()):
         import re
         self.labels.append(label)
-        start, stop = (float(value) for value in re.search(r"^dc vcode (\S+) (\S+) 1$", body, re.M).groups())
-        codes = list(range(int(start), int(stop) + 1))
+        start, stop, step = (int(float(value)) for value in
+                             re.search(r"^dc vcode (\S+) (\S+) (-?1)$", body, re.M).groups())
+        codes = list(range(start, stop + step, step))
         if 4 in codes and (len(codes) > 1 or self.stuck):
             raise params.spice.SpiceError("Timestep too small")
         folder = self.folder / label
@@ -201,6 +202,44 @@ def test_pump_sweep_splits_where_the_solver_stops(tmp_path):
     assert "pumps_up_4_4" in setup.labels and setup.labels[0] == "pumps_up"
 
 
+def test_pump_sweep_runs_down(tmp_path):
+    table = params.pump_sweep(SweepSetup(tmp_path), "", "pumps", "up", [3, 2, 1])
+    assert list(table["i(vmp)"]) == pytest.approx([6e-6, 4e-6, 2e-6])
+
+
+def test_pump_codes_sweep_out_from_the_nominal_code(tmp_path):
+    setup = SweepSetup(tmp_path)
+    table = params.pump_codes(setup, "", "pumps", "dn", None)
+    assert list(table["i(vmp)"]) == pytest.approx([2e-6 * code for code in params.CODES])
+    assert setup.labels[0] == "pumps_down_dn" and "pumps_up_dn" in setup.labels
+
+
+def test_pump_deck_refuses_a_gap():
+    with pytest.raises(params.ParamsError):
+        params.pump_deck("up", [5, 3, 2])
+
+
 def test_pump_sweep_fails_on_a_single_code(tmp_path):
     with pytest.raises(params.spice.SpiceError):
         params.pump_sweep(SweepSetup(tmp_path, stuck=True), "", "pumps", "up", [3, 4, 5])
+
+
+def test_search_bands_add_the_neighbours_that_gain_calibration_can_move_to():
+    # Bands of 1.07 from 2.0 GHz: search finds bands 3 to 12 for N = 10 to 18
+    mid = {band: 2.0e9 * 1.07 ** band for band in range(16)}
+    found = params.search_bands(mid, 0.45)
+    assert found[0] == 2 and found[-1] == 13 and found == list(range(2, 14))
+
+
+def test_search_bands_stop_at_the_end_bands():
+    # Every band above 4.5 GHz: search finds band 0 only, whose neighbour is band 1
+    mid = {band: 5.0e9 * 1.07 ** band for band in range(16)}
+    assert params.search_bands(mid, 0.45) == [0, 1]
+
+
+def test_check_takes_no_seeds_only_when_told():
+    values = complete()
+    values["seeds"] = []
+    with pytest.raises(params.ParamsError):
+        params.check(values)
+    assert params.check(values, with_seeds=False)["seeds"] == []
