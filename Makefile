@@ -46,6 +46,12 @@ speed: $(VENV)/ready
 osc-plot: $(VENV)/ready
 	$(PY) benches/osc.py --corner tt --plot doc/tuning_tt.png
 
+# Each block's shortest bench at the corner crossings, outside CI. Every run's
+# output and logs go to build/crossings, and a run that cannot run fails the target.
+.PHONY: crossings
+crossings: $(VENV)/ready
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PY) scripts/crossings.py
+
 # Logic testbenches on Icarus and Verilator, with their progress
 .PHONY: logic
 logic: $(VENV)/ready
