@@ -251,3 +251,13 @@ Findings from the project's own runs
        (logic bench, z-domain model with the plan's numbers).
      - None yet.
      - selftest_deadref reads the flag; the offset is not a row.
+   * - Band 0 above 2.5 GHz at the presets at ff
+     - serious
+     - At ff and -40 C band 0 runs at 3.12 GHz at ``vpre_lo``, so
+       calibration ended with BELOW at N = 10 and 11, although the loop
+       could hold 2.5 GHz lower on ``vi`` (model bench at ff).
+     - Band 0 and band 15 keep a target up to 1.5 preset spans beyond their
+       counts (failure note "Calibration out of band at ff for N = 10 and
+       11").
+     - bandwidth_low, phase_margin and cold_start at ff (model bench), and
+       cal_out_of_band (logic bench) for a target beyond the reach.

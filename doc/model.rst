@@ -55,8 +55,8 @@ work folder.
        the buffer. One run holds ``vi`` and steps through the bands, waiting
        2.5 ns after each step and counting 3 cycles of ``ck``. Every band is
        run at ``vpre_lo``, ``vpre_mid`` and ``vpre_hi``, and the bands that
-       band search finds at some N with either rounding of its counts also
-       at 0.30 V and 0.55 V. A band whose frequency drifts by more than 0.2 %
+       band search finds at some N with either rounding of its counts, with
+       their neighbours, also at 0.30 V and 0.55 V. A band whose frequency drifts by more than 0.2 %
        within its window fails the run. Each point keeps the frequency, the
        mean ``vreg``, ``vi`` and the ring's mean current.
    * - ``vcm``, ``vpre_lo``, ``vpre_mid``, ``vpre_hi``

@@ -24,6 +24,12 @@ from model import calibration, loop  # noqa: E402
 # Control points of the tuning table, besides the three presets
 VI_ENDS = (0.30, 0.55)
 
+# Lowest vpre_lo and vpre_hi seen at any corner, less a margin, for the dwells
+PRESET_FLOOR = (0.38, 0.43)
+
+# ngspice runs at once: the five tuning runs are the longest chain
+WORKERS = 4
+
 # Tuning transients: maximum step, wait after each band change, cycles counted
 TMAX = osc.TMAX
 LEAD = 8e-9
@@ -715,7 +721,7 @@ def divider_delay(setup):
 
 # All of it
 
-def measure_all(setup, log=print, workers=2, seeds=SEEDS):
+def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS):
     """Every parameter of the loop model at one corner, from its own runs.
 
     A caller that judges the nominal loop alone passes no seeds.
@@ -726,10 +732,15 @@ def measure_all(setup, log=print, workers=2, seeds=SEEDS):
     log(f"filter from the netlist: R {params['r_ohm']:.1f} Ohm, Cp {params['cp_f'] * 1e12:.3f} pF, "
         f"Ci {params['ci_f'] * 1e12:.3f} pF")
 
+    every = list(range(16))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        # Every band at vpre_mid, and the DC runs beside it
-        log("tuning of every band at vpre_mid, pumps, divider and mismatch seeds")
-        mid_job = pool.submit(tuning_run, setup, "mid", "vpre_mid", 0.45, list(range(16)))
+        # Every band at each preset, and the DC runs beside them. A tuning run
+        # needs its vi only roughly, for the dwell at the slowest band floor,
+        # so the runs at the presets start before the presets are known.
+        log("tuning of every band at the presets, pumps, divider and mismatch seeds")
+        jobs = {label: pool.submit(tuning_run, setup, label, vi, volts, every)
+                for label, vi, volts in (("mid", "vpre_mid", 0.45), ("lo", "vpre_lo", PRESET_FLOOR[0]),
+                                         ("hi", "vpre_hi", PRESET_FLOOR[1]))}
         nominal_jobs = [pool.submit(pump_sweep, setup, setup.netlist, "nominal", direction, (PUMP_CODE,))
                         for direction in ("up", "dn")]
         divider_job = pool.submit(divider_delay, setup)
@@ -738,6 +749,17 @@ def measure_all(setup, log=print, workers=2, seeds=SEEDS):
         states = dict(zip(("up", "dn"), (job.result()["state"] for job in nominal_jobs)))
         pump_jobs = [pool.submit(pump_codes, setup, setup.netlist, "pumps", direction, states[direction])
                      for direction in ("up", "dn")]
+
+        # Bands that calibration visits, at the ends of vi too. These runs are
+        # queued ahead of the seeds, because they end the longest chain.
+        mid = jobs["mid"].result()
+        log("vpre_mid: " + ", ".join(f"{band}:{point['freq_hz'] / 1e9:.3f}" for band, point in mid.items())
+            + " GHz")
+        found = search_bands({band: point["freq_hz"] for band, point in mid.items()}, 0.45)
+        log(f"bands that band search finds, and their neighbours, run at {VI_ENDS[0]} and {VI_ENDS[1]} V too: "
+            f"{found}")
+        jobs.update({label: pool.submit(tuning_run, setup, label, volts, volts, found)
+                     for label, volts in (("vi300", VI_ENDS[0]), ("vi550", VI_ENDS[1]))})
         seed_jobs = [pool.submit(seed_figures, setup, seed, states) for seed in seeds]
 
         up, down = (job.result() for job in pump_jobs)
@@ -751,20 +773,6 @@ def measure_all(setup, log=print, workers=2, seeds=SEEDS):
             f"{presets['vpre_hi']:.4f} V; Ip {params['ip_unit_a'] * 1e6:.3f} uA a code unit at code "
             f"{PUMP_CODE}, alpha {params['alpha']:.5f}")
 
-        # Bands that calibration visits, at the presets and at the ends of vi
-        mid = mid_job.result()
-        log("vpre_mid: " + ", ".join(f"{band}:{point['freq_hz'] / 1e9:.3f}" for band, point in mid.items())
-            + " GHz")
-        # Every band at the presets too, so that each has a curve through three points
-        found = search_bands({band: point["freq_hz"] for band, point in mid.items()}, presets["vpre_mid"])
-        log(f"bands that band search finds, run at {VI_ENDS[0]} and {VI_ENDS[1]} V too: {found}")
-        every = list(range(16))
-        jobs = {label: pool.submit(tuning_run, setup, label, vi, volts, bands)
-                for label, vi, volts, bands in (("lo", "vpre_lo", presets["vpre_lo"], every),
-                                                ("hi", "vpre_hi", presets["vpre_hi"], every),
-                                                ("vi300", VI_ENDS[0], VI_ENDS[0], found),
-                                                ("vi550", VI_ENDS[1], VI_ENDS[1], found))}
-
         params["div_delay_s"] = divider_job.result()
         log(f"divider delay {params['div_delay_s'] * 1e12:.1f} ps at N = {DIVIDER_N}")
         params["seeds"] = [job.result() for job in seed_jobs]
@@ -772,7 +780,7 @@ def measure_all(setup, log=print, workers=2, seeds=SEEDS):
             spread = {key: [entry[key] for entry in params["seeds"]] for key in ("ip_unit_a", "alpha", "span_v")}
             log(f"{len(seeds)} seeds: " + ", ".join(f"{key} {min(value):.4g} to {max(value):.4g}"
                                                    for key, value in spread.items()))
-        runs = {"mid": mid}
+        runs = {}
         for label, job in jobs.items():
             runs[label] = job.result()
             log(f"tuning at {label} done")
