@@ -31,12 +31,15 @@ cold start from the cells' own runs at each corner.
 
 Figures from the CI run of `signoff run signoff/puttick.toml` on commit
 d6bd5eb, on the schematic netlists, worst over the tt, ss and ff corners
-unless a corner is named. The `osc` rows also run at -40, 25 and 125 C at each
-corner. In that run the osc bench stopped at ff 25 C and tt -40 C on a
-singular matrix that gmin stepping had recovered (design failure "Oscillator
-bench stopped by a recovered singular matrix"). After the fix, those two
-points were run with `benches/osc.py --corner ff --temp 25` and `--corner tt
---temp -40`, and their figures are inside the worst values below.
+unless a corner is named, except the model and agree rows. The cells that
+those rows read have not changed since that run. The `osc` rows also run at
+-40, 25 and 125 C at each corner, and the two points of that run that stopped
+on a recovered singular matrix (ff 25 C, tt -40 C) were run again by hand
+with `benches/osc.py` after the fix. The model rows come from `signoff sim
+signoff/puttick.toml model --corner C` at each corner, and the agree rows at
+ss from `signoff sim signoff/puttick.toml agree --corner ss`, all on the
+present cells and logic. The last commits after those runs reorder the
+model bench's runs and change no figure's definition.
 
 | Row | Limit | Worst | Where | Run | Source |
 |---|---|---|---|---|---|
@@ -62,13 +65,14 @@ points were run with `benches/osc.py --corner ff --temp 25` and `--corner tt
 | psr_stretch: supply rejection at 10 MHz, through the bias cell's vcm | at least 20 dB | 31.8 dB | ss | reg | transistors |
 | pfd_inphase: wrong inphase readings | at most 0 | 0 | all | pfd | transistors |
 | pfd_reset_up / pfd_reset_down: pump gate with rst held | at most 35 mV | 0.056 mV | ss | pfd | transistors |
-| bandwidth_low: closed-loop bandwidth after calibration, least | at least 5.6 MHz | 6.59 MHz (not yet at ss, ff) | tt | model | model from the corner's block runs, worst of N = 10..18 and 20 seeds |
-| bandwidth_high: the same, greatest | at most 10.4 MHz | 9.78 MHz (not yet at ss, ff) | tt | model | same |
-| phase_margin: least | at least 50 deg | 55.8 deg (not yet at ss, ff) | tt | model | same |
-| cold_start: reset release to lock, worst N | at most 3 us | 2.43 us (not yet at ss, ff) | tt | model | RTL under cocotb around the z-domain model with the corner's parameters |
-| monitor: monitor reading against the ring | at most 0.5 % | 0.039 % (not yet at ss, ff) | tt | model | RTL under cocotb against the corner's ring frequencies |
-| model_phase_step: model against the loop | at most 20 % | 6.15 % (not yet at ss) | ff (tt 3.59) | agree | model against transistors, ring and dividers fitted |
-| model_freq_step: the same, frequency step | at most 20 % | 14.1 % (not yet at ss) | ff (tt 7.83) | agree | same |
+| bandwidth_low: closed-loop bandwidth after calibration, least | at least 5.6 MHz | 6.09 MHz | ff (tt 6.56, ss 7.39) | model | model from the corner's block runs, worst of N = 10..18 and 20 seeds |
+| bandwidth_high: the same, greatest | at most 10.4 MHz | 10.09 MHz | ff (tt 9.79, ss 10.01) | model | same |
+| phase_margin: least | at least 50 deg | 48.2 deg, **missed** | ff, N = 10, seed 4113 (tt 55.8, ss 54.9) | model | same |
+| jitter: 10 kHz to 100 MHz at 4.0 GHz | at most 5 ps | 4.71 ps | ss | model | model, ISF and `.noise` of the corner's cells |
+| cold_start: reset release to lock, worst N | at most 3 us | 2.92 us | ff, N = 10 (tt 2.43, ss 2.62) | model | RTL under cocotb around the z-domain model with the corner's parameters |
+| monitor: monitor reading against the ring | at most 0.5 % | 0.047 % | ss (tt 0.035, ff 0.037) | model | RTL under cocotb against the corner's ring frequencies |
+| model_phase_step: model against the loop | at most 20 % | 6.15 % | ff (tt 3.59, ss 5.97) | agree | model against transistors, ring and dividers fitted |
+| model_freq_step: the same, frequency step | at most 20 % | 14.1 % | ff (tt 7.83, ss 6.91) | agree | same |
 | selftest_drift: monitor windows to the flag | at most 2 | 0.59 | RTL | logic | logic on Icarus and Verilator around the z-domain model, plan numbers |
 | selftest_quiet: false flags | at most 0 | 0 | RTL | logic | same |
 | false_lock: lock raised while slipping or 1 ns off | at most 0 | 0 | RTL | logic | same |
@@ -85,23 +89,20 @@ parameter taken from block runs that the same bench made at that corner.
 The rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
 
-The jitter row (at most 5 ps, 10 kHz to 100 MHz at 4.0 GHz, ss) has no
-figure from CI yet, because the model bench stops at ss in its pump sweep
-(design failure "Pump sweep without an operating point at ss"). The noise
-model's own run at ss on the present cells, with the lock point of an earlier
-model-bench run (`model/noise.py --corner ss --params`, 04:59 UTC; model, an
-estimate from the ISF and `.noise`, never from a noiseless transient), gives:
+The jitter by source at ss, from the same model bench run (`signoff sim
+signoff/puttick.toml model --corner ss`; model, an estimate from the ISF and
+`.noise`, never from a noiseless transient), is:
 
 | Source | Jitter (ps rms) | Share of the budget (ps) |
 |---|---|---|
-| Ring | 1.36 | 1.5 |
-| Regulator | 3.73 | 1.0 |
-| Loop resistor R1 | 1.18 | 1.0 with vcm |
-| vcm | 1.88 | 1.0 with R1 |
-| Pumps | 0.31 | 0.7 with the bias |
-| Bias currents | 0.68 | 0.7 with the pumps |
-| Reference path (an assumed floor, not simulated) | 0.36 | 0.5 |
-| Total, in quadrature | 4.62 | 2.3 |
+| Ring | 1.38 | 1.5 |
+| Regulator | 3.78 | 1.0 |
+| Loop resistor R1 | 1.23 | 1.0 with vcm |
+| vcm | 1.98 | 1.0 with R1 |
+| Pumps | 0.25 | 0.7 with the bias |
+| Bias currents | 0.71 | 0.7 with the pumps |
+| Reference path (an assumed floor, not simulated) | 0.29 | 0.5 |
+| Total, in quadrature | 4.71 | 2.3 |
 
 Plots: `doc/lock_transient.png` is the phase error and control voltages of
 a `make lock` run at tt from the worst band landing (transistors, ring and
@@ -114,29 +115,32 @@ re-centred.
 
 Known weaknesses:
 
-* At ff the bands do not reach 2.5 GHz at the calibration presets: band 0
-  runs at 3.09 GHz at `vpre_lo` and 1.89 GHz at `vi` = 0.30 V, so calibration
-  ends out of band at N = 10 and 11 there, although the loop could hold that
-  frequency lower on `vi`. The ring's gain (15 to 25 GHz/V from `vreg`) makes
-  each band span 50 % or more over the `vi` range, against the 14 % that the
-  plan needs.
-* The model and agree benches stop at ss in the pump sweep (design failure
-  "Pump sweep without an operating point at ss").
-* The regulator's own noise gives 3.7 ps of the 5 ps, and R1 with `vcm`
-  2.2 ps. Lowering the ring's gain from `vreg` would lower every control-path
+* At ff and -40 C the bands run so fast at the calibration presets that
+  band 0 reaches 2.5 GHz only about 60 mV below `vpre_lo`. Band 0 and
+  band 15 therefore keep a target up to 1.5 preset spans beyond their counts,
+  and at ff N = 10 locks at `vi` = 0.372 V, with the slowest cold start of
+  every corner (2.92 us against 3 us), because `vi` still starts from
+  `vpre_mid`. `vcm` follows the supply (0.64 of `vdd`), which adds 25 mV at
+  ff and takes 28 mV at ss.
+* The integral pump's share of the proportional current spreads from 0.014
+  to 0.063 over the 20 mismatch seeds at ff (0.031 nominal), because every
+  mirror of `cp_int` runs in weak inversion. At the seed with twice the share
+  the phase margin falls to 48.2 degrees at ff, N = 10 (design failure
+  "Integral pump current mismatch").
+* The regulator's own noise gives 3.8 ps of the 4.7 ps, and R1 with `vcm`
+  2.3 ps. Lowering the ring's gain from `vreg` would lower every control-path
   source at once.
 * From the worst band landing the loop settles in 440 to 610 ns (tt and ss),
   because the integral zero's time constant is about 180 to 240 ns. The tail
   is not shortened yet.
-* The mirrors carry a few percent of sigma each, but the integral pump's
-  a*Ip still spreads by about 24 % sigma at 62.5 nA a code unit, and Ip*R
-  over the preset span by about 5 % (20-seed runs at tt).
-* A whole CI run now takes 91 minutes on 8 cores, over the 60 that it should
-  take. The spec group alone took 74 minutes in the run above, most of it in
-  osc, settle, agree, inlock and model, and the faults 16 minutes.
-* The pump DAC fault cannot be judged yet, because bandwidth_low has no
-  figure at ss and ff. On the patched copy at tt the bandwidth fell to
-  4.18 MHz against 6.59 MHz clean.
+* In the lpf bench at ss, `vi` takes 136 ns to come within 1 mV of a new
+  preset, against the 128 ns that the sequencer waits before a gain count,
+  and the switches leak up to 4.2 nA into `vi` at 125 C (corner crossings).
+* The bias, cp and lpf block benches stop at -40 C (corner crossings); the
+  loop benches run the same cells at ff.
+* A whole CI run took 75 minutes on 8 cores in the last full run, over the 60
+  that it should take. The nine osc runs alone keep 27 ngspice runs going at
+  the start, and settle starts only once about 17 runs have ended.
 
 ## Using it
 
@@ -147,6 +151,7 @@ make test     # the tests of the measurement code, the model and the logic's ari
 make lock     # the closed loop at tt with its progress, and doc/lock_transient.png
 make logic    # the logic's cocotb testbenches on Icarus and Verilator
 make noise    # the jitter by source at ss, and doc/phase_noise.png
+make crossings  # each block's shortest bench at the corner crossings (about 45 minutes)
 ```
 
 Each builds a Python environment under `build/venv` first, with the packages
