@@ -261,3 +261,11 @@ Findings from the project's own runs
        11").
      - bandwidth_low, phase_margin and cold_start at ff (model bench), and
        cal_out_of_band (logic bench) for a target beyond the reach.
+   * - Integral pump current mismatch
+     - serious
+     - The integral pump's share of the proportional current spreads from
+       0.014 to 0.063 over 20 mismatch seeds at ff (0.031 nominal), and the
+       seed at twice the share leaves 48.2 degrees of margin at N = 10
+       (model bench at ff).
+     - None yet (failure note "Integral pump current mismatch").
+     - phase_margin (model bench, 20 seeds at every corner).
