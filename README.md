@@ -35,11 +35,11 @@ unless a corner is named, except the model and agree rows. The cells that
 those rows read have not changed since that run. The `osc` rows also run at
 -40, 25 and 125 C at each corner, and the two points of that run that stopped
 on a recovered singular matrix (ff 25 C, tt -40 C) were run again by hand
-with `benches/osc.py` after the fix. The model rows come from `signoff sim
-signoff/puttick.toml model --corner C` at each corner, and the agree rows at
-ss from `signoff sim signoff/puttick.toml agree --corner ss`, all on the
-present cells and logic. The last commits after those runs reorder the
-model bench's runs and change no figure's definition.
+with `benches/osc.py` after the fix. The model rows come from the model bench
+in a CI run of commit 8a96768 (the same code and cells as this version), and
+the agree rows at ss from `signoff sim signoff/puttick.toml agree --corner
+ss` on the same cells and logic. That CI run had not ended when this table
+was written, so its other rows are not quoted here.
 
 | Row | Limit | Worst | Where | Run | Source |
 |---|---|---|---|---|---|
@@ -65,12 +65,12 @@ model bench's runs and change no figure's definition.
 | psr_stretch: supply rejection at 10 MHz, through the bias cell's vcm | at least 20 dB | 31.8 dB | ss | reg | transistors |
 | pfd_inphase: wrong inphase readings | at most 0 | 0 | all | pfd | transistors |
 | pfd_reset_up / pfd_reset_down: pump gate with rst held | at most 35 mV | 0.056 mV | ss | pfd | transistors |
-| bandwidth_low: closed-loop bandwidth after calibration, least | at least 5.6 MHz | 6.09 MHz | ff (tt 6.56, ss 7.39) | model | model from the corner's block runs, worst of N = 10..18 and 20 seeds |
-| bandwidth_high: the same, greatest | at most 10.4 MHz | 10.09 MHz | ff (tt 9.79, ss 10.01) | model | same |
-| phase_margin: least | at least 50 deg | 48.2 deg, **missed** | ff, N = 10, seed 4113 (tt 55.8, ss 54.9) | model | same |
+| bandwidth_low: closed-loop bandwidth after calibration, least | at least 5.6 MHz | 5.99 MHz | ff (tt 6.56, ss 7.39) | model | model from the corner's block runs, worst of N = 10..18 and 20 seeds |
+| bandwidth_high: the same, greatest | at most 10.4 MHz | 10.01 MHz | ss (tt 9.79, ff 9.92) | model | same |
+| phase_margin: least | at least 50 deg | 47.6 deg, **missed** | ff (tt 55.8, ss 54.9) | model | same |
 | jitter: 10 kHz to 100 MHz at 4.0 GHz | at most 5 ps | 4.71 ps | ss | model | model, ISF and `.noise` of the corner's cells |
 | cold_start: reset release to lock, worst N | at most 3 us | 2.92 us | ff, N = 10 (tt 2.43, ss 2.62) | model | RTL under cocotb around the z-domain model with the corner's parameters |
-| monitor: monitor reading against the ring | at most 0.5 % | 0.047 % | ss (tt 0.035, ff 0.037) | model | RTL under cocotb against the corner's ring frequencies |
+| monitor: monitor reading against the ring | at most 0.5 % | 0.047 % | ss (tt 0.035, ff 0.033) | model | RTL under cocotb against the corner's ring frequencies |
 | model_phase_step: model against the loop | at most 20 % | 6.15 % | ff (tt 3.59, ss 5.97) | agree | model against transistors, ring and dividers fitted |
 | model_freq_step: the same, frequency step | at most 20 % | 14.1 % | ff (tt 7.83, ss 6.91) | agree | same |
 | selftest_drift: monitor windows to the flag | at most 2 | 0.59 | RTL | logic | logic on Icarus and Verilator around the z-domain model, plan numbers |
@@ -125,7 +125,8 @@ Known weaknesses:
 * The integral pump's share of the proportional current spreads from 0.014
   to 0.063 over the 20 mismatch seeds at ff (0.031 nominal), because every
   mirror of `cp_int` runs in weak inversion. At the seed with twice the share
-  the phase margin falls to 48.2 degrees at ff, N = 10 (design failure
+  the phase margin falls to 48.2 degrees at ff, N = 10 (47.6 in the CI run
+  of 8a96768; design failure
   "Integral pump current mismatch").
 * The regulator's own noise gives 3.8 ps of the 4.7 ps, and R1 with `vcm`
   2.3 ps. Lowering the ring's gain from `vreg` would lower every control-path
