@@ -320,7 +320,8 @@ def align(run, band, code, vi):
     if not 0 < delay < T_REF / 4:
         raise AgreeError(f"the reference reaches the detector {delay * 1e12:.1f} ps after its source")
     try:
-        frequency = measure.frequency(t, data["v(xpll.ck)"], run.vdd / 2, t_start=ALIGN_FROM)
+        edges = fit.clock_edges(run.behavioural, t, data["v(xpll.ck)"], run.vdd)
+        frequency = measure.edge_rate(edges, ALIGN_FROM)
     except measure.MeasureError as error:
         raise AgreeError(f"align: {error}") from error
     return float(fb[0]), frequency, delay
@@ -375,8 +376,9 @@ def main():
     else:
         from model import params as model_params
         setup = model_params.Setup(args.corner, work=base / "model")
-        # The steps run at the nominal lock, so no mismatch seeds
-        params = model_params.measure_all(setup, log=log, seeds=())
+        # The steps run at the nominal lock at N = 16, so no mismatch seeds,
+        # and the presets only in the bands that calibration counts there
+        params = model_params.measure_all(setup, log=log, seeds=(), n_range=(N,))
         (setup.work / "params.json").write_text(json.dumps(params, indent=1))
         log(f"block runs took {time.monotonic() - began:.0f} s")
     locked = loop.lock(params, N)
@@ -400,7 +402,7 @@ def main():
         run.params.update(fit.fit_ring(run, band, vreg))
         log(f"fitted the ring about vreg {vreg:.4f} V")
         run.params.update(fit.fit_divider(run, N, N * F_REF))
-        run.behavioural = {"ring": "ring_fit", "divn": "divn_fit", "presc": "presc_beh"}
+        run.behavioural = dict(fit.MODELS)
         log("fitted " + ", ".join(f"{key} {value:.4g}" for key, value in run.params.items()))
 
     # Start in lock: the static offset, then vi at which the loop runs at N * f_ref

@@ -102,48 +102,43 @@ aout [ck8d ck8d ck8d ck8d ck8d] [ck8 q0 q1 q2 q3] beh_dac
 Bo clk_out vss V = v(ck)
 .ends
 
-* Ring fitted at one corner and band: frequency quadratic and supply current
-* linear in vreg about beh_fit_v0, both from the transistor ring's own runs.
-* The deck that uses it defines the beh_fit_* parameters.
+* Ring, converter and divider fitted at one corner and band, in the phase
+* domain. Nothing toggles at the ring's frequency, so the loop decks step at
+* the reference's edges and the pumps' rather than at every ring edge. The
+* deck that uses them defines the beh_fit_* parameters from the transistor
+* blocks' own runs.
+* ring_fit puts the ring's phase in cycles on ckp (frequency quadratic and
+* supply current linear in vreg about beh_fit_v0), r2c_fit puts it on ck less
+* the converter's delay, so that ck crosses an integer at each rising edge of
+* the converter's output, and ckn and ck carry no clock.
 .subckt ring_fit vreg band0 band1 band2 band3 ckp ckn vss
 Bphase vss phase I = (time > 0 ? 1 : 0) * (beh_fit_f0 + beh_fit_f1*(v(vreg) - beh_fit_v0)
 + + beh_fit_f2*(v(vreg) - beh_fit_v0)*(v(vreg) - beh_fit_v0)) * 1e-9
 Cphase phase vss 1e-9
 Rphase phase vss 1e15
 Bsupply vreg vss I = beh_fit_i0 + beh_fit_i1*(v(vreg) - beh_fit_v0)
-Bp ckp vss V = 0.5*v(vreg)*(1 + tanh(8*sin(6.283185307*v(phase))))
-Bn ckn vss V = 0.5*v(vreg)*(1 - tanh(8*sin(6.283185307*v(phase))))
+Bp ckp vss V = v(phase)
+Vn ckn vss 0
 .ends
 
-* Divider fitted at one corner: its clock-to-output delay, and its latency
-* after rstb as the number of clock edges that rstb passes through
-* (beh_fit_stages, 1 to 3) and the count it starts from. rstb is sampled on
-* the clock's rising edge, as the transistor divider's flops do.
-* d_dff adds rise_delay and fall_delay to clk_delay, and they default to
-* 1 ns, so both are set here. The output edge takes 6 ps, so that the
-* counter's own delay, the fitted one less the bridges' and gates', stays
-* positive at ff.
-.model beh_adc_fit adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-.model beh_dff_fit d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12
-+ fall_delay=1e-12 ic=0)
+.subckt r2c_fit ckp ckn ck vdd vss
+Bck ck vss V = v(ckp) - beh_fit_f0*beh_fit_ck_delay
+.ends
+
+* Divider: the first feedback edge follows the beh_fit_latency-th clock edge
+* after rstb's release by beh_fit_div_delay, and every beh_fit_n-th edge after
+* that one. The clock's phase is held at the release, so the count needs no
+* digital state.
+.model beh_hold_fit sw(vt={vdd/2} vh=0 ron=0.01 roff=1e15)
 .subckt divn_fit ck n0 n1 n2 n3 n4 rstb fb vdd vss
-Vsel1 sel1 vss {beh_fit_stages < 1.5 ? vdd : 0}
-Vsel2 sel2 vss {abs(beh_fit_stages - 2) < 0.5 ? vdd : 0}
-Vsel3 sel3 vss {beh_fit_stages > 2.5 ? vdd : 0}
-ain [ck rstb vss sel1 sel2 sel3] [ckd rstbd zero pick1 pick2 pick3] beh_adc_fit
-async1 rstbd ckd zero zero run1 runb1 beh_dff_fit
-async2 run1 ckd zero zero run2 runb2 beh_dff_fit
-async3 run2 ckd zero zero run3 runb3 beh_dff_fit
-atake1 [run1 pick1] take1 beh_and
-atake2 [run2 pick2] take2 beh_and
-atake3 [run3 pick3] take3 beh_and
-arun [take1 take2 take3] run beh_or
-agate [ckd run] ckg beh_and
-adiv ckg fbd beh_div_fit
-.model beh_div_fit d_fdiv(div_factor={beh_fit_n} high_cycles=2 i_count={beh_fit_count}
-+ rise_delay={beh_fit_div_delay} fall_delay={beh_fit_div_delay})
-aout [fbd] [fb] beh_dac_fit
-.model beh_dac_fit dac_bridge(out_low=0 out_high={vdd} t_rise=6e-12 t_fall=6e-12)
+Bopen open vss V = v(vdd) - v(rstb)
+Shold ck held open vss beh_hold_fit
+Chold held vss 1p
+Bgate gate vss V = 0.5*(1 + tanh((v(rstb) - v(vdd)/2)/0.01))
+Btheta theta vss V = v(gate) > 1e-6 ? (v(ck) - ceil(v(held)) - (beh_fit_latency - 1)
++ - beh_fit_f0*beh_fit_div_delay)/beh_fit_n : -10
+Bfb fb vss V = v(vdd)*v(gate)*0.5*(1 + tanh(40*(v(theta) + 0.25)))
++ *0.5*(1 + tanh(100*sin(6.283185307*v(theta))))
 .ends
 
 * Stubs for the operating point that starts a loop deck. The analog blocks

@@ -112,7 +112,8 @@ def main():
                                                             ref_delay=delay, **common),
                                      tstop, TMAX, ic=start)
 
-    with concurrent.futures.ThreadPoolExecutor(calibrate.JOBS) as pool:
+    # The three cases run side by side, because they end the bench's longest chain
+    with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
         results = dict(pool.map(case, cases.items()))
 
     # Measure

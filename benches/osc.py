@@ -403,34 +403,41 @@ def worst_start(found, kind):
     return max(times)
 
 
-def figures(table):
-    """Printed figures from the table of (frequency, vreg, current) by vi and band."""
-    for vi in (VI_LOW, VCM, VI_HIGH):
+def figures(table, tuning=True):
+    """Printed figures from the table of (frequency, vreg, current) by vi and band.
+
+    The range and overlap need the ends of vi alone. The band steps and the
+    gain at 4 GHz need vi = vcm too, which only a tuning run measures.
+    """
+    vis = (VI_LOW, VCM, VI_HIGH) if tuning else (VI_LOW, VI_HIGH)
+    for vi in vis:
         if vi not in table or len(table[vi]) != len(CODES):
             raise measure.MeasureError(f"the tuning table lacks bands at vi = {vi} V")
     low = np.array([table[VI_LOW][code][0] for code in CODES])
-    mid = np.array([table[VCM][code][0] for code in CODES])
     high = np.array([table[VI_HIGH][code][0] for code in CODES])
     overlap = measure.band_overlap(np.column_stack([low, high]))
-    steps = (mid[1:] / mid[:-1] - 1) * 100
     spans = (high / low - 1) * 100
+    found = {"f_low_ghz": low[0] / 1e9,
+             "f_high_ghz": high[15] / 1e9,
+             "overlap_min_pct": overlap.min_pct,
+             "span_min_pct": spans.min()}
+    if not tuning:
+        return found
 
     # Gain at the band nearest 4 GHz, from vreg as measured
+    mid = np.array([table[VCM][code][0] for code in CODES])
+    steps = (mid[1:] / mid[:-1] - 1) * 100
     band = int(np.argmin(np.abs(mid - F_TARGET)))
-    vis = (VI_LOW, VCM, VI_HIGH)
     kv = parabola_slope([table[vi][band][1] for vi in vis], [table[vi][band][0] for vi in vis],
                         table[VCM][band][1])
-    return {"f_low_ghz": low[0] / 1e9,
-            "f_high_ghz": high[15] / 1e9,
-            "overlap_min_pct": overlap.min_pct,
-            "step_min_pct": steps.min(),
-            "step_max_pct": steps.max(),
-            "span_min_pct": spans.min(),
-            "kv_ghz_per_v": kv / 1e9,
-            "band_at_4ghz": band,
-            "f_at_4ghz_band_ghz": mid[band] / 1e9,
-            "ring_ma_at_4ghz": table[VCM][band][2] * 1e3,
-            "vreg_at_4ghz": table[VCM][band][1]}
+    found.update({"step_min_pct": steps.min(),
+                  "step_max_pct": steps.max(),
+                  "kv_ghz_per_v": kv / 1e9,
+                  "band_at_4ghz": band,
+                  "f_at_4ghz_band_ghz": mid[band] / 1e9,
+                  "ring_ma_at_4ghz": table[VCM][band][2] * 1e3,
+                  "vreg_at_4ghz": table[VCM][band][1]})
+    return found
 
 
 FORMATS = {"f_low_ghz": ".4f", "f_high_ghz": ".4f", "overlap_min_pct": ".2f", "step_min_pct": ".2f",
@@ -504,8 +511,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--temp", type=float, help="temperature in C outside signoff, default the corner's")
-    parser.add_argument("--plot", help="write the tuning curves to this PNG")
+    parser.add_argument("--plot", help="write the tuning curves to this PNG (implies --tuning)")
+    parser.add_argument("--tuning", action="store_true",
+                        help="run vi = vcm too, for the band steps, the gain at 4 GHz and the tuning curves")
     args = parser.parse_args()
+    tuning = args.tuning or bool(args.plot)
+    sweeps = SWEEPS if tuning else tuple(sweep for sweep in SWEEPS if sweep.vi != VCM)
 
     # Header and cells, from signoff or from the tree
     if os.environ.get("SIGNOFF_HEADER"):
@@ -532,14 +543,14 @@ def main():
     run_root = run_root or out
     log(f"{label}, runs in {run_root}")
 
-    # Tuning and start runs, three at a time
+    # Tuning and start runs, one for each sweep at a time
     table = {}
     starts_found = {}
     failures = []
     errors = (spice.SpiceError, measure.MeasureError, waves.WaveError, OSError, ValueError)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(sweeps)) as pool:
         jobs = {pool.submit(tuning, header, netlist, sweep, run_root, vdd): ("tune", sweep.vi)
-                for sweep in SWEEPS}
+                for sweep in sweeps}
         jobs.update({pool.submit(starting, header, netlist, code, ramp, run_root):
                      ("ramp" if ramp else "held", code) for ramp in (True, False) for code in (0, 15)})
         for job in concurrent.futures.as_completed(jobs):
@@ -559,7 +570,7 @@ def main():
         return 1
 
     # Tuning table
-    vis = tuple(sweep.vi for sweep in SWEEPS)
+    vis = tuple(sweep.vi for sweep in sweeps)
     with open(out / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band"] + [f"{kind}_vi{vi:.3f}" for vi in vis for kind in ("f_ghz", "vreg_v", "i_ma")])
@@ -570,7 +581,7 @@ def main():
 
     # Figures
     try:
-        results = figures(table)
+        results = figures(table, tuning)
         results["start_ns"] = worst_start(starts_found, "ramp")
         results["latch_ns"] = worst_start(starts_found, "held")
     except measure.MeasureError as error:

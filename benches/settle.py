@@ -101,7 +101,7 @@ def release_phase(corner, band, code, start):
     data = corner.simulate("align", loopdeck.sources(N, band, code, release=None, psel=1, preset=False),
                            RELEASE + T_REF, TMAX, ["v(xpll.ck)"], ic=start,
                            behavioural={**models, "divn": "divn_open"})
-    ck = measure.crossings(data["time"], data["v(xpll.ck)"], corner.vdd / 2, "rise")
+    ck = fit.clock_edges(models, data["time"], data["v(xpll.ck)"], corner.vdd)
     ck = ck[ck > RELEASE - 4e-9]
     if ck.size < 3:
         raise SystemExit("settle: the ring gave fewer than three edges before release")
@@ -147,7 +147,7 @@ def main():
     if not args.transistors and not behavioural:
         run.params.update(fit.fit_ring(run, band, run.vreg[band, 1]))
         run.params.update(fit.fit_divider(run, N, N * F_REF))
-        run.behavioural = {"ring": "ring_fit", "divn": "divn_fit", "presc": "presc_beh"}
+        run.behavioural = dict(fit.MODELS)
         log("fitted " + ", ".join(f"{key} {value:.4g}" for key, value in run.params.items()))
         latency = fit.divider_latency(run.params)
         delay = run.params["beh_fit_div_delay"]

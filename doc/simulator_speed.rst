@@ -71,10 +71,22 @@ behavioural models fitted at its own corner (Architecture, Benches):
 
 * the ring's frequency is a quadratic and its supply current a line in
   ``vreg``, both fitted to three transistor runs of the ring with its
-  converter at the chosen band;
+  converter at the chosen band, and the converter's delay is taken from the
+  middle one of those runs;
 * the divider's clock-to-output delay and its latency after ``rstb`` are
-  taken from a transistor run of ``divn``;
-* the prescaler, which the loop does not use, counts by 8.
+  taken from a transistor run of ``divn``, and the fitted divider must give
+  the same latency and a delay within 1 ps in a run of its own;
+* the prescaler and the output buffer, which the loop does not use, are left
+  out.
+
+The three fitted blocks work in the phase domain (``ring_fit``, ``r2c_fit``
+and ``divn_fit`` in ``benches/behavioural.sp``). The ring integrates its
+frequency into a phase in cycles, the converter passes that phase on less
+its own delay, and the divider holds the phase at the release of ``rstb``
+and raises ``fb`` when the phase has moved on by its latency, and by N
+after that. Nothing in the deck then toggles at the ring's frequency, so
+ngspice steps at the reference's and the pumps' edges and at its maximum
+step in between, rather than at every ring edge.
 
 The band and the pump code come from transistor runs of bias, filter,
 regulator, ring and converter held open at the presets, as the sequencer's
@@ -90,3 +102,26 @@ figures moved by little against the 1 ps run of the same corner: static offset
 0.177 mV, spur -55.3 against -57.8 dBc, power 1.6967 against 1.6958 mW, count
 error 0 in both. The largest phase error over the ten cycles, which no row
 reads, moved most: 17.7 against 21.8 ps.
+
+Fitted models in the phase domain
+---------------------------------
+
+The earlier fitted ring drove ``ckp`` and ``ckn`` at 4 GHz through the
+transistor converter, and the divider and prescaler counted ``ck`` as digital
+events. A run of that settle deck took 877 CPU seconds for 200 ns at tt, with
+49,570 time points and 3.4 Newton iterations a point. The same deck with the
+phase-domain models took 425 CPU seconds, with 40,635 points and 2.5
+iterations a point (both runs by hand from the deck of a CI run of the settle
+bench at tt, 5 ps maximum step, on a host with seven other ngspice runs). The
+phase error per reference cycle of the two runs differed by 21 ps at the
+first cycle, the converter's delay that the first version of the new model
+left out and that the fit now measures, and by less than 4 ps from the 14th
+cycle on, about as much as 3, 4 and 5 ps steps move the old deck against each
+other.
+
+A larger maximum step does not help. The old deck stalled on the time step
+within 15 ns of release at every step from 6 to 12 ps, 91 to 97 ps after a
+feedback edge, and the phase-domain deck stalled at 10 and 20 ps at the first
+reference edges after release, where the detector starts to switch. Both
+decks therefore keep 5 ps.
+

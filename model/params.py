@@ -537,18 +537,30 @@ def band_points(data, bands, starts, tstop, vdd, label):
     return points
 
 
-def search_bands(mid, vpre_mid):
-    """Bands that calibration can end in for N = 10 to 18.
+def search_bands(mid, n_range=loop.N_RANGE):
+    """Bands that calibration can end in for each N of n_range.
 
     These are the bands that band search at vpre_mid finds with either
     rounding of its counts, and their neighbours, because gain calibration
     moves one band at most. A mismatch seed's presets lie outside the
     nominal ones, so every band it can lock in needs the ends of vi too.
     """
-    table = {"f_ref": calibration.F_REF, "vpre_mid": vpre_mid,
-             "ring": {str(band): {"vi": [vpre_mid], "freq_hz": [freq]} for band, freq in mid.items()}}
-    found = {loop.band_search(table, n, rounding) for n in loop.N_RANGE for rounding in loop.ROUNDINGS}
-    return sorted({near for band in found for near in (band - 1, band, band + 1) if 0 <= near <= 15})
+    return sorted({near for band in search_visits(mid, n_range)[0]
+                   for near in (band - 1, band, band + 1) if 0 <= near <= 15})
+
+
+def search_visits(mid, n_range):
+    """Bands that band search ends in, and every band that it counts, for each N of n_range."""
+    found, counted = set(), set()
+    for n in n_range:
+        for rounding in loop.ROUNDINGS:
+            def count_mid(band):
+                return loop.count(calibration.SEARCH_WINDOW, mid[band], calibration.F_REF, rounding)
+
+            band, visited = calibration.band_search(count_mid, n)
+            found.add(band)
+            counted.update(visited)
+    return found, counted
 
 
 # Regulator small signal with the ring's own load
@@ -721,10 +733,13 @@ def divider_delay(setup):
 
 # All of it
 
-def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS):
+def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
     """Every parameter of the loop model at one corner, from its own runs.
 
-    A caller that judges the nominal loop alone passes no seeds.
+    A caller that judges the nominal loop alone passes no seeds. A caller
+    that locks at a few ratios alone passes them as n_range, and the runs at
+    the presets then cover only the bands that calibration counts at those
+    ratios, and their neighbours; the others keep vpre_mid alone.
     """
     params = {"corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp, "f_ref": calibration.F_REF}
     params["r_ohm"], params["cp_f"], params["ci_f"] = filter_elements(setup.netlist, setup.rscale,
@@ -738,9 +753,11 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS):
         # needs its vi only roughly, for the dwell at the slowest band floor,
         # so the runs at the presets start before the presets are known.
         log("tuning of every band at the presets, pumps, divider and mismatch seeds")
-        jobs = {label: pool.submit(tuning_run, setup, label, vi, volts, every)
-                for label, vi, volts in (("mid", "vpre_mid", 0.45), ("lo", "vpre_lo", PRESET_FLOOR[0]),
-                                         ("hi", "vpre_hi", PRESET_FLOOR[1]))}
+        presets = (("lo", "vpre_lo", PRESET_FLOOR[0]), ("hi", "vpre_hi", PRESET_FLOOR[1]))
+        jobs = {"mid": pool.submit(tuning_run, setup, "mid", "vpre_mid", 0.45, every)}
+        if n_range is None:
+            jobs.update({label: pool.submit(tuning_run, setup, label, vi, volts, every)
+                         for label, vi, volts in presets})
         nominal_jobs = [pool.submit(pump_sweep, setup, setup.netlist, "nominal", direction, (PUMP_CODE,))
                         for direction in ("up", "dn")]
         divider_job = pool.submit(divider_delay, setup)
@@ -755,11 +772,18 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS):
         mid = jobs["mid"].result()
         log("vpre_mid: " + ", ".join(f"{band}:{point['freq_hz'] / 1e9:.3f}" for band, point in mid.items())
             + " GHz")
-        found = search_bands({band: point["freq_hz"] for band, point in mid.items()}, 0.45)
+        mid_hz = {band: point["freq_hz"] for band, point in mid.items()}
+        found = search_bands(mid_hz, n_range or loop.N_RANGE)
         log(f"bands that band search finds, and their neighbours, run at {VI_ENDS[0]} and {VI_ENDS[1]} V too: "
             f"{found}")
         jobs.update({label: pool.submit(tuning_run, setup, label, volts, volts, found)
                      for label, volts in (("vi300", VI_ENDS[0]), ("vi550", VI_ENDS[1]))})
+        if n_range is not None:
+            counted = sorted(set(found) | search_visits(mid_hz, n_range)[1])
+            log(f"bands that calibration counts at N = {', '.join(map(str, n_range))}, and their neighbours, "
+                f"run at the presets: {counted}")
+            jobs.update({label: pool.submit(tuning_run, setup, label, vi, volts, counted)
+                         for label, vi, volts in presets})
         seed_jobs = [pool.submit(seed_figures, setup, seed, states) for seed in seeds]
 
         up, down = (job.result() for job in pump_jobs)

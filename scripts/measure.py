@@ -81,6 +81,38 @@ def crossings(t, v, level, edge="rise"):
     return t[index] + share * (t[index + 1] - t[index])
 
 
+def ramp_crossings(t, phase):
+    """Times at which a rising phase, in cycles, crosses each integer, interpolated linearly."""
+    t, phase = _trace(t, phase)
+    if np.any(np.diff(phase) < 0):
+        raise MeasureError("the phase falls somewhere, so it is no ramp")
+    below = np.floor(phase)
+    index = np.flatnonzero(below[1:] > below[:-1])
+    times = []
+    for at in index:
+        for level in np.arange(below[at] + 1, below[at + 1] + 1):
+            share = (level - phase[at]) / (phase[at + 1] - phase[at])
+            times.append(t[at] + share * (t[at + 1] - t[at]))
+    return np.array(times)
+
+
+def edge_delay(t_from, t_to, limit):
+    """Mean delay from each edge of t_to back to the last edge of t_from before it.
+
+    Raises MeasureError when fewer than two edges pair up, or when a delay
+    reaches limit, which is how a swapped polarity shows.
+    """
+    start = _edges("first", t_from, 1)
+    end = _edges("second", t_to, 2)
+    end = end[end > start[0]]
+    if end.size < 2:
+        raise MeasureError(f"{end.size} edges follow the first one they are timed from, 2 needed")
+    delays = end - start[np.searchsorted(start, end) - 1]
+    if np.any(delays >= limit):
+        raise MeasureError(f"a delay of {delays.max() * 1e12:.2f} ps reaches the {limit * 1e12:.2f} ps limit")
+    return float(np.mean(delays))
+
+
 def periods(t, v, level, t_start=0.0, edge="rise"):
     """Successive periods between crossings at or after t_start."""
     times = crossings(t, v, level, edge)
@@ -92,10 +124,15 @@ def periods(t, v, level, t_start=0.0, edge="rise"):
 
 def frequency(t, v, level, t_start=0.0, edge="rise"):
     """Mean frequency over the whole cycles after t_start."""
-    times = crossings(t, v, level, edge)
+    return edge_rate(crossings(t, v, level, edge), t_start)
+
+
+def edge_rate(times, t_start=0.0):
+    """Mean frequency of edges over the whole cycles between the first and last edge after t_start."""
+    times = np.asarray(times, dtype=float)
     times = times[times >= t_start]
     if times.size < 2:
-        raise MeasureError(f"{times.size} {edge} crossings of {level} after {t_start:.6g} s, 2 needed")
+        raise MeasureError(f"{times.size} edges after {t_start:.6g} s, 2 needed")
     return float((times.size - 1) / (times[-1] - times[0]))
 
 

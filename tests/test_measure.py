@@ -314,3 +314,49 @@ def test_band_overlap_refuses_bad_bands():
         measure.band_overlap([(1.0e9, 1.2e9), (1.3e9, 1.25e9)])
     with pytest.raises(measure.MeasureError):
         measure.band_overlap([(1.0e9, 1.2e9, 1.4e9)])
+
+
+# Edges of a phase ramp, and delays between two edge lists
+
+def test_ramp_crossings_known_answer():
+    # 4 GHz from 0.3 cycles at t = 0, sampled at 7 ps: integer k at (k - 0.3) / 4 GHz
+    t = np.arange(0, 2001) * 7 * PS
+    found = measure.ramp_crossings(t, 0.3 + 4e9 * t)
+    expected = (np.arange(1, int(0.3 + 4e9 * t[-1]) + 1) - 0.3) / 4e9
+    assert found == pytest.approx(expected, abs=1e-4 * PS)
+
+
+def test_ramp_crossings_take_two_integers_in_one_step():
+    found = measure.ramp_crossings([0.0, 1.0, 2.0], [0.5, 2.5, 2.9])
+    assert found == pytest.approx([0.25, 0.75])
+
+
+def test_ramp_crossings_refuse_a_falling_phase():
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_crossings([0.0, 1.0, 2.0], [0.5, 1.5, 1.2])
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_crossings([0.0], [0.5])
+
+
+def test_edge_delay_known_answer_and_limit():
+    start = np.arange(10) * 250 * PS
+    assert measure.edge_delay(start, start + 21 * PS, 125 * PS) == pytest.approx(21 * PS)
+    # Timed from the wrong polarity, the delay is over half a period
+    assert measure.edge_delay(start, start + 146 * PS, 250 * PS) == pytest.approx(146 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delay(start, start + 146 * PS, 125 * PS)
+
+
+def test_edge_delay_refuses_too_few_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delay([1 * PS], [5 * PS], 125 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delay([], [5 * PS, 9 * PS], 125 * PS)
+
+
+def test_edge_rate_known_answer_and_too_few_edges():
+    edges = 1e-9 + np.arange(9) * 250 * PS
+    assert measure.edge_rate(edges) == pytest.approx(4e9)
+    assert measure.edge_rate(edges, t_start=2.1e-9) == pytest.approx(4e9)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_rate(edges, t_start=2.9e-9)

@@ -411,3 +411,15 @@ def test_mismatch_scales_with_fins():
 def test_mismatch_refuses_a_device_without_fins():
     with pytest.raises(spice.SpiceError):
         osc.with_mismatch("Nbad d g s b nmos_lvt l=21n", 7)
+
+
+def test_figures_from_the_ends_of_vi_alone():
+    low, mid, high = tuning_table()
+    table = table_of(low, mid, high)
+    del table[osc.VCM]
+    figures = osc.figures(table, tuning=False)
+    assert figures["f_low_ghz"] == pytest.approx(1.2)
+    assert figures["overlap_min_pct"] == pytest.approx((1.8 - 1.07) / 0.8 * 100)
+    assert "kv_ghz_per_v" not in figures and "step_min_pct" not in figures
+    with pytest.raises(measure.MeasureError):
+        osc.figures(table)

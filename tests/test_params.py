@@ -227,14 +227,31 @@ def test_pump_sweep_fails_on_a_single_code(tmp_path):
 def test_search_bands_add_the_neighbours_that_gain_calibration_can_move_to():
     # Bands of 1.07 from 2.0 GHz: search finds bands 3 to 12 for N = 10 to 18
     mid = {band: 2.0e9 * 1.07 ** band for band in range(16)}
-    found = params.search_bands(mid, 0.45)
+    found = params.search_bands(mid)
     assert found[0] == 2 and found[-1] == 13 and found == list(range(2, 14))
 
 
 def test_search_bands_stop_at_the_end_bands():
     # Every band above 4.5 GHz: search finds band 0 only, whose neighbour is band 1
     mid = {band: 5.0e9 * 1.07 ** band for band in range(16)}
-    assert params.search_bands(mid, 0.45) == [0, 1]
+    assert params.search_bands(mid) == [0, 1]
+
+
+def test_search_visits_list_every_band_counted_at_one_ratio():
+    # 4.0 GHz lies between bands 10 (3.93 GHz) and 11 (4.21 GHz): search counts 8, 12, 10, 11
+    mid = {band: 2.0e9 * 1.07 ** band for band in range(16)}
+    found, counted = params.search_visits(mid, (16,))
+    assert found == {10}
+    assert counted == {8, 12, 10, 11}
+    assert params.search_bands(mid, (16,)) == [9, 10, 11]
+
+
+def test_search_visits_grow_with_the_ratios():
+    mid = {band: 2.0e9 * 1.07 ** band for band in range(16)}
+    low, _ = params.search_visits(mid, (10,))
+    high, _ = params.search_visits(mid, (18,))
+    both, _ = params.search_visits(mid, (18, 10))
+    assert max(low) < min(high) and both == low | high
 
 
 def test_check_takes_no_seeds_only_when_told():
