@@ -12,6 +12,12 @@ ven en_s 0 pwl(0 0 100n {vdd} 2000n {vdd} 2000.02n 0 2200n 0 2200.02n {vdd})
 Ren en_s en 1k
 vzero zero 0 0
 
+* Time points every 0.5 ps for the first 200 ps of the restart
+* At -40 C the step that ngspice chose across the rising edge of en left
+* Newton's iteration with no convergent step, and the run stopped there. The
+* source carries no signal and only places these time points.
+vgrid grid 0 pulse(0 0 2200n 0.5p 0.5p 0.5p 2p 100)
+
 * Bias with its consumers' diodes
 x1 en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vddb 0 bias
 vmp ibp ibpl 0

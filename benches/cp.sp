@@ -78,6 +78,13 @@ vmio oio vo 0
 
 .control
 
+* Operating point from a transient where the DC solution fails
+* With en low, the inner nodes of the held-off pair hang on off devices only,
+* and at -40 C the DC solver ends in NaN. ngspice then runs 200 ns at a 10 ps
+* step with every source at its value and takes the state it reaches. A ramp
+* of the sources left bp at 0.19 V at ss -40 C, so the sources do not ramp.
+optran 1 1 1 10p 200n 0
+
 * Output at 0.3 V
 alterparam vout=0.3
 reset

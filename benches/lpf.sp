@@ -77,6 +77,13 @@ x3 vp3 vcm vi3 vcm one pre3 sel0 sel1 vpre_lo vpre_mid vpre_hi vdd 0 lpf
 
 .tran 10p 1100n
 .control
+
+* Operating point from a power-on where the DC solution fails
+* At ff and -40 C the DC solver finds no solution. ngspice then ramps every
+* source from 0 over 100 ns and takes the state 400 ns later, when the bias
+* cell has settled. vx1 floats behind off switches until the first hold
+* window at 320 ns, so it starts where the power-on leaves it.
+optran 1 1 1 10p 500n 100n
 run
 set wr_singlescale
 set wr_vecnames

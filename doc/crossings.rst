@@ -253,13 +253,13 @@ works, by the bench's own figures.
      - ran; edges_pass 1, rise 16.0 ps, fall 17.2 ps
      - ran; edges_pass 1, rise 13.3 ps, fall 14.1 ps
    * - bias, bias
-     - stopped at the restart (see below)
+     - stopped at the restart; ran with the repaired deck (see below)
      - ran; start-up 299 ns, restart 139 ns, ``vcm`` 418.0 mV
    * - lpf, lpf
      - ran; worst preset settling 235 ns, lo to hi 118.8 ns, leakage 3.2 pA
      - ran; worst preset settling 110.8 ns, leakage 4155 pA
    * - cp_prop and cp_int, cp
-     - stopped, no operating point (see below)
+     - stopped, no operating point; ran with the repaired deck (see below)
      - ran; ``Ip`` 32.60 uA, UP/DN mismatch 0.46 % at 0.45 V
 
 The passive crossings of these benches are refused as in (a) and (b).
@@ -337,7 +337,8 @@ not the cells, although ``ring``, ``reg``, ``r2c``, ``bias``, ``lpf``,
 parameters. The osc bench is a command bench, so its passive crossings ran.
 The passive crossings of the deck benches run through signoff only once each
 deck names these parameters itself, as it must for ``{cwire}``. Until then,
-``make crossings`` fails on these 18 runs, besides the two stops below.
+``make crossings`` fails on these 18 runs. It also stopped on two more, whose
+decks are now repaired (see below).
 
 To see the blocks at these crossings all the same, the five deck benches
 whose cells hold scaled passives were run by hand. ``signoff sim`` ran each
@@ -367,12 +368,13 @@ and failed measures.
      - bw 133.3 MHz, psr 31.78 dB
    * - bias
      - stopped at the restart
-     - stopped at the restart
+     - stopped at the restart; ran with the repaired deck (see below)
      - start-up 418 ns, ``vcm`` 403.4 mV
      - start-up 588 ns, ``vcm`` 416.9 mV
    * - lpf
      - worst settling 156 ns, leakage 10.4 pA
-     - no operating point (node ``xen.mid``)
+     - no operating point (node ``xen.mid``); ran with the repaired deck
+       (see below)
      - worst settling 172 ns, leakage 2687 pA
      - worst settling 230 ns, leakage 2657 pA
    * - cp
@@ -384,41 +386,102 @@ and failed measures.
 Both reg rows hold at the passive crossings, with regulator_bandwidth at
 207.3 MHz and psr_stretch at 26.47 dB as the least.
 
-Stops and their causes
-----------------------
+Stops and their repairs
+-----------------------
 
-No row is missed. Two benches stop at ss_cold, and both stop in the same way
-at the plain ff corner (-40 C), so the cause is the cold end of the range and
-not the crossing. No row reads either bench, so CI does not run them.
+No row is missed. In ``make crossings`` two benches stopped at ss_cold, bias
+and cp, and both stopped in the same way at the plain ff corner (-40 C,
+0.735 V) and at ff with R and C x1.2, and never at 125 C. The lpf bench
+stopped at the plain ff corner. The cause is the cold end of the range and
+not the crossing. No row reads these benches, so CI does not run them.
 
-**bias at ss_cold.** The run ends at the restart, where ``en`` rises again
-after 200 ns low: "Timestep too small; time = 2.20001e-06, timestep =
-2.5e-23: trouble with node en". The restart measures then find nothing, and
-the print of ``startup_ns``, ``restart_ns``, ``startup_gate_mv`` and
-``power_uw`` fails with them. The figures settled before the stop are
-``ibp`` 25.35 uA, ``ibi`` 1.60 uA, ``ibr`` 15.89 uA, ``vcm`` 423.2 mV and
-presets of 394.7 and 451.4 mV, and ``vcm`` is within 1 mV 448 ns after the
-ramp starts (measure ``tv``), inside the sequencer's 640 ns preset state. The
-same stop came at the plain ff corner and at ff with R and C x1.2, both at
--40 C, and never at 125 C. It is the stall of design failure "Bias bench
-stalls at the rising edge of en", met then at ``xen.mid`` at tt and now at
-``en`` itself, which the bench drives from a 20 ps edge through 1 kOhm. The log
-shows no other error before the stop. The likely cause is the solver at the
-bias cell's ``en`` input, which switches the divider, the start-up pull-up
-and the timer's local inverter at once, at -40 C. The bias cell's restart is
-therefore not shown at -40 C.
+Each of the three decks was changed so that it runs there, and the change
+leaves what the bench measures as it was. The changes act only on the
+solver, and those of cp and lpf act only where the DC solution fails. The
+figures below come from ``signoff sim`` runs of the changed decks with the
+cells of 68bd224 (schematic), at most two at a time.
 
-**cp at ss_cold.** None of the three runs (output at 0.3, 0.45 and 0.55 V)
-finds an operating point. Dynamic gmin stepping, true gmin stepping, source
-stepping and the transient operating point all fail, the node voltages go to
-NaN, and the transient stops with "trouble with node bp", the proportional
-pump's bias input, which an ideal 32 uA source feeds into its four-high
-diode stack. The same stop came at the plain ff corner (-40 C, 0.735 V) and
-at ff with R and C x1.2, and never at 125 C. Design failure "Operating point
-failed with a pump held off" gave the same message at ff before the held-off
-pumps' nodes were tied down. The likely cause is again a solver failure at
--40 C in the operating point with one pair of pumps held off, so the pumps'
-charge per pulse has no figure at -40 C.
+.. list-table:: Repaired benches at -40 C (signoff sim, schematic)
+   :header-rows: 1
+
+   * - Bench
+     - Condition
+     - Before the repair
+     - With the repaired deck
+   * - bias
+     - ss_cold
+     - stopped at the restart
+     - ran; start-up 448 ns, restart 179 ns, ``vcm`` 423.2 mV, power
+       120.8 uW
+   * - bias
+     - plain ff
+     - stopped at the restart
+     - ran; start-up 199 ns, restart 58 ns, ``vcm`` 469.7 mV, power
+       222.8 uW
+   * - cp
+     - ss_cold
+     - no operating point (node ``bp``)
+     - ran; ``Ip`` 31.08, 31.29 and 31.34 uA and UP/DN mismatch -0.19,
+       0.01 and 0.29 % at 0.3, 0.45 and 0.55 V, integral pump 850 to 872 nA
+   * - cp
+     - plain ff
+     - no operating point (node ``bp``)
+     - ran; ``Ip`` 31.91, 32.22 and 32.29 uA and UP/DN mismatch -0.27,
+       -0.14 and 0.06 % at 0.3, 0.45 and 0.55 V, integral pump 942 to
+       983 nA
+   * - lpf
+     - plain ff
+     - no operating point (node ``xen.mid``)
+     - ran; worst preset settling 92.3 ns, leakage 12.2 pA, pump transfer
+       0.989
+
+The runs took 537 s (bias, ss_cold), 583 s (bias, plain ff), 1007 s (cp,
+ss_cold), 875 s (cp, plain ff) and 700 s (lpf, plain ff) on 8 cores shared
+with other work. The
+passive crossings with R and C x1.2 at ff were not run again.
+
+**bias.** The run stopped where ``en`` rises again after 200 ns low:
+"Timestep too small; time = 2.20001e-06, timestep = 2.5e-23: trouble with
+node en". The restart measures then found nothing, and the print of
+``startup_ns``, ``restart_ns``, ``startup_gate_mv`` and ``power_uw`` failed
+with them. It is the stall of design failure "Bias bench stalls at the
+rising edge of en", met then at ``xen.mid`` at tt and here at ``en`` itself.
+The deck now holds a source that carries no signal and only places a time
+point every 0.5 ps over the first 200 ps of the restart. With these time
+points the run passes the edge at ss_cold and at the plain ff corner. Why
+the solver stalled with its own choice of step was not found. At tt every
+figure of the changed deck agrees with the committed deck to within 1e-4 of
+its value (restart 154.13 ns and ``vcm`` 444.965 mV in both).
+
+**cp.** With ``en`` low, the inner nodes of the held-off pair hang on off
+devices only. At -40 C the DC solver ends with NaN at every node, and
+dynamic gmin stepping, true gmin stepping, source stepping and ngspice's
+default transient operating point (100 ns steps over 10 us) all fail. Run
+alone, the live pair converges in DC, and the held-off pair converges only
+through the transient operating point. The deck now sets that transient to
+200 ns at a 10 ps step with every source at its value. It then sets ``bp``
+and ``bi`` within 1 uV of the DC solution of the live pair alone (0.3948 and
+0.2097 V at ss_cold). A first version that ramped the sources from 0 over
+100 ns ended with ``bp`` at 0.19 V and gave ``Ip`` 0.1 uA, so the sources do
+not ramp. The held-off pair's figures at -40 C (``off_na`` 0.11 to 25.4 nA,
+``int_off_na`` 34 to 65 nA at ss_cold) start from the state that 200 ns of
+transient reach and not from a DC solution, so nodes that hang on off
+devices may not have settled. At tt the DC solution converges, the
+transient operating point does not run, and all 66 figures agree exactly
+with those of the committed deck. At the plain ff corner the repaired deck
+ran as well (``signoff sim signoff/puttick.toml cp --corner ff``).
+
+**lpf.** At the plain ff corner dynamic gmin stepping, true gmin stepping
+and source stepping fail. The deck now sets the transient operating point to
+a ramp of every source from 0 over 100 ns and takes the state 400 ns later.
+That state gives ``vcm`` 469.7 mV, as the bias bench gives at the plain ff
+corner. ``vx1`` floats behind off switches until the first hold window at
+320 ns, so it starts where the power-on leaves it (50 mV), and
+``vx_drift_mv`` there reads from that start. ss_cold and ff_hot_low_supply
+ran in ``make crossings`` on the committed deck, where the DC solution
+converged, so the change does not act there and they were not run again.
+At tt the DC solution converges and all 17 figures agree exactly with those
+of the committed deck.
 
 Other observations
 ------------------

@@ -48,9 +48,9 @@ was written, so its other rows are not quoted here.
 | band_overlap: smallest overlap of adjacent bands | at least 10 % | 82.8 % | ss, 125 C | osc | transistors: ring, regulator, converter, bias |
 | ring_start: start from the latched state, supply ramped | at most 5 ns | 0.96 ns | ss, 125 C | osc | transistors |
 | ring_latch: start from the latched state, supply held | at most 5 ns | 0.20 ns | ss, 25 C | osc | transistors |
-| lock_typical: phase error over the last 10 reference cycles | at most 60 ps | 27.1 ps | tt | settle | transistors, ring and dividers fitted |
-| lock_corners: the same at every corner | at most 60 ps | 27.8 ps | ss (tt 27.1, ff 5.0) | settle | transistors, ring and dividers fitted |
-| settle_start: phase error at the first feedback edge | at least 200 ps | 510 ps | ff (tt 537, ss 564) | settle | transistors, ring and dividers fitted |
+| lock_typical: phase error over the last 10 reference cycles | at most 60 ps | 27.1 ps | tt | settle | transistors, ring, converter and dividers fitted |
+| lock_corners: the same at every corner | at most 60 ps | 27.8 ps | ss (tt 27.1, ff 5.0) | settle | transistors, ring, converter and dividers fitted |
+| settle_start: phase error at the first feedback edge | at least 200 ps | 510 ps | ff (tt 537, ss 564) | settle | transistors, ring, converter and dividers fitted |
 | inlock_count: cycles per feedback cycle minus N | at most 0 | 0 | all | inlock | transistors |
 | inlock_correction_up: vi moved by a late edge | at least 0.1 mV | 0.200 mV | ss | inlock | transistors |
 | inlock_correction_down: vi moved by an early edge | at least 0.1 mV | 0.178 mV | tt | inlock | transistors |
@@ -71,7 +71,7 @@ was written, so its other rows are not quoted here.
 | jitter: 10 kHz to 100 MHz at 4.0 GHz | at most 5 ps | 4.71 ps | ss | model | model, ISF and `.noise` of the corner's cells |
 | cold_start: reset release to lock, worst N | at most 3 us | 2.92 us | ff, N = 10 (tt 2.43, ss 2.62) | model | RTL under cocotb around the z-domain model with the corner's parameters |
 | monitor: monitor reading against the ring | at most 0.5 % | 0.047 % | ss (tt 0.035, ff 0.033) | model | RTL under cocotb against the corner's ring frequencies |
-| model_phase_step: model against the loop | at most 20 % | 6.15 % | ff (tt 3.59, ss 5.97) | agree | model against transistors, ring and dividers fitted |
+| model_phase_step: model against the loop | at most 20 % | 6.15 % | ff (tt 3.59, ss 5.97) | agree | model against transistors, ring, converter and dividers fitted |
 | model_freq_step: the same, frequency step | at most 20 % | 14.1 % | ff (tt 7.83, ss 6.91) | agree | same |
 | selftest_drift: monitor windows to the flag | at most 2 | 0.59 | RTL | logic | logic on Icarus and Verilator around the z-domain model, plan numbers |
 | selftest_quiet: false flags | at most 0 | 0 | RTL | logic | same |
@@ -81,10 +81,11 @@ was written, so its other rows are not quoted here.
 | reset_test: outputs unknown after reset | at most 0 | 0 | RTL | logic | Icarus |
 
 "Transistors" means the schematic netlists of the cells in ngspice 45 with the
-kit's BSIM-CMG models. "Fitted" means that the ring and dividers were
-behavioural models fitted at that corner to their own transistor runs,
-because the whole loop on transistors would take over 30 minutes a corner
-(Simulator speed, Consequences). "Model" means the loop model with every
+kit's BSIM-CMG models. "Fitted" means that the ring, its converter and the
+dividers were behavioural models in the phase domain, fitted at that corner
+to their own transistor runs, because the whole loop on transistors would
+take over 30 minutes a corner (Simulator speed, Consequences and Fitted
+models in the phase domain). "Model" means the loop model with every
 parameter taken from block runs that the same bench made at that corner.
 The rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -160,8 +161,9 @@ pinned in `requirements.txt` (numpy, matplotlib, pytest, scipy, control and
 cocotb). ngspice 45 with OSDI, Icarus Verilog, Verilator and the ASAP7 kit
 under `$PDK_ROOT` must be installed. `make lock` runs the settle bench outside
 the sign-off tool, so each calibration step and every 40 ns of the loop print
-as they finish. It took 37 minutes at tt on a loaded host, of which the loop
-itself took 33. `make noise` takes about 3 minutes with two ngspice runs at a
+as they finish. It took 37 minutes at tt on a loaded host with the earlier
+fitted models, which drove the converter at the ring's frequency, of which
+the loop itself took 33. `make noise` takes about 3 minutes with two ngspice runs at a
 time.
 
 `make signoff` runs the whole sign-off. It needs `signoff`, the sign-off tool
@@ -174,7 +176,9 @@ two ngspice runs going at once, and `PUTTICK_JOBS=1` makes it keep one.
 
 Other targets: `make tables` builds the gm/ID and inverter-delay tables that
 every device is sized from, `make speed` measures the simulator's cost on the
-ring, and `make osc-plot` draws the tuning curves at tt.
+ring, and `make osc-plot` draws the tuning curves at tt. Only that target
+runs the osc bench at `vi` = `vcm` as well, for the band steps, the gain at
+4 GHz and the curves; CI's osc runs need the ends of `vi` alone.
 
 ## Layout of the project
 
