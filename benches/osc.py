@@ -515,8 +515,8 @@ def main():
     parser.add_argument("--tuning", action="store_true",
                         help="run vi = vcm too, for the band steps, the gain at 4 GHz and the tuning curves")
     args = parser.parse_args()
-    tuning = args.tuning or bool(args.plot)
-    sweeps = SWEEPS if tuning else tuple(sweep for sweep in SWEEPS if sweep.vi != VCM)
+    with_vcm = args.tuning or bool(args.plot)
+    sweeps = SWEEPS if with_vcm else tuple(sweep for sweep in SWEEPS if sweep.vi != VCM)
 
     # Header and cells, from signoff or from the tree
     if os.environ.get("SIGNOFF_HEADER"):
@@ -581,7 +581,7 @@ def main():
 
     # Figures
     try:
-        results = figures(table, tuning)
+        results = figures(table, with_vcm)
         results["start_ns"] = worst_start(starts_found, "ramp")
         results["latch_ns"] = worst_start(starts_found, "held")
     except measure.MeasureError as error:
