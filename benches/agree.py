@@ -22,6 +22,7 @@ import calibrate  # noqa: E402
 import fit  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 from model import loop  # noqa: E402
 from model import zdomain  # noqa: E402
@@ -362,6 +363,7 @@ def main():
                         help="most reference cycles to run after each step")
     parser.add_argument("--params", help="development only: the model's parameters from this JSON file")
     args = parser.parse_args()
+    spice.lower_priority("agree")
     began = time.monotonic()
     cycles = args.cycles
 

@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 import calibrate  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 N = calibrate.N
 T_REF = 1 / calibrate.F_REF
@@ -73,6 +74,7 @@ def static_offset(corner, code, vi_lock):
 def main():
     parser = calibrate.loop_parser(__doc__)
     args = parser.parse_args()
+    spice.lower_priority("inlock")
 
     corner = calibrate.open_corner("inlock", args.corner, args.behavioural)
     behavioural = corner.behavioural

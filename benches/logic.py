@@ -8,7 +8,9 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import runner  # noqa: E402
+import spice  # noqa: E402
 
 # Figures, and how each is taken from one simulator's results
 FIGURES = {
@@ -58,6 +60,7 @@ def main():
     parser.add_argument("--work", type=pathlib.Path,
                         default=pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
     args = parser.parse_args()
+    spice.lower_priority("logic")
     work = args.work.resolve()
     work.mkdir(parents=True, exist_ok=True)
 

@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
 from model import loop  # noqa: E402
 from model import params as model_params  # noqa: E402
+import spice  # noqa: E402
 
 MONITOR_SEED = 20261
 MONITOR_POINTS = 20
@@ -66,6 +67,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff")
     args = parser.parse_args()
+    spice.lower_priority("model")
     started = time.monotonic()
 
     # Block runs at this corner

@@ -515,6 +515,7 @@ def main():
     parser.add_argument("--tuning", action="store_true",
                         help="run vi = vcm too, for the band steps, the gain at 4 GHz and the tuning curves")
     args = parser.parse_args()
+    spice.lower_priority("osc")
     with_vcm = args.tuning or bool(args.plot)
     sweeps = SWEEPS if with_vcm else tuple(sweep for sweep in SWEEPS if sweep.vi != VCM)
 

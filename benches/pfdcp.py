@@ -415,6 +415,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (at most 2)")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, while designing")
     args = parser.parse_args()
+    spice.lower_priority("pfdcp")
     if not 1 <= args.jobs <= 2:
         parser.error("--jobs must be 1 or 2")
     if not 1 <= args.seeds <= len(SEEDS):

@@ -17,6 +17,23 @@ set numdgt=10
 osdi {osdi}
 """
 
+# Scheduling priority of each bench's process and its ngspice runs under a
+# whole sign-off run. The settle bench's closed loop is the run's longest
+# chain, and the faults start only after it, so it keeps the default
+# priority and a core of its own; agree, which starts beside it, comes next,
+# and every other command bench runs below them. No figure depends on it.
+NICENESS = {"settle": 0, "agree": 3}
+BACKGROUND = 8
+
+
+def lower_priority(bench):
+    """Lower this process's priority, and so its ngspice runs', to the bench's own."""
+    step = NICENESS.get(bench, BACKGROUND)
+    if step:
+        os.nice(step)
+    return step
+
+
 # Messages after which ngspice may still exit 0
 FATAL = re.compile(
     r"(^Error|^ERROR|Timestep too small|simulation\(s\) aborted"

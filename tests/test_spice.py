@@ -47,3 +47,13 @@ def test_recovery_then_a_later_failure_is_reported():
 def test_completion_before_the_warning_does_not_count():
     log = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" + BARE
     assert spice.unrecovered_singular(log) is not None
+
+
+def test_lower_priority_keeps_settle_first(monkeypatch):
+    steps = []
+    monkeypatch.setattr(spice.os, "nice", steps.append)
+    assert spice.lower_priority("settle") == 0
+    assert spice.lower_priority("agree") == 3
+    assert spice.lower_priority("osc") == spice.BACKGROUND
+    assert steps == [3, spice.BACKGROUND]
+    assert 0 < spice.NICENESS["agree"] < spice.BACKGROUND
