@@ -20,9 +20,11 @@ osdi {osdi}
 # Scheduling priority of each bench's process and its ngspice runs under a
 # whole sign-off run. The settle bench's closed loop is the run's longest
 # chain, and the faults start only after it, so it keeps the default
-# priority and a core of its own; agree, which starts beside it, comes next,
-# and every other command bench runs below them. No figure depends on it.
-NICENESS = {"settle": 0, "agree": 3}
+# priority and a core of its own. pfdcp keeps it too, because it must end
+# within its time-out while the osc, model and inlock runs share the cores.
+# agree, which starts beside settle, comes next, and every other command
+# bench runs below them. No figure depends on it.
+NICENESS = {"settle": 0, "pfdcp": 0, "agree": 3}
 BACKGROUND = 8
 
 

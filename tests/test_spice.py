@@ -53,6 +53,7 @@ def test_lower_priority_keeps_settle_first(monkeypatch):
     steps = []
     monkeypatch.setattr(spice.os, "nice", steps.append)
     assert spice.lower_priority("settle") == 0
+    assert spice.lower_priority("pfdcp") == 0
     assert spice.lower_priority("agree") == 3
     assert spice.lower_priority("osc") == spice.BACKGROUND
     assert steps == [3, spice.BACKGROUND]
