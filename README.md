@@ -29,17 +29,14 @@ cold start from the cells' own runs at each corner.
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/puttick.toml` on commit
-d6bd5eb, on the schematic netlists, worst over the tt, ss and ff corners
-unless a corner is named, except the model and agree rows. The cells that
-those rows read have not changed since that run. The `osc` rows also run at
--40, 25 and 125 C at each corner, and the two points of that run that stopped
-on a recovered singular matrix (ff 25 C, tt -40 C) were run again by hand
-with `benches/osc.py` after the fix. The model rows come from the model bench
-in a CI run of commit 8a96768 (the same code and cells as this version), and
-the agree rows at ss from `signoff sim signoff/puttick.toml agree --corner
-ss` on the same cells and logic. That CI run had not ended when this table
-was written, so its other rows are not quoted here.
+Figures from a whole run of `signoff run signoff/puttick.toml` on commit
+e94a485 (`.ci/run` on a clean clone), on the schematic netlists, worst over
+the tt, ss and ff corners unless a corner is named. The `osc` rows also run
+at -40, 25 and 125 C at each corner. In that run the pfdcp bench was stopped
+by its 30-minute time-out at every corner, so static_phase had no figure
+there, and the figure below is from the CI run of d6bd5eb, on the same
+detector, pumps, filter and bias. The commits after e94a485 change only the
+benches' scheduling priorities and time-outs, and documents.
 
 | Row | Limit | Worst | Where | Run | Source |
 |---|---|---|---|---|---|
@@ -49,14 +46,14 @@ was written, so its other rows are not quoted here.
 | ring_start: start from the latched state, supply ramped | at most 5 ns | 0.96 ns | ss, 125 C | osc | transistors |
 | ring_latch: start from the latched state, supply held | at most 5 ns | 0.20 ns | ss, 25 C | osc | transistors |
 | lock_typical: phase error over the last 10 reference cycles | at most 60 ps | 27.1 ps | tt | settle | transistors, ring, converter and dividers fitted |
-| lock_corners: the same at every corner | at most 60 ps | 27.8 ps | ss (tt 27.1, ff 5.0) | settle | transistors, ring, converter and dividers fitted |
-| settle_start: phase error at the first feedback edge | at least 200 ps | 510 ps | ff (tt 537, ss 564) | settle | transistors, ring, converter and dividers fitted |
+| lock_corners: the same at every corner | at most 60 ps | 34.8 ps | ss (tt 27.1, ff 4.0) | settle | transistors, ring, converter and dividers fitted |
+| settle_start: phase error at the first feedback edge | at least 200 ps | 512 ps | ff (tt 536, ss 562) | settle | transistors, ring, converter and dividers fitted |
 | inlock_count: cycles per feedback cycle minus N | at most 0 | 0 | all | inlock | transistors |
 | inlock_correction_up: vi moved by a late edge | at least 0.1 mV | 0.200 mV | ss | inlock | transistors |
 | inlock_correction_down: vi moved by an early edge | at least 0.1 mV | 0.178 mV | tt | inlock | transistors |
 | ref_spur: reference spur at 4.0 GHz | at most -35 dBc | -49.0 dBc | ff | inlock | transistors |
 | power: supply power at 4.0 GHz | at most 14 mW (stretch 8) | 1.90 mW | tt | inlock | transistors |
-| static_phase: worst of 20 mismatch seeds | at most 60 ps | 25.3 ps | ss (tt 22.0, ff 21.8) | pfdcp | transistors: detector, pumps, filter, bias |
+| static_phase: worst of 20 mismatch seeds | at most 60 ps | 25.3 ps | ss (tt 22.0, ff 21.8), CI run of d6bd5eb | pfdcp | transistors: detector, pumps, filter, bias |
 | prescaler_ratio | 8 | 8 | all | presc | transistors |
 | presc_recover: input cycles to leave the worst invalid state | at most 8 | 5 | all | presc | transistors |
 | divider_ratios: ratios 10 to 18 missed | at most 0 | 0 | all | div | transistors |
@@ -71,8 +68,8 @@ was written, so its other rows are not quoted here.
 | jitter: 10 kHz to 100 MHz at 4.0 GHz | at most 5 ps | 4.71 ps | ss | model | model, ISF and `.noise` of the corner's cells |
 | cold_start: reset release to lock, worst N | at most 3 us | 2.92 us | ff, N = 10 (tt 2.43, ss 2.62) | model | RTL under cocotb around the z-domain model with the corner's parameters |
 | monitor: monitor reading against the ring | at most 0.5 % | 0.047 % | ss (tt 0.035, ff 0.033) | model | RTL under cocotb against the corner's ring frequencies |
-| model_phase_step: model against the loop | at most 20 % | 6.15 % | ff (tt 3.59, ss 5.97) | agree | model against transistors, ring, converter and dividers fitted |
-| model_freq_step: the same, frequency step | at most 20 % | 14.1 % | ff (tt 7.83, ss 6.91) | agree | same |
+| model_phase_step: model against the loop | at most 20 % | 7.97 % | ff (tt 4.03, ss 6.26) | agree | model against transistors, ring, converter and dividers fitted |
+| model_freq_step: the same, frequency step | at most 20 % | 11.4 % | ff (tt 8.33, ss 6.93) | agree | same |
 | selftest_drift: monitor windows to the flag | at most 2 | 0.59 | RTL | logic | logic on Icarus and Verilator around the z-domain model, plan numbers |
 | selftest_quiet: false flags | at most 0 | 0 | RTL | logic | same |
 | false_lock: lock raised while slipping or 1 ns off | at most 0 | 0 | RTL | logic | same |
@@ -126,23 +123,32 @@ Known weaknesses:
 * The integral pump's share of the proportional current spreads from 0.014
   to 0.063 over the 20 mismatch seeds at ff (0.031 nominal), because every
   mirror of `cp_int` runs in weak inversion. At the seed with twice the share
-  the phase margin falls to 48.2 degrees at ff, N = 10 (47.6 in the CI run
-  of 8a96768; design failure
-  "Integral pump current mismatch").
+  the phase margin falls to 47.6 degrees at ff, N = 10 (whole run of
+  e94a485). Stacked mirrors with a hold on the switch nodes brought the
+  least margin to 58.0 degrees at ff and 61.5 at tt in the model bench, but
+  their pump sweep at ss stops and the loop benches were not run with them,
+  so they are not in the cell yet (design failure "Integral pump current
+  mismatch").
 * The regulator's own noise gives 3.8 ps of the 4.7 ps, and R1 with `vcm`
   2.3 ps. Lowering the ring's gain from `vreg` would lower every control-path
   source at once.
-* From the worst band landing the loop settles in 440 to 610 ns (tt and ss),
-  because the integral zero's time constant is about 180 to 240 ns. The tail
-  is not shortened yet.
+* From the worst band landing the loop settles in 254 to 598 ns (ff and ss,
+  434 at tt, whole run of e94a485), because the integral zero's time constant
+  is about 180 to 240 ns. The tail is not shortened yet.
 * In the lpf bench at ss, `vi` takes 136 ns to come within 1 mV of a new
   preset, against the 128 ns that the sequencer waits before a gain count,
   and the switches leak up to 4.2 nA into `vi` at 125 C (corner crossings).
-* The bias, cp and lpf block benches stop at -40 C (corner crossings); the
-  loop benches run the same cells at ff.
-* A whole CI run took 75 minutes on 8 cores in the last full run, over the 60
-  that it should take. The nine osc runs alone keep 27 ngspice runs going at
-  the start, and settle starts only once about 17 runs have ended.
+* The passive crossings of the deck benches (R and C at +-20 %) run only
+  by hand, because `signoff sim` refuses `--at rscale` for a deck that does
+  not name it (corner crossings).
+* A whole run takes longer than the 60 minutes that it should: the run of
+  e94a485 took 111 minutes on 8 cores, 91 for the spec checks and 20 for the
+  faults after them (design failure "Sign-off run over CI's time").
+  settle starts only once about 23 other runs have ended, and its loop at ss
+  runs 720 ns. In that run pfdcp hit its 30-minute time-out at every corner.
+  Since then each command bench sets its own scheduling priority, settle's
+  and pfdcp's first, and pfdcp's and agree's time-outs are 45 and 60
+  minutes; no whole run has been made of that.
 
 ## Using it
 
