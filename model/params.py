@@ -525,7 +525,7 @@ def band_points(data, bands, starts, tstop, vdd, label):
         if abs(moved) > DRIFT_LIMIT:
             raise ParamsError(f"{label}, band {band}: frequency still moving, {moved * 100:+.3f} % "
                               f"within its window")
-        frequency = (times.size - 1) / (times[-1] - times[0])
+        frequency = measure.edge_rate(times)
         osc.check_steps(frequency, TMAX, f"{label}, band {band}")
         cycle = (t >= times[0]) & (t <= times[-1])
         # Current into the ring, read across the meter

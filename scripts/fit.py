@@ -57,7 +57,7 @@ def ring_point(corner, band, vreg):
     edges = edges[edges >= T_STOP - T_MEASURE]
     if edges.size < 3:
         raise spice.SpiceError(f"the ring gave {edges.size} edges at vreg {vreg} V")
-    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    frequency = measure.edge_rate(edges)
     current = measure.average_power(t, data["i(vreg)"], 1.0, edges[0], edges[-1])
     ring = measure.crossings(t, data["v(ckp)"] - data["v(ckn)"], 0.0, "rise")
     delay = measure.edge_delay(ring, edges, 0.5 / frequency)
@@ -77,20 +77,23 @@ def fit_ring(corner, band, v0, span=0.03):
             "beh_fit_i0": i0, "beh_fit_i1": i1, "beh_fit_ck_delay": points[1][2]}
 
 
-def _divider_lines(n, release):
+def _divider_release(n, frequency):
+    """Supply, ratio and rstb lines of a divider run, its release time and its end."""
+    period = 1 / frequency
+    release = 20.25 * period
     controls = [f"Vn{index} n{index} 0 {{vdd}}" if n >> index & 1 else f"Vn{index} n{index} 0 0"
                 for index in range(5)]
-    return ["Vsupply vdd 0 pwl(0 0 100p {vdd})", *controls,
-            f"Vrstb rstb 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})",
-            "Cfb fb 0 1f"]
+    lines = ["Vsupply vdd 0 pwl(0 0 100p {vdd})", *controls,
+             f"Vrstb rstb 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})",
+             "Cfb fb 0 1f"]
+    return lines, release, release + 3 * n * period
 
 
 def divider_run(corner, name, n, frequency):
     """Clock and feedback edges of the transistor divider after its release."""
     period = 1 / frequency
-    release = 20.25 * period
-    tstop = release + 3 * n * period
-    lines = _divider_lines(n, release) + [
+    lines, release, tstop = _divider_release(n, frequency)
+    lines += [
         f"Vck cksrc 0 pulse(0 {{vdd}} 0 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
         "Rck cksrc ck 200",
         # About the divider's own clock load, which the behavioural one lacks
@@ -105,18 +108,16 @@ def divider_run(corner, name, n, frequency):
 
 def model_divider_run(corner, name, n, frequency, params):
     """The same release of divn_fit, its clock a phase ramp that crosses each integer at a clock edge."""
-    period = 1 / frequency
-    release = 20.25 * period
-    tstop = release + 3 * n * period
+    release_lines, release, tstop = _divider_release(n, frequency)
     values = {**params, "beh_fit_f0": frequency}
     lines = [f".include {loopdeck.ROOT / 'benches' / 'behavioural.sp'}"]
     lines += [f".param {key}={value:.12g}" for key, value in values.items()]
-    lines += _divider_lines(n, release) + [
+    lines += release_lines + [
         f"Vck ck 0 pwl(0 0 {tstop:.9e} {tstop * frequency:.9e})",
         "xdiv ck n0 n1 n2 n3 n4 rstb fb vdd 0 divn_fit"]
     data = _run(corner, name, lines, tstop, 2e-12, ["v(fb)"], grid=0.25e-12)
     fb = measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2, "rise")
-    ck = np.arange(1, int(tstop * frequency) + 1) * period
+    ck = np.arange(1, int(tstop * frequency) + 1) / frequency
     return measure.divider_timing(ck, fb, release, n)
 
 
