@@ -401,26 +401,32 @@ def main():
     if fitted:
         ring = params["ring"][str(band)]
         vreg = float(np.interp(vi, ring["vi"], ring["vreg"]))
-        run.params.update(fit.fit_ring(run, band, vreg))
-        log(f"fitted the ring about vreg {vreg:.4f} V")
-        run.params.update(fit.fit_divider(run, N, N * F_REF))
+        run.params.update(fit.fit_loop(run, band, vreg, N, N * F_REF))
+        log(f"fitted the ring about vreg {vreg:.4f} V, and the divider")
         run.behavioural = dict(fit.MODELS)
         log("fitted " + ", ".join(f"{key} {value:.4g}" for key, value in run.params.items()))
 
-    # Start in lock: the static offset, then vi at which the loop runs at N * f_ref
-    offset = 0.0 if "pfd" in run.behavioural else inlock.static_offset(run, code, vi)
-    log(f"static offset {offset * 1e12:+.2f} ps")
+    # Start in lock: the static offset, and beside it the vi at which the
+    # loop runs at N * f_ref, which does not depend on the offset
     target = N * F_REF
-    for attempt in range(ALIGNS):
-        first, frequency, delay = align(run, band, code, vi)
-        miss = frequency / target - 1
-        log(f"vi {vi:.5f} V runs {miss * 100:+.4f} % from {target / 1e9:.3f} GHz; first feedback edge "
-            f"at {first * 1e9:.4f} ns; the reference reaches the detector {delay * 1e12:.2f} ps after its source")
-        if abs(miss) <= REALIGN:
-            break
-        vi -= (frequency - target) / (kv * params["g_i"])
-    else:
+
+    def aligned(vi):
+        for attempt in range(ALIGNS):
+            first, frequency, delay = align(run, band, code, vi)
+            miss = frequency / target - 1
+            log(f"vi {vi:.5f} V runs {miss * 100:+.4f} % from {target / 1e9:.3f} GHz; first feedback edge "
+                f"at {first * 1e9:.4f} ns; the reference reaches the detector {delay * 1e12:.2f} ps after its "
+                f"source")
+            if abs(miss) <= REALIGN:
+                return vi, first, miss, delay
+            vi -= (frequency - target) / (kv * params["g_i"])
         raise AgreeError(f"the loop still runs {miss * 100:+.3f} % off after {ALIGNS} alignments")
+
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        alignment = pool.submit(aligned, vi)
+        offset = 0.0 if "pfd" in run.behavioural else inlock.static_offset(run, code, vi)
+        log(f"static offset {offset * 1e12:+.2f} ps")
+        vi, first, miss, delay = alignment.result()
 
     # Both steps side by side
     looped = time.monotonic()

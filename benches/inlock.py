@@ -61,7 +61,8 @@ def static_offset(corner, code, vi_lock):
         at = np.interp([first + 1.5 * T_REF, first + 4.5 * T_REF], data["time"], data["v(xpll.vi)"])
         return (at[1] - at[0]) / 3
 
-    with concurrent.futures.ThreadPoolExecutor(calibrate.JOBS) as pool:
+    # The three runs side by side, because they stand in the bench's longest chain
+    with concurrent.futures.ThreadPoolExecutor(len(offsets)) as pool:
         slopes = list(pool.map(slope, offsets))
     for offset, value in zip(offsets, slopes):
         log(f"offset {offset * 1e12:+.0f} ps moves vi by {value * 1e6:+.2f} uV a cycle")
@@ -84,16 +85,19 @@ def main():
     band, seen, code, kv, low, high = calibrate.sequence(corner, log=log)
     vi_lock = lock_voltage(corner, band, (low, seen[band], high), N / T_REF)
     log(f"vi in lock {vi_lock:.4f} V")
-    offset = 0.0 if "pfd" in behavioural else static_offset(corner, code, vi_lock)
-    log(f"static offset {offset * 1e12:+.2f} ps")
 
-    # Find where the feedback edges fall with the detector held
+    # Find where the feedback edges fall with the detector held. This run
+    # does not depend on the static offset, so the two run side by side.
     probes = ["v(fb)", "v(xpll.ck)"]
     tstop = RSTB_RELEASE + 3 * T_REF
     common = dict(psel=1, preset=False, rstb_release=RSTB_RELEASE)
     start = {"xpll.vi": vi_lock, "xpll.vx": vi_lock}
-    data = corner.simulate("align", loopdeck.sources(N, band, code, release=None, **common),
-                           tstop, TMAX, probes, ic=start)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        aligned = pool.submit(corner.simulate, "align", loopdeck.sources(N, band, code, release=None, **common),
+                              tstop, TMAX, probes, ic=start)
+        offset = 0.0 if "pfd" in behavioural else static_offset(corner, code, vi_lock)
+        log(f"static offset {offset * 1e12:+.2f} ps")
+        data = aligned.result()
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > RSTB_RELEASE]
     if fb.size < 2:

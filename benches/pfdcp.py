@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
+import slots  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
@@ -252,7 +253,7 @@ def run(text, folder, name, expect=()):
     for item in expect:
         (folder / item).unlink(missing_ok=True)
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as stream:
+    with slots.slot(path), open(log_path, "w") as stream:
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                                     stderr=subprocess.STDOUT, timeout=1200)
@@ -412,12 +413,14 @@ def static_error(name, header, netlist, run_root, guess=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (at most 2)")
+    # Four runs at once end the 22 runs within a quarter of the whole sign-off,
+    # which frees its slot for the loop benches that wait behind it
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once (at most 4)")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, while designing")
     args = parser.parse_args()
     spice.lower_priority("pfdcp")
-    if not 1 <= args.jobs <= 2:
-        parser.error("--jobs must be 1 or 2")
+    if not 1 <= args.jobs <= 4:
+        parser.error("--jobs must be 1 to 4")
     if not 1 <= args.seeds <= len(SEEDS):
         parser.error(f"--seeds must be 1 to {len(SEEDS)}")
 

@@ -145,8 +145,7 @@ def main():
     # Fit the ring and divider, because the whole loop on transistors takes
     # longer than 30 minutes a corner (Simulator speed, Consequences)
     if not args.transistors and not behavioural:
-        run.params.update(fit.fit_ring(run, band, run.vreg[band, 1]))
-        run.params.update(fit.fit_divider(run, N, N * F_REF))
+        run.params.update(fit.fit_loop(run, band, run.vreg[band, 1], N, N * F_REF))
         run.behavioural = dict(fit.MODELS)
         log("fitted " + ", ".join(f"{key} {value:.4g}" for key, value in run.params.items()))
         latency = fit.divider_latency(run.params)

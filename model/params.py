@@ -27,8 +27,11 @@ VI_ENDS = (0.30, 0.55)
 # Lowest vpre_lo and vpre_hi seen at any corner, less a margin, for the dwells
 PRESET_FLOOR = (0.38, 0.43)
 
-# ngspice runs at once: the five tuning runs are the longest chain
-WORKERS = 4
+# ngspice runs at once. The tuning runs at vpre_mid and then at the ends of vi
+# are the longest chain, so each runs its bands in two halves side by side.
+# A fault of the pump DAC reruns this bench at every corner, two at a time,
+# after the whole sign-off, where the chain sets the run's end.
+WORKERS = 8
 
 # Tuning transients: maximum step, wait after each band change, cycles counted
 TMAX = osc.TMAX
@@ -512,6 +515,37 @@ wrdata waves.dat {' '.join(probes)}
     return band_points(data, bands, starts, tstop, setup.vdd, label)
 
 
+def halves(bands):
+    """The bands, in code order, as two runs; the first is the longer by one at most."""
+    bands = list(bands)
+    if not bands:
+        raise ParamsError("a tuning run needs one band or more")
+    cut = (len(bands) + 1) // 2
+    return [part for part in (bands[:cut], bands[cut:]) if part]
+
+
+def tuning_jobs(pool, setup, label, vi, vi_volts, bands):
+    """Tuning runs of one vi, its bands in halves side by side: a list of futures.
+
+    Each half starts from its own operating point and waits LEAD before its
+    first band, as a whole run does.
+    """
+    parts = halves(bands)
+    names = [label] if len(parts) == 1 else [f"{label}_{part[0]}to{part[-1]}" for part in parts]
+    return [pool.submit(tuning_run, setup, name, vi, vi_volts, part) for name, part in zip(names, parts)]
+
+
+def tuning_result(futures):
+    """The band points of one vi from its runs' futures."""
+    points = {}
+    for future in futures:
+        found = future.result()
+        if set(found) & set(points):
+            raise ParamsError(f"bands {sorted(set(found) & set(points))} were measured twice at one vi")
+        points.update(found)
+    return points
+
+
 def band_points(data, bands, starts, tstop, vdd, label):
     t = data["time"]
     ends = list(starts[1:]) + [tstop]
@@ -754,9 +788,9 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
         # so the runs at the presets start before the presets are known.
         log("tuning of every band at the presets, pumps, divider and mismatch seeds")
         presets = (("lo", "vpre_lo", PRESET_FLOOR[0]), ("hi", "vpre_hi", PRESET_FLOOR[1]))
-        jobs = {"mid": pool.submit(tuning_run, setup, "mid", "vpre_mid", 0.45, every)}
+        jobs = {"mid": tuning_jobs(pool, setup, "mid", "vpre_mid", 0.45, every)}
         if n_range is None:
-            jobs.update({label: pool.submit(tuning_run, setup, label, vi, volts, every)
+            jobs.update({label: tuning_jobs(pool, setup, label, vi, volts, every)
                          for label, vi, volts in presets})
         nominal_jobs = [pool.submit(pump_sweep, setup, setup.netlist, "nominal", direction, (PUMP_CODE,))
                         for direction in ("up", "dn")]
@@ -769,20 +803,20 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
 
         # Bands that calibration visits, at the ends of vi too. These runs are
         # queued ahead of the seeds, because they end the longest chain.
-        mid = jobs["mid"].result()
+        mid = tuning_result(jobs["mid"])
         log("vpre_mid: " + ", ".join(f"{band}:{point['freq_hz'] / 1e9:.3f}" for band, point in mid.items())
             + " GHz")
         mid_hz = {band: point["freq_hz"] for band, point in mid.items()}
         found = search_bands(mid_hz, n_range or loop.N_RANGE)
         log(f"bands that band search finds, and their neighbours, run at {VI_ENDS[0]} and {VI_ENDS[1]} V too: "
             f"{found}")
-        jobs.update({label: pool.submit(tuning_run, setup, label, volts, volts, found)
+        jobs.update({label: tuning_jobs(pool, setup, label, volts, volts, found)
                      for label, volts in (("vi300", VI_ENDS[0]), ("vi550", VI_ENDS[1]))})
         if n_range is not None:
             counted = sorted(set(found) | search_visits(mid_hz, n_range)[1])
             log(f"bands that calibration counts at N = {', '.join(map(str, n_range))}, and their neighbours, "
                 f"run at the presets: {counted}")
-            jobs.update({label: pool.submit(tuning_run, setup, label, vi, volts, counted)
+            jobs.update({label: tuning_jobs(pool, setup, label, vi, volts, counted)
                          for label, vi, volts in presets})
         seed_jobs = [pool.submit(seed_figures, setup, seed, states) for seed in seeds]
 
@@ -805,8 +839,8 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
             log(f"{len(seeds)} seeds: " + ", ".join(f"{key} {min(value):.4g} to {max(value):.4g}"
                                                    for key, value in spread.items()))
         runs = {}
-        for label, job in jobs.items():
-            runs[label] = job.result()
+        for label, parts in jobs.items():
+            runs[label] = tuning_result(parts)
             log(f"tuning at {label} done")
 
     # Tuning table by band, in rising vi

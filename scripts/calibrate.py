@@ -201,19 +201,35 @@ def sequence(corner, log=print):
 
 
 def band_search(corner, target=N * F_REF, log=print):
-    """Binary search of the band at vpre_mid, then the nearer neighbour."""
-    band = 0
+    """Binary search of the band at vpre_mid, then the nearer neighbour.
+
+    The search takes two bits a round: each round runs side by side every
+    band that its two steps can count, three runs where the sequencer counts
+    two, so that the whole search takes two rounds and the neighbours a third
+    at most. The band found is the sequencer's, because each step reads the
+    same frequencies.
+    """
     seen = {}
-    for bit in (3, 2, 1, 0):
-        trial = band | 1 << bit
-        seen[trial] = corner.frequency(trial, 1)
-        log(f"band {trial:2d} at vpre_mid runs at {seen[trial] / 1e9:.4f} GHz")
-        if seen[trial] <= target:
-            band = trial
-    for neighbour in (band, band + 1):
-        if 0 <= neighbour <= 15 and neighbour not in seen:
-            seen[neighbour] = corner.frequency(neighbour, 1)
-            log(f"band {neighbour:2d} at vpre_mid runs at {seen[neighbour] / 1e9:.4f} GHz")
+
+    def count(bands):
+        missing = [band for band in dict.fromkeys(bands) if 0 <= band <= 15 and band not in seen]
+        if not missing:
+            return
+        with concurrent.futures.ThreadPoolExecutor(len(missing)) as pool:
+            found = list(pool.map(lambda band: corner.frequency(band, 1), missing))
+        for band, frequency in zip(missing, found):
+            seen[band] = frequency
+            log(f"band {band:2d} at vpre_mid runs at {frequency / 1e9:.4f} GHz")
+
+    band = 0
+    for bit in (3, 1):
+        high, low = 1 << bit, 1 << (bit - 1)
+        count([band | high, band | high | low, band | low])
+        if seen[band | high] <= target:
+            band |= high
+        if seen[band | low] <= target:
+            band |= low
+    count([band, band + 1])
     return min(seen, key=lambda key: abs(seen[key] - target)), seen
 
 

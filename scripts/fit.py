@@ -67,7 +67,7 @@ def ring_point(corner, band, vreg):
 def fit_ring(corner, band, v0, span=0.03):
     """ring_fit and r2c_fit parameters: quadratic frequency and linear current about v0, and the converter's delay."""
     volts = np.array([v0 - span, v0, v0 + span])
-    with concurrent.futures.ThreadPoolExecutor(calibrate.JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(len(volts)) as pool:
         points = list(pool.map(lambda value: ring_point(corner, band, value), volts))
     frequency = np.array([point[0] for point in points])
     current = np.array([point[1] for point in points])
@@ -140,6 +140,18 @@ def fit_divider(corner, n, frequency):
         raise spice.SpiceError(f"the fitted divider's delay is {check.delay * 1e12:.2f} ps, "
                                f"the transistor divider's {timing.delay * 1e12:.2f} ps")
     return params
+
+
+def fit_loop(corner, band, v0, n, frequency):
+    """Parameters of the fitted ring, converter and divider, their runs side by side.
+
+    The two fits are independent, and they stand in a loop bench's longest
+    chain.
+    """
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        ring = pool.submit(fit_ring, corner, band, v0)
+        divider = pool.submit(fit_divider, corner, n, frequency)
+        return {**ring.result(), **divider.result()}
 
 
 def divider_latency(params):

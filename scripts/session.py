@@ -6,6 +6,7 @@ import subprocess
 import threading
 import time
 
+import slots
 import spice
 
 
@@ -23,6 +24,9 @@ class Session:
         self.path = self.folder / f"{name}.sp"
         self.path.write_text(deck)
         self.log_path = self.folder / f"{name}.log"
+        # The process holds a core of its own from its start to its close
+        self.slot = slots.slot(self.path)
+        self.slot.__enter__()
         self.deadline = time.monotonic() + timeout
         self.timeout = timeout
         self.count = 0
@@ -30,9 +34,14 @@ class Session:
         self.log = open(self.log_path, "w")
 
         # Line-buffer ngspice's output, because a pipe would hold it in blocks
-        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", self.path.name],
-                                        cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", self.path.name],
+                                            cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError:
+            self.log.close()
+            self._release()
+            raise
         self.reader = threading.Thread(target=self._read, daemon=True)
         self.reader.start()
 
@@ -90,6 +99,12 @@ class Session:
                 self.process.wait()
         self.reader.join(timeout=10)
         self.log.close()
+        self._release()
+
+    def _release(self):
+        if self.slot is not None:
+            self.slot.__exit__(None, None, None)
+            self.slot = None
 
     def __enter__(self):
         return self

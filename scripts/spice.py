@@ -6,6 +6,8 @@ import re
 import subprocess
 import tomllib
 
+import slots
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "asap7" / "models"
@@ -18,21 +20,37 @@ osdi {osdi}
 """
 
 # Scheduling priority of each bench's process and its ngspice runs under a
-# whole sign-off run. The settle bench's closed loop is the run's longest
-# chain, and the faults start only after it, so it keeps the default
-# priority and a core of its own. pfdcp keeps it too, because it must end
-# within its time-out while the osc, model and inlock runs share the cores.
-# agree, which starts beside settle, comes next, and every other command
-# bench runs below them. No figure depends on it.
-NICENESS = {"settle": 0, "pfdcp": 0, "agree": 3}
+# whole sign-off run, which is bound by the machine's cores throughout and
+# runs at most 8 bench runs at a time, in the order of the limits' rows.
+# The loop benches (settle, then agree) come late in that order and end the
+# run with their long single chains, so they wait for 21 and 23 earlier
+# runs to end. The earlier runs that end soonest for their work (osc, pfdcp
+# and signoff's own decks) keep the default priority, so that the slots
+# turn over; the long model and inlock runs, which hold six slots for most
+# of the run, run 4 below it, and the short logic bench 8 below. No figure
+# depends on it.
+NICENESS = {"settle": 0, "agree": 0, "osc": 0, "pfdcp": 0, "model": 4, "inlock": 4}
 BACKGROUND = 8
 
 
+# Order in which the benches' ngspice runs take a free slot (scripts/slots.py),
+# 0 first: the loop benches, whose single chains end a whole run, then inlock
+# and osc, whose chains stand early in the order of the limits' rows, then the
+# benches of many runs side by side.
+SLOT_PRIORITY = {"settle": 0, "agree": 0, "inlock": 1, "osc": 1, "pfdcp": 2, "model": 2}
+SLOT_BACKGROUND = 3
+
+
 def lower_priority(bench):
-    """Lower this process's priority, and so its ngspice runs', to the bench's own."""
+    """Lower this process's priority, and so its ngspice runs', to the bench's own.
+
+    Sets the order of its runs in the ngspice slots too. Returns the
+    niceness step.
+    """
     step = NICENESS.get(bench, BACKGROUND)
     if step:
         os.nice(step)
+    slots.set_priority(SLOT_PRIORITY.get(bench, SLOT_BACKGROUND))
     return step
 
 
@@ -117,7 +135,7 @@ def run(deck, folder, name="run", timeout=3600, expect=(), recovered=False):
         if target.exists():
             target.unlink()
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as stream:
+    with slots.slot(path), open(log_path, "w") as stream:
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                                     stderr=subprocess.STDOUT, timeout=timeout)

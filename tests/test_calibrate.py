@@ -72,3 +72,22 @@ def test_gain_code_clamps_to_the_code_range():
 def test_gain_code_refuses_a_falling_gain():
     with pytest.raises(spice.SpiceError, match="not positive"):
         calibrate.gain_code(Oscillator(kv=-20e9), 10, log=quiet)
+
+
+def sequential_search(oscillator, target):
+    """The sequencer's band search, one count at a time."""
+    band = 0
+    for bit in (3, 2, 1, 0):
+        if oscillator.frequency(band | 1 << bit, 1) <= target:
+            band |= 1 << bit
+    near = [key for key in (band, band + 1) if key <= 15]
+    return min(near, key=lambda key: abs(oscillator.frequency(key, 1) - target))
+
+
+@pytest.mark.parametrize("f0", [0.9e9, 1.6e9, 2.0e9, 2.37e9, 3.1e9, 4.0e9, 4.3e9])
+def test_band_search_ends_where_the_sequencer_does(f0):
+    oscillator = Oscillator(f0=f0)
+    band, seen = calibrate.band_search(oscillator, 4.0e9, log=quiet)
+    assert band == sequential_search(Oscillator(f0=f0), 4.0e9)
+    # Two rounds of three runs and the neighbours: at most seven runs, each band once
+    assert len(oscillator.asked) == len(set(oscillator.asked)) <= 7

@@ -260,3 +260,35 @@ def test_check_takes_no_seeds_only_when_told():
     with pytest.raises(params.ParamsError):
         params.check(values)
     assert params.check(values, with_seeds=False)["seeds"] == []
+
+
+@pytest.mark.parametrize("bands, parts", [
+    (range(16), [list(range(8)), list(range(8, 16))]),
+    ([3, 4, 5, 7, 9], [[3, 4, 5], [7, 9]]),
+    ([6], [[6]]),
+])
+def test_halves_keep_every_band_once_in_code_order(bands, parts):
+    assert params.halves(bands) == parts
+
+
+def test_halves_refuse_no_bands():
+    with pytest.raises(params.ParamsError):
+        params.halves([])
+
+
+class _Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def test_tuning_result_joins_the_halves():
+    joined = params.tuning_result([_Done({0: "a", 1: "b"}), _Done({2: "c"})])
+    assert joined == {0: "a", 1: "b", 2: "c"}
+
+
+def test_tuning_result_refuses_a_band_measured_twice():
+    with pytest.raises(params.ParamsError):
+        params.tuning_result([_Done({0: "a", 1: "b"}), _Done({1: "c"})])
