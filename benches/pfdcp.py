@@ -253,7 +253,7 @@ def run(text, folder, name, expect=()):
     for item in expect:
         (folder / item).unlink(missing_ok=True)
     log_path = folder / f"{name}.log"
-    with slots.slot(path), open(log_path, "w") as stream:
+    with slots.slot(path, priority=spice.slot_priority(text)), open(log_path, "w") as stream:
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                                     stderr=subprocess.STDOUT, timeout=1200)

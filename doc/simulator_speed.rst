@@ -125,3 +125,19 @@ feedback edge, and the phase-domain deck stalled at 10 and 20 ps at the first
 reference edges after release, where the detector starts to switch. Both
 decks therefore keep 5 ps.
 
+
+Runs side by side
+-----------------
+
+The host's eight cores do not give eight times the work of one. The pfdcp
+bench's deck for seed 1001 at tt (28.7 ns, 3 ps step, transistors) was run by
+hand as copies side by side on an otherwise idle host: one copy took 78 and
+81 CPU seconds (two runs); seven copies beside a settle loop, eight busy
+cores in all, 107 CPU seconds each; fourteen copies, 111 CPU seconds each and
+199 seconds for all fourteen. Eight busy cores thus give about 5.5 times the
+work of one, and more runs than cores cost little more than eight. The same
+deck had taken 47 to 53 CPU seconds in a pfdcp run at tt two hours earlier on
+the same host, with some fifteen other ngspice runs beside it, so the host's
+own speed moved by half as much again within the session; every CPU figure
+on this page and under design failure "Sign-off run over CI's time" carries
+that spread.

@@ -34,11 +34,21 @@ BACKGROUND = 8
 
 
 # Order in which the benches' ngspice runs take a free slot (scripts/slots.py),
-# 0 first: the loop benches, whose single chains end a whole run, then inlock
-# and osc, whose chains stand early in the order of the limits' rows, then the
-# benches of many runs side by side.
-SLOT_PRIORITY = {"settle": 0, "agree": 0, "inlock": 1, "osc": 1, "pfdcp": 2, "model": 2}
+# 0 first: settle, whose loop at ss is the longest single run and ends a whole
+# run, then the benches with chains of runs, then pfdcp's runs side by side.
+SLOT_PRIORITY = {"settle": 0, "agree": 1, "inlock": 1, "osc": 1, "model": 1, "pfdcp": 2}
 SLOT_BACKGROUND = 3
+
+# A run without a transient (an operating point, a DC sweep, .ac or .noise)
+# ends within seconds, so it goes first whatever its bench. Behind the long
+# transients, the model bench's 40 mismatch operating points at ss waited
+# 21 minutes for slots and the bench hit its time-out (whole run of d3df782).
+TRANSIENT = re.compile(r"^\s*\.?tran\s", re.IGNORECASE | re.MULTILINE)
+
+
+def slot_priority(deck):
+    """Slot priority of one deck: 0 without a transient, else the bench's (None)."""
+    return None if TRANSIENT.search(deck) else 0
 
 
 def lower_priority(bench):
@@ -135,7 +145,7 @@ def run(deck, folder, name="run", timeout=3600, expect=(), recovered=False):
         if target.exists():
             target.unlink()
     log_path = folder / f"{name}.log"
-    with slots.slot(path), open(log_path, "w") as stream:
+    with slots.slot(path, priority=slot_priority(deck)), open(log_path, "w") as stream:
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                                     stderr=subprocess.STDOUT, timeout=timeout)

@@ -3,6 +3,8 @@
 import pathlib
 import sys
 
+import pytest
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import spice  # noqa: E402
 
@@ -65,7 +67,19 @@ def test_lower_priority_orders_the_slots(monkeypatch):
     monkeypatch.setattr(spice.os, "nice", lambda step: None)
     taken = []
     monkeypatch.setattr(spice.slots, "set_priority", taken.append)
-    for bench in ("settle", "inlock", "model", "logic"):
+    for bench in ("settle", "inlock", "pfdcp", "logic"):
         spice.lower_priority(bench)
     assert taken == [0, 1, 2, spice.SLOT_BACKGROUND]
     assert taken == sorted(taken)
+
+
+@pytest.mark.parametrize("deck, priority", [
+    ("t\n.tran 1p 1n\n.end\n", None),
+    ("t\n.control\n  tran 2p 3n 0 2p uic\n.endc\n", None),
+    ("t\n.TRAN 1p 1n\n", None),
+    ("t\n.control\nop\nprint all\n.endc\n", 0),
+    ("t\n.dc vcode 1 31 1\n", 0),
+    ("t\n* a transient would follow\n.ac dec 10 1 1g\n", 0),
+])
+def test_runs_without_a_transient_go_first(deck, priority):
+    assert spice.slot_priority(deck) == priority
