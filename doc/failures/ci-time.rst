@@ -48,3 +48,78 @@ command bench therefore sets its own scheduling priority
 below it and every other command bench 8 below it, so that settle's loop
 keeps a core and pfdcp ends in time. The deck benches that signoff runs
 itself keep the default too. pfdcp's time-out is 45 minutes and agree's 60.
+
+Second attempt: slots for ngspice runs
+--------------------------------------
+CI's own run of aa9fe84, with the priorities above, took 6440 s (107
+minutes). A whole run of the same commit on this project's host, with every
+ngspice process's CPU time sampled every 10 s and stopped at 21 minutes,
+showed the cores busy throughout (7.2 of 8 on average) and only the nine osc
+runs ended by then. The last of them (ff, 125 C) took 15 minutes and held its
+bench slot while it ran 8 below the default beside pfdcp at the default, so
+that pfdcp at ss waited for that slot. The model's tuning runs at ff took
+300 CPU seconds each, twice those at tt.
+
+Each command bench at tt on aa9fe84, all side by side (``signoff sim``, CPU
+seconds of their ngspice runs): agree 1518, inlock 1272, pfdcp 1253, model
+1035, settle 929, osc 881 for its three temperatures, and logic 115 of its
+own. Three corners of that, ss dearer than tt, and the model bench three times
+more for the pump DAC fault, come to about 27,000 CPU seconds: some 56
+minutes of all eight cores at once before any wait for a chain, at the host's
+speed of that hour. Eight runs side by side give about 5.5 times the work of
+one, and more runs than cores cost little more (Simulator speed, Runs side by
+side).
+
+Changes (commits d3df782 and 3cc7b84):
+
+* Every ngspice run of the benches waits for one of eight slots shared by the
+  whole machine, fault copies included (``scripts/slots.py``): settle first,
+  then agree, inlock, osc and model, then pfdcp, with one step up for each
+  minute of waiting, and every run without a transient ahead of them all.
+  settle's loop then keeps a core of its own from its start.
+* osc and pfdcp keep the default scheduling priority, model and inlock run 4
+  below it; pfdcp runs four seeds at once, the model eight runs, with each
+  tuning run's bands in two halves side by side.
+* Band search counts two bits a round (three runs side by side where the
+  sequencer counts two), in settle and inlock.
+* Runs that do not depend on each other run side by side: inlock's alignment
+  beside its static offsets, agree's alignments beside its static offsets, the
+  three static-offset runs, and the ring and divider fits of settle and agree.
+
+The single benches at tt on d3df782 (``signoff sim``, one corner each) gave the
+figures of aa9fe84: settle 27.059 ps after 560 ns, inlock count error 0,
+corrections 0.2264 and 0.1776 mV, pfdcp 22.04 ps, agree 4.02 and 8.35 %
+(4.03 and 8.33 before), model bandwidth 6.557 to 9.796 MHz, margin 55.81 deg
+(6.559, 9.790 and 55.82 before).
+
+A whole run of d3df782 on this host ran its spec checks in 5256 s and ended
+with the model bench at ss stopped by its 40-minute time-out: its tuning runs
+had ended at 25.6 minutes, and its 40 mismatch operating points, each a few
+seconds, then waited 21 minutes for slots behind the long transients of
+inlock, pfdcp and agree, so its noise runs had not ended. The host ran at
+about half its earlier speed in that hour: the osc runs took 535 to 600 CPU
+seconds a temperature against 285 to 334 in the run of aa9fe84 an hour before.
+In that run settle's loops kept their cores (1033, 1225 and 1131 s for the
+loops at tt, ss and ff) and the pump DAC fault ran the model bench at tt and
+ss in 9 minutes side by side. Runs without a transient now go first, and the
+model bench's time-out is 60 minutes (3cc7b84).
+
+The whole run of 3cc7b84 (``.ci/run`` on a clean clone with an empty HOME,
+no other work on the host) took 82 minutes: the spec checks 4330 s, ending
+SIGNOFF OPEN with every row met or pending, and the faults 582 s (3 of 3
+caught). The host ran at about its speed of the aa9fe84 run (osc 303 to 384
+CPU seconds a temperature). settle started at 38 to 40 minutes (55 to 57 in
+the run of d3df782) and its loops took 1015, 1404 and 1206 s at tt, ss and
+ff; the model bench ended in 16, 20 and 12 minutes at tt, ss and ff, and the
+pump DAC fault's three model runs within 9 minutes.
+
+What remains
+------------
+Scheduling alone cannot bring a whole run to 60 minutes, because the work
+itself fills the cores for about that long. The largest single runs are
+settle's loop at ss (720 ns, from the worst band landing; DR-22's finer
+preset of ``vi`` from the calibration counts would shorten it) and agree's two
+step runs, which ran all 60 cycles at every corner in the whole run of
+d3df782: neither response stayed within 2 % of its scale for 10 cycles (2.6 ps
+for the frequency step at tt), while the locked loop's error wandered by 3.5,
+4.3 and 7.3 ps from cycle to cycle before the step (tt, ss, ff).

@@ -30,13 +30,16 @@ cold start from the cells' own runs at each corner.
 ## Results
 
 Figures from a whole run of `signoff run signoff/puttick.toml` on commit
-e94a485 (`.ci/run` on a clean clone), on the schematic netlists, worst over
+3cc7b84 (`.ci/run` on a clean clone), on the schematic netlists, worst over
 the tt, ss and ff corners unless a corner is named. The `osc` rows also run
-at -40, 25 and 125 C at each corner. In that run the pfdcp bench was stopped
-by its 30-minute time-out at every corner, so static_phase had no figure
-there, and the figure below is from the CI run of d6bd5eb, on the same
-detector, pumps, filter and bias. The commits after e94a485 change only the
-benches' scheduling priorities and time-outs, and documents.
+at -40, 25 and 125 C at each corner. Against the run of e94a485 that this
+table held before, the model's tuning runs now run each vi's bands in two
+halves: the greatest bandwidth moved from 10.01 to 10.07 MHz at ss, the
+jitter from 4.71 to 4.72 ps, agree at ss from 6.26 and 6.93 to 6.06 and
+6.71 % and at tt from 4.03 and 8.33 to 4.02 and 8.35 %, the cold start at tt
+from 2.43 to 2.44 us and the monitor at tt from 0.035 to 0.033 %. Every other
+figure of the table is as it was, compared row by row; static_phase, which
+the run of e94a485 lacked, gives the figures of the CI run of d6bd5eb.
 
 | Row | Limit | Worst | Where | Run | Source |
 |---|---|---|---|---|---|
@@ -53,7 +56,7 @@ benches' scheduling priorities and time-outs, and documents.
 | inlock_correction_down: vi moved by an early edge | at least 0.1 mV | 0.178 mV | tt | inlock | transistors |
 | ref_spur: reference spur at 4.0 GHz | at most -35 dBc | -49.0 dBc | ff | inlock | transistors |
 | power: supply power at 4.0 GHz | at most 14 mW (stretch 8) | 1.90 mW | tt | inlock | transistors |
-| static_phase: worst of 20 mismatch seeds | at most 60 ps | 25.3 ps | ss (tt 22.0, ff 21.8), CI run of d6bd5eb | pfdcp | transistors: detector, pumps, filter, bias |
+| static_phase: worst of 20 mismatch seeds | at most 60 ps | 25.3 ps | ss (tt 22.0, ff 21.8) | pfdcp | transistors: detector, pumps, filter, bias |
 | prescaler_ratio | 8 | 8 | all | presc | transistors |
 | presc_recover: input cycles to leave the worst invalid state | at most 8 | 5 | all | presc | transistors |
 | divider_ratios: ratios 10 to 18 missed | at most 0 | 0 | all | div | transistors |
@@ -63,13 +66,13 @@ benches' scheduling priorities and time-outs, and documents.
 | pfd_inphase: wrong inphase readings | at most 0 | 0 | all | pfd | transistors |
 | pfd_reset_up / pfd_reset_down: pump gate with rst held | at most 35 mV | 0.056 mV | ss | pfd | transistors |
 | bandwidth_low: closed-loop bandwidth after calibration, least | at least 5.6 MHz | 5.99 MHz | ff (tt 6.56, ss 7.39) | model | model from the corner's block runs, worst of N = 10..18 and 20 seeds |
-| bandwidth_high: the same, greatest | at most 10.4 MHz | 10.01 MHz | ss (tt 9.79, ff 9.92) | model | same |
+| bandwidth_high: the same, greatest | at most 10.4 MHz | 10.07 MHz | ss (tt 9.80, ff 9.92) | model | same |
 | phase_margin: least | at least 50 deg | 47.6 deg, **missed** | ff (tt 55.8, ss 54.9) | model | same |
-| jitter: 10 kHz to 100 MHz at 4.0 GHz | at most 5 ps | 4.71 ps | ss | model | model, ISF and `.noise` of the corner's cells |
-| cold_start: reset release to lock, worst N | at most 3 us | 2.92 us | ff, N = 10 (tt 2.43, ss 2.62) | model | RTL under cocotb around the z-domain model with the corner's parameters |
-| monitor: monitor reading against the ring | at most 0.5 % | 0.047 % | ss (tt 0.035, ff 0.033) | model | RTL under cocotb against the corner's ring frequencies |
-| model_phase_step: model against the loop | at most 20 % | 7.97 % | ff (tt 4.03, ss 6.26) | agree | model against transistors, ring, converter and dividers fitted |
-| model_freq_step: the same, frequency step | at most 20 % | 11.4 % | ff (tt 8.33, ss 6.93) | agree | same |
+| jitter: 10 kHz to 100 MHz at 4.0 GHz | at most 5 ps | 4.72 ps | ss | model | model, ISF and `.noise` of the corner's cells |
+| cold_start: reset release to lock, worst N | at most 3 us | 2.92 us | ff, N = 10 (tt 2.44, ss 2.62) | model | RTL under cocotb around the z-domain model with the corner's parameters |
+| monitor: monitor reading against the ring | at most 0.5 % | 0.047 % | ss (tt 0.033, ff 0.033) | model | RTL under cocotb against the corner's ring frequencies |
+| model_phase_step: model against the loop | at most 20 % | 7.97 % | ff (tt 4.02, ss 6.06) | agree | model against transistors, ring, converter and dividers fitted |
+| model_freq_step: the same, frequency step | at most 20 % | 11.4 % | ff (tt 8.35, ss 6.71) | agree | same |
 | selftest_drift: monitor windows to the flag | at most 2 | 0.59 | RTL | logic | logic on Icarus and Verilator around the z-domain model, plan numbers |
 | selftest_quiet: false flags | at most 0 | 0 | RTL | logic | same |
 | false_lock: lock raised while slipping or 1 ns off | at most 0 | 0 | RTL | logic | same |
@@ -141,14 +144,14 @@ Known weaknesses:
 * The passive crossings of the deck benches (R and C at +-20 %) run only
   by hand, because `signoff sim` refuses `--at rscale` for a deck that does
   not name it (corner crossings).
-* A whole run takes longer than the 60 minutes that it should: the run of
-  e94a485 took 111 minutes on 8 cores, 91 for the spec checks and 20 for the
-  faults after them (design failure "Sign-off run over CI's time").
-  settle starts only once about 23 other runs have ended, and its loop at ss
-  runs 720 ns. In that run pfdcp hit its 30-minute time-out at every corner.
-  Since then each command bench sets its own scheduling priority, settle's
-  and pfdcp's first, and pfdcp's and agree's time-outs are 45 and 60
-  minutes; no whole run has been made of that.
+* A whole run takes longer than the 60 minutes that it should: 82 minutes on
+  3cc7b84 (72 for the spec checks, 10 for the faults), against 107 in CI's
+  run of aa9fe84, because the benches' work alone fills the 8 cores for about
+  56 minutes (design failure "Sign-off run over CI's time"). Every ngspice
+  run takes one of eight machine-wide slots by its bench's priority, settle's
+  loop first. The host's own speed moves the time too: a run of d3df782 at
+  about half that speed stopped the model bench at ss at its former 40-minute
+  time-out.
 
 ## Using it
 
