@@ -413,8 +413,8 @@ def static_error(name, header, netlist, run_root, guess=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff")
-    # Four runs at once end the 22 runs within a quarter of the whole sign-off,
-    # which frees its slot for the loop benches that wait behind it
+    # Four runs at once, so that the 22 runs end sooner and free the bench's
+    # slot for the loop benches that wait behind it in a whole sign-off
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once (at most 4)")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, while designing")
     args = parser.parse_args()

@@ -24,6 +24,7 @@ class Session:
         self.path = self.folder / f"{name}.sp"
         self.path.write_text(deck)
         self.log_path = self.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
         # The process holds a core of its own from its start to its close
         self.slot = slots.slot(self.path)
         self.slot.__enter__()
@@ -31,7 +32,6 @@ class Session:
         self.timeout = timeout
         self.count = 0
         self.lines = queue.Queue()
-        self.log = open(self.log_path, "w")
 
         # Line-buffer ngspice's output, because a pipe would hold it in blocks
         try:

@@ -8,11 +8,13 @@ import os
 import pathlib
 import time
 
-# An ngspice run that shares its core with another takes about twice the CPU
-# time for the same work (design failure "Sign-off run over CI's time"), and
-# a whole sign-off starts far more runs than the machine has cores. Every
-# ngspice run of the benches therefore waits here for a core of its own.
-# Waiting runs go by their bench's priority, the lower number first, and each
+# A whole sign-off starts far more ngspice runs than the machine has cores,
+# and the run's end is set by a few long chains (settle's loop at ss above
+# all), which then shared their cores with every other run. More runs than
+# cores cost little more CPU than eight (Simulator speed, Runs side by side);
+# what the slots give is the order. Every ngspice run of the benches waits
+# here for a core of its own, so that a chain's run keeps its core from start
+# to end. Waiting runs go by their bench's priority, the lower number first, and each
 # AGEING seconds of waiting counts as one step up, so that no run waits
 # forever. The slots live in one file for the whole machine, so that the
 # copies in which signoff plants its faults share them too.
