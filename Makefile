@@ -52,6 +52,17 @@ osc-plot: $(VENV)/ready
 crossings: $(VENV)/ready
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PY) scripts/crossings.py
 
+# Block benches that no row reads, at every corner, for the datasheet
+BLOCKS := r2c obuf bias lpf cp
+.PHONY: blocks
+blocks: $(VENV)/ready
+	for corner in $(CORNERS); do \
+	  for bench in $(BLOCKS); do \
+	    PATH=$(abspath $(VENV))/bin:$$PATH signoff sim benches/blocks.toml $$bench --corner $$corner \
+	      --out build/blocks/$$bench/$$corner || exit 1; \
+	  done; \
+	done
+
 # Logic testbenches on Icarus and Verilator, with their progress
 .PHONY: logic
 logic: $(VENV)/ready

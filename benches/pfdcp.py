@@ -413,7 +413,7 @@ def static_error(name, header, netlist, run_root, guess=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff")
-    # Four runs at once, so that the 22 runs end sooner and free the bench's
+    # Four runs at once, so that the 21 runs end sooner and free the bench's
     # slot for the loop benches that wait behind it in a whole sign-off
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once (at most 4)")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, while designing")
@@ -450,9 +450,9 @@ def main():
         log(f"FAILED nominal operating point: {error}")
         return 1
 
-    # Nominal, the case with rst held, and every seed, two runs at a time
-    jobs = {"nominal": (static_error, "nominal", header, nominal, run_root),
-            "rst": (run_case, "rst_held", header, netlist, run_root, RST_OFFSETS, True, VI, guess)}
+    # The case with rst held, and every seed. No row reads a run without
+    # mismatch, so none is made.
+    jobs = {"rst": (run_case, "rst_held", header, netlist, run_root, RST_OFFSETS, True, VI, guess)}
     jobs.update({seed: (static_error, f"seed_{seed}", header, with_mismatch(netlist, seed), run_root, guess)
                  for seed in seeds})
     results, failures = {}, []
@@ -480,10 +480,8 @@ def main():
     print(f"seeds = {len(seeds)}")
     print(f"spe_worst_ps = {abs(spe) * 1e12:.2f}")
     print(f"spe_worst_signed_ps = {spe * 1e12:.2f}")
-    print(f"spe_nominal_ps = {results['nominal'][0] * 1e12:.2f}")
     print(f"spe_mean_ps = {np.mean(zeros) * 1e12:.2f}")
     print(f"spe_sigma_ps = {np.std(zeros, ddof=1) * 1e12:.2f}" if len(seeds) > 1 else "spe_sigma_ps = 0")
-    print(f"gain_nominal_ua = {results['nominal'][1] * 1e6:.3f}")
     print(f"gain_min_ua = {np.min(slopes) * 1e6:.3f}")
     print(f"gain_max_ua = {np.max(slopes) * 1e6:.3f}")
     print(f"rst_charge_int_ac = {np.max(np.abs(rst['vi'])) * 1e18:.3f}")

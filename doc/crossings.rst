@@ -98,8 +98,12 @@ Running
 Run ``make crossings``. It calls ``scripts/crossings.py``, which runs, for
 each bench and condition::
 
-    signoff sim signoff/puttick.toml BENCH --corner C --at NAME=VALUE ... \
+    signoff sim benches/blocks.toml BENCH --corner C --at NAME=VALUE ... \
         --out build/crossings/BENCH/CONDITION/signoff
+
+``benches/blocks.toml`` includes the sign-off configuration and adds the
+block benches of r2c, obuf, bias, lpf and cp, which no row reads and which
+the sign-off run therefore leaves out.
 
 The osc bench runs first and alone, because it starts three ngspice runs of
 its own. The other benches then run two at a time, each bench's four

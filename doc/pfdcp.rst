@@ -68,8 +68,9 @@ Every device of ``bias``, ``pfd``, ``cp_prop``, ``cp_int`` and ``lpf`` gets a
 threshold offset ``delvtrand`` drawn from N(0, 20 mV/sqrt(nfin)). Each device
 has its own generator, seeded by the sample's seed and the cell and device
 name, so that a device added to one cell moves no other device's offset. The
-seeds are 1001 to 1020, fixed in ``benches/pfdcp.py``. The nominal run has no
-offsets.
+seeds are 1001 to 1020, fixed in ``benches/pfdcp.py``. The bench makes no run
+without offsets, because no row reads one. Its operating point alone serves,
+as the starting guess of a seed that finds none from rest.
 
 Figures
 -------
@@ -81,17 +82,19 @@ Figures
    ===================== ===============================================================
    spe_worst_ps          Largest magnitude of the static phase error over the 20 seeds
    spe_worst_signed_ps   The same with its sign (negative: feedback edge early)
-   spe_nominal_ps        Static phase error without mismatch
    spe_mean_ps           Mean over the seeds
    spe_sigma_ps          Sample standard deviation over the seeds
-   gain_*_ua             Charge per cycle per unit of offset at the zero (nominal,
-                         smallest and largest over the seeds)
+   gain_*_ua             Charge per cycle per unit of offset at the zero (smallest
+                         and largest over the seeds)
    rst_charge_int_ac     Largest charge per cycle into ``vi`` with ``rst`` held
    rst_charge_prop_ac    Largest charge per cycle into ``vp`` with ``rst`` held
    ===================== ===============================================================
 
 Results
 -------
+
+The table below was taken before the run without mismatch was dropped from
+the bench, so its ``spe_nominal_ps`` column comes from that earlier run.
 
 .. table:: pfdcp bench, code 16, vi 0.45 V (transistors)
 

@@ -332,19 +332,31 @@ def pump_sweep(setup, netlist, name, direction, codes, nodeset=None, part=False)
     return table
 
 
-def pump_codes(setup, netlist, name, direction, nodeset):
-    """Pump currents at every code, swept down and up from the nominal code.
+def pump_codes(setup, netlist, name, direction, nodeset, low=CODES[0], high=CODES[-1]):
+    """Pump currents at the codes from low to high, swept down and up from the nominal code.
 
     Both sweeps start at PUMP_CODE, whose operating point the nominal run
     has found, so that no code is solved from rest. At ss with DN held, an
     operating point at code 1 from the nominal state fails at the bias
     cell's divider node.
     """
-    down = pump_sweep(setup, netlist, f"{name}_down", direction, range(PUMP_CODE, CODES[0] - 1, -1), nodeset)
-    up = pump_sweep(setup, netlist, f"{name}_up", direction, range(PUMP_CODE, CODES[-1] + 1), nodeset)
+    if not CODES[0] <= low <= PUMP_CODE <= high <= CODES[-1]:
+        raise ParamsError(f"codes {low} to {high} do not hold the nominal code {PUMP_CODE}")
+    down = pump_sweep(setup, netlist, f"{name}_down", direction, range(PUMP_CODE, low - 1, -1), nodeset)
+    up = pump_sweep(setup, netlist, f"{name}_up", direction, range(PUMP_CODE, high + 1), nodeset)
     table = {column: np.concatenate([down[column][::-1], up[column][1:]]) for column in COLUMNS}
     table["state"] = up["state"]
     return table
+
+
+def lock_codes(params, n_range):
+    """Every code that calibration can end on at the ratios of n_range, over the roundings of its counts."""
+    return sorted({outcome.code for n in n_range for outcome in loop.calibrate(params, n)})
+
+
+def code_table(values, codes):
+    """A value for every code, NaN where the code was not measured, so that a read of one fails."""
+    return [float(values[code]) if code in values else math.nan for code in CODES]
 
 
 def pump_figures(up, down, codes, name):
@@ -773,7 +785,9 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
     A caller that judges the nominal loop alone passes no seeds. A caller
     that locks at a few ratios alone passes them as n_range, and the runs at
     the presets then cover only the bands that calibration counts at those
-    ratios, and their neighbours; the others keep vpre_mid alone.
+    ratios, and their neighbours; the others keep vpre_mid alone. Its pump
+    tables hold only the codes from the nominal one to those that
+    calibration gives at those ratios, and NaN elsewhere.
     """
     params = {"corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp, "f_ref": calibration.F_REF}
     params["r_ohm"], params["cp_f"], params["ci_f"] = filter_elements(setup.netlist, setup.rscale,
@@ -796,10 +810,14 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
                         for direction in ("up", "dn")]
         divider_job = pool.submit(divider_delay, setup)
 
-        # Every other pump run starts from the nominal operating point at code 16
-        states = dict(zip(("up", "dn"), (job.result()["state"] for job in nominal_jobs)))
-        pump_jobs = [pool.submit(pump_codes, setup, setup.netlist, "pumps", direction, states[direction])
-                     for direction in ("up", "dn")]
+        # Every other pump run starts from the nominal operating point at code 16.
+        # A caller that locks at a few ratios reads the pumps only at the codes
+        # that calibration gives there, so its sweeps wait for the tuning runs.
+        nominal = [job.result() for job in nominal_jobs]
+        states = dict(zip(("up", "dn"), (table["state"] for table in nominal)))
+        if n_range is None:
+            pump_jobs = [pool.submit(pump_codes, setup, setup.netlist, "pumps", direction, states[direction])
+                         for direction in ("up", "dn")]
 
         # Bands that calibration visits, at the ends of vi too. These runs are
         # queued ahead of the seeds, because they end the longest chain.
@@ -820,11 +838,14 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
                          for label, vi, volts in presets})
         seed_jobs = [pool.submit(seed_figures, setup, seed, states) for seed in seeds]
 
-        up, down = (job.result() for job in pump_jobs)
-        presets, prop, integral = pump_figures(up, down, CODES, "pumps")
+        if n_range is None:
+            up, down = (job.result() for job in pump_jobs)
+            presets, prop, integral = pump_figures(up, down, CODES, "pumps")
+        else:
+            presets, prop, integral = pump_figures(*nominal, (PUMP_CODE,), "nominal")
         params.update(presets)
-        params["ip_code_a"] = [prop[code] for code in CODES]
-        params["ii_code_a"] = [integral[code] for code in CODES]
+        params["ip_code_a"] = code_table(prop, CODES)
+        params["ii_code_a"] = code_table(integral, CODES)
         params["ip_unit_a"] = prop[PUMP_CODE] / PUMP_CODE
         params["alpha"] = integral[PUMP_CODE] / prop[PUMP_CODE]
         log(f"vcm {presets['vcm']:.4f} V, presets {presets['vpre_lo']:.4f} / {presets['vpre_mid']:.4f} / "
@@ -849,6 +870,20 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
         points = sorted((run[band] for run in runs.values() if band in run), key=lambda point: point["vi"])
         ring[str(band)] = {key: [point[key] for point in points] for key in ("vi", "vreg", "freq_hz", "i_a")}
     params["ring"] = ring
+
+    # Pumps at the codes that calibration gives at the caller's ratios
+    if n_range is not None:
+        codes = lock_codes(params, n_range)
+        low, high = min(codes + [PUMP_CODE]), max(codes + [PUMP_CODE])
+        log(f"calibration at N = {', '.join(map(str, n_range))} gives codes {', '.join(map(str, codes))}; "
+            + ("the nominal runs hold them" if low == high else f"pumps swept from code {low} to {high}"))
+        if low < high:
+            with concurrent.futures.ThreadPoolExecutor(2) as pool:
+                up, down = pool.map(lambda direction: pump_codes(setup, setup.netlist, "pumps", direction,
+                                                                 states[direction], low, high), ("up", "dn"))
+            _, prop, integral = pump_figures(up, down, range(low, high + 1), "pumps")
+            params["ip_code_a"] = code_table(prop, CODES)
+            params["ii_code_a"] = code_table(integral, CODES)
 
     # Regulator with the ring of the band nearest 4 GHz as its load
     target = 16 * calibration.F_REF

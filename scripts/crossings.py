@@ -17,6 +17,9 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/puttick.toml"
+# The block benches that no row reads live beside the sign-off configuration,
+# in one that includes it and so runs every bench
+BENCH_CONFIG = "benches/blocks.toml"
 OUT = ROOT / "build" / "crossings"
 
 # Shortest bench of each block, with the blocks it holds
@@ -156,7 +159,7 @@ def run_fault(output, bench, returncode):
 
 
 def signoff_command(bench, condition, out=None):
-    return ["signoff", "sim", CONFIG, bench, *condition.arguments()] + (["--out", str(out)] if out else [])
+    return ["signoff", "sim", BENCH_CONFIG, bench, *condition.arguments()] + (["--out", str(out)] if out else [])
 
 
 def figure_logs(bench, out):

@@ -95,7 +95,7 @@ def test_condition_gives_one_at_per_setting():
     condition = crossings.CONDITIONS[0]
     command = crossings.signoff_command("pfd", condition)
     print(" ".join(command))
-    assert command == ["signoff", "sim", "signoff/puttick.toml", "pfd", "--corner", "ss",
+    assert command == ["signoff", "sim", "benches/blocks.toml", "pfd", "--corner", "ss",
                        "--at", "vdd=0.665", "--at", "temp=-40"]
     assert crossings.signoff_command("pfd", condition, "build/x")[-2:] == ["--out", "build/x"]
     passives = {condition.name: dict(condition.settings) for condition in crossings.CONDITIONS}

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model import params  # noqa: E402
+from model import loop, params, zdomain  # noqa: E402
 
 FILTER = """* Loop filter
 .subckt lpf vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_mid vpre_hi vdd vss
@@ -292,3 +292,39 @@ def test_tuning_result_joins_the_halves():
 def test_tuning_result_refuses_a_band_measured_twice():
     with pytest.raises(params.ParamsError):
         params.tuning_result([_Done({0: "a", 1: "b"}), _Done({1: "c"})])
+
+
+def test_pump_codes_sweep_only_to_the_codes_asked(tmp_path):
+    setup = SweepSetup(tmp_path)
+    table = params.pump_codes(setup, "", "pumps", "up", None, 13, 17)
+    assert list(table["i(vmp)"]) == pytest.approx([2e-6 * code for code in range(13, 18)])
+    with pytest.raises(params.ParamsError):
+        params.pump_codes(setup, "", "pumps", "up", None, 17, 20)
+
+
+def test_code_table_leaves_unmeasured_codes_unreadable():
+    table = params.code_table({15: 3e-5, 16: 3.2e-5}, params.CODES)
+    assert len(table) == len(params.CODES)
+    assert table[15 - 1] == 3e-5 and table[16 - 1] == 3.2e-5
+    assert all(math.isnan(value) for code, value in zip(params.CODES, table) if code not in (15, 16))
+    plan = zdomain.plan_params()
+    plan["ip_code_a"] = table
+    assert loop.pump_current(plan, 16) == 3.2e-5
+    with pytest.raises(loop.LoopError):
+        loop.pump_current(plan, 14)
+
+
+def test_lock_codes_follow_the_ring_gain():
+    plan = zdomain.plan_params()
+    at_16 = params.lock_codes(plan, (16,))
+    assert loop.lock(plan, 16)["code"] in at_16 and max(at_16) - min(at_16) <= 2
+    # Twice the gain about vpre_mid halves the code that holds Kv * Ip
+    steep = zdomain.plan_params()
+    for curve in steep["ring"].values():
+        kept = [index for index, vi in enumerate(curve["vi"]) if vi >= 0.3]
+        at = np.interp(steep["vpre_mid"], curve["vi"], curve["freq_hz"])
+        curve["freq_hz"] = [at + 2 * (curve["freq_hz"][index] - at) for index in kept]
+        curve["vi"] = [curve["vi"][index] for index in kept]
+        curve["vreg"] = [curve["vreg"][index] for index in kept]
+    steep_codes = params.lock_codes(steep, (16,))
+    assert max(steep_codes) <= min(at_16) // 2 + 1
