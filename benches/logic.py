@@ -1,6 +1,7 @@
 """Logic bench: cocotb on Icarus and Verilator around the loop model"""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -22,13 +23,21 @@ FIGURES = {
     "outofband_end_us": lambda r: max(r["outofband_above_us"], r["outofband_below_us"]),
 }
 
-RUNS = [
-    ("icarus", "puttick_logic", "test_logic", "logic"),
-    ("icarus", "freqmon", "test_freqmon", "freqmon"),
-    ("icarus", "puttick_logic", "test_reset", "reset"),
-    ("verilator", "puttick_logic", "test_logic", "logic"),
-    ("verilator", "freqmon", "test_freqmon", "freqmon"),
+# Figures summed over the simulators
+TOTALS = {
+    "restart_misses": lambda r: r["restart_start_misses"] + r["restart_loss_misses"],
+}
+
+# Builds and the modules run on each, longest first, so that the two workers end together
+UNITS = [
+    ("verilator", "puttick_logic", [("test_logic", "logic")]),
+    ("icarus", "puttick_logic", [("test_logic", "logic"), ("test_reset", "reset")]),
+    ("verilator", "seq", [("test_restart", "restart")]),
+    ("verilator", "freqmon", [("test_freqmon", "freqmon")]),
+    ("icarus", "freqmon", [("test_freqmon", "freqmon")]),
+    ("icarus", "seq", [("test_restart", "restart")]),
 ]
+WORKERS = 2
 
 
 def summarize(results):
@@ -44,6 +53,15 @@ def summarize(results):
                 missing.append(f"{name} on {simulator}")
         if len(values) == len(runner.SIMULATORS):
             figures[name] = max(values)
+    for name, take in TOTALS.items():
+        values = []
+        for simulator in runner.SIMULATORS:
+            try:
+                values.append(take(results[simulator]))
+            except KeyError:
+                missing.append(f"{name} on {simulator}")
+        if len(values) == len(runner.SIMULATORS):
+            figures[name] = sum(values)
     try:
         figures["reset_unknown_outputs"] = results["icarus"]["reset_unknown_outputs"]
     except KeyError:
@@ -55,6 +73,34 @@ def progress(text):
     print(f"[logic {time.strftime('%H:%M:%S')}] {text}", file=sys.stderr, flush=True)
 
 
+def run_unit(simulator, toplevel, modules, work):
+    """Build one toplevel and run its modules; returns the figures and the runs that failed."""
+    figures = {}
+    failed = []
+    try:
+        progress(f"building {toplevel} for {simulator}")
+        built = runner.build(simulator, toplevel, work)[0]
+    except runner.SimulationError as error:
+        progress(f"error: {error}")
+        return figures, [f"{module} on {simulator}" for module, _ in modules]
+    for module, name in modules:
+        start = time.time()
+        try:
+            progress(f"running {module} on {simulator}")
+            taken, tests, failures, log = runner.run(simulator, toplevel, module, work,
+                                                     runner=built, name=name)
+        except runner.SimulationError as error:
+            progress(f"error: {error}")
+            failed.append(f"{module} on {simulator}")
+            continue
+        progress(f"{module} on {simulator}: {tests - failures} of {tests} tests passed "
+                 f"in {time.time() - start:.0f} s (log in {log})")
+        if failures:
+            failed.append(f"{module} on {simulator}")
+        figures.update(taken)
+    return figures, failed
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=pathlib.Path,
@@ -64,28 +110,17 @@ def main():
     work = args.work.resolve()
     work.mkdir(parents=True, exist_ok=True)
 
-    results = {}
+    # Run two builds or simulations side by side, each with one build job, so that the bench holds two cores
+    runner.cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1
+    results = {simulator: {} for simulator in runner.SIMULATORS}
     failed = []
-    built = {}
-    for simulator, toplevel, module, name in RUNS:
-        key = (simulator, toplevel)
-        start = time.time()
-        try:
-            if key not in built:
-                progress(f"building {toplevel} for {simulator}")
-                built[key] = runner.build(simulator, toplevel, work)[0]
-            progress(f"running {module} on {simulator}")
-            figures, tests, failures, log = runner.run(simulator, toplevel, module, work,
-                                                       runner=built[key], name=name)
-        except runner.SimulationError as error:
-            progress(f"error: {error}")
-            failed.append(f"{module} on {simulator}")
-            continue
-        progress(f"{module} on {simulator}: {tests - failures} of {tests} tests passed "
-                 f"in {time.time() - start:.0f} s (log in {log})")
-        if failures:
-            failed.append(f"{module} on {simulator}")
-        results.setdefault(simulator, {}).update(figures)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [(simulator, pool.submit(run_unit, simulator, toplevel, modules, work))
+                for simulator, toplevel, modules in UNITS]
+        for simulator, job in jobs:
+            figures, errors = job.result()
+            results[simulator].update(figures)
+            failed += errors
 
     figures, missing = summarize(results)
     for name, value in figures.items():

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 each working concrete cases through it to break it. A second review of the
 plan and the specification added DR-11 to DR-15, and a review of the first
-loop on transistors added DR-16 to DR-22. Every finding below has been folded
-into the design. A finding is closed only by the test or run named in
+loop on transistors added DR-16 to DR-22, and a review of the logic, the
+loop model and the corners added DR-23 to DR-28. Every finding up to DR-22
+has been folded into the design; DR-23 to DR-28 are marked where they are
+not yet. A finding is closed only by the test or run named in
 its last column. Where that part is not built yet, the finding is marked not
 yet covered and the part stands in ``signoff/pending``.
 
@@ -222,6 +224,58 @@ yet covered and the part stands in ``signoff/pending``.
        yet.
      - lock_typical, lock_corners and settle_start from that start, and
        cold_start over every N in the model bench.
+   * - DR-23
+     - fatal
+     - A ``start`` write or a reference loss during ``S_DIVIDE`` left the
+       division's step counting, so the next calibration ended with the old
+       quotient (N 16 to 10 gave code 15, where a clean calibration gives 10)
+       and no failure code.
+     - ``seq`` clears all of its working state (the division among it) on
+       ``start``, while ``ref_dead`` is high, in NO_REF and throughout
+       PRESET, and sets the pump code back to 16 on a restart (failure note
+       "A restart during the division kept the old pump code").
+     - seq_restart: the logic bench restarts with N changed from 16 to 10,
+       and stops and returns the reference, in each of the 13 states of
+       ``seq`` on Icarus and Verilator (0 of 52 cases off a clean
+       calibration; 4 with the clearing removed, the two DIVIDE cases on
+       each simulator).
+   * - DR-24
+     - serious
+     - The cold start is judged with nominal parts only. At ff, N = 10, the
+       seed of least alpha settles after the lock detector's window and ends
+       in ``FAIL_NO_LOCK``; N = 11 takes longer than 3 us.
+     - Not yet: the cold start over the seeds of least and greatest alpha,
+       Ip and span, with the code tables and the presets' settling in the
+       z-domain model, and ``vi`` preset near the lock point.
+     - Not yet covered. cold_start still reads the nominal parts.
+   * - DR-25
+     - serious
+     - The regulator's gains and pole, Kv and the pump currents are taken at
+       ``vpre_mid`` and applied at every lock point, about 49 mV off
+       balance at ff, N = 10.
+     - Not yet: a second round of block runs at the lock points that set
+       each loop figure.
+     - Not yet covered.
+   * - DR-26
+     - serious
+     - The loop rows come from L(s), while the agree rows hold only the
+       z-domain model against the transistor loop.
+     - Not yet: each agree row reads the worse of the two models. The agree
+       bench prints both today (``*_err_laplace_pct``).
+     - Not yet covered.
+   * - DR-27
+     - serious
+     - The jitter is taken with nominal parts, and the detector, divider,
+       converter and buffer noise is an assumed floor.
+     - Not yet: the jitter at the seed of least bandwidth at ss, with those
+       cells simulated.
+     - Not yet covered.
+   * - DR-28
+     - minor
+     - The reg bench loads the regulator with the tt band-8 ring's current,
+       conductance and capacitance at every corner.
+     - Not yet: the corner's own ring as the load.
+     - Not yet covered.
 
 Findings from the project's own runs
 ------------------------------------

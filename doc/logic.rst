@@ -84,6 +84,13 @@ values (N = 16), and starts again on a write to CONTROL or when the reference
 returns after it was lost. Every state ends within a fixed number of reference
 cycles.
 
+A restart may come in any state. It clears everything that a calibration
+accumulates (the search's bands and counts, the gain counts, the band move and
+the division) and sets the pump code back to 16, so the new sequence runs as it
+would after reset and takes the registers at the end of its preset wait. The
+same state is cleared while ``ref_dead`` is high and throughout the preset
+wait.
+
 .. table:: Sequencer states (reference cycles of 4 ns)
 
    ===== ============ ============================ =====================================================
@@ -191,6 +198,13 @@ pumps stay off and ``vi`` holds (holdover). ``ref_dead`` falls after 8
 reference edges have been seen again, which gives the sequencer time to see it
 and start again.
 
+The sequencer sees ``ref_dead`` only at the third reference edge after the
+reference returns, through its synchroniser. If the reference stopped in CODE
+or RELEASE, the sequencer therefore releases the loop once with the code of the
+interrupted calibration before it opens the loop and starts again. ``ref_dead``
+still holds the detector reset at that time, so the pumps do not act on that
+code.
+
 Testbenches
 -----------
 
@@ -202,9 +216,12 @@ model's plan parameters (``zdomain.plan_params``: bands 7 % apart from 2.1 GHz,
 Kv of 5*f per volt of ``vreg``, the re-centred filter), which are the plan's
 numbers and not a measurement. Run them with ``make logic``, or through
 sign-off with ``signoff sim signoff/puttick.toml logic --corner tt``. The
-bench runs every case on Icarus and on Verilator and prints the worse figure.
+bench runs every case on Icarus and on Verilator and prints the worse figure,
+or for ``restart_misses`` the sum of both. It runs two builds or simulations at
+a time, each with one compile job, and takes about 90 s on the shared build
+host.
 
-.. table:: Logic bench (Icarus 13 and Verilator 5.046, model with plan parameters)
+.. table:: Logic bench, one run (Icarus 13 and Verilator 5.046, model with plan parameters)
 
    ===================== ===================================================================== ========
    Figure                Case                                                                  Result
@@ -216,9 +233,13 @@ bench runs every case on Icarus and on Verilator and prints the worse figure.
    false_locks           N = 10 in band 3 cut 1.6 % short of the target either way (the loop    0
                          slips 6 or 7 times before the lock bound), and the ring at exactly
                          N*f_ref held 1 ns late and 1 ns early
-   deadref_detect_ns     Reference stopped in lock: last edge to the flag read over ``pclk``    73
-   outofband_end_us      Every band too slow (N = 18) and too fast (N = 10): reset release to   1.22
+   deadref_detect_ns     Reference stopped in lock: last edge to the flag read over ``pclk``    71
+   outofband_end_us      Every band too slow (N = 18) and too fast (N = 10): reset release to   1.86
                          the failure code read over ``pclk``
+   restart_misses        ``seq`` alone: a start with N changed from 16 to 10, and a reference   0
+                         stop with the same write, in each of its 13 states. Cases whose
+                         band, code, failure code or N at release differ from a clean
+                         calibration at N = 10, both simulators
    reset_unknown_outputs Icarus, reset with clocks stopped and running, then every address      0
                          read after release
    ===================== ===================================================================== ========
@@ -226,7 +247,7 @@ bench runs every case on Icarus and on Verilator and prints the worse figure.
 Four more tests are not figures of the bench. The band-boundary test makes
 four cold starts at N = 16 with the bands shifted so that the target lies 0,
 1/4, 1/2 and 3/4 of a band step above band 10 at ``vpre_mid``. Each locked
-without a failure code, the slowest 1.83 us after reset release.
+without a failure code, the slowest 2.46 us after reset release.
 
 The counter test (``tb/test_freqmon.py``) runs ``freqmon`` with the ring 1/32
 of a cycle per reference period off 10, 16 and 18 times the reference, so the
@@ -245,6 +266,23 @@ moves in both directions, both failure codes).
 
 The holdover is only as good as the watchdog is quick. Before ``ref_dead``
 holds the detector, the last feedback edges find no reference edge and hold DN
-on. In the dead-reference case of the bench the ring moved 2.7 % low in this
+on. In the dead-reference case of the bench the ring moved 2.8 % low in this
 time (model, plan parameters). When the reference returned, the sequence
-started again and locked 1.81 us later.
+started again and locked 2.43 us later.
+
+The restart test (``tb/test_restart.py``) drives ``seq`` alone, cycle by cycle,
+with a count table of bands 7 % apart from 2.1 GHz. It answers each count
+request after its window as ``freqmon`` does and raises ``lock_in`` 80 cycles
+after ``lock_enable``. A clean calibration from reset gives band 10 and code 20
+at N = 16, and band 3 and code 19 at N = 10, as ``model/calibration.py`` does.
+Each case calibrates at N = 16 and, halfway through the first visit of one
+state (20 cycles into LOCKED and FAIL, 4 into NO_REF), either writes N = 10
+with a one-cycle ``start`` or stops the reference for 200 ns and writes N = 10
+meanwhile. ``ref_dead`` then reaches ``seq`` as the watchdog and its
+synchroniser deliver it. FAIL is reached with the lock withheld, and NO_REF
+with an earlier stop of the reference. The case passes when the first release
+or failure that reaches the loop carries the clean result at N = 10. Releases
+made while ``ref_dead`` holds the detector are logged and not judged. All 52
+cases agreed. A copy of ``seq`` without the clearing, run through the same
+bench, missed 4 of them, the start and the stop in DIVIDE on each simulator,
+each released with band 3 and the N = 16 code 20.

@@ -145,6 +145,30 @@ module seq
       count_restart <= 1'b0;
       timer <= timer + 1'b1;
 
+      // Clear the calibration's working state
+      // A restart or a reference loss can cut any state short, the division among
+      // them, so nothing that a calibration accumulates carries into the next one.
+      // The preset's last cycle then sets its own starting values below.
+      if (ref_dead || start || state == S_NO_REF || state == S_PRESET) begin
+        measure <= M_BINARY;
+        bit_index <= '0;
+        best <= '0;
+        count_best <= '0;
+        count_above <= '0;
+        best_known <= 1'b0;
+        at_hi <= 1'b0;
+        moved <= 1'b0;
+        override_band <= 1'b0;
+        override_code <= 1'b0;
+        count_lo <= '0;
+        count_hi <= '0;
+        numerator <= '0;
+        divisor <= '0;
+        quotient <= '0;
+        remainder <= '0;
+        divide_step <= '0;
+      end
+
       // Monitor windows, and loss of lock while locked
       if (count_valid && count_window == 9'(MONITOR_WINDOW)) begin
         monitor_count <= count;
@@ -166,6 +190,7 @@ module seq
         state <= S_PRESET;
         timer <= '0;
         band <= 4'd8;
+        icp <= 5'd16;
         psel <= PSEL_MID;
         rstb <= 1'b0;
         closed <= 1'b0;

@@ -185,7 +185,10 @@ two ngspice runs going at once, and `PUTTICK_JOBS=1` makes it keep one.
 
 Other targets: `make tables` builds the gm/ID and inverter-delay tables that
 every device is sized from, `make speed` measures the simulator's cost on the
-ring, and `make osc-plot` draws the tuning curves at tt. Only that target
+ring, `make blocks` runs the block benches of r2c, obuf, bias, lpf and cp at
+every corner through `benches/blocks.toml` (no row reads them, so the
+sign-off run leaves them out), and `make osc-plot` draws the tuning curves at
+tt. Only that target
 runs the osc bench at `vi` = `vcm` as well, for the band steps, the gain at
 4 GHz and the curves; CI's osc runs need the ends of `vi` alone.
 
