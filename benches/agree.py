@@ -124,6 +124,14 @@ def step_error_pct(loop_response, model_response, scale):
     return float(np.max(np.abs(measured - modelled)) / scale * 100)
 
 
+def worse_model(sampled, continuous):
+    """The row's error: the worse of the z-domain model's and L(s)'s, because L(s) sets the loop's rows."""
+    errors = [sampled, continuous]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value >= 0 for value in errors):
+        raise AgreeError(f"the models' errors {errors!r} are not finite percentages")
+    return float(max(errors))
+
+
 def freq_scale(model_response):
     """The model's peak |phase error| after a frequency step."""
     peak = float(np.max(np.abs(_series("model", model_response))))
@@ -472,8 +480,12 @@ def main():
         if drift > 2e-12:
             raise AgreeError(f"{kind} step: the loop's reference edges stray {drift * 1e12:.2f} ps from the model's")
         laplace = transfer_response(locked["open_loop"], times, kind, size)
-        figures[f"{kind}_step_err_pct"] = step_error_pct(response, model_response[:count], scales[kind])
-        figures[f"{kind}_step_err_laplace_pct"] = step_error_pct(response, laplace, scales[kind])
+        sampled = step_error_pct(response, model_response[:count], scales[kind])
+        continuous = step_error_pct(response, laplace, scales[kind])
+
+        figures[f"{kind}_step_err_pct"] = worse_model(sampled, continuous)
+        figures[f"{kind}_step_err_zdomain_pct"] = sampled
+        figures[f"{kind}_step_err_laplace_pct"] = continuous
         figures[f"{kind}_step_cycles"] = count
         figures[f"{kind}_step_settled"] = int(settled(response, scales[kind]))
         figures[f"{kind}_step_baseline_ps"] = baseline * 1e12
@@ -483,9 +495,11 @@ def main():
         table = run.work / f"step_{kind}" / "response.csv"
         table.write_text("".join(f"{t:.6e},{a:.6e},{b:.6e},{c:.6e}\n"
                                  for t, a, b, c in zip(times, response, model_response, laplace)))
-        worst = int(np.argmax(np.abs(response - model_response[:count])))
-        log(f"{kind} step: largest difference at cycle {worst}, loop {response[worst] * 1e12:+.2f} ps, "
-            f"model {model_response[worst] * 1e12:+.2f} ps; wrote {table}")
+        for label, modelled in (("z-domain", model_response[:count]), ("L(s)", laplace)):
+            worst = int(np.argmax(np.abs(response - modelled)))
+            log(f"{kind} step, {label} model: largest difference at cycle {worst}, loop "
+                f"{response[worst] * 1e12:+.2f} ps, model {modelled[worst] * 1e12:+.2f} ps")
+        log(f"{kind} step: z-domain {sampled:.2f} %, L(s) {continuous:.2f} % of the scale; wrote {table}")
 
     print(f"band = {band}")
     print(f"code = {code}")

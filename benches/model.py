@@ -1,6 +1,7 @@
 """Loop model bench"""
 
 import argparse
+import concurrent.futures
 import importlib
 import json
 import os
@@ -21,6 +22,10 @@ MONITOR_SEED = 20261
 MONITOR_POINTS = 20
 JITTER_CORNER = "ss"
 JITTER_N = 16
+
+# Cold starts run side by side, each cocotb run in its own folder
+COLDSTART_WORKERS = 8
+COLDSTART_KEYS = (("alpha", "alpha"), ("ip_unit_a", "Ip unit"), ("span_v", "preset span"))
 
 
 def log(text):
@@ -53,6 +58,22 @@ def loop_figures(params):
     return figures
 
 
+def jitter_figures(params, work):
+    """Jitter with nominal parts and at the seed of least bandwidth, and the worse case's table by source."""
+    noise = importlib.import_module("model.noise")
+    found = noise.nominal_and_worst_seed(work, params, JITTER_N, log=log)
+    point = found["point"]
+    log(f"jitter seed {point.seed}: band {point.band}, code {point.code}, {point.bandwidth / 1e6:.3f} MHz; "
+        f"the figure comes from the {found['worse']} case")
+    print(f"jitter_nominal_rms_ps = {found['nominal']['total']:.4f}", flush=True)
+    print(f"jitter_seed_rms_ps = {found['seed']['total']:.4f}", flush=True)
+    result = found[found["worse"]]
+    print(f"jitter_rms_ps = {result['total']:.4f}", flush=True)
+    for source, value in result.items():
+        if source != "total":
+            print(f"jitter_{source}_ps = {value:.4f}", flush=True)
+
+
 def monitor_frequencies(params):
     """Band edges of the tuning table and random frequencies across its range, from a fixed seed."""
     edges = []
@@ -63,19 +84,102 @@ def monitor_frequencies(params):
     return edges + sorted(rng.uniform(edges[0], edges[-1], MONITOR_POINTS).tolist())
 
 
+def coldstart_seeds(params):
+    """The seeds of least and greatest alpha, Ip unit and preset span, each once, with their reasons."""
+    entries = loop.seeds(params)
+    for index, entry in enumerate(entries):
+        for key, _ in COLDSTART_KEYS:
+            try:
+                loop.positive(entry, key)
+            except loop.LoopError as error:
+                raise loop.LoopError(f"seed {entry.get('seed', index)}: {error}") from error
+    chosen = {}
+    for key, name in COLDSTART_KEYS:
+        for label, pick in (("least", min), ("greatest", max)):
+            index = pick(range(len(entries)), key=lambda k: entries[k][key])
+            chosen.setdefault(index, []).append(f"{label} {name}")
+    return [(entries[index], ", ".join(reasons)) for index, reasons in sorted(chosen.items())]
+
+
+def coldstart_cases(params):
+    """Every cold start to run: each N with nominal parts and with each chosen seed."""
+    chosen = coldstart_seeds(params)
+    nominal = {"alpha": loop.positive(params, "alpha"), "ip_unit_a": loop.positive(params, "ip_unit_a"),
+               "span_v": loop.positive(params, "vpre_hi") - loop.positive(params, "vpre_lo")}
+    labels = [f"seed {seed.get('seed', '?')} ({reasons}), alpha {seed['alpha'] / nominal['alpha']:.2f}, "
+              f"Ip unit {seed['ip_unit_a'] / nominal['ip_unit_a']:.2f} and span "
+              f"{seed['span_v'] / nominal['span_v']:.2f} of nominal" for seed, reasons in chosen]
+    cases = []
+    for n in loop.N_RANGE:
+        cases.append((n, None, "nominal"))
+        cases += [(n, seed, label) for (seed, _), label in zip(chosen, labels)]
+    return cases
+
+
+def coldstart_time_us(result):
+    """Lock time of a cold start, or its watchdog's time when it failed, so that it fails the row."""
+    if result.get("failure"):
+        return float(result["watchdog_us"])
+    return float(result["lock_us"])
+
+
+def coldstart_figures(params, work, workers=COLDSTART_WORKERS):
+    """Longest cold start over N and the chosen seeds, and over N with nominal parts."""
+    runner = importlib.import_module("tb.runner")
+    cases = coldstart_cases(params)
+    log(f"cold start: {len(cases)} cases, {workers} side by side")
+    started = time.monotonic()
+
+    # Run every case in its own folder
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(runner.run_coldstart, params, n, work / f"coldstart_{index:02d}_n{n}", seed=seed)
+                for index, (n, seed, _) in enumerate(cases)]
+        results = [job.result() for job in jobs]
+
+    # Report each case, failures as the row's failure
+    timed = []
+    for (n, seed, label), result in zip(cases, results):
+        time_us = coldstart_time_us(result)
+        if result.get("failure"):
+            log(f"cold start at N = {n}, {label}: FAILED ({result['failure']}), "
+                f"counted as the {time_us:.1f} us watchdog")
+        else:
+            log(f"cold start at N = {n}, {label}: {time_us:.3f} us, band {result['band']}, "
+                f"code {result['code']}")
+        timed.append((time_us, n, label, result))
+    worst = max(timed, key=lambda entry: entry[0])
+    nominal = max((entry for entry in timed if entry[2] == "nominal"), key=lambda entry: entry[0])
+    for name, (time_us, n, label, result) in (("longest cold start", worst),
+                                              ("longest nominal cold start", nominal)):
+        state = f"failed, {result['failure']}" if result.get("failure") else "locked"
+        log(f"{name}: N = {n}, {label}, band {result['band']}, code {result['code']}, "
+            f"{time_us:.3f} us ({state})")
+    log(f"cold starts took {time.monotonic() - started:.0f} s")
+    return {"coldstart_max_us": worst[0], "coldstart_nominal_max_us": nominal[0]}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff")
+    parser.add_argument("--params", help="development only: parameters from this JSON file, no block runs")
+    parser.add_argument("--workers", type=int, default=COLDSTART_WORKERS,
+                        help="cold starts run side by side, at most 8")
     args = parser.parse_args()
+    if not 1 <= args.workers <= COLDSTART_WORKERS:
+        parser.error(f"--workers must lie from 1 to {COLDSTART_WORKERS}")
     spice.lower_priority("model")
     started = time.monotonic()
 
     # Block runs at this corner
     setup = model_params.Setup(args.corner)
     log(f"corner {setup.corner}, runs in {setup.work}")
-    params = model_params.measure_all(setup, log=log)
-    (setup.work / "params.json").write_text(json.dumps(params, indent=1))
-    log(f"block runs took {time.monotonic() - started:.0f} s; wrote {setup.work / 'params.json'}")
+    if args.params:
+        params = json.loads(pathlib.Path(args.params).read_text())
+        log(f"parameters read from {args.params} (development run, no block runs)")
+    else:
+        params = model_params.measure_all(setup, log=log)
+        (setup.work / "params.json").write_text(json.dumps(params, indent=1))
+        log(f"block runs took {time.monotonic() - started:.0f} s; wrote {setup.work / 'params.json'}")
 
     # Calibrated loop
     figures = loop_figures(params)
@@ -84,12 +188,8 @@ def main():
 
     # Cold start and monitor, the logic with the model
     runner = importlib.import_module("tb.runner")
-    starts = []
-    for n in loop.N_RANGE:
-        result = runner.run_coldstart(params, n, setup.work / f"coldstart_n{n}")
-        log(f"cold start at N = {n}: {result['lock_us']:.3f} us")
-        starts.append(result["lock_us"])
-    print(f"coldstart_max_us = {max(starts):.4f}", flush=True)
+    for key, value in coldstart_figures(params, setup.work, args.workers).items():
+        print(f"{key} = {value:.4f}", flush=True)
     freqs = monitor_frequencies(params)
     log(f"monitor at {len(freqs)} frequencies from {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz")
     error = runner.run_monitor(params, freqs, setup.work / "monitor")
@@ -97,15 +197,7 @@ def main():
 
     # Jitter at the slow corner
     if (args.corner or os.environ.get("SIGNOFF_CORNER")) == JITTER_CORNER:
-        noise = importlib.import_module("model.noise")
-        locked = loop.lock(params, JITTER_N)
-        log(f"jitter at N = {JITTER_N}: band {locked['band']}, code {locked['code']}, "
-            f"vi {locked['vi']:.4f} V, Kv {locked['kv_hz_per_v'] / 1e9:.2f} GHz/V")
-        result = noise.run(setup.work / "noise", params, locked, log=log)
-        print(f"jitter_rms_ps = {result['total']:.4f}", flush=True)
-        for source, value in result.items():
-            if source != "total":
-                print(f"jitter_{source}_ps = {value:.4f}", flush=True)
+        jitter_figures(params, setup.work / "noise")
     log(f"done in {time.monotonic() - started:.0f} s")
     return 0
 

@@ -66,19 +66,21 @@ makes at the corner (``model/params.py``). The model's calibration then sets
 the band and the code at N = 16 (``model/loop.py``), with the lock point vi
 and Kv of that band.
 
-The figure is taken from the time-stepped loop (``model/zdomain.py``), which
-charges the filter with the pump's pulses at each detector event and runs the
-ring's phase from the tuning table. It is started at the lock point, run 2 us
-to lock, and then stepped at a reference edge as the ngspice run is.
+Two models are held against the loop: the time-stepped loop
+(``model/zdomain.py``), which charges the filter with the pump's pulses at
+each detector event and runs the ring's phase from the tuning table, and the
+continuous loop gain L(s) of ``model/loop.py``, which sets the bandwidth and
+phase-margin rows. Each row reads the worse of the two, and the bench prints
+both (``*_err_zdomain_pct``, ``*_err_laplace_pct``).
 
-The bench also prints the error of the continuous loop gain L(s) of
-``model/loop.py`` (``phase_step_err_laplace_pct``, ``freq_step_err_laplace_pct``),
-which no row reads. Its response is the inverse transform of 1/(1 + L) times the
-step, taken on a 20 kHz grid up to 2 GHz. Note that L(s) models the detector's
-sampling by a delay of half a reference period, so its phase-step response
-lags the time-stepped loop's by about one cycle. With the plan's parameters
-(``zdomain.plan_params``) the two models differ by 9.7 % of the phase step and
-3.4 % of the frequency step's peak over 60 cycles.
+The time-stepped loop is started at the lock point, run 2 us to lock, and
+then stepped at a reference edge as the ngspice run is. The response of L(s)
+is the inverse transform of 1/(1 + L) times the step, taken on a 20 kHz grid
+up to 2 GHz. Note that L(s) models the detector's sampling by a delay of half
+a reference period, so its phase-step response lags the time-stepped loop's
+by about one cycle. With the plan's parameters (``zdomain.plan_params``) the
+two models differ by 9.7 % of the phase step and 3.4 % of the frequency
+step's peak over 60 cycles.
 
 The loop in ngspice
 -------------------
@@ -140,8 +142,9 @@ work folder.
    ============================== =====================================================
    Figure                         Meaning
    ============================== =====================================================
-   phase_step_err_pct             Error figure, phase step (row model_phase_step)
-   freq_step_err_pct              Error figure, frequency step (row model_freq_step)
+   phase_step_err_pct             Error figure, phase step, worse model (row model_phase_step)
+   freq_step_err_pct              Error figure, frequency step, worse model (row model_freq_step)
+   \*_err_zdomain_pct             The same for the time-stepped model
    \*_err_laplace_pct             The same for L(s)
    band, code, kv_ghz_per_v       The model's calibration at N = 16
    bandwidth_mhz, margin_deg      The model's closed-loop bandwidth and phase margin there

@@ -244,10 +244,13 @@ yet covered and the part stands in ``signoff/pending``.
      - The cold start is judged with nominal parts only. At ff, N = 10, the
        seed of least alpha settles after the lock detector's window and ends
        in ``FAIL_NO_LOCK``; N = 11 takes longer than 3 us.
-     - Not yet: the cold start over the seeds of least and greatest alpha,
-       Ip and span, with the code tables and the presets' settling in the
-       z-domain model, and ``vi`` preset near the lock point.
-     - Not yet covered. cold_start still reads the nominal parts.
+     - The cold start runs at the nominal parts and at the seeds of least
+       and greatest alpha, Ip unit and preset span, with the code tables and
+       the presets' settling in the z-domain model. Not yet: ``vi`` preset
+       near the lock point and the integral pump's matching, which the
+       failing case needs.
+     - cold_start, the worst over N, the corner and those seeds; it is
+       missed at ff (seed 4104, N = 10) and stands in the open items.
    * - DR-25
      - serious
      - The regulator's gains and pole, Kv and the pump currents are taken at
@@ -260,16 +263,22 @@ yet covered and the part stands in ``signoff/pending``.
      - serious
      - The loop rows come from L(s), while the agree rows hold only the
        z-domain model against the transistor loop.
-     - Not yet: each agree row reads the worse of the two models. The agree
-       bench prints both today (``*_err_laplace_pct``).
-     - Not yet covered.
+     - Each agree row reads the worse of the two models, and the bench
+       prints both (``*_err_zdomain_pct``, ``*_err_laplace_pct``).
+     - model_phase_step and model_freq_step at every corner.
    * - DR-27
      - serious
      - The jitter is taken with nominal parts, and the detector, divider,
        converter and buffer noise is an assumed floor.
-     - Not yet: the jitter at the seed of least bandwidth at ss, with those
-       cells simulated.
-     - Not yet covered.
+     - The jitter at N = 16 is taken with nominal parts and at the seed of
+       least closed-loop bandwidth, and the row reads the worse. The
+       converter, output buffer, divider and detector are simulated (``.noise``
+       of each cell held through each switching edge, the noise charge over
+       the node's capacitance and slew giving the edge's timing error). Only
+       the reference's own noise, a flat -140 dBc/Hz at 250 MHz, stays a
+       stated input.
+     - jitter at ss from the model bench, with ``jitter_nominal_rms_ps``,
+       ``jitter_seed_rms_ps`` and the table by source.
    * - DR-28
      - minor
      - The reg bench loads the regulator with the tt band-8 ring's current,

@@ -130,6 +130,73 @@ parabola's slope there divided by ``gI``. A lock point outside 0.30 to
 0.55 V, or a calibration that ends above band 15 or below band 0, fails the
 bench.
 
+Cold start
+----------
+
+The cold start runs the logic's testbench (``test_cold_start`` in
+``tb/test_logic.py``) on Icarus around the time-stepped model of
+``model/zdomain.py``, from reset release through band search, gain
+calibration and loop closure to lock. Its time runs from reset release to the
+later of the lock flag and the first feedback edge after which the phase error
+stays within 60 ps.
+
+The time-stepped model takes the pump currents at the code from
+``ip_code_a`` and ``ii_code_a``. A seed scales both by its unit current over
+the nominal one and the integral current also by its alpha over the nominal
+alpha, as the loop model does, and its presets lie about ``vpre_mid`` with
+its own span. While ``preset`` is high, ``vi`` moves toward the selected
+preset with a time constant of 9.3 kOhm times Ci (32 ns at tt), so the gain
+counts and the loop's release start from where ``vi`` has got to. The
+parameters hold no resistance of the preset path, so the 9.3 kOhm is taken
+from the lpf bench at ss, whose slowest preset step decays with 38 ns on
+4.08 pF. Parameters without code tables, such as the plan's values that the
+logic bench uses, take the code times ``ip_unit_a``.
+
+The bench runs each N from 10 to 18 with nominal parts and with the seeds of
+least and greatest alpha, unit current and preset span, each seed once, so up
+to 63 cases. They run side by side, at most 8 at a time, each in its own
+folder. A case that ends with a failure code, or without lock or a settled
+phase error within the 6 us watchdog, counts as 6 us, so that it fails the
+row, and the log says so. The log lists every case, and for each figure the
+case that sets it: N, the seed and why it was chosen, band, code and time.
+
+``--params FILE`` reads the parameters of an earlier run from ``FILE`` and
+makes no block runs. It is for development only.
+
+The figures below come from ``benches/model.py --params`` with 3 cases side
+by side, on the parameters that the model bench wrote on 22 December 2026:
+at tt in a sign-off run, at ss and ff in runs with ``--corner``. The least
+alpha among the seeds (seed 4104) sets the longest cold start at every
+corner. At ff it ends with ``FAIL_NO_LOCK`` at N = 10 (band 0, code 9) and
+locks after 3.403 us at N = 11, so cold_start is missed at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ``coldstart_max_us``
+     - 2.707
+     - 2.911
+     - 6.0 (failure)
+     - at most 3
+   * - Case
+     - N = 18, band 12, code 14, alpha 0.55 of nominal
+     - N = 18, band 15, code 21, alpha 0.64 of nominal
+     - N = 10, band 0, code 9, alpha 0.47 of nominal
+     -
+   * - ``coldstart_nominal_max_us``
+     - 2.411 (N = 10)
+     - 2.599 (N = 15)
+     - 2.899 (N = 10)
+     -
+
+The 63 cases took 35 s at tt, 34 s at ss and 64 s at ff on a host shared
+with other runs.
+
 Figures of the bench
 --------------------
 
@@ -156,13 +223,16 @@ parameter measurement alone.
    * - ``code_min_nN``, ``code_max_nN``
      - Range of the code over seeds and roundings at each N
    * - ``coldstart_max_us``
-     - Longest cold start over N, from the logic's testbench around the
-       time-stepped model with these parameters
+     - Longest cold start over N, nominal parts and the chosen seeds, from the
+       logic's testbench around the time-stepped model with these parameters
+   * - ``coldstart_nominal_max_us``
+     - Longest cold start over N with nominal parts
    * - ``monitor_err_pct``
      - Worst monitor error at the band edges of the tuning table and 20
        frequencies drawn from a fixed seed across its range
    * - ``jitter_rms_ps``, ``jitter_SOURCE_ps``
-     - At ss only, from the noise model at N = 16 in the nominal lock
+     - At ss only, from the noise model at N = 16, the worse of the nominal
+       lock and the seed of least bandwidth (Random jitter)
 
 Results
 -------

@@ -10,6 +10,16 @@ and the loop's response shapes each source before it is integrated from
 slow corner. ``model/noise.py`` builds every deck from the cells as they are
 when it runs, from signoff's header and netlist when signoff sets them.
 
+The estimate is made twice at N = 16, once with nominal parts and once at
+the mismatch seed whose calibrated loop has the least bandwidth, the seed
+that ``model/loop.py`` finds over its 20 seeds and four count roundings (Loop
+model, Calibration in the model). The sources' own noise is measured once
+at the lock's band, and a seed that calibrates into another band gets runs
+of its own. The seed changes the loop, through its code, pump current and
+integral share, and the pumps' noise with their current. The jitter figure
+is the worse of the two estimates, and its table by source is the one
+printed.
+
 Sources
 -------
 
@@ -65,16 +75,64 @@ Pumps
    while one of UP and DN is on alone, so in that overlap it adds almost
    nothing.
 
-Reference path
-   Not simulated. The reference, the detector and the divider together are
-   taken as a flat floor of -140 dBc/Hz at the 250 MHz input. This is an
-   assumption, not a result.
+   At the seed, the pumps' noise is scaled from the nominal run. A pump's
+   own devices are independent units, so their density scales with the
+   seed's pump current at its code. The bias reaches the pumps through
+   their mirrors, so its density scales with the square of that current.
+
+Converter, output buffer, divider and detector
+   Each cell's edge is held at 6 bias points from 10 % of each switching
+   node's swing to its crossing, every node of the deck at its value in a
+   transient, and ``.noise`` gives the short-circuit noise current into
+   that node. The current integrates a charge on the node's capacitance
+   (``.ac`` at 1 GHz at the same point), and that charge over the
+   capacitance and the node's slew at its crossing is the edge's timing
+   error. A node's timing error passes to the next node of the path
+   unchanged. The slow part of each device's noise is taken coherently over
+   the edge. The white part is independent from edge to edge, so its
+   variance spreads evenly up to half the edge rate.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cell
+        - Transient
+        - Edge and its path
+      * - ``r2c``
+        - The ring's unkicked run above
+        - ``ck`` rising, through ``out_p`` falling
+      * - ``obuf``
+        - Three cycles of that run's ``ck`` into the buffer with 20 fF on
+          ``clk_out``
+        - ``clk_out`` rising, through ``stage1`` to ``stage3``
+      * - ``divn``
+        - Divide by 16, clocked by that run's ``ck``, loaded by the
+          detector's six gates on ``fb``
+        - ``fb`` rising, through ``fbb`` falling
+      * - ``pfd``
+        - The detector transient above at 0.5 ps steps, driving both pumps
+        - UP and DN rising from their inputs and falling from the reset,
+          each through its latch, ``_q`` and buffer nodes
+
+   The detector's reset path moves both falling edges alike, so the pumps'
+   net charge does not see it, and it is left out. The converter and the
+   buffer are counted on rising edges of the output, at 4.0 GHz, and the
+   divider and the detector once a reference cycle. The edges' ``.noise``
+   takes 2 points a decade, because its time grows with the points, and
+   each density is carried onto the 10-a-decade grid as a power law.
+
+Reference
+   Not simulated. The reference clock's own phase noise is an input of the
+   estimate, a flat floor of -140 dBc/Hz at 250 MHz. The specification gives
+   no figure for the reference, so this floor is an assumption of the model,
+   not a result, and a reference with more noise adds to the jitter in
+   proportion.
 
 Not counted
    The sampled noise of ``Ci`` behind its switches, the integral pump while
    the static phase offset leaves one of UP and DN on alone, the supply
-   ``vdd`` itself, and the converter, output buffer, divider and detector
-   beyond the reference floor above.
+   ``vdd`` itself, the pumps' switching time, and the prescaler, which
+   drives only the monitor.
 
 Shaping
 -------
@@ -102,9 +160,24 @@ noise as follows.
    * - Integral pump and its bias
      - current, A^2/Hz, times the on-time share
      - ``(2 pi/(a Ip))^2 N^2 |L/(1+L)|^2`` times the integral path's share of ``L``, squared
-   * - Reference path
+   * - Converter
+     - edge timing, s^2/Hz
+     - ``(2 pi f_out)^2 |1/(1+L)|^2``
+   * - Output buffer
+     - edge timing, s^2/Hz
+     - ``(2 pi f_out)^2``
+   * - Divider, detector
+     - edge timing, s^2/Hz
+     - ``(2 pi f_out)^2 |L/(1+L)|^2``
+   * - Reference
      - ``2 * 10^(floor/10)``
      - ``N^2 |L/(1+L)|^2``
+
+The divider takes ``ck`` after the converter, so the loop corrects the
+converter's slow jitter as it does the ring's, while the buffer lies outside
+the loop. A divider or detector edge moves the pumps' charge as a reference
+edge would, and a timing error at the input is the same timing error at the
+output inside the loop's bandwidth.
 
 The rms jitter of each source is the square root of its integral from 10 kHz
 to 100 MHz over ``2 pi`` times 4.0 GHz, the integral taking the density as a
@@ -123,59 +196,145 @@ regulator, ``gP``, ``gI`` and the regulator's pole from ``.ac``, the pumps'
 unit current and share from ``.op``, R1, Cp and Ci from ``lpf`` with the
 corner's scale, the code that gain calibration would set for a 4.8 MHz
 crossover, and ``L`` from the architecture's equation. With
-``--params FILE``, a JSON file of ``model/params.py``, the lock point comes
-from ``model/loop.py`` instead. The model bench calls
-``run(work, params, lock)``, which returns the jitter by source and its total
-in ps and writes ``noise.csv`` (phase noise by source in dBc/Hz, and the
-free-running ring's) and ``isf.csv`` into ``work``. With two ngspice runs at
-a time that part took 145 s in the run below, and the script's own lock
-point about a minute more.
+``--params FILE``, a JSON file of ``model/params.py`` at the same corner
+(the model bench writes one as ``params.json`` in its work folder), the lock
+points come from ``model/loop.py`` instead, and the script makes both
+estimates, nominal and at the seed of least bandwidth, as the model bench
+does. Without it, the script makes the nominal estimate at its own lock
+point alone.
+
+The model bench calls ``nominal_and_worst_seed(work, params)``, which
+returns the jitter by source and its total in ps for both cases, and writes
+``noise.csv`` (phase noise by source in dBc/Hz, and the free-running ring's)
+for the nominal case, ``noise_seed.csv`` for the seed, and ``isf.csv``, into
+``work``. It prints these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``jitter_nominal_rms_ps``
+     - Total with nominal parts
+   * - ``jitter_seed_rms_ps``
+     - Total at the seed of least bandwidth at N = 16
+   * - ``jitter_rms_ps``
+     - The worse of the two, which the specification's 5 ps applies to
+   * - ``jitter_SOURCE_ps``
+     - Each source in the case that sets ``jitter_rms_ps``
+
+A log line names the seed, its band, code and bandwidth, and the case that
+sets the figure. The sources take 15 ngspice runs, two at a time, and
+seven of them are the converter's, buffer's, divider's and detector's.
 
 Results at ss
 -------------
 
-The run below is ``python model/noise.py --corner ss --params FILE`` on
-2026-12-21 at 04:59 UTC (model from the ISF and ``.noise`` of the schematic
-cells, 125 C, 0.665 V), with the stiff two-stage ``vcm`` driver and the
-regulator at four times its first current. ``FILE`` was the parameter set of
-a development run of the model bench at ss, made before the ``vcm`` driver
-was changed, so the lock point carries that run's ``vcm`` source impedance in
-its L(s). The lock point was band 14 at ``vreg`` 0.4236 V (4.006 GHz,
-1.43 mA), code 21, ``vi`` 0.426 V and ``Kv`` 17.2 GHz/V. The detector's reset
-pulse was 79.6 ps, and the ring loads ``vreg`` with 207 fF. The model bench
-repeats this estimate at ss in every sign-off run with its own parameters,
-and the README gives that figure.
+The run below is ``python model/noise.py --corner ss --params FILE``,
+started on 2026-12-22 at 06:13 UTC (model from the ISF and ``.noise`` of the
+schematic cells, 125 C, 0.665 V). ``FILE`` was the ``params.json`` that a run
+of the model bench at ss wrote the same morning. Both lock points are in
+band 14 at ``vi`` 0.4254 V and ``Kv`` 17.24 GHz/V, so one set of source runs
+served both.
+
+.. list-table:: Lock points at N = 16, same run
+   :header-rows: 1
+
+   * - Case
+     - Code
+     - ``Ip`` (uA)
+     - ``a``
+     - Bandwidth (MHz)
+   * - Nominal parts
+     - 21
+     - 32.8
+     - 0.0351
+     - 8.60
+   * - Seed 4120, least bandwidth (search floor, span wide)
+     - 18
+     - 29.3
+     - 0.0281
+     - 7.40
+
+The code, ``Ip``, ``a`` and bandwidth are those of ``model/loop.py`` for the
+same ``FILE``.
+
+The ring ran at 4.006 GHz from ``vreg`` 0.4236 V and drew 1.43 mA. The
+detector's reset pulse was 79.6 ps, and the ring loads ``vreg`` with 207 fF.
+The run took 350 s with two ngspice runs at a time, and 582 s of CPU. The
+seven runs of the converter, buffer, divider and detector took about 233 s of
+it, most of it in the divider's transient (77 s) and the detector's
+transient (85 s) and held points (68 s).
 
 .. list-table:: Jitter by source, 10 kHz to 100 MHz at 4.0 GHz, ss (model)
    :header-rows: 1
 
    * - Source
-     - Jitter (ps rms)
+     - Nominal (ps rms)
+     - Seed 4120 (ps rms)
      - Share of the budget (ps)
    * - Ring
-     - 1.36
+     - 1.38
+     - 1.43
      - 1.5
    * - Regulator
-     - 3.73
+     - 3.78
+     - 3.91
      - 1.0
    * - Loop resistor R1
-     - 1.18
+     - 1.23
+     - 1.29
      - 1.0 with ``vcm``
    * - ``vcm``
-     - 1.88
+     - 1.98
+     - 2.10
      - 1.0 with R1
    * - Pumps
-     - 0.31
+     - 0.26
+     - 0.25
      - 0.7 with the bias
    * - Bias current of the regulator and pumps
-     - 0.68
+     - 0.71
+     - 0.75
      - 0.7 with the pumps
-   * - Reference path (assumed floor)
-     - 0.36
-     - 0.5
+   * - Converter
+     - 0.05
+     - 0.05
+     - none
+   * - Output buffer
+     - 0.03
+     - 0.03
+     - none
+   * - Divider
+     - 0.05
+     - 0.04
+     - 0.5 with the detector and the reference
+   * - Detector
+     - 0.42
+     - 0.39
+     - 0.5 with the divider and the reference
+   * - Reference (stated input, -140 dBc/Hz)
+     - 0.30
+     - 0.27
+     - 0.5 with the divider and the detector
    * - Total
-     - 4.62
+     - 4.74
+     - 4.93
      - 2.3
+
+The seed gives the larger total, so ``jitter_rms_ps`` is 4.93 ps, which
+meets the specification's 5 ps by 0.07 ps. The seed's lower bandwidth lets
+more of the regulator's and ``vcm``'s noise through ``1/(1+L)`` and less of
+the detector's and the reference's through ``L/(1+L)``. The regulator still
+sets most of the total, between 1 and 10 MHz (``doc/phase_noise.png``, the
+seed's case).
+
+The edges' white timing error in the same run was 229 fs rms at ``ck`` from
+the converter, 119 fs at ``clk_out`` from the buffer, 152 fs at ``fb`` from
+the divider, and 1.42 ps from the detector's four edges together. Only the
+part inside the loop's bandwidth, or inside 100 MHz for the buffer, reaches
+the total, and the converter's is high-passed by the loop, so the four cells
+add 0.43 ps with nominal parts and 0.39 ps at the seed, in quadrature.
 
 .. list-table:: Impulse sensitivity by node, same run
    :header-rows: 1
@@ -198,21 +357,18 @@ and the README gives that figure.
      - 25.0
    * - ``ckp``
      - 0.313
-     - +0.028
+     - +0.027
      - 35.5
 
 The free-running ring reaches -88.7 dBc/Hz at 1 MHz. Its ISF has almost no
 mean, so its flicker noise folds up weakly, and inside the loop's bandwidth
-the loop removes most of it. The total meets the specification's 5 ps with
-little margin, and it exceeds the 2.3 ps budget. The regulator still sets
-most of it, between 1 and 10 MHz, where ``1/(1+L)`` peaks and passes the
-regulator's noise unchanged (``doc/phase_noise.png``). Two development runs
-of the kicks alone at this lock point, with 1 and 4 fC, gave each node's ISF
-rms within 5 % of each other, which is the resolution of 12 phases a node.
+the loop removes most of it. Two development runs of the kicks alone at the
+ss lock point of 2026-12-21, with 1 and 4 fC, gave each node's ISF rms within
+5 % of each other, which is the resolution of 12 phases a node.
 
-The first run of this model, ``make noise`` at 03:05 UTC on the first-loop
-regulator and the one-stage ``vcm`` driver, gave 7.82 ps in all, 7.37 ps of
-it from the regulator.
+The first run of this model, ``make noise`` at 03:05 UTC on 2026-12-21 on
+the first-loop regulator and the one-stage ``vcm`` driver, gave 7.82 ps in
+all, 7.37 ps of it from the regulator.
 
 Design review
 -------------

@@ -352,10 +352,38 @@ def worst(found):
     return low, high, margin
 
 
-def lock(params, n=16):
-    """The nominal lock at N for the noise model."""
-    outcome = calibrate(params, n)[0]
-    vi, kv = lock_point(params, n, outcome.band)
-    return {"n": n, "band": outcome.band, "code": outcome.code, "vi": vi, "kv_hz_per_v": kv,
-            "ip_a": pump_current(params, outcome.code),
-            "open_loop": open_loop(params, n, outcome.code, band=outcome.band)}
+def least_bandwidth_seed(found):
+    """The point of a mismatch seed with the least bandwidth, leaving out the nominal parts."""
+    seeded = [point for point in found if point.seed is not None]
+    if not seeded:
+        raise LoopError("no mismatch seed among the loops")
+    return min(seeded, key=lambda point: point.bandwidth)
+
+
+def seed_entry(params, number):
+    """The seed whose number points() reports."""
+    for index, entry in enumerate(seeds(params), 1):
+        if entry.get("seed", index) == number:
+            return entry
+    raise LoopError(f"the parameters hold no seed {number}")
+
+
+def lock(params, n=16, seed=None, point=None):
+    """A calibrated lock at N for the noise model.
+
+    Without a point it is the first rounding of the calibration with the
+    seed's parts, or with nominal parts without a seed. A point from
+    points() fixes the band and the code.
+    """
+    if point is None:
+        point = calibrate(params, n, seed)[0]
+    vi, kv = lock_point(params, n, point.band)
+    return {"n": n, "band": point.band, "code": point.code, "vi": vi, "kv_hz_per_v": kv,
+            "ip_a": pump_current(params, point.code, seed), "alpha": integral_ratio(params, point.code, seed),
+            "open_loop": open_loop(params, n, point.code, seed, point.band)}
+
+
+def worst_seed_lock(params, n=16):
+    """The seed of least bandwidth at N, as points() and worst() judge it, and its lock."""
+    point = least_bandwidth_seed(points(params, [n]))
+    return point, lock(params, n, seed_entry(params, point.seed), point)

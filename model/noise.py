@@ -22,6 +22,10 @@ import spice  # noqa: E402
 import waves  # noqa: E402
 from osc import CK_LOAD  # noqa: E402
 
+# Drop benches/ again, because its model.py would hide the model package
+if sys.path[-1] == str(ROOT / "benches"):
+    sys.path.pop()
+
 F_REF = 250e6
 N = 16
 F_OUT = N * F_REF
@@ -59,15 +63,36 @@ SHORT_STOP = 6e-9
 SHORT_FROM = 3e-9
 KV_STEP = 0.015
 
-# Reference path, not simulated: reference, detector and divider together
-# referred to the 250 MHz input as a flat floor
+# The reference clock's own phase noise, a flat floor at 250 MHz. It is an
+# input of the estimate, not a simulation. The specification gives no figure
+# for the reference, so the estimate assumes this floor.
 REFERENCE_FLOOR_DBC = -140.0
 
+# Bias points through each switching node's edge, from 10 % of its swing to its crossing
+EDGE_STATES = 6
+EDGE_START = 0.1
+
+# A coarse grid for the edges' .noise, which costs in proportion to its
+# points. Device noise is a power law between them.
+EDGE_POINTS_PER_DECADE = 2
+OBUF_LOAD = 20e-15
+OBUF_STEP = 0.5e-12
+OBUF_CYCLES = 3
+
+# Rising edges of ck from the converter, and of clk_out through the buffer
+CONVERTER_CHAIN = (("xr2c.out_p", "fall"), ("ck", "rise"))
+CONVERTER_HELD = ("xr2c.gate_p", "xr2c.gate_n")
+BUFFER_CHAIN = (("xobuf.stage1", "fall"), ("xobuf.stage2", "rise"), ("xobuf.stage3", "fall"),
+                ("clk_out", "rise"))
+
 # Sources, and their shares of the jitter budget in ps (Architecture, Changes after the first loop)
-SOURCES = ("ring", "regulator", "loop_resistor", "vcm", "pumps", "bias", "reference")
+SOURCES = ("ring", "regulator", "loop_resistor", "vcm", "pumps", "bias", "converter", "buffer", "divider",
+           "detector", "reference")
 BUDGET = (("ring", ("ring",), 1.5), ("regulator", ("regulator",), 1.0),
           ("loop resistor and vcm", ("loop_resistor", "vcm"), 1.0),
-          ("pumps and bias", ("pumps", "bias"), 0.7), ("reference path", ("reference",), 0.5))
+          ("pumps and bias", ("pumps", "bias"), 0.7),
+          ("reference path", ("reference", "divider", "detector"), 0.5),
+          ("converter and buffer", ("converter", "buffer"), None))
 
 
 # Travelling-edge start of the ring, as a share of vreg
@@ -250,6 +275,81 @@ def quadrature(values):
     return math.sqrt(sum(value ** 2 for value in values))
 
 
+def edge_noise_voltage(current_psd, window, capacitance):
+    """Rms voltage that a white noise current integrates on a node's capacitance over a window.
+
+    current_psd is one-sided (A^2/Hz), so the charge's variance is half of it
+    times the window.
+    """
+    if not (current_psd >= 0 and window > 0 and capacitance > 0):
+        raise NoiseError(f"noise {current_psd} A^2/Hz, window {window} s and capacitance {capacitance} F "
+                         "must be positive")
+    return math.sqrt(current_psd / 2 * window) / capacitance
+
+
+def edge_jitter(voltage, slew):
+    """Timing error of an edge from a noise voltage on its node and the node's slew."""
+    if not (voltage >= 0 and abs(slew) > 0 and math.isfinite(slew)):
+        raise NoiseError(f"noise voltage {voltage} V and slew {slew} V/s must be positive")
+    return voltage / abs(slew)
+
+
+def edge_timing_psd(sensitivity, step, current_psd, white_index, edge_rate):
+    """One-sided density (s^2/Hz) of an edge's timing from the noise into its node.
+
+    sensitivity holds the timing shift per charge (s/C) at each bias point
+    of the edge, step the time between the points, and current_psd the
+    one-sided noise current by device, bias point and frequency. Each
+    device's slow noise is taken coherently over the edge. Its white noise,
+    taken at column white_index, is independent from edge to edge, so its
+    variance spreads evenly up to half the edge rate.
+    """
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    current_psd = np.asarray(current_psd, dtype=float)
+    if current_psd.ndim != 3 or current_psd.shape[1] != sensitivity.size:
+        raise NoiseError(f"noise of shape {current_psd.shape} for {sensitivity.size} bias points")
+    if np.any(current_psd < 0) or not np.all(np.isfinite(current_psd)) or not np.all(np.isfinite(sensitivity)):
+        raise NoiseError("a noise density or sensitivity is negative or not finite")
+    if not (step > 0 and edge_rate > 0):
+        raise NoiseError(f"step {step} s and edge rate {edge_rate} Hz must be positive")
+    slow = np.sum(np.square(np.sum(sensitivity[None, :, None] * np.sqrt(current_psd), axis=1) * step), axis=0)
+    variance = float(np.sum(np.square(sensitivity)[None, :] * current_psd[:, :, white_index] / 2 * step))
+    return np.maximum(slow - slow[white_index], 0.0) + 2 * variance / edge_rate
+
+
+def edge_windows(data, chain, before):
+    """Start, crossing and slew of each node's edge along a chain that ends at its last edge before a time.
+
+    chain lists (node, direction) in the order that the edge passes. Each
+    edge starts where its node leaves the rail by EDGE_START of its swing.
+    """
+    time = data["time"]
+    windows = []
+    limit = before
+    for node, direction in reversed(chain):
+        wave = data[f"v({node})"]
+        low, high = float(np.min(wave)), float(np.max(wave))
+        swing = high - low
+        if not swing > 0:
+            raise NoiseError(f"{node} does not switch")
+        crossings = measure.crossings(time, wave, low + swing / 2, direction)
+        crossings = crossings[crossings <= limit]
+        if crossings.size == 0:
+            raise NoiseError(f"{node} has no {direction} edge before {limit * 1e12:.1f} ps")
+        crossing = float(crossings[-1])
+        level = low + EDGE_START * swing if direction == "rise" else high - EDGE_START * swing
+        starts = measure.crossings(time, wave, level, direction)
+        starts = starts[starts < crossing]
+        if starts.size == 0:
+            raise NoiseError(f"the {direction} edge of {node} at {crossing * 1e12:.1f} ps has no start")
+        slew = float(np.interp(crossing, time, np.gradient(wave, time)))
+        if (slew > 0) != (direction == "rise"):
+            raise NoiseError(f"{node} moves the wrong way at its {direction} crossing")
+        windows.insert(0, {"node": node, "start": float(starts[-1]), "crossing": crossing, "slew": slew})
+        limit = crossing
+    return windows
+
+
 # Shaping through the loop
 
 def closed_loop(open_loop, freq):
@@ -289,12 +389,13 @@ def reference_shaped(freq, floor_dbc, n, open_loop):
     return 2 * 10 ** (floor_dbc / 10) * n ** 2 * np.abs(follow) ** 2 * np.ones(np.shape(freq))
 
 
-def path_shares(freq, params):
+def path_shares(freq, params, alpha=None):
     """Proportional and integral parts of L from the filter, with the regulator's pole cancelled."""
     s = 2j * math.pi * np.asarray(freq, dtype=float)
     r, cp = params["r_ohm"], params["cp_f"]
+    alpha = params["alpha"] if alpha is None else alpha
     proportional = params["g_p"] * r / (1 + s * r * cp)
-    integral = params["g_i"] * params["alpha"] / (s * params["ci_f"])
+    integral = params["g_i"] * alpha / (s * params["ci_f"])
     return proportional / (proportional + integral), integral / (proportional + integral)
 
 
@@ -326,7 +427,7 @@ class Cells:
             self.includes = [f".include {self.netlist_path}"]
         else:
             self.header = spice.header(corner)
-            names = ("bias", "cp_prop", "cp_int", "lpf", "reg", "ring", "r2c", "pfd")
+            names = ("bias", "cp_prop", "cp_int", "lpf", "reg", "ring", "r2c", "pfd", "obuf", "divn")
             self.includes = [f".include {ROOT / 'cells' / (name + '.sp')}" for name in names]
             self.netlist = "".join((ROOT / "cells" / f"{name}.sp").read_text() for name in names)
         self.vdd = self.value("vdd")
@@ -336,7 +437,7 @@ class Cells:
         if not match:
             raise NoiseError("the header sets no temperature")
         self.temp = float(match.group(1))
-        for cell in ("bias", "cp_prop", "cp_int", "lpf", "reg", "ring", "r2c", "pfd"):
+        for cell in ("bias", "cp_prop", "cp_int", "lpf", "reg", "ring", "r2c", "pfd", "obuf", "divn"):
             self.subcircuit(cell)
 
     def value(self, name):
@@ -486,7 +587,7 @@ def measure_isf(cells, work, band, vreg, period_guess, log=log_default):
     times, nodes = kick_schedule(period_guess)
     tstop = times[-1] + (KICK_SPACING_CYCLES + 1) * period_guess
     save = [f"v({ring_node(node)})" for node in RING_NODES if not node.startswith("ck")]
-    save += [f"v({node})" for node in CONVERTER_NODES]
+    save += [f"v({node})" for node in CONVERTER_NODES + CONVERTER_HELD]
     log(f"ring ISF: {times.size} kicks of {KICK_CHARGE * 1e15:g} fC over {tstop * 1e9:.1f} ns, "
         f"reference and kicked runs side by side")
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
@@ -611,9 +712,8 @@ def echoed(log, key):
     return found
 
 
-def noise_command(output, source="vdummy"):
-    return (f"noise v({output}) {source} dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} "
-            f"{NOISE_STOP:g}")
+def noise_command(output, source="vdummy", points=NOISE_POINTS_PER_DECADE):
+    return f"noise v({output}) {source} dec {points} {NOISE_START:g} {NOISE_STOP:g}"
 
 
 DUMMY_SOURCE = "* Input of the noise analyses, coupled to nothing\nvdummy dummy 0 dc 0 ac 1\nrdummy dummy 0 1k\n"
@@ -832,7 +932,7 @@ PFD_STEP = 2e-12
 PFD_STOP = 12.4e-9
 
 
-def pfd_deck(cells, code, vp, vi):
+def pfd_deck(cells, code, vp, vi, step=PFD_STEP, stop=PFD_STOP, probes=("v(up)", "v(dn)"), body_only=False):
     """Detector with both inputs in phase, driving both pumps."""
     body = f"""* Supplies and code
 vsup vdd 0 {{vdd}}
@@ -855,9 +955,11 @@ vhp vpo 0 dc {vp:.6f}
 vhi vxo 0 dc {vi:.6f}
 Cinphase inphase 0 0.5f
 """
+    if body_only:
+        return body
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=15",
-               f"tran {PFD_STEP:g} {PFD_STOP:g} 0 {PFD_STEP:g} uic",
-               "wrdata waves.dat v(up) v(dn)"]
+               f"tran {step:g} {stop:g} 0 {step:g} uic",
+               "wrdata waves.dat " + " ".join(probes)]
     return cells.deck("detector pulse width in lock", body + ".options method=trap\n", "\n".join(control))
 
 
@@ -882,6 +984,304 @@ def pump_on_time(cells, folder, code, vp, vi, log=log_default):
     if not 0 < width < 1e-9:
         raise NoiseError(f"{folder}: pulse width {width * 1e12:.1f} ps")
     return width
+
+
+def instance_nodes(cells, cell, instance, connections, driven=()):
+    """Deck names of every node of one instance and of its own instances, less the supplies and driven nets."""
+    ports, body = cells.subcircuit(cell)
+    mapping = dict(zip(ports, connections))
+
+    def name(node):
+        return "0" if node == "0" else mapping.get(node, f"{instance}.{node}")
+
+    found = set()
+    for line in body.splitlines():
+        fields = line.partition(";")[0].split()
+        if not fields:
+            continue
+        kind = fields[0][0].upper()
+        if kind == "N":
+            found.update(name(node) for node in fields[1:5])
+        elif kind in "RC":
+            found.update(name(node) for node in fields[1:3])
+        elif kind == "X":
+            inner = [name(node) for node in fields[1:-1]]
+            found.update(instance_nodes(cells, fields[-1], f"{instance}.{fields[0].lower()}", inner))
+    return sorted(found - {"0", "vdd"} - set(driven))
+
+
+def deck_nodes(cells, body):
+    """Deck names of every node of a deck body, inside its instances too, less the nets that sources drive."""
+    driven, found = set(), set()
+    for line in body.splitlines():
+        fields = line.partition(";")[0].split()
+        if not fields:
+            continue
+        kind = fields[0][0].upper()
+        if kind == "V":
+            driven.update(fields[1:3])
+        elif kind == "N":
+            found.update(fields[1:5])
+        elif kind in "RC":
+            found.update(fields[1:3])
+        elif kind == "X":
+            found.update(instance_nodes(cells, fields[-1], fields[0].lower(), fields[1:-1]))
+    return sorted(found - driven - {"0", "vdd"})
+
+
+def deck_devices(cells, body, path=""):
+    """Names that ngspice gives the noisy devices of a deck body, inside its instances too."""
+    names = []
+    for line in body.splitlines():
+        fields = line.partition(";")[0].split()
+        if not fields:
+            continue
+        kind = fields[0][0].upper()
+        name = fields[0].lower()
+        if kind in "NR":
+            names.append(f"{kind.lower()}.{path}.{name}" if path else name)
+        elif kind == "X":
+            _, inner = cells.subcircuit(fields[-1])
+            names += deck_devices(cells, inner, f"{path}.{name}" if path else name)
+    return names
+
+
+def deck_name(cell_ports, connections, instance, node):
+    return dict(zip(cell_ports, connections)).get(node, f"{instance}.{node}")
+
+
+def edge_states(data, windows, held):
+    """Every held node's voltage at EDGE_STATES points through each window, and the node sensed at each."""
+    states, sensed = [], []
+    for window in windows:
+        step = (window["crossing"] - window["start"]) / EDGE_STATES
+        for index in range(EDGE_STATES):
+            at = window["start"] + (index + 0.5) * step
+            states.append({node: float(np.interp(at, data["time"], data[f"v({node})"])) for node in held})
+            sensed.append(window["node"])
+    return states, sensed
+
+
+def held_noise_deck(cells, title, body, held, states, sensed, devices):
+    """Every held node at each state, the noise current into the state's sensed node and its capacitance."""
+    holds = [f"vh_{hold_name(node)} {node} 0 dc {states[0][node]:.6f} ac 0" for node in held]
+    senses = [f"hs_{hold_name(node)} s_{hold_name(node)} 0 vh_{hold_name(node)} 1" for node in sorted(set(sensed))]
+    body += ("* Nodes held at one bias point, and the current of each sensed node read as a voltage\n"
+             + "\n".join(holds + senses) + "\n" + DUMMY_SOURCE)
+    control = ["set filetype=ascii", "option numdgt=12"]
+    for index, (state, node) in enumerate(zip(states, sensed)):
+        source = f"vh_{hold_name(node)}"
+        control.append(f"* Bias point {index}")
+        control += [f"alter vh_{hold_name(name)} dc = {state[name]:.6f}" for name in held]
+        control += [noise_command(f"s_{hold_name(node)}", points=EDGE_POINTS_PER_DECADE) + " 1", "setplot previous",
+                    f"write edge_{index}.raw onoise_spectrum " + " ".join(f"onoise_{device}" for device in devices),
+                    f"alter @{source}[acmag] = 1", "ac lin 1 1e9 1e9",
+                    f"let cap = -imag(i({source})) / (2 * pi * 1e9)",
+                    f"echo \"capacitance {index} = $&cap\"", f"alter @{source}[acmag] = 0"]
+        # Drop the point's plots, because each write searches every plot kept, and 20 points took 7 times as long
+        control.append("destroy all")
+    return cells.deck(title, body, "\n".join(control))
+
+
+def held_noise(cells, folder, title, body, held, states, sensed):
+    """Noise current by device, bias point and frequency, and the sensed node's capacitance at each point."""
+    devices = deck_devices(cells, body)
+    text = spice.run(held_noise_deck(cells, title, body, held, states, sensed, devices), folder, "run")
+    caps = echoed(text, "capacitance")
+    freq, rows, capacitance = None, [], []
+    for index in range(len(states)):
+        f, density = device_spectra(pathlib.Path(folder) / f"edge_{index}.raw", devices)
+        if freq is not None and (f.shape != freq.shape or not np.allclose(f, freq)):
+            raise NoiseError(f"{folder}: bias point {index} has another frequency grid")
+        freq = f
+        rows.append(density)
+        value = caps.get((str(index),))
+        if value is None or not value > 0:
+            raise NoiseError(f"{folder}: no positive capacitance at bias point {index}")
+        capacitance.append(value)
+    return freq, np.transpose(np.array(rows), (1, 0, 2)), np.array(capacitance)
+
+
+def chain_timing(freq, windows, psd, capacitance, white_index, edge_rate):
+    """Timing density (s^2/Hz) of a chain's last edge, each node's edge passing on to the next unchanged.
+
+    The charge that a node's noise adds during its edge shifts its crossing
+    by the charge over the capacitance and the slew.
+    """
+    total = np.zeros_like(freq)
+    for order, window in enumerate(windows):
+        part = slice(order * EDGE_STATES, (order + 1) * EDGE_STATES)
+        sensitivity = 1 / (capacitance[part] * abs(window["slew"]))
+        step = (window["crossing"] - window["start"]) / EDGE_STATES
+        total = total + edge_timing_psd(sensitivity, step, psd[:, part, :], white_index, edge_rate)
+    return total
+
+
+def converter_noise(cells, folder, band, vreg, isf, log=log_default):
+    """Timing density of ck's rising edge from the converter's noise, at the ring run's bias points."""
+    data = isf["reference"]
+    windows = edge_windows(data, CONVERTER_CHAIN, isf["times"][-1])
+    held = [ring_node(node) for node in RING_NODES] + list(CONVERTER_NODES + CONVERTER_HELD)
+    states, sensed = edge_states(data, windows, held)
+    log(f"converter edge noise at {len(states)} bias points")
+    body = ring_bench(cells, band, vreg)
+    freq, psd, capacitance = held_noise(cells, folder, f"converter held through its edge, band {band}",
+                                        body, held, states, sensed)
+    return freq, windows, psd, capacitance
+
+
+def buffer_body(cells):
+    return f"""* Supply, and the buffer into the pad load
+vsup vdd 0 {{vdd}}
+xobuf ck clk_out vdd 0 obuf
+cload clk_out 0 {OBUF_LOAD:.4g}
+"""
+
+
+def buffer_noise(cells, folder, isf, log=log_default):
+    """Timing density of clk_out's rising edge from the buffer's noise, driven by the ring run's ck."""
+    folder = pathlib.Path(folder)
+    data = isf["reference"]
+    period = isf["period"]
+
+    # Take the last cycles of the ring run's clock
+    end = isf["times"][-1]
+    late = (data["time"] >= end - OBUF_CYCLES * period) & (data["time"] <= end)
+    times = data["time"][late] - data["time"][late][0]
+    points = " ".join(f"{t:.6e} {v:.6f}" for t, v in zip(times, data["v(ck)"][late]))
+    stop = float(times[-1])
+    nodes = [node for node, _ in BUFFER_CHAIN]
+    probes = ["v(ck)"] + [f"v({node})" for node in nodes]
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", "option numdgt=15",
+                         f"tran {OBUF_STEP:g} {stop:.6e} 0 {OBUF_STEP:g}", "wrdata waves.dat " + " ".join(probes)])
+    body = buffer_body(cells) + f"* The converter's clock from the ring run\nvck ck 0 pwl({points})\n"
+
+    # Run the buffer on it, then hold it through its edges
+    log(f"buffer driven by {OBUF_CYCLES} cycles of the ring run's ck")
+    spice.run(cells.deck("buffer on the ring's clock", body + ".options method=trap", control),
+              folder / "transient", "run", expect=["waves.dat"])
+    waves_ = waves.read(folder / "transient" / "waves.dat", stop, probes)
+    windows = edge_windows(waves_, BUFFER_CHAIN, stop - period / 4)
+    held = ["ck"] + nodes
+    states, sensed = edge_states(waves_, windows, held)
+    log(f"buffer edge noise at {len(states)} bias points")
+    freq, psd, capacitance = held_noise(cells, folder / "held", "buffer held through its edge", buffer_body(cells),
+                                        held, states, sensed)
+    return freq, windows, psd, capacitance
+
+
+DIVIDER_CONNECTIONS = ("ck", "n0", "n1", "n2", "n3", "n4", "rstb", "fb", "vdd", "0")
+DETECTOR_CONNECTIONS = ("ref", "fb", "rst", "up", "upb", "dn", "dnb", "hold", "inphase", "vdd", "0")
+
+# The divider's clock-to-output path, ck rising to fb rising
+DIVIDER_CHAIN = (("fbb", "fall"), ("fb", "rise"))
+
+# Each output of the detector rises from its own input and falls from the
+# common reset. The reset's own path moves both falling edges alike, so the
+# pumps' net charge does not see it, and it is left out.
+DETECTOR_CHAINS = tuple(((f"{side}_latch_b", first), (f"{side}_q", second), (f"{side}_buffer", first),
+                         (side, second))
+                        for side in ("up", "dn") for first, second in (("fall", "rise"), ("rise", "fall")))
+DIVIDER_STEP = 1e-12
+DIVIDER_RELEASE_CYCLES = 4.25
+DETECTOR_STEP = 0.5e-12
+DETECTOR_STOP = 6.4e-9
+
+# The detector's own gates on fb, as inverters. The cell itself as the load
+# leaves its gate capacitors without a DC path, and the operating point singular.
+FB_LOAD = """* Feedback inputs of pfd
+Nload_delay_n ld_delay fb 0 0 nmos_rvt nfin=1 l=42n
+Nload_delay_p ld_delay fb vdd vdd pmos_rvt nfin=1 l=42n
+Nload_sample_n ld_sample fb 0 0 nmos_rvt nfin=1 l=42n
+Nload_sample_p ld_sample fb vdd vdd pmos_rvt nfin=1 l=42n
+Nload_latch_n ld_latch fb 0 0 nmos_lvt nfin=2 l=21n
+Nload_latch_p ld_latch fb vdd vdd pmos_lvt nfin=2 l=21n
+Cw_ld_delay ld_delay 0 {cwire}
+Cw_ld_sample ld_sample 0 {cwire}
+Cw_ld_latch ld_latch 0 {cwire}
+Cw_fb fb 0 {cwire}
+"""
+
+
+def divider_body(cells, n):
+    ratio = "\n".join(f"vn{bit} n{bit} 0 {{vdd}}" if n >> bit & 1 else f"vn{bit} n{bit} 0 0" for bit in range(5))
+    return f"""* Supply and ratio
+vsup vdd 0 {{vdd}}
+{ratio}
+
+* Divider, loaded by the detector's feedback input
+xdivn {' '.join(DIVIDER_CONNECTIONS)} divn
+{FB_LOAD}"""
+
+
+def divider_noise(cells, folder, n, isf, log=log_default):
+    """Timing density of fb's rising edge from the divider's noise, clocked by the ring run's ck."""
+    folder = pathlib.Path(folder)
+    data = isf["reference"]
+    period = isf["period"]
+    release = DIVIDER_RELEASE_CYCLES * period
+    stop = release + (n + 4) * period
+
+    # Take the ring run's clock after its warm-up, long enough for one fb edge
+    begin = WARMUP
+    if begin + stop > data["time"][-1]:
+        raise NoiseError("the ring run is too short to clock the divider")
+    window = (data["time"] >= begin) & (data["time"] <= begin + stop)
+    times = data["time"][window] - begin
+    points = " ".join(f"{t:.6e} {v:.6f}" for t, v in zip(times, data["v(ck)"][window]))
+    ports, _ = cells.subcircuit("divn")
+    chain = [(deck_name(ports, DIVIDER_CONNECTIONS, "xdivn", node), direction) for node, direction in DIVIDER_CHAIN]
+    held = deck_nodes(cells, divider_body(cells, n) + "vrstb rstb 0 {vdd}\n")
+    probes = sorted(set(f"v({node})" for node in held) | {"v(fb)"})
+    body = divider_body(cells, n) + (f"* The converter's clock from the ring run, and the release\n"
+                                     f"vck ck 0 pwl({points})\n"
+                                     f"vrstb rstb 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})\n")
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", "option numdgt=15",
+                         f"tran {DIVIDER_STEP:g} {stop:.6e} 0 {DIVIDER_STEP:g}",
+                         "wrdata waves.dat " + " ".join(probes)])
+
+    # Run the divider to its first fb edge after the release, then hold it through that edge
+    log(f"divider by {n} on the ring run's ck for {stop * 1e9:.1f} ns")
+    spice.run(cells.deck("divider on the ring's clock", body + ".options method=trap", control),
+              folder / "transient", "run", expect=["waves.dat"])
+    waves_ = waves.read(folder / "transient" / "waves.dat", stop, probes)
+    windows = edge_windows(waves_, chain, stop)
+    if windows[0]["start"] < release:
+        raise NoiseError(f"the divider gives no fb edge after its release at {release * 1e9:.3f} ns")
+    states, sensed = edge_states(waves_, windows, held)
+    log(f"divider edge noise at {len(states)} bias points")
+    body = divider_body(cells, n) + "vrstb rstb 0 {vdd}\n"
+    freq, psd, capacitance = held_noise(cells, folder / "held", "divider held through its edge", body, held,
+                                        states, sensed)
+    return freq, windows, psd, capacitance
+
+
+def detector_noise(cells, folder, code, vp, vi, log=log_default):
+    """Timing density of each edge of UP and DN from the detector's noise, in lock with both inputs in phase."""
+    folder = pathlib.Path(folder)
+    ports, _ = cells.subcircuit("pfd")
+    body = pfd_deck(cells, code, vp, vi, body_only=True)
+    held = deck_nodes(cells, body)
+    probes = sorted(set(f"v({node})" for node in held))
+
+    # Run the detector through its second reference cycle
+    log("detector edges with its inputs in phase")
+    spice.run(pfd_deck(cells, code, vp, vi, DETECTOR_STEP, DETECTOR_STOP, probes), folder / "transient", "run",
+              expect=["waves.dat"])
+    waves_ = waves.read(folder / "transient" / "waves.dat", DETECTOR_STOP, probes)
+    chains = [[(deck_name(ports, DETECTOR_CONNECTIONS, "xpfd", node), direction) for node, direction in chain]
+              for chain in DETECTOR_CHAINS]
+    windows = [edge_windows(waves_, chain, DETECTOR_STOP) for chain in chains]
+    if min(chain[0]["start"] for chain in windows) < DETECTOR_STOP - 1 / F_REF:
+        raise NoiseError("an edge of the detector comes from before its last reference cycle")
+
+    # Hold it through every edge of that cycle
+    windows = [window for chain in windows for window in chain]
+    states, sensed = edge_states(waves_, windows, held)
+    log(f"detector edge noise at {len(states)} bias points")
+    freq, psd, capacitance = held_noise(cells, folder / "held", "detector held through its edges", body, held,
+                                        states, sensed)
+    return freq, windows, psd, capacitance
 
 
 # Estimate
@@ -929,30 +1329,26 @@ def ring_sources(isf, states_phases, freq, psd, capacitance, white_index):
     return total, summary
 
 
-def run(work, params, lock, log=print):
-    """Jitter by source (ps) at the lock point, with the phase noise by source written to work/noise.csv."""
-    work = pathlib.Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    started = time.monotonic()
+LOCK_KEYS = ("n", "band", "code", "vi", "kv_hz_per_v", "ip_a", "alpha", "open_loop")
 
-    def say(text):
-        log(f"noise: {text}")
 
-    for key in ("vdd", "vcm", "ring", "g_p", "g_i", "r_ohm", "cp_f", "ci_f", "alpha", "corner"):
-        if key not in params:
-            raise NoiseError(f"the parameters hold no {key}")
-    for key in ("n", "band", "code", "vi", "kv_hz_per_v", "ip_a", "open_loop"):
+def check_lock(lock):
+    for key in LOCK_KEYS:
         if key not in lock:
             raise NoiseError(f"the lock point holds no {key}")
+    kv, ip, alpha = float(lock["kv_hz_per_v"]), float(lock["ip_a"]), float(lock["alpha"])
+    if not (kv > 0 and ip > 0 and alpha > 0 and callable(lock["open_loop"])):
+        raise NoiseError(f"Kv {kv} Hz/V, Ip {ip} A and alpha {alpha} must be positive and L a function")
+
+
+def measure_sources(work, params, lock, say):
+    """Every source's own density at the lock's band, from the runs of the cells."""
     cells = Cells(params["corner"])
     if abs(cells.vdd - params["vdd"]) > 1e-6:
         raise NoiseError(f"the cells run at {cells.vdd} V and the parameters at {params['vdd']} V")
     n, band = int(lock["n"]), int(lock["band"])
     f_ref = float(params.get("f_ref", F_REF))
     f_out = n * f_ref
-    kv, ip, open_loop = float(lock["kv_hz_per_v"]), float(lock["ip_a"]), lock["open_loop"]
-    if not (kv > 0 and ip > 0 and callable(open_loop)):
-        raise NoiseError(f"Kv {kv} Hz/V and Ip {ip} A must be positive and L a function")
 
     # Ring at the lock point and just above it
     vreg = ring_vreg(params, band, f_out)
@@ -978,11 +1374,19 @@ def run(work, params, lock, log=print):
         ring_job = pool.submit(ring_noise, cells, work / "ring_noise", band, vreg, states, KICK_NODES, say)
         pump_job = pool.submit(pump_noise, cells, work / "pumps", int(lock["code"]), vcm, vi, say)
         pfd_job = pool.submit(pump_on_time, cells, work / "pfd", int(lock["code"]), vcm, vi, say)
+        converter_job = pool.submit(converter_noise, cells, work / "converter", band, vreg, isf, say)
+        buffer_job = pool.submit(buffer_noise, cells, work / "buffer", isf, say)
+        divider_job = pool.submit(divider_noise, cells, work / "divider", n, isf, say)
+        detector_job = pool.submit(detector_noise, cells, work / "detector", int(lock["code"]), vcm, vi, say)
         freq, ring_psd, capacitance = ring_job.result()
         supply_job = pool.submit(supply_noise, cells, work / "supply", vi, i0, conductance,
                                  capacitance["vreg"], vreg, say)
         pump_freq, pumps = pump_job.result()
         on_time = pfd_job.result()
+        converter = converter_job.result()
+        buffer = buffer_job.result()
+        divider = divider_job.result()
+        detector = detector_job.result()
         supply_freq, supply = supply_job.result()
     say(f"ring capacitance on vreg {capacitance['vreg'] * 1e15:.0f} fF, pumps on {on_time * 1e12:.1f} ps a cycle")
 
@@ -993,44 +1397,152 @@ def run(work, params, lock, log=print):
         say(f"ISF at {node}: rms {item['gamma_rms']:.3f}, dc {item['gamma_dc']:+.3f}, "
             f"q_max {item['q_max_c'] * 1e15:.1f} fC")
 
-    # Shaping of every source
-    shaped = {"ring": oscillator_shaped(freq, ring_psd_phase, open_loop)}
+    # Edge timing of the converter and buffer on rising edges of the output,
+    # and of the divider and detector once a reference cycle
+    edges = {}
+    for name, (edge_freq, windows, psd, edge_capacitance), rate in (
+            ("converter", converter, f_out), ("buffer", buffer, f_out), ("divider", divider, f_ref),
+            ("detector", detector, f_ref)):
+        index = int(np.argmin(np.abs(np.log(edge_freq / f0))))
+        timing = chain_timing(edge_freq, windows, psd, edge_capacitance, index, rate)
+        edges[name] = log_interp(freq, edge_freq, timing)
+        white = math.sqrt(timing[index] * rate / 2) * 1e15
+        say(f"{name}: " + ", ".join(f"{window['node']} {window['slew'] / 1e9:+.0f} V/ns over "
+                                    f"{(window['crossing'] - window['start']) * 1e12:.1f} ps" for window in windows)
+            + f"; white {white:.1f} fs rms an edge")
+
+    return {"freq": freq, "ring": ring_psd_phase, "summary": summary, "supply_freq": supply_freq,
+            "supply": supply, "pump_freq": pump_freq, "pumps": pumps, "on_time": on_time, "edges": edges,
+            "ip_a": float(lock["ip_a"]), "alpha": float(lock["alpha"]), "f_out": f_out, "f_ref": f_ref}
+
+
+def shape_sources(sources, params, lock):
+    """Phase density at the output by source (rad^2/Hz) through one lock's loop.
+
+    The pumps were simulated at another lock's current. A pump's own devices
+    are independent units, so their density scales with its current. The
+    bias reaches the pumps through their mirrors, so its density scales with
+    the square of that current.
+    """
+    freq, f_ref, f_out = sources["freq"], sources["f_ref"], sources["f_out"]
+    n = int(lock["n"])
+    kv, ip, alpha, open_loop = (float(lock["kv_hz_per_v"]), float(lock["ip_a"]), float(lock["alpha"]),
+                                lock["open_loop"])
+    shaped = {"ring": oscillator_shaped(freq, sources["ring"], open_loop)}
     for name in ("regulator", "loop_resistor", "vcm", "bias"):
-        shaped[name] = vreg_shaped(freq, log_interp(freq, supply_freq, supply[name]), kv, open_loop)
-    duty = on_time * f_ref
-    proportional, integral = path_shares(freq, params)
-    alpha = float(params["alpha"])
-    for name in ("pumps", "bias"):
-        prop = duty * log_interp(freq, pump_freq, pumps["prop"][name])
-        inte = duty * log_interp(freq, pump_freq, pumps["integral"][name])
+        shaped[name] = vreg_shaped(freq, log_interp(freq, sources["supply_freq"], sources["supply"][name]), kv,
+                                   open_loop)
+    duty = sources["on_time"] * f_ref
+    proportional, integral = path_shares(freq, params, alpha)
+    ratios = {"prop": ip / sources["ip_a"], "integral": alpha * ip / (sources["alpha"] * sources["ip_a"])}
+    for name, power in (("pumps", 1), ("bias", 2)):
+        prop, inte = (duty * ratios[path] ** power
+                      * log_interp(freq, sources["pump_freq"], sources["pumps"][path][name])
+                      for path in ("prop", "integral"))
         psd = (pump_shaped(freq, prop, ip, n, open_loop, proportional)
                + pump_shaped(freq, inte, alpha * ip, n, open_loop, integral))
         shaped[name] = shaped.get(name, 0) + psd
+
+    # The divider takes ck after the converter, so the loop corrects the
+    # converter's slow jitter as it does the ring's. The buffer is outside.
+    shaped["converter"] = oscillator_shaped(freq, (2 * math.pi * f_out) ** 2 * sources["edges"]["converter"],
+                                            open_loop)
+    shaped["buffer"] = (2 * math.pi * f_out) ** 2 * sources["edges"]["buffer"]
+
+    # A divider or detector edge moves the pumps' charge as a reference edge
+    # would, so its timing reaches the output through L/(1+L) unchanged
+    _, follow = closed_loop(open_loop, freq)
+    for name in ("divider", "detector"):
+        shaped[name] = (2 * math.pi * f_out) ** 2 * sources["edges"][name] * np.abs(follow) ** 2
     shaped["reference"] = reference_shaped(freq, REFERENCE_FLOOR_DBC, n, open_loop)
+    return shaped
 
-    # Jitter by source
-    result = {name: jitter_ps(freq, shaped[name], f_out) for name in SOURCES}
-    result["total"] = quadrature(result[name] for name in SOURCES)
-    total_psd = sum(shaped[name] for name in SOURCES)
 
-    # Phase noise by source, and the ring's own without the loop
-    with open(work / "noise.csv", "w", newline="") as handle:
+def write_tables(work, name, freq, shaped, sources):
+    total_psd = sum(shaped[source] for source in SOURCES)
+    with open(work / name, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["frequency_hz"] + [f"{name}_dbc_hz" for name in SOURCES]
+        writer.writerow(["frequency_hz"] + [f"{source}_dbc_hz" for source in SOURCES]
                         + ["total_dbc_hz", "free_ring_dbc_hz"])
         for index, f in enumerate(freq):
-            row = [shaped[name][index] for name in SOURCES] + [total_psd[index], ring_psd_phase[index]]
+            row = [shaped[source][index] for source in SOURCES] + [total_psd[index], sources["ring"][index]]
             writer.writerow([f"{f:.6g}"] + [f"{10 * math.log10(max(value / 2, 1e-300)):.3f}" for value in row])
+
+
+def run_cases(work, params, locks, log=print):
+    """Jitter by source (ps) for each named lock, measuring the sources once for each band.
+
+    The sources' own densities do not depend on the loop, so locks in one
+    band share their runs. The first case's phase noise by source goes to
+    work/noise.csv, every other's to work/noise_NAME.csv.
+    """
+    work = pathlib.Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+
+    def say(text):
+        log(f"noise: {text}")
+
+    for key in ("vdd", "vcm", "ring", "g_p", "g_i", "r_ohm", "cp_f", "ci_f", "alpha", "corner"):
+        if key not in params:
+            raise NoiseError(f"the parameters hold no {key}")
+    if not locks:
+        raise NoiseError("no lock point to estimate")
+    for lock in locks.values():
+        check_lock(lock)
+
+    # Sources at each band, the first band in work itself
+    measured = {}
+    for lock in locks.values():
+        band = int(lock["band"])
+        if band not in measured:
+            folder = work if not measured else work / f"band_{band}"
+            folder.mkdir(parents=True, exist_ok=True)
+            measured[band] = measure_sources(folder, params, lock, say)
+
+    # Shaping and jitter by source for each lock
+    results = {}
+    for order, (name, lock) in enumerate(locks.items()):
+        sources = measured[int(lock["band"])]
+        freq = sources["freq"]
+        shaped = shape_sources(sources, params, lock)
+        result = {source: jitter_ps(freq, shaped[source], sources["f_out"]) for source in SOURCES}
+        result["total"] = quadrature(result[source] for source in SOURCES)
+        results[name] = result
+        write_tables(work, "noise.csv" if order == 0 else f"noise_{name}.csv", freq, shaped, sources)
+
+    # Impulse sensitivity of the first band
+    first = next(iter(measured.values()))
     with open(work / "isf.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["node", "phase_rad", "gamma"])
-        for node, item in summary.items():
+        for node, item in first["summary"].items():
             for phase, gamma in sorted(zip(item["phases"], item["gamma"])):
                 writer.writerow([node, f"{phase:.5f}", f"{gamma:.5f}"])
-    free = float(np.interp(6.0, np.log10(freq), 10 * np.log10(ring_psd_phase / 2)))
+    free = float(np.interp(6.0, np.log10(first["freq"]), 10 * np.log10(first["ring"] / 2)))
     say(f"free-running ring {free:.1f} dBc/Hz at 1 MHz")
     say(f"wrote {work / 'noise.csv'} and {work / 'isf.csv'} after {time.monotonic() - started:.0f} s")
-    return result
+    return results
+
+
+def run(work, params, lock, log=print):
+    """Jitter by source (ps) at one lock point, with the phase noise by source written to work/noise.csv."""
+    return run_cases(work, params, {"nominal": lock}, log)["nominal"]
+
+
+def nominal_and_worst_seed(work, params, n=N, log=print):
+    """Jitter by source with nominal parts and at the seed of least bandwidth, and the case that is worse."""
+    from model import loop
+
+    nominal = loop.lock(params, n)
+    point, seeded = loop.worst_seed_lock(params, n)
+    log(f"noise: nominal lock at N = {n}: band {nominal['band']}, code {nominal['code']}, "
+        f"vi {nominal['vi']:.4f} V, Kv {nominal['kv_hz_per_v'] / 1e9:.2f} GHz/V")
+    log(f"noise: seed {point.seed} of least bandwidth at N = {n}: band {point.band}, code {point.code}, "
+        f"{point.rounding}, {point.bandwidth / 1e6:.3f} MHz")
+    results = run_cases(work, params, {"nominal": nominal, "seed": seeded}, log)
+    worse = max(results, key=lambda name: results[name]["total"])
+    return {"nominal": results["nominal"], "seed": results["seed"], "worse": worse, "point": point}
 
 
 # Lock point of its own, for a run without the model's parameters
@@ -1179,7 +1691,7 @@ def own_lock(corner, work, log=log_default):
     log(f"unit {unit * 1e6:.3f} uA, alpha {alpha:.4f}, R1 {params['r_ohm']:.0f} ohm, Cp "
         f"{params['cp_f'] * 1e12:.2f} pF, Ci {params['ci_f'] * 1e12:.2f} pF, code {code}, "
         f"crossover {crossing / 1e6:.2f} MHz")
-    lock = {"n": N, "band": band, "code": code, "vi": vi, "kv_hz_per_v": kv, "ip_a": ip,
+    lock = {"n": N, "band": band, "code": code, "vi": vi, "kv_hz_per_v": kv, "ip_a": ip, "alpha": alpha,
             "open_loop": open_loop}
     return params, lock
 
@@ -1193,6 +1705,7 @@ def plot(csv_path, png_path, title):
         rows = list(csv.reader(handle))
     header, values = rows[0], np.array([[float(field) for field in row] for row in rows[1:]])
     figure, axes = plt.subplots(figsize=(8, 5))
+    axes.set_prop_cycle(color=plt.cm.tab20.colors)
     for column, name in enumerate(header[1:], 1):
         style = {"total_dbc_hz": {"color": "black", "linewidth": 2},
                  "free_ring_dbc_hz": {"color": "grey", "linestyle": "--"}}.get(name, {})
@@ -1215,6 +1728,9 @@ def budget_lines(result):
     lines = []
     for label, names, share in BUDGET:
         found = quadrature(result[name] for name in names)
+        if share is None:
+            lines.append(f"{label}: {found:.2f} ps, no share of its own in the budget")
+            continue
         verdict = f"{found / share:.1f} times its share" if found > share else "within its share"
         lines.append(f"{label}: {found:.2f} ps against {share:.1f} ps, {verdict}")
     return lines
@@ -1230,25 +1746,34 @@ def main():
     args = parser.parse_args()
 
     work = ROOT / "build" / "work" / "noise" / args.corner
+    started = time.monotonic()
     try:
         if args.params:
-            from model import loop
             params = json.loads(pathlib.Path(args.params).read_text())
-            lock = loop.lock(params)
-            log_default(f"lock from {args.params}: band {lock['band']}, code {lock['code']}, "
-                        f"vi {lock['vi']:.4f} V, Kv {lock['kv_hz_per_v'] / 1e9:.2f} GHz/V")
+            if params.get("corner") != args.corner:
+                raise NoiseError(f"{args.params} holds parameters of corner {params.get('corner')}, "
+                                 f"not {args.corner}")
+            found = nominal_and_worst_seed(work, params, log=print)
+            result = found[found["worse"]]
+            table = "noise.csv" if found["worse"] == "nominal" else f"noise_{found['worse']}.csv"
+            print(f"jitter_nominal_rms_ps = {found['nominal']['total']:.3f}")
+            print(f"jitter_seed_rms_ps = {found['seed']['total']:.3f}")
+            log_default(f"the figure and its table come from the {found['worse']} case")
         else:
             params, lock = own_lock(args.corner, work / "lock")
-        result = run(work, params, lock)
+            result = run(work, params, lock)
+            table = "noise.csv"
     except (RuntimeError, OSError, ValueError, KeyError) as error:
         log_default(f"FAILED: {error}")
         return 1
-    for name in SOURCES + ("total",):
+    print(f"jitter_rms_ps = {result['total']:.3f}")
+    for name in SOURCES:
         print(f"jitter_{name}_ps = {result[name]:.3f}")
     for line in budget_lines(result):
         log_default(line)
+    log_default(f"done in {time.monotonic() - started:.0f} s")
     if args.plot:
-        plot(work / "noise.csv", args.plot,
+        plot(work / table, args.plot,
              f"Phase noise by source at 4.0 GHz, {args.corner} (model from ISF and .noise; run: {args.run_name})")
         log_default(f"wrote {args.plot}")
     return 0

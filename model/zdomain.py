@@ -23,6 +23,15 @@ INPHASE_SAMPLE_S = 150e-12
 VI_MIN = 0.1
 VI_MAX = 0.65
 
+# Pump codes in the measured current tables
+CODE_MAX = 31
+
+# The parameters hold no resistance of the preset path, so vi settles on Ci
+# through 9.3 kOhm, taken from the lpf bench at ss. There vi comes within 1 mV
+# 136 ns after the step from vpre_lo to vpre_hi, and the slowest step (vpre_mid
+# to vpre_lo) decays with 38 ns on Ci = 4.08 pF.
+PRESET_R_OHM = 9.3e3
+
 
 def plan_params(corner="plan"):
     """Loop parameters from the plan's numbers, not from a measurement.
@@ -103,21 +112,47 @@ class Table:
         return y0 + (y1 - y0) * (value - x0) / (x1 - x0)
 
 
+def code_table(params, key):
+    """Measured current of every code from 1 to CODE_MAX, or None when the parameters hold none.
+
+    NaN marks a code that the bench did not measure, and reading it fails.
+    """
+    table = params.get(key)
+    if table is None:
+        return None
+    if not isinstance(table, list) or len(table) != CODE_MAX:
+        raise ValueError(f"{key} must list the current of every code from 1 to {CODE_MAX}")
+    currents = [float(value) for value in table]
+    if not all(math.isnan(value) or (math.isfinite(value) and value > 0) for value in currents):
+        raise ValueError(f"{key} holds a current that is not finite and positive")
+    return currents
+
+
+def seed_ratio(seed, key, nominal):
+    """A seed's value of key over the nominal one, 1 without a seed."""
+    if seed is None:
+        return 1.0
+    value = seed.get(key) if isinstance(seed, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise ValueError(f"the seed's {key} is {value!r}, not a positive number")
+    return float(value) / nominal
+
+
 class Loop:
     """The loop stepped event by event: ring edges, reference edges,
     feedback edges, detector resets and inphase samples.
 
     The logic's outputs come in through set_controls(); step() runs to the
     next event and returns it, so that a testbench can drive the logic's
-    clock inputs from it.
+    clock inputs from it. A mismatch seed scales the pump currents and
+    places the presets about vpre_mid with its own span.
     """
 
-    def __init__(self, params, n=16, ref_phase_s=0.0, start_s=0.0):
+    def __init__(self, params, n=16, ref_phase_s=0.0, start_s=0.0, seed=None):
         self.params = params
         self.f_ref = float(params["f_ref"])
         self.t_ref = 1 / self.f_ref
         self.vcm = float(params["vcm"])
-        self.presets = [float(params[k]) for k in ("vpre_lo", "vpre_mid", "vpre_hi")]
         self.g_p = float(params["g_p"])
         self.tau_reg = 1 / (2 * math.pi * float(params["reg_pole_hz"]))
         self.ip_unit = float(params["ip_unit_a"])
@@ -125,6 +160,18 @@ class Loop:
         self.r = float(params["r_ohm"])
         self.cp = float(params["cp_f"])
         self.ci = float(params["ci_f"])
+        self.tau_preset = PRESET_R_OHM * self.ci
+
+        # pumps and presets, with a seed's scaling
+        self.ip_code = code_table(params, "ip_code_a")
+        self.ii_code = code_table(params, "ii_code_a")
+        if (self.ip_code is None) != (self.ii_code is None):
+            raise ValueError("the parameters hold one pump's code table without the other's")
+        self.ip_scale = seed_ratio(seed, "ip_unit_a", self.ip_unit)
+        self.alpha_scale = seed_ratio(seed, "alpha", self.alpha)
+        low, mid, high = (float(params[k]) for k in ("vpre_lo", "vpre_mid", "vpre_hi"))
+        span = seed_ratio(seed, "span_v", high - low)
+        self.presets = [mid + (low - mid) * span, mid, mid + (high - mid) * span]
         self.div_delay = float(params["div_delay_s"])
         self.pfd_reset = float(params.get("pfd_reset_s", PFD_RESET_S))
         self.vreg_of_vi = {}
@@ -208,8 +255,6 @@ class Loop:
             self.n = int(n)
         if en is not None:
             self.en = bool(en)
-        if self.preset:
-            self.vi = self.presets[self.psel]
 
     def stop_reference(self, at_s):
         self.ref_stop = at_s
@@ -228,24 +273,34 @@ class Loop:
             return self.forced_hz
         return self.freq_of_vreg[self.band](self.vreg) * self.scale(self.t)
 
-    def pump_current(self):
-        if self.hold_control:
-            return 0.0
-        return self.code * self.ip_unit * (int(self.up) - int(self.dn))
+    def pump_currents(self):
+        """Proportional and integral pump currents at the code, with UP or DN alone."""
+        if self.code < 1:
+            return 0.0, 0.0
+        if self.ip_code is None:
+            proportional = self.code * self.ip_unit * self.ip_scale
+            return proportional, proportional * self.alpha * self.alpha_scale
+        code = min(self.code, CODE_MAX)
+        if math.isnan(self.ip_code[code - 1]) or math.isnan(self.ii_code[code - 1]):
+            raise ValueError(f"the pump currents at code {code} were not measured")
+        scale = self.ip_scale * self.alpha_scale
+        return self.ip_code[code - 1] * self.ip_scale, self.ii_code[code - 1] * scale
 
     def advance(self, t_next):
         h = t_next - self.t
         if h <= 0:
             return
         self.phase += self.frequency() * h
-        current = self.pump_current()
+        sign = 0 if self.hold_control else int(self.up) - int(self.dn)
+        proportional, integral = self.pump_currents() if sign else (0.0, 0.0)
         tau = self.r * self.cp
-        target = self.vcm + current * self.r
+        target = self.vcm + sign * proportional * self.r
         self.vp = target + (self.vp - target) * math.exp(-h / tau)
         if self.preset:
-            self.vi = self.presets[self.psel]
+            preset = self.presets[self.psel]
+            self.vi = preset + (self.vi - preset) * math.exp(-h / self.tau_preset)
         else:
-            self.vi += self.alpha * current * h / self.ci
+            self.vi += sign * integral * h / self.ci
             self.vi = min(max(self.vi, VI_MIN), VI_MAX)
         vreg_target = self.vreg_of_vi[self.band](self.vi) + self.g_p * (self.vp - self.vcm)
         self.vreg = vreg_target + (self.vreg - vreg_target) * math.exp(-h / self.tau_reg)

@@ -69,10 +69,10 @@ class Harness:
     """Drives ref_clk, ck8, q and inphase from the loop, and feeds the
     logic's outputs back into it."""
 
-    def __init__(self, dut, params, n=16, ref_phase_s=0.0, closed=True):
+    def __init__(self, dut, params, n=16, ref_phase_s=0.0, closed=True, seed=None):
         self.dut = dut
         self.closed = closed
-        self.loop = zdomain.Loop(params, n=n, ref_phase_s=ref_phase_s, start_s=now_s())
+        self.loop = zdomain.Loop(params, n=n, ref_phase_s=ref_phase_s, start_s=now_s(), seed=seed)
         self.n = n
         self.last_controls = None
         self.lock_times = []

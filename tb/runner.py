@@ -91,17 +91,29 @@ def run(simulator, toplevel, module, work, testcase=None, case=None, runner=None
     return figures, tests, failures, log
 
 
-def run_coldstart(params, n, work, simulator="icarus"):
-    """Cold start of the logic around the loop model at divide ratio n."""
+def run_coldstart(params, n, work, simulator="icarus", seed=None):
+    """Cold start of the logic around the loop model at divide ratio n, with nominal parts or a seed.
+
+    A start that ends in a failure code, or without lock or settling, returns
+    its record with lock_us None and the failure's text. A run that records
+    nothing raises.
+    """
     figures, tests, failures, log = run(
         simulator, "puttick_logic", "test_logic", work, testcase="test_cold_start",
-        case={"params": params, "n": n}, name=f"coldstart_{n}")
-    if failures or "coldstart" not in figures:
+        case={"params": params, "n": n, "seed": seed}, name=f"coldstart_{n}")
+    result = figures.get("coldstart")
+    if not isinstance(result, dict):
+        raise SimulationError(f"cold start at N = {n} recorded no outcome (log in {log})")
+    if result.get("failure"):
+        if not failures:
+            raise SimulationError(f"cold start at N = {n} recorded a failure but passed (log in {log})")
+        return dict(result, log=str(log))
+    if failures:
         raise SimulationError(f"cold start at N = {n} failed (log in {log})")
-    result = figures["coldstart"]
-    if not math.isfinite(result["lock_us"]):
+    lock_us = result.get("lock_us")
+    if not isinstance(lock_us, (int, float)) or not math.isfinite(lock_us):
         raise SimulationError(f"cold start at N = {n} gave no lock time (log in {log})")
-    return result
+    return dict(result, log=str(log))
 
 
 def run_monitor(params, freqs_hz, work, simulator="icarus"):

@@ -11,6 +11,7 @@ from harness import (A_BAND, A_CODE, A_CONTROL, A_DIVIDE, A_FAIL, A_FLAGS, A_MON
                      record, zdomain)
 
 WINDOW_S = 256 / 250e6
+COLDSTART_WATCHDOG_S = 6e-6
 
 
 def params():
@@ -31,29 +32,40 @@ async def locked_harness(dut, n=16):
 @cocotb.test()
 async def test_cold_start(dut):
     n = int(case().get("n", 16))
-    harness = Harness(dut, params(), n=n)
-    ended = await harness.cold_start()
-    if not ended:
-        raise AssertionError(f"no lock and no failure code at N = {n} within 6 us")
+    harness = Harness(dut, params(), n=n, seed=case().get("seed"))
+    ended = await harness.cold_start(limit_s=COLDSTART_WATCHDOG_S)
     if int(dut.n.value) != n:
         raise AssertionError(f"the divider runs at N = {int(dut.n.value)}, not {n}")
     fail = harness.fail_code()
-    if fail:
-        raise AssertionError(f"calibration failed at N = {n} with code {fail}")
-    # Keep running until the phase error has settled or the budget is spent
-    await harness.run(until=lambda: harness.settled_since() < now_s() - 200e-9,
-                      limit_s=harness.reset_release_s + 6e-6)
-    settled = harness.settled_since()
-    if settled == math.inf:
-        raise AssertionError(f"the phase error did not settle within 60 ps at N = {n}")
+    settled = math.inf
+    if ended and not fail:
+        # Keep running until the phase error has settled or the budget is spent
+        await harness.run(until=lambda: harness.settled_since() < now_s() - 200e-9,
+                          limit_s=harness.reset_release_s + COLDSTART_WATCHDOG_S)
+        settled = harness.settled_since()
+    outcome = {"band": int(dut.band.value), "code": int(dut.icp.value), "fail": fail,
+               "watchdog_us": COLDSTART_WATCHDOG_S * 1e6}
+    if harness.release_times:
+        outcome["release_us"] = (harness.release_times[0] - harness.reset_release_s) * 1e6
+
+    # Record a failed start before the test fails, so that the bench can judge it
+    failure = None
+    if not ended:
+        failure = f"no lock and no failure code at N = {n} within {COLDSTART_WATCHDOG_S * 1e6:.0f} us"
+    elif fail:
+        failure = f"calibration failed at N = {n} with code {fail}"
+    elif settled == math.inf:
+        failure = f"the phase error did not settle within 60 ps at N = {n}"
+    if failure:
+        record("coldstart", dict(outcome, lock_us=None, failure=failure))
+        raise AssertionError(failure)
+
     lock_us = (max(harness.lock_times[0], settled) - harness.reset_release_s) * 1e6
     dut._log.info("N = %d: lock %.3f us after reset, band %d, code %d",
                   n, lock_us, int(dut.band.value), int(dut.icp.value))
-    record("coldstart", {"lock_us": lock_us, "band": int(dut.band.value),
-                         "code": int(dut.icp.value), "fail": fail,
-                         "lock_raised_us": (harness.lock_times[0] - harness.reset_release_s) * 1e6,
-                         "release_us": (harness.release_times[0] - harness.reset_release_s) * 1e6,
-                         "settled_us": (settled - harness.reset_release_s) * 1e6})
+    record("coldstart", dict(outcome, lock_us=lock_us,
+                             lock_raised_us=(harness.lock_times[0] - harness.reset_release_s) * 1e6,
+                             settled_us=(settled - harness.reset_release_s) * 1e6))
 
 
 @cocotb.test()

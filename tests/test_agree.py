@@ -349,3 +349,12 @@ def test_step_runs_pause_clear_of_every_edge_and_hold_their_cycles(kind, size):
     assert np.sum((rising > step_time) & (rising < end - T / 2)) == cycles
     assert [np.sum((rising > step_time) & (rising < pause - T / 2)) for pause in stops] == \
         list(range(agree.HOLD, cycles, agree.STRETCH))
+
+
+def test_row_reads_the_worse_model_in_either_order():
+    assert agree.worse_model(4.0, 9.5) == 9.5
+    assert agree.worse_model(9.5, 4.0) == 9.5
+    with pytest.raises(agree.AgreeError):
+        agree.worse_model(4.0, float("nan"))
+    with pytest.raises(agree.AgreeError):
+        agree.worse_model(None, 4.0)

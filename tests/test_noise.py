@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
-from model import noise  # noqa: E402
+from model import loop, noise  # noqa: E402
 
 F0 = 4.0e9
 PERIOD = 1 / F0
@@ -258,8 +258,9 @@ def test_run_refuses_incomplete_parameters(tmp_path):
 
 def test_budget_lines_compare_each_share():
     result = {"ring": 3.0, "regulator": 0.5, "loop_resistor": 0.6, "vcm": 0.8, "pumps": 0.1, "bias": 1.4,
-              "reference": 0.5}
+              "reference": 0.5, "converter": 0.3, "buffer": 0.4, "divider": 0.0, "detector": 0.0}
     lines = noise.budget_lines(result)
+    assert lines[-1] == "converter and buffer: 0.50 ps, no share of its own in the budget"
     assert lines[0].startswith("ring: 3.00 ps against 1.5 ps, 2.0 times")
     assert "within its share" in lines[1]
     assert lines[2].startswith("loop resistor and vcm: 1.00 ps") and "within" in lines[2]
@@ -270,7 +271,7 @@ def test_cells_read_scaled_elements_from_signoff_files(tmp_path, monkeypatch):
     header = tmp_path / "header.sp"
     header.write_text("* corner\n.temp 125\n.param rscale=1.2\n.param cscale=0.8\n.param vdd=0.665\n")
     cells = "".join(f".subckt {name} a b\n.ends\n" for name in
-                    ("bias", "cp_prop", "cp_int", "reg", "ring", "r2c", "pfd"))
+                    ("bias", "cp_prop", "cp_int", "reg", "ring", "r2c", "pfd", "obuf", "divn"))
     cells += ".subckt lpf vp vx vi vcm\nR1 vp vcm {1.5k*rscale} ; note\nCp vp vss {4.4p*cscale}\n.ends\n"
     netlist = tmp_path / "cells.sp"
     netlist.write_text(cells)
@@ -335,3 +336,104 @@ def test_device_spectra_reads_and_checks_the_sum(tmp_path):
     ascii_raw(short, names, [[1e3, 6e-11, 3e-11, 4e-11], [1e6, 5e-11, 4e-11, 3e-11]])
     with pytest.raises(noise.NoiseError):
         noise.device_spectra(short, ["n.xring.na", "n.xring.nb"])
+
+
+# Edge jitter of the converter, buffer and other driven cells
+
+def test_edge_jitter_from_a_noise_voltage_and_a_slew():
+    # 2e-24 A^2/Hz one-sided over 10 ps puts 1e-35 C^2 on 10 fF
+    voltage = noise.edge_noise_voltage(2e-24, 10e-12, 10e-15)
+    print(f"noise voltage {voltage * 1e6:.1f} uV")
+    assert voltage == pytest.approx(math.sqrt(1e-35) / 10e-15, rel=1e-9)
+    assert noise.edge_jitter(voltage, 1e10) == pytest.approx(3.1623e-14, rel=1e-4)
+    assert noise.edge_jitter(1e-3, -2e10) == pytest.approx(5e-14)
+
+
+def test_edge_timing_psd_white_and_slow_parts():
+    states, step, sensitivity = 5, 2e-12, 1 / (10e-15 * 1e10)
+    freq = np.array([1e4, 1e6, 4e9])
+    psd = np.array([[[1e-22, 2e-24, 2e-24]] * states])
+    found = noise.edge_timing_psd(np.full(states, sensitivity), step, psd, 2, 4e9)
+    jitter = noise.edge_jitter(noise.edge_noise_voltage(2e-24, states * step, 10e-15), 1e10)
+    white = 2 * jitter ** 2 / 4e9
+    assert found[1:] == pytest.approx([white, white], rel=1e-9)
+    slow = (states * step * sensitivity) ** 2 * (1e-22 - 2e-24)
+    assert found[0] == pytest.approx(white + slow, rel=1e-9)
+
+    # A flat timing density of white edges integrates to its in-band share
+    rms = noise.jitter_ps(freq, (2 * math.pi * 4e9) ** 2 * np.full(3, white), 4e9)
+    assert rms == pytest.approx(jitter * 1e12 * math.sqrt(2 * (1e8 - 1e4) / 4e9), rel=1e-6)
+
+
+def ramp_chain():
+    t = np.arange(0, 300e-12, 0.25e-12)
+    first = np.clip((t - 100e-12) / 10e-12, 0, 1) * 0.7
+    second = (1 - np.clip((t - 108e-12) / 20e-12, 0, 1)) * 0.7
+    return {"time": t, "v(a)": first, "v(b)": second}
+
+
+def test_edge_windows_follow_the_chain():
+    windows = noise.edge_windows(ramp_chain(), (("a", "rise"), ("b", "fall")), 250e-12)
+    assert [window["node"] for window in windows] == ["a", "b"]
+    assert windows[0]["crossing"] == pytest.approx(105e-12, abs=0.01e-12)
+    assert windows[0]["start"] == pytest.approx(101e-12, abs=0.01e-12)
+    assert windows[0]["slew"] == pytest.approx(0.7e11, rel=1e-3)
+    assert windows[1]["crossing"] == pytest.approx(118e-12, abs=0.01e-12)
+    assert windows[1]["slew"] == pytest.approx(-0.35e11, rel=1e-3)
+
+
+def test_edge_windows_refuse_a_wrong_direction_or_a_still_node():
+    data = ramp_chain()
+    with pytest.raises(noise.NoiseError):
+        noise.edge_windows(data, (("a", "fall"),), 250e-12)
+    data["v(c)"] = np.full_like(data["time"], 0.35)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_windows(data, (("c", "rise"),), 250e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_noise_voltage(1e-24, 10e-12, 0.0)
+
+
+# Seed of least bandwidth
+
+def loop_point(seed, bandwidth):
+    return loop.Point(16, seed, 10, 16, 0, "search floor, span narrow", 0.45, 2e10, 30e-6, bandwidth, 55.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_bandwidth_seed_in_both_orders(order):
+    found = [loop_point(None, 5e6), loop_point(4101, 9e6), loop_point(4102, 7e6)][::order]
+    print(f"seeds in order {[point.seed for point in found]}")
+    assert loop.least_bandwidth_seed(found).seed == 4102
+
+
+def test_least_bandwidth_seed_needs_a_seed():
+    with pytest.raises(loop.LoopError):
+        loop.least_bandwidth_seed([loop_point(None, 5e6)])
+    with pytest.raises(loop.LoopError):
+        loop.seed_entry({"seeds": [{"seed": 4101}]}, 4102)
+
+
+def test_run_cases_refuses_a_lock_without_its_pump_ratio(tmp_path):
+    params = {key: 1.0 for key in ("vdd", "vcm", "ring", "g_p", "g_i", "r_ohm", "cp_f", "ci_f", "alpha", "corner")}
+    lock = {"n": 16, "band": 10, "code": 16, "vi": 0.45, "kv_hz_per_v": 2e10, "ip_a": 30e-6,
+            "open_loop": flat_loop(1.0)}
+    with pytest.raises(noise.NoiseError, match="alpha"):
+        noise.run_cases(tmp_path, params, {"nominal": lock}, log=lambda text: None)
+
+
+class StubCells:
+    """Two nested cells, as Cells gives them."""
+
+    bodies = {"outer": (["a", "y", "vdd", "vss"], "N1 m a vss vss nmos\nX1 m y vdd vss inner\nR2 y vss 1k\n"),
+              "inner": (["i", "o", "vdd", "vss"], "Nn o i vss vss nmos\nNp o i vdd vdd pmos\nCw o 0 1f\n")}
+
+    def subcircuit(self, name):
+        return self.bodies[name]
+
+
+def test_instance_nodes_and_devices_reach_into_nested_cells():
+    cells = StubCells()
+    nodes = noise.instance_nodes(cells, "outer", "xo", ("in", "out", "vdd", "0"), driven=("in",))
+    assert nodes == ["out", "xo.m"]
+    devices = noise.deck_devices(cells, "xo in out vdd 0 outer\nRload out 0 1k\n")
+    assert devices == ["n.xo.n1", "n.xo.x1.nn", "n.xo.x1.np", "r.xo.r2", "rload"]

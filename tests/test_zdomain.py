@@ -184,18 +184,34 @@ def test_wrong_pump_sign_does_not_settle():
     assert max(abs(e) for t, e in loop.errors if t > 0.9e-6) > 100e-12
 
 
-def test_preset_forces_vi_and_pfdrst_holds_the_pumps():
+def test_preset_settles_vi_and_pfdrst_holds_the_pumps():
     params = zdomain.plan_params()
     loop = open_loop(frequency=3.9e9)
     for psel, key in enumerate(("vpre_lo", "vpre_mid", "vpre_hi")):
         loop.set_controls(psel=psel)
-        loop.run_until(loop.t + 10e-9)
-        assert loop.vi == params[key]
+        loop.run_until(loop.t + 1e-6)
+        assert loop.vi == pytest.approx(params[key], abs=1e-9)
     loop.set_controls(preset=0)
     vi = loop.vi
     loop.run_until(loop.t + 200e-9)
     assert loop.vi == vi
     assert not (loop.up or loop.dn)
+
+
+@pytest.mark.parametrize("psel, start, key", [(0, "vpre_mid", "vpre_lo"), (2, "vpre_lo", "vpre_hi")])
+def test_preset_step_follows_one_time_constant(psel, start, key):
+    params = zdomain.plan_params()
+    loop = open_loop(frequency=3.9e9)
+    loop.vi = params[start]
+    loop.set_controls(psel=psel)
+    t0 = loop.t
+
+    # 9.3 kOhm on 3.4 pF is 31.62 ns
+    tau = 31.62e-9
+    for multiple in (0.5, 1.0, 3.0):
+        loop.run_until(t0 + multiple * tau)
+        expected = params[key] + (params[start] - params[key]) * math.exp(-multiple)
+        assert loop.vi == pytest.approx(expected, abs=20e-6)
 
 
 def test_garbled_params_fail():

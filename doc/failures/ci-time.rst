@@ -123,3 +123,29 @@ step runs, which ran all 60 cycles at every corner in the whole run of
 d3df782: neither response stayed within 2 % of its scale for 10 cycles (2.6 ps
 for the frequency step at tt), while the locked loop's error wandered by 3.5,
 4.3 and 7.3 ps from cycle to cycle before the step (tt, ss, ff).
+
+Third attempt: work that no row reads
+-------------------------------------
+Each ngspice run of the benches was timed with the CPU time that it took
+(``signoff sim`` at one corner, every ngspice process under ``time``). Three
+pieces of that work were read by no row:
+
+* The block benches of r2c, obuf, bias, lpf and cp, which no row reads, took
+  2, 17, 426, 403 and 355 CPU seconds at ss, about 1,200 a corner. They now
+  live in ``benches/blocks.toml``, which includes the sign-off configuration,
+  and run in ``make blocks`` and ``make crossings``.
+* The agree bench swept both pumps through all 31 codes (about 375 CPU
+  seconds at tt, of which the first sweep of DN from code 16 down stopped at
+  code 1 after 115 seconds and was run again in halves), although it reads
+  the pumps at the code that calibration gives at N = 16 alone. It now sweeps
+  only from code 16 to that code (none at tt, 16 to 21 at ss, 14 to 16 at
+  ff), after its tuning runs, and marks every other code as not measured. Its
+  block runs took 180 s at tt against 315 s, with the same figures (4.0239 %
+  and 8.3470 %).
+* pfdcp ran one sample without mismatch (about 80 CPU seconds a corner),
+  which no row reads.
+
+The rest was read. ``.options klu`` saved 5 % on a tuning run and nothing on
+a pfdcp run, and made a pump sweep report singular matrices that the runs
+refuse, so it was not taken. ``itl2=200`` let the tt pump sweep through code
+1 in one run, but made the ff sweep 30 % slower, so it was not taken either.
