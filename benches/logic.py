@@ -44,24 +44,16 @@ def summarize(results):
     """Worst of the simulators for each figure, and the figures that could not be taken."""
     figures = {}
     missing = []
-    for name, take in FIGURES.items():
-        values = []
-        for simulator in runner.SIMULATORS:
-            try:
-                values.append(take(results[simulator]))
-            except KeyError:
-                missing.append(f"{name} on {simulator}")
-        if len(values) == len(runner.SIMULATORS):
-            figures[name] = max(values)
-    for name, take in TOTALS.items():
-        values = []
-        for simulator in runner.SIMULATORS:
-            try:
-                values.append(take(results[simulator]))
-            except KeyError:
-                missing.append(f"{name} on {simulator}")
-        if len(values) == len(runner.SIMULATORS):
-            figures[name] = sum(values)
+    for table, combine in ((FIGURES, max), (TOTALS, sum)):
+        for name, take in table.items():
+            values = []
+            for simulator in runner.SIMULATORS:
+                try:
+                    values.append(take(results[simulator]))
+                except KeyError:
+                    missing.append(f"{name} on {simulator}")
+            if len(values) == len(runner.SIMULATORS):
+                figures[name] = combine(values)
     try:
         figures["reset_unknown_outputs"] = results["icarus"]["reset_unknown_outputs"]
     except KeyError:

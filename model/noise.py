@@ -474,19 +474,21 @@ class Cells:
                           control, ".endc", ".end", ""])
 
 
+def element_nodes(line):
+    """Nodes of one line of a cell: four for a transistor, two for R or C, none for anything else."""
+    fields = line.partition(";")[0].split()
+    if not fields:
+        return []
+    kind = fields[0][0].upper()
+    if kind == "N":
+        return fields[1:5]
+    return fields[1:3] if kind in "RC" else []
+
+
 def ring_inner_nodes(cells):
     """Internal nets of the ring cell."""
     ports, body = cells.subcircuit("ring")
-    nodes = set()
-    for line in body.splitlines():
-        fields = line.partition(";")[0].split()
-        if not fields:
-            continue
-        kind = fields[0][0].upper()
-        if kind == "N":
-            nodes.update(fields[1:5])
-        elif kind in "RC":
-            nodes.update(fields[1:3])
+    nodes = {node for line in body.splitlines() for node in element_nodes(line)}
     return sorted(nodes - set(ports) - {"0"})
 
 
@@ -996,15 +998,9 @@ def instance_nodes(cells, cell, instance, connections, driven=()):
 
     found = set()
     for line in body.splitlines():
+        found.update(name(node) for node in element_nodes(line))
         fields = line.partition(";")[0].split()
-        if not fields:
-            continue
-        kind = fields[0][0].upper()
-        if kind == "N":
-            found.update(name(node) for node in fields[1:5])
-        elif kind in "RC":
-            found.update(name(node) for node in fields[1:3])
-        elif kind == "X":
+        if fields and fields[0][0].upper() == "X":
             inner = [name(node) for node in fields[1:-1]]
             found.update(instance_nodes(cells, fields[-1], f"{instance}.{fields[0].lower()}", inner))
     return sorted(found - {"0", "vdd"} - set(driven))
