@@ -23,7 +23,7 @@ $(VENV)/ready: requirements.txt
 lock: $(VENV)/ready
 	$(PY) benches/settle.py --corner tt
 	$(PY) scripts/plot_lock.py build/work/settle/tt doc/lock_transient.png \
-	  --title "Closed loop from the worst band landing, tt (settle bench, fitted ring and dividers)"
+	  --title "Lock from the worst preset-tap release, tt (settle bench, fitted ring)"
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q tests
@@ -53,7 +53,7 @@ crossings: $(VENV)/ready
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PY) scripts/crossings.py
 
 # Block benches that no row reads, at every corner, for the datasheet
-BLOCKS := r2c obuf bias lpf cp
+BLOCKS := r2c obuf bias lpf cp reg_step
 .PHONY: blocks
 blocks: $(VENV)/ready
 	for corner in $(CORNERS); do \

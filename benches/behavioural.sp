@@ -17,10 +17,10 @@
 .model beh_dff d_dff(clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=1e-12 fall_delay=1e-12
 + ic=0)
 
-.subckt bias_beh en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd vss
+.subckt bias_beh en ibp ibi ibr vcm vpre_lo vpre_tap vpre_hi ptap0 ptap1 ptap2 vdd vss
 Vcm vcm vss 0.45
 Vlo vpre_lo vss 0.42
-Vmid vpre_mid vss 0.45
+Btap vpre_tap vss V = 0.42 + 0.0075*(u(v(ptap0)-0.35) + 2*u(v(ptap1)-0.35) + 4*u(v(ptap2)-0.35))
 Vhi vpre_hi vss 0.48
 Rp ibp vss 1meg
 Ri ibi vss 1meg
@@ -51,13 +51,13 @@ Bi vdd vx I = beh_code_ii*(u(v(icp0)-0.35) + 2*u(v(icp1)-0.35) + 4*u(v(icp2)-0.3
 Rx vx vss 1g
 .ends
 
-.subckt lpf_beh vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_mid vpre_hi vdd vss
+.subckt lpf_beh vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_tap vpre_hi vdd vss
 R1 vp vcm {1.5k*rscale}
 Cp vp vss {4.4p*cscale}
 Ci vi vss {3.4p*cscale}
 Bclose close vss V = v(vdd) - v(hold)
 S1 vx vi close vss beh_switch
-Bsel sel vss V = v(psel1) > 0.35 ? v(vpre_hi) : (v(psel0) > 0.35 ? v(vpre_mid) : v(vpre_lo))
+Bsel sel vss V = v(psel1) > 0.35 ? v(vpre_hi) : (v(psel0) > 0.35 ? v(vpre_tap) : v(vpre_lo))
 S2 sel vi preset vss beh_switch
 .model beh_switch sw(vt=0.35 vh=0 ron=1k roff=1e12)
 .ends

@@ -32,17 +32,28 @@ def log(text):
     print(f"model: {text}", flush=True)
 
 
-def loop_figures(params):
-    """Worst bandwidth and margin over N and seeds, and the nominal code and Kv at each N."""
+def describe(label, point):
+    seed = "nominal" if point.seed is None else f"seed {point.seed}"
+    log(f"{label}: N = {point.n}, {seed}, {point.rounding}, band {point.band}, code {point.code}, "
+        f"vi {point.vi:.4f} V, Kv {point.kv / 1e9:.2f} GHz/V, Ip {point.ip * 1e6:.2f} uA, "
+        f"{point.bandwidth / 1e6:.3f} MHz, {point.margin:.2f} deg")
+
+
+def loop_figures(params, setup=None):
+    """Worst bandwidth and margin over N and seeds, and the nominal code and Kv at each N.
+
+    With a setup, the points of least and greatest bandwidth and of least
+    margin are judged again with the parameters measured at their own lock
+    points, and each figure is the worse of the two rounds.
+    """
     found = loop.points(params)
     low, high, margin = loop.worst(found)
     for label, point in (("least bandwidth", low), ("greatest bandwidth", high), ("least margin", margin)):
-        seed = "nominal" if point.seed is None else f"seed {point.seed}"
-        log(f"{label}: N = {point.n}, {seed}, {point.rounding}, band {point.band}, code {point.code}, "
-            f"Kv {point.kv / 1e9:.2f} GHz/V, Ip {point.ip * 1e6:.2f} uA, "
-            f"{point.bandwidth / 1e6:.3f} MHz, {point.margin:.2f} deg")
+        describe(label, point)
     figures = {"bw_min_mhz": low.bandwidth / 1e6, "bw_max_mhz": high.bandwidth / 1e6,
                "pm_min_deg": margin.margin}
+    if setup is not None:
+        figures.update(lock_point_figures(params, setup, low, high, margin))
     clamps = sum(point.fail != 0 for point in found)
     figures["cal_fail_count"] = clamps
     for n in loop.N_RANGE:
@@ -55,6 +66,39 @@ def loop_figures(params):
         figures[f"kv_n{n}_ghz_per_v"] = nominal[0].kv / 1e9
         figures[f"bw_n{n}_mhz"] = nominal[0].bandwidth / 1e6
         figures[f"pm_n{n}_deg"] = nominal[0].margin
+    return figures
+
+
+def lock_point_figures(params, setup, low, high, margin):
+    """The three worst points judged at their own lock points, with the operating point of each."""
+    measured = {}
+    figures = {}
+    cases = (("bw_min", "mhz", "least bandwidth", low, min),
+             ("bw_max", "mhz", "greatest bandwidth", high, max),
+             ("pm_min", "deg", "least margin", margin, min))
+    for key, unit, label, point, worse in cases:
+        where = (point.n, point.band, point.code)
+        if where not in measured:
+            log(f"{label}: block runs again at N = {point.n}, band {point.band}, code {point.code}, "
+                f"vi {point.vi:.4f} V")
+            measured[where] = model_params.lock_point_params(setup, params, *where, f"lock_{key}")
+        local, operating = measured[where]
+        again = loop.judge(local, point)
+        describe(f"{label} at its lock point", again)
+        log(f"{label} at its lock point: vreg {operating['vreg_v']:.4f} V, gP {operating['g_p']:.4f}, "
+            f"gI {operating['g_i']:.4f}, pole {operating['reg_pole_hz'] / 1e6:.1f} MHz, "
+            f"alpha {operating['alpha']:.5f} at code {point.code}")
+        if unit == "mhz":
+            first, second = point.bandwidth / 1e6, again.bandwidth / 1e6
+        else:
+            first, second = point.margin, again.margin
+        figures[f"{key}_{unit}"] = worse(first, second)
+        figures[f"{key}_mid_{unit}"] = first
+        figures[f"{key}_lock_{unit}"] = second
+        figures[f"{key}_n"] = point.n
+        figures[f"{key}_band"] = point.band
+        figures[f"{key}_vi_v"] = operating["vi_v"]
+        figures[f"{key}_vreg_v"] = operating["vreg_v"]
     return figures
 
 
@@ -182,7 +226,7 @@ def main():
         log(f"block runs took {time.monotonic() - started:.0f} s; wrote {setup.work / 'params.json'}")
 
     # Calibrated loop
-    figures = loop_figures(params)
+    figures = loop_figures(params, None if args.params else setup)
     for key, value in figures.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}", flush=True)
 

@@ -1,17 +1,14 @@
-Regulator bandwidth, supply rejection and load step
+Regulator bandwidth and supply rejection, loaded by the corner's own ring
 
-* Stand-in for the ring on vreg
+* Load on vreg
 * An oscillating ring draws a mean current from vreg that rises with vreg,
 * and the regulator's loop crosses over far below the ring's frequency, so
-* the ring is seen as that current with its incremental conductance, in
-* parallel with the capacitance of its rails. The regulator with the ring in
-* band 8 at tt (schematic, 2 ps transient, r2c on ckp and ckn) gave a mean
-* current of 2.10 mA at vreg 0.450 V and 20 mA/V around it. Cring is the
-* ring's capacitance on vreg in band 8 from .ac at its balanced operating
-* point at tt, which leaves out the switching of its stages. The load is not
-* scaled by rscale or cscale because it stands for transistors, and the same
-* load is used at every corner.
-.param iring=2.10m gring=20m vring=0.45 cring=0.45p istep=0.3m
+* the regulator sees the ring as that current with its incremental
+* conductance, in parallel with its capacitance on vreg. The control section
+* measures them at this corner on the ring of band 8 with r2c on its outputs,
+* then gives every stand-in below those values. The stand-ins start from the
+* typical corner's values.
+.param iring=2.10m gring=20m vring=0.45 cring=0.45p
 
 * Supplies and bias
 vsup vdd 0 {vdd}
@@ -20,8 +17,21 @@ vcm vcm 0 0.45
 vcmx vcmx 0 0.45 ac 1
 ibias1 vdd ibr1 20u
 ibias2 vdd ibr2 20u
-ibias4 vdd ibr4 20u
 ven en 0 {vdd}
+vzero zero 0 0
+
+* Ring of band 8 on a stepped vreg, for its load
+* vreg steps by 10 mV at 9 ns, between the two windows that the mean current
+* is taken over. The ring starts from a travelling edge.
+vring vrm 0 dc 0.45 ac 1 pwl(0 0.45 9n 0.45 9.05n 0.46)
+xringm vrm zero zero zero vdd ckpm cknm 0 ring
+xr2cm ckpm cknm ckm vdd 0 r2c
+Cw_vrm vrm 0 {cwire}
+Cw_ckpm ckpm 0 {cwire}
+Cw_cknm cknm 0 {cwire}
+Cw_ckm ckm 0 {cwire}
+.ic v(xringm.p1)=0 v(xringm.n1)=0.45 v(xringm.p2)=0.45 v(xringm.n2)=0
++ v(xringm.p3)=0 v(xringm.n3)=0.45 v(ckpm)=0.225 v(cknm)=0.225
 
 * Integral path driven
 xreg1 vcm vcmx en ibr1 vreg1 vdd 0 reg
@@ -38,11 +48,10 @@ cring2 vreg2 0 {cring}
 * Supply driven, with the bias cell and the filter on the same supply
 * The filter holds vi on Ci (hold high), and R1 returns vp to the bias
 * cell's own vcm, as in lock. Rvi only sets vi's DC level.
-xbias3 en3 ibp3 ibi3 ibr3 vcm3 vlo3 vmid3 vhi3 vddx 0 bias
+xbias3 en3 ibp3 ibi3 ibr3 vcm3 vlo3 vmid3 vhi3 0 0 vddx vddx 0 bias
 xlpf3 vp3 vx3 vi3 vcm3 vddx zero zero zero vlo3 vmid3 vhi3 vddx 0 lpf
 xreg3 vp3 vi3 en3 ibr3 vreg3 vddx 0 reg
 ven3 en3 0 {vdd}
-vzero zero 0 0
 Rvi vi3 vcm 1meg
 Rvx vx3 vcm 1meg
 Nlp3 ibp3 ibp3 0 0 nmos_lvt nfin=16 l=42n
@@ -63,15 +72,42 @@ rring3 vreg3 0 {1/gring}
 iring3 vreg3 0 {iring - gring*vring}
 cring3 vreg3 0 {cring}
 
-* Load step of one band, about a tenth of the ring's current
-xreg4 vcm vcm en ibr4 vreg4 vdd 0 reg
-rring4 vreg4 0 {1/gring}
-iring4 vreg4 0 {iring - gring*vring}
-cring4 vreg4 0 {cring}
-istep vreg4 0 pwl(0 0 20n 0 20.05n {istep})
-
 .control
 set num_threads=1
+
+* Measure the ring's mean current over ten whole cycles at each vreg
+tran 2p 15n
+meas tran lo_start when v(ckpm)=0.2 rise=1 td=3n
+meas tran lo_stop when v(ckpm)=0.2 rise=11 td=3n
+meas tran hi_start when v(ckpm)=0.2 rise=1 td=10.5n
+meas tran hi_stop when v(ckpm)=0.2 rise=11 td=10.5n
+meas tran i_lo avg i(vring) from=$&lo_start to=$&lo_stop
+meas tran i_hi avg i(vring) from=$&hi_start to=$&hi_stop
+let ring_ma = -i_lo * 1000
+let ring_ms = (i_lo - i_hi) / 0.01 * 1000
+let ring_ghz = 10 / (lo_stop - lo_start) / 1e9
+print ring_ma ring_ms ring_ghz
+
+* Measure the ring's capacitance on vreg at its balanced operating point
+ac lin 1 100meg 100meg
+let ring_pf = abs(imag(i(vring))) / (2 * pi * 100meg) * 1e12
+print ring_pf
+
+* Load every regulator with that ring
+setplot tran1
+let c_load = ac1.ring_pf * 1e-12
+let g_load = ring_ms / 1000
+let r_load = 1 / g_load
+let i_load = ring_ma / 1000 - g_load * 0.45
+alter rring1 = $&r_load
+alter rring2 = $&r_load
+alter rring3 = $&r_load
+alter iring1 dc = $&i_load
+alter iring2 dc = $&i_load
+alter iring3 dc = $&i_load
+alter cring1 = $&c_load
+alter cring2 = $&c_load
+alter cring3 = $&c_load
 
 * Operating point
 op
@@ -88,18 +124,5 @@ let bw_mhz = bw / 1e6
 let rej = -db(vreg3)
 meas ac psr_db find rej at=10meg
 print gain_i gain_p bw_mhz psr_db
-
-* Load step
-tran 2p 60n
-meas tran v_before find v(vreg4) at=19.9n
-meas tran v_after find v(vreg4) at=59.9n
-meas tran v_min min v(vreg4) from=20n to=60n
-meas tran v_max max v(vreg4) from=30n to=60n
-let droop_mv = (v_before - v_min) * 1000
-let overshoot_pct = 100 * (v_max - v_after) / (v_before - v_min)
-let dev = abs(v(vreg4) - v_after) / (v_before - v_min)
-meas tran t_settle when dev=0.1 cross=last
-let settle_ns = (t_settle - 20n) * 1e9
-print droop_mv overshoot_pct settle_ns
 .endc
 .end

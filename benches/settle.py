@@ -4,7 +4,13 @@ import pathlib
 import sys
 import time
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:] = [entry for entry in sys.path if pathlib.Path(entry or ".").resolve() != ROOT / "benches"]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
+from model import calibration  # noqa: E402
 import calibrate  # noqa: E402
 import fit  # noqa: E402
 import loopdeck  # noqa: E402
@@ -38,30 +44,39 @@ def log(text):
     print(f"settle: {text}", flush=True)
 
 
-def worst_start(corner, band, seen, low, high, sign=1):
-    """vi at which the chosen band runs half the step that band search straddled from the target.
+def preset_counts(low, high):
+    """Gain counts that the sequencer takes at vpre_lo and vpre_hi."""
+    window = calibration.GAIN_WINDOW
+    return int(window * low / F_REF), int(window * high / F_REF)
 
-    Band search leaves the ring up to half the step between the two bands
-    around the target away from it at vpre_mid, and N = 16 may land far
-    closer than that (band 10 within 0.01 % at tt). The start therefore
-    holds vi where the chosen band runs that far from the target, fast for
-    a positive sign, and the loop must move vi as far as it would from the
-    worst landing. Returns vi and the frequency error as a share of the
-    target, with its sign.
+
+def worst_start(corner, band, seen, low, high, sign=1):
+    """vi of the worst release that the preset tap leaves, and its frequency error.
+
+    The sequencer presets vi to the tap nearest the lock point, which it
+    interpolates from its two gain counts. The release then lies up to half
+    a tap step from the lock point, or further where the ring's curvature
+    moves the lock point off the line through the presets. The start holds
+    vi the larger of the two away from the lock point, fast for a positive
+    sign. Returns vi, the frequency error as a share of the target with its
+    sign, and the tap.
     """
     target = N * F_REF
-    below = [key for key in seen if seen[key] <= target]
-    above = [key for key in seen if seen[key] > target]
-    if not below or not above:
-        raise SystemExit(f"settle: the bands searched ({sorted(seen)}) do not straddle {target / 1e9:.3f} GHz")
-    step = min(seen[key] for key in above) - max(seen[key] for key in below)
-    offset = sign * step / 2
     volts = [corner.vi[band, psel] for psel in (0, 1, 2)]
+    frequencies = (low, seen[band], high)
+    if not low < target < high:
+        raise SystemExit(f"settle: band {band} runs {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the presets, "
+                         f"so its presets do not hold {target / 1e9:.3f} GHz")
     try:
-        vi = measure.quadratic_root(volts, (low, seen[band], high), target + offset, volts[1])
+        lock = measure.quadratic_root(volts, frequencies, target, volts[1])
     except measure.MeasureError as error:
         raise SystemExit(f"settle: {error}") from error
-    return vi, offset / target
+    tap = calibration.preset_tap(N, *preset_counts(low, high))
+    step = (volts[2] - volts[0]) / calibration.TAP_STEPS
+    shift = max(step / 2, abs(volts[0] + tap * step - lock))
+    vi = lock + sign * shift
+    frequency = np.polyval(np.polyfit(volts, frequencies, 2), vi)
+    return vi, frequency / target - 1, tap
 
 
 def first_error(offset, latency, delay):
@@ -153,11 +168,11 @@ def main():
     else:
         latency, delay = N, 0.0
 
-    # Start from the worst landing, on the side that the divider's latency adds to
-    _, half = worst_start(run, band, seen, low, high)
+    # Start from the worst release at the tap, on the side that the divider's latency adds to
+    _, half, tap = worst_start(run, band, seen, low, high)
     sign = start_sign(latency, delay, half)
-    vi, offset = worst_start(run, band, seen, low, high, sign)
-    log(f"worst landing: vi {vi:.4f} V against vpre_mid {run.vi[band, 1]:.4f} V, "
+    vi, offset, _ = worst_start(run, band, seen, low, high, sign)
+    log(f"worst release: vi {vi:.4f} V at tap {tap} (vpre_mid {run.vi[band, 1]:.4f} V), "
         f"{offset * 100:+.2f} % of frequency, divider latency {latency} cycles")
     start = {"xpll.vi": vi, "xpll.vx": vi}
     ref_delay, cycle = release_phase(run, band, code, start)
@@ -205,6 +220,7 @@ def main():
     print(f"band = {band}")
     print(f"code = {code}")
     print(f"kv_ghz_per_v = {kv / 1e9:.4f}")
+    print(f"tap = {tap}")
     print(f"start_offset_pct = {offset * 100:.3f}")
     print(f"initial_error_ps = {abs(errors[0]) * 1e12:.2f}")
     print(f"final_error_ps = {final * 1e12:.3f}")

@@ -1,5 +1,5 @@
 * Bias reference
-.subckt bias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd vss
+.subckt bias en ibp ibi ibr vcm vpre_lo vpre_tap vpre_hi ptap0 ptap1 ptap2 vdd vss
 
 * Supply divider, 9/14 of vdd
 Rtop vdd vd {1meg*rscale}
@@ -100,18 +100,48 @@ Resr esr vss {3*rscale}
 
 * Calibration presets
 * Ten code units of the proportional pump through replicas of R1 on each
-* side of vcm, so vpre_hi - vpre_lo = 20 units times R1
+* side of vcm, so vpre_hi - vpre_lo = 20 units times R1, in eight taps
 Npha pha g vdd vdd pmos_lvt nfin=20 l=42n ; 20 uA, sigma 2.4 %
 Nphb phb g pha vdd pmos_lvt nfin=20 l=42n
 Nphc phc g phb vdd pmos_lvt nfin=20 l=42n
 Nphd vpre_hi g phc vdd pmos_lvt nfin=20 l=42n
-Rhi vpre_hi vcm {1.5k*rscale}
-Rlo vcm vpre_lo {1.5k*rscale}
+Rh4 vpre_hi sh3 {375*rscale} ; eight equal taps, 7 mV apart at ss
+Rh3 sh3 sh2 {375*rscale}
+Rh2 sh2 sh1 {375*rscale}
+Rh1 sh1 vcm {375*rscale}
+Rl1 vcm sl1 {375*rscale}
+Rl2 sl1 sl2 {375*rscale}
+Rl3 sl2 sl3 {375*rscale}
+Rl4 sl3 vpre_lo {375*rscale}
 Nnla nla nb vss vss nmos_lvt nfin=20 l=42n ; 20 uA, sigma 3.1 %
 Nnlb nlb nb nla vss nmos_lvt nfin=20 l=42n
 Nnlc nlc nb nlb vss nmos_lvt nfin=20 l=42n
 Nnld vpre_lo nb nlc vss nmos_lvt nfin=20 l=42n
-Rmid vcm vpre_mid {1k*rscale}
+
+* Preset tap select, taps 0 (vpre_lo) to 7; tap 4 is vcm
+* Wide switches, so that the three in series add little to the filter's
+* preset path: at ss vi moves from vpre_hi to tap 1 with a time constant of
+* 41 ns, and 2.2 mV of the 49 mV step is left after 32 reference cycles
+Nt0n ptap0b ptap0 vss vss nmos_lvt nfin=1 l=21n ; static, drives four gates
+Nt0p ptap0b ptap0 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives four gates
+Nt1n ptap1b ptap1 vss vss nmos_lvt nfin=1 l=21n ; static, drives two gates
+Nt1p ptap1b ptap1 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives two gates
+Nt2n ptap2b ptap2 vss vss nmos_lvt nfin=1 l=21n ; static, drives one gate
+Nt2p ptap2b ptap2 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives one gate
+Nma0 ma0 ptap0 vpre_lo vdd pmos_lvt nfin=16 l=21n ; tap 0
+Nma1 ma0 ptap0b sl3 vdd pmos_lvt nfin=16 l=21n ; tap 1
+Nma2 ma1 ptap0 sl2 vdd pmos_lvt nfin=16 l=21n ; tap 2
+Nma3 ma1 ptap0b sl1 vdd pmos_lvt nfin=16 l=21n ; tap 3
+Nma4 ma2 ptap0 vcm vdd pmos_lvt nfin=16 l=21n ; tap 4
+Nma5 ma2 ptap0b sh1 vdd pmos_lvt nfin=16 l=21n ; tap 5
+Nma6 ma3 ptap0 sh2 vdd pmos_lvt nfin=16 l=21n ; tap 6
+Nma7 ma3 ptap0b sh3 vdd pmos_lvt nfin=16 l=21n ; tap 7
+Nmb0 mb0 ptap1 ma0 vdd pmos_lvt nfin=16 l=21n
+Nmb1 mb0 ptap1b ma1 vdd pmos_lvt nfin=16 l=21n
+Nmb2 mb1 ptap1 ma2 vdd pmos_lvt nfin=16 l=21n
+Nmb3 mb1 ptap1b ma3 vdd pmos_lvt nfin=16 l=21n
+Nmc0 vpre_tap ptap2 mb0 vdd pmos_lvt nfin=16 l=21n
+Nmc1 vpre_tap ptap2b mb1 vdd pmos_lvt nfin=16 l=21n
 
 * Start-up, pulled up from en so that it draws nothing in power-down
 Rs en s {1meg*rscale}
@@ -148,7 +178,10 @@ C_ibi ibi 0 {cwire}
 C_ibr ibr 0 {cwire}
 C_vcm vcm 0 {cwire}
 C_vpre_lo vpre_lo 0 {cwire}
-C_vpre_mid vpre_mid 0 {cwire}
+C_vpre_tap vpre_tap 0 {cwire}
+C_ptap0 ptap0 0 {cwire}
+C_ptap1 ptap1 0 {cwire}
+C_ptap2 ptap2 0 {cwire}
 C_vpre_hi vpre_hi 0 {cwire}
 C_vdd vdd 0 {cwire}
 C_vss vss 0 {cwire}
@@ -214,4 +247,19 @@ C_phc phc 0 {cwire}
 C_nla nla 0 {cwire}
 C_nlb nlb 0 {cwire}
 C_nlc nlc 0 {cwire}
+C_sh1 sh1 0 {cwire}
+C_sh2 sh2 0 {cwire}
+C_sh3 sh3 0 {cwire}
+C_sl1 sl1 0 {cwire}
+C_sl2 sl2 0 {cwire}
+C_sl3 sl3 0 {cwire}
+C_ptap0b ptap0b 0 {cwire}
+C_ptap1b ptap1b 0 {cwire}
+C_ptap2b ptap2b 0 {cwire}
+C_ma0 ma0 0 {cwire}
+C_ma1 ma1 0 {cwire}
+C_ma2 ma2 0 {cwire}
+C_ma3 ma3 0 {cwire}
+C_mb0 mb0 0 {cwire}
+C_mb1 mb1 0 {cwire}
 .ends

@@ -1,5 +1,5 @@
 * Loop filter
-.subckt lpf vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_mid vpre_hi vdd vss
+.subckt lpf vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_tap vpre_hi vdd vss
 
 * Filter elements for the measured Kv of 15 to 25 GHz/V and gP = 0.5
 R1 vp vcm {1.5k*rscale} ; Ip*R = 48 mV at code 16 (32 uA) sets the 4.8 MHz crossover at Kv = 20 GHz/V
@@ -24,7 +24,7 @@ N1p psel1b psel1 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives one gate
 Nlo sel psel1 vpre_lo vdd pmos_lvt nfin=8 l=21n ; 00, Vsg 0.4 V, near 1.5 kOhm on
 Nhi sel psel1b vpre_hi vdd pmos_lvt nfin=8 l=21n ; 10, Vsg 0.4 V, near 1.5 kOhm on
 Nside pre psel0 sel vdd pmos_lvt nfin=8 l=21n ; lo or hi when psel0 is low
-Nmid pre psel0b vpre_mid vdd pmos_lvt nfin=8 l=21n ; 01 and 11
+Ntap pre psel0b vpre_tap vdd pmos_lvt nfin=8 l=21n ; 01 and 11, the tap that ptap selects
 
 * Preset switch
 Nprn pre preset vi vss nmos_lvt nfin=4 l=21n ; pulls vi up from 0 V at power-on
@@ -40,7 +40,7 @@ C_preset preset 0 {cwire}
 C_psel0 psel0 0 {cwire}
 C_psel1 psel1 0 {cwire}
 C_vpre_lo vpre_lo 0 {cwire}
-C_vpre_mid vpre_mid 0 {cwire}
+C_vpre_tap vpre_tap 0 {cwire}
 C_vpre_hi vpre_hi 0 {cwire}
 C_vdd vdd 0 {cwire}
 C_vss vss 0 {cwire}

@@ -1,9 +1,9 @@
 * puttick clock generator
 .subckt pll ref clk_out ck8 q0 q1 q2 q3 fb en n0 n1 n2 n3 n4 band0 band1 band2 band3
-+ icp0 icp1 icp2 icp3 icp4 preset psel0 psel1 rstb pfdrst inphase vdd vss
++ icp0 icp1 icp2 icp3 icp4 preset psel0 psel1 ptap0 ptap1 ptap2 rstb pfdrst inphase vdd vss
 
 * Reference and calibration
-xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd vss bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_tap vpre_hi ptap0 ptap1 ptap2 vdd vss bias
 
 * Detector and pumps
 xpfd ref fb pfdrst up upb dn dnb hold inphase vdd vss pfd
@@ -11,7 +11,7 @@ xcpp up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibp vp vdd vss cp_prop
 xcpi up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibi vx vdd vss cp_int
 
 * Filter and regulator
-xlpf vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_mid vpre_hi vdd vss lpf
+xlpf vp vx vi vcm hold preset psel0 psel1 vpre_lo vpre_tap vpre_hi vdd vss lpf
 xreg vp vi en ibr vreg vdd vss reg
 
 * Oscillator and clock path
@@ -32,7 +32,7 @@ Cw_ibi ibi 0 {cwire}
 Cw_ibr ibr 0 {cwire}
 Cw_vcm vcm 0 {cwire}
 Cw_vpre_lo vpre_lo 0 {cwire}
-Cw_vpre_mid vpre_mid 0 {cwire}
+Cw_vpre_tap vpre_tap 0 {cwire}
 Cw_vpre_hi vpre_hi 0 {cwire}
 Cw_vp vp 0 {cwire}
 Cw_vx vx 0 {cwire}

@@ -218,10 +218,13 @@ yet covered and the part stands in ``signoff/pending``.
      - settle passed at tt because band 10 landed within 0.01 % of 4.0 GHz.
        A band half a step off leaves a standing phase error that decays with
        the integral zero.
-     - settle starts half the straddled band step off target, on the side
-       that adds to the divider's latency, and runs until its error has
-       stayed within 60 ps for 30 cycles. The tail itself is not shortened
-       yet.
+     - The sequencer presets ``vi`` to the tap of the bias cell's eight-step
+       preset string nearest the lock point that its gain counts give, so
+       the loop starts within half a tap step by the counts. settle starts
+       from the worst release that the tap leaves, on the side that adds to
+       the divider's latency, and runs until its error has stayed within
+       60 ps for 30 cycles (failure note "Slow settling from the worst band
+       landing", second fix).
      - lock_typical, lock_corners and settle_start from that start, and
        cold_start over every N in the model bench.
    * - DR-23
@@ -235,10 +238,10 @@ yet covered and the part stands in ``signoff/pending``.
        PRESET, and sets the pump code back to 16 on a restart (failure note
        "A restart during the division kept the old pump code").
      - seq_restart: the logic bench restarts with N changed from 16 to 10,
-       and stops and returns the reference, in each of the 13 states of
-       ``seq`` on Icarus and Verilator (0 of 52 cases off a clean
-       calibration; 4 with the clearing removed, the two DIVIDE cases on
-       each simulator).
+       and stops and returns the reference, in each of the 14 states of
+       ``seq`` on Icarus and Verilator (0 of 56 cases off a clean
+       calibration; 4 with the division's step left uncleared, the two
+       DIVIDE cases on each simulator).
    * - DR-24
      - serious
      - The cold start is judged with nominal parts only. At ff, N = 10, the
@@ -246,19 +249,33 @@ yet covered and the part stands in ``signoff/pending``.
        in ``FAIL_NO_LOCK``; N = 11 takes longer than 3 us.
      - The cold start runs at the nominal parts and at the seeds of least
        and greatest alpha, Ip unit and preset span, with the code tables and
-       the presets' settling in the z-domain model. Not yet: ``vi`` preset
-       near the lock point and the integral pump's matching, which the
-       failing case needs.
+       the presets' settling in the z-domain model. ``vi`` is preset to the
+       tap nearest the lock point (DR-22), and the failing case now locks.
+       Not yet: taps or a band below the preset span at ff, where N = 10 to
+       12 lie below band 0 at ``vpre_lo``, or the integral pump's matching
+       (failure note "Cold start past its limit at ff with a weak integral
+       pump").
      - cold_start, the worst over N, the corner and those seeds; it is
-       missed at ff (seed 4104, N = 10) and stands in the open items.
+       missed at ff (3.46 us, seed 4104, N = 10) and stands in the open
+       items.
    * - DR-25
      - serious
      - The regulator's gains and pole, Kv and the pump currents are taken at
        ``vpre_mid`` and applied at every lock point, about 49 mV off
        balance at ff, N = 10.
-     - Not yet: a second round of block runs at the lock points that set
-       each loop figure.
-     - Not yet covered.
+     - The model bench measures the regulator's gains and pole (with that
+       band's ring as the load at its ``vreg``) and both pumps (with the
+       integral pump's output at the lock point's ``vi``) again at the points
+       of least and greatest bandwidth and of least margin, and each row
+       reads the worse of the two rounds. Not yet: ``Kv`` from tuning
+       points near each lock voltage, because runs of the band alone there
+       read up to 4 % faster than the tuning table (Loop model, Parameters
+       at the lock point).
+     - bandwidth_low, bandwidth_high and phase_margin with ``*_mid_*``,
+       ``*_lock_*`` and the operating point printed beside each (at ff the
+       least margin reads 48.2 deg about ``vpre_mid`` and 50.9 deg at its
+       lock point, N = 10, band 0, ``vi`` 0.372 V). ``Kv`` stays in the
+       open items.
    * - DR-26
      - serious
      - The loop rows come from L(s), while the agree rows hold only the
@@ -283,8 +300,14 @@ yet covered and the part stands in ``signoff/pending``.
      - minor
      - The reg bench loads the regulator with the tt band-8 ring's current,
        conductance and capacitance at every corner.
-     - Not yet: the corner's own ring as the load.
-     - Not yet covered.
+     - The reg bench measures the band-8 ring with r2c at its own corner (the
+       mean current over ten whole cycles at vreg 0.45 and 0.46 V, and the
+       capacitance on vreg from ``.ac``) and loads every regulator with it.
+       The load step, which no row reads, moved to the block bench
+       ``reg_step``.
+     - regulator_bandwidth and psr_stretch at every corner (signoff sim of
+       reg: 384, 187 and 715 MHz, 35.9, 31.7 and 38.9 dB at tt, ss and ff,
+       on rings of 2.10, 1.78 and 2.68 mA).
 
 Findings from the project's own runs
 ------------------------------------

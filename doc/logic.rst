@@ -32,7 +32,10 @@ SystemVerilog, so the reference input is called ``ref_clk``.
    inphase        in     1     Detector's in-phase sample
    band           out    4     Ring band
    icp            out    5     Pump code
-   psel           out    2     Preset select: 0 ``vpre_lo``, 1 ``vpre_mid``, 2 ``vpre_hi``
+   psel           out    2     Preset select: 0 ``vpre_lo``, 1 or 3 the tap of ``ptap``,
+                               2 ``vpre_hi``
+   ptap           out    3     Preset tap at ``psel`` 1: 0 ``vpre_lo`` to 7 in eighths of
+                               the span, 4 ``vpre_mid``
    preset         out    1     Holds ``vi`` at the selected preset
    pfdrst         out    1     Holds the detector reset
    rstb           out    1     Releases the divider when high
@@ -85,11 +88,11 @@ returns after it was lost. Every state ends within a fixed number of reference
 cycles.
 
 A restart may come in any state. It clears everything that a calibration
-accumulates (the search's bands and counts, the gain counts, the band move and
-the division) and sets the pump code back to 16, so the new sequence runs as it
-would after reset and takes the registers at the end of its preset wait. The
-same state is cleared while ``ref_dead`` is high and throughout the preset
-wait.
+accumulates (the search's bands and counts, the gain counts, the band move, the
+tap and the division) and sets the pump code back to 16 and ``ptap`` back to 4,
+so the new sequence runs as it would after reset and takes the registers at the
+end of its preset wait. The same state is cleared while ``ref_dead`` is high
+and throughout the preset wait.
 
 .. table:: Sequencer states (reference cycles of 4 ns)
 
@@ -107,10 +110,14 @@ wait.
                                                    toward it and both are counted again, once. Band 0
                                                    and band 15 keep a target up to 1.5 spans beyond
                                                    their counts.
+   13    TAP          5, or 1 at an end tap        Preset tap nearest 32*N from the two gain counts.
+                                                   ``vi`` moves from ``vpre_hi`` to it.
    5, 12 DIVIDE, CODE 23                           Pump code = round(K0*N/(count_hi - count_lo)),
                                                    clamped to 1..31
-   6     RELEASE      1                            ``rstb`` rises at this reference edge, ``pfdrst`` and
-                                                   ``preset`` fall at the next falling edge, 2 ns later.
+   6     RELEASE      9                            Waits until ``vi`` has had 32 cycles on the tap.
+                                                   ``rstb`` rises at the last reference edge, ``pfdrst``
+                                                   and ``preset`` fall at the next falling edge, 2 ns
+                                                   later.
    7     LOCK_WAIT    at most 384                  Waits for ``lockdet``.
    8     LOCKED       until restart                Monitor windows of 256 cycles.
    9     FAIL         until restart                Loop open at ``vpre_mid``, failure code held, monitor
@@ -119,25 +126,25 @@ wait.
                                                    returns.
    ===== ============ ============================ =====================================================
 
-A search count waits 8 cycles after its band changed, and a gain count 32
-cycles after its preset changed, because ``vi`` settles on Ci through the
-preset switch (90 ns from ``vpre_lo`` to ``vpre_hi`` at tt, lpf bench). The
-preset state lasts 160 cycles (640 ns) to cover the bias start-up, 364 ns at
-tt and 584 ns at ss (bias bench, transistors). The count's samples run three
-reference edges behind the sequencer, so a search window opens 12 cycles after
-the change and the sequencer sees its result 28 cycles after it. A gain count's
-result comes 68 cycles after its change. The search needs a fifth count
-only when every bit is refused, because it then still has to count band 0.
-The band above the band found has always been counted already, as the last band
-the search refused.
+A search count waits 8 cycles after its band changed, and a gain count and the
+release 32 cycles after the preset changed, because ``vi`` settles on Ci
+through the preset switch (90 ns from ``vpre_lo`` to ``vpre_hi`` at tt, lpf
+bench). The preset state lasts 160 cycles (640 ns) to cover the bias start-up,
+364 ns at tt and 584 ns at ss (bias bench, transistors). The count's samples
+run three reference edges behind the sequencer, so a search window opens 12
+cycles after the change and the sequencer sees its result 28 cycles after it. A
+gain count's result comes 68 cycles after its change. The search needs a fifth
+count only when every bit is refused, because it then still has to count band
+0. The band above the band found has always been counted already, as the last
+band the search refused.
 
-From the start of the sequence to the release of the loop this gives 433
-cycles (1.73 us), 569 cycles (2.28 us) with a band move and 597 cycles
-(2.39 us) at most. The cold-start time then adds the loop's own
-settling and the lock detector's 64 cycles. With the band override the search
-is skipped, and gain calibration counts once in the chosen band, moves no band
-and gives no ABOVE or BELOW code. With the code override the pump code is the
-register's value and cannot clamp.
+From the start of the sequence to the release of the loop this gives 446 cycles
+(1.78 us), 582 cycles (2.33 us) with a band move and 610 cycles (2.44 us) at
+most. The tap takes 13 of these cycles, or 9 when it is an end tap. The
+cold-start time then adds the loop's own settling and the lock detector's 64
+cycles. With the band override the search is skipped, and gain calibration
+counts once in the chosen band, moves no band and gives no ABOVE or BELOW code.
+With the code override the pump code is the register's value and cannot clamp.
 
 The span is ``count_hi - count_lo``, the ring's own gain over the preset
 span. In band 0 and band 15 no further band exists, so a target up to 1.5
@@ -151,6 +158,20 @@ block at ff). A target beyond the reach ends calibration with ABOVE or BELOW.
 The pump code is computed by a restoring divider, one quotient bit a cycle, as
 ``(2*K0_X16*N + 16*span) / (32*span)`` with ``K0_X16 = 1235`` and ``span =
 count_hi - count_lo``. Exact halves round up. A span of zero or less clamps to 31.
+
+The preset tap is the one of nine levels, in eighths of the preset span from
+``vpre_lo`` to ``vpre_hi``, that lies nearest the point where the straight line
+through the two gain counts reaches 32*N. The sequencer computes
+``round(8*(32*N - count_lo)/span)`` as four quotient bits of ``(16*(32*N -
+count_lo) + span) / (2*span)``, and exact halves round up. A target at or below
+``count_lo`` gives tap 0, one at or above ``count_hi`` gives tap 8, and a span
+of zero or less gives tap 4. Tap 8 is ``vpre_hi`` itself, so ``psel`` then
+stays at 2 and ``ptap`` at 4. Any other tap sets ``psel`` to 1 and ``ptap`` to
+the tap. ``vi`` moves to the tap while the pump code is divided. By the counts
+the loop then starts within 1/16 of the preset span of its lock point, where
+from ``vpre_mid`` it could start up to half a band step off. With the model's
+plan parameters the cold start at N = 16 locks 2.23 us after reset release,
+against 2.46 us from ``vpre_mid``.
 
 .. table:: Failure codes
 
@@ -199,9 +220,10 @@ reference edges have been seen again, which gives the sequencer time to see it
 and start again.
 
 The sequencer sees ``ref_dead`` only at the third reference edge after the
-reference returns, through its synchroniser. If the reference stopped in CODE
-or RELEASE, the sequencer therefore releases the loop once with the code of the
-interrupted calibration before it opens the loop and starts again. ``ref_dead``
+reference returns, through its synchroniser. If the reference stopped in the
+last cycles of the wait in RELEASE, the sequencer therefore releases the loop
+once with the code of the interrupted calibration before it opens the loop and
+starts again. ``ref_dead``
 still holds the detector reset at that time, so the pumps do not act on that
 code.
 
@@ -233,13 +255,14 @@ host.
    false_locks           N = 10 in band 3 cut 1.6 % short of the target either way (the loop    0
                          slips 6 or 7 times before the lock bound), and the ring at exactly
                          N*f_ref held 1 ns late and 1 ns early
-   deadref_detect_ns     Reference stopped in lock: last edge to the flag read over ``pclk``    71
+   deadref_detect_ns     Reference stopped in lock: last edge to the flag read over ``pclk``    75
    outofband_end_us      Every band too slow (N = 18) and too fast (N = 10): reset release to   1.86
                          the failure code read over ``pclk``
    restart_misses        ``seq`` alone: a start with N changed from 16 to 10, and a reference   0
-                         stop with the same write, in each of its 13 states. Cases whose
-                         band, code, failure code or N at release differ from a clean
-                         calibration at N = 10, both simulators
+                         stop with the same write, in each of its 14 states. Cases whose
+                         band, code, failure code, N, ``psel`` or ``ptap`` at release differ
+                         from a clean calibration at N = 10, or that hold a tap other than 4
+                         before the tap is taken, both simulators
    reset_unknown_outputs Icarus, reset with clocks stopped and running, then every address      0
                          read after release
    ===================== ===================================================================== ========
@@ -247,7 +270,7 @@ host.
 Four more tests are not figures of the bench. The band-boundary test makes
 four cold starts at N = 16 with the bands shifted so that the target lies 0,
 1/4, 1/2 and 3/4 of a band step above band 10 at ``vpre_mid``. Each locked
-without a failure code, the slowest 2.46 us after reset release.
+without a failure code, the slowest 2.19 us after reset release.
 
 The counter test (``tb/test_freqmon.py``) runs ``freqmon`` with the ring 1/32
 of a cycle per reference period off 10, 16 and 18 times the reference, so the
@@ -257,32 +280,38 @@ within one ring cycle. A copy of ``freqmon`` with one coarse count in place of
 the pair, run once through the same test, counted 15 of them 8 cycles off.
 
 The register test writes out-of-range values and reads them back. The mirror
-test (``tb/test_seq.py``, run by ``tests/test_calibration.py``) drives ``seq``
-with count tables and compares its band, pump code, failure code and the bands
-it counted with ``model/calibration.py``. It covers 147 pump codes (every N,
-clamps at both ends, spans of zero and less, exact halves) and 62 band
-searches with gain calibration (ties with the band found odd and even, band
-moves in both directions, both failure codes).
+test (``tb/test_seq.py``, run by ``tests/test_calibration.py`` on Icarus and
+Verilator) drives ``seq`` with count tables and compares its band, pump code,
+failure code, the bands it counted and the ``psel`` and ``ptap`` of its tap
+with ``model/calibration.py``. It covers 147 pump codes (every N, clamps at
+both ends, spans of zero and less, exact halves), 42 taps released with the
+code overridden (every tap, exact halves, targets below, on and above both
+counts, spans of zero and less) and 64 band searches with gain calibration
+(ties with the band found odd and even, band moves in both directions, both
+failure codes). Every release keeps the tap's ``psel`` and ``ptap`` and comes
+32 cycles after the tap was set, and every failure leaves tap 4.
 
 The holdover is only as good as the watchdog is quick. Before ``ref_dead``
 holds the detector, the last feedback edges find no reference edge and hold DN
-on. In the dead-reference case of the bench the ring moved 2.8 % low in this
+on. In the dead-reference case of the bench the ring moved 3.0 % low in this
 time (model, plan parameters). When the reference returned, the sequence
-started again and locked 2.43 us later.
+started again and locked 2.10 us later.
 
 The restart test (``tb/test_restart.py``) drives ``seq`` alone, cycle by cycle,
 with a count table of bands 7 % apart from 2.1 GHz. It answers each count
 request after its window as ``freqmon`` does and raises ``lock_in`` 80 cycles
 after ``lock_enable``. A clean calibration from reset gives band 10 and code 20
-at N = 16, and band 3 and code 19 at N = 10, as ``model/calibration.py`` does.
+at N = 16, and band 3 and code 19 at N = 10, both at tap 2, as
+``model/calibration.py`` does.
 Each case calibrates at N = 16 and, halfway through the first visit of one
 state (20 cycles into LOCKED and FAIL, 4 into NO_REF), either writes N = 10
 with a one-cycle ``start`` or stops the reference for 200 ns and writes N = 10
 meanwhile. ``ref_dead`` then reaches ``seq`` as the watchdog and its
 synchroniser deliver it. FAIL is reached with the lock withheld, and NO_REF
 with an earlier stop of the reference. The case passes when the first release
-or failure that reaches the loop carries the clean result at N = 10. Releases
-made while ``ref_dead`` holds the detector are logged and not judged. All 52
-cases agreed. A copy of ``seq`` without the clearing, run through the same
-bench, missed 4 of them, the start and the stop in DIVIDE on each simulator,
-each released with band 3 and the N = 16 code 20.
+or failure that reaches the loop carries the clean result at N = 10, and
+``ptap`` stays at 4 in every state before TAP and in FAIL after its first
+cycle. Releases made while ``ref_dead`` holds the detector are logged and not
+judged. All 56 cases agreed. The sign-off fault that leaves the division's step
+uncleared misses 4 of them, the start and the stop in DIVIDE on each
+simulator, each ending in CLAMP with code 31.

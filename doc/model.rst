@@ -54,19 +54,27 @@ work folder.
        ``vcm`` and the clock loaded by the input stages of the counters and
        the buffer. One run holds ``vi`` and steps through the bands, waiting
        2.5 ns after each step and counting 3 cycles of ``ck``. Every band is
-       run at ``vpre_lo``, ``vpre_mid`` and ``vpre_hi``, and the bands that
-       band search finds at some N with either rounding of its counts, with
-       their neighbours, also at 0.30 V and 0.55 V. A band whose frequency drifts by more than 0.2 %
+       run at ``vpre_mid``. The bands that band search counts at some N with
+       either rounding of its counts, and the neighbours of those it ends
+       in, also run at ``vpre_lo`` and ``vpre_hi``, and the bands it ends in
+       with their neighbours at 0.30 V and 0.55 V. A band that calibration
+       never counts keeps its ``vpre_mid`` point alone, and a run of the
+       time-stepped model in it fails. A band whose frequency drifts by more than 0.2 %
        within its window fails the run. Each point keeps the frequency, the
        mean ``vreg``, ``vi`` and the ring's mean current.
-   * - ``vcm``, ``vpre_lo``, ``vpre_mid``, ``vpre_hi``
+   * - ``vcm``, ``vpre_lo``, ``vpre_mid``, ``vpre_hi``, ``vpre_taps``
      - Bias outputs
      - Operating point of ``bias`` with the pumps and the regulator as its
-       loads.
+       loads. ``vpre_taps`` holds the eight preset taps from ``vpre_lo`` up,
+       read on the bias cell's tap string.
    * - ``ip_code_a``, ``ii_code_a``, ``ip_unit_a``, ``alpha``
      - Pump currents
-     - DC sweeps of the code from 1 to 31 with UP held and with DN held,
-       each pump fed by ``bias`` and driving a source that follows ``vcm``.
+     - DC sweeps of the code with UP held and with DN held, each pump fed
+       by ``bias`` and driving a source that follows ``vcm``. The sweeps run
+       from code 16 to the codes that calibration gives at N = 10 to 18 over
+       the nominal parts and every seed, and two codes beyond, because the
+       cold start counts while ``vi`` still settles; every other code is
+       not measured, and a read of it fails the bench.
        The current at a code is the mean of UP and DN, for the proportional
        (``ip_code_a``) and the integral pump (``ii_code_a``). ``ip_unit_a``
        is the proportional current at code 16 over 16, and ``alpha`` the
@@ -130,6 +138,32 @@ parabola's slope there divided by ``gI``. A lock point outside 0.30 to
 0.55 V, or a calibration that ends above band 15 or below band 0, fails the
 bench.
 
+Parameters at the lock point
+----------------------------
+
+The regulator's gains and pole and the pump currents are measured about
+``vpre_mid``, while a loop locks elsewhere (49 mV off ``vpre_mid`` at ff,
+N = 10). The bench therefore measures again at the points of least and
+greatest bandwidth and of least margin, once calibration has found them. At
+each lock point (N, band and ``vi``) the regulator's gains and pole are taken
+with ``vi`` at the lock point and that band's ring as the load at its
+``vreg``, and both pumps run at the point's code with the integral pump's
+output at the lock point's ``vi``. The point is then judged again with its
+band and code kept. ``Kv`` stays the tuning table's slope at the lock point.
+
+Tuning runs of the band alone at ``vi`` 10 mV either side of the lock point
+were tried for ``Kv`` (model bench at tt). They read up to 4 % faster than the
+tuning table at the same ``vreg`` (band 7, 3.209 GHz at 0.4404 V, where the
+table gives 3.087 GHz), and ``vi`` behind its 10 kOhm source and ``vreg``
+still differed by 2 to 4 mV between runs of 8 and 16 ns lead. The cause was
+not found, so these runs are not taken and ``Kv`` near each lock voltage
+stays open.
+
+Each of ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` is the worse of the
+two rounds. The bench prints both (``*_mid_*`` and ``*_lock_*``), and for
+each the N, band, ``vi`` and ``vreg`` of its operating point (``bw_min_n``,
+``bw_min_band``, ``bw_min_vi_v``, ``bw_min_vreg_v`` and so on).
+
 Cold start
 ----------
 
@@ -144,8 +178,9 @@ The time-stepped model takes the pump currents at the code from
 ``ip_code_a`` and ``ii_code_a``. A seed scales both by its unit current over
 the nominal one and the integral current also by its alpha over the nominal
 alpha, as the loop model does, and its presets lie about ``vpre_mid`` with
-its own span. While ``preset`` is high, ``vi`` moves toward the selected
-preset with a time constant of 9.3 kOhm times Ci (32 ns at tt), so the gain
+its own span, and the preset taps lie about it in the same way. While
+``preset`` is high, ``vi`` moves toward the selected preset or tap with a
+time constant of 9.3 kOhm times Ci (32 ns at tt), so the gain
 counts and the loop's release start from where ``vi`` has got to. The
 parameters hold no resistance of the preset path, so the 9.3 kOhm is taken
 from the lpf bench at ss, whose slowest preset step decays with 38 ns on
@@ -213,9 +248,13 @@ parameter measurement alone.
      - Meaning
    * - ``bw_min_mhz``, ``bw_max_mhz``
      - Least and greatest closed-loop bandwidth over N = 10 to 18, the
-       nominal case and every seed, and the four count roundings
+       nominal case and every seed, and the four count roundings, the worse
+       of the parameters about ``vpre_mid`` and those at the point's own lock
+       point
    * - ``pm_min_deg``
-     - Least phase margin over the same cases
+     - Least phase margin over the same cases, in the same way
+   * - ``*_mid_*``, ``*_lock_*``, ``*_n``, ``*_band``, ``*_vi_v``, ``*_vreg_v``
+     - The two rounds of each of those three figures, and its operating point
    * - ``cal_fail_count``
      - Cases in which the code clamped at 1 or 31
    * - ``band_nN``, ``code_nN``, ``kv_nN_ghz_per_v``, ``bw_nN_mhz``, ``pm_nN_deg``

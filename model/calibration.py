@@ -16,6 +16,17 @@ SETTLE_CYCLES = 8
 GAIN_SETTLE_CYCLES = 32
 PRESET_CYCLES = 160
 
+# Preset taps: eight equal steps from vpre_lo to vpre_hi, tap 0 at vpre_lo
+# and tap 4 at vpre_mid. ptap selects taps 0 to 7, and tap 8 is vpre_hi.
+TAP_STEPS = 8
+MID_TAP = 4
+
+# Preset selects, and the cycles that vi has on the tap before the release
+PSEL_LO = 0
+PSEL_MID = 1
+PSEL_HI = 2
+TAP_SETTLE_CYCLES = GAIN_SETTLE_CYCLES
+
 # Code range of both pumps
 CODE_MIN = 1
 CODE_MAX = 31
@@ -51,6 +62,32 @@ def pump_code(n, count_lo, count_hi):
     if code > CODE_MAX:
         return CODE_MAX, True
     return code, False
+
+
+def preset_tap(n, count_lo, count_hi):
+    """Preset tap nearest the lock point, from the two gain counts.
+
+    round(TAP_STEPS * (GAIN_WINDOW * N - count_lo) / span), as the logic
+    computes it, clamped to 0..TAP_STEPS, so that a target past either
+    count takes the end tap. A span of zero or less takes the middle tap.
+    """
+    target = GAIN_WINDOW * n
+    span = count_hi - count_lo
+    if span <= 0:
+        return MID_TAP
+    if target <= count_lo:
+        return 0
+    if target >= count_hi:
+        return TAP_STEPS
+    return (2 * TAP_STEPS * (target - count_lo) + span) // (2 * span)
+
+
+def preset_select(n, count_lo, count_hi):
+    """psel and ptap that hold vi at the preset tap: PSEL_HI for the top tap, else the tap at PSEL_MID."""
+    tap = preset_tap(n, count_lo, count_hi)
+    if tap == TAP_STEPS:
+        return PSEL_HI, MID_TAP
+    return PSEL_MID, tap
 
 
 def band_search(count_mid, n):

@@ -352,6 +352,16 @@ def worst(found):
     return low, high, margin
 
 
+def judge(params, point):
+    """A point of points() judged again with other parameters, its band and code kept."""
+    seed = None if point.seed is None else seed_entry(params, point.seed)
+    vi, kv = lock_point(params, point.n, point.band)
+    response = open_loop(params, point.n, point.code, seed, point.band)
+    margin, _ = phase_margin(response)
+    return point._replace(vi=vi, kv=kv, ip=pump_current(params, point.code, seed),
+                          bandwidth=bandwidth(response), margin=margin)
+
+
 def least_bandwidth_seed(found):
     """The point of a mismatch seed with the least bandwidth, leaving out the nominal parts."""
     seeded = [point for point in found if point.seed is not None]

@@ -795,7 +795,7 @@ def ring_noise(cells, folder, band, vreg, states, nodes=KICK_NODES, log=log_defa
 
 def bias_instance(name, ibp, ibi, ibr, vcm, suffix):
     """A bias cell; the caller ends its unused outputs in diodes like their loads."""
-    return f"""x{name} en {ibp} {ibi} {ibr} {vcm} vpre_lo{suffix} vpre_mid{suffix} vpre_hi{suffix} vdd 0 bias
+    return f"""x{name} en {ibp} {ibi} {ibr} {vcm} vpre_lo{suffix} vpre_mid{suffix} vpre_hi{suffix} 0 0 vdd vdd 0 bias
 """
 
 

@@ -1,6 +1,7 @@
 """Loop model parameters from block runs"""
 
 import concurrent.futures
+import json
 import math
 import os
 import pathlib
@@ -72,6 +73,13 @@ PUMP_CODE = 16
 DIVIDER_N = 16
 
 CODES = range(calibration.CODE_MIN, calibration.CODE_MAX + 1)
+
+# The cold start counts the ring in the time-stepped model while vi still
+# settles on each preset, so its counts, and the code that they give, can
+# differ from the settled counts that lock_codes takes. Where seeds are
+# judged, the pumps are swept this many codes past those either side; a
+# code outside is not measured, and a read of it fails the bench.
+SPARE_CODES = 2
 
 REQUIRED = ("corner", "vdd", "temp", "f_ref", "vcm", "vcm_z", "vpre_lo", "vpre_mid", "vpre_hi", "ring",
             "g_p", "g_i", "reg_pole_hz", "ip_unit_a", "alpha", "r_ohm", "cp_f", "ci_f",
@@ -239,7 +247,7 @@ def read_values(log, names):
 PUMP_BENCH = """* Supply and bias
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd 0 bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd 0 bias
 
 * Regulator on ibr, its output on a stand-in for the ring
 xreg vcm vcm en ibr vreg vdd 0 reg
@@ -251,7 +259,8 @@ xcpi {up} {upb} {dn} {dnb} en icp0 icp1 icp2 icp3 icp4 ibi vxo vdd 0 cp_int
 vmp vpo vps 0
 evp vps 0 vcm 0 1
 vmi vxo vxs 0
-evi vxs 0 vcm 0 1
+evi vxs vxoff vcm 0 1
+vxoff vxoff 0 {vx_offset:.6f}
 
 * Code from one swept source
 vcode code 0 {first}
@@ -269,19 +278,25 @@ set wr_vecnames
 op
 print all
 dc vcode {start} {stop} {step}
-wrdata pumps.dat i(vmp) i(vmi) v(vcm) v(vpre_lo) v(vpre_mid) v(vpre_hi) v(icp0) v(icp4)
+wrdata pumps.dat i(vmp) i(vmi) v(vcm) v(vpre_lo) v(vpre_mid) v(vpre_hi) v(icp0) v(icp4) {taps}
 .endc
 .end
 """
 
-COLUMNS = ["i(vmp)", "i(vmi)", "v(vcm)", "v(vpre_lo)", "v(vpre_mid)", "v(vpre_hi)", "v(icp0)", "v(icp4)"]
+# Preset taps 0 to 7 on the bias cell's string; the select holds tap 4 on vpre_mid
+TAP_NODES = ["v(vpre_lo)", "v(xbias.sl3)", "v(xbias.sl2)", "v(xbias.sl1)", "v(vpre_mid)",
+             "v(xbias.sh1)", "v(xbias.sh2)", "v(xbias.sh3)"]
+
+COLUMNS = (["i(vmp)", "i(vmi)", "v(vcm)", "v(vpre_lo)", "v(vpre_mid)", "v(vpre_hi)", "v(icp0)", "v(icp4)"]
+           + [node for node in TAP_NODES if node not in ("v(vpre_lo)", "v(vpre_mid)")])
 
 
-def pump_deck(direction, codes, nodeset=None):
+def pump_deck(direction, codes, nodeset=None, vx_offset=0.0):
     """DC sweep through the codes with UP or DN held, the pumps fed by the bias cell.
 
     A sweep starts each point from the last one's solution, where separate
     operating points would each start from rest. The codes run up or down.
+    The integral pump's output sits vx_offset above vcm.
     """
     codes = list(codes)
     step = 1 if len(codes) < 2 or codes[1] > codes[0] else -1
@@ -294,12 +309,13 @@ def pump_deck(direction, codes, nodeset=None):
         items = [f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
         guess = "\n".join([".nodeset " + " ".join(items[:6])] +
                           ["+ " + " ".join(items[index:index + 6]) for index in range(6, len(items), 6)])
-    return PUMP_BENCH.format(DC_OPTIONS=DC_OPTIONS, direction=direction.upper(), first=codes[0] + 0.25,
+    return PUMP_BENCH.format(DC_OPTIONS=DC_OPTIONS, taps=" ".join(COLUMNS[8:]), direction=direction.upper(),
+                             vx_offset=vx_offset, first=codes[0] + 0.25,
                              start=codes[0] + 0.25, stop=codes[-1] + 0.25, step=step, nodeset=guess,
                              **dict(zip(("up", "upb", "dn", "dnb"), levels)))
 
 
-def pump_sweep(setup, netlist, name, direction, codes, nodeset=None, part=False):
+def pump_sweep(setup, netlist, name, direction, codes, nodeset=None, part=False, vx_offset=0.0):
     """Pump currents and presets by code, and the node voltages at the first code.
 
     Where the sweep stops at a code because the solver finds no solution
@@ -309,13 +325,14 @@ def pump_sweep(setup, netlist, name, direction, codes, nodeset=None, part=False)
     codes = list(codes)
     label = f"{name}_{direction}" + (f"_{codes[0]}_{codes[-1]}" if part else "")
     try:
-        log, folder = setup.run(label, netlist + pump_deck(direction, codes, nodeset), expect=("pumps.dat",))
+        log, folder = setup.run(label, netlist + pump_deck(direction, codes, nodeset, vx_offset),
+                                expect=("pumps.dat",))
     except spice.SpiceError:
         if len(codes) == 1:
             raise
         half = len(codes) // 2
-        first = pump_sweep(setup, netlist, name, direction, codes[:half], nodeset, True)
-        second = pump_sweep(setup, netlist, name, direction, codes[half:], nodeset, True)
+        first = pump_sweep(setup, netlist, name, direction, codes[:half], nodeset, True, vx_offset)
+        second = pump_sweep(setup, netlist, name, direction, codes[half:], nodeset, True, vx_offset)
         table = {column: np.concatenate([first[column], second[column]]) for column in COLUMNS}
         table["state"] = first["state"]
         return table
@@ -349,9 +366,14 @@ def pump_codes(setup, netlist, name, direction, nodeset, low=CODES[0], high=CODE
     return table
 
 
-def lock_codes(params, n_range):
-    """Every code that calibration can end on at the ratios of n_range, over the roundings of its counts."""
-    return sorted({outcome.code for n in n_range for outcome in loop.calibrate(params, n)})
+def lock_codes(params, n_range, with_seeds=False):
+    """Every code that calibration can end on at the ratios of n_range, over the roundings of its counts.
+
+    With seeds, over the nominal parts and every mismatch seed's preset span.
+    """
+    cases = [None] + (loop.seeds(params) if with_seeds else [])
+    return sorted({outcome.code for n in n_range for seed in cases
+                   for outcome in loop.calibrate(params, n, seed)})
 
 
 def code_table(values, codes):
@@ -370,6 +392,10 @@ def pump_figures(up, down, codes, name):
     presets = {key: float(up[f"v({key})"][0]) for key in ("vcm", "vpre_lo", "vpre_mid", "vpre_hi")}
     if not presets["vpre_lo"] < presets["vpre_mid"] < presets["vpre_hi"]:
         raise ParamsError(f"{name}: the presets are out of order: {presets}")
+    taps = [float(up[node][0]) for node in TAP_NODES]
+    if not all(low < high for low, high in zip(taps, taps[1:] + [presets["vpre_hi"]])):
+        raise ParamsError(f"{name}: the preset taps are out of order: {taps}")
+    presets["vpre_taps"] = taps
     return presets, prop, integral
 
 
@@ -463,7 +489,7 @@ def tuning_bench(vi, bands, starts, ring):
     return f"""* Supply and bias
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd 0 bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd 0 bias
 Nterm_ibp ibp ibp 0 0 nmos_lvt nfin=4 l=42n
 Nterm_ibi ibi ibi 0 0 nmos_lvt nfin=1 l=42n
 
@@ -622,7 +648,7 @@ def ring_load(table, band, vreg):
     return float(offset + slope * vreg), float(slope)
 
 
-def ring_capacitance(setup, band, vreg):
+def ring_capacitance(setup, band, vreg, label="ring_ac"):
     """Capacitance of the ring on vreg from .ac at its balanced operating point."""
     levels = "\n".join(f"vband{bit} band{bit} 0 {setup.vdd * ((band >> bit) & 1):g}" for bit in range(4))
 
@@ -632,7 +658,7 @@ def ring_capacitance(setup, band, vreg):
     items = [f"v({node})={value:.6g}" for node, value in sorted(balanced.items())]
     nodeset = "\n".join([".nodeset " + " ".join(items[:6])] +
                         ["+ " + " ".join(items[index:index + 6]) for index in range(6, len(items), 6)])
-    log, _ = setup.run("ring_ac", setup.netlist + f"""
+    log, _ = setup.run(label, setup.netlist + f"""
 vreg vreg 0 {vreg:.6f} ac 1
 {levels}
 xring vreg band0 band1 band2 band3 ckp ckn 0 ring
@@ -659,7 +685,7 @@ print c_ring[1]
 REG_BENCH = """* Supply and bias
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd 0 bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd 0 bias
 Nterm_ibp ibp ibp 0 0 nmos_lvt nfin=4 l=42n
 Nterm_ibi ibi ibi 0 0 nmos_lvt nfin=1 l=42n
 
@@ -677,26 +703,26 @@ cring vreg 0 {c:.6e}
 """
 
 
-def regulator_gains(setup, load):
-    """dvreg/dvp and dvreg/dvi from two operating points each."""
+def regulator_gains(setup, load, vi_offset=0.0, label="reg"):
+    """dvreg/dvp and dvreg/dvi from two operating points each, vi_offset above vpre_mid."""
     results = {}
     for path in ("p", "i"):
         vreg = []
         for sign in (-1, 1):
-            step = {"dp": 0.0, "di": 0.0}
-            step[f"d{path}"] = sign * GAIN_STEP / 2
+            step = {"dp": 0.0, "di": vi_offset}
+            step[f"d{path}"] += sign * GAIN_STEP / 2
             body = REG_BENCH.format(ac_p=0, ac_i=0, **step, **load)
-            log, _ = setup.run(f"reg_{path}{'m' if sign < 0 else 'p'}", setup.netlist + body +
+            log, _ = setup.run(f"{label}_{path}{'m' if sign < 0 else 'p'}", setup.netlist + body +
                                f".options itl1=1000 {DC_OPTIONS}\n.control\nop\nprint v(vreg)\n.endc\n.end\n")
             vreg.append(read_values(log, ["v(vreg)"])["v(vreg)"])
         results[path] = (vreg[1] - vreg[0]) / GAIN_STEP
     return results["p"], results["i"]
 
 
-def regulator_pole(setup, load):
-    """-3 dB frequency of vreg from vi, with the ring's load."""
-    body = REG_BENCH.format(dp=0.0, di=0.0, ac_p=0, ac_i=1, **load)
-    log, folder = setup.run("reg_ac", setup.netlist + body + f""".options itl1=1000 {DC_OPTIONS}
+def regulator_pole(setup, load, vi_offset=0.0, label="reg"):
+    """-3 dB frequency of vreg from vi, with the ring's load, vi_offset above vpre_mid."""
+    body = REG_BENCH.format(dp=0.0, di=vi_offset, ac_p=0, ac_i=1, **load)
+    log, folder = setup.run(f"{label}_ac", setup.netlist + body + f""".options itl1=1000 {DC_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -728,7 +754,7 @@ def pole_frequency(freq, response):
 VCM_BENCH = """* Supply and bias, loaded as in the pump runs
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi vdd 0 bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd 0 bias
 Nterm_ibp ibp ibp 0 0 nmos_lvt nfin=32 l=42n
 Nterm_ibi ibi ibi 0 0 nmos_lvt nfin=2 l=42n
 xreg vcm vcm en ibr vreg vdd 0 reg
@@ -783,11 +809,13 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
     """Every parameter of the loop model at one corner, from its own runs.
 
     A caller that judges the nominal loop alone passes no seeds. A caller
-    that locks at a few ratios alone passes them as n_range, and the runs at
-    the presets then cover only the bands that calibration counts at those
-    ratios, and their neighbours; the others keep vpre_mid alone. Its pump
+    that locks at a few ratios alone passes them as n_range. The runs at the
+    presets cover only the bands that calibration counts at the ratios
+    judged, and their neighbours; the others keep vpre_mid alone. The pump
     tables hold only the codes from the nominal one to those that
-    calibration gives at those ratios, and NaN elsewhere.
+    calibration gives at the ratios judged (with every seed, and a code
+    to spare either side, where seeds are judged), and NaN elsewhere, so
+    that a read of any other code fails.
     """
     params = {"corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp, "f_ref": calibration.F_REF}
     params["r_ohm"], params["cp_f"], params["ci_f"] = filter_elements(setup.netlist, setup.rscale,
@@ -800,24 +828,18 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
         # Every band at each preset, and the DC runs beside them. A tuning run
         # needs its vi only roughly, for the dwell at the slowest band floor,
         # so the runs at the presets start before the presets are known.
-        log("tuning of every band at the presets, pumps, divider and mismatch seeds")
+        log("tuning of every band at vpre_mid, pumps, divider and mismatch seeds")
         presets = (("lo", "vpre_lo", PRESET_FLOOR[0]), ("hi", "vpre_hi", PRESET_FLOOR[1]))
         jobs = {"mid": tuning_jobs(pool, setup, "mid", "vpre_mid", 0.45, every)}
-        if n_range is None:
-            jobs.update({label: tuning_jobs(pool, setup, label, vi, volts, every)
-                         for label, vi, volts in presets})
         nominal_jobs = [pool.submit(pump_sweep, setup, setup.netlist, "nominal", direction, (PUMP_CODE,))
                         for direction in ("up", "dn")]
         divider_job = pool.submit(divider_delay, setup)
 
         # Every other pump run starts from the nominal operating point at code 16.
-        # A caller that locks at a few ratios reads the pumps only at the codes
-        # that calibration gives there, so its sweeps wait for the tuning runs.
+        # The model reads the pumps only at the codes that calibration gives,
+        # so their sweeps wait for the tuning runs.
         nominal = [job.result() for job in nominal_jobs]
         states = dict(zip(("up", "dn"), (table["state"] for table in nominal)))
-        if n_range is None:
-            pump_jobs = [pool.submit(pump_codes, setup, setup.netlist, "pumps", direction, states[direction])
-                         for direction in ("up", "dn")]
 
         # Bands that calibration visits, at the ends of vi too. These runs are
         # queued ahead of the seeds, because they end the longest chain.
@@ -830,19 +852,14 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
             f"{found}")
         jobs.update({label: tuning_jobs(pool, setup, label, volts, volts, found)
                      for label, volts in (("vi300", VI_ENDS[0]), ("vi550", VI_ENDS[1]))})
-        if n_range is not None:
-            counted = sorted(set(found) | search_visits(mid_hz, n_range)[1])
-            log(f"bands that calibration counts at N = {', '.join(map(str, n_range))}, and their neighbours, "
-                f"run at the presets: {counted}")
-            jobs.update({label: tuning_jobs(pool, setup, label, vi, volts, counted)
-                         for label, vi, volts in presets})
+        counted = sorted(set(found) | search_visits(mid_hz, n_range or loop.N_RANGE)[1])
+        log(f"bands that calibration counts at N = {', '.join(map(str, n_range or loop.N_RANGE))}, and their "
+            f"neighbours, run at the presets: {counted}")
+        jobs.update({label: tuning_jobs(pool, setup, label, vi, volts, counted)
+                     for label, vi, volts in presets})
         seed_jobs = [pool.submit(seed_figures, setup, seed, states) for seed in seeds]
 
-        if n_range is None:
-            up, down = (job.result() for job in pump_jobs)
-            presets, prop, integral = pump_figures(up, down, CODES, "pumps")
-        else:
-            presets, prop, integral = pump_figures(*nominal, (PUMP_CODE,), "nominal")
+        presets, prop, integral = pump_figures(*nominal, (PUMP_CODE,), "nominal")
         params.update(presets)
         params["ip_code_a"] = code_table(prop, CODES)
         params["ii_code_a"] = code_table(integral, CODES)
@@ -871,19 +888,22 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
         ring[str(band)] = {key: [point[key] for point in points] for key in ("vi", "vreg", "freq_hz", "i_a")}
     params["ring"] = ring
 
-    # Pumps at the codes that calibration gives at the caller's ratios
-    if n_range is not None:
-        codes = lock_codes(params, n_range)
-        low, high = min(codes + [PUMP_CODE]), max(codes + [PUMP_CODE])
-        log(f"calibration at N = {', '.join(map(str, n_range))} gives codes {', '.join(map(str, codes))}; "
-            + ("the nominal runs hold them" if low == high else f"pumps swept from code {low} to {high}"))
-        if low < high:
-            with concurrent.futures.ThreadPoolExecutor(2) as pool:
-                up, down = pool.map(lambda direction: pump_codes(setup, setup.netlist, "pumps", direction,
-                                                                 states[direction], low, high), ("up", "dn"))
-            _, prop, integral = pump_figures(up, down, range(low, high + 1), "pumps")
-            params["ip_code_a"] = code_table(prop, CODES)
-            params["ii_code_a"] = code_table(integral, CODES)
+    # Pumps at the codes that calibration gives at the ratios judged
+    judged = n_range or loop.N_RANGE
+    codes = lock_codes(params, judged, with_seeds=bool(seeds))
+    low, high = min(codes + [PUMP_CODE]), max(codes + [PUMP_CODE])
+    if seeds:
+        low, high = max(low - SPARE_CODES, CODES[0]), min(high + SPARE_CODES, CODES[-1])
+    log(f"calibration at N = {', '.join(map(str, judged))} gives codes {', '.join(map(str, codes))}"
+        + (" over the nominal parts and every seed" if seeds else "") + "; "
+        + ("the nominal runs hold them" if low == high else f"pumps swept from code {low} to {high}"))
+    if low < high:
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            up, down = pool.map(lambda direction: pump_codes(setup, setup.netlist, "pumps", direction,
+                                                             states[direction], low, high), ("up", "dn"))
+        _, prop, integral = pump_figures(up, down, range(low, high + 1), "pumps")
+        params["ip_code_a"] = code_table(prop, CODES)
+        params["ii_code_a"] = code_table(integral, CODES)
 
     # Regulator with the ring of the band nearest 4 GHz as its load
     target = 16 * calibration.F_REF
@@ -902,6 +922,45 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
         f"pole {params['reg_pole_hz'] / 1e6:.1f} MHz")
     check(params, with_seeds=bool(seeds))
     return params
+
+
+def lock_point_params(setup, params, n, band, code, label, workers=WORKERS):
+    """A copy of params with the regulator and the pumps measured again at one lock point.
+
+    The regulator's gains and pole are taken with vi at the lock point and
+    that band's ring as the load at the lock point's vreg, and both pumps
+    run at the code with the integral pump's output at that vi. Kv stays the
+    tuning table's slope at the lock point. Returns the copy and the
+    operating point.
+    """
+    vi_lock, _ = loop.lock_point(params, n, band)
+    local = json.loads(json.dumps(params))
+    curve = params["ring"][str(band)]
+    vreg = float(np.interp(vi_lock, curve["vi"], curve["vreg"]))
+    offset = vi_lock - params["vpre_mid"]
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        pumps = [pool.submit(pump_sweep, setup, setup.netlist, f"{label}_pumps", direction, (code,),
+                             None, False, offset) for direction in ("up", "dn")]
+
+        # Regulator with that band's ring at the lock point
+        current, conductance = ring_load(params["ring"], band, vreg)
+        load = {"resistance": 1 / conductance, "offset": current - conductance * vreg,
+                "c": ring_capacitance(setup, band, vreg, f"{label}_ring_ac")}
+        gains = pool.submit(regulator_gains, setup, load, offset, f"{label}_reg")
+        pole = pool.submit(regulator_pole, setup, load, offset, f"{label}_reg")
+        local["g_p"], local["g_i"] = gains.result()
+        local["reg_pole_hz"] = pole.result()
+        up, down = (job.result() for job in pumps)
+
+    # Pumps at the code with vx at the lock point
+    _, prop, integral = pump_figures(up, down, (code,), f"{label} pumps")
+    local["ip_code_a"][code - 1] = prop[code]
+    local["ii_code_a"][code - 1] = integral[code]
+    _, kv = loop.lock_point(local, n, band)
+    point = {"n": n, "band": band, "code": code, "vi_v": vi_lock, "vreg_v": vreg, "kv_hz_per_v": kv,
+             "g_p": local["g_p"], "g_i": local["g_i"], "reg_pole_hz": local["reg_pole_hz"],
+             "alpha": integral[code] / prop[code]}
+    return local, point
 
 
 def check(params, with_seeds=True):

@@ -26,6 +26,10 @@ VI_MAX = 0.65
 # Pump codes in the measured current tables
 CODE_MAX = 31
 
+# Preset taps from vpre_lo up, as the logic selects them
+TAP_STEPS = 8
+MID_TAP = 4
+
 # The parameters hold no resistance of the preset path, so vi settles on Ci
 # through 9.3 kOhm, taken from the lpf bench at ss. There vi comes within 1 mV
 # 136 ns after the step from vpre_lo to vpre_hi, and the slowest step (vpre_mid
@@ -128,6 +132,17 @@ def code_table(params, key):
     return currents
 
 
+def preset_taps(params):
+    """Voltages of preset taps 0 to 7, measured, or in equal steps from vpre_lo to vpre_hi."""
+    taps = params.get("vpre_taps")
+    if taps is None:
+        low, high = float(params["vpre_lo"]), float(params["vpre_hi"])
+        return [low + (high - low) * tap / TAP_STEPS for tap in range(TAP_STEPS)]
+    if not isinstance(taps, list) or len(taps) != TAP_STEPS:
+        raise ValueError(f"vpre_taps must list {TAP_STEPS} voltages")
+    return [float(tap) for tap in taps]
+
+
 def seed_ratio(seed, key, nominal):
     """A seed's value of key over the nominal one, 1 without a seed."""
     if seed is None:
@@ -172,12 +187,17 @@ class Loop:
         low, mid, high = (float(params[k]) for k in ("vpre_lo", "vpre_mid", "vpre_hi"))
         span = seed_ratio(seed, "span_v", high - low)
         self.presets = [mid + (low - mid) * span, mid, mid + (high - mid) * span]
+        self.taps = [mid + (tap - mid) * span for tap in preset_taps(params)]
         self.div_delay = float(params["div_delay_s"])
         self.pfd_reset = float(params.get("pfd_reset_s", PFD_RESET_S))
         self.vreg_of_vi = {}
         self.freq_of_vreg = {}
         for band in range(16):
             curve = params["ring"][str(band)]
+            # A band measured at one vi alone, which calibration never
+            # visits, gets no curve, and running in it fails
+            if len(curve["vi"]) < 2:
+                continue
             self.vreg_of_vi[band] = Table(curve["vi"], curve["vreg"])
             self.freq_of_vreg[band] = Table(curve["vreg"], curve["freq_hz"])
 
@@ -186,6 +206,7 @@ class Loop:
         self.band = 8
         self.code = 16
         self.psel = 1
+        self.ptap = MID_TAP
         self.preset = True
         self.pfdrst = True
         self.rstb = False
@@ -195,7 +216,7 @@ class Loop:
         self.t = start_s
         self.vp = self.vcm
         self.vi = self.presets[1]
-        self.vreg = self.vreg_of_vi[self.band](self.vi)
+        self.vreg = self.curve(self.vreg_of_vi)(self.vi)
         self.phase = 0.0
         self.edges = 0
         self.hold_control = False
@@ -232,14 +253,29 @@ class Loop:
 
     # controls
 
+    def curve(self, tables):
+        if self.band not in tables:
+            raise ValueError(f"band {self.band} has a tuning point at one vi alone, so the ring cannot run in it")
+        return tables[self.band]
+
+    def preset_voltage(self):
+        """vpre_lo at psel 0, vpre_hi at 2, and the tap that ptap selects at 1 and 3."""
+        if self.psel == 0:
+            return self.presets[0]
+        if self.psel == 2:
+            return self.presets[2]
+        return self.taps[self.ptap]
+
     def set_controls(self, band=None, code=None, psel=None, preset=None, pfdrst=None,
-                     rstb=None, n=None, en=None):
+                     rstb=None, n=None, en=None, ptap=None):
         if band is not None:
             self.band = int(band)
         if code is not None:
             self.code = int(code)
         if psel is not None:
-            self.psel = min(int(psel), 2)
+            self.psel = int(psel) & 3
+        if ptap is not None:
+            self.ptap = int(ptap) & 7
         if preset is not None:
             self.preset = bool(preset)
         if pfdrst is not None:
@@ -271,7 +307,7 @@ class Loop:
             return 0.0
         if self.forced_hz is not None:
             return self.forced_hz
-        return self.freq_of_vreg[self.band](self.vreg) * self.scale(self.t)
+        return self.curve(self.freq_of_vreg)(self.vreg) * self.scale(self.t)
 
     def pump_currents(self):
         """Proportional and integral pump currents at the code, with UP or DN alone."""
@@ -297,12 +333,12 @@ class Loop:
         target = self.vcm + sign * proportional * self.r
         self.vp = target + (self.vp - target) * math.exp(-h / tau)
         if self.preset:
-            preset = self.presets[self.psel]
+            preset = self.preset_voltage()
             self.vi = preset + (self.vi - preset) * math.exp(-h / self.tau_preset)
         else:
             self.vi += sign * integral * h / self.ci
             self.vi = min(max(self.vi, VI_MIN), VI_MAX)
-        vreg_target = self.vreg_of_vi[self.band](self.vi) + self.g_p * (self.vp - self.vcm)
+        vreg_target = self.curve(self.vreg_of_vi)(self.vi) + self.g_p * (self.vp - self.vcm)
         self.vreg = vreg_target + (self.vreg - vreg_target) * math.exp(-h / self.tau_reg)
         self.t = t_next
 

@@ -33,6 +33,10 @@ package puttick_pkg;
   localparam logic [1:0] PSEL_MID = 2'd1;
   localparam logic [1:0] PSEL_HI = 2'd2;
 
+  // Preset taps from vpre_lo, tap 4 at vpre_mid and tap 8 at vpre_hi
+  localparam int TAP_STEPS = 8;
+  localparam logic [2:0] MID_TAP = 3'd4;
+
   // Sequencer states, as the status register reads them
   typedef enum logic [3:0] {
     S_PRESET = 4'd0,
@@ -47,7 +51,8 @@ package puttick_pkg;
     S_FAIL = 4'd9,
     S_NO_REF = 4'd10,
     S_CHOOSE = 4'd11,
-    S_CODE = 4'd12
+    S_CODE = 4'd12,
+    S_TAP = 4'd13
   } state_t;
 
   // What a search count measures

@@ -26,6 +26,7 @@ module seq
     output logic [ 3:0] band,
     output logic [ 4:0] icp,
     output logic [ 1:0] psel,
+    output logic [ 2:0] ptap,
     output logic        preset,
     output logic        pfdrst,
     output logic        rstb,
@@ -43,6 +44,7 @@ module seq
 );
 
   localparam int DIVIDE_BITS = 21;
+  localparam int TAP_BITS = 21;
 
   logic [9:0] timer;
 
@@ -61,6 +63,12 @@ module seq
   logic [DIVIDE_BITS-1:0] numerator, divisor, quotient, remainder;
   logic [DIVIDE_BITS:0] remainder_shifted;
   logic [4:0] divide_step;
+
+  // preset tap
+  logic [TAP_BITS-1:0] tap_remainder, tap_divisor;
+  logic [3:0] tap_next, tap_end, tap_choice;
+  logic [2:0] tap_quotient, tap_step;
+  logic no_span, tap_fits, tap_clamped;
 
   // loop closure
   logic closed, closed_neg;
@@ -82,6 +90,17 @@ module seq
   assign monitor_error = count > monitor_target ? count - monitor_target : monitor_target - count;
   assign accept = count <= search_target;
   assign remainder_shifted = {remainder, numerator[DIVIDE_BITS-1]};
+
+  // Tap division, doubling the remainder against 16*span
+  assign tap_divisor = TAP_BITS'(span[15:0]) << 4;
+  assign tap_fits = tap_remainder >= tap_divisor;
+  assign tap_next = {tap_quotient, tap_fits};
+
+  // End taps, taken without the division
+  assign no_span = span[16] || span == '0;
+  assign tap_clamped = no_span || gain_target <= count_lo || gain_target >= count_hi;
+  assign tap_end = no_span ? 4'(MID_TAP) : gain_target <= count_lo ? 4'd0 : 4'(TAP_STEPS);
+  assign tap_choice = tap_step == 3'd0 ? tap_end : tap_next;
 
   // Monitor limit: 2 % of 256*N, rounded to counts
   always_comb begin
@@ -124,12 +143,16 @@ module seq
       quotient <= '0;
       remainder <= '0;
       divide_step <= '0;
+      tap_remainder <= '0;
+      tap_quotient <= '0;
+      tap_step <= '0;
       count_restart <= 1'b0;
       count_window <= 9'(MONITOR_WINDOW);
       lock_enable <= 1'b0;
       band <= 4'd8;
       icp <= 5'd16;
       psel <= PSEL_MID;
+      ptap <= MID_TAP;
       rstb <= 1'b0;
       closed <= 1'b0;
       n <= 5'd16;
@@ -167,6 +190,10 @@ module seq
         quotient <= '0;
         remainder <= '0;
         divide_step <= '0;
+        tap_remainder <= '0;
+        tap_quotient <= '0;
+        tap_step <= '0;
+        ptap <= MID_TAP;
       end
 
       // Monitor windows, and loss of lock while locked
@@ -304,22 +331,23 @@ module seq
               end else begin
                 count_hi <= count;
                 at_hi <= 1'b0;
-                psel <= PSEL_MID;
                 if (override_band || (count_lo <= gain_target && gain_target <= count)) begin
-                  state <= S_DIVIDE;
+                  state <= S_TAP;
                 end else if (gain_target > count && band == 4'd15) begin
                   if ({2'b0, gain_target} <= {2'b0, count} + reach) begin
-                    state <= S_DIVIDE;
+                    state <= S_TAP;
                   end else begin
                     icp <= 5'(CODE_MAX);
+                    psel <= PSEL_MID;
                     fail <= FAIL_ABOVE;
                     state <= S_FAIL;
                   end
                 end else if (gain_target <= count && band == 4'd0) begin
                   if ({2'b0, gain_target} + reach >= {2'b0, count_lo}) begin
-                    state <= S_DIVIDE;
+                    state <= S_TAP;
                   end else begin
                     icp <= 5'(CODE_MIN);
+                    psel <= PSEL_MID;
                     fail <= FAIL_BELOW;
                     state <= S_FAIL;
                   end
@@ -329,9 +357,37 @@ module seq
                   psel <= PSEL_LO;
                   state <= S_GAIN_SETTLE;
                 end else begin
-                  state <= S_DIVIDE;
+                  state <= S_TAP;
                 end
               end
+            end
+          end
+
+          // Take the tap nearest 32*N, round(8*(32*N - count_lo)/span), as four quotient bits of
+          // (16*(32*N - count_lo) + span) / (2*span). vi stays at vpre_hi until the tap is known.
+          S_TAP: begin
+            if (tap_step == 3'd0) begin
+              tap_remainder <= TAP_BITS'(2 * TAP_STEPS) * TAP_BITS'(gain_target - count_lo)
+                               + TAP_BITS'(span[15:0]);
+              tap_quotient <= '0;
+              if (!tap_clamped) tap_step <= 3'd4;
+            end else begin
+              tap_remainder <= (tap_fits ? tap_remainder - tap_divisor : tap_remainder) << 1;
+              tap_quotient <= tap_next[2:0];
+              tap_step <= tap_step - 1'b1;
+            end
+
+            // Move vi to the tap, or to vpre_hi for tap 8, and start its settling time
+            if (tap_step == 3'd1 || (tap_step == 3'd0 && tap_clamped)) begin
+              timer <= '0;
+              if (tap_choice == 4'(TAP_STEPS)) begin
+                psel <= PSEL_HI;
+                ptap <= MID_TAP;
+              end else begin
+                psel <= PSEL_MID;
+                ptap <= tap_choice[2:0];
+              end
+              state <= S_DIVIDE;
             end
           end
 
@@ -361,7 +417,6 @@ module seq
 
           // Clamp the code to 1..31; a clamp ends calibration unless the code is overridden
           S_CODE: begin
-            timer <= '0;
             if (override_code) begin
               icp <= code_ovr;
               state <= S_RELEASE;
@@ -381,13 +436,17 @@ module seq
 
           // rstb here, pfdrst and preset at the following falling edge
           S_RELEASE: begin
-            timer <= '0;
-            rstb <= 1'b1;
-            closed <= 1'b1;
-            count_restart <= 1'b1;
-            count_window <= 9'(GAIN_WINDOW);
-            lock_enable <= 1'b1;
-            state <= S_LOCK_WAIT;
+            // Release no sooner than GAIN_SETTLE_CYCLES after the tap was set, because vi
+            // settles on Ci through the preset switch. The timer runs untouched from S_TAP.
+            if (timer >= 10'(GAIN_SETTLE_CYCLES - 1)) begin
+              timer <= '0;
+              rstb <= 1'b1;
+              closed <= 1'b1;
+              count_restart <= 1'b1;
+              count_window <= 9'(GAIN_WINDOW);
+              lock_enable <= 1'b1;
+              state <= S_LOCK_WAIT;
+            end
           end
 
           S_LOCK_WAIT: begin
@@ -411,6 +470,7 @@ module seq
             closed <= 1'b0;
             lock_enable <= 1'b0;
             psel <= PSEL_MID;
+            ptap <= MID_TAP;
             if (count_window != 9'(MONITOR_WINDOW)) begin
               count_restart <= 1'b1;
               count_window <= 9'(MONITOR_WINDOW);

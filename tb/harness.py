@@ -38,7 +38,7 @@ S_FAIL = 9
 # The pclk clock of the running test, shared by every harness in it
 PCLK_CLOCKS = {}
 
-CONTROLS = ("band", "icp", "psel", "preset", "pfdrst", "rstb", "n", "en")
+CONTROLS = ("band", "icp", "psel", "ptap", "preset", "pfdrst", "rstb", "n", "en")
 
 
 def case():
@@ -153,10 +153,10 @@ class Harness:
         values = tuple(int(getattr(dut, name).value) for name in CONTROLS)
         if values != self.last_controls:
             self.last_controls = values
-            band, icp, psel, preset, pfdrst, rstb, n, en = values
+            band, icp, psel, ptap, preset, pfdrst, rstb, n, en = values
             if rstb and not self.loop.rstb:
                 self.release_times.append(now_s())
-            self.loop.set_controls(band=band, code=icp, psel=psel, preset=preset,
+            self.loop.set_controls(band=band, code=icp, psel=psel, ptap=ptap, preset=preset,
                                    pfdrst=pfdrst, rstb=rstb, n=n, en=en)
         lock = int(dut.lock.value)
         loss = int(dut.loss_of_lock.value)

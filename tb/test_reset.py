@@ -6,8 +6,8 @@ from cocotb.triggers import Timer
 
 from harness import PRESCALER_STATES, pack_q, record
 
-OUTPUTS = ("rdata", "band", "icp", "psel", "preset", "pfdrst", "rstb", "n", "en", "lock",
-           "loss_of_lock", "ref_dead")
+OUTPUTS = ("rdata", "band", "icp", "psel", "ptap", "preset", "pfdrst", "rstb", "n", "en",
+           "lock", "loss_of_lock", "ref_dead")
 
 
 def unknown(dut):

@@ -3,8 +3,8 @@
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from harness import record
-from test_seq import expected_search, oscillator
+from harness import calibration, record
+from test_seq import expected_search, expected_select, oscillator
 
 HALF_PERIOD_NS = 2
 N_FIRST = 16
@@ -17,12 +17,15 @@ END_LIMIT = 3000
 STATES = {
     0: "PRESET", 1: "SEARCH_SETTLE", 2: "SEARCH_COUNT", 3: "GAIN_SETTLE", 4: "GAIN_COUNT",
     5: "DIVIDE", 6: "RELEASE", 7: "LOCK_WAIT", 8: "LOCKED", 9: "FAIL", 10: "NO_REF",
-    11: "CHOOSE", 12: "CODE",
+    11: "CHOOSE", 12: "CODE", 13: "TAP",
 }
 S_GAIN_SETTLE = 3
 S_LOCKED = 8
 S_FAIL = 9
 S_NO_REF = 10
+
+# States that hold the middle tap, and FAIL after its first cycle
+MID_TAP_STATES = {0, 1, 2, 3, 4, 10, 11, 13}
 
 # Cycles into the states whose stay a clean calibration does not give
 HELD_OFFSETS = {S_LOCKED: 20, S_FAIL: 20, S_NO_REF: 4}
@@ -49,6 +52,7 @@ class Bench:
         self.dead_edges = 0
         self.snapshot = {}
         self.events = []
+        self.stray_taps = 0
         cocotb.start_soon(self.reference())
 
     async def reference(self):
@@ -71,6 +75,7 @@ class Bench:
         self.dead_schedule = []
         self.dead_edges = 0
         self.events = []
+        self.stray_taps = 0
         dut.ref_rst_n.value = 0
         dut.n_cfg.value = n
         dut.band_ovr_en.value = 0
@@ -91,7 +96,7 @@ class Bench:
         dut = self.dut
         return {name: int(getattr(dut, name).value) for name in
                 ("state", "band", "icp", "fail", "n", "rstb", "lock_enable", "count_restart",
-                 "count_window", "psel")}
+                 "count_window", "psel", "ptap")}
 
     @property
     def state(self):
@@ -105,31 +110,35 @@ class Bench:
         await ReadOnly()
         previous, now = self.snapshot, self.read()
         self.snapshot = now
-        outcome = (now["band"], now["icp"], now["fail"], now["n"])
+        outcome = (now["band"], now["icp"], now["fail"], now["n"], now["psel"], now["ptap"])
         held = self.dead_edges > 0
         self.dead_edges = max(self.dead_edges - 1, 0)
         if now["rstb"] and not previous["rstb"]:
             self.events.append(("release", outcome, held))
         if now["state"] == S_FAIL and previous["state"] != S_FAIL:
             self.events.append(("fail", outcome, held))
+
+        # Count the cycles with a tap left over outside the tap's own states
+        holds_mid = now["state"] in MID_TAP_STATES or previous["state"] == now["state"] == S_FAIL
+        if holds_mid and now["ptap"] != calibration.MID_TAP:
+            self.stray_taps += 1
         await FallingEdge(dut.ref_clk)
 
-        # Answer each count request after its window, as freqmon does
+        # Answer each search and gain count after its window, as freqmon does. A gain count
+        # away from vpre_lo and vpre_hi gets no answer, so that the case shows it as a miss.
         dut.count_valid.value = 0
         if now["count_restart"]:
             self.pending = None
-            if now["count_window"] in (16, 32):
-                self.pending = [now["count_window"] + 1, now["count_window"],
-                                now["band"], now["psel"]]
+            if now["count_window"] == 16:
+                self.pending = [17, TABLE["mid"][now["band"]]]
+            elif now["count_window"] == 32 and not now["rstb"]:
+                gain = {calibration.PSEL_LO: TABLE["lo"], calibration.PSEL_HI: TABLE["hi"]}
+                if now["psel"] in gain:
+                    self.pending = [33, gain[now["psel"]][now["band"]]]
         elif self.pending is not None:
             self.pending[0] -= 1
             if self.pending[0] == 0:
-                _, window, band, psel = self.pending
-                if window == 16:
-                    count = TABLE["mid"][band]
-                else:
-                    count = TABLE["lo"][band] if psel == 0 else TABLE["hi"][band]
-                dut.count.value = count
+                dut.count.value = self.pending[1]
                 dut.count_valid.value = 1
                 self.pending = None
 
@@ -207,13 +216,17 @@ async def clean(bench, n):
     else:
         raise CaseError(f"the clean calibration at N = {n} did not lock")
     kinds = [event[0] for event in bench.events]
+    if bench.stray_taps:
+        raise CaseError(f"the clean calibration at N = {n} held a tap other than the middle one "
+                        f"for {bench.stray_taps} cycles before taking its own")
     if kinds != ["release"]:
         raise CaseError(f"the clean calibration at N = {n} gave {kinds}")
     outcome = bench.events[0][1]
-    band, code, fail, _ = expected_search(dict(TABLE, n=n))
-    if outcome != (band, code, fail, n):
-        raise CaseError(f"the clean calibration at N = {n} gave {outcome}, the model "
-                        f"{(band, code, fail, n)}")
+    table = dict(TABLE, n=n)
+    band, code, fail, _ = expected_search(table)
+    expected = (band, code, fail, n) + expected_select(table, band, fail)
+    if outcome != expected:
+        raise CaseError(f"the clean calibration at N = {n} gave {outcome}, the model {expected}")
     return outcome, dwell
 
 
@@ -233,14 +246,15 @@ async def every_state(dut, kind):
     expected, _ = await clean(bench, N_NEW)
     if first[1] == expected[1]:
         raise CaseError("N = 16 and N = 10 give the same code, so a stale code would not show")
-    dut._log.info("clean calibrations (band, code, failure, N): %s at N = %d, %s at N = %d",
-                  first, N_FIRST, expected, N_NEW)
+    dut._log.info("clean calibrations (band, code, failure, N, psel, ptap): %s at N = %d, "
+                  "%s at N = %d", first, N_FIRST, expected, N_NEW)
 
     misses = 0
     for state, name in STATES.items():
         await reach(bench, state, dwell)
         bench.locking = True
         bench.events = []
+        bench.stray_taps = 0
         if kind == "start":
             await bench.restart(N_NEW)
         else:
@@ -252,7 +266,9 @@ async def every_state(dut, kind):
             result = f"{end[0]} with {end[1]}"
         for event in held:
             result += f", {event[0]} with {event[1]} while ref_dead held the detector"
-        good = end is not None and end == ("release", expected)
+        if bench.stray_taps:
+            result += f", a stale tap for {bench.stray_taps} cycles"
+        good = end is not None and end == ("release", expected) and not bench.stray_taps
         if not good:
             misses += 1
         if end is not None and end[1][1] == first[1] and end[1][1] != expected[1]:

@@ -9,8 +9,7 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 from harness import calibration, record
 
 F_REF = 250e6
-S_RELEASE = 6
-S_LOCK_WAIT = 7
+S_DIVIDE = 5
 S_FAIL = 9
 
 
@@ -30,6 +29,28 @@ def code_cases():
             cases.append((n, 500, 500 + span))
     # Exact halves round up (N = 16 is the only ratio that makes them)
     cases += [(16, 300, 300 + span) for span in (130, 190, 494)]
+    return cases
+
+
+def tap_cases():
+    """Preset taps with the band and the code overridden: (N, count_lo, count_hi)."""
+    cases = []
+
+    # Every tap over a span of 16 counts at N = 16, each exact half, and the
+    # target below count_lo, on it, on count_hi and above it
+    cases += [(16, 512 - offset, 528 - offset) for offset in range(-2, 19)]
+
+    # A span of 7, so that no half is exact
+    cases += [(13, 416 - offset, 423 - offset) for offset in range(8)]
+
+    # Spans of one and two counts, the target on either count
+    cases += [(16, 511, 512), (16, 512, 513), (18, 575, 577)]
+
+    # Spans of zero and less, with the target on, below and above the counts
+    cases += [(10, 320, 320), (10, 300, 300), (10, 340, 340), (10, 330, 325), (12, 380, 370)]
+
+    # Wide spans, and the target one count inside either end
+    cases += [(18, 0, 600), (18, 1, 577), (10, 319, 60000), (18, 0, 65535), (14, 100, 40000)]
     return cases
 
 
@@ -87,6 +108,13 @@ def expected_search(table):
     return band, code, fail, counted
 
 
+def expected_select(table, band, fail):
+    """psel and ptap that the tap sets from the final band's counts, None where no tap is taken."""
+    if fail in (calibration.FAIL_ABOVE, calibration.FAIL_BELOW):
+        return None
+    return calibration.preset_select(table["n"], table["lo"][band], table["hi"][band])
+
+
 async def counter(dut, table, counted):
     """Answer each count request after its window, as freqmon does."""
     while True:
@@ -98,8 +126,10 @@ async def counter(dut, table, counted):
         if window == 16:
             counted.append(band)
             count = table["mid"][band]
-        elif window == 32:
-            count = table["lo"][band] if psel == 0 else table["hi"][band]
+        elif window == 32 and not int(dut.rstb.value):
+            if psel not in (calibration.PSEL_LO, calibration.PSEL_HI):
+                raise AssertionError(f"gain count requested at psel {psel}, not at a preset")
+            count = table["lo"][band] if psel == calibration.PSEL_LO else table["hi"][band]
         else:
             continue
         await ClockCycles(dut.ref_clk, window + 1)
@@ -109,15 +139,25 @@ async def counter(dut, table, counted):
         dut.count_valid.value = 0
 
 
-async def run_sequence(dut, n, table, band_override=None):
+def select(dut):
+    return int(dut.psel.value), int(dut.ptap.value)
+
+
+async def run_sequence(dut, n, table, band_override=None, code_override=None):
+    """Calibrate once; returns the outcome, the bands counted and the preset selects.
+
+    The selects are those set on entry to DIVIDE (None if it was not
+    reached), those at the release with the cycles since the tap was set
+    (None without a release), and those one cycle after the end.
+    """
     counted = []
     await Timer(1, unit="ns")
     dut.ref_rst_n.value = 0
     dut.n_cfg.value = n
     dut.band_ovr_en.value = band_override is not None
     dut.band_ovr.value = band_override or 0
-    dut.code_ovr_en.value = 0
-    dut.code_ovr.value = 16
+    dut.code_ovr_en.value = code_override is not None
+    dut.code_ovr.value = code_override or 16
     dut.start.value = 0
     dut.ref_dead.value = 0
     dut.count.value = 0
@@ -127,10 +167,17 @@ async def run_sequence(dut, n, table, band_override=None):
     task = cocotb.start_soon(counter(dut, table, counted))
     await RisingEdge(dut.ref_clk)
     dut.ref_rst_n.value = 1
-    for _ in range(2000):
+    tap = tap_cycle = release = None
+    for cycle in range(2000):
         await RisingEdge(dut.ref_clk)
         await ReadOnly()
-        if int(dut.state.value) in (S_RELEASE, S_LOCK_WAIT, S_FAIL):
+        state = int(dut.state.value)
+        if state == S_DIVIDE and tap is None:
+            tap, tap_cycle = select(dut), cycle
+        if int(dut.rstb.value):
+            release = select(dut) + (cycle - tap_cycle if tap is not None else None,)
+            break
+        if state == S_FAIL:
             break
     else:
         task.cancel()
@@ -138,40 +185,92 @@ async def run_sequence(dut, n, table, band_override=None):
     await RisingEdge(dut.ref_clk)
     await ReadOnly()
     task.cancel()
-    return int(dut.band.value), int(dut.icp.value), int(dut.fail.value), counted
+    outcome = int(dut.band.value), int(dut.icp.value), int(dut.fail.value)
+    return outcome, counted, {"tap": tap, "release": release, "end": select(dut)}
+
+
+def select_errors(selects, expected, fail):
+    """Ways in which the preset selects differ from the model's tap, or at a failure from tap 4."""
+    errors = []
+    if selects["tap"] != expected:
+        errors.append(f"tap {selects['tap']}, model {expected}")
+    release = selects["release"]
+    if fail == calibration.FAIL_NONE:
+        if release is None:
+            errors.append("no release")
+        else:
+            if release[:2] != expected:
+                errors.append(f"released at {release[:2]}, model {expected}")
+            if release[2] is None or release[2] < calibration.TAP_SETTLE_CYCLES:
+                errors.append(f"released {release[2]} cycles after the tap was set")
+    elif selects["end"] != (calibration.PSEL_MID, calibration.MID_TAP):
+        errors.append(f"failed with psel and ptap {selects['end']}")
+    return errors
+
+
+class Mirror:
+    """Mismatches against the model, and the cycles on the tap before each release."""
+
+    def __init__(self):
+        self.runs = 0
+        self.mismatches = []
+        self.settles = []
+
+    def judge(self, label, outcome, expected, selects, expected_tap, fail):
+        self.runs += 1
+        errors = [] if outcome == expected else [f"logic {outcome}, model {expected}"]
+        errors += select_errors(selects, expected_tap, fail)
+        if selects["release"] and selects["release"][2] is not None:
+            self.settles.append(selects["release"][2])
+        if errors:
+            self.mismatches.append(f"{label}: " + "; ".join(errors))
+
+
+def flat_table(n, count_lo, count_hi):
+    return {"n": n, "lo": [count_lo] * 16, "hi": [count_hi] * 16, "mid": [0] * 16}
 
 
 @cocotb.test()
 async def test_calibration_mirror(dut):
     cocotb.start_soon(Clock(dut.ref_clk, 4, unit="ns").start())
-    mismatches = []
-    runs = 0
+    mirror = Mirror()
 
     # Pump codes, clamps and ties
     for n, count_lo, count_hi in code_cases():
-        table = {"lo": [count_lo] * 16, "hi": [count_hi] * 16, "mid": [0] * 16}
-        band, code, fail, _ = await run_sequence(dut, n, table, band_override=7)
-        expected_code, clamped = calibration.pump_code(n, count_lo, count_hi)
-        expected = (7, expected_code, calibration.FAIL_CLAMP if clamped else calibration.FAIL_NONE)
-        runs += 1
-        if (band, code, fail) != expected:
-            mismatches.append(f"N {n} counts {count_lo}/{count_hi}: logic {(band, code, fail)}, "
-                              f"model {expected}")
-    dut._log.info("%d pump-code cases run", runs)
+        table = flat_table(n, count_lo, count_hi)
+        outcome, _, selects = await run_sequence(dut, n, table, band_override=7)
+        code, clamped = calibration.pump_code(n, count_lo, count_hi)
+        fail = calibration.FAIL_CLAMP if clamped else calibration.FAIL_NONE
+        mirror.judge(f"N {n} counts {count_lo}/{count_hi}", outcome, (7, code, fail), selects,
+                     expected_select(table, 7, fail), fail)
+    dut._log.info("%d pump-code cases run", mirror.runs)
+
+    # Preset taps, released with the code overridden
+    for n, count_lo, count_hi in tap_cases():
+        table = flat_table(n, count_lo, count_hi)
+        outcome, _, selects = await run_sequence(dut, n, table, band_override=7, code_override=16)
+        fail = calibration.FAIL_NONE
+        mirror.judge(f"N {n} counts {count_lo}/{count_hi}", outcome, (7, 16, fail), selects,
+                     expected_select(table, 7, fail), fail)
+        dut._log.info("N %d, counts %d/%d: psel and ptap %s at the tap, %s at release", n,
+                      count_lo, count_hi, selects["tap"], selects["release"])
 
     # Band search and gain calibration
     for table in search_cases():
         n = table["n"]
-        band, code, fail, counted = await run_sequence(dut, n, table)
+        outcome, counted, selects = await run_sequence(dut, n, table)
         expected = expected_search(table)
-        runs += 1
-        if (band, code, fail, counted) != expected:
-            mismatches.append(f"N {n} mid {table['mid']}: logic {(band, code, fail, counted)}, "
-                              f"model {expected}")
-        dut._log.info("N %d: band %d, code %d, failure %d, bands counted %s", n, band, code,
-                      fail, counted)
-    for line in mismatches:
+        band, fail = expected[0], expected[2]
+        mirror.judge(f"N {n} mid {table['mid']}", (*outcome, counted), expected, selects,
+                     expected_select(table, band, fail), fail)
+        dut._log.info("N %d: band %d, code %d, failure %d, bands counted %s, psel and ptap %s",
+                      n, *outcome, counted, selects["tap"])
+
+    for line in mirror.mismatches:
         dut._log.error(line)
-    record("mirror_cases", runs)
-    record("mirror_mismatches", len(mismatches))
-    assert not mismatches, f"{len(mismatches)} of {runs} cases differ from the model"
+    record("mirror_cases", mirror.runs)
+    record("mirror_mismatches", len(mirror.mismatches))
+    record("mirror_releases", len(mirror.settles))
+    record("mirror_tap_settle_cycles", min(mirror.settles) if mirror.settles else None)
+    assert mirror.settles, "no case released the loop"
+    assert not mirror.mismatches, f"{len(mirror.mismatches)} of {mirror.runs} cases differ from the model"

@@ -127,10 +127,65 @@ def test_monitor_limit_matches_the_logic():
     assert table == {n: calibration.monitor_limit(n) for n in range(10, 19)}
 
 
-def test_logic_matches_the_model(tmp_path):
+@pytest.mark.parametrize("n, count_lo, count_hi, tap", [
+    (16, 500, 516, 6),      # 8 * 12 / 16
+    (16, 505, 516, 5),      # 8 * 7 / 11 = 5.09
+    (16, 511, 527, 1),      # exactly 0.5 rounds up
+    (16, 509, 525, 2),      # exactly 1.5 rounds up
+    (16, 497, 513, 8),      # 7.5 rounds up to the top tap
+    (16, 498, 514, 7),      # 7.0
+    (16, 512, 528, 0),      # target on count_lo
+    (16, 496, 512, 8),      # target on count_hi
+    (16, 520, 536, 0),      # target below count_lo
+    (16, 480, 496, 8),      # target above count_hi
+    (16, 512, 512, 4),      # no span
+    (16, 530, 500, 4),      # negative span
+])
+def test_preset_tap_known_answers(n, count_lo, count_hi, tap):
+    assert calibration.preset_tap(n, count_lo, count_hi) == tap
+
+
+def test_preset_select_takes_vpre_hi_for_the_top_tap():
+    assert calibration.preset_select(16, 497, 513) == (calibration.PSEL_HI, calibration.MID_TAP)
+    assert calibration.preset_select(16, 498, 514) == (calibration.PSEL_MID, 7)
+    assert calibration.preset_select(16, 512, 528) == (calibration.PSEL_MID, 0)
+    assert calibration.preset_select(16, 512, 512) == (calibration.PSEL_MID, calibration.MID_TAP)
+
+
+def tap_variants():
+    """Taps with the counts swapped, without the rounding, and counted from count_hi."""
+    def floor(n, count_lo, count_hi):
+        target, span = 32 * n, count_hi - count_lo
+        if span <= 0:
+            return calibration.MID_TAP
+        return min(max(8 * (target - count_lo) // span, 0), 8)
+
+    def from_hi(n, count_lo, count_hi):
+        return 8 - calibration.preset_tap(n, count_lo, count_hi)
+
+    return {"swapped counts": lambda n, lo, hi: calibration.preset_tap(n, hi, lo),
+            "no rounding": floor, "counted from count_hi": from_hi}
+
+
+def test_mirror_cases_tell_a_wrong_tap():
+    import test_seq
+    cases = test_seq.tap_cases() + test_seq.code_cases()
+    taps = {calibration.preset_tap(*case) for case in cases}
+    assert taps == set(range(9))
+    for name, variant in tap_variants().items():
+        differ = [case for case in cases if variant(*case) != calibration.preset_tap(*case)]
+        print(f"{name}: {len(differ)} of {len(cases)} mirror cases differ")
+        assert differ, f"no mirror case tells a tap with {name}"
+
+
+@pytest.mark.parametrize("simulator", ["icarus", "verilator"])
+def test_logic_matches_the_model(tmp_path, simulator):
     import runner
-    figures, tests, failures, log = runner.run("icarus", "seq", "test_seq", tmp_path,
+    print(f"mirror of seq on {simulator}")
+    figures, tests, failures, log = runner.run(simulator, "seq", "test_seq", tmp_path,
                                                name="mirror")
     assert failures == 0, f"the logic differs from the model (log in {log})"
     assert figures["mirror_mismatches"] == 0
-    assert figures["mirror_cases"] > 150
+    assert figures["mirror_cases"] > 200
+    assert figures["mirror_releases"] > 100
+    assert figures["mirror_tap_settle_cycles"] >= calibration.TAP_SETTLE_CYCLES

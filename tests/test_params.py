@@ -189,8 +189,9 @@ class SweepSetup:
         rows = [" ".join(params.COLUMNS)]
         for code in codes:
             bits = [0.7 * (code & 1), 0.7 * (code >> 4 & 1)]
+            taps = [0.4275, 0.435, 0.4425, 0.4575, 0.465, 0.4725]
             rows.append(" ".join(f"{value:.6e}" for value in [2e-6 * code, 6e-8 * code, 0.45, 0.42, 0.45, 0.48]
-                                 + bits))
+                                 + bits + taps))
         (folder / "pumps.dat").write_text("\n".join(rows) + "\n")
         return "vcm = 4.5e-01\nvreg = 4.5e-01\n", folder
 
@@ -328,3 +329,25 @@ def test_lock_codes_follow_the_ring_gain():
         curve["vreg"] = [curve["vreg"][index] for index in kept]
     steep_codes = params.lock_codes(steep, (16,))
     assert max(steep_codes) <= min(at_16) // 2 + 1
+
+
+def test_lock_codes_take_every_seed_span():
+    plan = zdomain.plan_params()
+    span = plan["vpre_hi"] - plan["vpre_lo"]
+    nominal = params.lock_codes(plan, (16,))
+    # A seed of twice the span doubles the counted span and halves the code;
+    # the nominal parts' codes stay in the set
+    plan["seeds"] = [{"seed": 1, "span_v": 2 * span, "ip_unit_a": plan["ip_unit_a"], "alpha": plan["alpha"]}]
+    both = params.lock_codes(plan, (16,), with_seeds=True)
+    assert set(nominal) <= set(both)
+    assert min(both) <= min(nominal) // 2 + 1
+    assert params.lock_codes(plan, (16,)) == nominal
+    plan["seeds"] = []
+    with pytest.raises(loop.LoopError):
+        params.lock_codes(plan, (16,), with_seeds=True)
+
+
+def test_pump_deck_holds_the_integral_output_off_vcm():
+    assert "vxoff vxoff 0 0.000000" in params.pump_deck("up", (16,))
+    deck = params.pump_deck("dn", (16,), vx_offset=-0.0125)
+    assert "vxoff vxoff 0 -0.012500" in deck and "evi vxs vxoff vcm 0 1" in deck

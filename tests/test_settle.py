@@ -22,30 +22,45 @@ class Presets:
     vi = {(10, 0): 0.40, (10, 1): 0.45, (10, 2): 0.50}
 
 
-# Worst landing
+# Worst release at the tap
 
-@pytest.mark.parametrize("order", [(8, 12, 10, 11), (11, 10, 12, 8)])
-def test_worst_start_takes_half_the_straddled_step(order):
-    # Bands 10 and 11 straddle 4.0 GHz, 150 MHz apart; the gain is 3 GHz/V
-    frequencies = {8: 3.60 * GHZ, 10: 3.95 * GHZ, 11: 4.10 * GHZ, 12: 4.30 * GHZ}
-    seen = {band: frequencies[band] for band in order}
-    vi, offset = settle.worst_start(Presets, 10, seen, 3.80 * GHZ, 4.10 * GHZ)
-    assert offset == pytest.approx(0.075 / 4.0, rel=1e-9)
-    assert vi == pytest.approx(0.45 + 0.125 / 3.0, rel=1e-6)
+# Band 10 runs 3.85 to 4.15 GHz over the presets, linearly, 3 GHz/V; the
+# counts 30 and 33 over 32 reference cycles put 32 * N = 512 at tap 4 of 8
+LINE = (3.85 * GHZ, 4.00 * GHZ, 4.15 * GHZ)
 
 
-def test_worst_start_runs_fast_when_the_chosen_band_lies_above():
-    seen = {8: 3.60 * GHZ, 10: 3.95 * GHZ, 11: 4.10 * GHZ, 12: 4.30 * GHZ}
-    presets = type("Band11", (), {"vi": {(11, 0): 0.40, (11, 1): 0.45, (11, 2): 0.50}})
-    vi, offset = settle.worst_start(presets, 11, seen, 3.95 * GHZ, 4.25 * GHZ)
+def test_worst_start_takes_half_a_tap_step_on_the_line():
+    low, mid, high = LINE
+    vi, offset, tap = settle.worst_start(Presets, 10, {10: mid}, low, high)
+    assert tap == settle.calibration.preset_tap(16, *settle.preset_counts(low, high))
+    # Half a tap step is 6.25 mV, 18.75 MHz
+    assert vi == pytest.approx(0.45 + 0.00625, rel=1e-9)
+    assert offset == pytest.approx(0.01875 / 4.0, rel=1e-6)
+
+
+def test_worst_start_runs_slow_for_a_negative_sign():
+    low, mid, high = LINE
+    vi, offset, _ = settle.worst_start(Presets, 10, {10: mid}, low, high, sign=-1)
+    assert vi == pytest.approx(0.45 - 0.00625, rel=1e-9)
+    assert offset == pytest.approx(-0.01875 / 4.0, rel=1e-6)
+
+
+def test_worst_start_takes_the_tap_where_it_lies_further():
+    # The lock point 4.0 GHz lies at 0.45 V, but a curved band puts the
+    # counts' tap three steps above it
+    curved = (3.70 * GHZ, 4.00 * GHZ, 4.05 * GHZ)
+    low, mid, high = curved
+    counts = settle.preset_counts(low, high)
+    tap = settle.calibration.preset_tap(16, *counts)
+    vi, offset, found = settle.worst_start(Presets, 10, {10: mid}, low, high)
+    assert found == tap == 7
+    assert vi == pytest.approx(0.45 + 0.0375, rel=1e-9)
     assert offset > 0
-    assert vi == pytest.approx(0.45 - 0.025 / 3.0, rel=1e-6)
 
 
-def test_worst_start_needs_bands_on_both_sides():
-    seen = {8: 3.60 * GHZ, 10: 3.95 * GHZ}
+def test_worst_start_needs_the_target_between_the_presets():
     with pytest.raises(SystemExit):
-        settle.worst_start(Presets, 10, seen, 3.80 * GHZ, 4.10 * GHZ)
+        settle.worst_start(Presets, 10, {10: 4.1 * GHZ}, 4.05 * GHZ, 4.2 * GHZ)
 
 
 # Phase errors after the detector's release
@@ -69,13 +84,6 @@ def test_errors_after_late_edges_are_positive():
 def test_errors_after_without_feedback_is_none():
     ref = np.arange(1, 12) * 4 * NS
     assert settle.errors_after(ref, np.array([5.0 * NS]), 6.05 * NS, 48 * NS) == (None, None)
-
-
-def test_worst_start_runs_slow_for_a_negative_sign():
-    seen = {8: 3.60 * GHZ, 10: 3.95 * GHZ, 11: 4.10 * GHZ, 12: 4.30 * GHZ}
-    vi, offset = settle.worst_start(Presets, 10, seen, 3.80 * GHZ, 4.10 * GHZ, sign=-1)
-    assert offset == pytest.approx(-0.075 / 4.0, rel=1e-9)
-    assert vi == pytest.approx(0.45 + (4.0 - 0.075 - 3.95) / 3.0, rel=1e-6)
 
 
 # Side of the start

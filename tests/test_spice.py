@@ -31,6 +31,28 @@ def test_a_singular_matrix_that_gmin_stepping_recovers_passes():
     assert spice.unrecovered_singular(RECOVERED) is None
 
 
+STARTS = """Warning: singular matrix:  check nodes xbias.ptap0b and xbias.ma1
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+"""
+
+
+def test_a_singular_matrix_that_starts_a_stepping_that_completes_passes():
+    assert spice.unrecovered_singular(STARTS) is None
+
+
+def test_a_singular_matrix_that_starts_a_stepping_that_fails_is_reported():
+    log = STARTS.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed")
+    assert spice.unrecovered_singular(log) is not None
+
+
+def test_a_stepping_long_after_the_singular_matrix_does_not_count():
+    log = BARE + "tran done\n" + RECOVERED.replace("Warning: singular matrix:  check nodes xr2c.gate_p and vsup#branch\n", "")
+    assert spice.unrecovered_singular(log) is not None
+
+
 def test_a_singular_matrix_whose_stepping_failed_is_reported():
     match = spice.unrecovered_singular(FAILED)
     assert match is not None and match.start() == FAILED.index("singular matrix")

@@ -220,8 +220,14 @@ def test_garbled_params_fail():
     with pytest.raises(KeyError):
         zdomain.Loop(params)
     params = zdomain.plan_params()
-    params["ring"]["3"]["vi"] = [0.3]
-    params["ring"]["3"]["vreg"] = [0.4]
+    params["ring"]["3"] = {key: values[:1] for key, values in params["ring"]["3"].items()}
+    # A band with one tuning point builds, and running in it fails
+    model = zdomain.Loop(params)
+    model.set_controls(band=3)
+    with pytest.raises(ValueError):
+        for _ in range(100):
+            model.step()
+    params["ring"]["8"] = {key: values[:1] for key, values in params["ring"]["8"].items()}
     with pytest.raises(ValueError):
         zdomain.Loop(params)
     params = copy.deepcopy(zdomain.plan_params())

@@ -34,6 +34,7 @@ divisor, quotient and remainder, the gain counts, the band move, the search's
 bands and counts, and the copies of the overrides) on ``start``, while
 ``ref_dead`` is high, in NO_REF and throughout PRESET, and sets the pump code
 back to 16 on a restart. With the fix the logic bench gives ``restart_misses``
-= 0 over the 52 cases of Icarus and Verilator. The deliberate fault
+= 0 over the 52 cases of Icarus and Verilator (56 since the preset tap
+added a state). The deliberate fault
 ``tests/faults/seq_restart_division_step.patch`` leaves only the division's
 step uncleared, and the two DIVIDE cases then end in CLAMP on each simulator.

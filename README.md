@@ -23,8 +23,8 @@ cold start from the cells' own runs at each corner.
          |   +-----+ hold   +---------+               +-------->|     |        +-----------+                   +--> presc /8 --> ck8
          |                                                      +-----+                                        |
          +------------------------------------ divn /N (TSPC) <----------------------------------------------+
-  bias sets the pump and regulator currents, vcm and the calibration presets.
-  The logic (clocks pclk, ref and ck8) takes ck8, q[3:0] and inphase, and drives band, icp, psel, preset, pfdrst and rstb.
+  bias sets the pump and regulator currents, vcm and the calibration presets, with eight preset taps.
+  The logic (clocks pclk, ref and ck8) takes ck8, q[3:0] and inphase, and drives band, icp, psel, ptap, preset, pfdrst and rstb.
 ```
 
 ## Results
@@ -185,8 +185,8 @@ two ngspice runs going at once, and `PUTTICK_JOBS=1` makes it keep one.
 
 Other targets: `make tables` builds the gm/ID and inverter-delay tables that
 every device is sized from, `make speed` measures the simulator's cost on the
-ring, `make blocks` runs the block benches of r2c, obuf, bias, lpf and cp at
-every corner through `benches/blocks.toml` (no row reads them, so the
+ring, `make blocks` runs the block benches of r2c, obuf, bias, lpf, cp and
+the regulator's load step (`reg_step`) at every corner through `benches/blocks.toml` (no row reads them, so the
 sign-off run leaves them out), and `make osc-plot` draws the tuning curves at
 tt. Only that target
 runs the osc bench at `vi` = `vcm` as well, for the band steps, the gain at
