@@ -149,3 +149,26 @@ The rest was read. ``.options klu`` saved 5 % on a tuning run and nothing on
 a pfdcp run, and made a pump sweep report singular matrices that the runs
 refuse, so it was not taken. ``itl2=200`` let the tt pump sweep through code
 1 in one run, but made the ff sweep 30 % slower, so it was not taken either.
+
+Fourth attempt: shorter loops and fewer block runs
+--------------------------------------------------
+The whole run of ad6f5dc (``.ci/run`` on a clean clone with an empty HOME)
+took 94 minutes, and CI's own run of the next commit 105. settle started
+about 40 minutes in and its loops took 1068 s at tt and 1333 s at ss and ff,
+and the faults took 15 minutes after the spec checks.
+
+* The sequencer now presets ``vi`` to the tap nearest the lock point (design
+  failure "Cold start past its limit at ff with a weak integral pump"), so
+  settle starts within about 1 % of its frequency rather than half a band
+  step off. Its loops ran 320, 240 and 320 ns at tt, ss and ff, against 560
+  to 720 ns, and took 445, 375 and 796 CPU seconds (``signoff sim`` at each
+  corner, the ff loop with the smaller step after a stall).
+* The model bench sweeps the pumps only from code 16 to the codes that
+  calibration gives over N, the nominal parts and every seed, with two codes
+  to spare, and runs ``vpre_lo`` and ``vpre_hi`` only in the bands that
+  calibration counts (2 to 13 at tt, 0 to 6 and 8 at ff). Its ngspice runs
+  took about 900 CPU seconds at tt against 1358. The second round at the lock
+  points (DR-25) adds about 30 CPU seconds a corner.
+* The reg bench's load step, which no row reads, moved to the block bench
+  ``reg_step``; the ring's load measured in its place keeps the deck at
+  51 CPU seconds at tt against 72.
