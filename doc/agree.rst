@@ -159,7 +159,26 @@ work folder.
 Results
 -------
 
-One run at tt (``signoff sim signoff/puttick.toml agree --corner tt``,
+The whole run of commit 2160d05 (``.ci/run`` on a clean clone, schematic,
+fitted loop) gave these figures at each corner. Each row reads the worse of
+the two models.
+
+.. table:: Agreement in the whole run of 2160d05
+
+   ======= ================= ================= ================= =================
+   Corner  Phase step, z     Phase step, L(s)  Frequency step, z Frequency step,
+                                                                 L(s)
+   ======= ================= ================= ================= =================
+   tt      4.04 %            6.10 %            8.39 %            9.87 %
+   ss      5.40 %            4.78 %            7.16 %            10.35 %
+   ff      8.11 %            7.36 %            11.31 %           18.31 %
+   ======= ================= ================= ================= =================
+
+model_freq_step at ff reads 18.3 % from L(s), against the 20 % limit, where
+the time-stepped model gives 11.3 %. The earlier runs below came before each
+row read the worse model.
+
+An earlier run at tt (``signoff sim signoff/puttick.toml agree --corner tt``,
 schematic, fitted loop) gave these figures. It took 22 minutes on 2 ngspice
 processes: 7 for the model's block runs, 5 for the fits, the static offset
 and the start, and 10 for the two step runs. The ss and ff corners have not

@@ -276,7 +276,54 @@ parameter measurement alone.
 Results
 -------
 
-The figures below come from the loop model, with parameters from the
+The whole run of commit 2160d05 (``.ci/run`` on a clean clone) gave these
+figures from the loop model, with parameters from the schematic runs of the
+cells that the bench made at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ``bw_min_mhz`` (about ``vpre_mid``, at the lock point)
+     - 6.53 (6.54, 6.53)
+     - 7.27 (7.35, 7.27)
+     - 6.09 (6.09, 6.63)
+     - at least 5.6
+   * - ``bw_max_mhz``
+     - 9.83 (9.80, 9.83)
+     - 10.16 (10.06, 10.16)
+     - 10.22 (10.22, 10.21)
+     - at most 10.4
+   * - ``pm_min_deg``
+     - 55.8 (55.8, 55.8)
+     - 54.7 (54.8, 54.7)
+     - 48.2 (48.2, 50.9)
+     - at least 50
+   * - ``coldstart_max_us``
+     - 2.44
+     - 2.56
+     - 3.46
+     - at most 3
+   * - ``monitor_err_pct``
+     - 0.036
+     - 0.054
+     - 0.033
+     - at most 0.5
+   * - ``jitter_rms_ps``
+     -
+     - 4.93 (nominal 4.74)
+     -
+     - at most 5
+
+The least margin at ff falls at N = 10 in band 0 with ``vi`` at 0.372 V, and
+the longest cold start at ff at N = 10 with seed 4104. The earlier runs below
+came before the preset taps and the second round at the lock points.
+
+The figures below come from an earlier run of the loop model, with parameters from the
 schematic runs of the cells as they stood at each run. The tt run is
 ``signoff sim signoff/puttick.toml model --corner tt`` started at 03:50 UTC
 on 21 December 2026, and the ss run the same command at ss, started when the

@@ -83,21 +83,25 @@ class SpiceError(RuntimeError):
 def unrecovered_singular(log):
     """The first singular matrix in a log that no stepping recovered, or None.
 
-    A singular matrix counts as recovered only where it falls between the
-    start of a gmin or source stepping and that stepping's completion, or
-    where it is the warning that starts a stepping (the next line) that
-    then completes.
+    A singular matrix counts as recovered only where ngspice's steppings go
+    on from it to one that completes: every line from the warning to a
+    stepping's completion is a stepping note (a start, a failure or the
+    completion) or another singular-matrix warning.
     """
     for match in SINGULAR.finditer(log):
-        before = [note.group(0) for note in STEPPING.finditer(log, 0, match.start())]
-        after = STEPPING.search(log, match.end())
-        stepping = bool(before) and "Starting" in before[-1]
-        if stepping and after and "completed" in after.group(0):
-            continue
         line_end = log.find("\n", match.end())
-        starts = after is not None and "Starting" in after.group(0) and not log[line_end:after.start()].strip()
-        then = STEPPING.search(log, after.end()) if starts else None
-        if not (then and "completed" in then.group(0)):
+        following = log[line_end + 1:].splitlines() if line_end >= 0 else []
+        recovered = False
+        for line in following:
+            text = line.strip()
+            if not text or SINGULAR.search(text):
+                continue
+            if "stepping" not in text:
+                break
+            if "completed" in text:
+                recovered = True
+                break
+        if not recovered:
             return match
     return None
 

@@ -39,6 +39,27 @@ Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 """
 
 
+CHAIN = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes xr2c.gate_p and vsup#branch
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+"""
+
+
+def test_a_singular_matrix_in_a_failed_stepping_that_source_stepping_recovers_passes():
+    assert spice.unrecovered_singular(CHAIN) is None
+
+
+def test_a_chain_of_steppings_that_all_fail_is_reported():
+    log = CHAIN.replace("Note: Source stepping completed", "Warning: Source stepping failed")
+    assert spice.unrecovered_singular(log) is not None
+
+
 def test_a_singular_matrix_that_starts_a_stepping_that_completes_passes():
     assert spice.unrecovered_singular(STARTS) is None
 

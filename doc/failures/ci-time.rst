@@ -172,3 +172,13 @@ and the faults took 15 minutes after the spec checks.
 * The reg bench's load step, which no row reads, moved to the block bench
   ``reg_step``; the ring's load measured in its place keeps the deck at
   51 CPU seconds at tt against 72.
+
+The whole run of 2160d05 (``.ci/run`` on a clean clone with an empty HOME,
+with no other work on the host but one osc run during its faults) took 91
+minutes: the spec checks 4342 s and the faults 1062 s. settle started about
+45 minutes in, behind the model, inlock and pfdcp runs, and its loops took
+780, 665 and 1041 s at tt, ss and ff as the bench logged them. The model
+bench took 769, 2019 and 1609 s at tt, ss and ff, and the pump DAC fault ran
+it again in 544, 802 and 509 s. The shorter loops therefore saved little of
+the whole run: the chain before settle and the fault's model runs set it,
+and 60 minutes still needs less work in the model, inlock and pfdcp runs.

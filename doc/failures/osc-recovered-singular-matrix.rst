@@ -30,3 +30,16 @@ matrix outside stepping, or one whose stepping failed, still fails it. Every
 other run still fails on any singular matrix, because several benches fall
 back to another start when their operating point fails, and their results
 were taken with that behaviour.
+
+Second occurrence
+-----------------
+
+After the bias cell gained its preset tap string, the whole run of 2160d05
+stopped the osc bench at ss 125 C in the same operating point. There the
+singular matrix at ``xr2c.gate_p`` fell inside a dynamic gmin stepping that
+failed, true gmin stepping failed too, and source stepping then completed,
+so the operating point was solved. ``spice.run`` now counts a singular
+matrix as recovered where every line from it to a stepping's completion is a
+stepping note or another singular-matrix warning, so a chain of steppings
+that ends in a completion recovers it, and one that ends without one still
+fails the run (``tests/test_spice.py``).
