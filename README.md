@@ -30,16 +30,17 @@ cold start from the cells' own runs at each corner.
 ## Results
 
 Figures from the whole run of `signoff run signoff/puttick.toml` on commit
-2160d05 (`.ci/run` on a clean clone with an empty HOME, 16:12 to about 17:50
-UTC on 22 December 2026), on the schematic netlists, worst over the tt, ss
-and ff corners unless a corner is named. The `osc` rows also run at -40, 25
-and 125 C at each corner. That run stopped the osc bench at ss 125 C in an
-operating point that source stepping had solved after a singular matrix
-(design failure "Oscillator bench stopped by a recovered singular matrix",
-second occurrence), so it ended SIGNOFF ERROR. The osc figures at ss 125 C
-come from `signoff sim signoff/puttick.toml osc --corner ss --at temp=125`
-on the next commit, which recovers that operating point, and are marked so.
-Every other figure is that whole run's.
+2160d05 (`.ci/run` on a clean clone with an empty HOME, 16:12 to 17:43 UTC
+on 22 December 2026, 91 minutes), on the schematic netlists, worst over the
+tt, ss and ff corners unless a corner is named. The `osc` rows also run at
+-40, 25 and 125 C at each corner. That run stopped the osc bench at ss 125 C
+in an operating point that source stepping had solved after a singular
+matrix (design failure "Oscillator bench stopped by a recovered singular
+matrix", second occurrence), so its spec checks ended in ERROR and the run
+in SIGNOFF FAIL. The osc figures at ss 125 C come from `signoff sim
+signoff/puttick.toml osc --corner ss --at temp=125` on the next commit,
+which recovers that operating point, and are marked so. Every other figure
+is that whole run's.
 
 | Row | Limit | Worst | Where | Run | Source |
 |---|---|---|---|---|---|
