@@ -94,7 +94,7 @@ The rows that are not met, and every part not built yet, are listed in
 
 The jitter by source at ss, from the same whole run's model bench at ss
 (model, an estimate from the ISF and `.noise`, never from a noiseless
-transient), at N = 16 and the mismatch seed of least bandwidth, which the row
+transient), at N = 16 and mismatch seed 4120, the seed of least bandwidth there, which the row
 reads because it is worse than the nominal parts' 4.74 ps, is:
 
 | Source | Jitter (ps rms) | Share of the budget (ps) |
