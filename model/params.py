@@ -287,8 +287,9 @@ wrdata pumps.dat i(vmp) i(vmi) v(vcm) v(vpre_lo) v(vpre_mid) v(vpre_hi) v(icp0) 
 TAP_NODES = ["v(vpre_lo)", "v(xbias.sl3)", "v(xbias.sl2)", "v(xbias.sl1)", "v(vpre_mid)",
              "v(xbias.sh1)", "v(xbias.sh2)", "v(xbias.sh3)"]
 
-COLUMNS = (["i(vmp)", "i(vmi)", "v(vcm)", "v(vpre_lo)", "v(vpre_mid)", "v(vpre_hi)", "v(icp0)", "v(icp4)"]
-           + [node for node in TAP_NODES if node not in ("v(vpre_lo)", "v(vpre_mid)")])
+TAP_COLUMNS = [node for node in TAP_NODES if node not in ("v(vpre_lo)", "v(vpre_mid)")]
+
+COLUMNS = ["i(vmp)", "i(vmi)", "v(vcm)", "v(vpre_lo)", "v(vpre_mid)", "v(vpre_hi)", "v(icp0)", "v(icp4)"] + TAP_COLUMNS
 
 
 def pump_deck(direction, codes, nodeset=None, vx_offset=0.0):
@@ -309,7 +310,7 @@ def pump_deck(direction, codes, nodeset=None, vx_offset=0.0):
         items = [f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
         guess = "\n".join([".nodeset " + " ".join(items[:6])] +
                           ["+ " + " ".join(items[index:index + 6]) for index in range(6, len(items), 6)])
-    return PUMP_BENCH.format(DC_OPTIONS=DC_OPTIONS, taps=" ".join(COLUMNS[8:]), direction=direction.upper(),
+    return PUMP_BENCH.format(DC_OPTIONS=DC_OPTIONS, taps=" ".join(TAP_COLUMNS), direction=direction.upper(),
                              vx_offset=vx_offset, first=codes[0] + 0.25,
                              start=codes[0] + 0.25, stop=codes[-1] + 0.25, step=step, nodeset=guess,
                              **dict(zip(("up", "upb", "dn", "dnb"), levels)))
@@ -956,10 +957,8 @@ def lock_point_params(setup, params, n, band, code, label, workers=WORKERS):
     _, prop, integral = pump_figures(up, down, (code,), f"{label} pumps")
     local["ip_code_a"][code - 1] = prop[code]
     local["ii_code_a"][code - 1] = integral[code]
-    _, kv = loop.lock_point(local, n, band)
-    point = {"n": n, "band": band, "code": code, "vi_v": vi_lock, "vreg_v": vreg, "kv_hz_per_v": kv,
-             "g_p": local["g_p"], "g_i": local["g_i"], "reg_pole_hz": local["reg_pole_hz"],
-             "alpha": integral[code] / prop[code]}
+    point = {"n": n, "band": band, "code": code, "vi_v": vi_lock, "vreg_v": vreg, "g_p": local["g_p"],
+             "g_i": local["g_i"], "reg_pole_hz": local["reg_pole_hz"], "alpha": integral[code] / prop[code]}
     return local, point
 
 

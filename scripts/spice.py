@@ -96,7 +96,7 @@ def unrecovered_singular(log):
             text = line.strip()
             if not text or SINGULAR.search(text):
                 continue
-            if "stepping" not in text:
+            if not STEPPING.search(text):
                 break
             if "completed" in text:
                 recovered = True

@@ -58,7 +58,7 @@ def test_lock_point_figures_take_the_worse_round_in_both_orders(monkeypatch, sca
         local = copy.deepcopy(params_in)
         local["g_p"] *= scale
         vi, _ = loop.lock_point(params_in, n, band)
-        return local, {"n": n, "band": band, "code": code, "vi_v": vi, "vreg_v": 0.45, "kv_hz_per_v": 2e10,
+        return local, {"n": n, "band": band, "code": code, "vi_v": vi, "vreg_v": 0.45,
                        "g_p": local["g_p"], "g_i": local["g_i"], "reg_pole_hz": local["reg_pole_hz"],
                        "alpha": 0.03}
 
