@@ -256,8 +256,8 @@ yet covered and the part stands in ``signoff/pending``.
        (failure note "Cold start past its limit at ff with a weak integral
        pump").
      - cold_start, the worst over N, the corner and those seeds; it is
-       missed at ff (3.46 us, seed 4104, N = 10) and stands in the open
-       items.
+       missed at ff (3.46 us, seed 4104, N = 10, whole run of 2160d05,
+       model) and stands in the open items.
    * - DR-25
      - serious
      - The regulator's gains and pole, Kv and the pump currents are taken at
@@ -272,10 +272,10 @@ yet covered and the part stands in ``signoff/pending``.
        read up to 4 % faster than the tuning table (Loop model, Parameters
        at the lock point).
      - bandwidth_low, bandwidth_high and phase_margin with ``*_mid_*``,
-       ``*_lock_*`` and the operating point printed beside each (at ff the
-       least margin reads 48.2 deg about ``vpre_mid`` and 50.9 deg at its
-       lock point, N = 10, band 0, ``vi`` 0.372 V). ``Kv`` stays in the
-       open items.
+       ``*_lock_*`` and the operating point printed beside each (whole run
+       of 2160d05, model: at ff the least margin reads 48.2 deg about
+       ``vpre_mid`` and 50.9 deg at its lock point, N = 10, band 0, ``vi``
+       0.372 V). ``Kv`` stays in the open items.
    * - DR-26
      - serious
      - The loop rows come from L(s), while the agree rows hold only the

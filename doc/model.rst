@@ -152,7 +152,8 @@ output at the lock point's ``vi``. The point is then judged again with its
 band and code kept. ``Kv`` stays the tuning table's slope at the lock point.
 
 Tuning runs of the band alone at ``vi`` 10 mV either side of the lock point
-were tried for ``Kv`` (model bench at tt). They read up to 4 % faster than the
+were tried for ``Kv`` (``signoff sim`` of the model bench at tt, schematic
+runs). They read up to 4 % faster than the
 tuning table at the same ``vreg`` (band 7, 3.209 GHz at 0.4404 V, where the
 table gives 3.087 GHz), and ``vi`` behind its 10 kOhm source and ``vreg``
 still differed by 2 to 4 mV between runs of 8 and 16 ns lead. The cause was
