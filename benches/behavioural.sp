@@ -17,10 +17,10 @@
 .model beh_dff d_dff(clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=1e-12 fall_delay=1e-12
 + ic=0)
 
-.subckt bias_beh en ibp ibi ibr vcm vpre_lo vpre_tap vpre_hi ptap0 ptap1 ptap2 vdd vss
+.subckt bias_beh en ibp ibi ibr vcm vpre_lo vpre_tap vpre_hi ptap0 ptap1 ptap2 ptap3 vdd vss
 Vcm vcm vss 0.45
 Vlo vpre_lo vss 0.42
-Btap vpre_tap vss V = 0.42 + 0.0075*(u(v(ptap0)-0.35) + 2*u(v(ptap1)-0.35) + 4*u(v(ptap2)-0.35))
+Btap vpre_tap vss V = 0.36 + 0.0075*(u(v(ptap0)-0.35) + 2*u(v(ptap1)-0.35) + 4*u(v(ptap2)-0.35) + 8*u(v(ptap3)-0.35))
 Vhi vpre_hi vss 0.48
 Rp ibp vss 1meg
 Ri ibi vss 1meg

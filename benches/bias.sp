@@ -19,7 +19,7 @@ vzero zero 0 0
 vgrid grid 0 pulse(0 0 2200n 0.5p 0.5p 0.5p 2p 100)
 
 * Bias with its consumers' diodes
-x1 en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vddb vddb 0 bias
+x1 en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vddb vddb vddb 0 bias
 vmp ibp ibpl 0
 vmi ibi ibil 0
 vmr ibr ibrl 0
@@ -34,7 +34,7 @@ C_lpb lpb 0 {cwire}
 C_lpc lpc 0 {cwire}
 
 * Output headroom, 0.35 V below vdd
-x2 en ibp2 ibi2 ibr2 vcm2 vlo2 vmid2 vhi2 0 0 vdd vdd 0 bias
+x2 en ibp2 ibi2 ibr2 vcm2 vlo2 vmid2 vhi2 0 0 vdd vdd vdd 0 bias
 vcp ibp2 0 pwl(0 0 100n {vdd-0.35})
 vci ibi2 0 pwl(0 0 100n {vdd-0.35})
 vcr ibr2 0 pwl(0 0 100n {vdd-0.35})

@@ -18,7 +18,7 @@ vcs cs 0 {cscale}
 vsup vdd 0 {vdd}
 ven en_s 0 {vdd}
 xen en_s en vdd 0 drive
-xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd 0 bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd vdd 0 bias
 Nlp ibp ibp 0 0 nmos_lvt nfin=4 l=42n
 Nli ibi ibi 0 0 nmos_lvt nfin=1 l=42n
 Nlr ibr ibr 0 0 nmos_lvt nfin=10 l=42n

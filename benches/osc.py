@@ -135,7 +135,7 @@ def tuning_bench(sweep, starts, ring):
     return f"""* Supply and bias
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd 0 bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd vdd 0 bias
 Nterm_ibp ibp ibp 0 0 nmos_lvt nfin=4 l=42n
 Nterm_ibi ibi ibi 0 0 nmos_lvt nfin=1 l=42n
 

@@ -194,7 +194,7 @@ def bench_lines(ref_rises, fb_rises, rst_held, code=CODE, vi=VI, rest=False):
         lines += [f"V{name} {name}_src 0 {'{vdd}' if level else '0'}", f"R{name} {name}_src {name} 1k"]
     lines += [
         "* Blocks",
-        "xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd 0 bias",
+        "xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd vdd 0 bias",
         *(["* Detector at rest"] + [f"V{net}_rest {net} 0 {'{vdd}' if level else '0'}"
                                      for net, level in PFD_REST.items()]
           if rest else ["xpfd ref fb rst up upb dn dnb hold inphase vdd 0 pfd"]),

@@ -48,7 +48,7 @@ cring2 vreg2 0 {cring}
 * Supply driven, with the bias cell and the filter on the same supply
 * The filter holds vi on Ci (hold high), and R1 returns vp to the bias
 * cell's own vcm, as in lock. Rvi only sets vi's DC level.
-xbias3 en3 ibp3 ibi3 ibr3 vcm3 vlo3 vmid3 vhi3 0 0 vddx vddx 0 bias
+xbias3 en3 ibp3 ibi3 ibr3 vcm3 vlo3 vmid3 vhi3 0 0 vddx vddx vddx 0 bias
 xlpf3 vp3 vx3 vi3 vcm3 vddx zero zero zero vlo3 vmid3 vhi3 vddx 0 lpf
 xreg3 vp3 vi3 en3 ibr3 vreg3 vddx 0 reg
 ven3 en3 0 {vdd}

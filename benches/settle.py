@@ -73,7 +73,7 @@ def worst_start(corner, band, seen, low, high, sign=1):
         raise SystemExit(f"settle: {error}") from error
     tap = calibration.preset_tap(N, *preset_counts(low, high))
     step = (volts[2] - volts[0]) / calibration.TAP_STEPS
-    shift = max(step / 2, abs(volts[0] + tap * step - lock))
+    shift = max(step / 2, abs(volts[0] + (tap - calibration.LO_TAP) * step - lock))
     vi = lock + sign * shift
     frequency = np.polyval(np.polyfit(volts, frequencies, 2), vi)
     return vi, frequency / target - 1, tap

@@ -1,5 +1,5 @@
 * Bias reference
-.subckt bias en ibp ibi ibr vcm vpre_lo vpre_tap vpre_hi ptap0 ptap1 ptap2 vdd vss
+.subckt bias en ibp ibi ibr vcm vpre_lo vpre_tap vpre_hi ptap0 ptap1 ptap2 ptap3 vdd vss
 
 * Supply divider, 9/14 of vdd
 Rtop vdd vd {1meg*rscale}
@@ -100,7 +100,9 @@ Resr esr vss {3*rscale}
 
 * Calibration presets
 * Ten code units of the proportional pump through replicas of R1 on each
-* side of vcm, so vpre_hi - vpre_lo = 20 units times R1, in eight taps
+* side of vcm, so vpre_hi - vpre_lo = 20 units times R1, in eight taps. Eight
+* more taps continue one span below vpre_lo, because at ff the lock point of
+* band 0 for N = 10 to 12 lies that far below it.
 Npha pha g vdd vdd pmos_lvt nfin=20 l=42n ; 20 uA, sigma 2.4 %
 Nphb phb g pha vdd pmos_lvt nfin=20 l=42n
 Nphc phc g phb vdd pmos_lvt nfin=20 l=42n
@@ -113,35 +115,66 @@ Rl1 vcm sl1 {375*rscale}
 Rl2 sl1 sl2 {375*rscale}
 Rl3 sl2 sl3 {375*rscale}
 Rl4 sl3 vpre_lo {375*rscale}
+Rb8 vpre_lo sb7 {375*rscale}
+Rb7 sb7 sb6 {375*rscale}
+Rb6 sb6 sb5 {375*rscale}
+Rb5 sb5 sb4 {375*rscale}
+Rb4 sb4 sb3 {375*rscale}
+Rb3 sb3 sb2 {375*rscale}
+Rb2 sb2 sb1 {375*rscale}
+Rb1 sb1 sb0 {375*rscale}
 Nnla nla nb vss vss nmos_lvt nfin=20 l=42n ; 20 uA, sigma 3.1 %
 Nnlb nlb nb nla vss nmos_lvt nfin=20 l=42n
 Nnlc nlc nb nlb vss nmos_lvt nfin=20 l=42n
-Nnld vpre_lo nb nlc vss nmos_lvt nfin=20 l=42n
+Nnld sb0 nb nlc vss nmos_lvt nfin=20 l=42n ; drain 0.32 V at ss, still saturated
 
-* Preset tap select, taps 0 (vpre_lo) to 7; tap 4 is vcm
-* Wide switches, so that the three in series add little to the filter's
-* preset path: at ss vi moves from vpre_hi to tap 1 with a time constant of
-* 41 ns, and 2.2 mV of the 49 mV step is left after 32 reference cycles
-Nt0n ptap0b ptap0 vss vss nmos_lvt nfin=1 l=21n ; static, drives four gates
-Nt0p ptap0b ptap0 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives four gates
-Nt1n ptap1b ptap1 vss vss nmos_lvt nfin=1 l=21n ; static, drives two gates
-Nt1p ptap1b ptap1 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives two gates
-Nt2n ptap2b ptap2 vss vss nmos_lvt nfin=1 l=21n ; static, drives one gate
-Nt2p ptap2b ptap2 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives one gate
-Nma0 ma0 ptap0 vpre_lo vdd pmos_lvt nfin=16 l=21n ; tap 0
-Nma1 ma0 ptap0b sl3 vdd pmos_lvt nfin=16 l=21n ; tap 1
-Nma2 ma1 ptap0 sl2 vdd pmos_lvt nfin=16 l=21n ; tap 2
-Nma3 ma1 ptap0b sl1 vdd pmos_lvt nfin=16 l=21n ; tap 3
-Nma4 ma2 ptap0 vcm vdd pmos_lvt nfin=16 l=21n ; tap 4
-Nma5 ma2 ptap0b sh1 vdd pmos_lvt nfin=16 l=21n ; tap 5
-Nma6 ma3 ptap0 sh2 vdd pmos_lvt nfin=16 l=21n ; tap 6
-Nma7 ma3 ptap0b sh3 vdd pmos_lvt nfin=16 l=21n ; tap 7
+* Preset tap select, taps 0 (sb0) to 15; tap 8 is vpre_lo and tap 12 vcm
+* Wide switches, so that the four in series add little to the filter's
+* preset path. The low taps pass 0.32 to 0.39 V, so their tree is slvt.
+Nt0n ptap0b ptap0 vss vss nmos_lvt nfin=1 l=21n ; static, drives eight gates
+Nt0p ptap0b ptap0 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives eight gates
+Nt1n ptap1b ptap1 vss vss nmos_lvt nfin=1 l=21n ; static, drives four gates
+Nt1p ptap1b ptap1 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives four gates
+Nt2n ptap2b ptap2 vss vss nmos_lvt nfin=1 l=21n ; static, drives two gates
+Nt2p ptap2b ptap2 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives two gates
+Nt3n ptap3b ptap3 vss vss nmos_lvt nfin=1 l=21n ; static, drives one gate
+Nt3p ptap3b ptap3 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives one gate
+
+* Taps 0 to 7, below vpre_lo
+Nla0 la0 ptap0 sb0 vdd pmos_slvt nfin=16 l=21n ; tap 0, Vsg 0.32 V at ss
+Nla1 la0 ptap0b sb1 vdd pmos_slvt nfin=16 l=21n ; tap 1
+Nla2 la1 ptap0 sb2 vdd pmos_slvt nfin=16 l=21n ; tap 2
+Nla3 la1 ptap0b sb3 vdd pmos_slvt nfin=16 l=21n ; tap 3
+Nla4 la2 ptap0 sb4 vdd pmos_slvt nfin=16 l=21n ; tap 4
+Nla5 la2 ptap0b sb5 vdd pmos_slvt nfin=16 l=21n ; tap 5
+Nla6 la3 ptap0 sb6 vdd pmos_slvt nfin=16 l=21n ; tap 6
+Nla7 la3 ptap0b sb7 vdd pmos_slvt nfin=16 l=21n ; tap 7
+Nlb0 lb0 ptap1 la0 vdd pmos_slvt nfin=16 l=21n
+Nlb1 lb0 ptap1b la1 vdd pmos_slvt nfin=16 l=21n
+Nlb2 lb1 ptap1 la2 vdd pmos_slvt nfin=16 l=21n
+Nlb3 lb1 ptap1b la3 vdd pmos_slvt nfin=16 l=21n
+Nlc0 lc ptap2 lb0 vdd pmos_slvt nfin=16 l=21n
+Nlc1 lc ptap2b lb1 vdd pmos_slvt nfin=16 l=21n
+
+* Taps 8 to 15, vpre_lo up to one step below vpre_hi
+Nma0 ma0 ptap0 vpre_lo vdd pmos_lvt nfin=16 l=21n ; tap 8
+Nma1 ma0 ptap0b sl3 vdd pmos_lvt nfin=16 l=21n ; tap 9
+Nma2 ma1 ptap0 sl2 vdd pmos_lvt nfin=16 l=21n ; tap 10
+Nma3 ma1 ptap0b sl1 vdd pmos_lvt nfin=16 l=21n ; tap 11
+Nma4 ma2 ptap0 vcm vdd pmos_lvt nfin=16 l=21n ; tap 12
+Nma5 ma2 ptap0b sh1 vdd pmos_lvt nfin=16 l=21n ; tap 13
+Nma6 ma3 ptap0 sh2 vdd pmos_lvt nfin=16 l=21n ; tap 14
+Nma7 ma3 ptap0b sh3 vdd pmos_lvt nfin=16 l=21n ; tap 15
 Nmb0 mb0 ptap1 ma0 vdd pmos_lvt nfin=16 l=21n
 Nmb1 mb0 ptap1b ma1 vdd pmos_lvt nfin=16 l=21n
 Nmb2 mb1 ptap1 ma2 vdd pmos_lvt nfin=16 l=21n
 Nmb3 mb1 ptap1b ma3 vdd pmos_lvt nfin=16 l=21n
-Nmc0 vpre_tap ptap2 mb0 vdd pmos_lvt nfin=16 l=21n
-Nmc1 vpre_tap ptap2b mb1 vdd pmos_lvt nfin=16 l=21n
+Nmc0 mc ptap2 mb0 vdd pmos_lvt nfin=16 l=21n
+Nmc1 mc ptap2b mb1 vdd pmos_lvt nfin=16 l=21n
+
+* Upper or lower eight
+Nmd0 vpre_tap ptap3 lc vdd pmos_slvt nfin=32 l=21n ; twice the fins, the fourth switch in series
+Nmd1 vpre_tap ptap3b mc vdd pmos_lvt nfin=32 l=21n ; twice the fins, the fourth switch in series
 
 * Start-up, pulled up from en so that it draws nothing in power-down
 Rs en s {1meg*rscale}
@@ -182,6 +215,7 @@ C_vpre_tap vpre_tap 0 {cwire}
 C_ptap0 ptap0 0 {cwire}
 C_ptap1 ptap1 0 {cwire}
 C_ptap2 ptap2 0 {cwire}
+C_ptap3 ptap3 0 {cwire}
 C_vpre_hi vpre_hi 0 {cwire}
 C_vdd vdd 0 {cwire}
 C_vss vss 0 {cwire}
@@ -253,9 +287,26 @@ C_sh3 sh3 0 {cwire}
 C_sl1 sl1 0 {cwire}
 C_sl2 sl2 0 {cwire}
 C_sl3 sl3 0 {cwire}
+C_sb0 sb0 0 {cwire}
+C_sb1 sb1 0 {cwire}
+C_sb2 sb2 0 {cwire}
+C_sb3 sb3 0 {cwire}
+C_sb4 sb4 0 {cwire}
+C_sb5 sb5 0 {cwire}
+C_sb6 sb6 0 {cwire}
+C_sb7 sb7 0 {cwire}
 C_ptap0b ptap0b 0 {cwire}
 C_ptap1b ptap1b 0 {cwire}
 C_ptap2b ptap2b 0 {cwire}
+C_ptap3b ptap3b 0 {cwire}
+C_la0 la0 0 {cwire}
+C_la1 la1 0 {cwire}
+C_la2 la2 0 {cwire}
+C_la3 la3 0 {cwire}
+C_lb0 lb0 0 {cwire}
+C_lb1 lb1 0 {cwire}
+C_lc lc 0 {cwire}
+C_mc mc 0 {cwire}
 C_ma0 ma0 0 {cwire}
 C_ma1 ma1 0 {cwire}
 C_ma2 ma2 0 {cwire}

@@ -1,9 +1,9 @@
 * puttick clock generator
 .subckt pll ref clk_out ck8 q0 q1 q2 q3 fb en n0 n1 n2 n3 n4 band0 band1 band2 band3
-+ icp0 icp1 icp2 icp3 icp4 preset psel0 psel1 ptap0 ptap1 ptap2 rstb pfdrst inphase vdd vss
++ icp0 icp1 icp2 icp3 icp4 preset psel0 psel1 ptap0 ptap1 ptap2 ptap3 rstb pfdrst inphase vdd vss
 
 * Reference and calibration
-xbias en ibp ibi ibr vcm vpre_lo vpre_tap vpre_hi ptap0 ptap1 ptap2 vdd vss bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_tap vpre_hi ptap0 ptap1 ptap2 ptap3 vdd vss bias
 
 * Detector and pumps
 xpfd ref fb pfdrst up upb dn dnb hold inphase vdd vss pfd

@@ -218,7 +218,7 @@ yet covered and the part stands in ``signoff/pending``.
      - settle passed at tt because band 10 landed within 0.01 % of 4.0 GHz.
        A band half a step off leaves a standing phase error that decays with
        the integral zero.
-     - The sequencer presets ``vi`` to the tap of the bias cell's eight-step
+     - The sequencer presets ``vi`` to the tap of the bias cell's sixteen-step
        preset string nearest the lock point that its gain counts give, so
        the loop starts within half a tap step by the counts. settle starts
        from the worst release that the tap leaves, on the side that adds to
@@ -251,13 +251,12 @@ yet covered and the part stands in ``signoff/pending``.
        and greatest alpha, Ip unit and preset span, with the code tables and
        the presets' settling in the z-domain model. ``vi`` is preset to the
        tap nearest the lock point (DR-22), and the failing case now locks.
-       Not yet: taps or a band below the preset span at ff, where N = 10 to
-       12 lie below band 0 at ``vpre_lo``, or the integral pump's matching
-       (failure note "Cold start past its limit at ff with a weak integral
-       pump").
-     - cold_start, the worst over N, the corner and those seeds; it is
-       missed at ff (3.46 us, seed 4104, N = 10, whole run of 2160d05,
-       model) and stands in the open items.
+       The taps continue one preset span below ``vpre_lo``, because at ff
+       N = 10 to 12 lock below band 0 at ``vpre_lo`` (failure note "Cold
+       start past its limit at ff with a weak integral pump", second fix).
+     - cold_start, the worst over N, the corner and those seeds (model
+       bench at ff, 2.723 us at N = 10, seed 4110, model with schematic
+       parameters).
    * - DR-25
      - serious
      - The regulator's gains and pole, Kv and the pump currents are taken at

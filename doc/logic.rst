@@ -34,8 +34,9 @@ SystemVerilog, so the reference input is called ``ref_clk``.
    icp            out    5     Pump code
    psel           out    2     Preset select: 0 ``vpre_lo``, 1 or 3 the tap of ``ptap``,
                                2 ``vpre_hi``
-   ptap           out    3     Preset tap at ``psel`` 1: 0 ``vpre_lo`` to 7 in eighths of
-                               the span, 4 ``vpre_mid``
+   ptap           out    4     Preset tap at ``psel`` 1, in eighths of the preset span: 0 one
+                               span below ``vpre_lo``, 8 ``vpre_lo``, 12 ``vpre_mid``, 15 one
+                               step below ``vpre_hi``
    preset         out    1     Holds ``vi`` at the selected preset
    pfdrst         out    1     Holds the detector reset
    rstb           out    1     Releases the divider when high
@@ -89,7 +90,7 @@ cycles.
 
 A restart may come in any state. It clears everything that a calibration
 accumulates (the search's bands and counts, the gain counts, the band move, the
-tap and the division) and sets the pump code back to 16 and ``ptap`` back to 4,
+tap and the division) and sets the pump code back to 16 and ``ptap`` back to 12,
 so the new sequence runs as it would after reset and takes the registers at the
 end of its preset wait. The same state is cleared while ``ref_dead`` is high
 and throughout the preset wait.
@@ -110,7 +111,7 @@ and throughout the preset wait.
                                                    toward it and both are counted again, once. Band 0
                                                    and band 15 keep a target up to 1.5 spans beyond
                                                    their counts.
-   13    TAP          5, or 1 at an end tap        Preset tap nearest 32*N from the two gain counts.
+   13    TAP          6, or 1 at an end tap        Preset tap nearest 32*N from the two gain counts.
                                                    ``vi`` moves from ``vpre_hi`` to it.
    5, 12 DIVIDE, CODE 23                           Pump code = round(K0*N/(count_hi - count_lo)),
                                                    clamped to 1..31
@@ -138,9 +139,9 @@ count only when every bit is refused, because it then still has to count band
 0. The band above the band found has always been counted already, as the last
 band the search refused.
 
-From the start of the sequence to the release of the loop this gives 446 cycles
-(1.78 us), 582 cycles (2.33 us) with a band move and 610 cycles (2.44 us) at
-most. The tap takes 13 of these cycles, or 9 when it is an end tap. The
+From the start of the sequence to the release of the loop this gives 447 cycles
+(1.79 us), 583 cycles (2.33 us) with a band move and 611 cycles (2.44 us) at
+most. The tap takes 14 of these cycles, or 9 when it is an end tap. The
 cold-start time then adds the loop's own settling and the lock detector's 64
 cycles. With the band override the search is skipped, and gain calibration
 counts once in the chosen band, moves no band and gives no ABOVE or BELOW code.
@@ -159,19 +160,36 @@ The pump code is computed by a restoring divider, one quotient bit a cycle, as
 ``(2*K0_X16*N + 16*span) / (32*span)`` with ``K0_X16 = 1235`` and ``span =
 count_hi - count_lo``. Exact halves round up. A span of zero or less clamps to 31.
 
-The preset tap is the one of nine levels, in eighths of the preset span from
-``vpre_lo`` to ``vpre_hi``, that lies nearest the point where the straight line
-through the two gain counts reaches 32*N. The sequencer computes
-``round(8*(32*N - count_lo)/span)`` as four quotient bits of ``(16*(32*N -
-count_lo) + span) / (2*span)``, and exact halves round up. A target at or below
-``count_lo`` gives tap 0, one at or above ``count_hi`` gives tap 8, and a span
-of zero or less gives tap 4. Tap 8 is ``vpre_hi`` itself, so ``psel`` then
-stays at 2 and ``ptap`` at 4. Any other tap sets ``psel`` to 1 and ``ptap`` to
-the tap. ``vi`` moves to the tap while the pump code is divided. By the counts
-the loop then starts within 1/16 of the preset span of its lock point, where
-from ``vpre_mid`` it could start up to half a band step off. With the model's
-plan parameters the cold start at N = 16 locks 2.23 us after reset release,
-against 2.46 us from ``vpre_mid``.
+The preset tap is the one of 17 levels, in eighths of the preset span from one
+span below ``vpre_lo`` up to ``vpre_hi``, that lies nearest the point where the
+straight line through the two gain counts reaches 32*N. A step is an eighth of
+the preset span. The eight levels below ``vpre_lo`` serve a fast band whose
+lock point lies below its ``vpre_lo``, as band 0 does at ff for N = 10 to 12.
+
+.. table:: Preset taps
+
+   ===== ===================================== ====== ======
+   Tap   Level                                 psel   ptap
+   ===== ===================================== ====== ======
+   0..7  ``8 - tap`` steps below ``vpre_lo``   1      tap
+   8     ``vpre_lo``                           1      8
+   12    ``vpre_mid``                          1      12
+   15    one step below ``vpre_hi``            1      15
+   16    ``vpre_hi``                           2      12
+   ===== ===================================== ====== ======
+
+The sequencer computes the tap as ``8 + round(8*(32*N - count_lo)/span)``
+without signed numbers, as five quotient bits of ``(16*d + span) / (2*span)``
+with ``d = 32*N + count_hi - 2*count_lo``. Exact halves round up, so a target
+on ``count_lo`` gives tap 8 and one half a span below it tap 4. A target one
+span or more below ``count_lo`` gives tap 0 and one at or above ``count_hi``
+gives tap 16, both without the division. A span of zero or less gives tap 12.
+Any tap but 16 sets ``psel`` to 1 and ``ptap`` to the tap. ``vi`` moves to the
+tap while the pump code is divided. By the counts the loop then starts within
+1/16 of the preset span of its lock point, where from ``vpre_mid`` it could
+start up to half a band step off. With the model's plan parameters the cold
+start at N = 16 locks 2.27 us after reset release, against 2.51 us from
+``vpre_mid``.
 
 .. table:: Failure codes
 
@@ -255,13 +273,13 @@ host.
    false_locks           N = 10 in band 3 cut 1.6 % short of the target either way (the loop    0
                          slips 6 or 7 times before the lock bound), and the ring at exactly
                          N*f_ref held 1 ns late and 1 ns early
-   deadref_detect_ns     Reference stopped in lock: last edge to the flag read over ``pclk``    75
+   deadref_detect_ns     Reference stopped in lock: last edge to the flag read over ``pclk``    71
    outofband_end_us      Every band too slow (N = 18) and too fast (N = 10): reset release to   1.86
                          the failure code read over ``pclk``
    restart_misses        ``seq`` alone: a start with N changed from 16 to 10, and a reference   0
                          stop with the same write, in each of its 14 states. Cases whose
                          band, code, failure code, N, ``psel`` or ``ptap`` at release differ
-                         from a clean calibration at N = 10, or that hold a tap other than 4
+                         from a clean calibration at N = 10, or that hold a tap other than 12
                          before the tap is taken, both simulators
    reset_unknown_outputs Icarus, reset with clocks stopped and running, then every address      0
                          read after release
@@ -284,24 +302,25 @@ test (``tb/test_seq.py``, run by ``tests/test_calibration.py`` on Icarus and
 Verilator) drives ``seq`` with count tables and compares its band, pump code,
 failure code, the bands it counted and the ``psel`` and ``ptap`` of its tap
 with ``model/calibration.py``. It covers 147 pump codes (every N, clamps at
-both ends, spans of zero and less, exact halves), 42 taps released with the
-code overridden (every tap, exact halves, targets below, on and above both
-counts, spans of zero and less) and 64 band searches with gain calibration
+both ends, spans of zero and less, exact halves), 83 taps released with the
+code overridden (every tap, exact halves, targets from over one span below
+``count_lo`` to above ``count_hi``, spans of zero and less, the largest
+counts) and 64 band searches with gain calibration
 (ties with the band found odd and even, band moves in both directions, both
 failure codes). Every release keeps the tap's ``psel`` and ``ptap`` and comes
-32 cycles after the tap was set, and every failure leaves tap 4.
+32 cycles after the tap was set, and every failure leaves tap 12.
 
 The holdover is only as good as the watchdog is quick. Before ``ref_dead``
 holds the detector, the last feedback edges find no reference edge and hold DN
-on. In the dead-reference case of the bench the ring moved 3.0 % low in this
+on. In the dead-reference case of the bench the ring moved 3.1 % low in this
 time (model, plan parameters). When the reference returned, the sequence
-started again and locked 2.10 us later.
+started again and locked 2.15 us later.
 
 The restart test (``tb/test_restart.py``) drives ``seq`` alone, cycle by cycle,
 with a count table of bands 7 % apart from 2.1 GHz. It answers each count
 request after its window as ``freqmon`` does and raises ``lock_in`` 80 cycles
 after ``lock_enable``. A clean calibration from reset gives band 10 and code 20
-at N = 16, and band 3 and code 19 at N = 10, both at tap 2, as
+at N = 16, and band 3 and code 19 at N = 10, both at tap 10, as
 ``model/calibration.py`` does.
 Each case calibrates at N = 16 and, halfway through the first visit of one
 state (20 cycles into LOCKED and FAIL, 4 into NO_REF), either writes N = 10
@@ -310,7 +329,7 @@ meanwhile. ``ref_dead`` then reaches ``seq`` as the watchdog and its
 synchroniser deliver it. FAIL is reached with the lock withheld, and NO_REF
 with an earlier stop of the reference. The case passes when the first release
 or failure that reaches the loop carries the clean result at N = 10, and
-``ptap`` stays at 4 in every state before TAP and in FAIL after its first
+``ptap`` stays at 12 in every state before TAP and in FAIL after its first
 cycle. Releases made while ``ref_dead`` holds the detector are logged and not
 judged. All 56 cases agreed. The sign-off fault that leaves the division's step
 uncleared misses 4 of them, the start and the stop in DIVIDE on each

@@ -65,8 +65,8 @@ work folder.
    * - ``vcm``, ``vpre_lo``, ``vpre_mid``, ``vpre_hi``, ``vpre_taps``
      - Bias outputs
      - Operating point of ``bias`` with the pumps and the regulator as its
-       loads. ``vpre_taps`` holds the eight preset taps from ``vpre_lo`` up,
-       read on the bias cell's tap string.
+       loads. ``vpre_taps`` holds the sixteen preset taps from one span below
+       ``vpre_lo`` up (tap 8 is ``vpre_lo``), read on the bias cell's tap string.
    * - ``ip_code_a``, ``ii_code_a``, ``ip_unit_a``, ``alpha``
      - Pump currents
      - DC sweeps of the code with UP held and with DN held, each pump fed

@@ -16,10 +16,13 @@ SETTLE_CYCLES = 8
 GAIN_SETTLE_CYCLES = 32
 PRESET_CYCLES = 160
 
-# Preset taps: eight equal steps from vpre_lo to vpre_hi, tap 0 at vpre_lo
-# and tap 4 at vpre_mid. ptap selects taps 0 to 7, and tap 8 is vpre_hi.
+# Preset taps: eight equal steps a preset span, from one span below vpre_lo.
+# ptap selects taps 0 to 15, tap 8 is vpre_lo and tap 12 vpre_mid, and tap 16
+# is vpre_hi itself.
 TAP_STEPS = 8
-MID_TAP = 4
+TAP_COUNT = 16
+LO_TAP = 8
+MID_TAP = 12
 
 # Preset selects, and the cycles that vi has on the tap before the release
 PSEL_LO = 0
@@ -67,25 +70,28 @@ def pump_code(n, count_lo, count_hi):
 def preset_tap(n, count_lo, count_hi):
     """Preset tap nearest the lock point, from the two gain counts.
 
-    round(TAP_STEPS * (GAIN_WINDOW * N - count_lo) / span), as the logic
-    computes it, clamped to 0..TAP_STEPS, so that a target past either
-    count takes the end tap. A span of zero or less takes the middle tap.
+    LO_TAP + round(TAP_STEPS * (GAIN_WINDOW * N - count_lo) / span), as the
+    logic computes it, clamped to 0..TAP_COUNT. Tap t lies at vpre_lo +
+    (t - LO_TAP) steps of span / TAP_STEPS, so a target one span or more
+    below count_lo takes tap 0 and one at or above count_hi takes TAP_COUNT,
+    vpre_hi. A span of zero or less takes the middle tap.
     """
     target = GAIN_WINDOW * n
     span = count_hi - count_lo
     if span <= 0:
         return MID_TAP
-    if target <= count_lo:
+    offset = target + count_hi - 2 * count_lo
+    if offset <= 0:
         return 0
     if target >= count_hi:
-        return TAP_STEPS
-    return (2 * TAP_STEPS * (target - count_lo) + span) // (2 * span)
+        return TAP_COUNT
+    return (2 * TAP_STEPS * offset + span) // (2 * span)
 
 
 def preset_select(n, count_lo, count_hi):
-    """psel and ptap that hold vi at the preset tap: PSEL_HI for the top tap, else the tap at PSEL_MID."""
+    """psel and ptap that hold vi at the preset tap: PSEL_HI for tap TAP_COUNT, else the tap at PSEL_MID."""
     tap = preset_tap(n, count_lo, count_hi)
-    if tap == TAP_STEPS:
+    if tap == TAP_COUNT:
         return PSEL_HI, MID_TAP
     return PSEL_MID, tap
 

@@ -795,7 +795,7 @@ def ring_noise(cells, folder, band, vreg, states, nodes=KICK_NODES, log=log_defa
 
 def bias_instance(name, ibp, ibi, ibr, vcm, suffix):
     """A bias cell; the caller ends its unused outputs in diodes like their loads."""
-    return f"""x{name} en {ibp} {ibi} {ibr} {vcm} vpre_lo{suffix} vpre_mid{suffix} vpre_hi{suffix} 0 0 vdd vdd 0 bias
+    return f"""x{name} en {ibp} {ibi} {ibr} {vcm} vpre_lo{suffix} vpre_mid{suffix} vpre_hi{suffix} 0 0 vdd vdd vdd 0 bias
 """
 
 
@@ -1346,34 +1346,38 @@ def measure_sources(work, params, lock, say):
     f_ref = float(params.get("f_ref", F_REF))
     f_out = n * f_ref
 
-    # Ring at the lock point and just above it
-    vreg = ring_vreg(params, band, f_out)
-    say(f"band {band}, vreg {vreg:.4f} V for {f_out / 1e9:.3f} GHz")
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    # Start the detector and pump runs, which need no ring run
+    vcm, vi = float(params["vcm"]), float(lock["vi"])
+    code = int(lock["code"])
+    pool = concurrent.futures.ThreadPoolExecutor(6)
+    try:
+        detector_job = pool.submit(detector_noise, cells, work / "detector", code, vcm, vi, say)
+        pfd_job = pool.submit(pump_on_time, cells, work / "pfd", code, vcm, vi, say)
+        pump_job = pool.submit(pump_noise, cells, work / "pumps", code, vcm, vi, say)
+
+        # Ring at the lock point and just above it
+        vreg = ring_vreg(params, band, f_out)
+        say(f"band {band}, vreg {vreg:.4f} V for {f_out / 1e9:.3f} GHz")
         jobs = [pool.submit(ring_point, cells, work / f"ring_{index}", band, vreg + index * KV_STEP, RING_STEP)
                 for index in (0, 1)]
         (f0, i0), (f1, i1) = [job.result() for job in jobs]
-    if abs(f0 / f_out - 1) > 0.05:
-        raise NoiseError(f"the ring runs at {f0 / 1e9:.4f} GHz at vreg {vreg:.4f} V, not near {f_out / 1e9:.3f}")
-    conductance = (i1 - i0) / KV_STEP
-    if not conductance > 0:
-        raise NoiseError(f"the ring's current falls with vreg ({i0 * 1e3:.3f} to {i1 * 1e3:.3f} mA)")
-    say(f"ring at {f0 / 1e9:.4f} GHz, {i0 * 1e3:.3f} mA, {conductance * 1e3:.2f} mA/V")
+        if abs(f0 / f_out - 1) > 0.05:
+            raise NoiseError(f"the ring runs at {f0 / 1e9:.4f} GHz at vreg {vreg:.4f} V, "
+                             f"not near {f_out / 1e9:.3f}")
+        conductance = (i1 - i0) / KV_STEP
+        if not conductance > 0:
+            raise NoiseError(f"the ring's current falls with vreg ({i0 * 1e3:.3f} to {i1 * 1e3:.3f} mA)")
+        say(f"ring at {f0 / 1e9:.4f} GHz, {i0 * 1e3:.3f} mA, {conductance * 1e3:.2f} mA/V")
 
-    # Impulse sensitivity and bias points
-    isf = measure_isf(cells, work, band, vreg, 1 / f0, say)
-    phases, states = bias_states(isf)
+        # Impulse sensitivity and bias points
+        isf = measure_isf(cells, work, band, vreg, 1 / f0, say)
+        phases, states = bias_states(isf)
 
-    # Device noise, two decks at a time
-    vcm, vi = float(params["vcm"]), float(lock["vi"])
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        # Device noise at the ring's bias points
         ring_job = pool.submit(ring_noise, cells, work / "ring_noise", band, vreg, states, KICK_NODES, say)
-        pump_job = pool.submit(pump_noise, cells, work / "pumps", int(lock["code"]), vcm, vi, say)
-        pfd_job = pool.submit(pump_on_time, cells, work / "pfd", int(lock["code"]), vcm, vi, say)
         converter_job = pool.submit(converter_noise, cells, work / "converter", band, vreg, isf, say)
         buffer_job = pool.submit(buffer_noise, cells, work / "buffer", isf, say)
         divider_job = pool.submit(divider_noise, cells, work / "divider", n, isf, say)
-        detector_job = pool.submit(detector_noise, cells, work / "detector", int(lock["code"]), vcm, vi, say)
         freq, ring_psd, capacitance = ring_job.result()
         supply_job = pool.submit(supply_noise, cells, work / "supply", vi, i0, conductance,
                                  capacitance["vreg"], vreg, say)
@@ -1384,6 +1388,8 @@ def measure_sources(work, params, lock, say):
         divider = divider_job.result()
         detector = detector_job.result()
         supply_freq, supply = supply_job.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     say(f"ring capacitance on vreg {capacitance['vreg'] * 1e15:.0f} fF, pumps on {on_time * 1e12:.1f} ps a cycle")
 
     # Ring's own phase noise

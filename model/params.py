@@ -247,7 +247,7 @@ def read_values(log, names):
 PUMP_BENCH = """* Supply and bias
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd 0 bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd vdd 0 bias
 
 * Regulator on ibr, its output on a stand-in for the ring
 xreg vcm vcm en ibr vreg vdd 0 reg
@@ -283,9 +283,10 @@ wrdata pumps.dat i(vmp) i(vmi) v(vcm) v(vpre_lo) v(vpre_mid) v(vpre_hi) v(icp0) 
 .end
 """
 
-# Preset taps 0 to 7 on the bias cell's string; the select holds tap 4 on vpre_mid
-TAP_NODES = ["v(vpre_lo)", "v(xbias.sl3)", "v(xbias.sl2)", "v(xbias.sl1)", "v(vpre_mid)",
-             "v(xbias.sh1)", "v(xbias.sh2)", "v(xbias.sh3)"]
+# Preset taps 0 to 15 on the bias cell's string; the select holds tap 12 on vpre_mid
+TAP_NODES = ([f"v(xbias.sb{tap})" for tap in range(8)]
+             + ["v(vpre_lo)", "v(xbias.sl3)", "v(xbias.sl2)", "v(xbias.sl1)", "v(vpre_mid)",
+                "v(xbias.sh1)", "v(xbias.sh2)", "v(xbias.sh3)"])
 
 TAP_COLUMNS = [node for node in TAP_NODES if node not in ("v(vpre_lo)", "v(vpre_mid)")]
 
@@ -490,7 +491,7 @@ def tuning_bench(vi, bands, starts, ring):
     return f"""* Supply and bias
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd 0 bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd vdd 0 bias
 Nterm_ibp ibp ibp 0 0 nmos_lvt nfin=4 l=42n
 Nterm_ibi ibi ibi 0 0 nmos_lvt nfin=1 l=42n
 
@@ -686,7 +687,7 @@ print c_ring[1]
 REG_BENCH = """* Supply and bias
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd 0 bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd vdd 0 bias
 Nterm_ibp ibp ibp 0 0 nmos_lvt nfin=4 l=42n
 Nterm_ibi ibi ibi 0 0 nmos_lvt nfin=1 l=42n
 
@@ -755,7 +756,7 @@ def pole_frequency(freq, response):
 VCM_BENCH = """* Supply and bias, loaded as in the pump runs
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd 0 bias
+xbias en ibp ibi ibr vcm vpre_lo vpre_mid vpre_hi 0 0 vdd vdd vdd 0 bias
 Nterm_ibp ibp ibp 0 0 nmos_lvt nfin=32 l=42n
 Nterm_ibi ibi ibi 0 0 nmos_lvt nfin=2 l=42n
 xreg vcm vcm en ibr vreg vdd 0 reg

@@ -26,9 +26,12 @@ VI_MAX = 0.65
 # Pump codes in the measured current tables
 CODE_MAX = 31
 
-# Preset taps from vpre_lo up, as the logic selects them
+# Preset taps as the logic selects them, eight a preset span from one span
+# below vpre_lo, tap 8 at vpre_lo and tap 12 at vpre_mid
 TAP_STEPS = 8
-MID_TAP = 4
+TAP_COUNT = 16
+LO_TAP = 8
+MID_TAP = 12
 
 # The parameters hold no resistance of the preset path, so vi settles on Ci
 # through 9.3 kOhm, taken from the lpf bench at ss. There vi comes within 1 mV
@@ -133,13 +136,14 @@ def code_table(params, key):
 
 
 def preset_taps(params):
-    """Voltages of preset taps 0 to 7, measured, or in equal steps from vpre_lo to vpre_hi."""
+    """Voltages of preset taps 0 to 15, measured, or in equal steps of an eighth
+    of the preset span from one span below vpre_lo, tap 8 at vpre_lo."""
     taps = params.get("vpre_taps")
     if taps is None:
         low, high = float(params["vpre_lo"]), float(params["vpre_hi"])
-        return [low + (high - low) * tap / TAP_STEPS for tap in range(TAP_STEPS)]
-    if not isinstance(taps, list) or len(taps) != TAP_STEPS:
-        raise ValueError(f"vpre_taps must list {TAP_STEPS} voltages")
+        return [low + (high - low) * (tap - LO_TAP) / TAP_STEPS for tap in range(TAP_COUNT)]
+    if not isinstance(taps, list) or len(taps) != TAP_COUNT:
+        raise ValueError(f"vpre_taps must list {TAP_COUNT} voltages")
     return [float(tap) for tap in taps]
 
 
@@ -275,7 +279,7 @@ class Loop:
         if psel is not None:
             self.psel = int(psel) & 3
         if ptap is not None:
-            self.ptap = int(ptap) & 7
+            self.ptap = int(ptap) & 15
         if preset is not None:
             self.preset = bool(preset)
         if pfdrst is not None:

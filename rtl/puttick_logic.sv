@@ -20,7 +20,7 @@ module puttick_logic
     output logic [ 3:0] band,
     output logic [ 4:0] icp,
     output logic [ 1:0] psel,
-    output logic [ 2:0] ptap,
+    output logic [ 3:0] ptap,
     output logic        preset,
     output logic        pfdrst,
     output logic        rstb,

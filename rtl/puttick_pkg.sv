@@ -33,9 +33,11 @@ package puttick_pkg;
   localparam logic [1:0] PSEL_MID = 2'd1;
   localparam logic [1:0] PSEL_HI = 2'd2;
 
-  // Preset taps from vpre_lo, tap 4 at vpre_mid and tap 8 at vpre_hi
+  // Preset taps, eight a preset span, from one span below vpre_lo. Tap 8 is vpre_lo,
+  // tap 12 vpre_mid and tap 16 vpre_hi.
   localparam int TAP_STEPS = 8;
-  localparam logic [2:0] MID_TAP = 3'd4;
+  localparam int TAP_COUNT = 16;
+  localparam logic [3:0] MID_TAP = 4'd12;
 
   // Sequencer states, as the status register reads them
   typedef enum logic [3:0] {

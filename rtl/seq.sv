@@ -26,7 +26,7 @@ module seq
     output logic [ 3:0] band,
     output logic [ 4:0] icp,
     output logic [ 1:0] psel,
-    output logic [ 2:0] ptap,
+    output logic [ 3:0] ptap,
     output logic        preset,
     output logic        pfdrst,
     output logic        rstb,
@@ -44,7 +44,9 @@ module seq
 );
 
   localparam int DIVIDE_BITS = 21;
-  localparam int TAP_BITS = 21;
+
+  // The tap remainder reaches 64*span before a compare, 22 bits at the largest span
+  localparam int TAP_BITS = 22;
 
   logic [9:0] timer;
 
@@ -66,9 +68,11 @@ module seq
 
   // preset tap
   logic [TAP_BITS-1:0] tap_remainder, tap_divisor;
-  logic [3:0] tap_next, tap_end, tap_choice;
-  logic [2:0] tap_quotient, tap_step;
-  logic no_span, tap_fits, tap_clamped;
+  logic [16:0] tap_sum, tap_offset;
+  logic [4:0] tap_next, tap_end, tap_choice;
+  logic [3:0] tap_quotient;
+  logic [2:0] tap_step;
+  logic no_span, tap_low, tap_high, tap_fits, tap_clamped;
 
   // loop closure
   logic closed, closed_neg;
@@ -91,15 +95,22 @@ module seq
   assign accept = count <= search_target;
   assign remainder_shifted = {remainder, numerator[DIVIDE_BITS-1]};
 
-  // Tap division, doubling the remainder against 16*span
-  assign tap_divisor = TAP_BITS'(span[15:0]) << 4;
+  // Tap division, doubling the remainder against 32*span
+  assign tap_divisor = TAP_BITS'(span[15:0]) << 5;
   assign tap_fits = tap_remainder >= tap_divisor;
   assign tap_next = {tap_quotient, tap_fits};
 
+  // Target over count_lo plus one span, 32*N + count_hi - 2*count_lo, unsigned. It wraps
+  // only for a target a span or more below count_lo, which tap_low takes to tap 0.
+  assign tap_sum = {1'b0, gain_target} + {1'b0, count_hi};
+  assign tap_low = tap_sum <= {count_lo, 1'b0};
+  assign tap_offset = tap_sum - {count_lo, 1'b0};
+  assign tap_high = gain_target >= count_hi;
+
   // End taps, taken without the division
   assign no_span = span[16] || span == '0;
-  assign tap_clamped = no_span || gain_target <= count_lo || gain_target >= count_hi;
-  assign tap_end = no_span ? 4'(MID_TAP) : gain_target <= count_lo ? 4'd0 : 4'(TAP_STEPS);
+  assign tap_clamped = no_span || tap_low || tap_high;
+  assign tap_end = no_span ? 5'(MID_TAP) : tap_low ? 5'd0 : 5'(TAP_COUNT);
   assign tap_choice = tap_step == 3'd0 ? tap_end : tap_next;
 
   // Monitor limit: 2 % of 256*N, rounded to counts
@@ -363,29 +374,30 @@ module seq
             end
           end
 
-          // Take the tap nearest 32*N, round(8*(32*N - count_lo)/span), as four quotient bits of
-          // (16*(32*N - count_lo) + span) / (2*span). vi stays at vpre_hi until the tap is known.
+          // Take the tap nearest 32*N, 8 + round(8*(32*N - count_lo)/span), as five quotient
+          // bits of (16*(32*N + count_hi - 2*count_lo) + span) / (2*span). vi stays at vpre_hi
+          // until the tap is known.
           S_TAP: begin
             if (tap_step == 3'd0) begin
-              tap_remainder <= TAP_BITS'(2 * TAP_STEPS) * TAP_BITS'(gain_target - count_lo)
+              tap_remainder <= TAP_BITS'(2 * TAP_STEPS) * TAP_BITS'(tap_offset)
                                + TAP_BITS'(span[15:0]);
               tap_quotient <= '0;
-              if (!tap_clamped) tap_step <= 3'd4;
+              if (!tap_clamped) tap_step <= 3'd5;
             end else begin
               tap_remainder <= (tap_fits ? tap_remainder - tap_divisor : tap_remainder) << 1;
-              tap_quotient <= tap_next[2:0];
+              tap_quotient <= tap_next[3:0];
               tap_step <= tap_step - 1'b1;
             end
 
-            // Move vi to the tap, or to vpre_hi for tap 8, and start its settling time
+            // Move vi to the tap, or to vpre_hi for tap 16, and start its settling time
             if (tap_step == 3'd1 || (tap_step == 3'd0 && tap_clamped)) begin
               timer <= '0;
-              if (tap_choice == 4'(TAP_STEPS)) begin
+              if (tap_choice == 5'(TAP_COUNT)) begin
                 psel <= PSEL_HI;
                 ptap <= MID_TAP;
               end else begin
                 psel <= PSEL_MID;
-                ptap <= tap_choice[2:0];
+                ptap <= tap_choice[3:0];
               end
               state <= S_DIVIDE;
             end

@@ -68,7 +68,7 @@ def release_times(release, ref_delay=0.0):
     return edge + FLOP_DELAY, edge + REF_PERIOD / 2 + FLOP_DELAY
 
 
-def sources(n, band, code, release, ref_delay=0.0, psel=1, ic=None, rstb_release=None, preset=True, ptap=4):
+def sources(n, band, code, release, ref_delay=0.0, psel=1, ic=None, rstb_release=None, preset=True, ptap=12):
     """Supply, reference, static controls and the release of the loop.
 
     release is the reference rising edge (before ref_delay) at which the
@@ -77,7 +77,7 @@ def sources(n, band, code, release, ref_delay=0.0, psel=1, ic=None, rstb_release
     divider at rstb's release is over before the detector runs. Each change
     comes one flip-flop delay after its clock edge. A release of None holds
     the loop open. psel selects the preset that vi holds until then (0 lo,
-    1 the tap that ptap selects, 4 at vpre_mid, 2 hi). A start away from the
+    1 the tap that ptap selects, 12 at vpre_mid, 2 hi). A start away from the
     presets passes preset=False with vi in ic, and may move rstb to
     rstb_release.
     """
@@ -89,7 +89,7 @@ def sources(n, band, code, release, ref_delay=0.0, psel=1, ic=None, rstb_release
 
     # Static controls
     controls = {"en": 1, "psel0": psel & 1, "psel1": psel >> 1 & 1}
-    controls.update({f"ptap{index}": bit for index, bit in enumerate(bits(ptap, 3))})
+    controls.update({f"ptap{index}": bit for index, bit in enumerate(bits(ptap, 4))})
     controls.update({f"n{index}": bit for index, bit in enumerate(bits(n, 5))})
     controls.update({f"band{index}": bit for index, bit in enumerate(bits(band, 4))})
     controls.update({f"icp{index}": bit for index, bit in enumerate(bits(code, 5))})
@@ -120,7 +120,7 @@ def sources(n, band, code, release, ref_delay=0.0, psel=1, ic=None, rstb_release
     # Loop and its loads
     lines += ["* Loop",
               "xpll ref clk_out ck8 q0 q1 q2 q3 fb en n0 n1 n2 n3 n4 band0 band1 band2 band3",
-              "+ icp0 icp1 icp2 icp3 icp4 preset psel0 psel1 ptap0 ptap1 ptap2 rstb pfdrst inphase vdd 0 pll",
+              "+ icp0 icp1 icp2 icp3 icp4 preset psel0 psel1 ptap0 ptap1 ptap2 ptap3 rstb pfdrst inphase vdd 0 pll",
               "Cout clk_out 0 20f", "Cck8 ck8 0 1f", "Cfb fb 0 0.5f", "Cinphase inphase 0 0.5f",
               "Cq0 q0 0 0.5f", "Cq1 q1 0 0.5f", "Cq2 q2 0 0.5f", "Cq3 q3 0 0.5f"]
     if ic:

@@ -37,20 +37,27 @@ def tap_cases():
     cases = []
 
     # Every tap over a span of 16 counts at N = 16, each exact half, and the
-    # target below count_lo, on it, on count_hi and above it
-    cases += [(16, 512 - offset, 528 - offset) for offset in range(-2, 19)]
+    # target from over one span below count_lo, through a quarter and a half
+    # span below it, on it and on count_hi, to above count_hi
+    cases += [(16, 512 - offset, 528 - offset) for offset in range(-20, 19)]
 
-    # A span of 7, so that no half is exact
-    cases += [(13, 416 - offset, 423 - offset) for offset in range(8)]
+    # A span of 7, so that no half is exact, above and below count_lo
+    cases += [(13, 416 - offset, 423 - offset) for offset in range(-9, 8)]
 
-    # Spans of one and two counts, the target on either count
-    cases += [(16, 511, 512), (16, 512, 513), (18, 575, 577)]
+    # Spans of one and two counts, the target on either count and one span below count_lo
+    cases += [(16, 511, 512), (16, 512, 513), (18, 575, 577), (16, 513, 514), (16, 513, 515),
+              (16, 514, 516)]
 
     # Spans of zero and less, with the target on, below and above the counts
     cases += [(10, 320, 320), (10, 300, 300), (10, 340, 340), (10, 330, 325), (12, 380, 370)]
 
-    # Wide spans, and the target one count inside either end
-    cases += [(18, 0, 600), (18, 1, 577), (10, 319, 60000), (18, 0, 65535), (14, 100, 40000)]
+    # A fast band at N = 10 to 12, its lock point up to a span below vpre_lo
+    cases += [(10, 360, 400), (11, 380, 420), (12, 400, 440), (10, 345, 385), (12, 430, 470)]
+
+    # Wide spans, the target one count inside either end, and the largest counts
+    cases += [(18, 0, 600), (18, 1, 577), (10, 319, 60000), (18, 0, 65535), (14, 100, 40000),
+              (10, 1, 65535), (18, 20000, 65535), (18, 32768, 65535), (10, 65534, 65535),
+              (10, 65535, 65535), (18, 65535, 0)]
     return cases
 
 
@@ -190,7 +197,7 @@ async def run_sequence(dut, n, table, band_override=None, code_override=None):
 
 
 def select_errors(selects, expected, fail):
-    """Ways in which the preset selects differ from the model's tap, or at a failure from tap 4."""
+    """Ways in which the preset selects differ from the model's tap, or at a failure from the middle tap."""
     errors = []
     if selects["tap"] != expected:
         errors.append(f"tap {selects['tap']}, model {expected}")

@@ -2,8 +2,10 @@
 
 import math
 import pathlib
+import random
 import re
 import sys
+from fractions import Fraction
 
 import pytest
 
@@ -127,19 +129,39 @@ def test_monitor_limit_matches_the_logic():
     assert table == {n: calibration.monitor_limit(n) for n in range(10, 19)}
 
 
+def test_tap_constants():
+    assert (calibration.TAP_STEPS, calibration.TAP_COUNT) == (8, 16)
+    assert (calibration.LO_TAP, calibration.MID_TAP) == (8, 12)
+
+
 @pytest.mark.parametrize("n, count_lo, count_hi, tap", [
-    (16, 500, 516, 6),      # 8 * 12 / 16
-    (16, 505, 516, 5),      # 8 * 7 / 11 = 5.09
-    (16, 511, 527, 1),      # exactly 0.5 rounds up
-    (16, 509, 525, 2),      # exactly 1.5 rounds up
-    (16, 497, 513, 8),      # 7.5 rounds up to the top tap
-    (16, 498, 514, 7),      # 7.0
-    (16, 512, 528, 0),      # target on count_lo
-    (16, 496, 512, 8),      # target on count_hi
-    (16, 520, 536, 0),      # target below count_lo
-    (16, 480, 496, 8),      # target above count_hi
-    (16, 512, 512, 4),      # no span
-    (16, 530, 500, 4),      # negative span
+    (16, 500, 516, 14),     # 8 + 8 * 12 / 16
+    (16, 505, 516, 13),     # 8 + 8 * 7 / 11 = 13.09
+    (16, 511, 527, 9),      # exactly 8.5 rounds up
+    (16, 509, 525, 10),     # exactly 9.5 rounds up
+    (16, 497, 513, 16),     # 15.5 rounds up to vpre_hi
+    (16, 498, 514, 15),     # 15.0
+    (16, 512, 528, 8),      # target on count_lo
+    (16, 496, 512, 16),     # target on count_hi
+    (16, 480, 496, 16),     # target above count_hi
+    (16, 513, 529, 8),      # half a step below count_lo rounds up
+    (16, 514, 530, 7),      # one step below count_lo
+    (16, 516, 532, 6),      # a quarter span below count_lo
+    (16, 520, 536, 4),      # half a span below count_lo
+    (16, 527, 543, 1),      # exactly 0.5 rounds up
+    (16, 528, 544, 0),      # one span below count_lo
+    (16, 536, 552, 0),      # a span and a half below count_lo
+    (13, 422, 429, 1),      # 8 - 8 * 6 / 7 = 1.14
+    (13, 419, 426, 5),      # 8 - 8 * 3 / 7 = 4.57
+    (12, 400, 440, 5),      # 8 - 8 * 16 / 40 = 4.8
+    (16, 512, 512, 12),     # no span
+    (16, 530, 500, 12),     # negative span
+    (16, 528, 512, 12),     # negative span, the target on count_hi
+    (18, 0, 65535, 8),      # 8.07 at the largest span
+    (18, 20000, 65535, 5),  # 8 - 3.41
+    (18, 32768, 65535, 0),  # 8 - 7.86
+    (10, 65534, 65535, 0),  # far below count_lo at the largest count
+    (10, 65535, 65535, 12),  # no span at the largest count
 ])
 def test_preset_tap_known_answers(n, count_lo, count_hi, tap):
     assert calibration.preset_tap(n, count_lo, count_hi) == tap
@@ -147,31 +169,90 @@ def test_preset_tap_known_answers(n, count_lo, count_hi, tap):
 
 def test_preset_select_takes_vpre_hi_for_the_top_tap():
     assert calibration.preset_select(16, 497, 513) == (calibration.PSEL_HI, calibration.MID_TAP)
-    assert calibration.preset_select(16, 498, 514) == (calibration.PSEL_MID, 7)
-    assert calibration.preset_select(16, 512, 528) == (calibration.PSEL_MID, 0)
+    assert calibration.preset_select(16, 498, 514) == (calibration.PSEL_MID, 15)
+    assert calibration.preset_select(16, 512, 528) == (calibration.PSEL_MID, 8)
+    assert calibration.preset_select(16, 520, 536) == (calibration.PSEL_MID, 4)
+    assert calibration.preset_select(16, 528, 544) == (calibration.PSEL_MID, 0)
     assert calibration.preset_select(16, 512, 512) == (calibration.PSEL_MID, calibration.MID_TAP)
 
 
+def test_preset_tap_is_the_nearest_level_on_the_line():
+    # Levels in steps of span/8 from one span below count_lo to count_hi
+    rng = random.Random(20261221)
+    checked = 0
+    for _ in range(4000):
+        n = rng.randint(10, 18)
+        count_lo = 32 * n + rng.randint(-250, 150)
+        count_hi = count_lo + rng.randint(1, 200)
+        span = count_hi - count_lo
+        position = 8 + Fraction(8 * (32 * n - count_lo), span)
+        tap = calibration.preset_tap(n, count_lo, count_hi)
+        if position <= 0:
+            assert tap == 0
+        elif position >= 16:
+            assert tap == 16
+        else:
+            assert abs(position - tap) <= Fraction(1, 2)
+            assert abs(position - tap) < Fraction(1, 2) or tap > position
+            checked += 1
+    print(f"{checked} of 4000 random counts between the end taps")
+    assert checked > 1000
+
+
+def divided_tap(n, count_lo, count_hi, bits, steps=5):
+    """The logic's restoring division of the tap, with its remainder held in bits."""
+    target, span = 32 * n, count_hi - count_lo
+    offset = target + count_hi - 2 * count_lo
+    if span <= 0 or offset <= 0 or target >= count_hi:
+        return calibration.preset_tap(n, count_lo, count_hi)
+    mask = (1 << bits) - 1
+    remainder, divisor, quotient = (16 * offset + span) & mask, (span << steps) & mask, 0
+    for _ in range(steps):
+        fits = remainder >= divisor
+        quotient = quotient << 1 | fits
+        remainder = ((remainder - divisor if fits else remainder) << 1) & mask
+    return quotient
+
+
 def tap_variants():
-    """Taps with the counts swapped, without the rounding, and counted from count_hi."""
+    """Taps with the counts swapped, without the rounding, counted from count_hi, without
+    the taps below vpre_lo, and divided with a remainder one bit short."""
     def floor(n, count_lo, count_hi):
         target, span = 32 * n, count_hi - count_lo
         if span <= 0:
             return calibration.MID_TAP
-        return min(max(8 * (target - count_lo) // span, 0), 8)
+        return min(max(8 + 8 * (target - count_lo) // span, 0), 16)
 
     def from_hi(n, count_lo, count_hi):
-        return 8 - calibration.preset_tap(n, count_lo, count_hi)
+        return 16 - calibration.preset_tap(n, count_lo, count_hi)
+
+    def from_lo(n, count_lo, count_hi):
+        return max(calibration.preset_tap(n, count_lo, count_hi), calibration.LO_TAP)
 
     return {"swapped counts": lambda n, lo, hi: calibration.preset_tap(n, hi, lo),
-            "no rounding": floor, "counted from count_hi": from_hi}
+            "no rounding": floor, "counted from count_hi": from_hi,
+            "no taps below vpre_lo": from_lo,
+            "a 21-bit remainder": lambda n, lo, hi: divided_tap(n, lo, hi, 21)}
+
+
+def test_division_matches_the_mirror_at_22_bits():
+    import test_seq
+    rng = random.Random(20261222)
+    cases = test_seq.tap_cases() + test_seq.code_cases()
+    cases += [(rng.randint(10, 18), rng.randint(0, 65535), rng.randint(0, 65535))
+              for _ in range(4000)]
+    cases += [(n, 0, 65535) for n in range(10, 19)] + [(n, 1000, 65535) for n in range(10, 19)]
+    differ = [case for case in cases if divided_tap(*case, 22) != calibration.preset_tap(*case)]
+    short = [case for case in cases if divided_tap(*case, 21) != calibration.preset_tap(*case)]
+    print(f"{len(cases)} counts: {len(differ)} differ at 22 bits, {len(short)} at 21 bits")
+    assert not differ and short
 
 
 def test_mirror_cases_tell_a_wrong_tap():
     import test_seq
     cases = test_seq.tap_cases() + test_seq.code_cases()
     taps = {calibration.preset_tap(*case) for case in cases}
-    assert taps == set(range(9))
+    assert taps == set(range(17))
     for name, variant in tap_variants().items():
         differ = [case for case in cases if variant(*case) != calibration.preset_tap(*case)]
         print(f"{name}: {len(differ)} of {len(cases)} mirror cases differ")

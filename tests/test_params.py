@@ -189,7 +189,7 @@ class SweepSetup:
         rows = [" ".join(params.COLUMNS)]
         for code in codes:
             bits = [0.7 * (code & 1), 0.7 * (code >> 4 & 1)]
-            taps = [0.4275, 0.435, 0.4425, 0.4575, 0.465, 0.4725]
+            taps = [0.36 + 0.0075 * tap for tap in range(8)] + [0.4275, 0.435, 0.4425, 0.4575, 0.465, 0.4725]
             rows.append(" ".join(f"{value:.6e}" for value in [2e-6 * code, 6e-8 * code, 0.45, 0.42, 0.45, 0.48]
                                  + bits + taps))
         (folder / "pumps.dat").write_text("\n".join(rows) + "\n")

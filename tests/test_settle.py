@@ -25,7 +25,7 @@ class Presets:
 # Worst release at the tap
 
 # Band 10 runs 3.85 to 4.15 GHz over the presets, linearly, 3 GHz/V; the
-# counts 30 and 33 over 32 reference cycles put 32 * N = 512 at tap 4 of 8
+# counts 30 and 33 over 32 reference cycles put 32 * N = 512 at tap 12, vpre_mid
 LINE = (3.85 * GHZ, 4.00 * GHZ, 4.15 * GHZ)
 
 
@@ -53,7 +53,7 @@ def test_worst_start_takes_the_tap_where_it_lies_further():
     counts = settle.preset_counts(low, high)
     tap = settle.calibration.preset_tap(16, *counts)
     vi, offset, found = settle.worst_start(Presets, 10, {10: mid}, low, high)
-    assert found == tap == 7
+    assert found == tap == 15
     assert vi == pytest.approx(0.45 + 0.0375, rel=1e-9)
     assert offset > 0
 

@@ -36,3 +36,27 @@ at ``vpre_lo`` at ff, so the tap is tap 0 and the loop still moves ``vi``
 from 0.438 V to its lock point at 0.372 V on the integral path alone. That
 needs taps, or a band, below the present preset span at the fast corner, or
 the integral pump's matching, and cold_start stays in the open items.
+
+Second fix
+----------
+The bias cell's string continues eight taps below ``vpre_lo``, one more
+preset span, so the select has sixteen taps from ``vpre_lo`` minus a span up
+to one step below ``vpre_hi`` (tap 8 is ``vpre_lo`` and tap 12 ``vcm``). The
+sequencer extrapolates the line through its two gain counts that far, as
+``8 + round(8*(32*N - count_lo)/span)``, in five restoring steps (Logic,
+Sequencer). The lower eight taps pass 0.32 to 0.39 V, so their select is
+built of slvt devices. The sink at the foot of the string keeps 0.32 V at ss
+and stays saturated: the sixteen taps of a hand run of the cell lie 7.52 mV
+apart at tt within 0.01 mV.
+
+A preset from ``vpre_hi`` to tap 0 at ss (hand run of the bias cell and the
+filter, 119 mV) settles with a time constant of 41 ns and comes within 1 mV
+after 207 ns; to tap 12 (29 mV) it takes 25 ns and 85 ns. The time-stepped
+model's preset path of 9.3 kOhm on Ci gives 38 ns at ss.
+
+The model bench at ff (``signoff sim signoff/puttick.toml model --corner
+ff``, schematic parameters) then gave a longest cold start of 2.723 us, at
+N = 10 with seed 4110 (least preset span), and 2.699 us for seed 4104, which
+had taken 3.46 us. The longest nominal case is 2.455 us. At ss the longest is
+2.543 us, and settle at tt starts from tap 12 with the figures it had before
+(25.53 ps). cold_start is met at ff and ss.

@@ -40,7 +40,7 @@ starts from the worst release that the tap leaves: half a tap step from the
 lock point, or the distance from the tap to the lock point where the ring's
 curvature puts it further, on the side that adds to the divider's latency.
 That start is 0.94 % slow at tt (tap 4), 0.80 % slow at ss (tap 6) and
-1.05 % slow at ff (tap 3), and the loop stayed within 60 ps from 186, 122
+1.05 % slow at ff (tap 3), in the numbering of eight taps from ``vpre_lo``, and the loop stayed within 60 ps from 186, 122
 and 178 ns after release (``signoff sim signoff/puttick.toml settle`` at each
 corner, fitted ring and dividers), against 546 ns at tt from the worst band
 landing. The runs ended at 320, 240 and 320 ns, where they had run 560 to

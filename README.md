@@ -23,7 +23,7 @@ cold start from the cells' own runs at each corner.
          |   +-----+ hold   +---------+               +-------->|     |        +-----------+                   +--> presc /8 --> ck8
          |                                                      +-----+                                        |
          +------------------------------------ divn /N (TSPC) <----------------------------------------------+
-  bias sets the pump and regulator currents, vcm and the calibration presets, with eight preset taps.
+  bias sets the pump and regulator currents, vcm and the calibration presets, with sixteen preset taps from one preset span below vpre_lo up to vpre_hi.
   The logic (clocks pclk, ref and ck8) takes ck8, q[3:0] and inphase, and drives band, icp, psel, ptap, preset, pfdrst and rstb.
 ```
 
@@ -124,9 +124,8 @@ Known weaknesses:
 * At ff and -40 C the bands run so fast at the calibration presets that
   band 0 reaches 2.5 GHz only about 60 mV below `vpre_lo`. Band 0 and
   band 15 therefore keep a target up to 1.5 preset spans beyond their counts,
-  and at ff N = 10 locks at `vi` = 0.372 V. The preset tap stops at
-  `vpre_lo` there, so the integral path moves `vi` the last 66 mV alone, and
-  with the seed of least alpha the cold start takes 3.46 us against 3 us.
+  and at ff N = 10 locks at `vi` = 0.372 V. The preset taps therefore
+  continue one span below `vpre_lo`.
   `vcm` follows the supply (0.64 of `vdd`), which adds 25 mV at ff and takes
   28 mV at ss.
 * The integral pump's share of the proportional current spreads from 0.014
@@ -142,11 +141,10 @@ Known weaknesses:
 * The regulator's own noise gives 3.9 ps of the 4.9 ps, and R1 with `vcm`
   2.5 ps. Lowering the ring's gain from `vreg` would lower every control-path
   source at once.
-* `vi` is preset to one of eight taps, so the loop starts up to half a tap
+* `vi` is preset to one of sixteen taps, so the loop starts up to half a tap
   step (about 1 % of frequency) from its lock point by the counts. A target
-  that lies beyond the preset span, as N = 10 to 12 at ff do below band 0,
-  takes the end tap, and the integral path still moves `vi` the rest of the
-  way.
+  more than a span below `vpre_lo` takes tap 0, and the integral path still
+  moves `vi` the rest of the way.
 * In the lpf bench at ss, `vi` takes 136 ns to come within 1 mV of a new
   preset, against the 128 ns that the sequencer waits before a gain count
   and before release from the tap, and the switches leak up to 4.2 nA into
