@@ -182,3 +182,27 @@ bench took 769, 2019 and 1609 s at tt, ss and ff, and the pump DAC fault ran
 it again in 544, 802 and 509 s. The shorter loops therefore saved little of
 the whole run: the chain before settle and the fault's model runs set it,
 and 60 minutes still needs less work in the model, inlock and pfdcp runs.
+
+Fifth attempt: the noise runs side by side
+------------------------------------------
+The five command benches of the slow corner, run side by side with every
+ngspice process timed (``signoff sim`` on 11a06d7, one corner each), took
+1711 CPU seconds in agree, 1656 in inlock, 1556 in pfdcp, 1349 in the model
+and 771 in settle. The model bench at ss ended after 11 minutes, 7 of them in
+its noise runs, although those took only about 530 CPU seconds: the runs
+that need the ring's impulse sensitivity waited for it, and the detector,
+pump and divider runs then went two at a time behind them. The detector's
+two runs alone took 190 CPU seconds and started last.
+
+The detector, pump and pump on-time runs, which need no ring run, now start
+with the ring's two operating points, and the rest of the noise runs go six
+at a time once the impulse sensitivity is known. The noise section at ss
+then took 218 s against 7 minutes, with the same jitter (4.93 ps), in a run
+that shared the host with the model at ff and settle at tt and ff. This
+shortens the model bench at ss, which also sets the length of the faults,
+where the pump DAC fault runs it again.
+
+The work itself is unchanged. The corners of every row in the limits file
+were read against the corners at which each bench runs, and every bench and
+corner that runs is read by a row, so the spec checks still need about
+25,000 CPU seconds.
