@@ -70,7 +70,7 @@ def loop_figures(params, setup=None):
 
 
 def lock_point_figures(params, setup, low, high, margin):
-    """The three worst points judged at their own lock points, with the operating point of each."""
+    """The three worst points judged at their own lock points, with the operating point and Kv of each."""
     measured = {}
     figures = {}
     cases = (("bw_min", "mhz", "least bandwidth", low, min),
@@ -88,6 +88,7 @@ def lock_point_figures(params, setup, low, high, margin):
         log(f"{label} at its lock point: vreg {operating['vreg_v']:.4f} V, gP {operating['g_p']:.4f}, "
             f"gI {operating['g_i']:.4f}, pole {operating['reg_pole_hz'] / 1e6:.1f} MHz, "
             f"alpha {operating['alpha']:.5f} at code {point.code}")
+        log(f"{label} at its lock point: {kv_source(operating)}")
         if unit == "mhz":
             first, second = point.bandwidth / 1e6, again.bandwidth / 1e6
         else:
@@ -99,7 +100,18 @@ def lock_point_figures(params, setup, low, high, margin):
         figures[f"{key}_band"] = point.band
         figures[f"{key}_vi_v"] = operating["vi_v"]
         figures[f"{key}_vreg_v"] = operating["vreg_v"]
+        figures[f"{key}_kv_ghz_per_v"] = operating["kv_hz_per_v"] / 1e9
+        figures[f"{key}_kv_table_ghz_per_v"] = operating["kv_table_hz_per_v"] / 1e9
     return figures
+
+
+def kv_source(operating):
+    """Where the lock point's Kv comes from, with the table's slope beside it."""
+    low, high = operating["kv_vreg_v"]
+    slow, fast = operating["kv_freq_hz"]
+    return (f"Kv {operating['kv_hz_per_v'] / 1e9:.2f} GHz/V from the ring alone in band {operating['band']}, "
+            f"{slow / 1e9:.4f} to {fast / 1e9:.4f} GHz at vreg {low:.4f} to {high:.4f} V "
+            f"(tuning table {operating['kv_table_hz_per_v'] / 1e9:.2f} GHz/V)")
 
 
 def jitter_figures(params, work):

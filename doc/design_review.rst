@@ -266,15 +266,18 @@ yet covered and the part stands in ``signoff/pending``.
        band's ring as the load at its ``vreg``) and both pumps (with the
        integral pump's output at the lock point's ``vi``) again at the points
        of least and greatest bandwidth and of least margin, and each row
-       reads the worse of the two rounds. Not yet: ``Kv`` from tuning
-       points near each lock voltage, because runs of the band alone there
-       read up to 4 % faster than the tuning table (Loop model, Parameters
-       at the lock point).
+       reads the worse of the two rounds. ``Kv`` there comes from a run of
+       the ring alone in that band, ``vreg`` 5 mV either side of the lock
+       point's, because each tuning run leaves the band's switched-off
+       loads with another charge (failure note "Band frequency follows the
+       charge of its switched-off loads").
      - bandwidth_low, bandwidth_high and phase_margin with ``*_mid_*``,
        ``*_lock_*`` and the operating point printed beside each (whole run
        of 2160d05, model: at ff the least margin reads 48.2 deg about
        ``vpre_mid`` and 50.9 deg at its lock point, N = 10, band 0, ``vi``
-       0.372 V). ``Kv`` stays in the open items.
+       0.372 V), with ``Kv`` from the ring alone beside the table's slope
+       (``signoff sim`` of the model bench at tt after the change: 17.45
+       against 17.25 GHz/V at the least bandwidth, model).
    * - DR-26
      - serious
      - The loop rows come from L(s), while the agree rows hold only the

@@ -142,28 +142,93 @@ Parameters at the lock point
 ----------------------------
 
 The regulator's gains and pole and the pump currents are measured about
-``vpre_mid``, while a loop locks elsewhere (49 mV off ``vpre_mid`` at ff,
-N = 10). The bench therefore measures again at the points of least and
-greatest bandwidth and of least margin, once calibration has found them. At
-each lock point (N, band and ``vi``) the regulator's gains and pole are taken
-with ``vi`` at the lock point and that band's ring as the load at its
-``vreg``, and both pumps run at the point's code with the integral pump's
-output at the lock point's ``vi``. The point is then judged again with its
-band and code kept. ``Kv`` stays the tuning table's slope at the lock point.
+``vpre_mid``, and ``Kv`` is read from the tuning table, while a loop locks
+elsewhere (49 mV off ``vpre_mid`` at ff, N = 10). The bench therefore
+measures them again at the points of least and greatest bandwidth and of
+least margin, once calibration has found them. At each lock point (N, band
+and ``vi``) the regulator's gains and pole are taken with ``vi`` at the lock
+point and that band's ring as the load at its ``vreg``, and both pumps run at
+the point's code with the integral pump's output at the lock point's ``vi``.
 
-Tuning runs of the band alone at ``vi`` 10 mV either side of the lock point
-were tried for ``Kv`` (``signoff sim`` of the model bench at tt, schematic
-runs). They read up to 4 % faster than the
-tuning table at the same ``vreg`` (band 7, 3.209 GHz at 0.4404 V, where the
-table gives 3.087 GHz), and ``vi`` behind its 10 kOhm source and ``vreg``
-still differed by 2 to 4 mV between runs of 8 and 16 ns lead. The cause was
-not found, so these runs are not taken and ``Kv`` near each lock voltage
-stays open.
+``Kv`` comes from a transient of the ring alone in the point's band, with the
+converter and the clock load, and ``vreg`` from an ideal source 5 mV below,
+5 mV above and again 5 mV below the lock point's ``vreg``. The run waits
+1.5 ns after its start and 0.4 ns after each step, and counts 4 cycles at
+each level. ``Kv`` is the change of frequency over the change of ``vreg``
+from the mean of the two readings below to the reading above, so that a
+steady drift of the band falls out. The run fails when the two readings below
+differ by more than 3 % of that change, when the frequency does not rise with
+``vreg``, or when the ring runs more than 5 % off N times the reference. In
+the bench's copy of the parameters the band's tuning curve becomes the line
+through the lock point with that slope, so the point keeps its ``vi`` and
+takes this ``Kv``. The point is then judged again with its band and code
+kept. The three runs take about 6 CPU seconds each.
+
+The tuning table's slope is not used there. The points of one band come from
+different runs, and each run leaves the loads that the band switches off with
+another charge, which moves the band by up to 3 % at one ``vreg`` (design
+failure "Band frequency follows the charge of its switched-off loads"). The
+ring alone reads both levels in one state. Its ``Kv`` lies within 0.7 % of
+runs of the band alone with the regulator and ``vi`` stepped 10 mV either
+side (schematic runs at tt in bands 6, 7 and 12, and at ff in bands 0 and 5).
+The frequency at one ``vreg`` still depends on the state, so you should read
+a lock point's ``Kv`` as good to about 3 %.
+
+Beside each point's operating point the bench prints where its ``Kv`` comes
+from: the band, the run's frequencies at its two levels of ``vreg``, and the
+table's slope at the same point. It also prints both as figures
+(``bw_min_kv_ghz_per_v``, ``bw_min_kv_table_ghz_per_v`` and so on).
 
 Each of ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` is the worse of the
 two rounds. The bench prints both (``*_mid_*`` and ``*_lock_*``), and for
 each the N, band, ``vi`` and ``vreg`` of its operating point (``bw_min_n``,
 ``bw_min_band``, ``bw_min_vi_v``, ``bw_min_vreg_v`` and so on).
+
+The table below comes from ``signoff sim signoff/puttick.toml model --corner
+tt`` on commit a65cae8 with the changes that add this measurement, from the
+loop model with parameters from schematic runs. The column with the table's ``Kv`` judges the
+same lock-point runs again with the band's tuning curve from the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - N, band
+     - ``Kv``, ring alone (table)
+     - Lock round, ring alone (table)
+     - About ``vpre_mid``
+   * - Least bandwidth
+     - 13, 7
+     - 17.45 (17.25) GHz/V
+     - 6.622 (6.533) MHz
+     - 6.546 MHz
+   * - Greatest bandwidth
+     - 10, 3
+     - 13.82 (14.17) GHz/V
+     - 9.770 (10.051) MHz
+     - 10.084 MHz
+   * - Least margin
+     - 12, 6
+     - 16.37 (16.21) GHz/V
+     - 55.80 (55.78) deg
+     - 55.81 deg
+
+So at tt ``bw_min_mhz`` reads 6.546 MHz against 6.533 with the table's
+``Kv``, ``bw_max_mhz`` stays 10.084 MHz and ``pm_min_deg`` reads 55.80
+against 55.78 degrees.
+
+At ff the table reads further off. With the tuning table of the model bench
+of commit 2160d05 at ff, band 0 at N = 10 locks at ``vi`` 0.372 V, in the gap
+between 0.30 V and ``vpre_lo``, where the table's parabola gives 18.55 GHz/V
+and the ring alone 19.80 (19.84 with the regulator). Band 5 at N = 18 gives
+25.06 GHz/V from the table and 23.84 from the ring alone (24.02 with the
+regulator). With only ``Kv`` replaced in the parameters about ``vpre_mid``,
+the loop model moves ``bw_min_mhz`` from 6.09 to 6.92 MHz, ``bw_max_mhz``
+from 10.22 to 9.74 MHz and ``pm_min_deg`` from 48.2 to 49.4 degrees. The
+lock round's figures in Results (6.63 MHz, 10.21 MHz and 50.9 degrees)
+already lie on the better side of these, and the same changes of ``Kv`` move
+them further that way. Each row at ff therefore still comes from the round
+about ``vpre_mid``, which keeps the table's ``Kv``.
 
 Cold start
 ----------

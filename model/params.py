@@ -50,6 +50,22 @@ BAND_RATIO = 1.07
 # A band whose frequency moves more than this within its window is not settled
 DRIFT_LIMIT = 0.002
 
+# Kv at a lock point from the ring alone: vreg this far either side of the
+# lock point's, the lead before the first level, the wait after each step,
+# and the cycles counted at each level
+KV_STEP = 0.005
+KV_LEAD = 1.5e-9
+KV_WAIT = 0.4e-9
+KV_CYCLES = 4
+
+# Largest change between the two readings below, as a share of the step's change
+KV_DRIFT_LIMIT = 0.03
+
+# The ring alone runs within this share of N*f_ref at the lock point's vreg.
+# The loads that the band switches off keep the charge of their last switching,
+# which moves a band by up to 3 % at one vreg.
+KV_REACH = 0.05
+
 # A 1 TOhm shunt on every node lets the operating point through nodes that
 # have no DC path in one state (cp_int's su2 with DN held, the bias filter's
 # MOS capacitor), where the solver otherwise stops on a singular matrix. It
@@ -520,26 +536,22 @@ def read_state(log):
     return state
 
 
-def tuning_run(setup, label, vi, vi_volts, bands):
-    """Frequency, vreg, vi and ring current of each band at one vi, in one transient."""
-    starts, tstop = schedule(bands, vi_volts)
-    ohms = float(np.interp(vi_volts, FLOOR_VI, STUB_OHMS))
-    op_log, _ = setup.run(f"tune_{label}/op", setup.netlist + f"""
+def ring_transient(setup, label, stubbed, running, tstop, probes):
+    """A ring deck's transient from the operating point of its stubbed copy, as waves of probes."""
+    op_log, _ = setup.run(f"{label}/op", setup.netlist + f"""
 .options noopiter {DC_OPTIONS}
 .nodeset v(xr2c.gate_p)={{vdd/2}} v(xr2c.gate_n)={{vdd/2}} v(xr2c.out_p)={{vdd/2}} v(xr2c.out_n)={{vdd/2}}
-{tuning_bench(vi, bands, starts, osc.RING_STUB.format(ohms=ohms))}
+{stubbed}
 .control
 op
 print all
 .endc
 .end
 """)
-    state = read_state(op_log)
-    ic = osc.start_state(state, setup.netlist)
-    probes = ("v(ck)", "v(vreg)", "v(vreg_out)", "v(vi)")
-    _, folder = setup.run(f"tune_{label}", setup.netlist + f"""
+    ic = osc.start_state(read_state(op_log), setup.netlist)
+    _, folder = setup.run(label, setup.netlist + f"""
 .options method=trap
-{tuning_bench(vi, bands, starts, osc.RING)}
+{running}
 {osc.ic_lines(ic)}
 .tran {TMAX} {tstop:.6e} 0 {TMAX} uic
 .control
@@ -551,7 +563,16 @@ wrdata waves.dat {' '.join(probes)}
 .endc
 .end
 """, expect=("waves.dat",))
-    data = waves.read(folder / "waves.dat", tstop, probes)
+    return waves.read(folder / "waves.dat", tstop, probes)
+
+
+def tuning_run(setup, label, vi, vi_volts, bands):
+    """Frequency, vreg, vi and ring current of each band at one vi, in one transient."""
+    starts, tstop = schedule(bands, vi_volts)
+    ohms = float(np.interp(vi_volts, FLOOR_VI, STUB_OHMS))
+    stubbed = tuning_bench(vi, bands, starts, osc.RING_STUB.format(ohms=ohms))
+    data = ring_transient(setup, f"tune_{label}", stubbed, tuning_bench(vi, bands, starts, osc.RING), tstop,
+                          ("v(ck)", "v(vreg)", "v(vreg_out)", "v(vi)"))
     return band_points(data, bands, starts, tstop, setup.vdd, label)
 
 
@@ -635,6 +656,124 @@ def search_visits(mid, n_range):
             found.add(band)
             counted.update(visited)
     return found, counted
+
+
+# Kv at a lock point, from the ring alone
+
+# In the operating point the clock outputs are held, so the ring sits still
+KV_STUB = """vstub_p ckp 0 0
+vstub_n ckn 0 0"""
+
+
+def kv_schedule(freq_hz):
+    """Start of each vreg level, below, above and below again, and the end of the run."""
+    if not (math.isfinite(freq_hz) and freq_hz > 0):
+        raise ParamsError(f"no Kv run at {freq_hz!r} Hz")
+    window = (KV_CYCLES + 1) / freq_hz
+    starts = [0.0, KV_LEAD + window]
+    starts.append(starts[-1] + KV_WAIT + window)
+    return starts, starts[-1] + KV_WAIT + window
+
+
+def kv_bench(band, levels, starts, ring):
+    """The ring alone in one band, with vreg from an ideal source through the levels."""
+    points = [f"0 {levels[0]:.6f}"]
+    for start, before, after in zip(starts[1:], levels, levels[1:]):
+        points.append(f"{start:.6e} {before:.6f} {start + BAND_EDGE:.6e} {after:.6f}")
+    return f"""* Supply, and vreg from an ideal source
+vsup vdd 0 {{vdd}}
+vvreg vreg 0 pwl({' '.join(points)})
+
+* Ring and converter, the band held
+{ring}
+xr2c ckp ckn ck vdd 0 r2c
+{osc.CK_LOAD}
+{band_sources([band], [0.0])}
+"""
+
+
+def kv_run(setup, band, vreg, freq_hz, label):
+    """Kv of one band about vreg from one transient, and the readings that give it.
+
+    freq_hz is the lock frequency, N times f_ref. The operating point stubs
+    the ring as the tuning runs do, and the transient starts it on a
+    travelling edge with every load node at vreg.
+    """
+    levels = [vreg - KV_STEP, vreg + KV_STEP, vreg - KV_STEP]
+    starts, tstop = kv_schedule(freq_hz)
+    data = ring_transient(setup, label, kv_bench(band, levels, starts, KV_STUB),
+                          kv_bench(band, levels, starts, osc.RING), tstop, ("v(ck)", "v(vreg)"))
+    readings = kv_points(data, starts, tstop, setup.vdd, f"{label}, band {band}")
+    return kv_slope(readings, freq_hz, f"{label}, band {band}")
+
+
+def kv_points(data, starts, tstop, vdd, label):
+    """Frequency and mean vreg at each level, counted after its lead or wait."""
+    t = data["time"]
+    ends = list(starts[1:]) + [tstop]
+    readings = []
+    for index, (start, end) in enumerate(zip(starts, ends)):
+        ready = start + (KV_LEAD if index == 0 else KV_WAIT)
+        window = (t >= ready) & (t <= end)
+        times = measure.crossings(t[window], data["v(ck)"][window], vdd / 2, "rise")
+        if times.size < 3:
+            raise ParamsError(f"{label}, level {index}: {times.size} rising edges after the wait")
+        frequency = measure.edge_rate(times)
+        osc.check_steps(frequency, TMAX, f"{label}, level {index}")
+        cycle = (t >= times[0]) & (t <= times[-1])
+        readings.append((float(frequency), float(np.mean(data["v(vreg)"][cycle]))))
+    return readings
+
+
+def kv_slope(readings, freq_hz, label):
+    """Kv from the readings below, above and below vreg again, as (frequency, vreg) pairs.
+
+    The mean of the two readings below stands against the one above, so a
+    steady drift of the band falls out of the slope. The change between
+    them, as a share of the step's change, is the drift that is checked.
+    """
+    try:
+        (f_low, v_low), (f_high, v_high), (f_again, v_again) = readings
+    except (TypeError, ValueError) as error:
+        raise ParamsError(f"{label}: Kv takes three readings, below, above and below again") from error
+    values = np.array([f_low, v_low, f_high, v_high, f_again, v_again], dtype=float)
+    if not (np.all(np.isfinite(values)) and min(f_low, f_high, f_again) > 0 and freq_hz > 0):
+        raise ParamsError(f"{label}: a reading is not a finite positive frequency: {readings}")
+    below_f, below_v = (f_low + f_again) / 2, (v_low + v_again) / 2
+    step = v_high - below_v
+    if step <= 0 or abs(v_again - v_low) > KV_DRIFT_LIMIT * step:
+        raise ParamsError(f"{label}: vreg reads {v_low:.5f}, {v_high:.5f} and {v_again:.5f} V, "
+                          f"not below, above and below again")
+    rise = f_high - below_f
+    if rise <= 0:
+        raise ParamsError(f"{label}: the frequency does not rise with vreg ({below_f / 1e9:.4f} GHz below, "
+                          f"{f_high / 1e9:.4f} GHz above)")
+    drift = (f_again - f_low) / rise
+    if abs(drift) > KV_DRIFT_LIMIT:
+        raise ParamsError(f"{label}: the band moved by {drift * 100:+.1f} % of the step's change "
+                          f"between its readings below")
+    centre = (f_high + below_f) / 2
+    if abs(centre / freq_hz - 1) > KV_REACH:
+        raise ParamsError(f"{label}: the ring runs at {centre / 1e9:.4f} GHz, not near "
+                          f"{freq_hz / 1e9:.4f} GHz")
+    return {"kv_hz_per_v": rise / step, "freq_hz": [below_f, f_high], "vreg_v": [below_v, v_high],
+            "drift": drift}
+
+
+def lock_curve(curve, vi_lock, freq_hz, vreg, kv, g_i):
+    """A band's tuning curve through the lock point with slope kv times gI.
+
+    The loop model then finds the lock point at the same vi and takes kv as
+    Kv there. The ring's current keeps the tuning table's values.
+    """
+    if not (kv > 0 and g_i > 0):
+        raise ParamsError(f"no tuning curve with Kv {kv!r} and gI {g_i!r}")
+    step = KV_STEP / g_i
+    vi = [vi_lock - step, vi_lock, vi_lock + step]
+    return {"vi": vi,
+            "vreg": [vreg + g_i * (x - vi_lock) for x in vi],
+            "freq_hz": [freq_hz + kv * g_i * (x - vi_lock) for x in vi],
+            "i_a": [float(np.interp(x, curve["vi"], curve["i_a"])) for x in vi]}
 
 
 # Regulator small signal with the ring's own load
@@ -927,15 +1066,17 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
 
 
 def lock_point_params(setup, params, n, band, code, label, workers=WORKERS):
-    """A copy of params with the regulator and the pumps measured again at one lock point.
+    """A copy of params with the regulator, the pumps and Kv measured again at one lock point.
 
     The regulator's gains and pole are taken with vi at the lock point and
     that band's ring as the load at the lock point's vreg, and both pumps
-    run at the code with the integral pump's output at that vi. Kv stays the
-    tuning table's slope at the lock point. Returns the copy and the
-    operating point.
+    run at the code with the integral pump's output at that vi. Kv comes
+    from the ring alone in that band about the lock point's vreg (kv_run),
+    and the copy's curve of that band is the line through the lock point
+    with that slope. Returns the copy and the operating point.
     """
-    vi_lock, _ = loop.lock_point(params, n, band)
+    vi_lock, kv_table = loop.lock_point(params, n, band)
+    freq_hz = n * params["f_ref"]
     local = json.loads(json.dumps(params))
     curve = params["ring"][str(band)]
     vreg = float(np.interp(vi_lock, curve["vi"], curve["vreg"]))
@@ -943,6 +1084,7 @@ def lock_point_params(setup, params, n, band, code, label, workers=WORKERS):
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         pumps = [pool.submit(pump_sweep, setup, setup.netlist, f"{label}_pumps", direction, (code,),
                              None, False, offset) for direction in ("up", "dn")]
+        ring = pool.submit(kv_run, setup, band, vreg, freq_hz, f"{label}_kv")
 
         # Regulator with that band's ring at the lock point
         current, conductance = ring_load(params["ring"], band, vreg)
@@ -953,13 +1095,19 @@ def lock_point_params(setup, params, n, band, code, label, workers=WORKERS):
         local["g_p"], local["g_i"] = gains.result()
         local["reg_pole_hz"] = pole.result()
         up, down = (job.result() for job in pumps)
+        kv = ring.result()
 
     # Pumps at the code with vx at the lock point
     _, prop, integral = pump_figures(up, down, (code,), f"{label} pumps")
     local["ip_code_a"][code - 1] = prop[code]
     local["ii_code_a"][code - 1] = integral[code]
+
+    # Kv of the ring alone in place of the table's slope
+    local["ring"][str(band)] = lock_curve(curve, vi_lock, freq_hz, vreg, kv["kv_hz_per_v"], local["g_i"])
     point = {"n": n, "band": band, "code": code, "vi_v": vi_lock, "vreg_v": vreg, "g_p": local["g_p"],
-             "g_i": local["g_i"], "reg_pole_hz": local["reg_pole_hz"], "alpha": integral[code] / prop[code]}
+             "g_i": local["g_i"], "reg_pole_hz": local["reg_pole_hz"], "alpha": integral[code] / prop[code],
+             "kv_hz_per_v": kv["kv_hz_per_v"], "kv_freq_hz": kv["freq_hz"], "kv_vreg_v": kv["vreg_v"],
+             "kv_table_hz_per_v": kv_table * params["g_i"] / local["g_i"]}
     return local, point
 
 

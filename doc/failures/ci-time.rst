@@ -205,4 +205,5 @@ where the pump DAC fault runs it again.
 The work itself is unchanged. The corners of every row in the limits file
 were read against the corners at which each bench runs, and every bench and
 corner that runs is read by a row, so the spec checks still need about
-25,000 CPU seconds.
+25,000 CPU seconds. The runs of the ring alone that now give ``Kv`` at the lock points
+(Loop model, Parameters at the lock point) add about 18 CPU seconds a corner.

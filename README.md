@@ -149,10 +149,11 @@ Known weaknesses:
   preset, against the 128 ns that the sequencer waits before a gain count
   and before release from the tap, and the switches leak up to 4.2 nA into
   `vi` at 125 C (corner crossings).
-* `Kv` is taken from the tuning table at each lock point, through points 30 mV
-  or more apart. Runs of a band alone near the lock point read up to 4 %
-  faster than the table at the same `vreg`, for a reason not yet found, so
-  they are not used (Loop model, Parameters at the lock point).
+* A band's switched-off loads keep the charge of their last switching, so a
+  band runs up to 3 % faster or slower at one `vreg` depending on its history
+  (design failure "Band frequency follows the charge of its switched-off
+  loads"). `Kv` at the judged lock points comes from a run of the ring alone,
+  but the tuning table and calibration's counts carry that spread.
 * The passive crossings of the deck benches (R and C at +-20 %) run only
   by hand, because `signoff sim` refuses `--at rscale` for a deck that does
   not name it (corner crossings).
