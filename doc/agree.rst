@@ -159,22 +159,22 @@ work folder.
 Results
 -------
 
-The whole run of commit 2160d05 (``.ci/run`` on a clean clone, schematic,
+The whole run of commit e475275 (``.ci/run`` on a clean clone, schematic,
 fitted loop) gave these figures at each corner. Each row reads the worse of
 the two models.
 
-.. table:: Agreement in the whole run of 2160d05
+.. table:: Agreement in the whole run of e475275
 
    ======= ================= ================= ================= =================
    Corner  Phase step, z     Phase step, L(s)  Frequency step, z Frequency step,
                                                                  L(s)
    ======= ================= ================= ================= =================
-   tt      4.04 %            6.10 %            8.39 %            9.87 %
-   ss      5.40 %            4.78 %            7.16 %            10.35 %
-   ff      8.11 %            7.36 %            11.31 %           18.31 %
+   tt      4.05 %            6.09 %            8.42 %            9.92 %
+   ss      5.45 %            4.91 %            7.23 %            10.36 %
+   ff      8.18 %            7.35 %            11.28 %           18.76 %
    ======= ================= ================= ================= =================
 
-model_freq_step at ff reads 18.3 % from L(s), against the 20 % limit, where
+model_freq_step at ff reads 18.8 % from L(s), against the 20 % limit, where
 the time-stepped model gives 11.3 %. The earlier runs below came before each
 row read the worse model.
 

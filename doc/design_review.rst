@@ -254,9 +254,9 @@ yet covered and the part stands in ``signoff/pending``.
        The taps continue one preset span below ``vpre_lo``, because at ff
        N = 10 to 12 lock below band 0 at ``vpre_lo`` (failure note "Cold
        start past its limit at ff with a weak integral pump", second fix).
-     - cold_start, the worst over N, the corner and those seeds (model
-       bench at ff, 2.723 us at N = 10, seed 4110, model with schematic
-       parameters).
+     - cold_start, the worst over N, the corner and those seeds (whole run
+       of e475275: 2.72 us at ff, N = 10, seed 4110; tt 2.46, ss 2.54; model
+       with schematic parameters).
    * - DR-25
      - serious
      - The regulator's gains and pole, Kv and the pump currents are taken at
@@ -273,8 +273,8 @@ yet covered and the part stands in ``signoff/pending``.
        charge of its switched-off loads").
      - bandwidth_low, bandwidth_high and phase_margin with ``*_mid_*``,
        ``*_lock_*`` and the operating point printed beside each (whole run
-       of 2160d05, model: at ff the least margin reads 48.2 deg about
-       ``vpre_mid`` and 50.9 deg at its lock point, N = 10, band 0, ``vi``
+       of e475275, model: at ff the least margin reads 48.2 deg about
+       ``vpre_mid`` and 51.5 deg at its lock point, N = 10, band 0, ``vi``
        0.372 V), with ``Kv`` from the ring alone beside the table's slope
        (``signoff sim`` of the model bench at tt after the change: 17.45
        against 17.25 GHz/V at the least bandwidth, model).

@@ -342,9 +342,10 @@ parameter measurement alone.
 Results
 -------
 
-The whole run of commit 2160d05 (``.ci/run`` on a clean clone) gave these
+The whole run of commit e475275 (``.ci/run`` on a clean clone) gave these
 figures from the loop model, with parameters from the schematic runs of the
-cells that the bench made at each corner.
+cells that the bench made at each corner. ``Kv`` at the lock points comes
+from the ring alone.
 
 .. list-table::
    :header-rows: 1
@@ -355,29 +356,34 @@ cells that the bench made at each corner.
      - ff
      - Limit
    * - ``bw_min_mhz`` (about ``vpre_mid``, at the lock point)
-     - 6.53 (6.54, 6.53)
-     - 7.27 (7.35, 7.27)
-     - 6.09 (6.09, 6.63)
+     - 6.55 (6.55, 6.62)
+     - 7.31 (7.35, 7.31)
+     - 6.09 (6.09, 7.12)
      - at least 5.6
    * - ``bw_max_mhz``
-     - 9.83 (9.80, 9.83)
-     - 10.16 (10.06, 10.16)
-     - 10.22 (10.22, 10.21)
+     - 10.08 (10.08, 9.77)
+     - 10.18 (10.06, 10.18)
+     - 10.22 (10.22, 9.75)
      - at most 10.4
    * - ``pm_min_deg``
      - 55.8 (55.8, 55.8)
-     - 54.7 (54.8, 54.7)
-     - 48.2 (48.2, 50.9)
+     - 54.8 (54.8, 54.8)
+     - 48.2 (48.2, 51.5)
      - at least 50
+   * - ``Kv`` at the least margin, ring alone (table), GHz/V
+     - 16.37 (16.21)
+     - 15.31 (15.39)
+     - 19.80 (18.56)
+     -
    * - ``coldstart_max_us``
-     - 2.44
-     - 2.56
-     - 3.46
+     - 2.46
+     - 2.54
+     - 2.72
      - at most 3
    * - ``monitor_err_pct``
-     - 0.036
-     - 0.054
-     - 0.033
+     - 0.038
+     - 0.053
+     - 0.042
      - at most 0.5
    * - ``jitter_rms_ps``
      -
@@ -386,8 +392,9 @@ cells that the bench made at each corner.
      - at most 5
 
 The least margin at ff falls at N = 10 in band 0 with ``vi`` at 0.372 V, and
-the longest cold start at ff at N = 10 with seed 4104. The earlier runs below
-came before the preset taps and the second round at the lock points.
+the longest cold start at ff at N = 10 with seed 4110 (least preset span),
+from tap 0 of the sixteen. The earlier runs below came before the preset taps
+and the second round at the lock points.
 
 The figures below come from an earlier run of the loop model, with parameters from the
 schematic runs of the cells as they stood at each run. The tt run is

@@ -207,3 +207,15 @@ were read against the corners at which each bench runs, and every bench and
 corner that runs is read by a row, so the spec checks still need about
 25,000 CPU seconds. The runs of the ring alone that now give ``Kv`` at the lock points
 (Loop model, Parameters at the lock point) add about 18 CPU seconds a corner.
+
+The whole run of e475275 (``.ci/run`` on a clean clone with an empty HOME,
+no other work on the host) took 97 minutes: the spec checks 4759 s, ending
+SIGNOFF OPEN, and the faults 986 s (4 of 4 caught). The model bench ended in
+19, 20 and 19 minutes at tt, ss and ff (13, 34 and 27 in the run of
+2160d05), and the pump DAC fault's three model runs in 568, 707 and 408 s.
+settle still started 44 minutes in, while inlock at ff (46 minutes) and
+pfdcp (35 to 37 minutes a corner) still ran, and its bench at ff, which
+ended the spec checks, took 32 minutes against 15 at tt and ss. The sixteen taps add 24 devices to the bias cell, which
+every loop, pump and tuning deck holds. The spec checks took 7 minutes
+longer than in the run of 2160d05, and no single change here was timed on
+its own against that run.

@@ -30,32 +30,25 @@ cold start from the cells' own runs at each corner.
 ## Results
 
 Figures from the whole run of `signoff run signoff/puttick.toml` on commit
-2160d05 (`.ci/run` on a clean clone with an empty HOME, 16:12 to 17:43 UTC
-on 22 December 2026, 91 minutes), on the schematic netlists, worst over the
-tt, ss and ff corners unless a corner is named. The `osc` rows also run at
--40, 25 and 125 C at each corner. That run stopped the osc bench at ss 125 C
-in an operating point that source stepping had solved after a singular
-matrix (design failure "Oscillator bench stopped by a recovered singular
-matrix", second occurrence), so its spec checks ended in ERROR and the run
-in SIGNOFF FAIL. The osc figures at ss 125 C come from `signoff sim
-signoff/puttick.toml osc --corner ss --at temp=125` on the next commit,
-which recovers that operating point, and are marked so. Every other figure
-is that whole run's.
+e475275 (`.ci/run` on a clean clone with an empty HOME, 22:33 to 00:10 UTC
+on 22 and 23 December 2026, 97 minutes, ending SIGNOFF OPEN), on the
+schematic netlists, worst over the tt, ss and ff corners unless a corner is
+named. The `osc` rows also run at -40, 25 and 125 C at each corner.
 
 | Row | Limit | Worst | Where | Run | Source |
 |---|---|---|---|---|---|
 | range_low: lowest frequency reached | at most 2.5 GHz | 2.122 GHz | ff, 125 C | osc | transistors: ring, regulator, converter, bias |
-| range_high: highest frequency reached | at least 4.5 GHz | 5.681 GHz | ss, 125 C (single run) | osc | transistors: ring, regulator, converter, bias |
-| band_overlap: smallest overlap of adjacent bands | at least 10 % | 82.8 % | ss, 125 C (single run) | osc | transistors: ring, regulator, converter, bias |
-| ring_start: start from the latched state, supply ramped | at most 5 ns | 0.96 ns | ss, 125 C (single run) | osc | transistors |
+| range_high: highest frequency reached | at least 4.5 GHz | 5.681 GHz | ss, 125 C | osc | transistors: ring, regulator, converter, bias |
+| band_overlap: smallest overlap of adjacent bands | at least 10 % | 82.8 % | ss, 125 C | osc | transistors: ring, regulator, converter, bias |
+| ring_start: start from the latched state, supply ramped | at most 5 ns | 0.96 ns | ss, 125 C | osc | transistors |
 | ring_latch: start from the latched state, supply held | at most 5 ns | 0.20 ns | ss, 25 C | osc | transistors |
 | lock_typical: phase error over the last 10 reference cycles | at most 60 ps | 25.5 ps | tt | settle | transistors, ring, converter and dividers fitted |
-| lock_corners: the same at every corner | at most 60 ps | 36.9 ps | ss (tt 25.5, ff 5.3) | settle | transistors, ring, converter and dividers fitted |
+| lock_corners: the same at every corner | at most 60 ps | 28.4 ps | ss (tt 25.5, ff 5.2) | settle | transistors, ring, converter and dividers fitted |
 | settle_start: phase error at the first feedback edge | at least 200 ps | 388 ps | ss (tt 398, ff 419) | settle | transistors, ring, converter and dividers fitted |
 | inlock_count: cycles per feedback cycle minus N | at most 0 | 0 | all | inlock | transistors |
-| inlock_correction_up: vi moved by a late edge | at least 0.1 mV | 0.200 mV | ss (tt 0.227, ff 0.305) | inlock | transistors |
-| inlock_correction_down: vi moved by an early edge | at least 0.1 mV | 0.183 mV | tt (ss 0.186, ff 0.284) | inlock | transistors |
-| ref_spur: reference spur at 4.0 GHz | at most -35 dBc | -49.2 dBc | ss (tt -54.4, ff -51.3) | inlock | transistors |
+| inlock_correction_up: vi moved by a late edge | at least 0.1 mV | 0.200 mV | ss (tt 0.228, ff 0.303) | inlock | transistors |
+| inlock_correction_down: vi moved by an early edge | at least 0.1 mV | 0.183 mV | tt (ss 0.186, ff 0.246) | inlock | transistors |
+| ref_spur: reference spur at 4.0 GHz | at most -35 dBc | -49.2 dBc | ss (tt -54.6, ff -51.9) | inlock | transistors |
 | power: supply power at 4.0 GHz | at most 14 mW (stretch 8) | 1.91 mW | tt | inlock | transistors |
 | static_phase: worst of 20 mismatch seeds | at most 60 ps | 25.3 ps | ss (tt 22.0, ff 21.8) | pfdcp | transistors: detector, pumps, filter, bias |
 | prescaler_ratio | 8 | 8 | all | presc | transistors |
@@ -66,18 +59,18 @@ is that whole run's.
 | psr_stretch: supply rejection at 10 MHz, through the bias cell's vcm | at least 20 dB | 31.7 dB | ss (tt 35.9, ff 38.9) | reg | transistors |
 | pfd_inphase: wrong inphase readings | at most 0 | 0 | all | pfd | transistors |
 | pfd_reset_up / pfd_reset_down: pump gate with rst held | at most 35 mV | 0.056 mV | ss | pfd | transistors |
-| bandwidth_low: closed-loop bandwidth after calibration, least | at least 5.6 MHz | 6.09 MHz | ff, N = 10 (tt 6.53, ss 7.27) | model | model from the corner's block runs, worst of N = 10..18 and 20 seeds, and of the parameters about vpre_mid and at the lock point |
-| bandwidth_high: the same, greatest | at most 10.4 MHz | 10.22 MHz | ff, N = 18 (tt 9.83, ss 10.16) | model | same |
-| phase_margin: least | at least 50 deg | 48.2 deg, **missed** | ff, N = 10 (50.9 at its lock point; tt 55.8, ss 54.7) | model | same |
+| bandwidth_low: closed-loop bandwidth after calibration, least | at least 5.6 MHz | 6.09 MHz | ff, N = 10 (tt 6.55, ss 7.31) | model | model from the corner's block runs, worst of N = 10..18 and 20 seeds, and of the parameters about vpre_mid and at the lock point (Kv there from the ring alone) |
+| bandwidth_high: the same, greatest | at most 10.4 MHz | 10.22 MHz | ff, N = 18 (tt 10.08, ss 10.18) | model | same |
+| phase_margin: least | at least 50 deg | 48.2 deg, **missed** | ff, N = 10 (51.5 at its lock point; tt 55.8, ss 54.8) | model | same |
 | jitter: 10 kHz to 100 MHz at 4.0 GHz | at most 5 ps | 4.93 ps | ss, seed of least bandwidth (nominal 4.74) | model | model, ISF and `.noise` of the corner's cells |
-| cold_start: reset release to lock, worst N and seed | at most 3 us | 3.46 us, **missed** | ff, N = 10, seed 4104 (tt 2.44, ss 2.56) | model | RTL under cocotb around the z-domain model with the corner's parameters |
-| monitor: monitor reading against the ring | at most 0.5 % | 0.054 % | ss (tt 0.036, ff 0.033) | model | RTL under cocotb against the corner's ring frequencies |
-| model_phase_step: worse model against the loop | at most 20 % | 8.11 % | ff (tt 6.10, ss 5.40) | agree | z-domain model and L(s) against transistors, ring, converter and dividers fitted |
-| model_freq_step: the same, frequency step | at most 20 % | 18.3 % | ff, L(s) (z-domain 11.3; tt 9.87, ss 10.35) | agree | same |
+| cold_start: reset release to lock, worst N and seed | at most 3 us | 2.72 us | ff, N = 10, seed 4110 (tt 2.46, ss 2.54) | model | RTL under cocotb around the z-domain model with the corner's parameters |
+| monitor: monitor reading against the ring | at most 0.5 % | 0.053 % | ss (tt 0.038, ff 0.042) | model | RTL under cocotb against the corner's ring frequencies |
+| model_phase_step: worse model against the loop | at most 20 % | 8.18 % | ff (tt 6.09, ss 5.45) | agree | z-domain model and L(s) against transistors, ring, converter and dividers fitted |
+| model_freq_step: the same, frequency step | at most 20 % | 18.8 % | ff, L(s) (z-domain 11.3; tt 9.92, ss 10.36) | agree | same |
 | selftest_drift: monitor windows to the flag | at most 2 | 0.59 | RTL | logic | logic on Icarus and Verilator around the z-domain model, plan numbers |
 | selftest_quiet: false flags | at most 0 | 0 | RTL | logic | same |
 | false_lock: lock raised while slipping or 1 ns off | at most 0 | 0 | RTL | logic | same |
-| selftest_deadref: reference's last edge to the flag | at most 1000 ns | 75 ns | RTL | logic | same |
+| selftest_deadref: reference's last edge to the flag | at most 1000 ns | 71 ns | RTL | logic | same |
 | cal_out_of_band: calibration to its failure code | at most 3 us | 1.86 us | RTL | logic | same |
 | reset_test: outputs unknown after reset | at most 0 | 0 | RTL | logic | Icarus |
 | seq_restart: restarts and reference stops in every state of seq | at most 0 | 0 | RTL | logic | same as the logic rows |
@@ -132,8 +125,8 @@ Known weaknesses:
   to 0.063 over the 20 mismatch seeds at ff (0.031 nominal), because every
   mirror of `cp_int` runs in weak inversion. At the seed with twice the share
   the phase margin falls to 48.2 degrees at ff, N = 10, about `vpre_mid`,
-  and to 50.9 degrees with the regulator and pumps measured at that lock
-  point (whole run of 2160d05); the row reads the worse. Stacked mirrors with a hold on the switch nodes brought the
+  and to 51.5 degrees with the regulator, the pumps and `Kv` measured at that
+  lock point (whole run of e475275); the row reads the worse. Stacked mirrors with a hold on the switch nodes brought the
   least margin to 58.0 degrees at ff and 61.5 at tt in the model bench, but
   their pump sweep at ss stops and the loop benches were not run with them,
   so they are not in the cell yet (design failure "Integral pump current
@@ -157,13 +150,12 @@ Known weaknesses:
 * The passive crossings of the deck benches (R and C at +-20 %) run only
   by hand, because `signoff sim` refuses `--at rscale` for a deck that does
   not name it (corner crossings).
-* A whole run takes longer than the 60 minutes that it should: 91 minutes on
-  2160d05 (72 for the spec checks, 18 for the faults), against 94 on ad6f5dc
-  and 105 in CI's run of the commit after it (design failure "Sign-off run
-  over CI's time"). settle's loops are shorter since the preset tap, but
-  settle still starts about 45 minutes in, behind the model, inlock and
-  pfdcp runs that hold the bench slots before it, and the pump DAC fault
-  runs the model bench at all three corners after the spec checks.
+* A whole run takes longer than the 60 minutes that it should: 97 minutes on
+  e475275 (79 for the spec checks, 16 for the faults), against 91 on 2160d05
+  (design failure "Sign-off run over CI's time"). settle still starts about
+  44 minutes in, behind the osc, model, inlock and pfdcp runs that hold the
+  bench slots before it, and the spec checks need about 25,000 CPU seconds
+  of ngspice runs, all of which some row reads.
 
 ## Using it
 
