@@ -71,6 +71,12 @@ The ring cell keeps its floating loads, so a band step still moves the band
 by up to 3 % at one ``vreg``. Band search and gain calibration count each band
 in the state that their own steps leave, and the tuning table carries the
 same spread into every figure that reads a band's frequency. A weak path
-from each switched-off plate to a fixed level, of some hundreds of kOhm,
-would set the plate's mean within about a hundred ns and add little load at
-the ring's frequency. It is not tried.
+from each switched-off plate to a fixed level sets the plate's mean and so
+the band's frequency. A hand run at tt, band 7, ``vi`` at ``vpre_mid``, of a
+copy of the ring with 300 kOhm from each of its 36 load plates to ``vreg``
+gave 3.1867 GHz after 80 ns with every plate started low and 3.1865 GHz with
+every plate started high, against 3.286 and 3.184 GHz without the
+resistors. The band then no longer depends on its history (within 0.01 %),
+it runs 0.2 % below the table's 3.192 GHz at the same ``vreg``, and a plate
+started low settles with about 20 ns. The cell is not changed yet, because
+that changes every bench's ring and needs every row measured again.
