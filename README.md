@@ -146,7 +146,9 @@ Known weaknesses:
   band runs up to 3 % faster or slower at one `vreg` depending on its history
   (design failure "Band frequency follows the charge of its switched-off
   loads"). `Kv` at the judged lock points comes from a run of the ring alone,
-  but the tuning table and calibration's counts carry that spread.
+  but the tuning table and calibration's counts carry that spread. A hand run
+  with 300 kOhm from each load plate to `vreg` removed it; the cell does not
+  have them yet.
 * The passive crossings of the deck benches (R and C at +-20 %) run only
   by hand, because `signoff sim` refuses `--at rscale` for a deck that does
   not name it (corner crossings).
