@@ -126,11 +126,11 @@ Rb1 sb1 sb0 {375*rscale}
 Nnla nla nb vss vss nmos_lvt nfin=20 l=42n ; 20 uA, sigma 3.1 %
 Nnlb nlb nb nla vss nmos_lvt nfin=20 l=42n
 Nnlc nlc nb nlb vss nmos_lvt nfin=20 l=42n
-Nnld sb0 nb nlc vss nmos_lvt nfin=20 l=42n ; drain 0.32 V at ss, still saturated
+Nnld sb0 nb nlc vss nmos_lvt nfin=20 l=42n ; drain 0.33 V at ss, still saturated
 
 * Preset tap select, taps 0 (sb0) to 15; tap 8 is vpre_lo and tap 12 vcm
 * Wide switches, so that the four in series add little to the filter's
-* preset path. The low taps pass 0.32 to 0.39 V, so their tree is slvt.
+* preset path. The low taps pass 0.33 to 0.38 V at ss, so their tree is slvt.
 Nt0n ptap0b ptap0 vss vss nmos_lvt nfin=1 l=21n ; static, drives eight gates
 Nt0p ptap0b ptap0 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives eight gates
 Nt1n ptap1b ptap1 vss vss nmos_lvt nfin=1 l=21n ; static, drives four gates
@@ -141,7 +141,7 @@ Nt3n ptap3b ptap3 vss vss nmos_lvt nfin=1 l=21n ; static, drives one gate
 Nt3p ptap3b ptap3 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives one gate
 
 * Taps 0 to 7, below vpre_lo
-Nla0 la0 ptap0 sb0 vdd pmos_slvt nfin=16 l=21n ; tap 0, Vsg 0.32 V at ss
+Nla0 la0 ptap0 sb0 vdd pmos_slvt nfin=16 l=21n ; tap 0, Vsg 0.33 V at ss
 Nla1 la0 ptap0b sb1 vdd pmos_slvt nfin=16 l=21n ; tap 1
 Nla2 la1 ptap0 sb2 vdd pmos_slvt nfin=16 l=21n ; tap 2
 Nla3 la1 ptap0b sb3 vdd pmos_slvt nfin=16 l=21n ; tap 3

@@ -44,10 +44,11 @@ preset span, so the select has sixteen taps from ``vpre_lo`` minus a span up
 to one step below ``vpre_hi`` (tap 8 is ``vpre_lo`` and tap 12 ``vcm``). The
 sequencer extrapolates the line through its two gain counts that far, as
 ``8 + round(8*(32*N - count_lo)/span)``, in five restoring steps (Logic,
-Sequencer). The lower eight taps pass 0.32 to 0.39 V, so their select is
-built of slvt devices. The sink at the foot of the string keeps 0.32 V at ss
-and stays saturated: the sixteen taps of a hand run of the cell lie 7.52 mV
-apart at tt within 0.01 mV.
+Sequencer). The lower eight taps pass 0.33 to 0.38 V at ss, so their select
+is built of slvt devices. The sink at the foot of the string keeps 0.33 V at
+ss and stays saturated: in the model bench's pump run at ss of the whole run
+of e475275 (schematic, vdd 0.665 V) taps 0 to 12 lie 7.13 mV apart within
+0.01 mV, the eight below ``vpre_lo`` among them.
 
 A preset from ``vpre_hi`` to tap 0 at ss (hand run of the bias cell and the
 filter, 119 mV) settles with a time constant of 41 ns and comes within 1 mV
