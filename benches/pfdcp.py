@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import zlib
 
@@ -254,14 +253,12 @@ def run(text, folder, name, expect=()):
         (folder / item).unlink(missing_ok=True)
     log_path = folder / f"{name}.log"
     with slots.slot(path, priority=spice.slot_priority(text)), open(log_path, "w") as stream:
-        try:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=1200)
-        except subprocess.TimeoutExpired as error:
-            raise spice.SpiceError(f"{path}: ngspice timed out") from error
+        returncode = spice.batch(path, stream, 1200)
+    if returncode is None:
+        raise spice.SpiceError(f"{path}: ngspice timed out")
     log_text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise spice.SpiceError(f"{path}: ngspice exited {result.returncode}; see {log_path}")
+    if returncode != 0:
+        raise spice.SpiceError(f"{path}: ngspice exited {returncode}; see {log_path}")
     singular = re.compile(r"^Warning: singular matrix:.*$", re.MULTILINE)
     cured = re.search(r"^Note: (Dynamic gmin|True gmin|Source) stepping completed", log_text,
                       re.MULTILINE | re.IGNORECASE)

@@ -89,15 +89,15 @@ class Session:
         return ""
 
     def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=60)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            pass
+        cpu = None if self.process.returncode is not None else spice.reap(self.process, 60)[1]
         self.reader.join(timeout=10)
+        if cpu is not None:
+            self.log.write("\n" + spice.CPU_LINE.format(cpu) + "\n")
         self.log.close()
         self._release()
 

@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 import tomllib
 
 import slots
@@ -139,6 +140,53 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=MODELS / "osdi" / "bsimcmg.osdi"))
 
 
+# Every ngspice process that the benches start ends its log with the CPU
+# seconds (user and system) that the kernel accounted to it, read when the
+# process is reaped, so that a whole run's cost can be summed from its logs
+# (scripts/cost.py). A log of a run that did not end has no such line.
+CPU_LINE = "ngspice CPU seconds: {:.3f}"
+CPU_PATTERN = re.compile(r"^ngspice CPU seconds: ([0-9]+\.[0-9]+)$", re.MULTILINE)
+POLL = 0.05
+
+
+def reap(process, timeout):
+    """Wait for an ngspice process: its exit code (None where it ran past
+    timeout seconds and was killed) and the CPU seconds of its whole life."""
+    deadline = time.monotonic() + timeout
+    timed_out = False
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline and not timed_out:
+            process.kill()
+            timed_out = True
+        time.sleep(POLL)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return (None if timed_out else process.returncode), usage.ru_utime + usage.ru_stime
+
+
+def batch(path, stream, timeout):
+    """Run ngspice in batch mode on one deck, its output and then its CPU
+    seconds to stream; the exit code, None on a time-out."""
+    path = pathlib.Path(path)
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream,
+                               stderr=subprocess.STDOUT)
+    returncode, cpu = reap(process, timeout)
+    stream.flush()
+    stream.write("\n" + CPU_LINE.format(cpu) + "\n")
+    stream.flush()
+    return returncode
+
+
+def cpu_seconds(log):
+    """The CPU seconds that a run's log ends with; SpiceError where it has none."""
+    found = CPU_PATTERN.findall(log)
+    if len(found) != 1:
+        raise SpiceError(f"a run's log holds {len(found)} CPU-seconds lines, 1 expected")
+    return float(found[0])
+
+
 def run(deck, folder, name="run", timeout=3600, expect=(), recovered=False):
     """Run one deck in batch mode and return its log.
 
@@ -157,15 +205,13 @@ def run(deck, folder, name="run", timeout=3600, expect=(), recovered=False):
             target.unlink()
     log_path = folder / f"{name}.log"
     with slots.slot(path, priority=slot_priority(deck)), open(log_path, "w") as stream:
-        try:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise SpiceError(f"{path}: ngspice timed out after {timeout} s") from error
+        returncode = batch(path, stream, timeout)
+    if returncode is None:
+        raise SpiceError(f"{path}: ngspice timed out after {timeout} s")
     log = log_path.read_text(errors="replace")
     match = FATAL.search(log) or (unrecovered_singular(log) if recovered else SINGULAR.search(log))
-    if result.returncode != 0 and not match:
-        raise SpiceError(f"{path}: ngspice exited {result.returncode}; see {log_path}")
+    if returncode != 0 and not match:
+        raise SpiceError(f"{path}: ngspice exited {returncode}; see {log_path}")
     if match:
         stall = re.search(r"Timestep too small[^\n]*", log)
         detail = stall.group(0) if stall else match.group(0)

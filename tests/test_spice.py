@@ -126,3 +126,48 @@ def test_lower_priority_orders_the_slots(monkeypatch):
 ])
 def test_runs_without_a_transient_go_first(deck, priority):
     assert spice.slot_priority(deck) == priority
+
+
+# CPU accounting of each ngspice process
+
+BURN = "import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end: pass\n"
+
+
+def test_reap_counts_cpu_not_wall_time():
+    import subprocess
+    import sys
+    busy = subprocess.Popen([sys.executable, "-c", BURN.format(seconds=0.6)])
+    code, cpu = spice.reap(busy, 30)
+    assert code == 0 and 0.55 <= cpu <= 0.9
+    idle = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(0.6)"])
+    code, cpu = spice.reap(idle, 30)
+    assert code == 0 and cpu < 0.3
+
+
+def test_reap_kills_at_its_time_out():
+    import subprocess
+    import sys
+    slow = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)"])
+    code, _ = spice.reap(slow, 0.3)
+    assert code is None
+
+
+def test_batch_log_ends_with_its_cpu_seconds(tmp_path):
+    path = tmp_path / "run.sp"
+    path.write_text("rc\nV1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n"
+                    ".control\ntran 1p 300n\n.endc\n.end\n")
+    with open(tmp_path / "run.log", "w") as stream:
+        assert spice.batch(path, stream, 60) == 0
+    log = (tmp_path / "run.log").read_text()
+    assert 0 < spice.cpu_seconds(log) < 30
+    assert log.rstrip().splitlines()[-1].startswith("ngspice CPU seconds: ")
+
+
+def test_cpu_seconds_refuses_a_log_without_one_line():
+    with pytest.raises(spice.SpiceError):
+        spice.cpu_seconds("Note: Simulation executed\n")
+    with pytest.raises(spice.SpiceError):
+        spice.cpu_seconds("ngspice CPU seconds: 1.000\nngspice CPU seconds: 2.000\n")
+    with pytest.raises(spice.SpiceError):
+        spice.cpu_seconds("ngspice CPU seconds: lots\n")
+    assert spice.cpu_seconds("x\nngspice CPU seconds: 12.500\n") == 12.5
