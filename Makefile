@@ -31,6 +31,12 @@ test: $(VENV)/ready
 signoff: $(VENV)/ready
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG)
 
+# ngspice seconds of the last whole sign-off by bench, corner and fault. It
+# reads logs only, so it needs no Python environment.
+.PHONY: cost
+cost:
+	$(PYTHON) scripts/cost.py build/signoff/puttick
+
 # Device tables at every corner
 tables: $(VENV)/ready
 	for corner in $(CORNERS); do \

@@ -179,5 +179,9 @@ foreach nsweep 10 18
   let jump_ps = 1e12*(jump - 0.5)*tcycle/coarse
   echo "N $nsweep: release swept over $&coarse phases and $&fine more about the take-over $&jump_ps ps into the sweep"
 end
+
+* Print the run's time for the cost table. ngspice 45 gives its elapsed (wall)
+* time under this name, not its CPU time.
+rusage totalcputime
 .endc
 .end

@@ -378,5 +378,9 @@ print rm300_up_max_mv rm300_dn_max_mv rm300_hold_min_mv
 
 * Summary
 print inphase_misses
+
+* Print the run's time for the cost table. ngspice 45 gives its elapsed (wall)
+* time under this name, not its CPU time.
+rusage totalcputime
 .endc
 .end

@@ -151,5 +151,9 @@ end
 echo "ratio = $&ratio"
 echo "recover_cycles = $&recover_cycles"
 echo "valid_start_misses = $&valid_start_misses"
+
+* Print the run's time for the cost table. ngspice 45 gives its elapsed (wall)
+* time under this name, not its CPU time.
+rusage totalcputime
 .endc
 .end

@@ -124,5 +124,9 @@ let bw_mhz = bw / 1e6
 let rej = -db(vreg3)
 meas ac psr_db find rej at=10meg
 print gain_i gain_p bw_mhz psr_db
+
+* Print the run's time for the cost table. ngspice 45 gives its elapsed (wall)
+* time under this name, not its CPU time.
+rusage totalcputime
 .endc
 .end
