@@ -27,10 +27,15 @@ FIRST_EDGE = 2.5e-9
 EDGE = 20e-12
 SOURCE_OHMS = 500
 
-# A 5 ps step moved the zero by 0.3 ps against 2 ps at tt, at half the run
-# time, but stalled on the time step at ff, as loop decks do. A run that stalls
-# is run once more at the finer step, and a second stall fails it.
-TMAX = 3e-12
+# Between the detector's edges only leakage moves, so the step may open to
+# 50 ps there. With the default chgtol (1e-14 C) the truncation test never sees
+# this kit's charges, a step crosses an edge at full length and Newton diverges
+# (a 5 ps maximum stalled at ff). With chgtol=1e-17 and trtol=2 the test
+# shortens the step at each edge. A run that stalls all the same is run once
+# more at a 2 ps maximum with the default tolerances, and a second stall fails it.
+TSTEP = 1e-12
+TMAX = 50e-12
+STEP_OPTIONS = "chgtol=1e-17 trtol=2"
 TMAX_RETRY = 2e-12
 
 # Feedback offsets (fb after ref), each held for two cycles after one at zero.
@@ -339,16 +344,16 @@ def detector_rest(title, header, netlist, folder):
     return state
 
 
-def deck(title, header, netlist, lines, tstop, state, tmax=TMAX):
+def deck(title, header, netlist, lines, tstop, state, tstep=TSTEP, tmax=TMAX, options=STEP_OPTIONS):
     keep = dict(state)
     return "\n".join([
         title, header, netlist, *lines,
         ".ic " + " ".join(f"v({name})={value:.9g}" for name, value in sorted(keep.items())),
-        ".options method=trap itl1=1000",
+        f".options method=trap itl1=1000 {options}".rstrip(),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
+        f"tran {tstep:.3e} {tstop:.6e} 0 {tmax:.3e}",
         "wrdata waves.dat " + " ".join(PROBES),
         ".endc",
         ".end", ""])
@@ -382,8 +387,8 @@ def run_case(name, header, netlist, run_root, offsets, rst_held=False, vi=VI, gu
             raise
         (folder / "run.log").rename(folder / "run.stalled.log")
         log(f"{name}: stalled on the time step, run again at {TMAX_RETRY * 1e12:.0f} ps")
-        run(deck(f"pfdcp {name}", header, netlist, lines, tstop, state, TMAX_RETRY), folder, "run",
-            expect=("waves.dat",))
+        run(deck(f"pfdcp {name}", header, netlist, lines, tstop, state, TMAX_RETRY, TMAX_RETRY, ""),
+            folder, "run", expect=("waves.dat",))
     data = waves.read(folder / "waves.dat", tstop, ("v(ref)", "v(fb)", "i(vhold)", "i(vmeter)"))
     half = 0.5 * float(np.max(data["v(ref)"]))
     ref_at = measure.crossings(data["time"], data["v(ref)"], half, "rise")
