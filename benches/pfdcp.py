@@ -31,8 +31,10 @@ SOURCE_OHMS = 500
 # 50 ps there. With the default chgtol (1e-14 C) the truncation test never sees
 # this kit's charges, a step crosses an edge at full length and Newton diverges
 # (a 5 ps maximum stalled at ff). With chgtol=1e-17 and trtol=2 the test
-# shortens the step at each edge. A run that stalls all the same is run once
-# more at a 2 ps maximum with the default tolerances, and a second stall fails it.
+# shortens the step at each edge, and at ff three seeds' zeros lay within
+# 0.04 ps of a run at a 1 ps maximum, where a 3 ps maximum was up to 0.65 ps
+# off. A run that stalls all the same is run once more at a 2 ps maximum with
+# the default tolerances, and a second stall fails it.
 TSTEP = 1e-12
 TMAX = 50e-12
 STEP_OPTIONS = "chgtol=1e-17 trtol=2"
