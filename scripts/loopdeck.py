@@ -68,7 +68,8 @@ def release_times(release, ref_delay=0.0):
     return edge + FLOP_DELAY, edge + REF_PERIOD / 2 + FLOP_DELAY
 
 
-def sources(n, band, code, release, ref_delay=0.0, psel=1, ic=None, rstb_release=None, preset=True, ptap=12):
+def sources(n, band, code, release, ref_delay=0.0, psel=1, ic=None, rstb_release=None, preset=True, ptap=12,
+            select=None):
     """Supply, reference, static controls and the release of the loop.
 
     release is the reference rising edge (before ref_delay) at which the
@@ -79,7 +80,10 @@ def sources(n, band, code, release, ref_delay=0.0, psel=1, ic=None, rstb_release
     the loop open. psel selects the preset that vi holds until then (0 lo,
     1 the tap that ptap selects, 12 at vpre_mid, 2 hi). A start away from the
     presets passes preset=False with vi in ic, and may move rstb to
-    rstb_release.
+    rstb_release. select=(edge, psel, ptap) moves the preset select to that
+    psel and ptap one flip-flop delay after the reference rising edge at
+    time edge (before ref_delay), as the sequencer's step from vpre_lo to
+    the tap does.
     """
     lines = ["* Supply", "Vsupply vdd 0 {vdd}"]
 
@@ -93,9 +97,19 @@ def sources(n, band, code, release, ref_delay=0.0, psel=1, ic=None, rstb_release
     controls.update({f"n{index}": bit for index, bit in enumerate(bits(n, 5))})
     controls.update({f"band{index}": bit for index, bit in enumerate(bits(band, 4))})
     controls.update({f"icp{index}": bit for index, bit in enumerate(bits(code, 5))})
+    changed = {}
+    if select is not None:
+        edge, new_psel, new_ptap = select
+        changed = {"psel0": new_psel & 1, "psel1": new_psel >> 1 & 1}
+        changed.update({f"ptap{index}": bit for index, bit in enumerate(bits(new_ptap, 4))})
+        changed = {name: level for name, level in changed.items() if level != controls[name]}
     lines.append("* Static controls")
     for name, level in controls.items():
         value = "{vdd}" if level else "0"
+        if name in changed:
+            time = edge + ref_delay + FLOP_DELAY
+            after = "{vdd}" if changed[name] else "0"
+            value = f"pwl(0 {value} {time:.9e} {value} {time + 20e-12:.9e} {after})"
         lines.append(f"V{name} {name}_src 0 {value}")
         lines.append(f"R{name} {name}_src {name} 1k")
 

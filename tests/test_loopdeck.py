@@ -44,3 +44,25 @@ def test_rstb_may_move_and_preset_may_stay_off():
     assert source(lines, "rstb")[0] == pytest.approx(5 * NS)
     assert source(lines, "pfdrst")[0] == pytest.approx(10 * NS + loopdeck.FLOP_DELAY)
     assert source(lines, "preset") == (None, "0", "0")
+
+
+# Step from vpre_lo to the tap
+
+def test_select_moves_only_the_changed_bits_one_flop_after_the_edge():
+    lines = loopdeck.sources(16, 10, 12, release=None, ref_delay=100 * PS, psel=0, ptap=12,
+                             select=(16 * NS, 1, 3))
+    step = pytest.approx(16.1 * NS + loopdeck.FLOP_DELAY)
+    assert source(lines, "psel0") == (step, "0", "{vdd}")
+    assert source(lines, "psel1") == (None, "0", "0")
+    # 12 is 1100 and 3 is 0011
+    assert source(lines, "ptap0") == (step, "0", "{vdd}")
+    assert source(lines, "ptap1") == (step, "0", "{vdd}")
+    assert source(lines, "ptap2") == (step, "{vdd}", "0")
+    assert source(lines, "ptap3") == (step, "{vdd}", "0")
+
+
+def test_select_to_vpre_hi_keeps_the_tap():
+    lines = loopdeck.sources(16, 10, 12, release=None, psel=0, ptap=12, select=(8 * NS, 2, 12))
+    assert source(lines, "psel1")[0] == pytest.approx(8 * NS + loopdeck.FLOP_DELAY)
+    assert source(lines, "psel0") == (None, "0", "0")
+    assert all(source(lines, f"ptap{index}")[0] is None for index in range(4))
