@@ -52,18 +52,26 @@ class Corner:
         self.vreg = {}
         self.vi = {}
 
-    def start(self, name, source_lines, ic=None, behavioural=None):
+    def start(self, name, source_lines, ic=None, behavioural=None, state=None):
         """The lines of a loop deck that starts from the analog blocks' operating point.
 
         Nodes in ic are held at their values through 1 kOhm for the operating
         point alone, so that every node around them (the pumps' internal
-        nodes beside vx, say) starts settled, and then start there. The
-        transient's control lines are left for the caller.
+        nodes beside vx, say) starts settled, and then start there. A deck
+        that continues another run passes that run's last node voltages in
+        state, and starts there without an operating point. The transient's
+        control lines are left for the caller.
         """
         behavioural = self.behavioural if behavioural is None else behavioural
         folder = self.work / name
         folder.mkdir(parents=True, exist_ok=True)
         params = [f".param {key}={value:.9g}" for key, value in self.params.items()]
+        if state is not None:
+            lines = [f"puttick {name}"]
+            lines += loopdeck.netlist_lines(folder, self.corner, behavioural)
+            lines += params + source_lines
+            lines += [f".ic v({node})={value:.9g}" for node, value in sorted(state.items())]
+            return folder, lines
 
         # Operating point with the same sources
         models = behavioural
@@ -110,14 +118,14 @@ class Corner:
         return waves.read(folder / "waves.dat", tstop, [probe for probe in probes])
 
     def simulate_until(self, name, source_lines, tstop, tmax, stops, judge, watch=("v(ref)", "v(fb)"),
-                       probes=loopdeck.PROBES, ic=None, timeout=3 * 3600):
+                       probes=loopdeck.PROBES, ic=None, timeout=3 * 3600, state=None):
         """A transient that pauses at each time in stops and ends early once judge says so.
 
         At each pause judge(data, time) gets the watched vectors so far, and
         returns True to end the run there. The run otherwise ends at tstop.
         Returns the probes up to the end and the time the run reached.
         """
-        folder, lines = self.start(name, source_lines, ic)
+        folder, lines = self.start(name, source_lines, ic, state=state)
         deck = "\n".join(lines + [".options method=trap trtol=1", ".end"]) + "\n"
         pauses = [time for time in stops if time < tstop] + [tstop]
         for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
@@ -189,14 +197,14 @@ def open_corner(bench, corner, behavioural=""):
     return Corner(corner, blocks, work)
 
 
-def sequence(corner, log=print):
+def sequence(corner, log=print, n=N):
     """Band search, then gain calibration in the band found, as the sequencer runs them.
 
     Returns the band, the frequencies seen at vpre_mid by band, the pump
     code, Kv and the frequencies at the low and high presets.
     """
-    band, seen = band_search(corner, log=log)
-    code, kv, low, high = gain_code(corner, band, log=log)
+    band, seen = band_search(corner, n * F_REF, log=log)
+    code, kv, low, high = gain_code(corner, band, log=log, n=n)
     return band, seen, code, kv, low, high
 
 
@@ -233,7 +241,7 @@ def band_search(corner, target=N * F_REF, log=print):
     return min(seen, key=lambda key: abs(seen[key] - target)), seen
 
 
-def gain_code(corner, band, log=print):
+def gain_code(corner, band, log=print, n=N):
     """Pump code from the two preset frequencies, as gain calibration sets it.
 
     Returns the code, Kv in Hz per volt of vreg, and the frequencies at the
@@ -245,7 +253,7 @@ def gain_code(corner, band, log=print):
     if kv <= 0:
         raise spice.SpiceError(f"band {band} runs at {low / 1e9:.4f} GHz at the low preset and "
                                f"{high / 1e9:.4f} GHz at the high one, so its gain is not positive")
-    code = round(2 * math.pi * FC * N / (kv * G_P * UNIT_IR))
+    code = round(2 * math.pi * FC * n / (kv * G_P * UNIT_IR))
     log(f"band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the presets, "
         f"Kv {kv / 1e9:.2f} GHz/V, code {code}")
     return min(max(code, 1), 31), kv, low, high
