@@ -17,50 +17,95 @@ PS = 1e-12
 
 
 class Presets:
-    """vi at the three presets of band 10, 50 mV apart."""
+    """vi and vreg at the three presets of band 10, vi 50 mV apart and vreg half of that."""
 
     vi = {(10, 0): 0.40, (10, 1): 0.45, (10, 2): 0.50}
+    vreg = {(10, 0): 0.40, (10, 1): 0.425, (10, 2): 0.45}
 
 
-# Worst release at the tap
+class Oscillator:
+    """Preset frequencies by band, from a table, and the bands it ran."""
 
-# Band 10 runs 3.85 to 4.15 GHz over the presets, linearly, 3 GHz/V; the
-# counts 30 and 33 over 32 reference cycles put 32 * N = 512 at tap 12, vpre_mid
-LINE = (3.85 * GHZ, 4.00 * GHZ, 4.15 * GHZ)
+    def __init__(self, table):
+        self.table = table
+        self.ran = []
 
-
-def test_worst_start_takes_half_a_tap_step_on_the_line():
-    low, mid, high = LINE
-    vi, offset, tap = settle.worst_start(Presets, 10, {10: mid}, low, high)
-    assert tap == settle.calibration.preset_tap(16, *settle.preset_counts(low, high))
-    # Half a tap step is 6.25 mV, 18.75 MHz
-    assert vi == pytest.approx(0.45 + 0.00625, rel=1e-9)
-    assert offset == pytest.approx(0.01875 / 4.0, rel=1e-6)
+    def frequency(self, band, psel):
+        self.ran.append((band, psel))
+        return self.table[band][psel // 2]
 
 
-def test_worst_start_runs_slow_for_a_negative_sign():
-    low, mid, high = LINE
-    vi, offset, _ = settle.worst_start(Presets, 10, {10: mid}, low, high, sign=-1)
-    assert vi == pytest.approx(0.45 - 0.00625, rel=1e-9)
-    assert offset == pytest.approx(-0.01875 / 4.0, rel=1e-6)
+def quiet(text):
+    pass
 
 
-def test_worst_start_takes_the_tap_where_it_lies_further():
-    # The lock point 4.0 GHz lies at 0.45 V, but a curved band puts the
-    # counts' tap three steps above it
-    curved = (3.70 * GHZ, 4.00 * GHZ, 4.05 * GHZ)
-    low, mid, high = curved
-    counts = settle.preset_counts(low, high)
-    tap = settle.calibration.preset_tap(16, *counts)
-    vi, offset, found = settle.worst_start(Presets, 10, {10: mid}, low, high)
-    assert found == tap == 15
-    assert vi == pytest.approx(0.45 + 0.0375, rel=1e-9)
-    assert offset > 0
+# Preset counts and gain calibration
+
+def test_preset_counts_floor_the_ring_cycles_in_the_window():
+    # 32 reference cycles of 4 ns at 3.999 and 4.0 GHz
+    assert settle.preset_counts(3.999 * GHZ, 4.0 * GHZ) == (511, 512)
 
 
-def test_worst_start_needs_the_target_between_the_presets():
+def test_gain_calibration_keeps_a_band_that_holds_the_target():
+    run = Oscillator({10: (3.85 * GHZ, 4.15 * GHZ)})
+    band, code, low, high = settle.gain_calibration(run, 10, 16, log=quiet)
+    assert (band, low, high) == (10, 3.85 * GHZ, 4.15 * GHZ)
+    assert code == settle.calibration.pump_code(16, *settle.preset_counts(low, high))[0]
+    assert sorted(run.ran) == [(10, 0), (10, 2)]
+
+
+@pytest.mark.parametrize("low, step", [(4.05, -1), (3.6, 1)])
+def test_gain_calibration_steps_toward_the_target(low, step):
+    table = {10: (low * GHZ, (low + 0.3) * GHZ), 10 + step: (3.85 * GHZ, 4.15 * GHZ)}
+    band, _, found_low, _ = settle.gain_calibration(Oscillator(table), 10, 16, log=quiet)
+    assert band == 10 + step
+    assert found_low == 3.85 * GHZ
+
+
+def test_gain_calibration_keeps_band_0_within_its_reach():
+    # 2.5 GHz at N = 10 lies 0.5 spans below 2.8 GHz, within one and a half
+    run = Oscillator({0: (2.8 * GHZ, 3.4 * GHZ)})
+    band, _, _, _ = settle.gain_calibration(run, 0, 10, log=quiet)
+    assert band == 0
+
+
+def test_gain_calibration_fails_beyond_the_end_bands_reach():
     with pytest.raises(SystemExit):
-        settle.worst_start(Presets, 10, {10: 4.1 * GHZ}, 4.05 * GHZ, 4.2 * GHZ)
+        settle.gain_calibration(Oscillator({0: (3.5 * GHZ, 3.7 * GHZ)}), 0, 10, log=quiet)
+    with pytest.raises(SystemExit):
+        settle.gain_calibration(Oscillator({15: (3.9 * GHZ, 4.1 * GHZ)}), 15, 18, log=quiet)
+
+
+# The tap's own levels
+
+def test_tap_volts_on_the_line_through_the_presets():
+    assert settle.tap_volts(Presets, 10, 12) == pytest.approx((0.45, 0.425))
+    assert settle.tap_volts(Presets, 10, 16) == pytest.approx((0.50, 0.45))
+    # Tap 0 lies one span below vpre_lo
+    assert settle.tap_volts(Presets, 10, 0) == pytest.approx((0.30, 0.35))
+
+
+# Release AHEAD of a ring edge
+
+def test_ring_phase_counts_from_the_last_edge():
+    edges = np.arange(10) * 250 * PS
+    phase, cycle = settle.ring_phase(edges, edges[-1] + 100 * PS)
+    assert cycle == pytest.approx(250 * PS)
+    assert phase == pytest.approx(0.4)
+
+
+def test_ring_phase_needs_three_edges():
+    with pytest.raises(SystemExit):
+        settle.ring_phase(np.array([0.0, 250 * PS]), 1 * NS)
+
+
+@pytest.mark.parametrize("phase, share", [(0.4, 0.4), (0.9, 0.9), (0.7, 0.1), (2.75, 0.05)])
+def test_release_share_puts_the_crossing_ahead_of_an_edge(phase, share):
+    found = settle.release_share(phase)
+    assert found == pytest.approx(share)
+    assert 0 <= found < 1
+    edge = phase + found + settle.AHEAD
+    assert edge == pytest.approx(round(edge), abs=1e-9)
 
 
 # Phase errors after the detector's release
@@ -86,7 +131,7 @@ def test_errors_after_without_feedback_is_none():
     assert settle.errors_after(ref, np.array([5.0 * NS]), 6.05 * NS, 48 * NS) == (None, None)
 
 
-# Side of the start
+# First feedback edge
 
 def test_first_error_known_answer():
     # Ring on target: the first edge follows the reference edge by the
@@ -96,12 +141,11 @@ def test_first_error_known_answer():
     assert settle.first_error(0.0, 16, 9 * PS) == pytest.approx(expected, rel=1e-9)
 
 
+def test_first_error_at_another_ratio():
+    cycle = 4 * NS / 10
+    expected = 50 * PS + 10 * PS + settle.AHEAD * cycle + 11 * cycle - 4 * NS
+    assert settle.first_error(0.0, 12, 0.0, n=10) == pytest.approx(expected, rel=1e-9)
+
+
 def test_first_error_fast_ring_comes_early():
     assert settle.first_error(0.04, 16, 9 * PS) < settle.first_error(0.0, 16, 9 * PS) - 100 * PS
-
-
-@pytest.mark.parametrize("latency, sign", [(16, 1), (18, -1)])
-def test_start_sign_adds_to_the_latency(latency, sign):
-    assert settle.start_sign(latency, 9 * PS, 0.041) == sign
-    error = settle.first_error(sign * 0.041, latency, 9 * PS)
-    assert abs(error) > 200 * PS
