@@ -18,7 +18,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the settle run's folder (its loop/ holds the waveforms)")
     parser.add_argument("png")
-    parser.add_argument("--title", default="Closed loop from preset codes, tt")
+    parser.add_argument("--title", default="Closed loop from the preset tap")
     args = parser.parse_args()
 
     # Read the loop run
