@@ -59,8 +59,8 @@ class Corner:
         point alone, so that every node around them (the pumps' internal
         nodes beside vx, say) starts settled, and then start there. A deck
         that continues another run passes that run's last node voltages in
-        state, and starts there without an operating point. The transient's
-        control lines are left for the caller.
+        state, and starts there without an operating point of its own. The
+        transient's control lines are left for the caller.
         """
         behavioural = self.behavioural if behavioural is None else behavioural
         folder = self.work / name
@@ -128,11 +128,17 @@ class Corner:
         folder, lines = self.start(name, source_lines, ic, state=state)
         deck = "\n".join(lines + [".options method=trap trtol=1", ".end"]) + "\n"
         pauses = [time for time in stops if time < tstop] + [tstop]
+
+        # Continue a state without uic. The models' internal drain nodes take
+        # no .ic and would start at 0 V, which kicks vreg by 0.2 V for half a
+        # nanosecond; the transient's operating point instead solves them
+        # with every node held at its state.
+        start = " uic" if state is None else ""
         for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
             try:
                 with session.Session(deck, folder, "run", timeout) as run:
                     run.command("set wr_singlescale", "set wr_vecnames")
-                    command = f"tran {step:.3e} {tstop:.9e} 0 {step:.3e} uic"
+                    command = f"tran {step:.3e} {tstop:.9e} 0 {step:.3e}{start}"
                     for pause in pauses:
                         if pause < tstop:
                             run.command("delete all", f"stop when time > {pause:.9e}", command)
