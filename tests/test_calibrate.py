@@ -91,3 +91,23 @@ def test_band_search_ends_where_the_sequencer_does(f0):
     assert band == sequential_search(Oscillator(f0=f0), 4.0e9)
     # Two rounds of three runs and the neighbours: at most seven runs, each band once
     assert len(oscillator.asked) == len(set(oscillator.asked)) <= 7
+
+
+# Ratio other than 16
+
+def test_sequence_searches_and_codes_at_the_ratio_given():
+    oscillator = Oscillator()
+    band, _, code, _, _, _ = calibrate.sequence(oscillator, log=quiet, n=10)
+    assert band == calibrate.band_search(Oscillator(), 2.5e9, log=quiet)[0]
+    assert code == calibrate.gain_code(Oscillator(), band, log=quiet, n=10)[0]
+    assert code < calibrate.gain_code(Oscillator(), band, log=quiet, n=16)[0]
+
+
+# A deck that continues another run
+
+def test_a_state_start_takes_every_node_and_no_operating_point(tmp_path):
+    corner = calibrate.Corner("tt", work=tmp_path)
+    folder, lines = corner.start("loop", ["* Sources"], state={"xpll.vi": 0.4462, "xpll.xring.phase": 558.8})
+    assert ".ic v(xpll.vi)=0.4462" in lines
+    assert ".ic v(xpll.xring.phase)=558.8" in lines
+    assert not (folder / "op").exists()
