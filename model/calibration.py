@@ -96,6 +96,18 @@ def preset_select(n, count_lo, count_hi):
     return PSEL_MID, tap
 
 
+def tap_settle_cycles(tap):
+    """Reference cycles from the selection of preset tap `tap` to the loop's release.
+
+    The sequencer counts at vpre_hi first and at vpre_lo second, and holds
+    vi at vpre_lo (tap LO_TAP) while it computes the tap, so the step to
+    any tap is at most one span.
+    """
+    if not 0 <= tap <= TAP_COUNT:
+        raise ValueError(f"preset tap {tap} outside 0..{TAP_COUNT}")
+    return TAP_SETTLE_CYCLES
+
+
 def band_search(count_mid, n):
     """Band whose count at vpre_mid lies nearest to SEARCH_WINDOW * N.
 
