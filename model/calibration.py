@@ -139,7 +139,8 @@ def gain_calibration(count_presets, band, n):
     """Band and pump code after gain calibration.
 
     count_presets(band) returns the counts over GAIN_WINDOW reference
-    cycles at vpre_lo and vpre_hi. Where GAIN_WINDOW * N lies outside them
+    cycles at vpre_lo and vpre_hi, which the logic takes at vpre_hi first.
+    Where GAIN_WINDOW * N lies outside them
     the band moves one step toward it and is counted once more. Band 0 and
     band 15 keep a target up to one and a half spans beyond their counts,
     where the loop holds vi beyond the presets. Returns the band, the code

@@ -58,7 +58,7 @@ module seq
   logic best_known, accept;
 
   // gain calibration
-  logic at_hi, moved, override_band, override_code;
+  logic at_lo, moved, override_band, override_code;
   logic [15:0] count_lo, count_hi;
 
   // pump code division
@@ -89,7 +89,7 @@ module seq
   // Reach of the end bands: the loop holds vi up to one and a half preset
   // spans beyond vpre_lo or vpre_hi, so a target that near band 0 or band 15
   // is kept. At ff and -40 C band 0 runs 25 % above 2.5 GHz at vpre_lo.
-  assign count_span = {1'b0, count} - {1'b0, count_lo};
+  assign count_span = {1'b0, count_hi} - {1'b0, count};
   assign reach = count_span[16] ? '0 : {1'b0, count_span} + {2'b0, count_span[16:1]};
   assign monitor_error = count > monitor_target ? count - monitor_target : monitor_target - count;
   assign accept = count <= search_target;
@@ -143,7 +143,7 @@ module seq
       count_best <= '0;
       count_above <= '0;
       best_known <= 1'b0;
-      at_hi <= 1'b0;
+      at_lo <= 1'b0;
       moved <= 1'b0;
       override_band <= 1'b0;
       override_code <= 1'b0;
@@ -190,7 +190,7 @@ module seq
         count_best <= '0;
         count_above <= '0;
         best_known <= 1'b0;
-        at_hi <= 1'b0;
+        at_lo <= 1'b0;
         moved <= 1'b0;
         override_band <= 1'b0;
         override_code <= 1'b0;
@@ -249,10 +249,10 @@ module seq
               best <= '0;
               best_known <= 1'b0;
               moved <= 1'b0;
-              at_hi <= 1'b0;
+              at_lo <= 1'b0;
               if (band_ovr_en) begin
                 band <= band_ovr;
-                psel <= PSEL_LO;
+                psel <= PSEL_HI;
                 state <= S_GAIN_SETTLE;
               end else begin
                 band <= 4'd8;
@@ -324,28 +324,30 @@ module seq
                   && distance(count_above, search_target) < distance(count_best, search_target))
                 band <= best + 1'b1;
               else band <= best;
-              psel <= PSEL_LO;
-              at_hi <= 1'b0;
+              psel <= PSEL_HI;
+              at_lo <= 1'b0;
               state <= S_GAIN_SETTLE;
             end
           end
 
-          // Gain counts at vpre_lo and vpre_hi, with one band move toward 32*N
+          // Gain counts at vpre_hi and then at vpre_lo, with one band move toward 32*N.
+          // vi stays at vpre_lo after the second count, so that every tap lies within
+          // one span of it.
           S_GAIN_COUNT: begin
             if (count_valid) begin
               timer <= '0;
-              if (!at_hi) begin
-                count_lo <= count;
-                at_hi <= 1'b1;
-                psel <= PSEL_HI;
+              if (!at_lo) begin
+                count_hi <= count;
+                at_lo <= 1'b1;
+                psel <= PSEL_LO;
                 state <= S_GAIN_SETTLE;
               end else begin
-                count_hi <= count;
-                at_hi <= 1'b0;
-                if (override_band || (count_lo <= gain_target && gain_target <= count)) begin
+                count_lo <= count;
+                at_lo <= 1'b0;
+                if (override_band || (count <= gain_target && gain_target <= count_hi)) begin
                   state <= S_TAP;
-                end else if (gain_target > count && band == 4'd15) begin
-                  if ({2'b0, gain_target} <= {2'b0, count} + reach) begin
+                end else if (gain_target > count_hi && band == 4'd15) begin
+                  if ({2'b0, gain_target} <= {2'b0, count_hi} + reach) begin
                     state <= S_TAP;
                   end else begin
                     icp <= 5'(CODE_MAX);
@@ -353,8 +355,8 @@ module seq
                     fail <= FAIL_ABOVE;
                     state <= S_FAIL;
                   end
-                end else if (gain_target <= count && band == 4'd0) begin
-                  if ({2'b0, gain_target} + reach >= {2'b0, count_lo}) begin
+                end else if (gain_target <= count_hi && band == 4'd0) begin
+                  if ({2'b0, gain_target} + reach >= {2'b0, count}) begin
                     state <= S_TAP;
                   end else begin
                     icp <= 5'(CODE_MIN);
@@ -364,8 +366,8 @@ module seq
                   end
                 end else if (!moved) begin
                   moved <= 1'b1;
-                  band <= gain_target > count ? band + 1'b1 : band - 1'b1;
-                  psel <= PSEL_LO;
+                  band <= gain_target > count_hi ? band + 1'b1 : band - 1'b1;
+                  psel <= PSEL_HI;
                   state <= S_GAIN_SETTLE;
                 end else begin
                   state <= S_TAP;
@@ -375,7 +377,7 @@ module seq
           end
 
           // Take the tap nearest 32*N, 8 + round(8*(32*N - count_lo)/span), as five quotient
-          // bits of (16*(32*N + count_hi - 2*count_lo) + span) / (2*span). vi stays at vpre_hi
+          // bits of (16*(32*N + count_hi - 2*count_lo) + span) / (2*span). vi stays at vpre_lo
           // until the tap is known.
           S_TAP: begin
             if (tap_step == 3'd0) begin

@@ -11,6 +11,7 @@ from harness import calibration, record
 F_REF = 250e6
 S_DIVIDE = 5
 S_FAIL = 9
+S_TAP = 13
 
 
 def oscillator(n, f0, step, gain, offset=0):
@@ -122,8 +123,8 @@ def expected_select(table, band, fail):
     return calibration.preset_select(table["n"], table["lo"][band], table["hi"][band])
 
 
-async def counter(dut, table, counted):
-    """Answer each count request after its window, as freqmon does."""
+async def counter(dut, table, counted, gains):
+    """Answer each count request after its window, as freqmon does, and list the presets of the gain counts."""
     while True:
         await RisingEdge(dut.count_restart)
         await ReadOnly()
@@ -136,6 +137,7 @@ async def counter(dut, table, counted):
         elif window == 32 and not int(dut.rstb.value):
             if psel not in (calibration.PSEL_LO, calibration.PSEL_HI):
                 raise AssertionError(f"gain count requested at psel {psel}, not at a preset")
+            gains.append(psel)
             count = table["lo"][band] if psel == calibration.PSEL_LO else table["hi"][band]
         else:
             continue
@@ -150,14 +152,23 @@ def select(dut):
     return int(dut.psel.value), int(dut.ptap.value)
 
 
+def tap_index(psel_ptap):
+    """Tap 0 to 16 that a psel and ptap pair holds vi at, TAP_COUNT for vpre_hi."""
+    psel, ptap = psel_ptap
+    return calibration.TAP_COUNT if psel == calibration.PSEL_HI else ptap
+
+
 async def run_sequence(dut, n, table, band_override=None, code_override=None):
     """Calibrate once; returns the outcome, the bands counted and the preset selects.
 
-    The selects are those set on entry to DIVIDE (None if it was not
-    reached), those at the release with the cycles since the tap was set
-    (None without a release), and those one cycle after the end.
+    The selects are those held on entry to TAP while the tap is computed
+    and those set on entry to DIVIDE (None if not reached), those at the
+    release with the cycles since the tap was set (None without a release),
+    and those one cycle after the end. The gain counts' presets are listed
+    in order.
     """
     counted = []
+    gains = []
     await Timer(1, unit="ns")
     dut.ref_rst_n.value = 0
     dut.n_cfg.value = n
@@ -171,14 +182,16 @@ async def run_sequence(dut, n, table, band_override=None, code_override=None):
     dut.count_valid.value = 0
     dut.lock_in.value = 0
     await Timer(5, unit="ns")
-    task = cocotb.start_soon(counter(dut, table, counted))
+    task = cocotb.start_soon(counter(dut, table, counted, gains))
     await RisingEdge(dut.ref_clk)
     dut.ref_rst_n.value = 1
-    tap = tap_cycle = release = None
+    held = tap = tap_cycle = release = None
     for cycle in range(2000):
         await RisingEdge(dut.ref_clk)
         await ReadOnly()
         state = int(dut.state.value)
+        if state == S_TAP and held is None:
+            held = select(dut)
         if state == S_DIVIDE and tap is None:
             tap, tap_cycle = select(dut), cycle
         if int(dut.rstb.value):
@@ -193,12 +206,18 @@ async def run_sequence(dut, n, table, band_override=None, code_override=None):
     await ReadOnly()
     task.cancel()
     outcome = int(dut.band.value), int(dut.icp.value), int(dut.fail.value)
-    return outcome, counted, {"tap": tap, "release": release, "end": select(dut)}
+    return outcome, counted, {"held": held, "tap": tap, "release": release, "end": select(dut),
+                              "gains": gains}
 
 
 def select_errors(selects, expected, fail):
     """Ways in which the preset selects differ from the model's tap, or at a failure from the middle tap."""
     errors = []
+    gains = selects["gains"]
+    if not gains or gains != [calibration.PSEL_HI, calibration.PSEL_LO] * (len(gains) // 2):
+        errors.append(f"gain counts at psel {gains}, not vpre_hi then vpre_lo")
+    if expected is not None and selects["held"] != (calibration.PSEL_LO, calibration.MID_TAP):
+        errors.append(f"held psel and ptap {selects['held']} while the tap was computed, not vpre_lo")
     if selects["tap"] != expected:
         errors.append(f"tap {selects['tap']}, model {expected}")
     release = selects["release"]
@@ -208,8 +227,9 @@ def select_errors(selects, expected, fail):
         else:
             if release[:2] != expected:
                 errors.append(f"released at {release[:2]}, model {expected}")
-            if release[2] is None or release[2] < calibration.TAP_SETTLE_CYCLES:
-                errors.append(f"released {release[2]} cycles after the tap was set")
+            wait = calibration.tap_settle_cycles(tap_index(expected))
+            if release[2] is None or release[2] < wait:
+                errors.append(f"released {release[2]} cycles after the tap was set, not {wait}")
     elif selects["end"] != (calibration.PSEL_MID, calibration.MID_TAP):
         errors.append(f"failed with psel and ptap {selects['end']}")
     return errors
