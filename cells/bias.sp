@@ -99,34 +99,36 @@ Cdec vcm esr {100p*cscale}
 Resr esr vss {3*rscale}
 
 * Calibration presets
-* Ten code units of the proportional pump through replicas of R1 on each
-* side of vcm, so vpre_hi - vpre_lo = 20 units times R1, in eight taps. Eight
+* Twenty code units of the proportional pump through half of R1 on each
+* side of vcm, so vpre_hi - vpre_lo = 20 units times R1, in eight taps. The
+* string runs at twice the current through half the resistance, so that Ci
+* settles on tap 0 through 2.7 kOhm of string rather than 5.4 at ss. Eight
 * more taps continue one span below vpre_lo, because at ff the lock point of
 * band 0 for N = 10 to 12 lies that far below it.
-Npha pha g vdd vdd pmos_lvt nfin=20 l=42n ; 20 uA, sigma 2.4 %
-Nphb phb g pha vdd pmos_lvt nfin=20 l=42n
-Nphc phc g phb vdd pmos_lvt nfin=20 l=42n
-Nphd vpre_hi g phc vdd pmos_lvt nfin=20 l=42n
-Rh4 vpre_hi sh3 {375*rscale} ; eight equal taps, 7 mV apart at ss
-Rh3 sh3 sh2 {375*rscale}
-Rh2 sh2 sh1 {375*rscale}
-Rh1 sh1 vcm {375*rscale}
-Rl1 vcm sl1 {375*rscale}
-Rl2 sl1 sl2 {375*rscale}
-Rl3 sl2 sl3 {375*rscale}
-Rl4 sl3 vpre_lo {375*rscale}
-Rb8 vpre_lo sb7 {375*rscale}
-Rb7 sb7 sb6 {375*rscale}
-Rb6 sb6 sb5 {375*rscale}
-Rb5 sb5 sb4 {375*rscale}
-Rb4 sb4 sb3 {375*rscale}
-Rb3 sb3 sb2 {375*rscale}
-Rb2 sb2 sb1 {375*rscale}
-Rb1 sb1 sb0 {375*rscale}
-Nnla nla nb vss vss nmos_lvt nfin=20 l=42n ; 20 uA, sigma 3.1 %
-Nnlb nlb nb nla vss nmos_lvt nfin=20 l=42n
-Nnlc nlc nb nlb vss nmos_lvt nfin=20 l=42n
-Nnld sb0 nb nlc vss nmos_lvt nfin=20 l=42n ; drain 0.33 V at ss, still saturated
+Npha pha g vdd vdd pmos_lvt nfin=40 l=42n ; 40 uA, sigma 1.7 %
+Nphb phb g pha vdd pmos_lvt nfin=40 l=42n
+Nphc phc g phb vdd pmos_lvt nfin=40 l=42n
+Nphd vpre_hi g phc vdd pmos_lvt nfin=40 l=42n
+Rh4 vpre_hi sh3 {187.5*rscale} ; eight equal taps, 7 mV apart at ss, tap 0 2.7 kOhm from vcm
+Rh3 sh3 sh2 {187.5*rscale}
+Rh2 sh2 sh1 {187.5*rscale}
+Rh1 sh1 vcm {187.5*rscale}
+Rl1 vcm sl1 {187.5*rscale}
+Rl2 sl1 sl2 {187.5*rscale}
+Rl3 sl2 sl3 {187.5*rscale}
+Rl4 sl3 vpre_lo {187.5*rscale}
+Rb8 vpre_lo sb7 {187.5*rscale}
+Rb7 sb7 sb6 {187.5*rscale}
+Rb6 sb6 sb5 {187.5*rscale}
+Rb5 sb5 sb4 {187.5*rscale}
+Rb4 sb4 sb3 {187.5*rscale}
+Rb3 sb3 sb2 {187.5*rscale}
+Rb2 sb2 sb1 {187.5*rscale}
+Rb1 sb1 sb0 {187.5*rscale}
+Nnla nla nb vss vss nmos_lvt nfin=40 l=42n ; 40 uA, sigma 2.2 %
+Nnlb nlb nb nla vss nmos_lvt nfin=40 l=42n
+Nnlc nlc nb nlb vss nmos_lvt nfin=40 l=42n
+Nnld sb0 nb nlc vss nmos_lvt nfin=40 l=42n ; drain 0.33 V at ss, still saturated
 
 * Preset tap select, taps 0 (sb0) to 15; tap 8 is vpre_lo and tap 12 vcm
 * Wide switches, so that the four in series add little to the filter's
@@ -141,20 +143,20 @@ Nt3n ptap3b ptap3 vss vss nmos_lvt nfin=1 l=21n ; static, drives one gate
 Nt3p ptap3b ptap3 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives one gate
 
 * Taps 0 to 7, below vpre_lo
-Nla0 la0 ptap0 sb0 vdd pmos_slvt nfin=16 l=21n ; tap 0, Vsg 0.33 V at ss
-Nla1 la0 ptap0b sb1 vdd pmos_slvt nfin=16 l=21n ; tap 1
-Nla2 la1 ptap0 sb2 vdd pmos_slvt nfin=16 l=21n ; tap 2
-Nla3 la1 ptap0b sb3 vdd pmos_slvt nfin=16 l=21n ; tap 3
-Nla4 la2 ptap0 sb4 vdd pmos_slvt nfin=16 l=21n ; tap 4
-Nla5 la2 ptap0b sb5 vdd pmos_slvt nfin=16 l=21n ; tap 5
-Nla6 la3 ptap0 sb6 vdd pmos_slvt nfin=16 l=21n ; tap 6
-Nla7 la3 ptap0b sb7 vdd pmos_slvt nfin=16 l=21n ; tap 7
-Nlb0 lb0 ptap1 la0 vdd pmos_slvt nfin=16 l=21n
-Nlb1 lb0 ptap1b la1 vdd pmos_slvt nfin=16 l=21n
-Nlb2 lb1 ptap1 la2 vdd pmos_slvt nfin=16 l=21n
-Nlb3 lb1 ptap1b la3 vdd pmos_slvt nfin=16 l=21n
-Nlc0 lc ptap2 lb0 vdd pmos_slvt nfin=16 l=21n
-Nlc1 lc ptap2b lb1 vdd pmos_slvt nfin=16 l=21n
+Nla0 la0 ptap0 sb0 vdd pmos_slvt nfin=32 l=21n ; tap 0, Vsg 0.34 V and 0.65 kOhm at ss
+Nla1 la0 ptap0b sb1 vdd pmos_slvt nfin=32 l=21n ; tap 1, as Nla0
+Nla2 la1 ptap0 sb2 vdd pmos_slvt nfin=32 l=21n ; tap 2, as Nla0
+Nla3 la1 ptap0b sb3 vdd pmos_slvt nfin=32 l=21n ; tap 3, as Nla0
+Nla4 la2 ptap0 sb4 vdd pmos_slvt nfin=32 l=21n ; tap 4, as Nla0
+Nla5 la2 ptap0b sb5 vdd pmos_slvt nfin=32 l=21n ; tap 5, as Nla0
+Nla6 la3 ptap0 sb6 vdd pmos_slvt nfin=32 l=21n ; tap 6, as Nla0
+Nla7 la3 ptap0b sb7 vdd pmos_slvt nfin=32 l=21n ; tap 7, as Nla0
+Nlb0 lb0 ptap1 la0 vdd pmos_slvt nfin=32 l=21n ; as Nla0, a quarter of the path to tap 0
+Nlb1 lb0 ptap1b la1 vdd pmos_slvt nfin=32 l=21n ; as Nla0, a quarter of the path to tap 0
+Nlb2 lb1 ptap1 la2 vdd pmos_slvt nfin=32 l=21n ; as Nla0, a quarter of the path to tap 0
+Nlb3 lb1 ptap1b la3 vdd pmos_slvt nfin=32 l=21n ; as Nla0, a quarter of the path to tap 0
+Nlc0 lc ptap2 lb0 vdd pmos_slvt nfin=32 l=21n ; as Nla0, a quarter of the path to tap 0
+Nlc1 lc ptap2b lb1 vdd pmos_slvt nfin=32 l=21n ; as Nla0, a quarter of the path to tap 0
 
 * Taps 8 to 15, vpre_lo up to one step below vpre_hi
 Nma0 ma0 ptap0 vpre_lo vdd pmos_lvt nfin=16 l=21n ; tap 8
@@ -173,7 +175,7 @@ Nmc0 mc ptap2 mb0 vdd pmos_lvt nfin=16 l=21n
 Nmc1 mc ptap2b mb1 vdd pmos_lvt nfin=16 l=21n
 
 * Upper or lower eight
-Nmd0 vpre_tap ptap3 lc vdd pmos_slvt nfin=32 l=21n ; twice the fins, the fourth switch in series
+Nmd0 vpre_tap ptap3 lc vdd pmos_slvt nfin=64 l=21n ; twice the fins of the tree above, 0.33 kOhm at ss
 Nmd1 vpre_tap ptap3b mc vdd pmos_lvt nfin=32 l=21n ; twice the fins, the fourth switch in series
 
 * Start-up, pulled up from en so that it draws nothing in power-down

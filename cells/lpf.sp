@@ -24,11 +24,11 @@ N1p psel1b psel1 vdd vdd pmos_lvt nfin=1 l=21n ; static, drives one gate
 Nlo sel psel1 vpre_lo vdd pmos_lvt nfin=8 l=21n ; 00, Vsg 0.4 V, near 1.5 kOhm on
 Nhi sel psel1b vpre_hi vdd pmos_lvt nfin=8 l=21n ; 10, Vsg 0.4 V, near 1.5 kOhm on
 Nside pre psel0 sel vdd pmos_lvt nfin=8 l=21n ; lo or hi when psel0 is low
-Ntap pre psel0b vpre_tap vdd pmos_lvt nfin=8 l=21n ; 01 and 11, the tap that ptap selects
+Ntap pre psel0b vpre_tap vdd pmos_slvt nfin=16 l=21n ; 01 and 11, slvt for the taps down to 0.33 V at ss
 
 * Preset switch
 Nprn pre preset vi vss nmos_lvt nfin=4 l=21n ; pulls vi up from 0 V at power-on
-Nprp pre presetb vi vdd pmos_lvt nfin=8 l=21n ; Vsg 0.4 V, near 1.5 kOhm on
+Nprp pre presetb vi vdd pmos_lvt nfin=16 l=21n ; 1 kOhm at 0.34 V and ss, in series with every tap
 
 * Wire load
 C_vp vp 0 {cwire}
