@@ -20,7 +20,7 @@ import osc  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
-from model import calibration, loop  # noqa: E402
+from model import calibration, loop, zdomain  # noqa: E402
 
 # Control points of the tuning table, besides the three presets
 VI_ENDS = (0.30, 0.55)
@@ -946,6 +946,118 @@ def divider_delay(setup):
 
 # All of it
 
+# Tap settling: the step from vpre_lo to each tap that calibration picks, sampled
+# from the select to TAP_SPAN after it
+TAP_SAMPLE = 1e-9
+TAP_SPAN = 300e-9
+TAP_LEAD = 20e-9
+TAP_SMALL_STEP = 1e-3
+
+TAP_STAGE = """
+.subckt tapstage psel0 psel1 ptap0 ptap1 ptap2 ptap3 vi vtap vdd
+xbias vdd ibp ibi ibr vcm vpre_lo vtap vpre_hi ptap0 ptap1 ptap2 ptap3 vdd 0 bias
+Nlp ibp ibp 0 0 nmos_lvt nfin=4 l=42n
+Nli ibi ibi 0 0 nmos_lvt nfin=1 l=42n
+Nlr ibr ibr 0 0 nmos_lvt nfin=10 l=42n
+xlpf vp vcm vi vcm vdd vdd psel0 psel1 vpre_lo vtap vpre_hi vdd 0 lpf
+C_ibp ibp 0 {cwire}
+C_ibi ibi 0 {cwire}
+C_ibr ibr 0 {cwire}
+C_vcm vcm 0 {cwire}
+C_vp vp 0 {cwire}
+C_vpre_lo vpre_lo 0 {cwire}
+C_vpre_hi vpre_hi 0 {cwire}
+.ends
+"""
+
+
+def tap_choices(params, n_range, with_seeds):
+    """Taps 0 to 16 that calibration picks over N, the seeds and the roundings, and their neighbours.
+
+    The cold start counts while vi still settles, so its tap can lie one
+    away from the settled counts' tap.
+    """
+    f_ref = float(params["f_ref"])
+    picked = set()
+    for seed in [None] + (loop.seeds(params) if with_seeds else []):
+        low, _, high = loop.presets(params, seed)
+        for n in n_range:
+            for search_rounding in loop.ROUNDINGS:
+                start = loop.band_search(params, n, search_rounding)
+                for low_rounding, high_rounding in ((math.ceil, math.floor), (math.floor, math.ceil)):
+                    def count_presets(band):
+                        return (loop.count(calibration.GAIN_WINDOW, loop.frequency(params, band, low), f_ref,
+                                           low_rounding),
+                                loop.count(calibration.GAIN_WINDOW, loop.frequency(params, band, high), f_ref,
+                                           high_rounding))
+
+                    band, _, fail = calibration.gain_calibration(count_presets, start, n)
+                    if fail in (calibration.FAIL_ABOVE, calibration.FAIL_BELOW):
+                        continue
+                    picked.add(calibration.preset_tap(n, *count_presets(band)))
+    return sorted({near for tap in picked for near in (tap - 1, tap, tap + 1)
+                   if 0 <= near <= calibration.TAP_COUNT})
+
+
+def tap_settling_deck(taps):
+    """One transient: a bias cell and lpf for each tap, vi held at vpre_lo and then stepped to the tap."""
+    lines = [TAP_STAGE, ".options method=trap itl1=1000 chgtol=1e-17 trtol=2",
+             "vsup vdd 0 {vdd}",
+             f"vrise rise 0 pwl(0 0 {TAP_LEAD:.4g} 0 {TAP_LEAD + 20e-12:.6g} {{vdd}})",
+             f"vfall fall 0 pwl(0 {{vdd}} {TAP_LEAD:.4g} {{vdd}} {TAP_LEAD + 20e-12:.6g} 0)",
+             "vone one 0 {vdd}", "vzero zero 0 0"]
+    probes = []
+    for tap in taps:
+        if tap == calibration.TAP_COUNT:
+            psel, bits = ("zero", "rise"), [calibration.MID_TAP >> bit & 1 for bit in range(4)]
+            ptap = ["one" if bit else "zero" for bit in bits]
+        else:
+            psel = ("rise", "zero")
+            ptap = []
+            for bit in range(4):
+                before, after = calibration.MID_TAP >> bit & 1, tap >> bit & 1
+                ptap.append({(0, 0): "zero", (1, 1): "one", (0, 1): "rise", (1, 0): "fall"}[before, after])
+        lines.append(f"x{tap} {' '.join(psel)} {' '.join(ptap)} vi{tap} vt{tap} vdd tapstage")
+        lines.append(f"C_vi{tap} vi{tap} 0 {{cwire}}")
+        lines.append(f"C_vt{tap} vt{tap} 0 {{cwire}}")
+        probes.append(f"v(vi{tap})")
+    stop = TAP_LEAD + TAP_SPAN + 50e-9
+    # The select edges carry the only fast change, and the kit's charges pass
+    # the truncation test only with a small chgtol
+    lines += [f".tran 100p {stop:.6g} 0 200p", ".control",
+              "* Operating point from a power-on, as the lpf bench takes it",
+              "optran 1 1 1 100p 500n 100n", "run", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12", f"wrdata taps.dat {' '.join(probes)}", ".endc", ".end", ""]
+    return "\n".join(lines), probes, stop
+
+
+def tap_settling(setup, taps):
+    """vi's way from vpre_lo to each tap, on transistors, as a share of the step still to go.
+
+    Returns the sample times after the select and, by tap, the steps in volts
+    and the residual (tap - vi) / (tap - vpre_lo) at each time, the tap's
+    voltage taken at the run's end. A step under TAP_SMALL_STEP (tap 8) has
+    no residual, and the model settles it as before.
+    """
+    deck, probes, stop = tap_settling_deck(taps)
+    _, folder = setup.run("taps", setup.netlist + deck, expect=("taps.dat",))
+    table = read_table(folder / "taps.dat", ["time"] + probes)
+    time_s = table["time"]
+    if time_s[-1] < stop * 0.999:
+        raise ParamsError(f"the tap run stopped at {time_s[-1] * 1e9:.1f} ns of {stop * 1e9:.1f}")
+    grid = np.arange(0.0, TAP_SPAN + TAP_SAMPLE / 2, TAP_SAMPLE)
+    result = {"t_s": [float(t) for t in grid], "step_v": {}, "residual": {}}
+    for tap, probe in zip(taps, probes):
+        vi = np.interp(grid + TAP_LEAD, time_s, table[probe])
+        start = float(np.interp(TAP_LEAD - 1e-12, time_s, table[probe]))
+        final = float(table[probe][-1])
+        step = final - start
+        result["step_v"][str(tap)] = step
+        if abs(step) >= TAP_SMALL_STEP:
+            result["residual"][str(tap)] = [float(value) for value in (final - vi) / step]
+    return result
+
+
 def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
     """Every parameter of the loop model at one corner, from its own runs.
 
@@ -1045,6 +1157,14 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
         _, prop, integral = pump_figures(up, down, range(low, high + 1), "pumps")
         params["ip_code_a"] = code_table(prop, CODES)
         params["ii_code_a"] = code_table(integral, CODES)
+
+    # Tap settling from vpre_lo to the taps that calibration picks
+    taps = tap_choices(params, judged, with_seeds=bool(seeds))
+    params["tap_settling"] = tap_settling(setup, taps)
+    log(f"tap settling from vpre_lo to taps {', '.join(map(str, taps))}: residual at "
+        f"{calibration.TAP_SETTLE_CYCLES} cycles " + ", ".join(
+            f"{tap}:{zdomain.tap_residual(params['tap_settling'], tap, calibration.TAP_SETTLE_CYCLES / calibration.F_REF):.3f}"
+            for tap in map(str, taps) if tap in params["tap_settling"]["residual"]))
 
     # Regulator with the ring of the band nearest 4 GHz as its load
     target = 16 * calibration.F_REF

@@ -33,11 +33,34 @@ TAP_COUNT = 16
 LO_TAP = 8
 MID_TAP = 12
 
-# The parameters hold no resistance of the preset path, so vi settles on Ci
-# through 9.3 kOhm, taken from the lpf bench at ss. There vi comes within 1 mV
-# 136 ns after the step from vpre_lo to vpre_hi, and the slowest step (vpre_mid
-# to vpre_lo) decays with 38 ns on Ci = 4.08 pF.
+# Between vpre_mid, vpre_lo and vpre_hi vi settles on Ci through 9.3 kOhm,
+# taken from the lpf bench at ss. There vi comes within 1 mV 136 ns after the
+# step from vpre_lo to vpre_hi, and the slowest step (vpre_mid to vpre_lo)
+# decays with 38 ns on Ci = 4.08 pF. The step from vpre_lo to a tap follows the
+# corner's own measured settling (tap_settling) where the parameters hold it.
 PRESET_R_OHM = 9.3e3
+
+
+def tap_residual(settling, tap, t_s, tau_s=None):
+    """Share of the step from vpre_lo to a tap still to go t_s after the select, from the measured settling.
+
+    Between samples the residual is interpolated; past the last sample it
+    decays from there with tau_s. A tap without a measured residual raises
+    KeyError.
+    """
+    times = settling["t_s"]
+    residual = settling["residual"][str(tap)]
+    if len(times) != len(residual) or len(times) < 2:
+        raise ValueError(f"the settling of tap {tap} has {len(residual)} samples for {len(times)} times")
+    if t_s <= times[0]:
+        return residual[0]
+    if t_s <= times[-1]:
+        index = bisect.bisect_right(times, t_s)
+        t0, t1 = times[index - 1], times[index]
+        return residual[index - 1] + (residual[index] - residual[index - 1]) * (t_s - t0) / (t1 - t0)
+    if tau_s is None:
+        raise ValueError(f"{t_s * 1e9:.1f} ns lies past the settling measured for tap {tap}")
+    return residual[-1] * math.exp(-(t_s - times[-1]) / tau_s)
 
 
 def plan_params(corner="plan"):
@@ -180,6 +203,9 @@ class Loop:
         self.cp = float(params["cp_f"])
         self.ci = float(params["ci_f"])
         self.tau_preset = PRESET_R_OHM * self.ci
+        self.tap_settling = params.get("tap_settling")
+        self.measured = params.get("corner") != "plan"
+        self.tap_step = None
 
         # pumps and presets, with a seed's scaling
         self.ip_code = code_table(params, "ip_code_a")
@@ -270,8 +296,25 @@ class Loop:
             return self.presets[2]
         return self.taps[self.ptap]
 
+    def select_tap(self, before):
+        """Follow a step from vpre_lo to a tap on its measured settling, from here on."""
+        self.tap_step = None
+        if before[0] != 0 or (self.psel, self.ptap) == before or self.psel == 0:
+            return
+        tap = TAP_COUNT if self.psel == 2 else self.ptap
+        if self.tap_settling is None:
+            if self.measured:
+                raise ValueError(f"the parameters of corner {self.params.get('corner')} hold no tap "
+                                 "settling, so the step from vpre_lo to a tap cannot be modelled")
+            return
+        if str(tap) not in self.tap_settling["step_v"]:
+            raise ValueError(f"the settling from vpre_lo to tap {tap} was not measured")
+        if str(tap) in self.tap_settling["residual"]:
+            self.tap_step = (tap, self.t, self.vi)
+
     def set_controls(self, band=None, code=None, psel=None, preset=None, pfdrst=None,
                      rstb=None, n=None, en=None, ptap=None):
+        before = (self.psel, self.ptap)
         if band is not None:
             self.band = int(band)
         if code is not None:
@@ -280,6 +323,8 @@ class Loop:
             self.psel = int(psel) & 3
         if ptap is not None:
             self.ptap = int(ptap) & 15
+        if (self.psel, self.ptap) != before:
+            self.select_tap(before)
         if preset is not None:
             self.preset = bool(preset)
         if pfdrst is not None:
@@ -336,7 +381,12 @@ class Loop:
         tau = self.r * self.cp
         target = self.vcm + sign * proportional * self.r
         self.vp = target + (self.vp - target) * math.exp(-h / tau)
-        if self.preset:
+        if self.preset and self.tap_step is not None:
+            tap, since, start = self.tap_step
+            preset = self.preset_voltage()
+            share = tap_residual(self.tap_settling, tap, t_next - since, self.tau_preset)
+            self.vi = preset - (preset - start) * share
+        elif self.preset:
             preset = self.preset_voltage()
             self.vi = preset + (self.vi - preset) * math.exp(-h / self.tau_preset)
         else:
