@@ -106,16 +106,18 @@ and throughout the preset wait.
                                                    ``vpre_mid``. A bit is kept while the count over 16
                                                    cycles stays at or below 16*N.
    11    CHOOSE       1                            Takes the nearer of the band found and the one above.
-   3, 4  GAIN         68 a count, 2 or 4 counts    Counts over 32 cycles at ``vpre_lo`` and ``vpre_hi``.
+   3, 4  GAIN         68 a count, 2 or 4 counts    Counts over 32 cycles at ``vpre_hi`` and then at
+                                                   ``vpre_lo``, where ``vi`` stays until the tap is set.
                                                    If 32*N lies outside them, the band moves one step
                                                    toward it and both are counted again, once. Band 0
                                                    and band 15 keep a target up to 1.5 spans beyond
                                                    their counts.
    13    TAP          6, or 1 at an end tap        Preset tap nearest 32*N from the two gain counts.
-                                                   ``vi`` moves from ``vpre_hi`` to it.
+                                                   ``vi`` moves from ``vpre_lo`` to it.
    5, 12 DIVIDE, CODE 23                           Pump code = round(K0*N/(count_hi - count_lo)),
                                                    clamped to 1..31
-   6     RELEASE      9                            Waits until ``vi`` has had 32 cycles on the tap.
+   6     RELEASE      9                            Waits until ``vi`` has had 32 cycles on the tap
+                                                   (``tap_settle_cycles``).
                                                    ``rstb`` rises at the last reference edge, ``pfdrst``
                                                    and ``preset`` fall at the next falling edge, 2 ns
                                                    later.
@@ -185,7 +187,33 @@ on ``count_lo`` gives tap 8 and one half a span below it tap 4. A target one
 span or more below ``count_lo`` gives tap 0 and one at or above ``count_hi``
 gives tap 16, both without the division. A span of zero or less gives tap 12.
 Any tap but 16 sets ``psel`` to 1 and ``ptap`` to the tap. ``vi`` moves to the
-tap while the pump code is divided. By the counts the loop then starts within
+tap while the pump code is divided.
+
+Because the second gain count is taken at ``vpre_lo`` and ``vi`` stays there
+while the tap is computed, every tap lies within one span (eight steps) of
+``vi`` when it is selected. The release follows 32 cycles (128 ns) later for
+every tap, as ``tap_settle_cycles`` in ``model/calibration.py`` gives it. On
+that step ``Ci`` charges through the tap string, the four tree switches, the
+tap switch and the preset switch, 7.6 kOhm to tap 0 at ss and 125 C. The
+table gives ``vi``'s distance from the tap at the release, from the
+``tap_step`` block bench (bias and lpf cells on transistors), against half a
+tap step of 3.49, 3.72 and 3.93 mV.
+
+.. table:: Tap error at release, from ``vpre_lo``
+
+   ===== =========== ========== ===========
+   Tap   ss, 125 C   tt, 25 C   ff, -40 C
+   ===== =========== ========== ===========
+   0     -0.89 mV    -0.06 mV   0.00 mV
+   8     0.00 mV     0.00 mV    0.00 mV
+   12    0.25 mV     0.00 mV    0.00 mV
+   15    0.52 mV     0.01 mV    0.00 mV
+   16    0.50 mV     0.01 mV    0.00 mV
+   ===== =========== ========== ===========
+
+The same bench steps ``vi`` from ``vpre_hi`` to tap 0, the step of up to two
+spans that counting at ``vpre_lo`` first would leave: 1.65 mV short at ss on
+the present cells, and 13.5 mV on the cells before the tap path was widened. By the counts the loop then starts within
 1/16 of the preset span of its lock point, where from ``vpre_mid`` it could
 start up to half a band step off. With the model's plan parameters the cold
 start at N = 16 locks 2.27 us after reset release, against 2.51 us from
@@ -307,8 +335,10 @@ code overridden (every tap, exact halves, targets from over one span below
 ``count_lo`` to above ``count_hi``, spans of zero and less, the largest
 counts) and 64 band searches with gain calibration
 (ties with the band found odd and even, band moves in both directions, both
-failure codes). Every release keeps the tap's ``psel`` and ``ptap`` and comes
-32 cycles after the tap was set, and every failure leaves tap 12.
+failure codes). Every calibration counts at ``vpre_hi`` before ``vpre_lo`` and
+holds ``vpre_lo`` while it computes the tap. Every release keeps the tap's
+``psel`` and ``ptap`` and comes no sooner than ``tap_settle_cycles`` after the
+tap was set, and every failure leaves tap 12.
 
 The holdover is only as good as the watchdog is quick. Before ``ref_dead``
 holds the detector, the last feedback edges find no reference edge and hold DN
