@@ -949,7 +949,7 @@ def divider_delay(setup):
 # Tap settling: the step from vpre_lo to each tap that calibration picks, sampled
 # from the select to TAP_SPAN after it
 TAP_SAMPLE = 1e-9
-TAP_SPAN = 300e-9
+TAP_SPAN = 200e-9
 TAP_LEAD = 20e-9
 TAP_SMALL_STEP = 1e-3
 
@@ -1001,7 +1001,7 @@ def tap_choices(params, n_range, with_seeds):
 
 def tap_settling_deck(taps):
     """One transient: a bias cell and lpf for each tap, vi held at vpre_lo and then stepped to the tap."""
-    lines = [TAP_STAGE, ".options method=trap itl1=1000 chgtol=1e-17 trtol=2",
+    lines = [TAP_STAGE, f".options method=trap itl1=1000 chgtol=1e-17 trtol=2 {DC_OPTIONS}",
              "vsup vdd 0 {vdd}",
              f"vrise rise 0 pwl(0 0 {TAP_LEAD:.4g} 0 {TAP_LEAD + 20e-12:.6g} {{vdd}})",
              f"vfall fall 0 pwl(0 {{vdd}} {TAP_LEAD:.4g} {{vdd}} {TAP_LEAD + 20e-12:.6g} 0)",
@@ -1025,8 +1025,7 @@ def tap_settling_deck(taps):
     # The select edges carry the only fast change, and the kit's charges pass
     # the truncation test only with a small chgtol
     lines += [f".tran 100p {stop:.6g} 0 200p", ".control",
-              "* Operating point from a power-on, as the lpf bench takes it",
-              "optran 1 1 1 100p 500n 100n", "run", "set wr_singlescale", "set wr_vecnames",
+              "run", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", f"wrdata taps.dat {' '.join(probes)}", ".endc", ".end", ""]
     return "\n".join(lines), probes, stop
 
