@@ -187,7 +187,12 @@ on ``count_lo`` gives tap 8 and one half a span below it tap 4. A target one
 span or more below ``count_lo`` gives tap 0 and one at or above ``count_hi``
 gives tap 16, both without the division. A span of zero or less gives tap 12.
 Any tap but 16 sets ``psel`` to 1 and ``ptap`` to the tap. ``vi`` moves to the
-tap while the pump code is divided.
+tap while the pump code is divided. By the counts the loop then starts within
+1/16 of the preset span of its lock point, where from ``vpre_mid`` it could
+start up to half a band step off. With the model's plan parameters the cold
+start at N = 16 locks 2.32 us after reset release (code 15; 2.27 us with code
+16 when the sequencer counted at ``vpre_lo`` first), against 2.51 us from
+``vpre_mid``. Both codes are among those that the settled counts give.
 
 Because the second gain count is taken at ``vpre_lo`` and ``vi`` stays there
 while the tap is computed, every tap lies within one span (eight steps) of
@@ -196,8 +201,9 @@ every tap, as ``tap_settle_cycles`` in ``model/calibration.py`` gives it. On
 that step ``Ci`` charges through the tap string, the four tree switches, the
 tap switch and the preset switch, 7.6 kOhm to tap 0 at ss and 125 C. The
 table gives ``vi``'s distance from the tap at the release, from the
-``tap_step`` block bench (bias and lpf cells on transistors), against half a
-tap step of 3.49, 3.72 and 3.93 mV.
+``tap_step`` block bench on the cells of 0afb072 (``signoff sim
+benches/blocks.toml tap_step`` at each corner, bias and lpf cells on
+transistors), against half a tap step of 3.49, 3.72 and 3.93 mV.
 
 .. table:: Tap error at release, from ``vpre_lo``
 
@@ -213,11 +219,15 @@ tap step of 3.49, 3.72 and 3.93 mV.
 
 The same bench steps ``vi`` from ``vpre_hi`` to tap 0, the step of up to two
 spans that counting at ``vpre_lo`` first would leave: 1.65 mV short at ss on
-the present cells, and 13.5 mV on the cells before the tap path was widened. By the counts the loop then starts within
-1/16 of the preset span of its lock point, where from ``vpre_mid`` it could
-start up to half a band step off. With the model's plan parameters the cold
-start at N = 16 locks 2.27 us after reset release, against 2.51 us from
-``vpre_mid``.
+the present cells, and 13.5 mV on the cells before the tap path was widened.
+
+The model bench measures the same step at its own corner, from ``vpre_lo`` to
+every tap that calibration picks over N, the seeds and the roundings and to
+their neighbours, in one transient with a bias cell and lpf for each tap. Its
+cold starts follow that measured settling. At ff the run of 63c7123 measured
+taps 0 to 14 in 119 ngspice CPU seconds, and the longest cold start was
+2.727 us (N = 10, seed 4104), against 2.743 us with the earlier order and one
+9.3 kOhm preset resistance on the same parameters (model, RTL under cocotb).
 
 .. table:: Failure codes
 
