@@ -32,7 +32,6 @@ C_vpre_hi vpre_hi 0 {cwire}
 * the default, the first select edge stops the run on a step too small.
 .options method=trap itl1=1000 chgtol=1e-17 trtol=2
 .param t_select=300n
-.param t_release=130n
 
 * Supply, enable and static select levels
 vsup vdd 0 {vdd}
@@ -71,7 +70,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata tap_step_waves.dat v(vi0) v(vi8) v(vi12) v(vi15) v(vi16) v(viold) v(vt0) v(vt8) v(vt12) v(vt15)
 
-* Error at release, the tap's settled voltage less vi, and the time to 1 mV
+* Error at release, the tap's settled voltage less vi. The preset switch opens
+* 32.5 reference cycles after the select, at the falling edge after rstb.
 let t_rel = 300n + 130n
 let t_end = 999n
 foreach tap 0 8 12 15 16 old
