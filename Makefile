@@ -64,7 +64,7 @@ crossings: $(VENV)/ready
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PY) scripts/crossings.py
 
 # Block benches that no row reads, at every corner, for the datasheet
-BLOCKS := r2c obuf bias lpf cp reg_step
+BLOCKS := r2c obuf bias lpf cp reg_step tap_step
 .PHONY: blocks
 blocks: $(VENV)/ready
 	for corner in $(CORNERS); do \

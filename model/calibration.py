@@ -88,11 +88,6 @@ def preset_tap(n, count_lo, count_hi):
     return (2 * TAP_STEPS * offset + span) // (2 * span)
 
 
-def tap_settle_cycles(tap):
-    """Reference cycles from the tap's select to the loop's release."""
-    return TAP_SETTLE_CYCLES
-
-
 def preset_select(n, count_lo, count_hi):
     """psel and ptap that hold vi at the preset tap: PSEL_HI for tap TAP_COUNT, else the tap at PSEL_MID."""
     tap = preset_tap(n, count_lo, count_hi)
