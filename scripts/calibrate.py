@@ -88,10 +88,12 @@ class Corner:
         return folder, lines
 
     def simulate(self, name, source_lines, tstop, tmax, probes=loopdeck.PROBES, tstart=0.0,
-                 ic=None, behavioural=None, timeout=3 * 3600):
+                 ic=None, behavioural=None, timeout=3 * 3600, options=loopdeck.OPTIONS):
+        """A transient from the operating point; a retry after a stall takes the loop decks' own options."""
         folder, lines = self.start(name, source_lines, ic, behavioural)
         for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
-            deck = "\n".join(lines + loopdeck.control(tstop, step, "waves.dat", probes, tstart)) + "\n"
+            chosen = options if attempt == 0 else loopdeck.OPTIONS
+            deck = "\n".join(lines + loopdeck.control(tstop, step, "waves.dat", probes, tstart, chosen)) + "\n"
             try:
                 spice.run(deck, folder, "run", timeout=timeout, expect=["waves.dat"])
                 break

@@ -189,10 +189,13 @@ def operating_point(folder, lines):
     return {name: value for name, value in state.items() if not name.startswith(stubbed)}
 
 
-def control(tstop, tmax, wave_file, probes=PROBES, tstart=0.0):
-    # A tighter truncation tolerance than the default, because with
-    # trtol=7 the step collapses at some divider and prescaler edges.
-    return [".options method=trap trtol=1",
+# A tighter truncation tolerance than the default, because with trtol=7 the
+# step collapses at some divider and prescaler edges
+OPTIONS = ".options method=trap trtol=1"
+
+
+def control(tstop, tmax, wave_file, probes=PROBES, tstart=0.0, options=OPTIONS):
+    return [options,
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
