@@ -60,6 +60,11 @@ HOLD = 10
 MAX_CYCLES = 60
 STRETCH = 10
 
+# A run also ends once neither model's difference from the loop can reach
+# the largest difference so far by the last cycle, at the rate that the
+# difference moved over the last TREND cycles
+TREND = 20
+
 # Locked cycles before the step, whose mean error is the baseline
 LEAD = 4
 
@@ -76,6 +81,14 @@ ALIGN_FROM = 10e-9
 # again at the corrected vi
 REALIGN = 1e-3
 ALIGNS = 3
+
+# Let the truncation test see this kit's charges where the detector's edges
+# are all that moves: the static offset's runs at a 50 ps step, and the
+# align run, whose feedback edges need the tighter trtol, at 20 ps
+OFFSET_OPTIONS = ".options method=trap trtol=2 chgtol=1e-17"
+OFFSET_STEP = 50e-12
+ALIGN_OPTIONS = ".options method=trap trtol=1 chgtol=1e-17"
+ALIGN_STEP = 20e-12
 
 # The model's loop runs this long to lock before its step
 PULL_IN = 2e-6
@@ -147,6 +160,40 @@ def settled(response, scale):
         return False
     index = measure.settled_index(values, SETTLED * scale)
     return index is not None and values.size - index >= HOLD
+
+
+def figure_held(differences, last_cycle):
+    """Whether the largest difference so far stands up to last_cycle at the rate of the last TREND cycles.
+
+    differences is |loop - model| per cycle from the step on, for one
+    model. The largest of the last TREND cycles, raised by their fitted
+    slope where it rises, must stay under the largest before them.
+    """
+    values = _series("difference", differences)
+    if np.any(values < 0):
+        raise AgreeError("a difference is negative")
+    if values.size < TREND:
+        return False
+    recent = values[-TREND:]
+    slope = float(np.polyfit(np.arange(TREND), recent, 1)[0])
+    reach = float(np.max(recent)) + max(slope, 0.0) * max(last_cycle - values.size, 0)
+    return reach < float(np.max(values))
+
+
+def compared_enough(response, models, scale, last_cycle):
+    """Whether a step run may end: its response settled, or the figure held against every model."""
+    measured = _series("loop", response)
+    if settled(measured, scale):
+        return True
+    if measured.size < TREND:
+        return False
+    for modelled in models:
+        modelled = _series("model", modelled)
+        if modelled.shape != measured.shape:
+            raise AgreeError(f"the loop gives {measured.size} cycles and the model {modelled.size}")
+        if not figure_held(np.abs(measured - modelled) / scale, last_cycle):
+            return False
+    return True
 
 
 # Reference with a step
@@ -306,6 +353,43 @@ def transfer_response(open_loop, times, kind, size):
 
 # The transistor loop
 
+def static_offset(run, code, vi_lock):
+    """Phase offset (fb - ref) at which the net charge into vi per cycle is zero, as inlock finds it.
+
+    Detector, pumps, filter, regulator and bias run as transistors with ref
+    and fb from sources and vi at its lock value, five reference cycles at
+    each of three offsets, with the oscillator and counters left out.
+    """
+    offsets = (-20e-12, 0.0, 20e-12)
+    first = 1e-9
+    tstop = first + 5 * T_REF
+    open_loop = {"ring": "ring_stub", "r2c": "r2c_stub", "divn": "divn_open", "presc": "presc_stub",
+                 "obuf": "obuf_stub"}
+
+    def slope(offset):
+        lines = loopdeck.sources(N, 0, code, release=0.0, ref_delay=first, psel=1, preset=False)
+        lines += [f"Vfbsrc fbsrc 0 pulse(0 {{vdd}} {first + offset:.6e} 20p 20p 1.98n 4n)",
+                  "Rfb fbsrc fb 500"]
+        data = run.simulate(f"offset_{offset * 1e12:+.0f}ps", lines, tstop, OFFSET_STEP, ["v(xpll.vi)"],
+                            ic={"xpll.vi": vi_lock, "xpll.vx": vi_lock}, behavioural=open_loop,
+                            options=OFFSET_OPTIONS)
+        at = np.interp([first + 1.5 * T_REF, first + 4.5 * T_REF], data["time"], data["v(xpll.vi)"])
+        return (at[1] - at[0]) / 3
+
+    # Run the three side by side, because they stand in the bench's longest chain
+    with concurrent.futures.ThreadPoolExecutor(len(offsets)) as pool:
+        slopes = list(pool.map(slope, offsets))
+    for offset, value in zip(offsets, slopes):
+        log(f"offset {offset * 1e12:+.0f} ps moves vi by {value * 1e6:+.2f} uV a cycle")
+    try:
+        zero, gain = measure.zero_crossing(offsets, slopes)
+    except measure.MeasureError as error:
+        raise AgreeError(f"static offset: {error}") from error
+    if gain <= 0:
+        raise AgreeError("vi does not rise with a late feedback edge, so the loop's sign is wrong")
+    return zero
+
+
 def align(run, band, code, vi):
     """First feedback edge after rstb, the free-running frequency, and the reference's delay, with the detector held.
 
@@ -315,8 +399,8 @@ def align(run, band, code, vi):
     """
     data = run.simulate("align", loopdeck.sources(N, band, code, release=None, psel=1, preset=False,
                                                   rstb_release=RSTB_RELEASE),
-                        RSTB_RELEASE + ALIGN_CYCLES * T_REF, TMAX, ["v(ref)", "v(fb)", "v(xpll.ck)"],
-                        ic={"xpll.vi": vi, "xpll.vx": vi})
+                        RSTB_RELEASE + ALIGN_CYCLES * T_REF, ALIGN_STEP, ["v(ref)", "v(fb)", "v(xpll.ck)"],
+                        ic={"xpll.vi": vi, "xpll.vx": vi}, options=ALIGN_OPTIONS)
     t = data["time"]
     fb = measure.crossings(t, data["v(fb)"], run.vdd / 2, "rise")
     fb = fb[fb > RSTB_RELEASE]
@@ -432,7 +516,7 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         alignment = pool.submit(aligned, vi)
-        offset = 0.0 if "pfd" in run.behavioural else inlock.static_offset(run, code, vi)
+        offset = 0.0 if "pfd" in run.behavioural else static_offset(run, code, vi)
         log(f"static offset {offset * 1e12:+.2f} ps")
         vi, first, miss, delay = alignment.result()
 
@@ -446,10 +530,14 @@ def main():
             ref = measure.crossings(data["time"], data["v(ref)"], run.vdd / 2, "rise")
             fb = measure.crossings(data["time"], data["v(fb)"], run.vdd / 2, "rise")
             times, response, baseline = loop_response(ref[ref > detector], fb, step_time, now)
-            done = settled(response, scales[kind])
-            log(f"{kind} step: {response.size} cycles after the step ({time.monotonic() - looped:.0f} s), "
+            count = response.size
+            models = [model[kind][1][:count]]
+            if count >= TREND:
+                models.append(transfer_response(locked["open_loop"], times, kind, size))
+            done = compared_enough(response, models, scales[kind], cycles)
+            log(f"{kind} step: {count} cycles after the step ({time.monotonic() - looped:.0f} s), "
                 f"baseline {baseline * 1e12:+.2f} ps, last {response[-1] * 1e12:+.2f} ps"
-                + (", settled" if done else ""))
+                + (", compared enough" if done else ""))
             return done
 
         data, reached = run.simulate_until(f"step_{kind}", lines, end, TMAX, stops, judge,
@@ -488,6 +576,9 @@ def main():
         figures[f"{kind}_step_err_laplace_pct"] = continuous
         figures[f"{kind}_step_cycles"] = count
         figures[f"{kind}_step_settled"] = int(settled(response, scales[kind]))
+        figures[f"{kind}_step_figure_held"] = int(all(
+            figure_held(np.abs(response - modelled) / scales[kind], cycles)
+            for modelled in (model_response[:count], laplace)))
         figures[f"{kind}_step_baseline_ps"] = baseline * 1e12
         figures[f"{kind}_step_lead_spread_ps"] = float(np.ptp(before[-LEAD:])) * 1e12
         figures[f"{kind}_step_peak_ps"] = float(np.max(np.abs(response))) * 1e12

@@ -175,6 +175,67 @@ def test_a_ramp_response_is_not_settled_before_its_peak():
     assert not agree.settled([], scale)
 
 
+def ramp_after_peak(rate, peak=10.0):
+    """A difference that peaks at its first cycle, then rises from zero at rate for TREND cycles."""
+    return np.concatenate([[peak], rate * np.arange(agree.TREND)])
+
+
+def test_a_falling_difference_holds_the_figure():
+    print("difference falls after its peak")
+    assert agree.figure_held(ramp_after_peak(-0.1) + 2.0, 60)
+
+
+def test_the_rate_of_a_rising_difference_decides():
+    print("difference rises after its peak")
+    assert agree.figure_held(ramp_after_peak(0.1), 60)
+    assert not agree.figure_held(ramp_after_peak(0.2), 60)
+    assert agree.figure_held(ramp_after_peak(0.2), 30)
+
+
+def test_a_recent_peak_does_not_hold_the_figure():
+    print("peak within the last cycles")
+    values = np.zeros(agree.TREND + 5)
+    values[6] = 10.0
+    assert not agree.figure_held(values, 60)
+    values[6], values[4] = 0.0, 10.0
+    assert agree.figure_held(values, 60)
+    assert not agree.figure_held(np.full(agree.TREND - 1, 1.0), 60)
+
+
+def test_the_figure_must_hold_against_both_models_in_either_order():
+    print("end rule with two models")
+    cycles = agree.TREND + 10
+    response = np.zeros(cycles)
+    response[0] = -STEP
+    held = response.copy()
+    held[0] = -0.9 * STEP
+    rising = held.copy()
+    rising[-agree.TREND:] += 0.4 * STEP * np.arange(agree.TREND) / agree.TREND
+    assert agree.compared_enough(response + 5e-12, [held, held], STEP, 60)
+    assert not agree.compared_enough(response + 5e-12, [held, rising], STEP, 60)
+    assert not agree.compared_enough(response + 5e-12, [rising, held], STEP, 60)
+
+
+def test_a_settled_response_ends_without_the_models():
+    print("settled response")
+    response = phase_step(np.arange(400) * T)
+    assert agree.compared_enough(response, [np.zeros(400) + STEP], STEP, 400)
+
+
+@pytest.mark.parametrize("differences", [[], [1.0, float("nan")] * agree.TREND, [-1.0] * agree.TREND,
+                                         [[1.0] * agree.TREND]])
+def test_garbled_differences_fail(differences):
+    print("garbled differences")
+    with pytest.raises(agree.AgreeError):
+        agree.figure_held(differences, 60)
+
+
+def test_a_model_of_another_length_fails_the_end_rule():
+    print("model too short")
+    with pytest.raises(agree.AgreeError):
+        agree.compared_enough(np.ones(agree.TREND) * 1e-11, [np.ones(agree.TREND - 1) * 1e-11], STEP, 60)
+
+
 # Reference schedule
 
 def test_phase_step_delays_every_edge_from_the_step():
