@@ -45,7 +45,6 @@ inlock = bench_module("inlock")
 N = calibrate.N
 F_REF = calibrate.F_REF
 T_REF = 1 / F_REF
-TMAX = 5e-12
 
 # Reference steps: edges delayed by PHASE_STEP, or the reference raised by
 # FREQ_STEP of its frequency, from one edge on
@@ -82,13 +81,15 @@ ALIGN_FROM = 10e-9
 REALIGN = 1e-3
 ALIGNS = 3
 
-# Let the truncation test see this kit's charges where the detector's edges
-# are all that moves: the static offset's runs at a 50 ps step, and the
-# align run, whose feedback edges need the tighter trtol, at 20 ps
+# Let the truncation test see this kit's charges, so that the step grows
+# where little moves. The static offset's runs take a 50 ps step, and the
+# align and step runs 20 ps, because the align run stalled at 50 ps.
 OFFSET_OPTIONS = ".options method=trap trtol=2 chgtol=1e-17"
 OFFSET_STEP = 50e-12
 ALIGN_OPTIONS = ".options method=trap trtol=1 chgtol=1e-17"
 ALIGN_STEP = 20e-12
+STEP_OPTIONS = ".options method=trap trtol=2 chgtol=1e-17"
+STEP_TMAX = 20e-12
 
 # The model's loop runs this long to lock before its step
 PULL_IN = 2e-6
@@ -540,8 +541,8 @@ def main():
                 + (", compared enough" if done else ""))
             return done
 
-        data, reached = run.simulate_until(f"step_{kind}", lines, end, TMAX, stops, judge,
-                                           ic={"xpll.vi": vi, "xpll.vx": vi})
+        data, reached = run.simulate_until(f"step_{kind}", lines, end, STEP_TMAX, stops, judge,
+                                           ic={"xpll.vi": vi, "xpll.vx": vi}, options=STEP_OPTIONS)
         ref = measure.crossings(data["time"], data["v(ref)"], run.vdd / 2, "rise")
         fb = measure.crossings(data["time"], data["v(fb)"], run.vdd / 2, "rise")
         ref = ref[ref > detector]

@@ -112,7 +112,7 @@ class Corner:
         return waves.read(folder / "waves.dat", tstop, [probe for probe in probes])
 
     def simulate_until(self, name, source_lines, tstop, tmax, stops, judge, watch=("v(ref)", "v(fb)"),
-                       probes=loopdeck.PROBES, ic=None, timeout=3 * 3600):
+                       probes=loopdeck.PROBES, ic=None, timeout=3 * 3600, options=loopdeck.OPTIONS):
         """A transient that pauses at each time in stops and ends early once judge says so.
 
         At each pause judge(data, time) gets the watched vectors so far, and
@@ -120,9 +120,9 @@ class Corner:
         Returns the probes up to the end and the time the run reached.
         """
         folder, lines = self.start(name, source_lines, ic)
-        deck = "\n".join(lines + [".options method=trap trtol=1", ".end"]) + "\n"
         pauses = [time for time in stops if time < tstop] + [tstop]
         for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
+            deck = "\n".join(lines + [options if attempt == 0 else loopdeck.OPTIONS, ".end"]) + "\n"
             try:
                 with session.Session(deck, folder, "run", timeout) as run:
                     run.command("set wr_singlescale", "set wr_vecnames")
