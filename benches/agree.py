@@ -391,15 +391,15 @@ def static_offset(run, code, vi_lock):
     return zero
 
 
-def align(run, band, code, vi):
+def align(run, band, code, vi, name="align"):
     """First feedback edge after rstb, the free-running frequency, and the reference's delay, with the detector held.
 
     The delay is that from the reference source's edge to its crossing at
     the detector's input, which the static offset, found with both inputs
     driven alike, leaves out.
     """
-    data = run.simulate("align", loopdeck.sources(N, band, code, release=None, psel=1, preset=False,
-                                                  rstb_release=RSTB_RELEASE),
+    data = run.simulate(name, loopdeck.sources(N, band, code, release=None, psel=1, preset=False,
+                                               rstb_release=RSTB_RELEASE),
                         RSTB_RELEASE + ALIGN_CYCLES * T_REF, ALIGN_STEP, ["v(ref)", "v(fb)", "v(xpll.ck)"],
                         ic={"xpll.vi": vi, "xpll.vx": vi}, options=ALIGN_OPTIONS)
     t = data["time"]
@@ -505,7 +505,7 @@ def main():
 
     def aligned(vi):
         for attempt in range(ALIGNS):
-            first, frequency, delay = align(run, band, code, vi)
+            first, frequency, delay = align(run, band, code, vi, f"align_{attempt + 1}")
             miss = frequency / target - 1
             log(f"vi {vi:.5f} V runs {miss * 100:+.4f} % from {target / 1e9:.3f} GHz; first feedback edge "
                 f"at {first * 1e9:.4f} ns; the reference reaches the detector {delay * 1e12:.2f} ps after its "
