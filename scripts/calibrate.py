@@ -96,10 +96,12 @@ class Corner:
         return folder, lines
 
     def simulate(self, name, source_lines, tstop, tmax, probes=loopdeck.PROBES, tstart=0.0,
-                 ic=None, behavioural=None, timeout=3 * 3600):
+                 ic=None, behavioural=None, timeout=3 * 3600, options=loopdeck.OPTIONS):
+        """A transient from the operating point; a retry after a stall takes the loop decks' own options."""
         folder, lines = self.start(name, source_lines, ic, behavioural)
         for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
-            deck = "\n".join(lines + loopdeck.control(tstop, step, "waves.dat", probes, tstart)) + "\n"
+            chosen = options if attempt == 0 else loopdeck.OPTIONS
+            deck = "\n".join(lines + loopdeck.control(tstop, step, "waves.dat", probes, tstart, chosen)) + "\n"
             try:
                 spice.run(deck, folder, "run", timeout=timeout, expect=["waves.dat"])
                 break
@@ -118,7 +120,8 @@ class Corner:
         return waves.read(folder / "waves.dat", tstop, [probe for probe in probes])
 
     def simulate_until(self, name, source_lines, tstop, tmax, stops, judge, watch=("v(ref)", "v(fb)"),
-                       probes=loopdeck.PROBES, ic=None, timeout=3 * 3600, state=None):
+                       probes=loopdeck.PROBES, ic=None, timeout=3 * 3600, state=None,
+                       options=loopdeck.OPTIONS):
         """A transient that pauses at each time in stops and ends early once judge says so.
 
         At each pause judge(data, time) gets the watched vectors so far, and
@@ -126,7 +129,6 @@ class Corner:
         Returns the probes up to the end and the time the run reached.
         """
         folder, lines = self.start(name, source_lines, ic, state=state)
-        deck = "\n".join(lines + [".options method=trap trtol=1", ".end"]) + "\n"
         pauses = [time for time in stops if time < tstop] + [tstop]
 
         # Continue a state without uic. The models' internal drain nodes take
@@ -135,6 +137,7 @@ class Corner:
         # with every node held at its state.
         start = " uic" if state is None else ""
         for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
+            deck = "\n".join(lines + [options if attempt == 0 else loopdeck.OPTIONS, ".end"]) + "\n"
             try:
                 with session.Session(deck, folder, "run", timeout) as run:
                     run.command("set wr_singlescale", "set wr_vecnames")
