@@ -933,6 +933,13 @@ def pump_noise(cells, folder, code, vp, vi, log=log_default):
 PFD_STEP = 2e-12
 PFD_STOP = 12.4e-9
 
+# The detector decks hold no ring, and nothing moves between reference edges.
+# A charge tolerance at the scale of this kit's node charges keeps the step
+# short through every edge, so the step may grow to 20 ps between them
+# ("What is known about the tools here", Seen in the third review).
+QUIET_OPTIONS = "chgtol=1e-17 trtol=1"
+QUIET_MAX_STEP = 20e-12
+
 
 def pfd_deck(cells, code, vp, vi, step=PFD_STEP, stop=PFD_STOP, probes=("v(up)", "v(dn)"), body_only=False):
     """Detector with both inputs in phase, driving both pumps."""
@@ -960,9 +967,10 @@ Cinphase inphase 0 0.5f
     if body_only:
         return body
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=15",
-               f"tran {step:g} {stop:g} 0 {step:g} uic",
+               f"tran {step:g} {stop:g} 0 {QUIET_MAX_STEP:g} uic",
                "wrdata waves.dat " + " ".join(probes)]
-    return cells.deck("detector pulse width in lock", body + ".options method=trap\n", "\n".join(control))
+    return cells.deck("detector pulse width in lock", body + f".options method=trap {QUIET_OPTIONS}\n",
+                      "\n".join(control))
 
 
 def pump_on_time(cells, folder, code, vp, vi, log=log_default):

@@ -437,3 +437,19 @@ def test_instance_nodes_and_devices_reach_into_nested_cells():
     assert nodes == ["out", "xo.m"]
     devices = noise.deck_devices(cells, "xo in out vdd 0 outer\nRload out 0 1k\n")
     assert devices == ["n.xo.n1", "n.xo.x1.nn", "n.xo.x1.np", "r.xo.r2", "rload"]
+
+
+class DeckCells:
+    def deck(self, title, body, control):
+        return "\n".join([title, body, ".control", control, ".endc", ".end"])
+
+
+def test_detector_transients_take_the_quiet_options_and_the_longer_step():
+    deck = noise.pfd_deck(DeckCells(), 16, 0.4, 0.42, noise.DETECTOR_STEP, noise.DETECTOR_STOP)
+    assert f".options method=trap {noise.QUIET_OPTIONS}" in deck
+    assert f"tran {noise.DETECTOR_STEP:g} {noise.DETECTOR_STOP:g} 0 {noise.QUIET_MAX_STEP:g} uic" in deck
+
+
+def test_detector_noise_body_runs_without_the_quiet_options():
+    body = noise.pfd_deck(DeckCells(), 16, 0.4, 0.42, body_only=True)
+    assert "chgtol" not in body and "tran" not in body
