@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import importlib
 import json
+import math
 import os
 import pathlib
 import sys
@@ -22,6 +23,9 @@ MONITOR_SEED = 20261
 MONITOR_POINTS = 20
 JITTER_CORNER = "ss"
 JITTER_N = 16
+
+# The DAC's major carry, from all four lower bits to the top bit alone
+TOP_CODE = 16
 
 # Cold starts run side by side, each cocotb run in its own folder
 COLDSTART_WORKERS = 8
@@ -112,6 +116,28 @@ def kv_source(operating):
     return (f"Kv {operating['kv_hz_per_v'] / 1e9:.2f} GHz/V from the ring alone in band {operating['band']}, "
             f"{slow / 1e9:.4f} to {fast / 1e9:.4f} GHz at vreg {low:.4f} to {high:.4f} V "
             f"(tuning table {operating['kv_table_hz_per_v'] / 1e9:.2f} GHz/V)")
+
+
+def top_step_pct(table, name):
+    """Step of a pump's current from code 15 to 16, as a share of its mean step from 0 to 15."""
+    try:
+        below, top = (float(table[code - 1]) for code in (TOP_CODE - 1, TOP_CODE))
+    except (TypeError, IndexError, ValueError) as error:
+        raise loop.LoopError(f"{name}: no current at codes {TOP_CODE - 1} and {TOP_CODE}") from error
+    if not (math.isfinite(below) and math.isfinite(top) and below > 0 and top > 0):
+        raise loop.LoopError(f"{name}: the current reads {below!r} A at code {TOP_CODE - 1} "
+                             f"and {top!r} A at code {TOP_CODE}")
+    return 100 * (top - below) / (below / (TOP_CODE - 1))
+
+
+def dac_figures(params):
+    """Both pumps' steps at the top bit of the code, from the pump sweeps about code 16."""
+    figures = {}
+    for key, table, name in (("ip", "ip_code_a", "proportional pump"), ("ii", "ii_code_a", "integral pump")):
+        figures[f"{key}_top_step_pct"] = top_step_pct(params.get(table), name)
+        log(f"{name}: step from code {TOP_CODE - 1} to {TOP_CODE} is "
+            f"{figures[f'{key}_top_step_pct']:.1f} % of its mean step below")
+    return figures
 
 
 def jitter_figures(params, work):
@@ -239,6 +265,7 @@ def main():
 
     # Calibrated loop
     figures = loop_figures(params, None if args.params else setup)
+    figures.update(dac_figures(params))
     for key, value in figures.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}", flush=True)
 
