@@ -263,9 +263,12 @@ def main():
         (setup.work / "params.json").write_text(json.dumps(params, indent=1))
         log(f"block runs took {time.monotonic() - started:.0f} s; wrote {setup.work / 'params.json'}")
 
+    # Pump DACs at their major carry
+    for key, value in dac_figures(params).items():
+        print(f"{key} = {value:.4f}", flush=True)
+
     # Calibrated loop
     figures = loop_figures(params, None if args.params else setup)
-    figures.update(dac_figures(params))
     for key, value in figures.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}", flush=True)
 
