@@ -30,8 +30,8 @@ PRESET_FLOOR = (0.38, 0.43)
 
 # ngspice runs at once. The tuning runs at vpre_mid and then at the ends of vi
 # are the longest chain, so each runs its bands in two halves side by side.
-# A fault of the pump DAC reruns this bench at every corner, two at a time,
-# after the whole sign-off, where the chain sets the run's end.
+# A fault of the pump DAC reruns this bench at tt after the whole sign-off,
+# where the chain sets the run's end.
 WORKERS = 8
 
 # Tuning transients: maximum step, wait after each band change, cycles counted
