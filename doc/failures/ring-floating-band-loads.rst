@@ -65,18 +65,185 @@ The model takes ``Kv`` at each lock point that it judges again from a run of
 the ring alone in that band, which reads both levels of ``vreg`` in one state
 (Loop model, Parameters at the lock point).
 
+The ring cell now has a resistor across each of its 26 band loads, from the
+plate to the load's own ring node, and one from each of the 10 middle nodes
+of the series switch pairs to the same ring node. An open switch's far side
+then keeps no charge of its own. The plate swings with its ring node between
+``vss`` and ``vreg``, so it stays at least ``vdd`` - ``vreg`` below the
+switch's gate at every corner, and a middle node sits at the node's mean.
+Each resistor makes 4 ns with its load (45 kOhm for 88.1 fF up to 320 kOhm
+for 12.5 fF, and each middle node through its load's value), so that a plate
+settles over about eight time constants in the 32 ns that the sequencer
+gives a band before it counts (8 reference cycles). At ss, where resistors
+and capacitors both scale by 1.2, the time constant is 5.8 ns. With a closed
+switch the resistor lies across the load, where it draws ``vreg``/2 over its
+value from ``vreg`` and adds a conductance of 1/(2 pi f x 4 ns) of the load's
+susceptance, 1.6 % at 2.5 GHz.
+
+The hand trial of 300 kOhm from each plate to ``vreg`` was not taken. It
+holds the plate's mean at ``vreg`` while the plate still follows its ring
+node, so the plate's peak reaches the switch's gate once ``vreg`` passes
+about 0.465 V at ss, which the ring needs near the top of its range.
+
+The deck bench ``ring_history`` checks the fix. It runs the ring alone on
+``vreg`` held at 0.5 V, the top of the regulator's range at ss 125 C and
+ff -40 C, in bands 0, 7 and 15, each once with every load plate and middle
+node started at 0 V and once with every one at ``vdd``, and counts 8 cycles
+from 32 ns. Band 7 is the middle band because it leaves three series loads
+on the middle nodes of their pairs with the ``vreg`` side open. Band 8 opens
+only single switches, and it moved by 0.0024 % at ss and 0.0008 % at ff on
+the old cell (a first version of the deck with the converter and a 2 ps
+step). The row ``band_history`` allows 0.1 % at ss and ff. These are
+schematic runs of ``signoff sim signoff/puttick.toml ring_history --corner
+ss`` and ``--corner ff``, on commit 1c495af (old cell) and 7aa57e6 (the
+cell with the resistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band
+     - Old cell, low and high start
+     - Old cell, difference
+     - New cell, low and high start
+     - New cell, difference
+   * - ss 125 C, band 0
+     - 1.7917, 1.7917 GHz
+     - 0.0004 %
+     - 1.8001, 1.8001 GHz
+     - 0.0000 %
+   * - ss 125 C, band 7
+     - 3.1444, 3.0270 GHz
+     - 3.73 %
+     - 3.0510, 3.0510 GHz
+     - 0.0004 %
+   * - ss 125 C, band 15
+     - 5.6902, 5.6904 GHz
+     - 0.0036 %
+     - 5.6923, 5.6925 GHz
+     - 0.0028 %
+   * - ff -40 C, band 0
+     - 3.9616, 3.9616 GHz
+     - 0.0010 %
+     - 3.9725, 3.9726 GHz
+     - 0.0025 %
+   * - ff -40 C, band 7
+     - 5.9595, 5.5953 GHz
+     - 6.11 %
+     - 5.7672, 5.7676 GHz
+     - 0.0058 %
+   * - ff -40 C, band 15
+     - 8.6147, 8.6138 GHz
+     - 0.011 %
+     - 8.6170, 8.6175 GHz
+     - 0.0065 %
+
+Band 0 holds every switch closed, so its differences show the deck's own
+resolution at a 4 ps step. In band 7 at ff the new cell's two starts differed
+by 3.7 % over the first nanoseconds and by 0.006 % after 30 ns, so the band
+settles with a time constant of about 4.3 ns there. Each run took 72 to 92 s
+by ngspice's own clock on a loaded host, and 70 CPU s (ss) and 90 CPU s (ff)
+by ``time`` for the same decks run alone.
+
+Band 0 with every load on, on ``vreg`` held at 0.5 V with the converter
+(schematic, both cells in one deck), shows what the resistors cost a band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency
+     - Swing of ``ckp``
+     - Current from ``vreg``
+   * - ss 125 C
+     - 1.7917 to 1.8001 GHz
+     - 503.4 to 503.0 mV
+     - 2.473 to 2.540 mA
+   * - ff -40 C
+     - 3.9654 to 3.9764 GHz
+     - 509.7 to 509.3 mV
+     - 4.135 to 4.235 mA
+
+The osc bench (``signoff sim signoff/puttick.toml osc --corner ss`` and
+``--corner ff``, schematic, commit 54a8dd7 against the cell of 7aa57e6)
+read, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``f_low_ghz``
+     - ``f_high_ghz``
+     - ``overlap_min_pct``
+     - ``start_ns``
+     - ``latch_ns``
+   * - ss -40 C
+     - 0.7711, stopped
+     - 6.6933, stopped
+     - 90.3, stopped
+     - 0.871, (0.92)
+     - 0.191, (0.19)
+   * - ss 25 C
+     - 0.8586, stopped
+     - 6.1398, stopped
+     - 87.8, stopped
+     - 0.842, (0.84)
+     - 0.198, (0.20)
+   * - ss 125 C
+     - 1.0359, 1.0400
+     - 5.6812, 5.6839
+     - 82.83, 82.92
+     - 0.959, 0.821
+     - 0.197, 0.196
+   * - ff -40 C
+     - 1.6493, 1.6566
+     - 8.6501, 8.6525
+     - 92.94, 94.07
+     - 0.818, 0.834
+     - 0.109, 0.110
+   * - ff 25 C
+     - 1.8181, 1.8264
+     - 7.9241, 7.9275
+     - 90.86, 92.44
+     - 0.815, 0.816
+     - 0.116, 0.116
+   * - ff 125 C
+     - 2.1222, 2.1295
+     - 7.2494, 7.2524
+     - 86.40, 88.45
+     - 0.876, 0.882
+     - 0.119, 0.119
+
+Every band ran up to 1.1 % faster at ss 125 C and up to 3.7 % at ff -40 C
+(band 7 at ``vi`` 0.3 V), and the ring drew up to 4.5 % (ss) and 6.4 % (ff)
+more current, both in band 0 at ``vi`` 0.3 V. The start times in brackets
+are the latest of the stopped runs' own logs, which the bench did not print
+as figures. The bench's CPU time was 757 s before and 781 s after at ss, and
+826 s and 791 s at ff (24 ngspice runs each).
+
+At ss -40 C and 25 C the bench stopped on its own drift check in band 8,
+-0.80 % and -0.52 % from the first half of the band's window to the second
+(band 4 read -0.41 % and band 12 -0.20 % at -40 C). The run at tt 25 C that
+redraws the tuning curves stopped the same way (band 8, -0.61 %), so the
+curves were not redrawn. The bench gives each band 1.5 ns after its step.
+The band itself settles fast. The ring alone on ``vreg`` held at 0.38 V and
+at 0.45 V, stepped from a settled band 7 to band 8 at ss -40 C (schematic),
+ran within 0.003 % of its final frequency 2 ns after the step. What moves is
+``vreg``. In the bench's run at ``vi`` 0.3 V it fell from 383.00 to
+382.30 mV between the two halves of band 8's window, against 381.47 and
+381.40 mV before the change. The twelve loads that the step connects now
+start from their ring node's mean rather than from ``vreg``, so they draw
+their charge from ``vreg`` at once. Its lowest point after the step fell
+from 363.1 to 336.3 mV, and it then overshot to 384.4 mV (mean over 0.5 ns)
+and recovered through the regulator over several nanoseconds, against
+381.8 mV before. A copy of that deck stopped after band 8, with every new
+resistor four times larger (16 ns), still read -0.53 % in band 8, against
+-0.80 % for the same copy with the cell's values.
+
 What remains
 ------------
-The ring cell keeps its floating loads, so a band step still moves the band
-by up to 3 % at one ``vreg``. Band search and gain calibration count each band
-in the state that their own steps leave, and the tuning table carries the
-same spread into every figure that reads a band's frequency. A weak path
-from each switched-off plate to a fixed level sets the plate's mean and so
-the band's frequency. A hand run at tt, band 7, ``vi`` at ``vpre_mid``, of a
-copy of the ring with 300 kOhm from each of its 36 load plates to ``vreg``
-gave 3.1867 GHz after 80 ns with every plate started low and 3.1865 GHz with
-every plate started high, against 3.286 and 3.184 GHz without the
-resistors. The band then no longer depends on its history (within 0.01 %),
-it runs 0.2 % below the table's 3.192 GHz at the same ``vreg``, and a plate
-started low settles with about 20 ns. The cell is not changed yet, because
-that changes every bench's ring and needs every row measured again.
+The osc bench's 1.5 ns after a band step is shorter than ``vreg`` takes to
+recover from the charge that the connected loads now draw, at ss -40 C and
+25 C and at tt 25 C. The osc rows cannot be read there, and the tuning
+curves cannot be redrawn, until the bench waits longer after a step. The
+sequencer itself waits 32 ns. No other bench that runs the ring (model,
+settle, inlock, agree) has been run on the new cell yet.
