@@ -237,13 +237,23 @@ from 363.1 to 336.3 mV, and it then overshot to 384.4 mV (mean over 0.5 ns)
 and recovered through the regulator over several nanoseconds, against
 381.8 mV before. A copy of that deck stopped after band 8, with every new
 resistor four times larger (16 ns), still read -0.53 % in band 8, against
--0.80 % for the same copy with the cell's values.
+-0.80 % for the same copy with the cell's values. The same copy held in
+band 8 for 21 ns after the step read the band 1.3 % above its final
+1.4775 GHz 2.3 ns after the step, 0.17 % above 6.3 ns after it and 0.02 %
+above 10.4 ns after it, while ``vreg`` fell from 382.8 to 381.2 mV. The old
+cell's table gave 1.4764 GHz there.
+
+The regulator bench at ss (``signoff sim signoff/puttick.toml reg --corner
+ss``, schematic, band 8) read a bandwidth of 186.6 MHz before and 189.0 MHz
+after, supply rejection 31.71 and 31.70 dB, ring current 1.784 and
+1.817 mA, and the ring's capacitance on ``vreg`` 0.455 and 0.579 pF.
 
 What remains
 ------------
 The osc bench's 1.5 ns after a band step is shorter than ``vreg`` takes to
 recover from the charge that the connected loads now draw, at ss -40 C and
 25 C and at tt 25 C. The osc rows cannot be read there, and the tuning
-curves cannot be redrawn, until the bench waits longer after a step. The
-sequencer itself waits 32 ns. No other bench that runs the ring (model,
-settle, inlock, agree) has been run on the new cell yet.
+curves cannot be redrawn, until the bench waits longer after a step, about
+10 ns for 0.02 % in band 8 at ss -40 C. The sequencer itself waits 32 ns.
+No other bench that runs the ring (model, settle, inlock, agree) has been
+run on the new cell yet, nor reg at tt and ff.
