@@ -243,17 +243,44 @@ band 8 for 21 ns after the step read the band 1.3 % above its final
 above 10.4 ns after it, while ``vreg`` fell from 382.8 to 381.2 mV. The old
 cell's table gave 1.4764 GHz there.
 
-The regulator bench at ss (``signoff sim signoff/puttick.toml reg --corner
-ss``, schematic, band 8) read a bandwidth of 186.6 MHz before and 189.0 MHz
-after, supply rejection 31.71 and 31.70 dB, ring current 1.784 and
-1.817 mA, and the ring's capacitance on ``vreg`` 0.455 and 0.579 pF.
+The regulator bench (``signoff sim signoff/puttick.toml reg --corner ss``
+and ``--corner ff``, schematic, the ring in band 8) read, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth
+     - Supply rejection
+     - Ring current
+     - Ring's capacitance on ``vreg``
+   * - ss
+     - 186.6, 189.0 MHz
+     - 31.71, 31.70 dB
+     - 1.784, 1.817 mA
+     - 0.455, 0.579 pF
+   * - ff
+     - 715.1, 848.9 MHz
+     - 38.89, 38.87 dB
+     - 2.682, 2.730 mA
+     - 0.479, 1.744 pF
+
+The bench takes the ring's capacitance from an ``.ac`` of the ring at its
+balanced operating point, where the new resistors now tie the load plates to
+the ring nodes. Why it rose to 3.6 times its old value at ff was not traced.
+
+At tt the osc bench (``--corner tt``) stopped in band 8 at -40 C and 25 C as
+well (-0.73 % and -0.61 %). At 125 C it read ``f_low_ghz`` 1.4942,
+``f_high_ghz`` 6.4778, ``overlap_min_pct`` 86.31, ``start_ns`` 0.927 and
+``latch_ns`` 0.150 on the new cell, in 928 CPU s for the three temperatures.
+The old cell was not run at tt.
 
 What remains
 ------------
 The osc bench's 1.5 ns after a band step is shorter than ``vreg`` takes to
 recover from the charge that the connected loads now draw, at ss -40 C and
-25 C and at tt 25 C. The osc rows cannot be read there, and the tuning
+25 C and at tt -40 C and 25 C. The osc rows cannot be read there, and the tuning
 curves cannot be redrawn, until the bench waits longer after a step, about
 10 ns for 0.02 % in band 8 at ss -40 C. The sequencer itself waits 32 ns.
 No other bench that runs the ring (model, settle, inlock, agree) has been
-run on the new cell yet, nor reg at tt and ff.
+run on the new cell yet, nor reg at tt.
