@@ -278,9 +278,9 @@ The old cell was not run at tt.
 What remains
 ------------
 The osc bench's 1.5 ns after a band step is shorter than ``vreg`` takes to
-recover from the charge that the connected loads now draw, at ss -40 C and
-25 C and at tt -40 C and 25 C. The osc rows cannot be read there, and the tuning
-curves cannot be redrawn, until the bench waits longer after a step, about
-10 ns for 0.02 % in band 8 at ss -40 C. The sequencer itself waits 32 ns.
+recover from the charge that the connected loads now draw, at ss and tt at
+-40 C and 25 C. The osc rows cannot be read there, and the tuning curves
+cannot be redrawn, until the bench waits longer after a step, about 10 ns
+for 0.02 % in band 8 at ss -40 C. The sequencer itself waits 32 ns.
 No other bench that runs the ring (model, settle, inlock, agree) has been
 run on the new cell yet, nor reg at tt.
