@@ -61,6 +61,18 @@ BAND_RATIO = 1.07
 # A band fails when its last cycles run this much faster or slower than its first
 DRIFT_LIMIT = 0.005
 
+# Band loads of the ring cell in fF before cscale, both phases together, by
+# the band bits that must all be low to connect them
+BAND_LOADS = {(0,): 49.4, (1,): 101.4, (2,): 192.4, (3,): 408.8,
+              (0, 2): 25.0, (1, 2): 49.8, (0, 3): 52.4, (1, 3): 90.2, (2, 3): 176.2}
+
+# Extra wait after a band step for each fF of load that the step connects.
+# A connected plate starts at its ring node's mean and draws its charge from
+# vreg at once, and the frequency recovers with vreg over several ns. Band 8
+# after band 7 connects 418 fF, the most of any step, and read 2.3 % fast
+# 1.5 ns after its step at ss -40 C, vi low (schematic).
+LOAD_SETTLE = 8e-12
+
 # Start from the equal-phase latch
 START_RAMP = 1e-9
 START_STOP = 8e-9
@@ -76,16 +88,31 @@ def log(text):
     print(f"osc: {text}", flush=True)
 
 
-def dwell(sweep, code):
-    return SETTLE + CYCLES / (sweep.floor * BAND_RATIO ** code)
+def connected_load(previous, code):
+    """Band load in fF that a step from band previous to band code connects."""
+    def connected(bits, band):
+        return all(not (band >> bit) & 1 for bit in bits)
+
+    for band in (previous, code):
+        if band not in CODES:
+            raise ValueError(f"no band {band}")
+    return sum(load for bits, load in BAND_LOADS.items() if connected(bits, code) and not connected(bits, previous))
+
+
+def settle(previous, code, base=SETTLE):
+    """Wait from a band step to the band's window; the first band of a run waits base alone."""
+    if previous is None:
+        return base
+    return base + LOAD_SETTLE * connected_load(previous, code)
 
 
 def schedule(sweep):
     """Start of the dwell of every band code, and the end of the run."""
-    starts, time = [], sweep.lead - SETTLE
+    starts, time, previous = [], sweep.lead - SETTLE, None
     for code in CODES:
         starts.append(time)
-        time += dwell(sweep, code)
+        time += settle(previous, code) + CYCLES / (sweep.floor * BAND_RATIO ** code)
+        previous = code
     return starts, time
 
 
@@ -339,8 +366,8 @@ def band_figures(waves_by_name, starts, tstop, vdd):
     if t[-1] < tstop * (1 - 1e-6):
         raise measure.MeasureError(f"the run ends at {t[-1]:.6g} s, before {tstop:.6g} s")
     rows = []
-    for code, start, end in zip(CODES, starts, ends):
-        window = (t >= start + SETTLE) & (t <= end)
+    for previous, code, start, end in zip([None, *CODES], CODES, starts, ends):
+        window = (t >= start + settle(previous, code)) & (t <= end)
         times = measure.crossings(t[window], ck[window], vdd / 2, "rise")
         if times.size < 3:
             raise measure.MeasureError(f"band {code}: {times.size} rising edges of ck after settling, "

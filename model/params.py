@@ -474,11 +474,15 @@ def floor_hz(vi, band):
 
 
 def schedule(bands, vi):
-    """Start of each band's dwell, and the end of the run."""
-    starts, time = [], LEAD - SETTLE
+    """Start of each band's dwell, and the end of the run.
+
+    A step that connects band loads waits longer, as in the osc bench.
+    """
+    starts, time, previous = [], LEAD - SETTLE, None
     for band in bands:
         starts.append(time)
-        time += SETTLE + CYCLES / floor_hz(vi, band)
+        time += osc.settle(previous, band, SETTLE) + CYCLES / floor_hz(vi, band)
+        previous = band
     return starts, time
 
 
@@ -611,8 +615,8 @@ def band_points(data, bands, starts, tstop, vdd, label):
     t = data["time"]
     ends = list(starts[1:]) + [tstop]
     points = {}
-    for band, start, end in zip(bands, starts, ends):
-        window = (t >= start + SETTLE) & (t <= end)
+    for previous, band, start, end in zip([None, *bands], bands, starts, ends):
+        window = (t >= start + osc.settle(previous, band, SETTLE)) & (t <= end)
         times = measure.crossings(t[window], data["v(ck)"][window], vdd / 2, "rise")
         if times.size < 3:
             raise ParamsError(f"{label}, band {band}: {times.size} rising edges after settling")

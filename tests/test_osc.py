@@ -154,15 +154,15 @@ SWEEP = osc.Sweep(0.3, lead=4 * NS, floor=1.0e9, stub_ohms=400)
 def band_run(frequency, settling=0.8, drifting=None, step=2 * PS):
     """Waves of a tuning run whose bands run slow during settling, then at frequency(code)."""
     starts, tstop = osc.schedule(SWEEP)
-    t = np.arange(0, tstop + step / 2, step)
+    t = np.append(np.arange(0, tstop, step), tstop)
     edges, frequencies = [], [settling * frequency(0)]
     for code, start in enumerate(starts):
-        edges += [start, start + osc.SETTLE]
+        edges += [start, start + osc.settle(code - 1 if code else None, code)]
         frequencies += [settling * frequency(code), frequency(code)]
     ck = phase_clock(t, edges, frequencies)
     if drifting is not None:
         code, share = drifting
-        start = starts[code] + osc.SETTLE
+        start = starts[code] + osc.settle(code - 1, code)
         end = starts[code + 1] if code + 1 < len(starts) else tstop
         inside = (t >= start) & (t < end)
         rate = np.where(inside, frequency(code) * (1 + share * (t - start) / (end - start)), 0)
@@ -240,8 +240,71 @@ def test_schedule_gives_every_band_its_dwell():
     starts, tstop = osc.schedule(SWEEP)
     assert starts[0] + osc.SETTLE == pytest.approx(SWEEP.lead)
     dwells = np.diff(list(starts) + [tstop])
-    expected = [osc.SETTLE + osc.CYCLES / (SWEEP.floor * osc.BAND_RATIO ** code) for code in osc.CODES]
+    connected = [0, 0, 126.8, 0, 293.4, 0, 101.8, 0, 418.0, 0, 74.4, 0, 150.8, 0, 49.4, 0]
+    expected = [osc.SETTLE + osc.LOAD_SETTLE * load + osc.CYCLES / (SWEEP.floor * osc.BAND_RATIO ** code)
+                for code, load in zip(osc.CODES, connected)]
+    print("dwells ns", np.round(dwells / NS, 3))
     assert dwells == pytest.approx(expected)
+
+
+# Band loads
+
+def ring_loads():
+    """Band loads of cells/ring.sp in fF, by the bits of the switches between each plate and vreg."""
+    cell = (ROOT / "cells" / "ring.sp").read_text()
+    capacitors = {fields[2]: float(re.match(r"\{([\d.]+)f\*cscale\}", fields[3]).group(1))
+                  for fields in (line.split() for line in cell.splitlines())
+                  if fields and re.match(r"Cload", fields[0])}
+    switches = {}
+    for line in cell.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("Nsw"):
+            switches.setdefault(fields[1], []).append((int(fields[2].removeprefix("band")), fields[3]))
+    loads = {}
+    for plate, value in capacitors.items():
+        bits, node = [], plate
+        while node != "vreg":
+            (bit, node), = switches[node]
+            bits.append(bit)
+        key = tuple(sorted(bits))
+        loads[key] = loads.get(key, 0.0) + value
+    return loads
+
+
+def test_band_loads_match_the_ring_cell():
+    found = ring_loads()
+    print("loads fF", found)
+    assert set(found) == set(osc.BAND_LOADS)
+    for bits, value in found.items():
+        assert osc.BAND_LOADS[bits] == pytest.approx(value, abs=0.05)
+
+
+@pytest.mark.parametrize("previous, code, load", [
+    (7, 8, 49.4 + 101.4 + 192.4 + 25.0 + 49.8),
+    (8, 7, 408.8),
+    (3, 4, 49.4 + 101.4 + 52.4 + 90.2),
+    (4, 3, 192.4 + 176.2),
+    (14, 15, 0.0),
+    (15, 0, sum(osc.BAND_LOADS.values())),
+    (0, 15, 0.0),
+    (5, 5, 0.0),
+])
+def test_connected_load_known_answers(previous, code, load):
+    assert osc.connected_load(previous, code) == pytest.approx(load)
+
+
+@pytest.mark.parametrize("previous, code", [(-1, 3), (3, 16), (None, 3)])
+def test_connected_load_refuses_a_band_out_of_range(previous, code):
+    with pytest.raises(ValueError):
+        osc.connected_load(previous, code)
+
+
+def test_settle_grows_only_with_connected_load():
+    assert osc.settle(None, 8) == osc.SETTLE
+    assert osc.settle(8, 9) == osc.SETTLE
+    assert osc.settle(7, 8) == pytest.approx(osc.SETTLE + 418.0 * osc.LOAD_SETTLE)
+    assert osc.settle(7, 8) > osc.settle(11, 12) > osc.settle(13, 14) > osc.settle(12, 13)
+    assert osc.settle(7, 8, base=2.5 * NS) == pytest.approx(osc.settle(7, 8) + 1.0 * NS)
 
 
 def pwl_value(line, time):

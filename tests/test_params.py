@@ -113,6 +113,30 @@ def test_band_points_read_frequency_and_current():
     assert points[3]["vi"] == pytest.approx(0.42)
 
 
+def test_schedule_waits_longer_after_a_step_that_connects_loads():
+    bands = [7, 8, 9]
+    starts, tstop = params.schedule(bands, 0.45)
+    dwells = np.diff(starts + [tstop])
+    expected = [params.SETTLE + params.osc.LOAD_SETTLE * load + params.CYCLES / params.floor_hz(0.45, band)
+                for band, load in zip(bands, (0.0, 418.0, 0.0))]
+    assert starts[0] + params.SETTLE == pytest.approx(params.LEAD)
+    assert dwells == pytest.approx(expected)
+
+
+def test_band_points_open_each_window_after_its_own_wait():
+    bands = [7, 8]
+    starts, tstop = params.schedule(bands, 0.45)
+    opening = starts[1] + params.osc.settle(7, 8, params.SETTLE)
+    t = np.arange(0, tstop, 0.5e-12)
+    # Band 8 runs 5 % fast until its window opens
+    freq = np.where(t < starts[1], 2.5e9, np.where(t < opening, 3.2e9 * 1.05, 3.2e9))
+    ck = 0.35 + 0.35 * np.sin(2 * math.pi * np.cumsum(freq) * 0.5e-12)
+    flat = np.full_like(t, 0.45)
+    data = {"time": t, "v(ck)": ck, "v(vreg)": flat, "v(vreg_out)": flat, "v(vi)": flat}
+    points = params.band_points(data, bands, starts, tstop, 0.7, "test")
+    assert points[8]["freq_hz"] == pytest.approx(3.2e9, rel=1e-3)
+
+
 def test_band_points_refuse_a_drifting_band():
     bands = [3]
     starts, tstop = params.schedule(bands, 0.45)
