@@ -275,12 +275,176 @@ well (-0.73 % and -0.61 %). At 125 C it read ``f_low_ghz`` 1.4942,
 ``latch_ns`` 0.150 on the new cell, in 928 CPU s for the three temperatures.
 The old cell was not run at tt.
 
+The tuning sweeps' wait after a band step
+-----------------------------------------
+
+A step connects the loads whose bits all go low, and each connected plate
+then draws its charge from ``vreg``. These are the loads that each step of
+the code order connects (fF before ``cscale``, both phases; every other step
+connects none):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Load connected
+   * - 1 to 2
+     - 126.8 fF
+   * - 3 to 4
+     - 293.4 fF
+   * - 5 to 6
+     - 101.8 fF
+   * - 7 to 8
+     - 418.0 fF
+   * - 9 to 10
+     - 74.4 fF
+   * - 11 to 12
+     - 150.8 fF
+   * - 13 to 14
+     - 49.4 fF
+
+A copy of the osc bench's tuning deck at ss -40 C, with 12 ns after each of
+these steps and 1.5 ns after every other (schematic, the cell of 7aa57e6),
+shows how the band after the largest step recovers. The drift is the bench's
+own check over the window that opens at that wait. The error is against the
+band's last three cycles, 12 to 14 ns after its step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wait after 7 to 8
+     - Drift, ``vi`` 0.3 V
+     - Error, ``vi`` 0.3 V
+     - Drift, ``vi`` 0.55 V
+     - Error, ``vi`` 0.55 V
+   * - 1.5 ns
+     - -1.01 %
+     - +2.28 %
+     - -0.20 %
+     - +0.49 %
+   * - 2.5 ns
+     - -0.55 %
+     - +1.18 %
+     - -0.07 %
+     - +0.15 %
+   * - 4.0 ns
+     - -0.28 %
+     - +0.61 %
+     - -0.03 %
+     - +0.04 %
+   * - 5.0 ns
+     - -0.14 %
+     - +0.31 %
+     - -0.03 %
+     - +0.01 %
+   * - 6.0 ns
+     - -0.11 %
+     - +0.22 %
+     - -0.02 %
+     - +0.01 %
+   * - 8.0 ns
+     - -0.05 %
+     - +0.07 %
+     - +0.02 %
+     - +0.00 %
+
+At 1.5 ns the other steps' drifts at ``vi`` 0.3 V grew with the load
+connected, from -0.05 % (13 to 14) and -0.07 % (9 to 10) through -0.11 %,
+-0.13 % and -0.18 % (1 to 2, 5 to 6, 11 to 12) to -0.34 % (3 to 4). At
+``vi`` 0.45 V and 0.55 V none reached 0.20 %.
+
+Both sweeps now wait 8 ps for each fF that a step connects, on top of their
+own settling time (1.5 ns in the osc bench, 2.5 ns in the model's tuning
+runs), so a band after 7 to 8 waits 4.8 ns and 5.8 ns. The first band of a
+run waits its lead alone. The figures keep their definitions, and every band
+keeps its own window of three cycles. The waits add 9.7 ns to a run through
+all 16 bands. The tests check the table of loads against the ring cell.
+
+The osc bench (``signoff sim signoff/puttick.toml osc``, schematic, commit
+d8d4122) now reads every band at ss and tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``f_low_ghz``
+     - ``f_high_ghz``
+     - ``overlap_min_pct``
+     - ``start_ns``
+     - ``latch_ns``
+   * - ss -40 C
+     - 0.7743
+     - 6.6948
+     - 90.37
+     - 0.922
+     - 0.191
+   * - ss 25 C
+     - 0.8627
+     - 6.1424
+     - 87.85
+     - 0.843
+     - 0.198
+   * - ss 125 C
+     - 1.0400
+     - 5.6835
+     - 82.88
+     - 0.821
+     - 0.196
+   * - tt -40 C
+     - 1.1319
+     - 7.6739
+     - 92.31
+     - 0.886
+     - 0.145
+   * - tt 25 C
+     - 1.2579
+     - 7.0383
+     - 90.28
+     - 0.825
+     - 0.151
+   * - tt 125 C
+     - 1.4942
+     - 6.4777
+     - 86.29
+     - 0.927
+     - 0.150
+
+Band 0 has no step before it and reads as before. Band 15 moved by 0.02 %
+at most. Band 8 at ``vi`` 0.3 V now reads 1.4816 GHz at ss -40 C, against
+1.5037 GHz at the old wait (from the same run's waves, drift check off) and
+1.4777 GHz 12 ns after its step. The tuning curves at tt 25 C were redrawn
+from ``benches/osc.py --corner tt --plot``, with band steps of 6.18 to
+8.19 % and ``Kv`` 20.51 GHz/V at band 10.
+
+The tuning runs alone at ss -40 C, old and new wait side by side on the same
+host load, took 203 and 231 CPU s (``vi`` 0.3 V and 0.55 V, +14 %), with
+12 % and 19 % more simulated time. The whole bench took 781 CPU s at the old wait and
+765 CPU s at the new one at ss, and 928 and 724 CPU s at tt, each pair on a
+different host load, so those totals show the load rather than the waits.
+
+The model's tuning runs alone at ss 125 C, as its bench starts them (every
+band at ``vpre_mid``, bands 8 to 15 at the ends of ``vi`` and the presets,
+each in two halves), passed their 0.2 % drift check at either wait. They
+took 342 and 350 CPU s side by side. Each half starts at band 8 or 12 from
+its own operating point, so the step 7 to 8 falls between halves and the
+largest steps within one are 3 to 4 and 11 to 12. No band moved by more than
+0.06 % (band 12 at ``vpre_mid``).
+
 What remains
 ------------
-The osc bench's 1.5 ns after a band step is shorter than ``vreg`` takes to
-recover from the charge that the connected loads now draw, at ss and tt at
--40 C and 25 C. The osc rows cannot be read there, and the tuning curves
-cannot be redrawn, until the bench waits longer after a step, about 10 ns
-for 0.02 % in band 8 at ss -40 C. The sequencer itself waits 32 ns.
-No other bench that runs the ring (model, settle, inlock, agree) has been
-run on the new cell yet, nor reg at tt.
+A step that sets a bit disconnects that bit's loads, and their plates start
+from ``vreg`` and not from their ring node's mean. The band then runs slow
+and recovers over several ns, about as fast as the plate resistors (5.8 ns
+at ss) bring the plates to their mean. The plates' swing was not traced, so
+this cause is inferred. In the deck with
+12 ns waits at ss -40 C, ``vi`` 0.45 V, bands 2, 4, 6 and 10 read 0.49,
+0.62, 0.57 and 0.36 % below their late reading 1.5 ns after their step and
+0.11, 0.16, 0.12 and 0.08 % below it after 8 ns. Within a window of three
+cycles this moves the frequency by under 0.08 %, so the drift checks do not
+see it. Every band after a step that sets a bit therefore reads up to about
+0.6 % slow in both sweeps. Waiting it out, five time constants after each
+such step, would add some 27 ns to each of 15 bands at ss and make each
+run about five times as long.
+The model bench has not been run at tt and ff on the new cell, and the osc
+bench at ff only at the old wait. No other bench that runs the ring
+(settle, inlock, agree) has been run on the new cell yet, nor reg at tt.
