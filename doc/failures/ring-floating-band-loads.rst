@@ -428,7 +428,15 @@ each in two halves), passed their 0.2 % drift check at either wait. They
 took 342 and 350 CPU s side by side. Each half starts at band 8 or 12 from
 its own operating point, so the step 7 to 8 falls between halves and the
 largest steps within one are 3 to 4 and 11 to 12. No band moved by more than
-0.06 % (band 12 at ``vpre_mid``).
+0.06 % (band 12 at ``vpre_mid``). At tt 25 C (bands 2 to 13 at the ends of
+``vi`` and the presets) they passed at either wait too, in 459 and 494 CPU s
+side by side, and band 4 read 0.22 % faster at ``vpre_mid`` and 0.17 % at
+``vi`` 0.55 V with the longer wait.
+
+At ff the osc bench passed at either wait. The longer one moved
+``f_high_ghz`` by 0.01 % at most and ``overlap_min_pct`` from 94.07, 92.44
+and 88.45 to 94.04, 92.53 and 88.72 (-40 C, 25 C, 125 C), and band 4 at
+``vi`` 0.55 V, -40 C, read 4.8814 GHz against 4.8606 GHz.
 
 What remains
 ------------
@@ -436,15 +444,17 @@ A step that sets a bit disconnects that bit's loads, and their plates start
 from ``vreg`` and not from their ring node's mean. The band then runs slow
 and recovers over several ns, about as fast as the plate resistors (5.8 ns
 at ss) bring the plates to their mean. The plates' swing was not traced, so
-this cause is inferred. In the deck with
-12 ns waits at ss -40 C, ``vi`` 0.45 V, bands 2, 4, 6 and 10 read 0.49,
-0.62, 0.57 and 0.36 % below their late reading 1.5 ns after their step and
-0.11, 0.16, 0.12 and 0.08 % below it after 8 ns. Within a window of three
-cycles this moves the frequency by under 0.08 %, so the drift checks do not
-see it. Every band after a step that sets a bit therefore reads up to about
-0.6 % slow in both sweeps. Waiting it out, five time constants after each
-such step, would add some 27 ns to each of 15 bands at ss and make each
-run about five times as long.
-The model bench has not been run at tt and ff on the new cell, and the osc
-bench at ff only at the old wait. No other bench that runs the ring
-(settle, inlock, agree) has been run on the new cell yet, nor reg at tt.
+this cause is inferred. In the deck with 12 ns waits at ss -40 C, ``vi``
+0.45 V, bands 2, 4, 6 and 10 read 0.49, 0.62, 0.57 and 0.36 % below their
+late reading 1.5 ns after their step, and 0.11, 0.16, 0.12 and 0.08 % below
+it after 8 ns. Within a window of three cycles this moves the frequency by
+under 0.08 %, so the drift checks do not see it. The same recovery moved
+band 4 at tt and ff above, where the step 3 to 4 now waits 2.3 ns longer.
+Every band after a step that sets a bit therefore reads up to about 0.6 %
+slow in both sweeps at ss -40 C, and perhaps more at ff -40 C. Waiting it
+out, five time constants after each such step, would add some 27 ns to each
+of 15 bands at ss and make each run about five times as long.
+
+The whole model bench has not been run on the new cell, and its tuning runs
+not at ff. No other bench that runs the ring (settle, inlock, agree) has
+been run on the new cell yet, nor reg at tt.
