@@ -418,9 +418,10 @@ from ``benches/osc.py --corner tt --plot``, with band steps of 6.18 to
 
 The tuning runs alone at ss -40 C, old and new wait side by side on the same
 host load, took 203 and 231 CPU s (``vi`` 0.3 V and 0.55 V, +14 %), with
-12 % and 19 % more simulated time. The whole bench took 781 CPU s at the old wait and
-765 CPU s at the new one at ss, and 928 and 724 CPU s at tt, each pair on a
-different host load, so those totals show the load rather than the waits.
+12 % and 19 % more simulated time. The whole bench took 781 CPU s at the
+old wait and 765 CPU s at the new one at ss, 928 and 724 CPU s at tt, and
+791 and 722 CPU s at ff, each pair on a different host load, so those
+totals show the load rather than the waits.
 
 The model's tuning runs alone at ss 125 C, as its bench starts them (every
 band at ``vpre_mid``, bands 8 to 15 at the ends of ``vi`` and the presets,
