@@ -70,7 +70,8 @@ BAND_LOADS = {(0,): 49.4, (1,): 101.4, (2,): 192.4, (3,): 408.8,
 # A connected plate starts at its ring node's mean and draws its charge from
 # vreg at once, and the frequency recovers with vreg over several ns. Band 8
 # after band 7 connects 418 fF, the most of any step, and read 2.3 % fast
-# 1.5 ns after its step at ss -40 C, vi low (schematic).
+# 1.5 ns after its step at ss -40 C, vi low (schematic). It waits 3.3 ns more
+# at this value, and its drift there falls from -1.0 % to about -0.17 %.
 LOAD_SETTLE = 8e-12
 
 # Start from the equal-phase latch
