@@ -65,18 +65,397 @@ The model takes ``Kv`` at each lock point that it judges again from a run of
 the ring alone in that band, which reads both levels of ``vreg`` in one state
 (Loop model, Parameters at the lock point).
 
+The ring cell now has a resistor across each of its 26 band loads, from the
+plate to the load's own ring node, and one from each of the 10 middle nodes
+of the series switch pairs to the same ring node. An open switch's far side
+then keeps no charge of its own. The plate swings with its ring node between
+``vss`` and ``vreg``, so it stays at least ``vdd`` - ``vreg`` below the
+switch's gate at every corner, and a middle node sits at the node's mean.
+Each resistor makes 4 ns with its load (45 kOhm for 88.1 fF up to 320 kOhm
+for 12.5 fF, and each middle node through its load's value), so that a plate
+settles over about eight time constants in the 32 ns that the sequencer
+gives a band before it counts (8 reference cycles). At ss, where resistors
+and capacitors both scale by 1.2, the time constant is 5.8 ns. With a closed
+switch the resistor lies across the load, where it draws ``vreg``/2 over its
+value from ``vreg`` and adds a conductance of 1/(2 pi f x 4 ns) of the load's
+susceptance, 1.6 % at 2.5 GHz.
+
+The hand trial of 300 kOhm from each plate to ``vreg`` was not taken. It
+holds the plate's mean at ``vreg`` while the plate still follows its ring
+node, so the plate's peak reaches the switch's gate once ``vreg`` passes
+about 0.465 V at ss, which the ring needs near the top of its range.
+
+The deck bench ``ring_history`` checks the fix. It runs the ring alone on
+``vreg`` held at 0.5 V, the top of the regulator's range at ss 125 C and
+ff -40 C, in bands 0, 7 and 15, each once with every load plate and middle
+node started at 0 V and once with every one at ``vdd``, and counts 8 cycles
+from 32 ns. Band 7 is the middle band because it leaves three series loads
+on the middle nodes of their pairs with the ``vreg`` side open. Band 8 opens
+only single switches, and it moved by 0.0024 % at ss and 0.0008 % at ff on
+the old cell (a first version of the deck with the converter and a 2 ps
+step). The row ``band_history`` allows 0.1 % at ss and ff. These are
+schematic runs of ``signoff sim signoff/puttick.toml ring_history --corner
+ss`` and ``--corner ff``, on commit 1c495af (old cell) and 7aa57e6 (the
+cell with the resistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band
+     - Old cell, low and high start
+     - Old cell, difference
+     - New cell, low and high start
+     - New cell, difference
+   * - ss 125 C, band 0
+     - 1.7917, 1.7917 GHz
+     - 0.0004 %
+     - 1.8001, 1.8001 GHz
+     - 0.0000 %
+   * - ss 125 C, band 7
+     - 3.1444, 3.0270 GHz
+     - 3.73 %
+     - 3.0510, 3.0510 GHz
+     - 0.0004 %
+   * - ss 125 C, band 15
+     - 5.6902, 5.6904 GHz
+     - 0.0036 %
+     - 5.6923, 5.6925 GHz
+     - 0.0028 %
+   * - ff -40 C, band 0
+     - 3.9616, 3.9616 GHz
+     - 0.0010 %
+     - 3.9725, 3.9726 GHz
+     - 0.0025 %
+   * - ff -40 C, band 7
+     - 5.9595, 5.5953 GHz
+     - 6.11 %
+     - 5.7672, 5.7676 GHz
+     - 0.0058 %
+   * - ff -40 C, band 15
+     - 8.6147, 8.6138 GHz
+     - 0.011 %
+     - 8.6170, 8.6175 GHz
+     - 0.0065 %
+
+Band 0 holds every switch closed, so its differences show the deck's own
+resolution at a 4 ps step. In band 7 at ff the new cell's two starts differed
+by 3.7 % over the first nanoseconds and by 0.006 % after 30 ns, so the band
+settles with a time constant of about 4.3 ns there. Each run took 72 to 92 s
+by ngspice's own clock on a loaded host, and 70 CPU s (ss) and 90 CPU s (ff)
+by ``time`` for the same decks run alone.
+
+Band 0 with every load on, on ``vreg`` held at 0.5 V with the converter
+(schematic, both cells in one deck), shows what the resistors cost a band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency
+     - Swing of ``ckp``
+     - Current from ``vreg``
+   * - ss 125 C
+     - 1.7917 to 1.8001 GHz
+     - 503.4 to 503.0 mV
+     - 2.473 to 2.540 mA
+   * - ff -40 C
+     - 3.9654 to 3.9764 GHz
+     - 509.7 to 509.3 mV
+     - 4.135 to 4.235 mA
+
+The osc bench (``signoff sim signoff/puttick.toml osc --corner ss`` and
+``--corner ff``, schematic, commit 54a8dd7 against the cell of 7aa57e6)
+read, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``f_low_ghz``
+     - ``f_high_ghz``
+     - ``overlap_min_pct``
+     - ``start_ns``
+     - ``latch_ns``
+   * - ss -40 C
+     - 0.7711, stopped
+     - 6.6933, stopped
+     - 90.3, stopped
+     - 0.871, (0.92)
+     - 0.191, (0.19)
+   * - ss 25 C
+     - 0.8586, stopped
+     - 6.1398, stopped
+     - 87.8, stopped
+     - 0.842, (0.84)
+     - 0.198, (0.20)
+   * - ss 125 C
+     - 1.0359, 1.0400
+     - 5.6812, 5.6839
+     - 82.83, 82.92
+     - 0.959, 0.821
+     - 0.197, 0.196
+   * - ff -40 C
+     - 1.6493, 1.6566
+     - 8.6501, 8.6525
+     - 92.94, 94.07
+     - 0.818, 0.834
+     - 0.109, 0.110
+   * - ff 25 C
+     - 1.8181, 1.8264
+     - 7.9241, 7.9275
+     - 90.86, 92.44
+     - 0.815, 0.816
+     - 0.116, 0.116
+   * - ff 125 C
+     - 2.1222, 2.1295
+     - 7.2494, 7.2524
+     - 86.40, 88.45
+     - 0.876, 0.882
+     - 0.119, 0.119
+
+Every band ran up to 1.1 % faster at ss 125 C and up to 3.7 % at ff -40 C
+(band 7 at ``vi`` 0.3 V), and the ring drew up to 4.5 % (ss) and 6.4 % (ff)
+more current, both in band 0 at ``vi`` 0.3 V. The start times in brackets
+are the latest of the stopped runs' own logs, which the bench did not print
+as figures. The bench's CPU time was 757 s before and 781 s after at ss, and
+826 s and 791 s at ff (24 ngspice runs each).
+
+At ss -40 C and 25 C the bench stopped on its own drift check in band 8,
+-0.80 % and -0.52 % from the first half of the band's window to the second
+(band 4 read -0.41 % and band 12 -0.20 % at -40 C). The run at tt 25 C that
+redraws the tuning curves stopped the same way (band 8, -0.61 %), so the
+curves were not redrawn. The bench gives each band 1.5 ns after its step.
+The band itself settles fast. The ring alone on ``vreg`` held at 0.38 V and
+at 0.45 V, stepped from a settled band 7 to band 8 at ss -40 C (schematic),
+ran within 0.003 % of its final frequency 2 ns after the step. What moves is
+``vreg``. In the bench's run at ``vi`` 0.3 V it fell from 383.00 to
+382.30 mV between the two halves of band 8's window, against 381.47 and
+381.40 mV before the change. The twelve loads that the step connects now
+start from their ring node's mean rather than from ``vreg``, so they draw
+their charge from ``vreg`` at once. Its lowest point after the step fell
+from 363.1 to 336.3 mV, and it then overshot to 384.4 mV (mean over 0.5 ns)
+and recovered through the regulator over several nanoseconds, against
+381.8 mV before. A copy of that deck stopped after band 8, with every new
+resistor four times larger (16 ns), still read -0.53 % in band 8, against
+-0.80 % for the same copy with the cell's values. The same copy held in
+band 8 for 21 ns after the step read the band 1.3 % above its final
+1.4775 GHz 2.3 ns after the step, 0.17 % above 6.3 ns after it and 0.02 %
+above 10.4 ns after it, while ``vreg`` fell from 382.8 to 381.2 mV. The old
+cell's table gave 1.4764 GHz there.
+
+The regulator bench (``signoff sim signoff/puttick.toml reg --corner ss``
+and ``--corner ff``, schematic, the ring in band 8) read, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth
+     - Supply rejection
+     - Ring current
+     - Ring's capacitance on ``vreg``
+   * - ss
+     - 186.6, 189.0 MHz
+     - 31.71, 31.70 dB
+     - 1.784, 1.817 mA
+     - 0.455, 0.579 pF
+   * - ff
+     - 715.1, 848.9 MHz
+     - 38.89, 38.87 dB
+     - 2.682, 2.730 mA
+     - 0.479, 1.744 pF
+
+The bench takes the ring's capacitance from an ``.ac`` of the ring at its
+balanced operating point, where the new resistors now tie the load plates to
+the ring nodes. Why it rose to 3.6 times its old value at ff was not traced.
+
+At tt the osc bench (``--corner tt``) stopped in band 8 at -40 C and 25 C as
+well (-0.73 % and -0.61 %). At 125 C it read ``f_low_ghz`` 1.4942,
+``f_high_ghz`` 6.4778, ``overlap_min_pct`` 86.31, ``start_ns`` 0.927 and
+``latch_ns`` 0.150 on the new cell, in 928 CPU s for the three temperatures.
+The old cell was not run at tt.
+
+The tuning sweeps' wait after a band step
+-----------------------------------------
+
+A step connects the loads whose bits all go low, and each connected plate
+then draws its charge from ``vreg``. These are the loads that each step of
+the code order connects (fF before ``cscale``, both phases; every other step
+connects none):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Load connected
+   * - 1 to 2
+     - 126.8 fF
+   * - 3 to 4
+     - 293.4 fF
+   * - 5 to 6
+     - 101.8 fF
+   * - 7 to 8
+     - 418.0 fF
+   * - 9 to 10
+     - 74.4 fF
+   * - 11 to 12
+     - 150.8 fF
+   * - 13 to 14
+     - 49.4 fF
+
+A copy of the osc bench's tuning deck at ss -40 C, with 12 ns after each of
+these steps and 1.5 ns after every other (schematic, the cell of 7aa57e6),
+shows how the band after the largest step recovers. The drift is the bench's
+own check over the window that opens at that wait. The error is against the
+band's last three cycles, 12 to 14 ns after its step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wait after 7 to 8
+     - Drift, ``vi`` 0.3 V
+     - Error, ``vi`` 0.3 V
+     - Drift, ``vi`` 0.55 V
+     - Error, ``vi`` 0.55 V
+   * - 1.5 ns
+     - -1.01 %
+     - +2.28 %
+     - -0.20 %
+     - +0.49 %
+   * - 2.5 ns
+     - -0.55 %
+     - +1.18 %
+     - -0.07 %
+     - +0.15 %
+   * - 4.0 ns
+     - -0.28 %
+     - +0.61 %
+     - -0.03 %
+     - +0.04 %
+   * - 5.0 ns
+     - -0.14 %
+     - +0.31 %
+     - -0.03 %
+     - +0.01 %
+   * - 6.0 ns
+     - -0.11 %
+     - +0.22 %
+     - -0.02 %
+     - +0.01 %
+   * - 8.0 ns
+     - -0.05 %
+     - +0.07 %
+     - +0.02 %
+     - +0.00 %
+
+At 1.5 ns the other steps' drifts at ``vi`` 0.3 V grew with the load
+connected, from -0.05 % (13 to 14) and -0.07 % (9 to 10) through -0.11 %,
+-0.13 % and -0.18 % (1 to 2, 5 to 6, 11 to 12) to -0.34 % (3 to 4). At
+``vi`` 0.45 V and 0.55 V none reached 0.20 %.
+
+Both sweeps now wait 8 ps for each fF that a step connects, on top of their
+own settling time (1.5 ns in the osc bench, 2.5 ns in the model's tuning
+runs), so a band after 7 to 8 waits 4.8 ns and 5.8 ns. The first band of a
+run waits its lead alone. The figures keep their definitions, and every band
+keeps its own window of three cycles. The waits add 9.7 ns to a run through
+all 16 bands. The tests check the table of loads against the ring cell.
+
+The osc bench (``signoff sim signoff/puttick.toml osc``, schematic, commit
+d8d4122) now reads every band at ss and tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``f_low_ghz``
+     - ``f_high_ghz``
+     - ``overlap_min_pct``
+     - ``start_ns``
+     - ``latch_ns``
+   * - ss -40 C
+     - 0.7743
+     - 6.6948
+     - 90.37
+     - 0.922
+     - 0.191
+   * - ss 25 C
+     - 0.8627
+     - 6.1424
+     - 87.85
+     - 0.843
+     - 0.198
+   * - ss 125 C
+     - 1.0400
+     - 5.6835
+     - 82.88
+     - 0.821
+     - 0.196
+   * - tt -40 C
+     - 1.1319
+     - 7.6739
+     - 92.31
+     - 0.886
+     - 0.145
+   * - tt 25 C
+     - 1.2579
+     - 7.0383
+     - 90.28
+     - 0.825
+     - 0.151
+   * - tt 125 C
+     - 1.4942
+     - 6.4777
+     - 86.29
+     - 0.927
+     - 0.150
+
+Band 0 has no step before it and reads as before. Band 15 moved by 0.02 %
+at most. Band 8 at ``vi`` 0.3 V now reads 1.4816 GHz at ss -40 C, against
+1.5037 GHz at the old wait (from the same run's waves, drift check off) and
+1.4777 GHz 12 ns after its step. The tuning curves at tt 25 C were redrawn
+from ``benches/osc.py --corner tt --plot``, with band steps of 6.18 to
+8.19 % and ``Kv`` 20.51 GHz/V at band 10.
+
+The tuning runs alone at ss -40 C, old and new wait side by side on the same
+host load, took 203 and 231 CPU s (``vi`` 0.3 V and 0.55 V, +14 %), with
+12 % and 19 % more simulated time. The whole bench took 781 CPU s at the
+old wait and 765 CPU s at the new one at ss, 928 and 724 CPU s at tt, and
+791 and 722 CPU s at ff, each pair on a different host load, so those
+totals show the load rather than the waits.
+
+The model's tuning runs alone at ss 125 C, as its bench starts them (every
+band at ``vpre_mid``, bands 8 to 15 at the ends of ``vi`` and the presets,
+each in two halves), passed their 0.2 % drift check at either wait. They
+took 342 and 350 CPU s side by side. Each half starts at band 8 or 12 from
+its own operating point, so the step 7 to 8 falls between halves and the
+largest steps within one are 3 to 4 and 11 to 12. No band moved by more than
+0.06 % (band 12 at ``vpre_mid``). At tt 25 C (bands 2 to 13 at the ends of
+``vi`` and the presets) they passed at either wait too, in 459 and 494 CPU s
+side by side, and band 4 read 0.22 % faster at ``vpre_mid`` and 0.17 % at
+``vi`` 0.55 V with the longer wait.
+
+At ff the osc bench passed at either wait. The longer one moved
+``f_high_ghz`` by 0.01 % at most and ``overlap_min_pct`` from 94.07, 92.44
+and 88.45 to 94.04, 92.53 and 88.72 (-40 C, 25 C, 125 C), and band 4 at
+``vi`` 0.55 V, -40 C, read 4.8814 GHz against 4.8606 GHz.
+
 What remains
 ------------
-The ring cell keeps its floating loads, so a band step still moves the band
-by up to 3 % at one ``vreg``. Band search and gain calibration count each band
-in the state that their own steps leave, and the tuning table carries the
-same spread into every figure that reads a band's frequency. A weak path
-from each switched-off plate to a fixed level sets the plate's mean and so
-the band's frequency. A hand run at tt, band 7, ``vi`` at ``vpre_mid``, of a
-copy of the ring with 300 kOhm from each of its 36 load plates to ``vreg``
-gave 3.1867 GHz after 80 ns with every plate started low and 3.1865 GHz with
-every plate started high, against 3.286 and 3.184 GHz without the
-resistors. The band then no longer depends on its history (within 0.01 %),
-it runs 0.2 % below the table's 3.192 GHz at the same ``vreg``, and a plate
-started low settles with about 20 ns. The cell is not changed yet, because
-that changes every bench's ring and needs every row measured again.
+A step that sets a bit disconnects that bit's loads, and their plates start
+from ``vreg`` and not from their ring node's mean. The band then runs slow
+and recovers over several ns, about as fast as the plate resistors (5.8 ns
+at ss) bring the plates to their mean. The plates' swing was not traced, so
+this cause is inferred. In the deck with 12 ns waits at ss -40 C, ``vi``
+0.45 V, bands 2, 4, 6 and 10 read 0.49, 0.62, 0.57 and 0.36 % below their
+late reading 1.5 ns after their step, and 0.11, 0.16, 0.12 and 0.08 % below
+it after 8 ns. Within a window of three cycles this moves the frequency by
+under 0.08 %, so the drift checks do not see it. The same recovery moved
+band 4 at tt and ff above, where the step 3 to 4 now waits 2.3 ns longer.
+Every band after a step that sets a bit therefore reads up to about 0.6 %
+slow in both sweeps at ss -40 C, and perhaps more at ff -40 C. Waiting it
+out, five time constants after each such step, would add some 27 ns to each
+of 15 bands at ss and make each run about five times as long.
+
+The whole model bench has not been run on the new cell, and its tuning runs
+not at ff. No other bench that runs the ring (settle, inlock, agree) has
+been run on the new cell yet, nor reg at tt.
