@@ -111,18 +111,40 @@ sources, so it leaves out the reference's own delay of about 10 ps. Without
 step 3's correction the loop would start that far from its equilibrium and
 drift back during the comparison.
 
-The two step runs then go side by side, with a maximum step of 5 ps. Each is
-read every 10 reference cycles and ends once its error has stayed within 2 %
-of S for the last 10 cycles, or after 60 cycles from the step. In the model
-the integral zero at about 1 MHz leaves a tail that reaches 2 % only after
-about 100 cycles, so a loop that follows the model ends at 60 cycles, with
-``phase_step_settled`` or ``freq_step_settled`` at 0. Its response is largest
-in the first 35 cycles, where both figures are set.
+The static offset's three runs take ``chgtol=1e-17 trtol=2`` and a 50 ps
+maximum step, because between the detector's edges only leakage moves and the
+step can grow there. At ss the offset moved from -3.778 to -3.770 ps, and the
+three runs took 50 CPU s in place of 108 (hand runs of the same decks side by
+side, schematic). The align run takes ``chgtol=1e-17 trtol=1`` and a 20 ps
+maximum step. At ss its first feedback edge moved by 0.09 ps and its
+frequency by 0.0004 %. With ``trtol=2``, or at a 50 ps maximum, it stalled on
+the time step at a feedback edge.
 
-The fitted divider turns the clock into a digital event at a time point of
-the simulation, so its feedback edges, and the loop's errors, come in steps of
-up to the 5 ps maximum step. That is 2.5 % of the phase step and about 4 % of
-the frequency step's peak, and it is part of each figure.
+The two step runs then go side by side, with ``chgtol=1e-17 trtol=2`` and a
+maximum step of 20 ps. Each is read every 10 reference cycles. It ends once
+its error has stayed within 2 % of S for the last 10 cycles, or once the
+figure holds against both models, or after 60 cycles from the step. The
+figure holds against a model when the largest difference of the last 20
+cycles, raised by the slope of a line fitted to those 20 differences (where
+it rises) times the cycles left to the 60th, stays under the largest
+difference before them. The locked loop wanders by 3.5 to 7.3 ps, more than
+2 % of the step, so the first rule seldom ends a run. The second ends a run
+once both differences have passed their peak and stopped growing, and it
+never ends one within 20 cycles of a model's largest difference. A
+difference that still grows, as the time-stepped model's phase-step
+difference at tt does up to cycle 53, keeps the run going to 60 cycles.
+``phase_step_figure_held`` and ``freq_step_figure_held`` are 1 where the rule
+held at the end.
+
+The truncation test places time points at the fitted divider's edges. Over
+the first 23 reference edges of the phase-step run at ss, the phase errors
+with these options lay within 0.26 ps of the same deck at a 5 ps maximum
+step with the loop decks' options, and the run took 80 CPU s in place of 98
+(both by hand, side by side). Over the 40 cycles of each step in the bench
+run at ss, the loop's response lay within 0.27 ps of the earlier run's. The
+fitted divider turns the clock into a digital event at a time point, so its
+feedback edges come in steps of up to the time step at that point, and that
+is part of each figure.
 
 Running it
 ----------
@@ -152,6 +174,7 @@ work folder.
    static_offset_ps, vi_start_v   The start in lock
    \*_step_cycles                 Cycles compared after the step
    \*_step_settled                1 when the run ended within 2 %
+   \*_step_figure_held            1 when the largest difference held against both models
    \*_step_peak_ps                Largest error of the loop after the step
    \*_step_model_peak_ps          The same for the model
    ============================== =====================================================
