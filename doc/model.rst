@@ -245,13 +245,22 @@ The time-stepped model takes the pump currents at the code from
 the nominal one and the integral current also by its alpha over the nominal
 alpha, as the loop model does, and its presets lie about ``vpre_mid`` with
 its own span, and the preset taps lie about it in the same way. While
-``preset`` is high, ``vi`` moves toward the selected preset or tap with a
-time constant of 9.3 kOhm times Ci (32 ns at tt), so the gain
-counts and the loop's release start from where ``vi`` has got to. The
-parameters hold no resistance of the preset path, so the 9.3 kOhm is taken
-from the lpf bench at ss, whose slowest preset step decays with 38 ns on
-4.08 pF. Parameters without code tables, such as the plan's values that the
-logic bench uses, take the code times ``ip_unit_a``.
+``preset`` is high, ``vi`` moves toward the selected preset with a time
+constant of 9.3 kOhm times Ci (32 ns at tt), so the gain counts start from
+where ``vi`` has got to. The 9.3 kOhm was taken from the lpf bench at ss
+(38 ns on 4.08 pF) before the preset path was made stiffer, so it is now
+on the slow side (settle_hi 110 ns against 136 ns in that bench at ss after
+the change). The step from ``vpre_lo``, where the sequencer holds
+``vi`` while it computes the tap, to the tap itself follows the bench's own
+transistor run instead (``tap_settling`` in ``model/params.py``): one
+transient holds a bias cell and a filter for each tap that calibration picks
+over N, the seeds and the roundings, and for its neighbours, steps each from
+``vpre_lo`` to its tap, and gives the share of the step still to go at every
+nanosecond for 200 ns. The kick of Ci's charge on the tap itself is in that
+run. A tap within 1 mV of ``vpre_lo`` (tap 8) settles through the 9.3 kOhm.
+The run took 116 to 146 CPU seconds at ff with taps 0 to 14 (``signoff sim``
+of the model bench, schematic). Parameters without code tables, such as the
+plan's values that the logic bench uses, take the code times ``ip_unit_a``.
 
 The bench runs each N from 10 to 18 with nominal parts and with the seeds of
 least and greatest alpha, unit current and preset span, each seed once, so up
@@ -338,6 +347,20 @@ parameter measurement alone.
    * - ``jitter_rms_ps``, ``jitter_SOURCE_ps``
      - At ss only, from the noise model at N = 16, the worse of the nominal
        lock and the seed of least bandwidth (Random jitter)
+   * - ``ip_top_step_pct``, ``ii_top_step_pct``
+     - Step of the proportional and the integral pump's current from code 15
+       to 16, as a share of the mean step below (the current at code 15 over
+       15), from the pump sweeps (row pump_dac_carry reads the first, at tt)
+
+Code 16 turns the four lower bits of a pump's DAC off and its top bit on
+alone, so a top bit drawn at the wrong width shows at once there: at half its
+width the step reads about -700 %, and at twice its width about +1700 %. The
+row pump_dac_carry holds the proportional pump's step between 50 and 150 % at
+tt. The weights are stacks of one device in one mirror, so the corners move
+them together. The model bench gave 97.4 % at tt, 95.8 % at ss and 97.9 % at
+ff before the ring's band loads were held (``signoff sim`` of the model bench
+on each corner, schematic). The integral pump's step (92.5, 90.5 and 93.1 %)
+is printed, and no row judges it.
 
 Results
 -------
