@@ -88,10 +88,18 @@ class Corner:
         return folder, lines
 
     def simulate(self, name, source_lines, tstop, tmax, probes=loopdeck.PROBES, tstart=0.0,
-                 ic=None, behavioural=None, timeout=3 * 3600):
+                 ic=None, behavioural=None, timeout=3 * 3600, options=None, tstep=None):
+        """A transient from start(), its probes read back.
+
+        options and tstep, where given, replace the deck's own options and
+        the tran command's print step in the first attempt; a retry after a
+        stall takes the defaults again.
+        """
         folder, lines = self.start(name, source_lines, ic, behavioural)
+        chosen = {key: value for key, value in (("options", options), ("tstep", tstep)) if value is not None}
         for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
-            deck = "\n".join(lines + loopdeck.control(tstop, step, "waves.dat", probes, tstart)) + "\n"
+            control = loopdeck.control(tstop, step, "waves.dat", probes, tstart, **({} if attempt else chosen))
+            deck = "\n".join(lines + control) + "\n"
             try:
                 spice.run(deck, folder, "run", timeout=timeout, expect=["waves.dat"])
                 break

@@ -189,14 +189,15 @@ def operating_point(folder, lines):
     return {name: value for name, value in state.items() if not name.startswith(stubbed)}
 
 
-def control(tstop, tmax, wave_file, probes=PROBES, tstart=0.0):
+def control(tstop, tmax, wave_file, probes=PROBES, tstart=0.0, options="method=trap trtol=1", tstep=None):
     # A tighter truncation tolerance than the default, because with
     # trtol=7 the step collapses at some divider and prescaler edges.
-    return [".options method=trap trtol=1",
+    tstep = tmax if tstep is None else tstep
+    return [f".options {options}",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"tran {tmax:.3e} {tstop:.9e} {tstart:.9e} {tmax:.3e} uic",
+            f"tran {tstep:.3e} {tstop:.9e} {tstart:.9e} {tmax:.3e} uic",
             f"wrdata {wave_file} " + " ".join(probes),
             "rusage all",
             ".endc",

@@ -91,3 +91,37 @@ def test_band_search_ends_where_the_sequencer_does(f0):
     assert band == sequential_search(Oscillator(f0=f0), 4.0e9)
     # Two rounds of three runs and the neighbours: at most seven runs, each band once
     assert len(oscillator.asked) == len(set(oscillator.asked)) <= 7
+
+
+
+def test_a_stalled_run_retries_at_the_fine_step_with_the_default_options(monkeypatch, tmp_path):
+    corner = calibrate.Corner("tt", work=tmp_path)
+    decks = []
+
+    def run(deck, folder, name="run", timeout=0, expect=()):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SpiceError("run.sp: ngspice reported 'Timestep too small'")
+
+    monkeypatch.setattr(corner, "start", lambda *args: (tmp_path, ["puttick test"]))
+    monkeypatch.setattr(calibrate.spice, "run", run)
+    monkeypatch.setattr(calibrate.waves, "read", lambda *args: {"time": []})
+    corner.simulate("case", [], 20e-9, 50e-12, ["v(fb)"], options="method=trap chgtol=1e-17 trtol=2",
+                    tstep=1e-12)
+    assert len(decks) == 2
+    assert ".options method=trap chgtol=1e-17 trtol=2" in decks[0]
+    assert "tran 1.000e-12 2.000000000e-08 0.000000000e+00 5.000e-11 uic" in decks[0]
+    assert ".options method=trap trtol=1\n" in decks[1]
+    assert "tran 3.000e-12 2.000000000e-08 0.000000000e+00 3.000e-12 uic" in decks[1]
+
+
+def test_a_run_that_fails_otherwise_is_not_retried(monkeypatch, tmp_path):
+    corner = calibrate.Corner("tt", work=tmp_path)
+
+    def run(deck, folder, name="run", timeout=0, expect=()):
+        raise spice.SpiceError("run.sp: ngspice reported 'singular matrix'")
+
+    monkeypatch.setattr(corner, "start", lambda *args: (tmp_path, ["puttick test"]))
+    monkeypatch.setattr(calibrate.spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="singular"):
+        corner.simulate("case", [], 20e-9, 5e-12, ["v(fb)"])

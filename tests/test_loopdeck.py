@@ -44,3 +44,13 @@ def test_rstb_may_move_and_preset_may_stay_off():
     assert source(lines, "rstb")[0] == pytest.approx(5 * NS)
     assert source(lines, "pfdrst")[0] == pytest.approx(10 * NS + loopdeck.FLOP_DELAY)
     assert source(lines, "preset") == (None, "0", "0")
+
+
+def test_control_keeps_its_options_and_step_unless_told():
+    lines = loopdeck.control(50 * NS, 3 * PS, "waves.dat")
+    assert lines[0] == ".options method=trap trtol=1"
+    assert "tran 3.000e-12 5.000000000e-08 0.000000000e+00 3.000e-12 uic" in lines
+    lines = loopdeck.control(20 * NS, 50 * PS, "waves.dat", options="method=trap chgtol=1e-17 trtol=2",
+                             tstep=1 * PS)
+    assert lines[0] == ".options method=trap chgtol=1e-17 trtol=2"
+    assert "tran 1.000e-12 2.000000000e-08 0.000000000e+00 5.000e-11 uic" in lines
