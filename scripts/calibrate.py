@@ -197,25 +197,27 @@ def open_corner(bench, corner, behavioural=""):
     return Corner(corner, blocks, work)
 
 
-def sequence(corner, log=print):
+def sequence(corner, log=print, ahead=True):
     """Band search, then gain calibration in the band found, as the sequencer runs them.
 
     Returns the band, the frequencies seen at vpre_mid by band, the pump
-    code, Kv and the frequencies at the low and high presets.
+    code, Kv and the frequencies at the low and high presets. ahead is
+    band_search's.
     """
-    band, seen = band_search(corner, log=log)
+    band, seen = band_search(corner, log=log, ahead=ahead)
     code, kv, low, high = gain_code(corner, band, log=log)
     return band, seen, code, kv, low, high
 
 
-def band_search(corner, target=N * F_REF, log=print):
+def band_search(corner, target=N * F_REF, log=print, ahead=True):
     """Binary search of the band at vpre_mid, then the nearer neighbour.
 
     The search takes two bits a round: each round runs side by side every
     band that its two steps can count, three runs where the sequencer counts
     two, so that the whole search takes two rounds and the neighbours a third
-    at most. The band found is the sequencer's, because each step reads the
-    same frequencies.
+    at most. With ahead False it counts one band a step, only those that the
+    sequencer counts, in four rounds and the neighbours. The band found is the
+    sequencer's either way, because each step reads the same frequencies.
     """
     seen = {}
 
@@ -230,13 +232,19 @@ def band_search(corner, target=N * F_REF, log=print):
             log(f"band {band:2d} at vpre_mid runs at {frequency / 1e9:.4f} GHz")
 
     band = 0
-    for bit in (3, 1):
-        high, low = 1 << bit, 1 << (bit - 1)
-        count([band | high, band | high | low, band | low])
-        if seen[band | high] <= target:
-            band |= high
-        if seen[band | low] <= target:
-            band |= low
+    if ahead:
+        for bit in (3, 1):
+            high, low = 1 << bit, 1 << (bit - 1)
+            count([band | high, band | high | low, band | low])
+            if seen[band | high] <= target:
+                band |= high
+            if seen[band | low] <= target:
+                band |= low
+    else:
+        for bit in (3, 2, 1, 0):
+            count([band | 1 << bit])
+            if seen[band | 1 << bit] <= target:
+                band |= 1 << bit
     count([band, band + 1])
     return min(seen, key=lambda key: abs(seen[key] - target)), seen
 

@@ -93,6 +93,17 @@ def test_band_search_ends_where_the_sequencer_does(f0):
     assert len(oscillator.asked) == len(set(oscillator.asked)) <= 7
 
 
+@pytest.mark.parametrize("f0", [0.9e9, 1.6e9, 2.0e9, 2.37e9, 3.1e9, 4.0e9, 4.3e9])
+def test_band_search_one_step_at_a_time_counts_only_the_sequencers_bands(f0):
+    ahead = calibrate.band_search(Oscillator(f0=f0), 4.0e9, log=quiet)
+    oscillator = Oscillator(f0=f0)
+    band, seen = calibrate.band_search(oscillator, 4.0e9, log=quiet, ahead=False)
+    assert band == ahead[0] == sequential_search(Oscillator(f0=f0), 4.0e9)
+
+    # Four steps and the neighbours, each band once
+    assert len(oscillator.asked) == len(set(oscillator.asked)) <= 6
+    assert set(seen) <= set(ahead[1])
+
 
 def test_a_stalled_run_retries_at_the_fine_step_with_the_default_options(monkeypatch, tmp_path):
     corner = calibrate.Corner("tt", work=tmp_path)
