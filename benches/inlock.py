@@ -14,11 +14,20 @@ import spice  # noqa: E402
 
 N = calibrate.N
 T_REF = 1 / calibrate.F_REF
-# The step of every loop deck with the ring as transistors; a 1 ps step cost
-# three times as much and moved no row's figure by more than 3 dB or 5 %
-# (Simulator speed, Consequences)
-TMAX = calibrate.RING_STEP
+# Maximum step of every run with the ring as transistors, the calibration's
+# too, so that the lock point comes from the step of the loop. At ss a 5 ps
+# step took 38 % fewer Newton iterations than 3 ps over the whole bench, and
+# moved the corrections by 3 % and the spur by 0.7 dB. A run that stalls is
+# run again at 3 ps (design failure "Loop decks stall on the time step").
+TMAX = 5e-12
 CYCLES = 10
+
+# The offset runs have no ring, so a charge tolerance at this kit's charges
+# lets the step grow between the detector's edges. At ss each run's slope
+# moved by at most 0.01 uV a cycle against the 3 ps step, with 40 % of the
+# Newton iterations.
+OFFSET_OPTIONS = "method=trap chgtol=1e-17 trtol=2"
+OFFSET_STEP = 50e-12
 
 # Feedback edge late and early by a fortieth of the reference period, so the
 # correction stands clear of the static offset and the loop's own drift
@@ -56,8 +65,9 @@ def static_offset(corner, code, vi_lock):
         lines = loopdeck.sources(N, 0, code, release=0.0, ref_delay=first, psel=1, preset=False)
         lines += [f"Vfbsrc fbsrc 0 pulse(0 {{vdd}} {first + offset:.6e} 20p 20p 1.98n 4n)",
                   "Rfb fbsrc fb 500"]
-        data = corner.simulate(f"offset_{offset * 1e12:+.0f}ps", lines, tstop, TMAX, ["v(xpll.vi)"],
-                               ic={"xpll.vi": vi_lock, "xpll.vx": vi_lock}, behavioural=open_loop)
+        data = corner.simulate(f"offset_{offset * 1e12:+.0f}ps", lines, tstop, OFFSET_STEP, ["v(xpll.vi)"],
+                               ic={"xpll.vi": vi_lock, "xpll.vx": vi_lock}, behavioural=open_loop,
+                               options=OFFSET_OPTIONS, tstep=1e-12)
         at = np.interp([first + 1.5 * T_REF, first + 4.5 * T_REF], data["time"], data["v(xpll.vi)"])
         return (at[1] - at[0]) / 3
 
@@ -78,18 +88,23 @@ def main():
     spice.lower_priority("inlock")
 
     corner = calibrate.open_corner("inlock", args.corner, args.behavioural)
+    corner.open_step = TMAX
     behavioural = corner.behavioural
     vdd = corner.vdd
 
-    # Calibrate, and find the lock point
-    band, seen, code, kv, low, high = calibrate.sequence(corner, log=log)
+    # Calibrate, and find the lock point. The band search counts only the
+    # sequencer's own bands, one at a time, because the bench's longest
+    # chain is the loop runs and not the search.
+    band, seen, code, kv, low, high = calibrate.sequence(corner, log=log, ahead=False)
     vi_lock = lock_voltage(corner, band, (low, seen[band], high), N / T_REF)
     log(f"vi in lock {vi_lock:.4f} V")
 
     # Find where the feedback edges fall with the detector held. This run
-    # does not depend on the static offset, so the two run side by side.
+    # does not depend on the static offset, so the two run side by side. The
+    # divider's first edge comes about 4.3 ns after rstb's release, so the
+    # run ends 0.7 ns after the second.
     probes = ["v(fb)", "v(xpll.ck)"]
-    tstop = RSTB_RELEASE + 3 * T_REF
+    tstop = RSTB_RELEASE + 2.25 * T_REF
     common = dict(psel=1, preset=False, rstb_release=RSTB_RELEASE)
     start = {"xpll.vi": vi_lock, "xpll.vx": vi_lock}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
