@@ -19,10 +19,8 @@ T_REF = 1 / calibrate.F_REF
 # loop deck at tt stalled half a nanosecond after the divider's release. At
 # 4 ps the loop runs at ss and tt took 15 to 18 % fewer Newton iterations
 # than at 3 ps, and moved the corrections by at most 7 % and the spur by at
-# most 2.1 dB. At ff every loop deck stalled at 4 ps within 0.6 ns of its
-# start, so a loop deck that stalls is run again at the 3 ps that every
-# corner ran before, and not at the default of 2.4 ps (design failure "Loop
-# decks stall on the time step").
+# most 2.1 dB. A run that stalls is run again at a smaller step (design
+# failure "Loop decks stall on the time step").
 TMAX = 4e-12
 CYCLES = 10
 
@@ -113,7 +111,7 @@ def main():
     start = {"xpll.vi": vi_lock, "xpll.vx": vi_lock}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         aligned = pool.submit(corner.simulate, "align", loopdeck.sources(N, band, code, release=None, **common),
-                              tstop, TMAX, probes, ic=start, retry_step=calibrate.RING_STEP)
+                              tstop, TMAX, probes, ic=start)
         offset = 0.0 if "pfd" in behavioural else static_offset(corner, code, vi_lock)
         log(f"static offset {offset * 1e12:+.2f} ps")
         data = aligned.result()
@@ -135,7 +133,7 @@ def main():
         release = first - error - delay - T_REF
         return name, corner.simulate(name, loopdeck.sources(N, band, code, release=release,
                                                             ref_delay=delay, **common),
-                                     tstop, TMAX, ic=start, retry_step=calibrate.RING_STEP)
+                                     tstop, TMAX, ic=start)
 
     # The three cases run side by side, because they end the bench's longest chain
     with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
