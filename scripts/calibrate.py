@@ -89,17 +89,16 @@ class Corner:
         return folder, lines
 
     def simulate(self, name, source_lines, tstop, tmax, probes=loopdeck.PROBES, tstart=0.0,
-                 ic=None, behavioural=None, timeout=3 * 3600, options=None, tstep=None, retry_step=None):
+                 ic=None, behavioural=None, timeout=3 * 3600, options=None, tstep=None):
         """A transient from start(), its probes read back.
 
         options and tstep, where given, replace the deck's own options and
         the tran command's print step in the first attempt; a retry after a
-        stall takes the defaults again, at retry_step where given.
+        stall takes the defaults again.
         """
         folder, lines = self.start(name, source_lines, ic, behavioural)
         chosen = {key: value for key, value in (("options", options), ("tstep", tstep)) if value is not None}
-        retry_step = min(0.6 * tmax, RING_STEP) if retry_step is None else retry_step
-        for attempt, step in enumerate((tmax, retry_step)):
+        for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
             control = loopdeck.control(tstop, step, "waves.dat", probes, tstart, **({} if attempt else chosen))
             deck = "\n".join(lines + control) + "\n"
             try:

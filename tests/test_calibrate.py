@@ -136,23 +136,3 @@ def test_a_run_that_fails_otherwise_is_not_retried(monkeypatch, tmp_path):
     monkeypatch.setattr(calibrate.spice, "run", run)
     with pytest.raises(spice.SpiceError, match="singular"):
         corner.simulate("case", [], 20e-9, 5e-12, ["v(fb)"])
-
-
-def test_a_stalled_run_retries_at_the_step_it_is_given(monkeypatch, tmp_path):
-    corner = calibrate.Corner("tt", work=tmp_path)
-    decks = []
-
-    def run(deck, folder, name="run", timeout=0, expect=()):
-        decks.append(deck)
-        if len(decks) == 1:
-            raise spice.SpiceError("run.sp: ngspice reported 'Timestep too small'")
-
-    monkeypatch.setattr(corner, "start", lambda *args: (tmp_path, ["puttick test"]))
-    monkeypatch.setattr(calibrate.spice, "run", run)
-    monkeypatch.setattr(calibrate.waves, "read", lambda *args: {"time": []})
-    corner.simulate("case", [], 20e-9, 4e-12, ["v(fb)"], retry_step=3e-12)
-    assert "tran 4.000e-12 2.000000000e-08 0.000000000e+00 4.000e-12 uic" in decks[0]
-    assert "tran 3.000e-12 2.000000000e-08 0.000000000e+00 3.000e-12 uic" in decks[1]
-    decks.clear()
-    corner.simulate("case", [], 20e-9, 4e-12, ["v(fb)"])
-    assert "tran 2.400e-12 2.000000000e-08 0.000000000e+00 2.400e-12 uic" in decks[1]
