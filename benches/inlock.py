@@ -16,11 +16,9 @@ N = calibrate.N
 T_REF = 1 / calibrate.F_REF
 # Maximum step of every run with the ring as transistors, the calibration's
 # too, so that the lock point comes from the step of the loop. At 5 ps every
-# loop deck at tt stalled half a nanosecond after the divider's release. At
-# 4 ps the loop runs at ss and tt took 15 to 18 % fewer Newton iterations
-# than at 3 ps, and moved the corrections by at most 7 % and the spur by at
-# most 2.1 dB. A run that stalls is run again at a smaller step (design
-# failure "Loop decks stall on the time step").
+# loop deck at tt stalled half a nanosecond after the divider's release, so
+# the step stays at 4 ps. A run that stalls is run again at a smaller step
+# (design failure "Loop decks stall on the time step").
 TMAX = 4e-12
 CYCLES = 10
 
