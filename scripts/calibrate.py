@@ -48,7 +48,6 @@ class Corner:
             self.work = pathlib.Path(os.environ["SIGNOFF_DIR"])
         self.corner = corner
         self.behavioural = behavioural
-        self.open_step = RING_STEP
         self.params = {}
         self.vreg = {}
         self.vi = {}
@@ -159,7 +158,7 @@ class Corner:
         Bias, filter, regulator, ring and converter run as transistors, and
         the blocks that are idle while the loop is open are left out. The
         means of vreg and vi over the same cycles are kept in self.vreg and
-        self.vi. The maximum step is self.open_step.
+        self.vi.
         """
         models = self.behavioural
         if not isinstance(models, dict):
@@ -168,7 +167,7 @@ class Corner:
         tstop = 12e-9
         data = self.simulate(f"open_b{band}_p{psel}",
                              loopdeck.sources(N, band, code, release=None, psel=psel),
-                             tstop, self.open_step, ["v(xpll.ck)", "v(xpll.vreg)", "v(xpll.vi)"],
+                             tstop, RING_STEP, ["v(xpll.ck)", "v(xpll.vreg)", "v(xpll.vi)"],
                              behavioural=models)
         t = data["time"]
         late = t >= 6e-9
