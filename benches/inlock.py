@@ -14,12 +14,13 @@ import spice  # noqa: E402
 
 N = calibrate.N
 T_REF = 1 / calibrate.F_REF
-# Maximum step of every run with the ring as transistors, the calibration's
-# too, so that the lock point comes from the step of the loop. At ss a 5 ps
-# step took 38 % fewer Newton iterations than 3 ps over the whole bench, and
-# moved the corrections by 3 % and the spur by 0.7 dB. A run that stalls is
-# run again at 3 ps (design failure "Loop decks stall on the time step").
-TMAX = 5e-12
+# The step of every loop deck with the ring as transistors; a 1 ps step cost
+# three times as much and moved no row's figure by more than 3 dB or 5 %
+# (Simulator speed, Consequences). At 5 ps every loop deck at tt stalled
+# half a nanosecond after the divider's release. At 4 ps every loop deck at
+# ff stalled within 0.6 ns of its start, and from the lock point of 4 ps
+# calibration runs two of them stalled again in their retry at 3 ps.
+TMAX = calibrate.RING_STEP
 CYCLES = 10
 
 # The offset runs have no ring, so a charge tolerance at this kit's charges
@@ -88,7 +89,6 @@ def main():
     spice.lower_priority("inlock")
 
     corner = calibrate.open_corner("inlock", args.corner, args.behavioural)
-    corner.open_step = TMAX
     behavioural = corner.behavioural
     vdd = corner.vdd
 
