@@ -101,8 +101,8 @@ def main():
 
     # Find where the feedback edges fall with the detector held. This run
     # does not depend on the static offset, so the two run side by side. The
-    # divider's first edge comes about 4.3 ns after rstb's release, so the
-    # run ends 0.7 ns after the second.
+    # divider's first edge came 4.3 to 4.5 ns after rstb's release at ss, tt
+    # and ff, so the run ends at least 0.5 ns after the second.
     probes = ["v(fb)", "v(xpll.ck)"]
     tstop = RSTB_RELEASE + 2.25 * T_REF
     common = dict(psel=1, preset=False, rstb_release=RSTB_RELEASE)
