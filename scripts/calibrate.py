@@ -96,12 +96,18 @@ class Corner:
         return folder, lines
 
     def simulate(self, name, source_lines, tstop, tmax, probes=loopdeck.PROBES, tstart=0.0,
-                 ic=None, behavioural=None, timeout=3 * 3600, options=loopdeck.OPTIONS):
-        """A transient from the operating point; a retry after a stall takes the loop decks' own options."""
+                 ic=None, behavioural=None, timeout=3 * 3600, options=None, tstep=None):
+        """A transient from start(), its probes read back.
+
+        options (a whole .options line) and tstep, where given, replace the
+        loop decks' own options and the tran command's print step in the
+        first attempt; a retry after a stall takes the defaults again.
+        """
         folder, lines = self.start(name, source_lines, ic, behavioural)
+        chosen = {key: value for key, value in (("options", options), ("tstep", tstep)) if value is not None}
         for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
-            chosen = options if attempt == 0 else loopdeck.OPTIONS
-            deck = "\n".join(lines + loopdeck.control(tstop, step, "waves.dat", probes, tstart, chosen)) + "\n"
+            control = loopdeck.control(tstop, step, "waves.dat", probes, tstart, **({} if attempt else chosen))
+            deck = "\n".join(lines + control) + "\n"
             try:
                 spice.run(deck, folder, "run", timeout=timeout, expect=["waves.dat"])
                 break
@@ -206,25 +212,27 @@ def open_corner(bench, corner, behavioural=""):
     return Corner(corner, blocks, work)
 
 
-def sequence(corner, log=print, n=N):
+def sequence(corner, log=print, n=N, ahead=True):
     """Band search, then gain calibration in the band found, as the sequencer runs them.
 
     Returns the band, the frequencies seen at vpre_mid by band, the pump
-    code, Kv and the frequencies at the low and high presets.
+    code, Kv and the frequencies at the low and high presets. ahead is
+    band_search's.
     """
-    band, seen = band_search(corner, n * F_REF, log=log)
+    band, seen = band_search(corner, n * F_REF, log=log, ahead=ahead)
     code, kv, low, high = gain_code(corner, band, log=log, n=n)
     return band, seen, code, kv, low, high
 
 
-def band_search(corner, target=N * F_REF, log=print):
+def band_search(corner, target=N * F_REF, log=print, ahead=True):
     """Binary search of the band at vpre_mid, then the nearer neighbour.
 
     The search takes two bits a round: each round runs side by side every
     band that its two steps can count, three runs where the sequencer counts
     two, so that the whole search takes two rounds and the neighbours a third
-    at most. The band found is the sequencer's, because each step reads the
-    same frequencies.
+    at most. With ahead False it counts one band a step, only those that the
+    sequencer counts, in four rounds and the neighbours. The band found is the
+    sequencer's either way, because each step reads the same frequencies.
     """
     seen = {}
 
@@ -239,13 +247,19 @@ def band_search(corner, target=N * F_REF, log=print):
             log(f"band {band:2d} at vpre_mid runs at {frequency / 1e9:.4f} GHz")
 
     band = 0
-    for bit in (3, 1):
-        high, low = 1 << bit, 1 << (bit - 1)
-        count([band | high, band | high | low, band | low])
-        if seen[band | high] <= target:
-            band |= high
-        if seen[band | low] <= target:
-            band |= low
+    if ahead:
+        for bit in (3, 1):
+            high, low = 1 << bit, 1 << (bit - 1)
+            count([band | high, band | high | low, band | low])
+            if seen[band | high] <= target:
+                band |= high
+            if seen[band | low] <= target:
+                band |= low
+    else:
+        for bit in (3, 2, 1, 0):
+            count([band | 1 << bit])
+            if seen[band | 1 << bit] <= target:
+                band |= 1 << bit
     count([band, band + 1])
     return min(seen, key=lambda key: abs(seen[key] - target)), seen
 

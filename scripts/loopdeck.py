@@ -208,12 +208,13 @@ def operating_point(folder, lines):
 OPTIONS = ".options method=trap trtol=1"
 
 
-def control(tstop, tmax, wave_file, probes=PROBES, tstart=0.0, options=OPTIONS):
+def control(tstop, tmax, wave_file, probes=PROBES, tstart=0.0, options=OPTIONS, tstep=None):
+    tstep = tmax if tstep is None else tstep
     return [options,
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"tran {tmax:.3e} {tstop:.9e} {tstart:.9e} {tmax:.3e} uic",
+            f"tran {tstep:.3e} {tstop:.9e} {tstart:.9e} {tmax:.3e} uic",
             f"wrdata {wave_file} " + " ".join(probes),
             "rusage all",
             ".endc",

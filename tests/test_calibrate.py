@@ -111,3 +111,50 @@ def test_a_state_start_takes_every_node_and_no_operating_point(tmp_path):
     assert ".ic v(xpll.vi)=0.4462" in lines
     assert ".ic v(xpll.xring.phase)=558.8" in lines
     assert not (folder / "op").exists()
+
+
+# Band search one step at a time
+
+@pytest.mark.parametrize("f0", [0.9e9, 1.6e9, 2.0e9, 2.37e9, 3.1e9, 4.0e9, 4.3e9])
+def test_band_search_one_step_at_a_time_counts_only_the_sequencers_bands(f0):
+    ahead = calibrate.band_search(Oscillator(f0=f0), 4.0e9, log=quiet)
+    oscillator = Oscillator(f0=f0)
+    band, seen = calibrate.band_search(oscillator, 4.0e9, log=quiet, ahead=False)
+    assert band == ahead[0] == sequential_search(Oscillator(f0=f0), 4.0e9)
+
+    # Four steps and the neighbours, each band once
+    assert len(oscillator.asked) == len(set(oscillator.asked)) <= 6
+    assert set(seen) <= set(ahead[1])
+
+
+def test_a_stalled_run_retries_at_the_fine_step_with_the_default_options(monkeypatch, tmp_path):
+    corner = calibrate.Corner("tt", work=tmp_path)
+    decks = []
+
+    def run(deck, folder, name="run", timeout=0, expect=()):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SpiceError("run.sp: ngspice reported 'Timestep too small'")
+
+    monkeypatch.setattr(corner, "start", lambda *args: (tmp_path, ["puttick test"]))
+    monkeypatch.setattr(calibrate.spice, "run", run)
+    monkeypatch.setattr(calibrate.waves, "read", lambda *args: {"time": []})
+    corner.simulate("case", [], 20e-9, 50e-12, ["v(fb)"], options=".options method=trap chgtol=1e-17 trtol=2",
+                    tstep=1e-12)
+    assert len(decks) == 2
+    assert ".options method=trap chgtol=1e-17 trtol=2" in decks[0]
+    assert "tran 1.000e-12 2.000000000e-08 0.000000000e+00 5.000e-11 uic" in decks[0]
+    assert ".options method=trap trtol=1\n" in decks[1]
+    assert "tran 3.000e-12 2.000000000e-08 0.000000000e+00 3.000e-12 uic" in decks[1]
+
+
+def test_a_run_that_fails_otherwise_is_not_retried(monkeypatch, tmp_path):
+    corner = calibrate.Corner("tt", work=tmp_path)
+
+    def run(deck, folder, name="run", timeout=0, expect=()):
+        raise spice.SpiceError("run.sp: ngspice reported 'singular matrix'")
+
+    monkeypatch.setattr(corner, "start", lambda *args: (tmp_path, ["puttick test"]))
+    monkeypatch.setattr(calibrate.spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="singular"):
+        corner.simulate("case", [], 20e-9, 5e-12, ["v(fb)"])

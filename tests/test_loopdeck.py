@@ -66,3 +66,15 @@ def test_select_to_vpre_hi_keeps_the_tap():
     assert source(lines, "psel1")[0] == pytest.approx(8 * NS + loopdeck.FLOP_DELAY)
     assert source(lines, "psel0") == (None, "0", "0")
     assert all(source(lines, f"ptap{index}")[0] is None for index in range(4))
+
+
+# Options and print step
+
+def test_control_keeps_its_options_and_step_unless_told():
+    lines = loopdeck.control(50 * NS, 3 * PS, "waves.dat")
+    assert lines[0] == ".options method=trap trtol=1"
+    assert "tran 3.000e-12 5.000000000e-08 0.000000000e+00 3.000e-12 uic" in lines
+    lines = loopdeck.control(20 * NS, 50 * PS, "waves.dat", options=".options method=trap chgtol=1e-17 trtol=2",
+                             tstep=1 * PS)
+    assert lines[0] == ".options method=trap chgtol=1e-17 trtol=2"
+    assert "tran 1.000e-12 2.000000000e-08 0.000000000e+00 5.000e-11 uic" in lines
