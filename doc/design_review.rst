@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 each working concrete cases through it to break it. A second review of the
 plan and the specification added DR-11 to DR-15, and a review of the first
-loop on transistors added DR-16 to DR-22, and a review of the logic, the
-loop model and the corners added DR-23 to DR-28. Every finding up to DR-22
-has been folded into the design; DR-23 to DR-28 are marked where they are
-not yet. A finding is closed only by the test or run named in
+loop on transistors added DR-16 to DR-22, a review of the logic, the
+loop model and the corners added DR-23 to DR-28, and a review of their
+repairs added DR-29 to DR-31. Every finding up to DR-22 has been folded into
+the design; DR-23 to DR-31 are marked where they are not yet. A finding is closed only by the test or run named in
 its last column. Where that part is not built yet, the finding is marked not
 yet covered and the part stands in ``signoff/pending``.
 
@@ -310,6 +310,57 @@ yet covered and the part stands in ``signoff/pending``.
      - regulator_bandwidth and psr_stretch at every corner (signoff sim of
        reg: 384, 187 and 715 MHz, 35.9, 31.7 and 38.9 dB at tt, ss and ff,
        on rings of 2.10, 1.78 and 2.68 mA).
+   * - DR-29
+     - serious
+     - The sequencer held ``vi`` at ``vpre_hi`` while it computed the tap, so
+       a low tap was a step of up to two spans, and at ss 125 C ``vi`` was
+       still 13.7 mV above tap 0 at the release, against the half tap (about
+       3.6 mV) that the design claims. The z-domain model settled every
+       preset through one 9.3 kOhm taken at ss, and no loop run drove the
+       tap tree.
+     - The sequencer counts at ``vpre_hi`` first and holds ``vpre_lo`` while
+       it computes the tap, so no step exceeds one span, and the preset
+       string, tap tree, tap switch and preset switch are stiffer (tap 0
+       through 7.6 kOhm at ss instead of 15.5; failure note "vi was released
+       far from a low preset tap"). The model bench measures the step from
+       ``vpre_lo`` to each tap that calibration picks on transistors at its
+       own corner and the cold start follows it. settle runs the tap's
+       settling on transistors before the release.
+     - The block bench ``tap_step`` (``make blocks``): error at release at
+       most 0.89 mV at ss (tap 0), 0.06 mV at tt and under 0.01 mV at ff,
+       against half a tap of 3.49, 3.72 and 3.93 mV. cold_start with the
+       measured settling at every corner, N and seed, and lock_typical,
+       lock_corners and settle_start from a release through the tap tree
+       (WHOLE_RUN). The ends of the range, N = 10 at ff and N = 18 at ss,
+       lock in the settle bench from the tap's settling (Lock at the ends of
+       the range).
+   * - DR-30
+     - serious
+     - A switched-off band load kept the charge of its last switching, so a
+       band's frequency at one ``vreg`` moved with its history (3.73 % in
+       band 7 at ss, 6.11 % at ff, ``ring_history`` on the old cell).
+     - A resistor across each band load, from the plate to its own ring
+       node, and one from each middle node of the series switch pairs to the
+       same node, each 4 ns with its load (failure note "Band frequency
+       follows the charge of its switched-off loads"). The osc bench and the
+       model's tuning runs wait after each band step by the load that the
+       step switches on.
+     - band_history (``ring_history``, bands 0, 7 and 15 from every plate
+       low and high, at most 0.1 % at ss and ff), and every row measured
+       again on the changed ring (WHOLE_RUN).
+   * - DR-31
+     - serious
+     - The sign-off's work did not fit its budget: about 25,000 CPU seconds
+       of ngspice and 67 to 97 minutes a whole run.
+     - Every ngspice run's log ends with its CPU seconds and ``make cost``
+       sums them by bench and corner. pfdcp, the agree bench's offset, align
+       and step runs, inlock's offset runs, settle's tap lead-in and the
+       noise model's detector runs take ``chgtol=1e-17`` with a larger
+       maximum step; agree's step runs end once their figure can no longer
+       grow; inlock counts only the sequencer's own bands; the pump-DAC fault
+       is caught by pump_dac_carry at tt alone.
+     - CI's time and the cost table (Simulator speed, Cost of a whole run;
+       WHOLE_RUN).
 
 Findings from the project's own runs
 ------------------------------------

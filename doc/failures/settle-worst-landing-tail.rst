@@ -45,3 +45,17 @@ and 178 ns after release (``signoff sim signoff/puttick.toml settle`` at each
 corner, fitted ring and dividers), against 546 ns at tt from the worst band
 landing. The runs ended at 320, 240 and 320 ns, where they had run 560 to
 720 ns.
+
+Third fix
+---------
+The settle bench no longer starts from an assumed worst release. It holds
+``vi`` at ``vpre_lo``, as the sequencer does after its second count, selects
+the tap that its own counts give, and releases the loop 32 reference cycles
+later, with bias, preset tree, filter, pumps, detector and regulator on
+transistors throughout (Lock at the ends of the range). The start is then
+whatever the tap and its settling leave. At ss that was 0.92 % fast (tap 14),
+more than half a tap step, because the floored counts round the tap up and
+the band bows 4.7 MHz above the line through its presets, and the loop took
+402 ns to stay within 60 ps (``signoff sim`` of settle at ss on the lock
+branch's commit 3b5abd7, fitted ring and dividers), where the assumed start
+had taken 126 ns. The final error there was 39.8 ps against 28.4 ps.
