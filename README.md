@@ -165,7 +165,7 @@ These commands cover most work:
 
 ```
 make test     # the tests of the measurement code, the model and the logic's arithmetic
-make lock     # the closed loop at tt with its progress, and doc/lock_transient.png
+make lock     # the closed loop with its progress (N=16 CORNER=tt by default), and its plot in doc/
 make logic    # the logic's cocotb testbenches on Icarus and Verilator
 make noise    # the jitter by source at ss, and doc/phase_noise.png
 make crossings  # each block's shortest bench at the corner crossings (about 45 minutes)
@@ -176,8 +176,10 @@ pinned in `requirements.txt` (numpy, matplotlib, pytest, scipy, control and
 cocotb). ngspice 45 with OSDI, Icarus Verilog, Verilator and the ASAP7 kit
 under `$PDK_ROOT` must be installed. `make lock` runs the settle bench outside
 the sign-off tool, so each calibration step and every 40 ns of the loop print
-as they finish. It took 15 minutes at tt (924 s, of which the loop took
-546 s) on a host that ran three model benches beside it. `make noise` takes about 3 minutes with two ngspice runs at a
+as they finish. `make lock N=10 CORNER=ff` runs another divide ratio and
+corner and writes `doc/lock_n10_ff.png`; N = 16 at tt writes
+`doc/lock_transient.png`. A run takes 15 to 30 minutes, depending on the
+corner and on how long the loop needs to settle. `make noise` takes about 3 minutes with two ngspice runs at a
 time.
 
 `make signoff` runs the whole sign-off. It needs `signoff`, the sign-off tool
@@ -190,10 +192,12 @@ two ngspice runs going at once, and `PUTTICK_JOBS=1` makes it keep one.
 
 Other targets: `make tables` builds the gm/ID and inverter-delay tables that
 every device is sized from, `make speed` measures the simulator's cost on the
-ring, `make blocks` runs the block benches of r2c, obuf, bias, lpf, cp and
-the regulator's load step (`reg_step`) at every corner through `benches/blocks.toml` (no row reads them, so the
-sign-off run leaves them out), and `make osc-plot` draws the tuning curves at
-tt. Only that target
+ring, `make blocks` runs the block benches of r2c, obuf, bias, lpf, cp, the
+regulator's load step (`reg_step`) and the preset tap's step (`tap_step`) at
+every corner through `benches/blocks.toml` (no row reads them, so the
+sign-off run leaves them out), `make cost` prints the ngspice CPU seconds of
+the last whole sign-off by bench, corner and fault, and `make osc-plot` draws
+the tuning curves at tt. Only that target
 runs the osc bench at `vi` = `vcm` as well, for the band steps, the gain at
 4 GHz and the curves; CI's osc runs need the ends of `vi` alone.
 
