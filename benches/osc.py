@@ -235,21 +235,67 @@ def ring_nodes(netlist):
     return sorted(nodes - ports - {"0"})
 
 
-def start_state(state, netlist):
+LOAD_NODE = re.compile(r"^(load|mid)(\d+)_\w+$")
+
+
+def load_node_connected(node, band):
+    """Whether a band load's plate or middle node is tied to vreg in band; None for another node.
+
+    A plate is tied while every bit of its load is low, and the middle node
+    of a series pair while the bit of the switch on the vreg side (the
+    second digit) is low.
+    """
+    match = LOAD_NODE.match(node)
+    if not match:
+        return None
+    bits = [int(digit) for digit in match.group(2)]
+    if match.group(1) == "mid":
+        bits = bits[1:]
+    return all(not (band >> bit) & 1 for bit in bits)
+
+
+def load_resistors(netlist):
+    """Ring node that each band load's plate or middle node is held to by its resistor."""
+    body = re.search(r"^\.subckt\s+ring\s+.*?$(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise spice.SpiceError("the netlist holds no ring cell")
+    held = {}
+    for line in body.group(1).splitlines():
+        fields = line.partition(";")[0].split()
+        if len(fields) >= 3 and fields[0][0].upper() == "R":
+            ends = [name for name in fields[1:3] if LOAD_NODE.match(name)]
+            if len(ends) == 1:
+                held[ends[0]] = next(name for name in fields[1:3] if name != ends[0])
+    return held
+
+
+def start_state(state, netlist, band=0):
     """Initial voltages: the stubbed operating point, and the ring on a travelling edge.
 
-    Band 0 closes every load switch, so every load node of the ring starts
-    at vreg.
+    A load node tied to vreg in the first band starts at vreg. One that the
+    band leaves open starts at the voltage of the ring node that its
+    resistor holds it to, because the resistor leaves no charge across its
+    load, so that the run does not wait for it to settle (5.8 ns at ss).
+    Band 0 ties every load node to vreg.
     """
     vreg = state["vreg"]
     ic = {node: value for node, value in state.items() if node not in ("ckp", "ckn")}
+    open_nodes = []
     for node in ring_nodes(netlist):
         ic[f"xring.{node}"] = vreg
+        if load_node_connected(node, band) is False:
+            open_nodes.append(node)
+    held = load_resistors(netlist) if open_nodes else {}
     for node, share in RING_PHASES.items():
         ic[node if node.startswith("ck") else f"xring.{node}"] = share * vreg
     missing = set(RING_PHASES) - {"ckp", "ckn"} - set(ring_nodes(netlist))
     if missing:
         raise spice.SpiceError(f"the ring has no node {', '.join(sorted(missing))}")
+    for node in open_nodes:
+        if held.get(node) not in RING_PHASES:
+            raise spice.SpiceError(f"the ring's load node {node} has no resistor to a ring node")
+        ring_node = held[node]
+        ic[f"xring.{node}"] = ic[ring_node if ring_node.startswith("ck") else f"xring.{ring_node}"]
     return ic
 
 

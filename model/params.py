@@ -52,10 +52,14 @@ DRIFT_LIMIT = 0.002
 
 # Kv at a lock point from the ring alone: vreg this far either side of the
 # lock point's, the lead before the first level, the wait after each step,
-# and the cycles counted at each level
+# and the cycles counted at each level. The band's open loads follow a vreg
+# step through their resistors over a few ns. With a 0.4 ns wait band 7 at
+# tt drifted by 4.5 % of the step's change between its readings below;
+# after 8 ns it drifted by 0.6 %, and Kv lay within 0.14 % of a 15 ns wait
+# (hand runs of the model bench's Kv deck, schematic).
 KV_STEP = 0.005
-KV_LEAD = 1.5e-9
-KV_WAIT = 0.4e-9
+KV_LEAD = 10e-9
+KV_WAIT = 8e-9
 KV_CYCLES = 4
 
 # Largest change between the two readings below, as a share of the step's change
@@ -540,8 +544,11 @@ def read_state(log):
     return state
 
 
-def ring_transient(setup, label, stubbed, running, tstop, probes):
-    """A ring deck's transient from the operating point of its stubbed copy, as waves of probes."""
+def ring_transient(setup, label, stubbed, running, tstop, probes, band=0):
+    """A ring deck's transient from the operating point of its stubbed copy, as waves of probes.
+
+    band is the run's first band, which sets where its load nodes start.
+    """
     op_log, _ = setup.run(f"{label}/op", setup.netlist + f"""
 .options noopiter {DC_OPTIONS}
 .nodeset v(xr2c.gate_p)={{vdd/2}} v(xr2c.gate_n)={{vdd/2}} v(xr2c.out_p)={{vdd/2}} v(xr2c.out_n)={{vdd/2}}
@@ -552,7 +559,7 @@ print all
 .endc
 .end
 """)
-    ic = osc.start_state(read_state(op_log), setup.netlist)
+    ic = osc.start_state(read_state(op_log), setup.netlist, band)
     _, folder = setup.run(label, setup.netlist + f"""
 .options method=trap
 {running}
@@ -576,7 +583,7 @@ def tuning_run(setup, label, vi, vi_volts, bands):
     ohms = float(np.interp(vi_volts, FLOOR_VI, STUB_OHMS))
     stubbed = tuning_bench(vi, bands, starts, osc.RING_STUB.format(ohms=ohms))
     data = ring_transient(setup, f"tune_{label}", stubbed, tuning_bench(vi, bands, starts, osc.RING), tstop,
-                          ("v(ck)", "v(vreg)", "v(vreg_out)", "v(vi)"))
+                          ("v(ck)", "v(vreg)", "v(vreg_out)", "v(vi)"), band=min(bands))
     return band_points(data, bands, starts, tstop, setup.vdd, label)
 
 
@@ -701,12 +708,12 @@ def kv_run(setup, band, vreg, freq_hz, label):
 
     freq_hz is the lock frequency, N times f_ref. The operating point stubs
     the ring as the tuning runs do, and the transient starts it on a
-    travelling edge with every load node at vreg.
+    travelling edge with the band's load nodes where the band holds them.
     """
     levels = [vreg - KV_STEP, vreg + KV_STEP, vreg - KV_STEP]
     starts, tstop = kv_schedule(freq_hz)
     data = ring_transient(setup, label, kv_bench(band, levels, starts, KV_STUB),
-                          kv_bench(band, levels, starts, osc.RING), tstop, ("v(ck)", "v(vreg)"))
+                          kv_bench(band, levels, starts, osc.RING), tstop, ("v(ck)", "v(vreg)"), band=band)
     readings = kv_points(data, starts, tstop, setup.vdd, f"{label}, band {band}")
     return kv_slope(readings, freq_hz, f"{label}, band {band}")
 

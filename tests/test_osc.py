@@ -442,6 +442,50 @@ def test_start_state_sets_the_ring_on_a_travelling_edge():
     assert "xring.vreg" not in ic and "xring.band0" not in ic
 
 
+
+def test_load_node_ties_follow_the_band_bits():
+    # A plate is tied while all its bits are low; a middle node by its second digit's bit
+    assert osc.load_node_connected("load3_1p", 0b0111) is True
+    assert osc.load_node_connected("load3_1p", 0b1000) is False
+    assert osc.load_node_connected("load32_1p", 0b0100) is False
+    assert osc.load_node_connected("load32_1p", 0b0011) is True
+    assert osc.load_node_connected("mid32_1p", 0b0100) is False
+    assert osc.load_node_connected("mid32_1p", 0b1000) is True
+    assert osc.load_node_connected("mid30_3n", 0b1000) is True
+    assert osc.load_node_connected("mid30_3n", 0b0001) is False
+    assert osc.load_node_connected("p1", 0b1111) is None
+
+
+def test_load_resistors_name_each_open_nodes_ring_node():
+    held = osc.load_resistors((ROOT / "cells" / "ring.sp").read_text())
+    assert held["load3_1p"] == "p1" and held["load0_4n"] == "ckn"
+    assert held["mid32_1p"] == "p1" and held["mid21_3n"] == "n3"
+    assert len(held) == 36
+    with pytest.raises(spice.SpiceError):
+        osc.load_resistors("* no ring here\n")
+
+
+def test_start_state_starts_open_load_nodes_at_their_ring_node():
+    netlist = (ROOT / "cells" / "ring.sp").read_text()
+    state = osc.read_operating_point(OP_LOG)
+    vreg = state["vreg"]
+    ic = osc.start_state(state, netlist, band=0b0111)
+    # Bit 3 low keeps load3 tied; bits 0 to 2 high open theirs onto p1 (at 0), n1 (at vreg), ckp (at vreg/2)
+    assert ic["xring.load3_1p"] == pytest.approx(vreg)
+    assert ic["xring.load2_1p"] == 0 and ic["xring.load2_1n"] == pytest.approx(vreg)
+    assert ic["xring.load0_4p"] == pytest.approx(vreg / 2)
+    assert ic["xring.mid32_1p"] == 0 and ic["xring.load32_1p"] == 0
+    ic = osc.start_state(state, netlist, band=0b1000)
+    assert ic["xring.mid32_1p"] == pytest.approx(vreg) and ic["xring.mid30_3p"] == pytest.approx(vreg)
+    assert ic["xring.load0_4p"] == pytest.approx(vreg) and ic["xring.load3_1p"] == 0
+
+
+def test_start_state_refuses_an_open_load_without_its_resistor():
+    netlist = (ROOT / "cells" / "ring.sp").read_text()
+    cut = "\n".join(line for line in netlist.splitlines() if not line.startswith("Rload3_1p"))
+    with pytest.raises(spice.SpiceError, match="load3_1p"):
+        osc.start_state(osc.read_operating_point(OP_LOG), cut, band=0b1000)
+
 def test_ring_nodes_need_a_ring():
     with pytest.raises(spice.SpiceError):
         osc.ring_nodes((ROOT / "cells" / "reg.sp").read_text())

@@ -59,8 +59,8 @@ def test_slope_of_a_known_ring():
 
 
 def test_slope_takes_out_a_steady_drift():
-    # 1 MHz a ns moves the readings below by about 2 % of the step's change, and their mean takes it out
-    data, starts, tstop = data_at(20e9, drift_per_s=1e15)
+    # 0.2 MHz a ns moves the readings below by about 2 % of the step's change, and their mean takes it out
+    data, starts, tstop = data_at(20e9, drift_per_s=2e14)
     result = params.kv_slope(params.kv_points(data, starts, tstop, 0.7, "test"), 3.25e9, "test")
     assert result["kv_hz_per_v"] == pytest.approx(20e9, rel=0.01)
 
