@@ -164,6 +164,6 @@ if history_band15_pct > history_max_pct
 end
 print f0low_ghz f0high_ghz f7low_ghz f7high_ghz f15low_ghz f15high_ghz
 print history_band0_pct history_band7_pct history_band15_pct history_max_pct
-rusage time
+rusage totalcputime
 .endc
 .end
