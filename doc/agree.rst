@@ -182,24 +182,28 @@ work folder.
 Results
 -------
 
-The whole run of commit e475275 (``.ci/run`` on a clean clone, schematic,
-fitted loop) gave these figures at each corner. Each row reads the worse of
-the two models.
+The whole run of commit f1195e0 (``.ci/run`` on a clean clone, schematic,
+fitted loop, 23 December 2026) gave these figures at each corner, with the
+step options and the end rule above and the ring with held band loads. Each
+row reads the worse of the two models.
 
-.. table:: Agreement in the whole run of e475275
+.. table:: Agreement in the whole run of f1195e0
 
    ======= ================= ================= ================= =================
    Corner  Phase step, z     Phase step, L(s)  Frequency step, z Frequency step,
                                                                  L(s)
    ======= ================= ================= ================= =================
-   tt      4.05 %            6.09 %            8.42 %            9.92 %
-   ss      5.45 %            4.91 %            7.23 %            10.36 %
-   ff      8.18 %            7.35 %            11.28 %           18.76 %
+   tt      3.13 %            6.33 %            6.92 %            7.93 %
+   ss      6.41 %            4.83 %            7.51 %            10.61 %
+   ff      6.68 %            6.54 %            13.34 %           16.47 %
    ======= ================= ================= ================= =================
 
-model_freq_step at ff reads 18.8 % from L(s), against the 20 % limit, where
-the time-stepped model gives 11.3 %. The earlier runs below came before each
-row read the worse model.
+model_freq_step at ff reads 16.5 % from L(s), against the 20 % limit, where
+the time-stepped model gives 13.3 %. In the whole run of e475275, before the
+step options, the end rule and the new ring, the same figures read 4.05,
+6.09, 8.42 and 9.92 % at tt, 5.45, 4.91, 7.23 and 10.36 % at ss, and 8.18,
+7.35, 11.28 and 18.76 % at ff. The earlier runs below came before each row
+read the worse model.
 
 An earlier run at tt (``signoff sim signoff/puttick.toml agree --corner tt``,
 schematic, fitted loop) gave these figures. It took 22 minutes on 2 ngspice

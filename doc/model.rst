@@ -365,10 +365,11 @@ is printed, and no row judges it.
 Results
 -------
 
-The whole run of commit e475275 (``.ci/run`` on a clean clone) gave these
-figures from the loop model, with parameters from the schematic runs of the
-cells that the bench made at each corner. ``Kv`` at the lock points comes
-from the ring alone.
+The whole run of commit f1195e0 (``.ci/run`` on a clean clone, 23 December
+2026) gave these figures from the loop model, with parameters from the
+schematic runs of the cells that the bench made at each corner, on the ring
+with held band loads and the stiffer preset path. ``Kv`` at the lock points
+comes from the ring alone.
 
 .. list-table::
    :header-rows: 1
@@ -379,34 +380,34 @@ from the ring alone.
      - ff
      - Limit
    * - ``bw_min_mhz`` (about ``vpre_mid``, at the lock point)
-     - 6.55 (6.55, 6.62)
-     - 7.31 (7.35, 7.31)
-     - 6.09 (6.09, 7.12)
+     - 6.58 (6.58, 6.64)
+     - 7.34 (7.34, 7.42)
+     - 6.10 (6.10, 7.13)
      - at least 5.6
    * - ``bw_max_mhz``
-     - 10.08 (10.08, 9.77)
-     - 10.18 (10.06, 10.18)
-     - 10.22 (10.22, 9.75)
+     - 9.53 (9.44, 9.53)
+     - 10.11 (10.03, 10.11)
+     - 9.89 (9.81, 9.89)
      - at most 10.4
    * - ``pm_min_deg``
-     - 55.8 (55.8, 55.8)
-     - 54.8 (54.8, 54.8)
-     - 48.2 (48.2, 51.5)
+     - 55.8 (55.9, 55.8)
+     - 54.8 (54.8, 54.9)
+     - 48.2 (48.2, 51.6)
      - at least 50
    * - ``Kv`` at the least margin, ring alone (table), GHz/V
-     - 16.37 (16.21)
-     - 15.31 (15.39)
-     - 19.80 (18.56)
+     - 16.39 (16.33)
+     - 15.37 (15.44)
+     - 19.86 (18.59)
      -
    * - ``coldstart_max_us``
-     - 2.46
-     - 2.54
-     - 2.72
+     - 2.52
+     - 2.48
+     - 2.75
      - at most 3
    * - ``monitor_err_pct``
-     - 0.038
+     - 0.033
      - 0.053
-     - 0.042
+     - 0.020
      - at most 0.5
    * - ``jitter_rms_ps``
      -
@@ -414,9 +415,9 @@ from the ring alone.
      -
      - at most 5
 
-The least margin at ff falls at N = 10 in band 0 with ``vi`` at 0.372 V, and
-the longest cold start at ff at N = 10 with seed 4110 (least preset span),
-from tap 0 of the sixteen. The earlier runs below came before the preset taps
+The least margin at ff falls at N = 10 in band 0 with ``vi`` at 0.371 V, and
+the longest cold start at ff at N = 10 with seed 4104 (least alpha), in
+band 0 with code 9. The earlier runs below came before the preset taps
 and the second round at the lock points.
 
 The figures below come from an earlier run of the loop model, with parameters from the

@@ -141,3 +141,116 @@ the same host, with some fifteen other ngspice runs beside it, so the host's
 own speed moved by half as much again within the session; every CPU figure
 on this page and under design failure "Sign-off run over CI's time" carries
 that spread.
+
+
+Cost of a whole run
+-------------------
+
+Every ngspice process that a bench starts ends its log with the CPU seconds
+that the kernel accounted to it (``scripts/spice.py``), and the decks that
+signoff runs itself end with ``rusage totalcputime``, which ngspice 45
+answers with its own elapsed time. ``make cost`` reads every run's log under
+``build/signoff/puttick`` and sums them by bench and corner for the spec
+checks and by fault for the faults. A log without its figure fails it. This
+is its output for the whole run of f1195e0 (``.ci/run`` on a clean clone with
+an empty HOME, 33 minutes on 8 cores, SIGNOFF OPEN, schematic):
+
+::
+
+   Spec checks, ngspice seconds (runs) by bench and corner
+
+   bench         time                  tt           ss           ff         total
+   agree         CPU             687 (50)     575 (54)     743 (54)   2,005 (158)
+   div           elapsed          294 (1)      307 (1)      287 (1)       889 (3)
+   inlock        CPU             754 (27)     685 (26)   1,255 (33)    2,695 (86)
+   model         CPU            674 (105)    721 (120)    708 (105)   2,103 (330)
+   osc           CPU             679 (24)     655 (24)     712 (24)    2,046 (72)
+   pfd           elapsed           62 (1)       63 (1)       60 (1)       186 (3)
+   pfdcp         CPU             362 (64)     319 (64)     438 (65)   1,120 (193)
+   presc         elapsed           30 (1)       34 (1)       33 (1)        97 (3)
+   reg           elapsed           42 (1)       32 (1)       40 (1)       115 (3)
+   ring_history  elapsed                -       57 (1)       66 (1)       123 (2)
+   settle        CPU             556 (25)     610 (24)     606 (32)    1,772 (81)
+   all           CPU+elapsed  4,141 (299)  4,060 (317)  4,948 (318)  13,148 (934)
+
+   13,148 s against 12,000 s: over (110 %)
+
+   Faults, ngspice seconds (runs) by fault and corner
+
+   fault                        time                tt      ss      ff      total
+   cp_prop_dac_top_bit (model)  CPU          670 (105)       -       -  670 (105)
+   pfd_set_without_rst (pfd)    elapsed         55 (1)  56 (1)  55 (1)    166 (3)
+   all                          CPU+elapsed  725 (106)  56 (1)  55 (1)  836 (108)
+
+   836 s against 2,000 s: within (42 %)
+
+   CPU: the kernel's CPU seconds of each ngspice process that a bench started.
+   elapsed: ngspice's own wall time of each deck that signoff ran (rusage), waits for a core included.
+
+   On 8 cores at least 29.1 minutes of ngspice
+   On 2 cores at least 116.5 minutes of ngspice
+   (spec checks, then faults: each group's seconds over the cores, or its longest run where that is longer; the longest is 445 s, settle at ss; chains of runs, the benches' own Python and waits are not in it)
+
+The estimate for 2 cores is a floor: the seconds over the cores, without the
+chains of runs, the benches' own Python and the logic's simulators. At 117
+minutes of ngspice alone, a 2-core host would not end a whole run within
+CI's 120 minutes. The deck benches' figures are elapsed times on a loaded
+host, so they hold waits for a core: div's deck took 289 to 307 s in this
+run.
+
+The figures repeat from run to run: the whole run before it, on the code of
+f1195e0 less the Kv runs' longer waits and the load nodes' start in the
+model's ring runs, gave identical settle, inlock, pfdcp and osc figures to
+the last printed digit. agree, whose model parameters come from those ring
+runs, moved by up to 0.04 points in its figures. The benches' CPU seconds
+lay within 0.3 to 4 % of these, apart from the model bench, which stopped
+early at tt and ff there.
+
+What moved the cost, each measured on its own bench at one corner against
+the figures before it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Bench
+     - Change
+     - Measured
+   * - pfdcp
+     - The main transient steps at up to 50 ps with ``chgtol=1e-17 trtol=2``;
+       a stalled run is run again at 2 ps with the default tolerances.
+     - 480 against 1,063 CPU s at ss and 504 against 1,079 at tt (20
+       seeds); each zero within 0.04 ps of a 1 ps run at ff and tt, where
+       the 3 ps step was up to 0.65 ps off.
+   * - agree
+     - Offset runs at 50 ps and the align run at 20 ps with ``chgtol=1e-17``;
+       step runs at 20 ps with ``trtol=2``, ending once their figure can no
+       longer grow (Model agreement, The loop in ngspice).
+     - 710 against 1,279 CPU s at ss, 932 against 1,032 at tt; figures
+       within 0.4 points.
+   * - inlock
+     - Offset runs at 50 ps with ``chgtol=1e-17 trtol=2``; band search counts
+       only the sequencer's own bands; the align run stops at 2.25
+       reference periods.
+     - About 9 % at ss by its parts. The loop runs keep 3 ps: at 5 ps every
+       loop deck stalled at tt, at 4 ps every one at ff, and with
+       ``chgtol=1e-17`` the truncation test asks for steps under 3 ps at
+       every ring edge.
+   * - model
+     - The noise model's detector runs at 20 ps with ``chgtol=1e-17
+       trtol=1``; the pump-DAC fault is caught at tt alone by pump_dac_carry.
+     - 9.7 and 4.9 against 36.7 and 71.6 CPU s at ss, jitter 4.9274 against
+       4.9276 ps; the fault 670 CPU s against about 2,300 at three corners.
+   * - settle
+     - The tap's settling runs as its own deck with ``chgtol=1e-17 trtol=2``
+       at 50 ps, and the loop continues from its state.
+     - 58 against 217 CPU s for that stretch at tt, within 1 uV.
+   * - osc
+     - Unchanged in cost. A 3 ps maximum stalled at ff; a 1.0 ns wait after
+       a band step read bands up to 0.13 % high. The waits after band steps
+       that connect loads add 14 % to a tuning run.
+     - 755 CPU s at ss before, 655 in this run.
+
+The slot scheduler (``scripts/slots.py``) still orders every ngspice run of
+the benches, settle's first. A whole run without it was not made, so which
+benches need it is not measured; it stays for all of them.

@@ -219,3 +219,26 @@ ended the spec checks, took 32 minutes against 15 at tt and ss. The sixteen taps
 every loop, pump and tuning deck holds. The spec checks took 7 minutes
 longer than in the run of 2160d05, and no single change here was timed on
 its own against that run.
+
+Sixth attempt: half the work
+----------------------------
+Every ngspice run's log now ends with its CPU seconds, and ``make cost``
+sums a whole run's logs by bench and corner (Simulator speed, Cost of a
+whole run). The work was cut where a deck has long quiet stretches or a run
+read more than its figure needs: pfdcp, agree's offset, align and step runs,
+inlock's offset runs, settle's tap lead-in and the noise model's detector
+runs take ``chgtol=1e-17`` with a larger maximum step; agree's step runs end
+once their figure can no longer grow; inlock counts only the sequencer's own
+bands; and the pump-DAC fault is caught by pump_dac_carry, a row judged at
+tt alone, so it reruns the model bench once instead of three times.
+
+The whole run of f1195e0 (``.ci/run`` on a clean clone with an empty HOME,
+no other work on the host) took 33 minutes: the spec checks 1,728 s, ending
+SIGNOFF OPEN, and the faults 250 s (4 of 4 caught). Its spec checks took
+13,148 CPU seconds of ngspice, against the 12,000 they should, and its
+faults 836, against 2,000. inlock's three locked-loop runs a corner, which
+keep their 3 ps step because every larger step stalled at tt or ff, are the
+largest part left (2,695 CPU s over the three corners), then the model bench
+(2,103), osc (2,046) and agree (2,005). On 2 cores the spec checks alone
+would take at least 117 minutes of ngspice, so a 2-core host would not end a
+whole run within CI's 120 minutes.
