@@ -331,9 +331,12 @@ yet covered and the part stands in ``signoff/pending``.
        against half a tap of 3.49, 3.72 and 3.93 mV. cold_start with the
        measured settling at every corner, N and seed, and lock_typical,
        lock_corners and settle_start from a release through the tap tree
-       (WHOLE_RUN). The ends of the range, N = 10 at ff and N = 18 at ss,
-       lock in the settle bench from the tap's settling (Lock at the ends of
-       the range).
+       (whole run of f1195e0: cold_start 2.75 us at ff, N = 10; settle
+       released ``vi`` within 1.4, 0.7 and 0.4 mV of its tap at tt, ss and
+       ff, and lock_corners read 28.2, 40.3 and 8.3 ps; model and fitted
+       loop on the schematic). The ends of the range, N = 10 at ff and
+       N = 18 at ss, lock in the settle bench from the tap's settling (Lock
+       at the ends of the range).
    * - DR-30
      - serious
      - A switched-off band load kept the charge of its last switching, so a
@@ -346,8 +349,9 @@ yet covered and the part stands in ``signoff/pending``.
        model's tuning runs wait after each band step by the load that the
        step switches on.
      - band_history (``ring_history``, bands 0, 7 and 15 from every plate
-       low and high, at most 0.1 % at ss and ff), and every row measured
-       again on the changed ring (WHOLE_RUN).
+       low and high, at most 0.1 % at ss and ff: 0.0028 and 0.0065 %), and
+       every row measured again on the changed ring (whole run of f1195e0,
+       schematic).
    * - DR-31
      - serious
      - The sign-off's work did not fit its budget: about 25,000 CPU seconds
@@ -359,8 +363,10 @@ yet covered and the part stands in ``signoff/pending``.
        maximum step; agree's step runs end once their figure can no longer
        grow; inlock counts only the sequencer's own bands; the pump-DAC fault
        is caught by pump_dac_carry at tt alone.
-     - CI's time and the cost table (Simulator speed, Cost of a whole run;
-       WHOLE_RUN).
+     - CI's time and the cost table (Simulator speed, Cost of a whole run):
+       the whole run of f1195e0 took 33 minutes on 8 cores, with 13,148 CPU
+       seconds of ngspice in the spec checks, still over their 12,000, and
+       836 in the faults. Not yet closed for the spec checks' budget.
 
 Findings from the project's own runs
 ------------------------------------
