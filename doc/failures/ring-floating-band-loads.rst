@@ -456,6 +456,29 @@ slow in both sweeps at ss -40 C, and perhaps more at ff -40 C. Waiting it
 out, five time constants after each such step, would add some 27 ns to each
 of 15 bands at ss and make each run about five times as long.
 
-The whole model bench has not been run on the new cell, and its tuning runs
-not at ff. No other bench that runs the ring (settle, inlock, agree) has
-been run on the new cell yet, nor reg at tt.
+Kv at the lock points
+---------------------
+The first whole run on the new cell (``.ci/run`` of the code of f1195e0 less
+what follows) stopped the model bench at tt and ff in its runs of the ring
+alone at the lock points: band 7 at tt moved by +4.5 % of the step's change
+between its two readings below ``vreg``, against the 3 % that the Kv run
+allows. Those runs waited 0.4 ns after each 10 mV step of ``vreg`` and 1.5 ns
+before the first, because on the old cell an open plate kept its charge and
+the band answered a step of ``vreg`` at once. On the new cell an open load's
+plate follows its ring node's mean through its resistor, so the band settles
+after a step of ``vreg`` over a few ns. Hand runs of the same deck (band 7,
+tt, schematic) drifted by -3.1 % with a 5 ns lead and a 4 ns wait, -0.55 %
+with 10 and 8 ns, and +0.02 % with 20 and 15 ns, where Kv read 17.49 and
+17.52 GHz/V. The Kv runs now take 10 ns before the first level and 8 ns
+after each step, about 35 CPU seconds more a run. Every ring run of the model
+bench and the osc bench now also starts each open load node at its ring
+node's voltage, which leaves no charge across its load, rather than at
+``vreg``.
+
+The loop sees this as a slow part of ``Kv`` with a time constant of a few ns,
+near 30 MHz, above the loop's 6 to 10 MHz, and the Kv runs now measure it
+settled. Its phase lag at the loop's crossover was not measured.
+
+The whole run of f1195e0 (``.ci/run`` on a clean clone) ran every bench on
+the new cell and ended SIGNOFF OPEN, with every row met that was met before
+and band_history at 0.0028 % (ss) and 0.0065 % (ff).
