@@ -198,8 +198,8 @@ CI's 120 minutes. The deck benches' figures are elapsed times on a loaded
 host, so they hold waits for a core: div's deck took 289 to 307 s in this
 run.
 
-The figures repeat from run to run: the whole run before it, on the code of
-f1195e0 less the Kv runs' longer waits and the load nodes' start in the
+The figures repeat from run to run: the whole run before it, of 74f3c78,
+which lacked the Kv runs' longer waits and the load nodes' start in the
 model's ring runs, gave identical settle, inlock, pfdcp and osc figures to
 the last printed digit. agree, whose model parameters come from those ring
 runs, moved by up to 0.04 points in its figures. The benches' CPU seconds

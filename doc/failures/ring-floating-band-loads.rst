@@ -458,8 +458,8 @@ of 15 bands at ss and make each run about five times as long.
 
 Kv at the lock points
 ---------------------
-The first whole run on the new cell (``.ci/run`` of the code of f1195e0 less
-what follows) stopped the model bench at tt and ff in its runs of the ring
+The first whole run on the new cell (``.ci/run`` of 74f3c78 on a clean
+clone) stopped the model bench at tt and ff in its runs of the ring
 alone at the lock points: band 7 at tt moved by +4.5 % of the step's change
 between its two readings below ``vreg``, against the 3 % that the Kv run
 allows. Those runs waited 0.4 ns after each 10 mV step of ``vreg`` and 1.5 ns
