@@ -332,7 +332,7 @@ yet covered and the part stands in ``signoff/pending``.
        measured settling at every corner, N and seed, and lock_typical,
        lock_corners and settle_start from a release through the tap tree
        (whole run of f1195e0: cold_start 2.75 us at ff, N = 10; settle
-       released ``vi`` within 1.4, 0.7 and 0.4 mV of its tap at tt, ss and
+       released ``vi`` within 1.4, 0.8 and 0.4 mV of its tap at tt, ss and
        ff, and lock_corners read 28.2, 40.3 and 8.3 ps; model and fitted
        loop on the schematic). The ends of the range, N = 10 at ff and
        N = 18 at ss, lock in the settle bench from the tap's settling (Lock
