@@ -331,10 +331,10 @@ yet covered and the part stands in ``signoff/pending``.
        against half a tap of 3.49, 3.72 and 3.93 mV. cold_start with the
        measured settling at every corner, N and seed, and lock_typical,
        lock_corners and settle_start from a release through the tap tree
-       (whole run of f1195e0: cold_start 2.75 us at ff, N = 10; settle
-       released ``vi`` within 1.4, 0.8 and 0.4 mV of its tap at tt, ss and
-       ff, and lock_corners read 28.2, 40.3 and 8.3 ps; model and fitted
-       loop on the schematic). The ends of the range, N = 10 at ff and
+       (whole run of f1195e0: cold_start 2.75 us at ff, N = 10; settle had
+       ``vi`` within 0.14 mV of the tap's node 1 ns before the release at
+       every corner, and lock_corners read 28.2, 40.3 and 8.3 ps at tt, ss
+       and ff; model and fitted loop on the schematic). The ends of the range, N = 10 at ff and
        N = 18 at ss, lock in the settle bench from the tap's settling (Lock
        at the ends of the range).
    * - DR-30

@@ -49,54 +49,54 @@ not place ``rstb`` against a ring phase that it had not yet computed.
 Results
 -------
 
-Both runs come from commit 3b5abd7, with the ring, converter and dividers
+Both runs come from commit f1195e0 (``make lock N=10 CORNER=ff`` and ``make
+lock N=18 CORNER=ss`` side by side, 23 December 2026), on the ring with held
+band loads and the stiffer preset path, with the ring, converter and dividers
 fitted and every other block as transistors (schematic, ngspice 45). The
 error at release is the ring's frequency 1 ns before ``rstb`` rises, against
 N times 250 MHz. The time to settle counts from the detector's release to the
 first reference edge after which the phase error stays within 60 ps.
 
-.. table:: Lock at the ends of the range (settle bench, commit 3b5abd7)
+.. table:: Lock at the ends of the range (settle bench, commit f1195e0)
 
    ================================ ==================== ====================
    Figure                           N = 10, ff           N = 18, ss
    ================================ ==================== ====================
    Band                             0                    15
-   Band's span over the presets     3.1263 to 3.7051 GHz 4.0470 to 4.5308 GHz
-   Counts at vpre_lo and vpre_hi    400 and 474          518 and 579
+   Band's span over the presets     3.1458 to 3.7114 GHz 4.0482 to 4.5299 GHz
+   Counts at vpre_lo and vpre_hi    402 and 475          518 and 579
    Target count (32 N)              320                  576
-   Pump code                        10                   23
+   Pump code                        11                   23
    Tap (psel, ptap)                 0 (1, 0)             16 (2, 12)
-   vi 1 ns before release           0.3771 V             0.4435 V
-   Error at release                 +0.89 %              +0.83 %
-   Phase error at the first fb edge +502.0 ps            +298.9 ps
-   Final error, last 10 cycles      16.9 ps              33.4 ps
-   Time to settle within 60 ps      238 ns               370 ns
+   vi 1 ns before release           0.3769 V             0.4444 V
+   Error at release                 +1.15 %              +1.05 %
+   Phase error at the first fb edge +489.8 ps            +290.5 ps
+   Final error, last 10 cycles      20.6 ps              39.0 ps
+   Time to settle within 60 ps      242 ns               402 ns
    Run after release                360 ns               520 ns
-   vi at the end                    0.3749 V             0.4396 V
+   vi at the end                    0.3740 V             0.4395 V
    ================================ ==================== ====================
 
-At N = 10 and ff the target lies 80 counts below ``vpre_lo``'s, more than a
-span (74 counts) and within the one and a half spans that band 0 keeps, so
+At N = 10 and ff the target lies 82 counts below ``vpre_lo``'s, more than a
+span (73 counts) and within the one and a half spans that band 0 keeps, so
 the sequencer takes tap 0. ``vi`` had settled onto that tap by the release
-(``vpre_tap`` 0.3771 V, within 0.1 mV), 2.9 mV below the line through the
-runs at ``vpre_lo`` and ``vpre_hi``. The ring still ran 0.89 % fast there, so
-the loop pulled ``vi`` a further 2.2 mV below tap 0. The first feedback edge
-came 502 ps late, the phase error reached -252 ps at 80 ns, and it stayed
-within 60 ps from 238 ns after release. At this end the taps below ``vpre_lo``
-do what they are for, and the loop locks with 17 ps left.
+(``vpre_tap`` 0.3769 V, within 1 uV), 5.4 mV below the line through the runs
+at ``vpre_lo`` and ``vpre_hi``. The ring still ran 1.15 % fast there, so the
+loop pulled ``vi`` a further 2.9 mV below tap 0, and the error stayed within
+60 ps from 242 ns after release. At this end the taps below ``vpre_lo`` do
+what they are for, and the loop locks with 21 ps left.
 
 At N = 18 and ss the target lies 3 counts under ``vpre_hi``'s, which rounds
-to tap 16, ``vpre_hi`` itself. ``vi`` was still 0.5 mV under the mean that the
-open-loop run at ``vpre_hi`` had held, and rising at 40 uV/ns. The fitted ring
-ran 0.83 % fast there, where that open-loop run had counted 0.68 % fast
-(4.5308 GHz); the fit's own point at the same ``vreg`` (4.537 GHz, from the
-ring on an ideal ``vreg``) is 0.14 % faster than the regulated run. ``vi``
-ended 4.3 mV under ``vpre_hi``. The first feedback edge came 299 ps late, as
-the divider's latency of 20 cycles puts it, so the detector first pushed
-``vi`` up by 0.6 mV before the error turned. The phase error then reached
--276 ps at 76 ns and decayed with a time constant of about 180 ns, near the
-integral zero's, as in the design failure "Slow settling from the worst band
-landing".
+to tap 16, ``vpre_hi`` itself. The fitted ring ran 1.05 % fast at the
+release, and ``vi`` ended 4.9 mV under where it started. The first feedback
+edge came 290 ps late, as the divider's latency of 20 cycles puts it, and
+the phase error then decayed with a time constant near the integral zero's,
+as in the design failure "Slow settling from the worst band landing". It
+stayed within 60 ps from 402 ns after release.
+
+Runs of commit 3b5abd7, before the ring's band loads were held and the preset
+path made stiffer, gave 16.9 ps after 238 ns at N = 10, ff (tap 0, +0.89 %
+at release) and 33.4 ps after 370 ns at N = 18, ss (+0.83 %).
 
 .. image:: lock_n10_ff.png
 
@@ -105,30 +105,29 @@ landing".
 The same start at N = 16
 ------------------------
 
-The settle bench under signoff (``signoff sim signoff/puttick.toml settle
---corner C``, commit 3b5abd7) gave these figures from the same start.
+The settle bench of the whole run of f1195e0 (``.ci/run`` on a clean clone)
+gave these figures from the same start.
 
-.. table:: settle at N = 16 from the tap's own settling
+.. table:: settle at N = 16 from the tap's own settling (whole run of f1195e0)
 
    =================================== ========== ========== =========
    Figure                              tt         ss         ff
    =================================== ========== ========== =========
-   Band, code, tap                     10, 16, 12 14, 21, 14 3, 15, 11
-   vi 1 ns before release, to vpre_tap -0.02 mV   -0.81 mV   +0.00 mV
-   Error at release                    -0.41 %    +0.92 %    -0.51 %
-   Phase error at the first fb edge    +382.2 ps  +328.2 ps  +382.7 ps
-   Final error, last 10 cycles         13.6 ps    39.8 ps    2.1 ps
-   Time to settle within 60 ps         90 ns      402 ns     78 ns
-   Run after release                   240 ns     520 ns     200 ns
+   Band, code, tap                     10, 16, 13 14, 21, 14 3, 15, 11
+   vi 1 ns before release, to vpre_tap -0.002 mV  -0.14 mV   +0.001 mV
+   Error at release                    +1.61 %    +1.24 %    -0.41 %
+   Phase error at the first fb edge    +296.2 ps  +315.2 ps  +378.2 ps
+   Final error, last 10 cycles         28.2 ps    40.3 ps    8.3 ps
+   Time to settle within 60 ps         354 ns     442 ns     66 ns
+   Run after release                   480 ns     560 ns     200 ns
    =================================== ========== ========== =========
 
-At ss the tap leaves the ring 0.92 % fast, more than half a tap step (about
-0.7 %). The counts, 472 and 530 against 512, put the target 5.52 steps above
-``vpre_lo``, just over the rounding to tap 14, where the unrounded frequencies
-put it 5.43 steps up. The band also bows 4.7 MHz above the line through its
-presets at ``vpre_mid``, which moves the lock point further down, and ``vi``
-was still 0.8 mV short of its tap at the release. That start took 402 ns to
-settle, where the earlier start from an ideal ``vi`` 0.80 % slow took 126 ns.
-
-The ring and bias cells may change on other branches after these runs. Every
-figure on this page belongs to commit 3b5abd7.
+``vi`` reaches its tap within 0.14 mV at every corner, so the start is set by
+the tap's place and not by its settling. At tt the counts, 467 and 545
+against 512, put the target 4.6 steps above ``vpre_lo``, which rounds to tap
+13, and the band bows above the line through its presets, so the ring ran
+1.61 % fast at the release, about a tap step. The loop then took 354 ns to
+settle within 60 ps. At ss the same rounding and bow left it 1.24 % fast.
+The taps are placed on the line through two counts, so a start of up to about
+a tap step from the lock point remains, and the loop's integral path removes
+it.
