@@ -118,8 +118,9 @@ is at least 117 minutes of ngspice alone, so a 2-core host would not finish
 a whole run within CI's 120 minutes.
 
 Plots: `doc/lock_transient.png` is the phase error and control voltages of
-a `make lock` run at tt from the tap's own settling (transistors, ring and
-dividers fitted). `doc/lock_n10_ff.png` and `doc/lock_n18_ss.png` are the
+a `make lock` run at tt on f1195e0 from the tap's own settling (transistors,
+ring and dividers fitted; the same figures as the whole run's tt settle
+row). `doc/lock_n10_ff.png` and `doc/lock_n18_ss.png` are the
 runs at the two ends of the range (Lock at the ends of the range).
 `doc/phase_noise.png` is the phase noise by source of the noise model's run
 named in its title. `doc/tuning_tt.png` is the tuning curve of every band at
