@@ -79,6 +79,21 @@ blocks: $(VENV)/ready
 logic: $(VENV)/ready
 	$(PY) benches/logic.py
 
+# Every bench at tt, ss and ff with every local net's wire load doubled to
+# 0.3 fF, in one signoff sim so that its runs share the machine as a whole
+# sign-off's do. Runs go to build/wireload/run, with the commit they ran on;
+# make wireload-report then writes the tables of doc/wire_loads.rst from them
+# and from the whole sign-off in build/signoff/puttick (or BASE=).
+WIRE_OUT := build/wireload/run
+BASE ?= build/signoff/puttick
+.PHONY: wireload wireload-report
+wireload: $(VENV)/ready
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PY) scripts/wireload.py run --out $(WIRE_OUT)
+	$(MAKE) wireload-report
+
+wireload-report: $(VENV)/ready
+	$(PY) scripts/wireload.py report --base $(BASE) --wire $(WIRE_OUT) --doc doc/wire_loads.rst
+
 clean:
 	rm -rf build
 

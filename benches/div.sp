@@ -33,7 +33,14 @@ xdiv ck n0 n1 n2 n3 n4 rstb fb vdd 0 divn
 * detector input as the load
 Nlp fbl fb vdd vdd pmos_lvt nfin=2 l=21n
 Nln fbl fb 0 0 nmos_lvt nfin=2 l=21n
-Cfbl fbl 0 0.15f
+
+* wire loads on the nets between the driver, the restart inverter, the
+* counter and its load (the counter's own ports carry the cell's)
+Cw_srcb srcb 0 {cwire}
+Cw_ck ck 0 {cwire}
+Cw_rstb rstb 0 {cwire}
+Cw_fb fb 0 {cwire}
+Cw_fbl fbl 0 {cwire}
 
 .options method=trap klu
 .tran {tin/80} {tstop} uic

@@ -30,10 +30,20 @@ Nl3p q3l q3 vdd vdd pmos_lvt nfin=2 l=21n
 Nl3n q3l q3 0 0 nmos_lvt nfin=2 l=21n
 Nl8p ck8l ck8 vdd vdd pmos_lvt nfin=4 l=21n
 Nl8n ck8l ck8 0 0 nmos_lvt nfin=4 l=21n
-Cq0l q0l 0 0.15f
-Cq1l q1l 0 0.15f
-Cq2l q2l 0 0.15f
-Cq3l q3l 0 0.15f
+
+* wire loads on the nets between the driver, the prescaler and its loads
+* (the prescaler's own ports carry the cell's)
+Cw_srcb srcb 0 {cwire}
+Cw_ck ck 0 {cwire}
+Cw_q0 q0 0 {cwire}
+Cw_q1 q1 0 {cwire}
+Cw_q2 q2 0 {cwire}
+Cw_q3 q3 0 {cwire}
+Cw_ck8 ck8 0 {cwire}
+Cw_q0l q0l 0 {cwire}
+Cw_q1l q1l 0 {cwire}
+Cw_q2l q2l 0 {cwire}
+Cw_q3l q3l 0 {cwire}
 Cck8l ck8l 0 1f
 
 * start state on the stages and their buffers, second stages precharged so they hold it
