@@ -83,16 +83,19 @@ logic: $(VENV)/ready
 # 0.3 fF, in one signoff sim so that its runs share the machine as a whole
 # sign-off's do. Runs go to build/wireload/run, with the commit they ran on;
 # make wireload-report then writes the tables of doc/wire_loads.rst from them
-# and from the whole sign-off in build/signoff/puttick (or BASE=).
+# and from the whole sign-off in build/signoff/puttick (or BASE=), which
+# BASE_NAME names (make wireload-report BASE_NAME="whole run of abc1234").
 WIRE_OUT := build/wireload/run
 BASE ?= build/signoff/puttick
+BASE_NAME ?= the whole sign-off in $(BASE)
 .PHONY: wireload wireload-report
 wireload: $(VENV)/ready
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PY) scripts/wireload.py run --out $(WIRE_OUT)
 	$(MAKE) wireload-report
 
 wireload-report: $(VENV)/ready
-	$(PY) scripts/wireload.py report --base $(BASE) --wire $(WIRE_OUT) --doc doc/wire_loads.rst
+	$(PY) scripts/wireload.py report --base $(BASE) --wire $(WIRE_OUT) --doc doc/wire_loads.rst \
+	  --base-name "$(BASE_NAME)"
 
 clean:
 	rm -rf build

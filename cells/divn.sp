@@ -15,7 +15,7 @@ Nb0n3 b0m2 loadb vss vss nmos_lvt nfin=3 l=21n ; three in series, 3 fins
 Nb0p5 b0y ck vdd vdd pmos_lvt nfin=2 l=21n ; precharge within half a cycle at ss
 Nb0n4 b0y b0x b0m3 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nb0n5 b0m3 ck vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
-Nb0p6 cb0 b0y vdd vdd pmos_lvt nfin=2 l=21n ; drives the next bit and the detector
+Nb0p6 cb0 b0y vdd vdd pmos_lvt nfin=3 l=21n ; drives the next bit and the detector, 3 fins for the ripple within a ck cycle at ss with 0.3 fF wires
 Nb0n6 cb0 ck b0m4 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nb0n7 b0m4 b0y vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 
@@ -29,7 +29,7 @@ Nb1p4 b1y cb0 vdd vdd pmos_lvt nfin=2 l=21n ; precharge within half a cycle at s
 Nb1p5 b1y loadb vdd vdd pmos_lvt nfin=2 l=21n ; load only, 2 fins
 Nb1n3 b1y b1x b1m1 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nb1n4 b1m1 cb0 vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
-Nb1p6 cb1 b1y vdd vdd pmos_lvt nfin=2 l=21n ; drives the next bit and the detector
+Nb1p6 cb1 b1y vdd vdd pmos_lvt nfin=4 l=21n ; drives the next bit and the detector, 4 fins for the ripple within a ck cycle at ss with 0.3 fF wires
 Nb1n5 cb1 cb0 b1m2 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nb1n6 b1m2 b1y vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nb1n7 cb1 load vss vss nmos_lvt nfin=2 l=21n ; load only, 2 fins
@@ -52,10 +52,10 @@ Nhln3 hitlow n1 hld2 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay 
 Nhln4 hld2 cb1 vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nhln5 hitlow n2 hld3 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nhln6 hld3 cb2 vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
-Nhhp1 hhu n3 vdd vdd pmos_lvt nfin=2 l=21n ; last carry path, 2 fins
-Nhhp2 hhu cb3 vdd vdd pmos_lvt nfin=2 l=21n ; last carry path, 2 fins
-Nhhp3 hithigh n4 hhu vdd pmos_lvt nfin=2 l=21n ; last carry path, 2 fins
-Nhhp4 hithigh cb4 hhu vdd pmos_lvt nfin=2 l=21n ; last carry path, 2 fins
+Nhhp1 hhu n3 vdd vdd pmos_lvt nfin=3 l=21n ; last carry path, 3 fins so hitb falls before ck rises at ss, 0.3 fF
+Nhhp2 hhu cb3 vdd vdd pmos_lvt nfin=3 l=21n ; last carry path, 3 fins so hitb falls before ck rises at ss, 0.3 fF
+Nhhp3 hithigh n4 hhu vdd pmos_lvt nfin=3 l=21n ; last carry path, 3 fins so hitb falls before ck rises at ss, 0.3 fF
+Nhhp4 hithigh cb4 hhu vdd pmos_lvt nfin=3 l=21n ; last carry path, 3 fins so hitb falls before ck rises at ss, 0.3 fF
 Nhhn1 hithigh n3 hhd1 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nhhn2 hhd1 cb3 vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Nhhn3 hithigh n4 hhd2 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
@@ -215,12 +215,12 @@ Np2 s q vdd vdd pmos_lvt nfin=2 l=21n ; quarter rate or less, 2 fins
 Nn1 x q vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
 Np3 t load vdd vdd pmos_lvt nfin=2 l=21n ; quarter rate or less, 2 fins
 Np4 y k t vdd pmos_lvt nfin=2 l=21n ; quarter rate or less, 2 fins
-Nn2 y x m1 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
-Nn3 m1 k vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
+Nn2 y x m1 vss nmos_lvt nfin=3 l=21n ; two in series, 3 fins for the ripple within a ck cycle at ss with 0.3 fF wires
+Nn3 m1 k vss vss nmos_lvt nfin=3 l=21n ; two in series, 3 fins for the ripple within a ck cycle at ss with 0.3 fF wires
 Nn4 y load vss vss nmos_lvt nfin=2 l=21n ; load only, 2 fins
-Np5 q y vdd vdd pmos_lvt nfin=2 l=21n ; drives the next bit and the detector
-Nn5 q k m2 vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
-Nn6 m2 y vss vss nmos_lvt nfin=2 l=21n ; 2 fins, FO4 13 ps at ss, delay table
+Np5 q y vdd vdd pmos_lvt nfin=4 l=21n ; drives the next bit and the detector, 4 fins for the ripple within a ck cycle at ss with 0.3 fF wires
+Nn5 q k m2 vss nmos_lvt nfin=3 l=21n ; two in series, 3 fins for the ripple within a ck cycle at ss with 0.3 fF wires
+Nn6 m2 y vss vss nmos_lvt nfin=3 l=21n ; two in series, 3 fins for the ripple within a ck cycle at ss with 0.3 fF wires
 Np6 q loadb vdd vdd pmos_lvt nfin=2 l=21n ; load only, 2 fins
 Ck k 0 {cwire}
 Cq q 0 {cwire}

@@ -1162,8 +1162,11 @@ def buffer_noise(cells, folder, isf, log=log_default):
 
     # Run the buffer on it, then hold it through its edges
     log(f"buffer driven by {OBUF_CYCLES} cycles of the ring run's ck")
+    # The buffer's operating point, with its input held low, may pass a
+    # singular point while gmin stepping solves it (seen at ss with 0.3 fF
+    # wires); a stepping that completes is let through, as in the osc bench
     spice.run(cells.deck("buffer on the ring's clock", body + ".options method=trap", control),
-              folder / "transient", "run", expect=["waves.dat"])
+              folder / "transient", "run", expect=["waves.dat"], recovered=True)
     waves_ = waves.read(folder / "transient" / "waves.dat", stop, probes)
     windows = edge_windows(waves_, BUFFER_CHAIN, stop - period / 4)
     held = ["ck"] + nodes

@@ -16,6 +16,7 @@ import re
 import subprocess
 import sys
 import tomllib
+import typing
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "puttick.toml"
@@ -90,6 +91,291 @@ def run(out, benches):
         raise WireError(f"signoff sim exited {returncode}; its output is in {log}")
 
 
+# ---- report ----------------------------------------------------------------
+
+# Where each bench's figures come from
+SOURCE = {
+    "osc": "schematic", "div": "schematic", "presc": "schematic", "reg": "schematic",
+    "ring_history": "schematic", "pfd": "schematic", "pfdcp": "schematic", "inlock": "schematic",
+    "settle": "fitted loop", "agree": "fitted loop against the model", "model": "model",
+    "logic": "RTL around the model",
+}
+# Rows whose bench measures them otherwise than its other rows
+ROW_SOURCE = {"pump_dac_carry": "schematic"}
+
+# Block figures that no row reads, by the block they describe; each at the
+# corner's own temperature where its bench runs at several
+BLOCK_FIGURES = (
+    ("osc", "f_high_ghz", "ring: highest frequency (top band, top control)"),
+    ("osc", "f_low_ghz", "ring: lowest frequency (band 0, lowest control)"),
+    ("osc", "span_min_pct", "ring: narrowest band span"),
+    ("osc", "start_ns", "ring: start from the latched state"),
+    ("model", "kv_n16_ghz_per_v", "ring: Kv from vreg at N = 16"),
+    ("model", "kv_n10_ghz_per_v", "ring: Kv from vreg at N = 10"),
+    ("model", "pm_min_deg", "loop: least phase margin"),
+    ("reg", "ring_ghz", "regulator bench: ring frequency on vreg"),
+    ("reg", "bw_mhz", "regulator: closed-loop bandwidth"),
+    ("reg", "psr_db", "regulator: supply rejection at 10 MHz"),
+    ("div", "fb_high_min_cycles", "divider: shortest fb high at 4.95 GHz, input cycles"),
+    ("div", "fb_held_max_mv", "divider: fb while held in restart"),
+    ("presc", "recover_cycles", "prescaler: cycles to leave its worst invalid state"),
+    ("pfd", "p300_dn_width_ps", "detector: reset pulse (dn width, reference 300 ps ahead)"),
+    ("pfd", "m300_up_width_ps", "detector: reset pulse (up width, feedback 300 ps ahead)"),
+    ("pfd", "p300_hold_lead_ps", "detector: hold ahead of the first pump edge"),
+    ("pfd", "p300_hold_lag_ps", "detector: hold after the last pump edge"),
+    ("pfd", "p300_skew_on_ps", "detector: up against dn turn-on skew"),
+    ("pfdcp", "rst_charge_prop_ac", "pumps: charge into vp with the detector in reset"),
+    ("pfdcp", "rst_charge_int_ac", "pumps: charge into vi with the detector in reset"),
+    ("pfdcp", "spe_worst_ps", "pumps: worst static phase error"),
+    ("inlock", "power_mw", "loop in lock: supply power"),
+    ("inlock", "static_offset_ps", "loop in lock: static offset"),
+    ("settle", "final_error_ps", "loop: error over the last 10 cycles"),
+)
+OWN_TEMPERATURE = {"tt": "25", "ss": "125", "ff": "-40"}
+FIGURE_LINE = re.compile(r"^([A-Za-z][A-Za-z0-9_]*) = (\S+)\s*$")
+WIRE_TAG = re.compile(r"(^| )cwire=\S+")
+WIRE_FOLDER_TAG = re.compile(r"_cwire_[^_]+")
+# A move by more than this share of the row's margin is named in the report
+NAMED_SHARE = 0.1
+
+
+def where_key(where):
+    """A values.csv place or a run folder's name without its cwire setting."""
+    return " ".join(WIRE_TAG.sub(" ", WIRE_FOLDER_TAG.sub("", where)).split())
+
+
+def read_values(folder):
+    """Row -> [(corner, place, value)] from a run's spec/values.csv."""
+    path = pathlib.Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise WireError(f"{path} is missing")
+    values = {}
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise WireError(f"{path} has no row,where,value header")
+    for number, line in enumerate(lines[1:], 2):
+        parts = line.split(",")
+        if len(parts) < 3:
+            raise WireError(f"{path}:{number}: unparsed line {line!r}")
+        row, where, text = parts[:3]
+        try:
+            value = float(text)
+        except ValueError:
+            raise WireError(f"{path}:{number}: {text!r} is no number") from None
+        if not math.isfinite(value):
+            raise WireError(f"{path}:{number}: {text!r} is no finite number")
+        place = where_key(where)
+        values.setdefault(row, []).append((place.split()[0] if place else "", place, value))
+    return values
+
+
+def read_figures(folder):
+    """(bench, place) -> {name: value} from every log of a run's bench folders."""
+    spec = pathlib.Path(folder) / "spec"
+    if not spec.is_dir():
+        raise WireError(f"{spec} is missing")
+    figures = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            found = {}
+            for name in ("run.log", "post.log", "command.log"):
+                log = run / name
+                if log.is_file():
+                    for line in log.read_text(errors="replace").splitlines():
+                        match = FIGURE_LINE.match(line)
+                        if match:
+                            try:
+                                found[match[1]] = float(match[2])
+                            except ValueError:
+                                continue
+            place = where_key(run.name).replace("_temp_", " temp=")
+            figures[(bench.name, place)] = found
+    return figures
+
+
+def margin(value, low, high):
+    """Distance to the nearer limit, positive where the value meets both."""
+    distances = []
+    if low is not None:
+        distances.append(value - low)
+    if high is not None:
+        distances.append(high - value)
+    return min(distances)
+
+
+def worst(entries, low, high):
+    """The entry of least margin; of equal margins, the first."""
+    return min(entries, key=lambda entry: margin(entry[2], low, high))
+
+
+def pending_rows(path=PENDING):
+    """Row name -> reason, for the pending list's puttick:spec rows."""
+    rows = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        if line.startswith("puttick:spec:"):
+            key, _, reason = line.partition(" ")
+            rows[key.split(":", 2)[2]] = reason.strip()
+    return rows
+
+
+class Line(typing.NamedTuple):
+    row: str
+    limit: str
+    unit: str
+    source: str
+    base: tuple | None
+    wire: tuple | None
+    change: float | None
+    base_margin: float | None
+    wire_margin: float | None
+    share: float | None
+    status: str
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def compare(rows, base, wire, pending, corners):
+    """One line for each row of the limits: its worst at each load and how it moved."""
+    lines = []
+    for row in rows:
+        name = row["name"]
+        bench = row["figure"].split(".")[0]
+        low, high = row.get("min"), row.get("max")
+        own = row.get("corners", corners)
+        if bench == "logic":
+            own = ["tt"]
+        at_base = [entry for entry in base.get(name, []) if entry[0] in own]
+        at_wire = [entry for entry in wire.get(name, []) if entry[0] in own]
+        source = ROW_SOURCE.get(name, SOURCE.get(bench, bench))
+        if not at_base and not at_wire and name in pending:
+            lines.append(Line(name, limit_text(row), row.get("unit", ""), source, None, None, None, None,
+                              None, None, f"not built: {pending[name]}"))
+            continue
+        if not at_base or not at_wire:
+            which = "the 0.15 fF run" if not at_base else "the 0.3 fF run"
+            raise WireError(f"row {name} has no figure at {', '.join(own)} in {which}")
+        missing = [corner for corner in own
+                   if not any(entry[0] == corner for entry in at_wire)
+                   or not any(entry[0] == corner for entry in at_base)]
+        if missing:
+            raise WireError(f"row {name} has no figure at {', '.join(missing)} in one of the runs")
+        one, two = worst(at_base, low, high), worst(at_wire, low, high)
+        base_margin, wire_margin = margin(one[2], low, high), margin(two[2], low, high)
+        share = abs(two[2] - one[2]) / base_margin if base_margin > 0 else None
+        if wire_margin >= 0 and base_margin >= 0:
+            status = "met at both loads"
+        elif base_margin >= 0:
+            status = "missed at 0.3 fF"
+        elif wire_margin >= 0:
+            status = "missed at 0.15 fF, met at 0.3 fF"
+        else:
+            status = "missed at both loads"
+        if row.get("stretch"):
+            status += " (stretch)"
+        if name in pending:
+            status += "; pending"
+        lines.append(Line(name, limit_text(row), row.get("unit", ""), source, one, two, two[2] - one[2],
+                          base_margin, wire_margin, share, status))
+    return lines
+
+
+def number(value):
+    if value is None:
+        return "-"
+    if value == 0:
+        return "0"
+    return f"{value:.4g}"
+
+
+def rows_table(lines):
+    out = [".. list-table::", "   :header-rows: 1", "",
+           "   * - Row", "     - Limit", "     - Source", "     - 0.15 fF, worst", "     - 0.3 fF, worst",
+           "     - Change", "     - Margin left at 0.3 fF", "     - Change over the 0.15 fF margin",
+           "     - Status"]
+    for line in lines:
+        unit = f" {line.unit}" if line.unit else ""
+        cells = [line.row, line.limit + unit, line.source]
+        for entry in (line.base, line.wire):
+            cells.append("-" if entry is None else f"{number(entry[2])} ({entry[1]})")
+        cells.append("-" if line.change is None else f"{line.change:+.4g}")
+        cells.append(number(line.wire_margin))
+        if line.share is None:
+            cells.append("-" if line.base_margin is None else "no margin at 0.15 fF")
+        else:
+            cells.append(f"{100 * line.share:.1f} %")
+        cells.append(line.status)
+        out.append(f"   * - {cells[0]}")
+        out += [f"     - {cell}" for cell in cells[1:]]
+    return out
+
+
+def block_lines(base, wire, corners):
+    """(words, bench, name, [(corner, at 0.15, at 0.3)]) for each block figure."""
+    found = []
+    for bench, name, words in BLOCK_FIGURES:
+        points = []
+        for corner in corners:
+            places = [f"{corner} temp={OWN_TEMPERATURE[corner]}", corner]
+            place = next((place for place in places if (bench, place) in base), None)
+            if place is None or (bench, place) not in wire:
+                raise WireError(f"bench {bench} has no run at {corner} in one of the runs")
+            one, two = base[(bench, place)].get(name), wire[(bench, place)].get(name)
+            if one is None or two is None:
+                raise WireError(f"{bench} printed no {name} at {place} in one of the runs")
+            points.append((corner, one, two))
+        found.append((words, bench, name, points))
+    return found
+
+
+def blocks_table(found):
+    out = [".. list-table::", "   :header-rows: 1", "",
+           "   * - Block figure", "     - Bench: printed name"]
+    out += [f"     - {corner}: 0.15 / 0.3 fF (change)" for corner, _, _ in found[0][3]]
+    for words, bench, name, points in found:
+        out += [f"   * - {words}", f"     - {bench}: ``{name}``"]
+        for _, one, two in points:
+            change = f"{100 * (two - one) / abs(one):+.2f} %" if one else f"{two - one:+.3g}"
+            out.append(f"     - {number(one)} / {number(two)} ({change})")
+    return out
+
+
+def report(base_folder, wire_folder, doc, base_name):
+    base_folder, wire_folder, doc = pathlib.Path(base_folder), pathlib.Path(wire_folder), pathlib.Path(doc)
+    stamp = wire_folder.with_suffix(".json")
+    if not stamp.is_file():
+        raise WireError(f"{stamp} is missing: the 0.3 fF run was not made by this script")
+    record = json.loads(stamp.read_text())
+    if record.get("returncode") != 0:
+        raise WireError(f"the 0.3 fF run in {wire_folder} did not end cleanly")
+    _, rows, corners = configuration()
+    lines = compare(rows, read_values(base_folder), read_values(wire_folder), pending_rows(), corners)
+    found = block_lines(read_figures(base_folder), read_figures(wire_folder), corners)
+    moved = [line.row for line in lines if line.share is not None and line.share > NAMED_SHARE]
+    text = doc.read_text()
+    if BEGIN not in text or END not in text:
+        raise WireError(f"{doc} has no generated part between its two markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    generated = [BEGIN, "", f"0.3 fF: ``{record['command']}`` on {record['commit']}"
+                 f"{' with uncommitted changes' if record['dirty'] else ''}, {record['started']} to "
+                 f"{record['ended']}. 0.15 fF: {base_name}.", "",
+                 "Every row of the limits at its own corners (the logic's at the RTL level, once):", "",
+                 *rows_table(lines), "",
+                 "Rows that moved by more than a tenth of their margin: "
+                 + (", ".join(moved) if moved else "none") + ".", "",
+                 "Block figures that no row reads, at each corner's own temperature:", "",
+                 *blocks_table(found), "", END]
+    doc.write_text(head + "\n".join(generated) + tail)
+    say(f"wrote {doc}: {len(lines)} rows, {len(found)} block figures")
+    return lines, found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = parser.add_subparsers(dest="what", required=True)
@@ -100,6 +386,7 @@ def main(argv=None):
     two.add_argument("--base", required=True, help="a whole sign-off's folder (build/signoff/puttick)")
     two.add_argument("--wire", required=True, help="the 0.3 fF run's folder (build/wireload/run)")
     two.add_argument("--doc", required=True, help="the report, whose generated part is replaced")
+    two.add_argument("--base-name", required=True, help="words naming the whole sign-off, for the report")
     args = parser.parse_args(argv)
     try:
         if args.what == "run":
@@ -109,7 +396,7 @@ def main(argv=None):
                 raise WireError(f"no such bench: {', '.join(unknown)}")
             run(args.out, args.bench or benches)
         else:
-            report(args.base, args.wire, args.doc)
+            report(args.base, args.wire, args.doc, args.base_name)
     except (WireError, OSError, ValueError, KeyError) as error:
         say(f"failed: {error}")
         return 1
