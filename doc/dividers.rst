@@ -200,6 +200,17 @@ Every N therefore passes at 6 GHz at ss, at 7.5 GHz at tt and at 10 GHz at ff.
 Only N = 16 fails at 7.5 GHz at ss and at 10 GHz at tt. Frequencies between
 the points in the table were not run.
 
+That table was run before the ripple bits were widened, with 0.15 fF wires.
+With the wire loads doubled to 0.3 fF, that divider counted 17 for N = 16 at
+ss from 4.95 GHz up (correct at 4.5 GHz), because the carry to the fifth bit
+and the terminal count no longer fitted in one ``ck`` cycle (design failure
+"Divider counting 17 at N = 16 with doubled wire loads"). Each ripple bit's
+output now has a 4-fin PMOS and 3-fin NMOS stacks, and the first two bits'
+outputs and the last-carry pull-up are wider too. The div deck with only N,
+the frequency and ``cwire`` changed then counts every N at ss at 6 GHz with
+0.3 fF, and at ff 125 C and 0.665 V at 2 GHz with either load (transistors;
+the wider frequencies of the table were not run again).
+
 Two runs cover the ends of the specified range that the corners leave out.
 With ss models at -40 C and 0.665 V, the div bench counts every N at
 4.95 GHz with the first ``fb`` edge on edge N, and the presc bench counts by 8

@@ -87,8 +87,11 @@ def run(out, benches):
         returncode = process.wait()
     record.update(ended=now(), returncode=returncode)
     stamp.write_text(json.dumps(record, indent=1) + "\n")
-    if returncode:
+    # signoff sim exits 1 where a row misses its limit, which the report
+    # shows; any other exit is a run that could not be judged
+    if returncode not in (0, 1):
         raise WireError(f"signoff sim exited {returncode}; its output is in {log}")
+    say(f"signoff sim exited {returncode}{' (a row missed its limit)' if returncode else ''}")
 
 
 # ---- report ----------------------------------------------------------------
@@ -351,8 +354,8 @@ def report(base_folder, wire_folder, doc, base_name):
     if not stamp.is_file():
         raise WireError(f"{stamp} is missing: the 0.3 fF run was not made by this script")
     record = json.loads(stamp.read_text())
-    if record.get("returncode") != 0:
-        raise WireError(f"the 0.3 fF run in {wire_folder} did not end cleanly")
+    if record.get("returncode") not in (0, 1) or "ended" not in record:
+        raise WireError(f"the 0.3 fF run in {wire_folder} did not end with its rows judged")
     _, rows, corners = configuration()
     lines = compare(rows, read_values(base_folder), read_values(wire_folder), pending_rows(), corners)
     found = block_lines(read_figures(base_folder), read_figures(wire_folder), corners)
@@ -364,7 +367,8 @@ def report(base_folder, wire_folder, doc, base_name):
     _, tail = rest.split(END, 1)
     generated = [BEGIN, "", f"0.3 fF: ``{record['command']}`` on {record['commit']}"
                  f"{' with uncommitted changes' if record['dirty'] else ''}, {record['started']} to "
-                 f"{record['ended']}. 0.15 fF: {base_name}.", "",
+                 f"{record['ended']} (signoff sim exited {record['returncode']}"
+                 f"{', a row missed its limit' if record['returncode'] else ''}). 0.15 fF: {base_name}.", "",
                  "Every row of the limits at its own corners (the logic's at the RTL level, once):", "",
                  *rows_table(lines), "",
                  "Rows that moved by more than a tenth of their margin: "

@@ -130,8 +130,8 @@ def test_figures_from_logs_by_place(tmp_path):
 def test_report_refuses_a_run_that_did_not_end(tmp_path):
     wire = tmp_path / "run"
     wire.mkdir()
-    (tmp_path / "run.json").write_text(json.dumps({"commit": "abc", "returncode": 1}))
+    (tmp_path / "run.json").write_text(json.dumps({"commit": "abc", "returncode": 2, "ended": "now"}))
     doc = tmp_path / "doc.rst"
     doc.write_text(f"{wireload.BEGIN}\n{wireload.END}\n")
-    with pytest.raises(wireload.WireError, match="did not end cleanly"):
+    with pytest.raises(wireload.WireError, match="did not end with its rows judged"):
         wireload.report(tmp_path / "base", wire, doc, "a run")
