@@ -197,6 +197,22 @@ def read_figures(folder):
     return figures
 
 
+def fill_from_logs(values, figures, rows):
+    """Add to values each row's figure that a bench printed but values.csv
+    lacks. signoff sim leaves a row out of values.csv where the row is read at
+    fewer corners than the run was asked for and the other corners print no
+    figure (jitter, at ss only), although the bench printed it where it is
+    read; such an entry's place says that it was read from the log."""
+    for row in rows:
+        bench, _, name = row["figure"].partition(".")
+        listed = {entry[1] for entry in values.get(row["name"], [])}
+        for (where_bench, place), found in sorted(figures.items()):
+            if where_bench == bench and name in found and place not in listed:
+                values.setdefault(row["name"], []).append(
+                    (place.split()[0], f"{place}, read from the bench's log", found[name]))
+    return values
+
+
 def margin(value, low, high):
     """Distance to the nearer limit, positive where the value meets both."""
     distances = []
@@ -357,8 +373,10 @@ def report(base_folder, wire_folder, doc, base_name):
     if record.get("returncode") not in (0, 1) or "ended" not in record:
         raise WireError(f"the 0.3 fF run in {wire_folder} did not end with its rows judged")
     _, rows, corners = configuration()
-    lines = compare(rows, read_values(base_folder), read_values(wire_folder), pending_rows(), corners)
-    found = block_lines(read_figures(base_folder), read_figures(wire_folder), corners)
+    base_figures, wire_figures = read_figures(base_folder), read_figures(wire_folder)
+    lines = compare(rows, fill_from_logs(read_values(base_folder), base_figures, rows),
+                    fill_from_logs(read_values(wire_folder), wire_figures, rows), pending_rows(), corners)
+    found = block_lines(base_figures, wire_figures, corners)
     moved = [line.row for line in lines if line.share is not None and line.share > NAMED_SHARE]
     text = doc.read_text()
     if BEGIN not in text or END not in text:

@@ -135,3 +135,21 @@ def test_report_refuses_a_run_that_did_not_end(tmp_path):
     doc.write_text(f"{wireload.BEGIN}\n{wireload.END}\n")
     with pytest.raises(wireload.WireError, match="did not end with its rows judged"):
         wireload.report(tmp_path / "base", wire, doc, "a run")
+
+
+def test_a_figure_missing_from_values_is_read_from_its_log(tmp_path):
+    run = tmp_path / "wire" / "spec" / "inlock" / "tt_cwire_3e-16"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("power_mw = 2.5\n")
+    other = tmp_path / "wire" / "spec" / "inlock" / "ss_cwire_3e-16"
+    other.mkdir(parents=True)
+    (other / "command.log").write_text("power_mw = 9.0\n")
+    wire = [line for line in WIRE if not line.startswith("power")]
+    one = wireload.read_values(values(tmp_path / "base", BASE))
+    two = wireload.fill_from_logs(wireload.read_values(values(tmp_path / "wire", wire)),
+                                  wireload.read_figures(tmp_path / "wire"), ROWS)
+    lines = {line.row: line for line in wireload.compare(ROWS, one, two, PENDING, CORNERS)}
+    # ss's 9 mW is not a corner of power's; tt's 2.5 mW from the log is its worst
+    assert lines["power"].wire == ("tt", "tt, read from the bench's log", 2.5)
+    # a row that values.csv holds is not added to again from the log
+    assert len(two["range_high"]) == 3

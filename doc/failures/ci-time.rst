@@ -242,3 +242,22 @@ largest part left (2,695 CPU s over the three corners), then the model bench
 (2,103), osc (2,046) and agree (2,005). On 2 cores the spec checks alone
 would take at least 117 minutes of ngspice, so a 2-core host would not end a
 whole run within CI's 120 minutes.
+
+Seventh record: the same work on a slower day
+---------------------------------------------
+The whole run of 4416329 (``.ci/run`` on a clean clone with an empty HOME,
+no other work on the host but the writing of documents) took 49 minutes,
+over CI's 45: the spec checks 2,552 s, ending SIGNOFF OPEN, and the faults
+374 s (4 of 4 caught). Its spec checks took 19,082 CPU seconds of ngspice
+(``make cost``), against 13,148 for f1195e0. Between the two commits only the
+divider's ripple devices grew (Divider counting 17 at N = 16 with doubled
+wire loads) and the noise model's buffer run lets a completed gmin stepping
+through; the osc bench, whose cells and deck did not change, took 2,488 CPU
+seconds against 2,046, and two runs of the same divider deck, one after the
+other on the otherwise idle host, took 9.3 and 9.9 s. The two wire-load runs
+of that day took 17,825 and 14,187 CPU s for the same kind of work. Most of
+the rise is therefore the host's speed, which the CPU seconds of a process
+include, and not the design; the divider's wider devices were not timed
+apart from it. No step was cut after this run: the 12,000 s target and the
+45 minutes stay unmet here, with the largest parts as before (inlock 3,856,
+agree 3,417, settle 3,065 CPU s over the three corners).

@@ -30,53 +30,57 @@ cold start from the cells' own runs at each corner.
 ## Results
 
 Figures from the whole run of `signoff run signoff/puttick.toml` on commit
-f1195e0 (`.ci/run` on a clean clone with an empty HOME, 08:33 to 09:07 UTC
-on 23 December 2026, 33 minutes on 8 cores, ending SIGNOFF OPEN; spec checks
-1,728 s with 13,148 CPU seconds of ngspice, faults 250 s with 836), on the
+4416329 (`.ci/run` on a clean clone with an empty HOME, 17:28 to 18:17 UTC
+on 23 December 2026, 49 minutes on 8 cores, ending SIGNOFF OPEN; spec checks
+2,552 s with 19,082 CPU seconds of ngspice, faults 374 s with 1,218), on the
 schematic netlists, worst over the tt, ss and ff corners unless a corner is
-named. The `osc` rows also run at -40, 25 and 125 C at each corner.
+named. The `osc` rows also run at -40, 25 and 125 C at each corner. The
+column "At 0.3 fF" is each row's worst at its own corners with every wire
+load doubled, from `make wireload` on 0dfdc35 (16:29 to 17:00 UTC, the same
+cells and benches; schematic, model or fitted loop as the row's source
+says); `doc/wire_loads.rst` gives every row's change and the margin left.
 
-| Row | Limit | Worst | Where | Run | Source |
-|---|---|---|---|---|---|
-| range_low: lowest frequency reached | at most 2.5 GHz | 2.129 GHz | ff, 125 C | osc | transistors: ring, regulator, converter, bias |
-| range_high: highest frequency reached | at least 4.5 GHz | 5.683 GHz | ss, 125 C | osc | transistors: ring, regulator, converter, bias |
-| band_overlap: smallest overlap of adjacent bands | at least 10 % | 82.9 % | ss, 125 C | osc | transistors: ring, regulator, converter, bias |
-| ring_start: start from the latched state, supply ramped | at most 5 ns | 0.93 ns | tt, 125 C | osc | transistors |
-| ring_latch: start from the latched state, supply held | at most 5 ns | 0.20 ns | ss, 25 C | osc | transistors |
-| band_history: a band's frequency from every load started low and high | at most 0.1 % | 0.0065 % | ff (ss 0.0028) | ring_history | transistors: ring |
-| lock_typical: phase error over the last 10 reference cycles | at most 60 ps | 28.2 ps | tt | settle | transistors, ring, converter and dividers fitted |
-| lock_corners: the same at every corner | at most 60 ps | 40.3 ps | ss (tt 28.2, ff 8.3) | settle | transistors, ring, converter and dividers fitted |
-| settle_start: phase error at the first feedback edge | at least 200 ps | 296 ps | tt (ss 315, ff 378) | settle | transistors, ring, converter and dividers fitted |
-| inlock_count: cycles per feedback cycle minus N | at most 0 | 0 | all | inlock | transistors |
-| inlock_correction_up: vi moved by a late edge | at least 0.1 mV | 0.199 mV | ss (tt 0.228, ff 0.304) | inlock | transistors |
-| inlock_correction_down: vi moved by an early edge | at least 0.1 mV | 0.185 mV | ss (tt 0.186, ff 0.201) | inlock | transistors |
-| ref_spur: reference spur at 4.0 GHz | at most -35 dBc | -48.3 dBc | ss (tt -56.6, ff -50.2) | inlock | transistors |
-| power: supply power at 4.0 GHz | at most 14 mW (stretch 8) | 1.94 mW | tt | inlock | transistors |
-| static_phase: worst of 20 mismatch seeds | at most 60 ps | 25.1 ps | ss (tt 22.1, ff 20.8) | pfdcp | transistors: detector, pumps, filter, bias |
-| prescaler_ratio | 8 | 8 | all | presc | transistors |
-| presc_recover: input cycles to leave the worst invalid state | at most 8 | 5 | all | presc | transistors |
-| divider_ratios: ratios 10 to 18 missed | at most 0 | 0 | all | div | transistors |
-| div_runts: runts on fb over the release sweep | at most 0 | 0 | all | div | transistors |
-| regulator_bandwidth, loaded by the corner's own band-8 ring | at least 80 MHz | 189 MHz | ss (tt 429, ff 849) | reg | transistors |
-| psr_stretch: supply rejection at 10 MHz, through the bias cell's vcm | at least 20 dB | 31.6 dB | ss (tt 35.9, ff 38.9) | reg | transistors |
-| pfd_inphase: wrong inphase readings | at most 0 | 0 | all | pfd | transistors |
-| pfd_reset_up / pfd_reset_down: pump gate with rst held | at most 35 mV | 0.056 mV | ss | pfd | transistors |
-| pump_dac_carry: proportional pump's step from code 15 to 16 over its mean step | 50 to 150 % | 97.4 % | tt (ss 95.8, ff 97.9 printed) | model | transistors: pumps and bias |
-| bandwidth_low: closed-loop bandwidth after calibration, least | at least 5.6 MHz | 6.10 MHz | ff, N = 10 (tt 6.58, ss 7.34) | model | model from the corner's block runs, worst of N = 10..18 and 20 seeds, and of the parameters about vpre_mid and at the lock point (Kv there from the ring alone) |
-| bandwidth_high: the same, greatest | at most 10.4 MHz | 10.11 MHz | ss, N = 11 (tt 9.53, ff 9.89) | model | same |
-| phase_margin: least | at least 50 deg | 48.2 deg, **missed** | ff, N = 10 (51.6 at its lock point; tt 55.8, ss 54.8) | model | same |
-| jitter: 10 kHz to 100 MHz at 4.0 GHz | at most 5 ps | 4.93 ps | ss, seed of least bandwidth (nominal 4.74) | model | model, ISF and `.noise` of the corner's cells |
-| cold_start: reset release to lock, worst N and seed | at most 3 us | 2.75 us | ff, N = 10, seed 4104 (tt 2.52, ss 2.48) | model | RTL under cocotb around the z-domain model with the corner's parameters and measured tap settling |
-| monitor: monitor reading against the ring | at most 0.5 % | 0.053 % | ss (tt 0.033, ff 0.020) | model | RTL under cocotb against the corner's ring frequencies |
-| model_phase_step: worse model against the loop | at most 20 % | 6.68 % | ff (tt 6.33, ss 6.41) | agree | z-domain model and L(s) against transistors, ring, converter and dividers fitted |
-| model_freq_step: the same, frequency step | at most 20 % | 16.5 % | ff, L(s) (z-domain 13.3; tt 7.93, ss 10.6) | agree | same |
-| selftest_drift: monitor windows to the flag | at most 2 | 0.59 | RTL | logic | logic on Icarus and Verilator around the z-domain model, plan numbers |
-| selftest_quiet: false flags | at most 0 | 0 | RTL | logic | same |
-| false_lock: lock raised while slipping or 1 ns off | at most 0 | 0 | RTL | logic | same |
-| selftest_deadref: reference's last edge to the flag | at most 1000 ns | 73 ns | RTL | logic | same |
-| cal_out_of_band: calibration to its failure code | at most 3 us | 1.86 us | RTL | logic | same |
-| reset_test: outputs unknown after reset | at most 0 | 0 | RTL | logic | Icarus |
-| seq_restart: restarts and reference stops in every state of seq | at most 0 | 0 | RTL | logic | same as the logic rows |
+| Row | Limit | Worst | Where | At 0.3 fF, worst | Run | Source |
+|---|---|---|---|---|---|---|
+| range_low: lowest frequency reached | at most 2.5 GHz | 2.129 GHz | ff, 125 C | 2.13 GHz, ff, 125 C | osc | transistors: ring, regulator, converter, bias |
+| range_high: highest frequency reached | at least 4.5 GHz | 5.683 GHz | ss, 125 C | 5.63 GHz, ss, 125 C | osc | transistors: ring, regulator, converter, bias |
+| band_overlap: smallest overlap of adjacent bands | at least 10 % | 82.9 % | ss, 125 C | 83.1 %, ss, 125 C | osc | transistors: ring, regulator, converter, bias |
+| ring_start: start from the latched state, supply ramped | at most 5 ns | 0.93 ns | tt, 125 C | 0.928 ns, tt, 125 C | osc | transistors |
+| ring_latch: start from the latched state, supply held | at most 5 ns | 0.20 ns | ss, 25 C | 0.199 ns, ss, 25 C | osc | transistors |
+| band_history: a band's frequency from every load started low and high | at most 0.1 % | 0.0065 % | ff (ss 0.0028) | 0.0267 %, ff | ring_history | transistors: ring |
+| lock_typical: phase error over the last 10 reference cycles | at most 60 ps | 28.2 ps | tt | 26.8 ps, tt | settle | transistors, ring, converter and dividers fitted |
+| lock_corners: the same at every corner | at most 60 ps | 40.3 ps | ss (tt 28.2, ff 8.3) | 38.7 ps, ss | settle | transistors, ring, converter and dividers fitted |
+| settle_start: phase error at the first feedback edge | at least 200 ps | 296 ps | tt (ss 315, ff 378) | 299.4 ps, ff | settle | transistors, ring, converter and dividers fitted |
+| inlock_count: cycles per feedback cycle minus N | at most 0 | 0 | all | 0, all | inlock | transistors |
+| inlock_correction_up: vi moved by a late edge | at least 0.1 mV | 0.199 mV | ss (tt 0.228, ff 0.312) | 0.182 mV, ss | inlock | transistors |
+| inlock_correction_down: vi moved by an early edge | at least 0.1 mV | 0.185 mV | ss (tt 0.186, ff 0.250) | 0.19 mV, tt | inlock | transistors |
+| ref_spur: reference spur at 4.0 GHz | at most -35 dBc | -48.2 dBc | ss (tt -56.7, ff -52.5) | -48.2 dBc, ss | inlock | transistors |
+| power: supply power at 4.0 GHz | at most 14 mW (stretch 8) | 1.94 mW | tt | 1.97 mW, tt | inlock | transistors |
+| static_phase: worst of 20 mismatch seeds | at most 60 ps | 25.1 ps | ss (tt 22.1, ff 20.8) | 53 ps, ss | pfdcp | transistors: detector, pumps, filter, bias |
+| prescaler_ratio | 8 | 8 | all | 8, all | presc | transistors |
+| presc_recover: input cycles to leave the worst invalid state | at most 8 | 5 | all | 5, all | presc | transistors |
+| divider_ratios: ratios 10 to 18 missed | at most 0 | 0 | all | 0, all | div | transistors |
+| div_runts: runts on fb over the release sweep | at most 0 | 0 | all | 0, all | div | transistors |
+| regulator_bandwidth, loaded by the corner's own band-8 ring | at least 80 MHz | 189 MHz | ss (tt 429, ff 849) | 189.5 MHz, ss | reg | transistors |
+| psr_stretch: supply rejection at 10 MHz, through the bias cell's vcm | at least 20 dB | 31.6 dB | ss (tt 35.9, ff 38.9) | 31.6 dB, ss | reg | transistors |
+| pfd_inphase: wrong inphase readings | at most 0 | 0 | all | 0, all | pfd | transistors |
+| pfd_reset_up / pfd_reset_down: pump gate with rst held | at most 35 mV | 0.056 mV | ss | 0.0508 mV, ss | pfd | transistors |
+| pump_dac_carry: proportional pump's step from code 15 to 16 over its mean step | 50 to 150 % | 97.4 % | tt (ss 95.8, ff 97.9 printed) | 97.4 %, tt | model | transistors: pumps and bias |
+| bandwidth_low: closed-loop bandwidth after calibration, least | at least 5.6 MHz | 6.10 MHz | ff, N = 10 (tt 6.58, ss 7.34) | 5.93 MHz, ff | model | model from the corner's block runs, worst of N = 10..18 and 20 seeds, and of the parameters about vpre_mid and at the lock point (Kv there from the ring alone) |
+| bandwidth_high: the same, greatest | at most 10.4 MHz | 10.11 MHz | ss, N = 11 (tt 9.53, ff 9.89) | 10.1 MHz, ff | model | same |
+| phase_margin: least | at least 50 deg | 48.2 deg, **missed** | ff, N = 10 (51.6 at its lock point; tt 55.8, ss 54.8) | 48.2 deg, ff, **missed** | model | same |
+| jitter: 10 kHz to 100 MHz at 4.0 GHz | at most 5 ps | 4.93 ps | ss, seed of least bandwidth (nominal 4.74) | 4.92 ps, ss | model | model, ISF and `.noise` of the corner's cells |
+| cold_start: reset release to lock, worst N and seed | at most 3 us | 2.75 us | ff, N = 10, seed 4104 (tt 2.52, ss 2.48) | 2.75 us, ff | model | RTL under cocotb around the z-domain model with the corner's parameters and measured tap settling |
+| monitor: monitor reading against the ring | at most 0.5 % | 0.053 % | ss (tt 0.033, ff 0.020) | 0.0466 %, ff | model | RTL under cocotb against the corner's ring frequencies |
+| model_phase_step: worse model against the loop | at most 20 % | 6.68 % | ff (tt 6.33, ss 6.41) | 7.47 %, ff | agree | z-domain model and L(s) against transistors, ring, converter and dividers fitted |
+| model_freq_step: the same, frequency step | at most 20 % | 16.5 % | ff, L(s) (z-domain 13.3; tt 7.93, ss 10.6) | 16.9 %, ff | agree | same |
+| selftest_drift: monitor windows to the flag | at most 2 | 0.59 | RTL | 0.59, RTL | logic | logic on Icarus and Verilator around the z-domain model, plan numbers |
+| selftest_quiet: false flags | at most 0 | 0 | RTL | 0, RTL | logic | same |
+| false_lock: lock raised while slipping or 1 ns off | at most 0 | 0 | RTL | 0, RTL | logic | same |
+| selftest_deadref: reference's last edge to the flag | at most 1000 ns | 73 ns | RTL | 73 ns, RTL | logic | same |
+| cal_out_of_band: calibration to its failure code | at most 3 us | 1.86 us | RTL | 1.86 us, RTL | logic | same |
+| reset_test: outputs unknown after reset | at most 0 | 0 | RTL | 0, RTL | logic | Icarus |
+| seq_restart: restarts and reference stops in every state of seq | at most 0 | 0 | RTL | 0, RTL | logic | same as the logic rows |
 
 "Transistors" means the schematic netlists of the cells in ngspice 45 with the
 kit's BSIM-CMG models. "Fitted" means that the ring, its converter and the
@@ -110,12 +114,16 @@ there, which the row reads because it is worse than the nominal parts'
 | Total, in quadrature | 4.93 | 2.3 |
 
 The sign-off's cost, from the same run's logs (`make cost`; Simulator speed,
-Cost of a whole run): the spec checks took 13,148 CPU seconds of ngspice
-against the 12,000 they should, and the faults 836 against 2,000. By bench
-over the three corners: inlock 2,695, model 2,103, osc 2,046, agree 2,005,
-settle 1,772, pfdcp 1,120, div 889 and the other decks 521. On 2 cores that
-is at least 117 minutes of ngspice alone, so a 2-core host would not finish
-a whole run within CI's 120 minutes.
+Cost of a whole run): the spec checks took 19,082 CPU seconds of ngspice
+against the 12,000 they should, and the faults 1,218 against 2,000. By bench
+over the three corners: inlock 3,856, agree 3,417, settle 3,065, model
+2,560, osc 2,488, pfdcp 1,546, div 1,271 and the other decks 879. The same
+benches took 13,148 s in the whole run of f1195e0, and the osc bench, whose
+cells and deck did not change between the two, 2,046 s there against 2,488
+here, so most of the rise is the host's speed on the day (design failure
+"Sign-off run over CI's time", seventh record). On 2 cores that is at least
+169 minutes of ngspice alone, so a 2-core host would not finish a whole run
+within CI's 120 minutes.
 
 Plots: `doc/lock_transient.png` is the phase error and control voltages of
 a `make lock` run at tt on f1195e0 from the tap's own settling (transistors,
@@ -163,9 +171,15 @@ Known weaknesses:
 * The passive crossings of the deck benches (R and C at +-20 %) run only
   by hand, because `signoff sim` refuses `--at rscale` for a deck that does
   not name it (corner crossings).
-* The spec checks still need 13,148 CPU seconds of ngspice against 12,000,
-  and a 2-core host would need about two hours (design failure "Sign-off
-  run over CI's time", sixth attempt).
+* The spec checks still need 13,148 to 19,082 CPU seconds of ngspice
+  against 12,000 (the same work on a faster and a slower day of the host),
+  the last whole run took 49 minutes against CI's 45, and a 2-core host
+  would need two to three hours (design failure "Sign-off run over CI's
+  time").
+* With every wire load doubled to 0.3 fF the static phase error at ss
+  doubles, from 25.1 to 53 ps against 60, and its spread over the seeds with
+  it, while the detector's reset pulse widens by a third; the divider needed
+  wider ripple devices to count N = 16 at ss (Margin to wiring).
 
 ## Using it
 
@@ -177,6 +191,7 @@ make lock     # the closed loop with its progress (N=16 CORNER=tt by default), a
 make logic    # the logic's cocotb testbenches on Icarus and Verilator
 make noise    # the jitter by source at ss, and doc/phase_noise.png
 make crossings  # each block's shortest bench at the corner crossings (about 45 minutes)
+make wireload   # every bench at tt, ss and ff with the wire loads doubled, and doc/wire_loads.rst
 ```
 
 Each builds a Python environment under `build/venv` first, with the packages
@@ -188,7 +203,10 @@ as they finish. `make lock N=10 CORNER=ff` runs another divide ratio and
 corner and writes `doc/lock_n10_ff.png`; N = 16 at tt writes
 `doc/lock_transient.png`. A run takes 15 to 30 minutes, depending on the
 corner and on how long the loop needs to settle. `make noise` takes about 3 minutes with two ngspice runs at a
-time.
+time. `make wireload` takes as long as a whole sign-off (31 to 39 minutes on
+8 cores) and then writes the report's tables from it and from the whole
+sign-off in `build/signoff/puttick` (`BASE=` and `BASE_NAME=` name another);
+it fails where a row that is built has no figure at one of its corners.
 
 `make signoff` runs the whole sign-off. It needs `signoff`, the sign-off tool
 installed on the build hosts, which runs every bench at the tt, ss and ff
