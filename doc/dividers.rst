@@ -99,7 +99,9 @@ Benches
 -------
 
 The div bench drives ``ck`` through two inverters from a pulse with 15 ps
-edges at 4.95 GHz, loads ``fb`` with an inverter of 2 fins, and runs every N
+edges at 4.95 GHz, loads ``fb`` with an inverter of 2 fins, puts a wire load
+``{cwire}`` on each net between the driver, the restart inverter, the
+counter and that load, and runs every N
 from 10 to 18. It holds ``rstb`` low for 3.75 cycles, releases it between
 clock edges, and measures the latency and two whole ``fb`` periods. It prints
 ``ratio_errors`` (values of N whose periods miss N, or whose ``fb`` rises
@@ -123,7 +125,9 @@ or an edge that crosses mid-rail more than once. The bench prints ``runts``
 of 4 ps or more stopped the ff runs on a time step of 1e-24 s.
 
 The presc bench drives ``ck`` the same way at 5 GHz and loads each state port
-with an inverter of 2 fins and ``ck8`` with one of 4 fins. It starts from each
+with an inverter of 2 fins and ``ck8`` with one of 4 fins, with a wire load
+``{cwire}`` on each net between the driver, the prescaler and those loads
+(the ``ck8`` load keeps its own 1 fF). It starts from each
 of the eight invalid Johnson states in turn, set with ``.ic``, and then from a
 valid one. It prints ``ratio`` (the ``ck8`` period in input cycles that lies
 furthest from 8 over the last three periods of every run),
