@@ -261,3 +261,11 @@ include, and not the design; the divider's wider devices were not timed
 apart from it. No step was cut after this run: the 12,000 s target and the
 45 minutes stay unmet here, with the largest parts as before (inlock 3,856,
 agree 3,417, settle 3,065 CPU s over the three corners).
+
+The whole run of 9cc6668 after it (the same cells and benches; only the
+wire-load report script and documents differ), again on a clean clone with an
+empty HOME, took 36 minutes: spec checks 1,897 s, ending SIGNOFF OPEN, faults
+273 s (4 of 4). Its spec checks took 14,366 CPU seconds of ngspice (inlock
+2,644, osc 2,661, model 2,377, agree 2,092, settle 1,862, pfdcp 1,216, div 950,
+the other decks 566) and its faults 903. The 12,000 s target stays missed by
+2,366 s; on 2 cores the spec checks would take at least 127 minutes.
