@@ -79,6 +79,11 @@ blocks: $(VENV)/ready
 logic: $(VENV)/ready
 	$(PY) benches/logic.py
 
+# The logic through the kit's stock OpenROAD flow in build/flow, and its figures
+.PHONY: flow
+flow: $(VENV)/ready
+	$(PY) benches/flow.py --out build/flow
+
 # Every bench at tt, ss and ff with every local net's wire load doubled to
 # 0.3 fF, in one signoff sim so that its runs share the machine as a whole
 # sign-off's do. Runs go to build/wireload/run, with the commit they ran on;
@@ -96,6 +101,14 @@ wireload: $(VENV)/ready
 wireload-report: $(VENV)/ready
 	$(PY) scripts/wireload.py report --base $(BASE) --wire $(WIRE_OUT) --doc doc/wire_loads.rst \
 	  --base-name "$(BASE_NAME)"
+
+# The datasheet's and the README's tables of results from the whole sign-off in
+# BASE, with the 0.3 fF column from doc/wire_loads.rst
+# (make datasheet BASE_NAME="whole run of abc1234 (...)")
+.PHONY: datasheet
+datasheet: $(VENV)/ready
+	$(PY) scripts/datasheet.py report --base $(BASE) --base-name "$(BASE_NAME)" \
+	  --doc doc/datasheet.rst --readme README.md
 
 clean:
 	rm -rf build

@@ -6,8 +6,9 @@ and then watches the output frequency and the reference. It is synthesisable
 SystemVerilog with three clocks. ``pclk`` is the system's bus clock and runs
 the register port, so status stays readable when the reference is lost.
 ``ref_clk`` (the 250 MHz reference) runs the sequencer, the count windows and
-the lock detector. ``ck8`` (the prescaler's output, up to 625 MHz) runs the
-coarse ring-cycle counts and the reference watchdog. Each clock has its own
+the lock detector. ``ck8`` (the prescaler's output, an eighth of the ring's
+frequency, up to 1.08 GHz in the fastest band) runs the coarse ring-cycle
+counts and the reference watchdog. Each clock has its own
 reset synchroniser, which asserts asynchronously and releases on the second
 edge of its clock. Every signal that crosses between clocks goes through a
 two-flop synchroniser, a Gray count or a request and acknowledge handshake.
@@ -50,35 +51,7 @@ SystemVerilog, so the reference input is called ``ref_clk``.
 Registers
 ---------
 
-Writes to an address that the table marks read-only are ignored. A write of
-a divide ratio outside 10 to 18, or of pump code 0, is refused. The register
-then reads back its old value and flag bit 2 is set. The sequencer takes the
-divide ratio and both overrides at the end of its preset wait, so you write
-them first and then start. The register port ignores writes for the first two
-``pclk`` cycles after reset, while its reset synchroniser releases.
-
-.. table:: Register map
-
-   ======= =========== ===== =========================================================
-   Address Name        Reset Fields
-   ======= =========== ===== =========================================================
-   0x0     CONTROL     0     Write bit 0 = 1 to start the sequence again. Reads 0.
-   0x1     DIVIDE      16    Bits 4:0, N from 10 to 18
-   0x2     BAND        0     Bit 4 enables the band override, bits 3:0 hold the band
-   0x3     CODE        0x10  Bit 5 enables the code override, bits 4:0 hold the code (1 to 31)
-   0x4     STATUS      ro    Bits 3:0 state, bit 4 lock, bit 5 ``ref_dead``, bits 9:6
-                             monitor windows completed (modulo 16)
-   0x5     MONITOR     ro    Ring cycles counted in the last 256-cycle window
-   0x6     FLAGS       0     Bit 0 loss of lock, bit 1 reference dead, bit 2 write
-                             refused. Sticky. Write 1 to a bit to clear it.
-   0x7     FAIL        ro    Bits 2:0, failure code of the last sequence
-   0x8     CALIBRATION ro    Bits 3:0 band, bits 8:4 pump code
-   ======= =========== ===== =========================================================
-
-STATUS, MONITOR, FAIL and CALIBRATION come from the reference domain through a
-handshake, so they lag the sequencer by about six clock cycles. The loss-of-lock
-and reference-dead flags set on the event itself, so a short event is never
-missed.
+The register map and the rules of the register port are given in the datasheet, section Registers.
 
 Sequence
 --------

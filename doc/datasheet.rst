@@ -1,0 +1,270 @@
+puttick datasheet
+=================
+
+puttick is an integer-N clock generator IP for ASAP7 at 0.7 V. It multiplies
+a 250 MHz reference by N = 10 to 18 and covers 2.5 to 4.5 GHz, with 4.0 GHz
+(N = 16) after reset. It is delivered as two parts that you connect port by
+port: the analog top, subcircuit ``pll`` in ``cells/pll.sp``, and the control
+logic, module ``puttick_logic`` in ``rtl/``. The analog top holds a
+phase-frequency detector, a proportional and an integral charge pump, the loop
+filter, a summing regulator, a banded four-stage ring, the converter to CMOS,
+the output buffer, the feedback divider, a divide-by-8 prescaler and the bias
+cell. The logic calibrates the loop from reset, closes it, raises ``lock``
+and then checks the output frequency and the reference. The block diagram is
+the sketch at the head of the project's README.
+
+The IP is pre-layout. No analog block is drawn, so every figure in this
+datasheet comes from the schematic netlists on the kit's predictive BSIM-CMG
+models, from the loop model built from those runs, or from the logic's RTL,
+and each row of the results says which. Every net carries an estimated wire
+load instead of an extracted one, and the margin of every row to a doubled
+wire load is given in the document Margin to wiring.
+
+In normal operation you release ``rst_n`` with ``pclk``, ``ref_clk`` and the
+supply present. The logic presets the control voltage, searches the band,
+sets the pump code and the preset tap from two counts, releases the loop and
+raises ``lock``, within the specification's cold-start limit. To run
+at another output frequency you write N to DIVIDE and then 1 to CONTROL. Once
+locked, the monitor counts the ring over every 256 reference cycles, and a
+window more than 2 % off target sets the loss-of-lock flag.
+
+Pins
+----
+
+The analog top's control inputs are driven by the logic's outputs of the same
+name, bit k of a bus to the pin that ends in k (``band[3:0]`` to
+``band3..band0``, ``icp``, ``n``, ``psel`` and ``ptap`` alike), and bit 0 is
+the least significant. ``q[3:0]`` takes ``q3..q0`` in the same way, and
+``ref_clk`` must be the same clock as ``ref``.
+
+.. table:: Pins of the analog top, subcircuit ``pll``
+
+   ============== ========= ================ ===========================================================
+   Pin            Direction Domain           Function
+   ============== ========= ================ ===========================================================
+   vdd            supply                     Supply of every block, 0.7 V
+   vss            supply                     Ground
+   ref            in        reference        Reference clock, 250 MHz, into the detector
+   clk_out        out       ring             Output clock, 2.5 to 4.5 GHz, from the CMOS buffer, sized
+                                             for a 20 fF load
+   ck8            out       ring / 8         Prescaler output, to the logic's ``ck8``
+   q0..q3         out       ring             Prescaler's Johnson state, one bit changes per ring cycle,
+                                             to the logic's ``q``
+   fb             out       ring / N         Divider output, which the detector compares with ``ref``
+   inphase        out       reference        Detector's in-phase sample, to the logic. It is not valid
+                                             while the reference is stopped.
+   en             in        ``ref_clk``      Enables the bias, the pumps and the regulator
+   n0..n4         in        ``ref_clk``      Divide ratio N, 10 to 18
+   band0..band3   in        ``ref_clk``      Ring band, 15 is the fastest
+   icp0..icp4     in        ``ref_clk``      Pump code, 1 to 31
+   preset         in        ``ref_clk``      Holds ``vi`` at the preset that ``psel`` selects
+   psel0, psel1   in        ``ref_clk``      Preset select (0 ``vpre_lo``, 1 or 3 the tap of ``ptap``,
+                                             2 ``vpre_hi``)
+   ptap0..ptap3   in        ``ref_clk``      Preset tap at ``psel`` 1
+   rstb           in        ``ref_clk``      Releases the divider when high
+   pfdrst         in        ``ref_clk``,     Holds the detector in reset, so both pumps stay off
+                            ``ck8``
+   ============== ========= ================ ===========================================================
+
+.. table:: Ports of the logic, module ``puttick_logic``
+
+   ============== ==== ===== ============= ===========================================================
+   Port           Dir  Width Domain        Function
+   ============== ==== ===== ============= ===========================================================
+   pclk           in   1     ``pclk``      Register clock, the system's bus clock
+   rst_n          in   1     asynchronous  Reset, low active. Each clock domain releases it on its own
+                                           second edge.
+   addr           in   4     ``pclk``      Register address
+   wdata          in   16    ``pclk``      Write data
+   we             in   1     ``pclk``      Write strobe, taken on the rising edge of ``pclk``
+   rdata          out  16    ``pclk``      Read data of ``addr``, combinational
+   ref_clk        in   1     ``ref_clk``   Reference clock, the same as the analog top's ``ref``
+   ck8            in   1     ``ck8``       Prescaler output
+   q              in   4     ``ck8``       Prescaler state ``q0..q3``, sampled on ``ref_clk``
+                                           through two flops
+   inphase        in   1     ``ref_clk``   Detector's in-phase sample
+   band           out  4     ``ref_clk``   Ring band
+   icp            out  5     ``ref_clk``   Pump code
+   psel           out  2     ``ref_clk``   Preset select
+   ptap           out  4     ``ref_clk``   Preset tap in eighths of the preset span (0 one span below
+                                           ``vpre_lo``, 8 ``vpre_lo``, 12 ``vpre_mid``, 15 one step
+                                           below ``vpre_hi``)
+   preset         out  1     ``ref_clk``   Holds ``vi`` at the selected preset. Falls on the falling
+                                           edge of ``ref_clk``.
+   pfdrst         out  1     ``ref_clk``,  Holds the detector reset. Falls on the falling edge of
+                             ``ck8``       ``ref_clk``, and is held by ``ref_dead``.
+   rstb           out  1     ``ref_clk``   Releases the divider when high
+   n              out  5     ``ref_clk``   Divide ratio for the divider
+   en             out  1     ``ref_clk``   Enables the bias, the pumps and the regulator
+   lock           out  1     ``ref_clk``,  Lock, low while the reference is dead
+                             ``ck8``
+   loss_of_lock   out  1     ``ref_clk``   A monitor window was off target since the last start
+   ref_dead       out  1     ``ck8``       No reference edge for 8 expected periods
+   ============== ==== ===== ============= ===========================================================
+
+Every signal that crosses between the three clocks of the logic goes through
+a two-flop synchroniser, a Gray count or a handshake, so the clocks need no
+relation to each other. The sequence, the counters and the watchdog are
+described in the document Logic.
+
+Registers
+---------
+
+Writes to an address that the table marks read-only are ignored. A write of
+a divide ratio outside 10 to 18, or of pump code 0, is refused. The register
+then reads back its old value and flag bit 2 is set. The sequencer takes the
+divide ratio and both overrides at the end of its preset wait, so you write
+them first and then start. The register port ignores writes for the first two
+``pclk`` cycles after reset, while its reset synchroniser releases.
+
+.. table:: Register map
+
+   ======= =========== ===== =========================================================
+   Address Name        Reset Fields
+   ======= =========== ===== =========================================================
+   0x0     CONTROL     0     Write bit 0 = 1 to start the sequence again. Reads 0.
+   0x1     DIVIDE      16    Bits 4:0, N from 10 to 18
+   0x2     BAND        0     Bit 4 enables the band override, bits 3:0 hold the band
+   0x3     CODE        0x10  Bit 5 enables the code override, bits 4:0 hold the code (1 to 31)
+   0x4     STATUS      ro    Bits 3:0 state, bit 4 lock, bit 5 ``ref_dead``, bits 9:6
+                             monitor windows completed (modulo 16)
+   0x5     MONITOR     ro    Ring cycles counted in the last 256-cycle window
+   0x6     FLAGS       0     Bit 0 loss of lock, bit 1 reference dead, bit 2 write
+                             refused. Sticky. Write 1 to a bit to clear it.
+   0x7     FAIL        ro    Bits 2:0, failure code of the last sequence
+   0x8     CALIBRATION ro    Bits 3:0 band, bits 8:4 pump code
+   ======= =========== ===== =========================================================
+
+STATUS, MONITOR, FAIL and CALIBRATION come from the reference domain through a
+handshake, so they lag the sequencer by about six clock cycles. The loss-of-lock
+and reference-dead flags set on the event itself, so a short event is never
+missed. The states that STATUS reads and the failure codes that FAIL reads are
+listed in the document Logic, section Sequence. MONITOR reads the output
+frequency as ``count * 250 MHz / 256``.
+
+Operating conditions
+--------------------
+
+.. table:: Operating conditions
+
+   ================================= ======= ======= ======= =====
+   Parameter                         Min     Typical Max     Unit
+   ================================= ======= ======= ======= =====
+   Supply ``vdd``                    0.665   0.7     0.735   V
+   Temperature                       -40             125     C
+   Reference ``ref``                         250             MHz
+   Divide ratio N                    10      16      18
+   Output ``clk_out``                2.5     4.0     4.5     GHz
+   Register clock ``pclk``                           1000    MHz
+   Reference into the logic                  250             MHz
+   Prescaler clock ``ck8``                           1087    MHz
+   ================================= ======= ======= ======= =====
+
+``pclk`` and ``ck8`` are limited by the constraints of the logic's
+OpenROAD flow (Implementation of the logic), which meets them at the slow and
+fast corners with a 5 % derate. ``ck8`` is constrained to 920 ps, which
+covers the fastest ring that the bands reach divided by 8. The top band at
+its highest control ran at 8.652 GHz at ff and -40 C in the osc bench of the
+whole sign-off run of 4416329 (schematic), which gives 1.082 GHz at ``ck8``.
+
+The IP is signed off at the three corners below. The ``osc`` rows run at
+-40, 25 and 125 C at each corner as well. Mismatch is drawn with a sigma of
+20 mV over the square root of the fins for each device, from fixed seeds.
+
+.. table:: Sign-off corners
+
+   ====== ======= ======= =========== ============================ =================
+   Corner Process Supply  Temperature Resistors and capacitors     Wire load per net
+   ====== ======= ======= =========== ============================ =================
+   tt     tt      0.7 V   25 C        nominal                      0.15 fF
+   ss     ss      0.665 V 125 C       +20 %                        0.15 fF
+   ff     ff      0.735 V -40 C       -20 %                        0.15 fF
+   ====== ======= ======= =========== ============================ =================
+
+Results
+-------
+
+The table below gives every row of the specification's limits, with its
+figure at each of its own corners, its worst and whether it is met. A row
+read at one corner alone gives a figure there only, and the worst is the
+figure of least margin to the limit. Every figure comes from the bench that
+the table names, in the whole sign-off run that heads the table, and the
+source column says what that bench simulates.
+
+.. table:: Sources of the figures
+
+   ===================== ===================================================================
+   Source                Meaning
+   ===================== ===================================================================
+   schematic             The cells' schematic netlists in ngspice 45 with the kit's BSIM-CMG
+                         models (transistors)
+   fitted loop           The closed loop with transistor pumps, filter, regulator and bias,
+                         and the ring, its converter and the dividers as phase-domain models
+                         fitted at that corner to their own transistor runs. The whole loop
+                         on transistors would take over 30 minutes a corner.
+   model                 The loop model, with every parameter taken from block runs that
+                         the same bench made at that corner. The jitter is an estimate from
+                         the impulse sensitivity and ``.noise`` of the cells, never from a
+                         noiseless transient.
+   RTL around the model  The logic's cocotb testbenches on Icarus and Verilator around the
+                         z-domain model with the plan's parameters
+   routed logic          The kit's stock OpenROAD flow of the logic
+   ===================== ===================================================================
+
+A row that ``signoff/pending`` lists is printed as pending with its figure,
+and as not built where no bench measures it yet.
+
+.. datasheet results: generated by scripts/datasheet.py report; do not edit below
+
+This table is written by ``make datasheet`` from a whole sign-off run.
+
+.. end of the generated datasheet results
+
+Plots
+-----
+
+.. figure:: tuning_tt.png
+
+   Ring frequency by band against ``vi`` at tt, 25 C, with ``vp`` at
+   ``vcm``, from ``benches/osc.py --corner tt --plot doc/tuning_tt.png``
+   (``make osc-plot``, osc bench, schematic) on the ring with held band
+   loads. The plot was committed in b7024cd on 2026-12-23 at 07:47 UTC. The
+   run's own start time is not recorded.
+
+.. figure:: lock_transient.png
+
+   Phase error (``fb - ref``) and the control voltages ``vi``, ``vp`` and
+   ``vreg`` of a lock through the preset tap at N = 16 and tt, from
+   ``make lock`` (``benches/settle.py --corner tt --n 16``) on f1195e0,
+   committed in d893380 on 2026-12-23 at 09:29 UTC (fitted loop, with the
+   tap's own settling). The run's own start time is not recorded.
+
+.. figure:: phase_noise.png
+
+   Phase noise by source at 4.0 GHz, ss, at mismatch seed 4120, the seed of
+   least bandwidth, from ``python model/noise.py --corner ss --params FILE``
+   started on 2026-12-22 at 06:13 UTC, with ``FILE`` the parameters that the
+   model bench wrote at ss that morning (model, an estimate from the impulse
+   sensitivity and ``.noise`` of the schematic cells). The plot was committed
+   in ad6f5dc on 2026-12-22 at 06:27 UTC. The document Random jitter gives
+   the same run's jitter by source.
+
+Holdover
+--------
+
+When the reference stops, ``ref_dead`` holds the detector in reset, so both
+pumps stay off and ``vi`` holds on its capacitor while the ring keeps running
+until the reference returns and the sequence starts again. How far the
+output frequency moves in that time is given in the document Holdover.
+
+Known limits
+------------
+
+* The phase margin misses its 50 degrees at ff, at N = 10 and the mismatch
+  seed whose integral pump runs at about twice its share of the proportional
+  current, because every mirror of the integral pump runs in weak inversion.
+  The row is pending, and the attempts to mend it are recorded in the design
+  failure Integral pump current mismatch.
+* A whole sign-off run needs more ngspice CPU time than CI's budget, and a
+  host with 2 cores would not finish it within CI's time. The design failure
+  Sign-off run over CI's time records each run's cost.
