@@ -118,3 +118,10 @@ clean:
 noise: $(VENV)/ready
 	$(PY) model/noise.py --corner ss --plot doc/phase_noise.png \
 	  --run-name "make noise, $$(date -u +%Y-%m-%d\ %H:%M) UTC"
+
+# The loop at tt on transistors with the reference stopped and returned, the
+# watchdog co-simulated from its RTL, and the plot of the released run
+.PHONY: holdover
+holdover: $(VENV)/ready
+	$(PY) benches/holdover.py --corner tt --plot doc/holdover.png \
+	  --run-name "make holdover, $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d\ %H:%M) UTC"

@@ -254,8 +254,12 @@ Holdover
 
 When the reference stops, ``ref_dead`` holds the detector in reset, so both
 pumps stay off and ``vi`` holds on its capacitor while the ring keeps running
-until the reference returns and the sequence starts again. How far the
-output frequency moves in that time is given in the document Holdover.
+until the reference returns and the sequence starts again. ``ref_dead``
+rises 40.6 ns after the last reference edge at N = 16. Until then the
+detector holds DN on, so the ring falls up to 15 % below its locked
+frequency and then holds 2.8 % low for as long as the reference is away,
+with ``vi`` moving by less than 0.04 mV/us (``make holdover`` at tt,
+transistors). The document Holdover gives the run and its figures.
 
 Known limits
 ------------

@@ -83,8 +83,8 @@ yet covered and the part stands in ``signoff/pending``.
        (holdover), the sequencer restarts when the reference returns, the
        model steps in time.
      - selftest_deadref in the logic bench, with the flag read over
-       ``pclk``. The transistor run with the reference stopped is not built
-       (``holdover_run`` in ``signoff/pending``).
+       ``pclk``, and ``make holdover``, the loop on transistors at tt with
+       the reference stopped and returned (Holdover).
    * - DR-8
      - serious
      - A microsecond of closed loop on transistors costs about 40 minutes of
@@ -393,7 +393,8 @@ Findings from the project's own runs
      - minor
      - When the reference stops, DN stays on for about 36 ns before
        ``ref_dead`` holds the detector, so the ring holds about 2.7 % low
-       (logic bench, z-domain model with the plan's numbers).
+       (logic bench, z-domain model with the plan's numbers) and 2.8 % low
+       on transistors at tt after falling 15 % (``make holdover``).
      - None yet.
      - selftest_deadref reads the flag; the offset is not a row.
    * - Band 0 above 2.5 GHz at the presets at ff

@@ -165,3 +165,16 @@ margin at ff and tt in the model, but two things are open before they can
 go in: the model bench at ss, with the sweep at ss with DN held, and the
 loop benches (pfdcp, settle, inlock and agree) with the new pump, of which
 none was run with this version.
+
+Where it stands
+---------------
+Three changes to the pump have been tried and recorded above (wider single
+devices, stacked mirrors with a switched hold, stacked mirrors with a
+leakage hold). The first fails at ss on leakage and the second couples
+charge into ``vx``. The third meets the margin in the model at ff and tt,
+so the row is not out of reach. It is unfinished because its pump sweep at
+ss with DN held does not complete in one piece and because the model bench
+at ss and the four loop benches have not been run with it, which together
+cost about as much ngspice time as a whole sign-off. Until that is done,
+phase_margin stays in ``signoff/pending`` as unmet, with its best figure of
+the committed pump, 48.2 degrees at ff, N = 10, seed 4113.

@@ -200,6 +200,9 @@ make logic    # the logic's cocotb testbenches on Icarus and Verilator
 make noise    # the jitter by source at ss, and doc/phase_noise.png
 make crossings  # each block's shortest bench at the corner crossings (about 45 minutes)
 make wireload   # every bench at tt, ss and ff with the wire loads doubled, and doc/wire_loads.rst
+make flow       # the logic through the kit's stock OpenROAD flow in build/flow, and its slack
+make holdover   # the loop on transistors with the reference stopped and returned, and doc/holdover.rst
+make datasheet  # the datasheet's and this file's tables of results from a whole sign-off
 ```
 
 Each builds a Python environment under `build/venv` first, with the packages
@@ -215,6 +218,11 @@ time. `make wireload` takes as long as a whole sign-off (31 to 39 minutes on
 8 cores) and then writes the report's tables from it and from the whole
 sign-off in `build/signoff/puttick` (`BASE=` and `BASE_NAME=` name another);
 it fails where a row that is built has no figure at one of its corners.
+`make flow` needs OpenROAD-flow-scripts in `$FLOW_HOME` (its asap7 platform,
+OpenROAD, Yosys with its slang front end and KLayout) and takes 6 to 10
+minutes on 4 threads (Implementation of the logic). `make datasheet` writes
+the tables from the whole sign-off in `build/signoff/puttick` (`BASE=` and
+`BASE_NAME=` name another, and `BASE_NAME` heads both tables).
 
 `make signoff` runs the whole sign-off. It needs `signoff`, the sign-off tool
 installed on the build hosts, which runs every bench at the tt, ss and ff
@@ -242,9 +250,10 @@ runs the osc bench at `vi` = `vcm` as well, for the band steps, the gain at
 | `cells/` | One block a file, and `pll.sp`, which joins them |
 | `benches/` | ngspice decks and the scripts that run the command benches |
 | `rtl/` | The logic in SystemVerilog |
+| `flow/` | The logic's OpenROAD configuration, constraints and the script that runs the flow |
 | `tb/` | cocotb testbenches of the logic, and the runners that the model bench calls |
 | `model/` | The sequencer's arithmetic, the loop model, the z-domain model and the noise model |
 | `scripts/` | Device tables, ngspice runs, waveform measurements, fits, plots |
 | `signoff/` | The specification's limits (a locked copy), `puttick.toml` and `pending` |
 | `tests/` | pytest for the measurement code and the models, and the deliberate test bugs in `tests/faults/` |
-| `doc/` | Design review, block and model notes, design failures, plots |
+| `doc/` | Datasheet, design review, block and model notes, design failures, plots |
