@@ -77,8 +77,8 @@ same run at a 0.2 ns maximum step gave the same slope within 0.01 %.
 Results
 -------
 
-The figures come from ``make holdover`` on commit 20bb97c with uncommitted
-changes, started 2026-12-23 21:28 UTC, at tt (schematic, every block as
+The figures come from ``make holdover`` on commit 4a677ef, started
+2026-12-23 22:03 UTC, at tt (schematic, every block as
 transistors, ngspice 45 with Icarus 13 for ``refwatch``). Calibration found
 band 10 and pump code 16 (Kv 20.38 GHz/V), ``vi`` in lock 0.4480 V and a
 static offset of +5.27 ps. Frequencies are means over windows of ring edges:
@@ -164,16 +164,18 @@ dividers fitted.
 
    ``vi``, the ring's frequency (4 ns windows) and ``ref_dead`` and
    ``pfdrst`` in the ``released`` deck, with the reference's rising edges as
-   ticks (``make holdover``, commit 20bb97c with uncommitted changes,
-   2026-12-23 21:28 UTC, transistors).
+   ticks (``make holdover``, commit 4a677ef, 2026-12-23 22:03 UTC,
+   transistors).
 
 Cost
 ----
 
-The whole target took 25 minutes of wall time and 2,414 CPU seconds of
-ngspice: 1,252 s for ``released`` (241 ns), 855 s for ``restart`` (169 ns),
-about 270 s for the calibration's eleven runs and 10 to 12 s for each long
-hold.
+The run of 4a677ef took 40 minutes of wall time and 4,078 CPU seconds of
+ngspice while a flow run and other ngspice runs shared the host: 2,089 s for
+``released`` (241 ns), 1,544 s for ``restart`` (169 ns), 392 s for the ten
+runs that find the lock point and 17 to 18 s for each long hold. An earlier
+run of the same bench and cells with fewer other runs beside it took
+25 minutes and 2,414 CPU seconds, and gave the same figures.
 
 What was not run
 ----------------
