@@ -176,6 +176,11 @@ Known weaknesses:
   load that each step connects, and the second effect stays within 0.08 % of
   their readings (design failure "Band frequency follows the charge of its
   switched-off loads").
+* When the reference stops, the detector holds DN on until `ref_dead` rises
+  40.6 ns later, so the ring falls up to 15 % and then holds 2.8 % below its
+  locked frequency for as long as the reference is away (`make holdover` at
+  tt, transistors; design failure "Ring falls 15 % before the watchdog fires
+  and holds 2.8 % low").
 * The passive crossings of the deck benches (R and C at +-20 %) run only
   by hand, because `signoff sim` refuses `--at rscale` for a deck that does
   not name it (corner crossings).
