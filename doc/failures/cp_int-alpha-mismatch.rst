@@ -70,8 +70,8 @@ the model takes.
 
 Stacked mirrors with a hold
 ---------------------------
-This version is not in the cell yet (see Fix). Its mirrors are stacks. A
-stack of k devices leaks about 1/k of one of them, so the current keeps its
+This version is the cell since the fourth attempt (see Fix). Its mirrors
+are stacks. A stack of k devices leaks about 1/k of one of them, so the current keeps its
 distance from the leakage while the gate area grows four to eight times.
 
 =====================================  ===================  =====================
@@ -159,22 +159,138 @@ model bench at ss has not been run with this pump.
 
 Fix
 ---
-Not made yet, so ``cells/cp_int.sp`` keeps its single-device mirrors and
-phase_margin stays unmet at ff. The stacked mirrors with the hold meet the
-margin at ff and tt in the model, but two things are open before they can
-go in: the model bench at ss, with the sweep at ss with DN held, and the
-loop benches (pfdcp, settle, inlock and agree) with the new pump, of which
-none was run with this version.
+``cells/cp_int.sp`` now carries the stacked mirrors with the leakage hold
+(Fourth attempt). With them the model bench meets phase_margin at ss, ff
+and tt (57.73, 58.49 and 61.57 deg), and every other row of the model bench
+and of the pfdcp, settle, inlock and agree benches at tt meets its limit.
+
+Fourth attempt
+--------------
+The stacked mirrors with the leakage hold went into ``cells/cp_int.sp``,
+built from the table in "Stacked mirrors with a hold" on the cell of commit
+4a677ef. ``Npsk`` and ``Nsk`` are one-fin ``lvt`` devices at 21 nm with the
+gate on the source. The pump has 86 devices. Each node inside a stack
+carries the wire load, as the nodes of ``cp_prop``'s stacks do. Every run
+below was made on commit 4a677ef with this cell, schematic netlists, and at
+most four ngspice runs at once.
+
+Sweep at ss with DN held
+~~~~~~~~~~~~~~~~~~~~~~~~
+The model's pump deck at ss (``pump_deck`` of ``model/params.py``), run in
+one piece from code 16 down to code 1 from the nominal operating point,
+completed in 107 CPU seconds. It gave 826.6 nA at code 16 and 61.7 nA at
+code 1, the figures of the third attempt, so the cell behaves as that one
+did. The stop at code 11 did not come back. The netlist of the third
+attempt was not kept, so the difference that stopped it there could not be
+found, and no further device went into the cell for it.
+
+The sweep still needs ngspice's dynamic gmin stepping at 8 of its 16
+points: the first, and each code at which bit 0 turns on. Two trial
+netlists, neither kept, show where that does not come from. With 1 MOhm in
+place of both holds the same 8 points needed it, so ``su2`` and ``sn2`` do
+not cause it. With a one-fin PMOS from each DAC weight's drain to ``vdd``
+while its bit is off, so that no weight stack ever turns off, 15 points
+needed it. The model bench itself sweeps with DN held only from code 16
+down to the lowest code that calibration can give, less two: code 14 at
+ss, 7 at ff and 11 at tt. Each of those sweeps ran in one piece, without
+the split into halves.
+
+Model bench
+~~~~~~~~~~~
+``signoff sim signoff/puttick.toml model --corner ss``, then ``--corner
+ff`` and ``--corner tt``, one at a time, gave the rows below. Every row met
+its limit. The jitter row is specified at ss alone, so the bench leaves it
+out at ff and tt, and signoff reports it as not measured there.
+
+=======  ===========  ============  =====================  ========  ==========  ========  ======
+Corner   Bandwidth    Least margin  At                     Jitter    Cold start  Monitor   Carry
+=======  ===========  ============  =====================  ========  ==========  ========  ======
+ss       7.44 to      57.73 deg     N = 13, seed 4111      4.94 ps   2.41 us     0.053 %   95.8 %
+         10.14 MHz
+ff       6.22 to      58.49 deg     N = 10, seed 4113      none      2.60 us     0.020 %   97.9 %
+         9.62 MHz
+tt       6.91 to      61.57 deg     N = 10, seed 4111      none      2.39 us     0.033 %   97.4 %
+         9.63 MHz
+=======  ===========  ============  =====================  ========  ==========  ========  ======
+
+The limits are 5.6 to 10.4 MHz, 50 deg, 5 ps, 3 us, 0.5 % and 50 to
+150 %. No calibration failed at any corner. The greatest bandwidth at ss,
+10.14 MHz, lies 0.26 MHz inside its limit, at N = 11 with seed 4107.
+Jitter at ss was 4.93 ps with the single-device pump (Random jitter, Results at ss).
+
+Alpha at code 16 over the 20 seeds read 0.0282 to 0.0371 at ss (nominal
+0.0327), 0.0240 to 0.0371 at ff (nominal 0.0303) and 0.0255 to 0.0362 at tt
+(nominal 0.0307). The runs took 2170, 1538 and 1539 ngspice CPU seconds
+(120, 95 and 105 runs) and 17, 13 and 11 minutes at ss, ff and tt.
+
+Loop and block benches
+~~~~~~~~~~~~~~~~~~~~~~
+After the model bench had met every row at the three corners, the benches
+below ran at tt, one at a time: ``signoff sim benches/blocks.toml cp
+--corner tt`` (the cp bench lives in the block benches' configuration,
+which includes the sign-off one), then ``signoff sim signoff/puttick.toml
+pfdcp``, ``settle``, ``inlock`` and ``agree``, each with ``--corner tt``.
+The column of earlier figures gives the single-device pump's, from Static
+phase error (Results) for pfdcp and from the single benches at tt of
+Sign-off run over CI's time (Second attempt) for the others.
+
+======  ======================  ==========  ===============  ========
+Bench   Row                     Figure      Limit            Earlier
+======  ======================  ==========  ===============  ========
+pfdcp   static_phase            8.96 ps     at most 60 ps    22.04 ps
+settle  lock_typical            23.57 ps    at most 60 ps    27.06 ps
+settle  lock_corners            23.57 ps    at most 60 ps    27.06 ps
+settle  settle_start            296.25 ps   at least 200 ps
+inlock  ref_spur                -56.42 dBc  at most -35 dBc
+inlock  power                   1.941 mW    at most 14 mW
+inlock  power_stretch           1.941 mW    at most 8 mW
+inlock  inlock_count            0           at most 0        0
+inlock  inlock_correction_up    0.228 mV    at least 0.1 mV  0.226 mV
+inlock  inlock_correction_down  0.178 mV    at least 0.1 mV  0.178 mV
+agree   model_phase_step        6.92 %      at most 20 %     4.02 %
+agree   model_freq_step         6.58 %      at most 20 %     8.35 %
+======  ======================  ==========  ===============  ========
+
+The pfdcp bench's static phase error over its 20 seeds had a mean of
+-0.3 ps and a sigma of 4.05 ps, and its gain ran from 0.587 to 1.497 uA.
+Seed 1011 gave both the worst error, -8.96 ps, and the least gain. The
+settle bench's loop was within 60 ps 366 ns after release and ran 520 ns.
+The inlock bench put the static offset at +3.42 ps.
+
+The cp bench has no row. At vout 0.3 V it gave the figures of the third
+attempt: 955 nA from the integral pump, a static phase error of 14.7 ps for
+a 30 ps overlap and 12 pA of leakage at ``vx``. This time the runs at 0.45
+and 0.55 V finished too. There the pump gave 973 and 975 nA, the overlap's
+error was -2.4 and -9.3 ps, the leakage at ``vx`` -65 and -102 pA (0.27 and
+0.42 ps of static phase error a reference period) and the held-off pump's
+output during a 1 ns pulse 106 and 167 nA, as the third attempt found for
+the stacks alone.
+
+Each run's ngspice CPU seconds, from its logs, were 956 for pfdcp (64
+runs), 1102 for settle (25 runs, its loop 782 s), 1443 for
+inlock (27 runs) and 1204 for agree (50 runs). The cp deck's log gives no
+CPU time, and its run took 315 s. The agree bench put the loop at 8.17 MHz
+and 63.5 deg at N = 16, and its step runs took 324 s.
+
+What was not run
+~~~~~~~~~~~~~~~~
+The loop benches (cp, pfdcp, settle, inlock and agree) were not run at ss
+or ff with this pump, and the model bench's pump DAC fault and a whole
+sign-off run were not run with it. The cp bench was not run with the
+single-device pump beside it, so its figures at 0.45 and 0.55 V have no earlier
+figures of the same deck to compare with. The cause of the stop at code 11
+in the third attempt's sweep was not found, because that netlist was not
+kept.
 
 Where it stands
 ---------------
-Three changes to the pump have been tried and recorded above (wider single
-devices, stacked mirrors with a switched hold, stacked mirrors with a
-leakage hold). The first fails at ss on leakage and the second couples
-charge into ``vx``. The third meets the margin in the model at ff and tt,
-so the row is not out of reach. It is unfinished because its pump sweep at
-ss with DN held does not complete in one piece and because the model bench
-at ss and the four loop benches have not been run with it, which together
-cost about as much ngspice time as a whole sign-off. Until that is done,
-phase_margin stays in ``signoff/pending`` as unmet, with its best figure of
-the committed pump, 48.2 degrees at ff, N = 10, seed 4113.
+Four changes to the pump have been tried and recorded above. The first
+(wider single devices) fails at ss on leakage and the second (a switched
+hold) couples charge into ``vx``. The third and fourth are the same
+circuit, stacked mirrors with a leakage hold, and the fourth put it in the
+cell. The model bench meets phase_margin at all three corners with it, the
+least margin being 57.73 deg at ss, N = 13, seed 4111, and the loop benches
+at tt meet their rows. The loop benches at ss and ff and a whole sign-off
+run with this cell have not been run. The entry for phase_margin in
+``signoff/pending`` was left as it was, so it still gives the committed
+pump's 48.2 degrees at ff until a sign-off run with this cell replaces it.
