@@ -21,12 +21,18 @@ between the detector's outputs, and not the reset time. The proportional pump
 is unchanged and keeps the reset overlap that avoids a dead zone.
 
 The charge for a phase error is the same as with the overlap, a*Ip times the
-error. Every mirror in the pump's current path has four fins or more, and
-those whose current follows the code are ``rvt``, so that code 1 still runs
-above their leakage at ss and 125 C (doc/failures/cp_int-wide-mirror-leakage.rst).
+error. Every mirror in the pump's current path is a stack of two or four
+devices, because single devices ran in weak inversion and their offsets
+spread the integral pump's share of the proportional current by a third over
+the mismatch seeds. A stack keeps the gate area large while it leaks about
+as little as one of its devices, so code 1 still runs above the leakage at
+ss and 125 C (design failure "Integral pump current mismatch"). While both
+series switches of a path are off, the node between them is held at its
+source by one leaking device with its gate on its source, which never
+switches and so puts no charge into ``vx``.
 The dummy follower's pair and loads have 32 fins, because its offset moves the
 nodes under the switches each time they steer to ``vx``
-(doc/failures/cp_int-dummy-follower-mismatch.rst).
+(design failure "Integral pump charge from the dummy follower's offset").
 
 Method
 ------
@@ -132,7 +138,7 @@ Every figure is from ``signoff sim signoff/puttick.toml pfdcp --corner C``
 time, with the cells of this tree.
 
 Before the change, the same bench gave -39.1 ps on seed 1001 alone at tt
-(doc/failures/cp_int-reset-overlap-mismatch.rst).
+(design failure "Integral pump mismatch over the detector's reset overlap").
 
 Limits of the bench
 -------------------

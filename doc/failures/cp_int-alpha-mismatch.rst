@@ -290,7 +290,7 @@ hold) couples charge into ``vx``. The third and fourth are the same
 circuit, stacked mirrors with a leakage hold, and the fourth put it in the
 cell. The model bench meets phase_margin at all three corners with it, the
 least margin being 57.73 deg at ss, N = 13, seed 4111, and the loop benches
-at tt meet their rows. The loop benches at ss and ff and a whole sign-off
-run with this cell have not been run. The entry for phase_margin in
-``signoff/pending`` was left as it was, so it still gives the committed
-pump's 48.2 degrees at ff until a sign-off run with this cell replaces it.
+at tt meet their rows. The loop benches at ss and ff had not been run with
+this cell when the entry for phase_margin was taken out of
+``signoff/pending``, so the next whole sign-off run judges the row, and
+every loop row, at all three corners with it.
