@@ -84,9 +84,21 @@ The flow rows are judged on the flow's own final timing, with the
 parasitics of its own extraction. Note that no sign-off timing of the routed logic
 at other corners, no DRC by the KLayout deck and no LVS is run.
 
-A designer's slip in the floorplan is planted as a fault of the sign-off: a
-copy with the core packed to 80 % utilisation and a placement density of
-0.9 (half the core area). In a run of that copy by hand the ``ck8``
-counter's stages were slower by up to a factor of two on their longer wires,
-and the worst setup slack fell to -204 ps at the slow corner, which fails
-flow_setup. Its hold slack (+19 ps) and route (0 violations) still passed.
+The sign-off plants a slip in the flow's configuration as its fault: a
+copy without ``SYNTH_HDL_FRONTEND = slang``, so that Yosys reads the logic
+with its own Verilog reader. That reader stops at the first SystemVerilog
+construct that it cannot parse (in ``freqmon.sv``), the flow ends in its
+first synthesis step after about 3 seconds, and the flow bench fails without
+figures, which fails flow_setup and the other flow rows.
+
+A slip in the floorplan was run by hand: a copy with the core packed to
+80 % utilisation and a placement density of 0.9 (half the core area). The
+``ck8`` counter's stages were slower by up to a factor of two on their
+longer wires, and the worst setup slack fell to -204 ps at the slow corner,
+which fails flow_setup. Its hold slack (+19 ps) and route (0 violations)
+still passed. That copy took 10.8 minutes and 2,488 CPU seconds on 8 threads
+of an otherwise quiet host (14.5 minutes on 4 threads beside four ngspice
+runs), because the crowded core takes the detailed router longer. As a
+fault of the sign-off it would add about 11 minutes to the faults, which
+otherwise end in about 5, and so take the whole run past CI's 45 minutes,
+so it is not planted there.
