@@ -2,49 +2,22 @@
 .subckt cp_int up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibi vx vdd vss
 
 * Bias input and code DAC
-* Every mirror is a stack, because single devices at 16 to 31 nA a fin sat in
-* weak inversion at gm/ID 30 to 38 and spread alpha by 33 % over the seeds.
-* A stack of k devices leaks about 1/k of one of them, so the current keeps
-* its distance from the leakage at ss 125 C while the gate area grows.
-Niba ibi ibi ib1 vss nmos_lvt nfin=256 l=42n ; 7.8 nA a fin from the 2 uA input, 32 units of 4 x 8 fins
-Nibb ib1 ibi ib2 vss nmos_lvt nfin=256 l=42n ; as the top of its stack
-Nibc ib2 ibi ib3 vss nmos_lvt nfin=256 l=42n ; as the top of its stack
-Nibd ib3 ibi vss vss nmos_lvt nfin=256 l=42n ; as the top of its stack
-Nd0a d0 ibi d01 vss nmos_lvt nfin=8 l=42n ; weight 1, 62.5 nA, four times the gate area of one 4-fin device
-Nd0b d01 ibi d02 vss nmos_lvt nfin=8 l=42n ; as the top of its stack
-Nd0c d02 ibi d03 vss nmos_lvt nfin=8 l=42n ; as the top of its stack
-Nd0d d03 ibi vss vss nmos_lvt nfin=8 l=42n ; as the top of its stack
-Nd1a d1 ibi d11 vss nmos_lvt nfin=16 l=42n ; weight 2
-Nd1b d11 ibi d12 vss nmos_lvt nfin=16 l=42n ; as the top of its stack
-Nd1c d12 ibi d13 vss nmos_lvt nfin=16 l=42n ; as the top of its stack
-Nd1d d13 ibi vss vss nmos_lvt nfin=16 l=42n ; as the top of its stack
-Nd2a d2 ibi d21 vss nmos_lvt nfin=32 l=42n ; weight 4
-Nd2b d21 ibi d22 vss nmos_lvt nfin=32 l=42n ; as the top of its stack
-Nd2c d22 ibi d23 vss nmos_lvt nfin=32 l=42n ; as the top of its stack
-Nd2d d23 ibi vss vss nmos_lvt nfin=32 l=42n ; as the top of its stack
-Nd3a d3 ibi d31 vss nmos_lvt nfin=64 l=42n ; weight 8
-Nd3b d31 ibi d32 vss nmos_lvt nfin=64 l=42n ; as the top of its stack
-Nd3c d32 ibi d33 vss nmos_lvt nfin=64 l=42n ; as the top of its stack
-Nd3d d33 ibi vss vss nmos_lvt nfin=64 l=42n ; as the top of its stack
-Nd4a d4 ibi d41 vss nmos_lvt nfin=128 l=42n ; weight 16
-Nd4b d41 ibi d42 vss nmos_lvt nfin=128 l=42n ; as the top of its stack
-Nd4c d42 ibi d43 vss nmos_lvt nfin=128 l=42n ; as the top of its stack
-Nd4d d43 ibi vss vss nmos_lvt nfin=128 l=42n ; as the top of its stack
+* Every mirror runs at 16 to 31 nA a fin at code 16, in weak inversion at gm/ID 30 to 38,
+* so a pair's sigma is gm/ID x 20 mV x sqrt(1/n1 + 1/n2) and only fins bring it down.
+Nib ibi ibi vss vss nmos_lvt nfin=128 l=42n ; 15.6 nA a fin from the 2 uA input, 32 units of 4 fins
+Nd0 d0 ibi vss vss nmos_lvt nfin=4 l=42n ; weight 1, 62.5 nA, 36 % sigma at code 1
+Nd1 d1 ibi vss vss nmos_lvt nfin=8 l=42n ; weight 2
+Nd2 d2 ibi vss vss nmos_lvt nfin=16 l=42n ; weight 4
+Nd3 d3 ibi vss vss nmos_lvt nfin=32 l=42n ; weight 8
+Nd4 d4 ibi vss vss nmos_lvt nfin=64 l=42n ; weight 16, 11 % sigma against the diode
 Nc0 sum icp0 d0 vss nmos_rvt nfin=2 l=42n ; off bit leaks 0.2 nA at ss 125 C, rvt
 Nc1 sum icp1 d1 vss nmos_rvt nfin=2 l=42n ; drop is harmless, the DAC keeps 0.3 V
 Nc2 sum icp2 d2 vss nmos_rvt nfin=2 l=42n ; drop is harmless, the DAC keeps 0.3 V
 Nc3 sum icp3 d3 vss nmos_rvt nfin=4 l=42n ; drop is harmless, the DAC keeps 0.3 V
 Nc4 sum icp4 d4 vss nmos_rvt nfin=8 l=42n ; 0.1 V drop at 1 uA, the DAC keeps 0.39 V
-Npxa sum sum px1 vdd pmos_rvt nfin=64 l=42n ; rvt, twice the fins of the single diode for four times its area
-Npxb px1 sum px2 vdd pmos_rvt nfin=64 l=42n ; as the top of its stack
-Npxc px2 sum px3 vdd pmos_rvt nfin=64 l=42n ; as the top of its stack
-Npxd px3 sum vdd vdd pmos_rvt nfin=64 l=42n ; as the top of its stack
-Npma vbn sum pm1 vdd pmos_rvt nfin=58 l=42n ; 58 of 64 takes back the stack's smaller DIBL gain of the chain
-Npmb pm1 sum pm2 vdd pmos_rvt nfin=58 l=42n ; as the top of its stack
-Npmc pm2 sum pm3 vdd pmos_rvt nfin=58 l=42n ; as the top of its stack
-Npmd pm3 sum vdd vdd pmos_rvt nfin=58 l=42n ; as the top of its stack
-Nnda vbn vbn nd1 vss nmos_rvt nfin=128 l=42n ; same as the sink, rvt keeps its leakage off code 1
-Nndb nd1 vbn vss vss nmos_rvt nfin=128 l=42n ; as the top of its stack
+Npx sum sum vdd vdd pmos_rvt nfin=32 l=42n ; rvt leaks 0.37 nA a fin at ss 125 C, a fifth of code 1's 2 nA a fin
+Npm vbn sum vdd vdd pmos_rvt nfin=25 l=42n ; 25 of 32 takes back the DIBL gain of the chain, 16 % sigma
+Nnd vbn vbn vss vss nmos_rvt nfin=64 l=42n ; same as the sink, 13 % sigma against it
 
 * Turn off with en low
 Nenp enb en vdd vdd pmos_lvt nfin=1 l=21n ; local inverter, drives two gates
@@ -57,10 +30,8 @@ Npen1 sum en vdd vdd pmos_lvt nfin=1 l=21n ; holds the DAC gate at vdd
 Npen2 vbp en vdd vdd pmos_lvt nfin=1 l=21n ; holds the source gate at vdd
 
 * Output sources
-Npupa sup vbp uq1 vdd pmos_rvt nfin=64 l=42n ; stack against its replica, rvt leaks a fifth of code 1 at ss 125 C
-Npupb uq1 vbp vdd vdd pmos_rvt nfin=64 l=42n ; as the top of its stack
-Ndna sdn vbn dq1 vss nmos_rvt nfin=128 l=42n ; copy of the sink diode stack, rvt leaks 0.1 nA a fin at ss 125 C
-Ndnb dq1 vbn vss vss nmos_rvt nfin=128 l=42n ; as the top of its stack
+Npup sup vbp vdd vdd pmos_rvt nfin=32 l=42n ; 15 % sigma against its replica, rvt leaks a fifth of code 1 at ss 125 C
+Ndn sdn vbn vss vss nmos_rvt nfin=64 l=42n ; 13 % sigma against its replica at gm/ID 38, rvt leaks 0.1 nA a fin at ss 125 C
 
 * Steering
 * Each pump reaches vx only while it alone is on: UP through two series switches
@@ -69,31 +40,26 @@ Ndnb dq1 vbn vss vss nmos_rvt nfin=128 l=42n ; as the top of its stack
 * The switches keep one fin, because their channel charge goes into vx. A switch's
 * offset moves only its drop, which the replica and the dummy path copy.
 Npsc su2 dn sup vdd pmos_rvt nfin=1 l=42n ; off while dn is on
-Npsk su2 sup sup vdd pmos_lvt nfin=1 l=21n ; holds su2 at sup by its leakage while both switches are off
 Npsa vx upb su2 vdd pmos_rvt nfin=1 l=42n ; one fin keeps channel charge into vx small, 2 uA at most
 Npsb su3 up sup vdd pmos_rvt nfin=1 l=42n ; dummy while up is off
 Npsd su3 dnb sup vdd pmos_rvt nfin=1 l=42n ; dummy while dn is on
 Npse dum vss su3 vdd pmos_rvt nfin=1 l=42n ; always on, gives the dummy path the output's two drops
 Nsa vx dn sn2 vss nmos_lvt nfin=1 l=42n ; lvt brings its channel charge near the PMOS switch's
 Nsc sn2 upb sdn vss nmos_lvt nfin=1 l=42n ; off while up is on
-Nsk sn2 sdn sdn vss nmos_lvt nfin=1 l=21n ; holds sn2 at sdn by its leakage while both switches are off
 Nsb sn3 dnb sdn vss nmos_lvt nfin=1 l=42n ; dummy while dn is off
 Nsd sn3 up sdn vss nmos_lvt nfin=1 l=42n ; dummy while up is on
 Nse dum vdd sn3 vss nmos_lvt nfin=1 l=42n ; always on, gives the dummy path the output's two drops
 
 * Replica branch, always on
-Nprpa rp vbp rq1 vdd pmos_rvt nfin=64 l=42n ; copy of the UP source stack
-Nprpb rq1 vbp vdd vdd pmos_rvt nfin=64 l=42n ; as the top of its stack
+Nprp rp vbp vdd vdd pmos_rvt nfin=32 l=42n ; copy of the UP source
 Nprs rp2 vss rp vdd pmos_rvt nfin=1 l=42n ; copy of the on switches
 Nprt vr vss rp2 vdd pmos_rvt nfin=1 l=42n ; copy of the on switches
 Nrs vr vdd rn2 vss nmos_lvt nfin=1 l=42n ; copy of the on switches
 Nrt rn2 vdd rn vss nmos_lvt nfin=1 l=42n ; copy of the on switches
-Nrpa rn vbn nq1 vss nmos_rvt nfin=128 l=42n ; copy of the DN sink stack
-Nrpb nq1 vbn vss vss nmos_rvt nfin=128 l=42n ; as the top of its stack
+Nrp rn vbn vss vss nmos_rvt nfin=64 l=42n ; copy of the DN sink
 
 * Replica amplifier, holds vr at vx
-Nt1a t1 vbn tq1 vss nmos_rvt nfin=32 l=42n ; Ip/4 from the sink gate, so gm tracks the replica and stays above leakage at ss
-Nt1b tq1 vbn vss vss nmos_rvt nfin=32 l=42n ; as the top of its stack
+Nt1 t1 vbn vss vss nmos_rvt nfin=16 l=42n ; Ip/4 from the sink gate, so gm tracks the replica and stays above leakage at ss
 Na1 a1 vr t1 vss nmos_slvt nfin=4 l=42n ; vgs near 0.1 V keeps the tail saturated from vx 0.3 to 0.55 V
 Nb1 b1 vx t1 vss nmos_slvt nfin=4 l=42n ; as its pair
 Npa1 a1 a1 vdd vdd pmos_lvt nfin=4 l=42n ; vsg 0.17 V at 31 nA a fin, four fins for matching
@@ -105,7 +71,7 @@ Nn1 vbp m1 vss vss nmos_lvt nfin=4 l=42n ; as its diode
 Cc vbp vr {100f*cscale} ; Miller, crossover near 8 MHz at code 16
 
 * Dummy follower, holds dum at vx
-Nt2 t2 ibi vss vss nmos_lvt nfin=32 l=42n ; 1 uA tail from the diode stack's gate, dum slews 20 mV/ns
+Nt2 t2 ibi vss vss nmos_lvt nfin=64 l=42n ; 1 uA tail, dum slews 20 mV/ns
 Na2 a2 vx t2 vss nmos_slvt nfin=32 l=42n ; 5 mV sigma, its 2 fF of gate hangs on vx and the operating point starts it settled
 Nb2 dum dum t2 vss nmos_slvt nfin=32 l=42n ; as its pair
 Npa2 a2 a2 vdd vdd pmos_lvt nfin=32 l=42n ; 16 nA a fin, 5 mV sigma, keeps a2 near dum
@@ -154,34 +120,4 @@ Cw38 rp2 0 {cwire}
 Cw39 rn2 0 {cwire}
 Cw40 su3 0 {cwire}
 Cw41 sn3 0 {cwire}
-Cw42 ib1 0 {cwire}
-Cw43 ib2 0 {cwire}
-Cw44 ib3 0 {cwire}
-Cw45 d01 0 {cwire}
-Cw46 d02 0 {cwire}
-Cw47 d03 0 {cwire}
-Cw48 d11 0 {cwire}
-Cw49 d12 0 {cwire}
-Cw50 d13 0 {cwire}
-Cw51 d21 0 {cwire}
-Cw52 d22 0 {cwire}
-Cw53 d23 0 {cwire}
-Cw54 d31 0 {cwire}
-Cw55 d32 0 {cwire}
-Cw56 d33 0 {cwire}
-Cw57 d41 0 {cwire}
-Cw58 d42 0 {cwire}
-Cw59 d43 0 {cwire}
-Cw60 px1 0 {cwire}
-Cw61 px2 0 {cwire}
-Cw62 px3 0 {cwire}
-Cw63 pm1 0 {cwire}
-Cw64 pm2 0 {cwire}
-Cw65 pm3 0 {cwire}
-Cw66 nd1 0 {cwire}
-Cw67 uq1 0 {cwire}
-Cw68 dq1 0 {cwire}
-Cw69 rq1 0 {cwire}
-Cw70 nq1 0 {cwire}
-Cw71 tq1 0 {cwire}
 .ends

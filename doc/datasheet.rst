@@ -264,6 +264,11 @@ transistors). The document Holdover gives the run and its figures.
 Known limits
 ------------
 
+* The phase margin misses its 50 degrees at ff, at N = 10 and the mismatch
+  seed whose integral pump runs at about twice its share of the proportional
+  current, because every mirror of the integral pump runs in weak inversion.
+  The row is pending, and the attempts to mend it are recorded in the design
+  failure Integral pump current mismatch.
 * A whole sign-off run needs more ngspice CPU time than CI's budget, and a
   host with 2 cores would not finish it within CI's time. The design failure
   Sign-off run over CI's time records each run's cost.

@@ -413,7 +413,5 @@ Findings from the project's own runs
        0.014 to 0.063 over 20 mismatch seeds at ff (0.031 nominal), and the
        seed at twice the share leaves 48.2 degrees of margin at N = 10
        (model bench at ff).
-     - Stacked mirrors in ``cp_int`` with a leaking hold on the nodes
-       between the series switches (failure note "Integral pump current
-       mismatch", Fourth attempt).
+     - None yet (failure note "Integral pump current mismatch").
      - phase_margin (model bench, 20 seeds at every corner).

@@ -21,15 +21,9 @@ between the detector's outputs, and not the reset time. The proportional pump
 is unchanged and keeps the reset overlap that avoids a dead zone.
 
 The charge for a phase error is the same as with the overlap, a*Ip times the
-error. Every mirror in the pump's current path is a stack of two or four
-devices, because single devices ran in weak inversion and their offsets
-spread the integral pump's share of the proportional current by a third over
-the mismatch seeds. A stack keeps the gate area large while it leaks about
-as little as one of its devices, so code 1 still runs above the leakage at
-ss and 125 C (design failure "Integral pump current mismatch"). While both
-series switches of a path are off, the node between them is held at its
-source by one leaking device with its gate on its source, which never
-switches and so puts no charge into ``vx``.
+error. Every mirror in the pump's current path has four fins or more, and
+those whose current follows the code are ``rvt``, so that code 1 still runs
+above their leakage at ss and 125 C (design failure "Integral pump mirrors leaked at code 1 once widened").
 The dummy follower's pair and loads have 32 fins, because its offset moves the
 nodes under the switches each time they steer to ``vx``
 (design failure "Integral pump charge from the dummy follower's offset").

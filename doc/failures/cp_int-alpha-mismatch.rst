@@ -159,15 +159,19 @@ model bench at ss has not been run with this pump.
 
 Fix
 ---
-``cells/cp_int.sp`` now carries the stacked mirrors with the leakage hold
-(Fourth attempt). With them the model bench meets phase_margin at ss, ff
-and tt (57.73, 58.49 and 61.57 deg), and every other row of the model bench
-and of the pfdcp, settle, inlock and agree benches at tt meets its limit.
+Not made. ``cells/cp_int.sp`` keeps its single-device mirrors, and
+phase_margin stays unmet at ff. The stacked mirrors with the leakage hold
+(Fourth attempt) meet the margin in the model bench at ss, ff and tt
+(57.73, 58.49 and 61.57 deg), and every other row of the model bench and of
+the pfdcp, settle, inlock and agree benches at tt meets its limit with them.
+They are kept in commit 4983844, whose ``cells/cp_int.sp`` is the whole
+stacked cell. They went back out before a whole sign-off run had judged
+them, for the reasons under "Cost of the stacked pump".
 
 Fourth attempt
 --------------
-The stacked mirrors with the leakage hold went into ``cells/cp_int.sp``,
-built from the table in "Stacked mirrors with a hold" on the cell of commit
+The stacked mirrors with the leakage hold were built into
+``cells/cp_int.sp`` from the table in "Stacked mirrors with a hold" on the cell of commit
 4a677ef. ``Npsk`` and ``Nsk`` are one-fin ``lvt`` devices at 21 nm with the
 gate on the source. The pump has 86 devices. Each node inside a stack
 carries the wire load, as the nodes of ``cp_prop``'s stacks do. Every run
@@ -275,22 +279,43 @@ and 63.5 deg at N = 16, and its step runs took 324 s.
 What was not run
 ~~~~~~~~~~~~~~~~
 The loop benches (cp, pfdcp, settle, inlock and agree) were not run at ss
-or ff with this pump, and the model bench's pump DAC fault and a whole
-sign-off run were not run with it. The cp bench was not run with the
+or ff with this pump, the model bench's pump DAC fault was not run with it,
+and no whole sign-off run with it ran to its end. The cp bench was not run with the
 single-device pump beside it, so its figures at 0.45 and 0.55 V have no earlier
 figures of the same deck to compare with. The cause of the stop at code 11
 in the third attempt's sweep was not found, because that netlist was not
 kept.
+
+Cost of the stacked pump
+~~~~~~~~~~~~~~~~~~~~~~~~
+A whole sign-off run with the stacked cell (``.ci/run`` on a clean clone of
+2b97e76 with an empty HOME, started 2026-12-24 00:07 UTC) was stopped after
+40 minutes, when the osc, div, presc, model, inlock and pfdcp benches had
+started and settle, agree, the flow and the other benches had not. By then
+the model bench had taken 5,856 CPU seconds of ngspice over its three
+corners, against 2,377 in the whole run of 9cc6668, and inlock at tt 2,160
+against 881 (the mean of a corner there). The osc bench, which holds no
+pump, took 4,675 CPU seconds against 2,661, so the host ran about 1.76
+times slower that day than on 9cc6668's. Taken against that, the stacked
+pump costs the model bench and inlock at tt about 1.4 times their ngspice
+time, and pfdcp at tt about 1.2 times (846 against 405). On that day's host
+a whole run would have taken about 70 minutes, and the loop benches at ss
+and ff would have had their first run in it, with no time left in the same
+session for a second whole run had one of them failed. The single-device
+cell therefore went back in. Of the rows read before the stop, inlock at ss
+gave a spur of -48.31 dBc and corrections of 0.191 and 0.172 mV, and the
+model bench at ss and tt the figures of the table above.
 
 Where it stands
 ---------------
 Four changes to the pump have been tried and recorded above. The first
 (wider single devices) fails at ss on leakage and the second (a switched
 hold) couples charge into ``vx``. The third and fourth are the same
-circuit, stacked mirrors with a leakage hold, and the fourth put it in the
-cell. The model bench meets phase_margin at all three corners with it, the
-least margin being 57.73 deg at ss, N = 13, seed 4111, and the loop benches
-at tt meet their rows. The loop benches at ss and ff had not been run with
-this cell when the entry for phase_margin was taken out of
-``signoff/pending``, so the next whole sign-off run judges the row, and
-every loop row, at all three corners with it.
+circuit, stacked mirrors with a leakage hold. With it the model bench meets
+phase_margin at all three corners, the least margin being 57.73 deg at ss,
+N = 13, seed 4111, and the loop benches at tt meet their rows, so the row
+is within reach. Before it goes into the cell, the loop benches at ss and
+ff must run with it, and its ngspice cost (about 1.2 to 1.4 times in every
+bench that holds the pump) must fit in CI's time. Until then phase_margin
+stays in ``signoff/pending`` as unmet, with the committed pump's 48.2
+degrees at ff, N = 10, seed 4113.
