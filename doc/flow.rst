@@ -56,7 +56,10 @@ Results
 The figures below come from ``signoff sim signoff/puttick.toml flow --corner
 tt`` on the tree of commit f40e2ce with the flow's files added (23 December
 2026, 21:11 UTC, 6.5 minutes and 938 CPU seconds of user time on 4 threads beside other
-work). A run by hand of ``flow/run.sh`` on 2 threads gave the same figures.
+work). A run by hand of ``flow/run.sh`` on 2 threads gave the same figures,
+and so did ``make flow`` on commit 4a677ef (2026-12-23 22:07 UTC, 13 minutes
+and 1,980 CPU seconds on 4 threads beside a holdover run and four ngspice
+runs of another bench).
 The datasheet gives the rows from the whole sign-off run.
 
 .. table:: Routed logic
@@ -84,21 +87,20 @@ The flow rows are judged on the flow's own final timing, with the
 parasitics of its own extraction. Note that no sign-off timing of the routed logic
 at other corners, no DRC by the KLayout deck and no LVS is run.
 
-The sign-off plants a slip in the flow's configuration as its fault: a
-copy without ``SYNTH_HDL_FRONTEND = slang``, so that Yosys reads the logic
-with its own Verilog reader. That reader stops at the first SystemVerilog
-construct that it cannot parse (in ``freqmon.sv``), the flow ends in its
-first synthesis step after about 3 seconds, and the flow bench fails without
-figures, which fails flow_setup and the other flow rows.
+A designer's slip in the floorplan is planted as a fault of the sign-off: a
+copy with the core packed to 80 % utilisation and a placement density of
+0.9 (half the core area). In a run of that copy by hand the ``ck8``
+counter's stages were slower by up to a factor of two on their longer
+wires, and the worst setup slack fell to -204 ps at the slow corner, which
+fails flow_setup. Its hold slack (+19 ps) and route (0 violations) still
+passed. That copy took 10.8 minutes and 2,488 CPU seconds on 8 threads of
+an otherwise quiet host (14.5 minutes on 4 threads beside four ngspice
+runs), because the crowded core takes the detailed router longer, so it
+adds about that much to the faults of a whole run.
 
-A slip in the floorplan was run by hand: a copy with the core packed to
-80 % utilisation and a placement density of 0.9 (half the core area). The
-``ck8`` counter's stages were slower by up to a factor of two on their
-longer wires, and the worst setup slack fell to -204 ps at the slow corner,
-which fails flow_setup. Its hold slack (+19 ps) and route (0 violations)
-still passed. That copy took 10.8 minutes and 2,488 CPU seconds on 8 threads
-of an otherwise quiet host (14.5 minutes on 4 threads beside four ngspice
-runs), because the crowded core takes the detailed router longer. As a
-fault of the sign-off it would add about 11 minutes to the faults, which
-otherwise end in about 5, and so take the whole run past CI's 45 minutes,
-so it is not planted there.
+A cheaper fault was tried in its place in the whole run of f3ea9c7: a copy
+without ``SYNTH_HDL_FRONTEND = slang``, whose flow stops in its first
+synthesis step after about 3 seconds because Yosys's own Verilog reader
+cannot parse ``freqmon.sv``. The sign-off did not count it as caught,
+because flow_setup then gives no value at all, where a fault must turn a
+passing value into a failing one, so the floorplan fault is back.

@@ -269,3 +269,21 @@ empty HOME, took 36 minutes: spec checks 1,897 s, ending SIGNOFF OPEN, faults
 2,644, osc 2,661, model 2,377, agree 2,092, settle 1,862, pfdcp 1,216, div 950,
 the other decks 566) and its faults 903. The 12,000 s target stays missed by
 2,366 s; on 2 cores the spec checks would take at least 127 minutes.
+
+Eighth record: the flow and a slower host
+-----------------------------------------
+The whole run of f3ea9c7 (``.ci/run`` on a clean clone with an empty HOME,
+started 2026-12-24 00:48 UTC, no other work on the host) took 90 minutes:
+the spec checks 4,799 s, ending OPEN on phase_margin alone, and the faults
+507 s, where the flow fault of that commit was not counted as caught
+(Implementation of the logic), so the run ended SIGNOFF FAIL. Its spec
+checks took 33,234 CPU seconds of ngspice (``make cost``: inlock 6,265,
+model 5,513, osc 5,177, agree 5,156, settle 4,674, pfdcp 2,976, div 2,106,
+the other decks 1,367) against 14,366 for the same benches in the whole run
+of 9cc6668, and its faults 1,790 against 2,000. The osc bench, whose cells
+and deck did not change between the two commits, took 5,177 CPU seconds
+against 2,661, so the host ran about twice as slow per run that day. The
+flow bench started 64 minutes in, when a slot freed, and ran beside settle
+and agree at the end. On 8 cores that is at least 73 minutes of ngspice,
+and on 2 cores 292. CI's 45 minutes and the 12,000 s target stay unmet,
+and no step was cut after this run.

@@ -291,20 +291,34 @@ Cost of the stacked pump
 A whole sign-off run with the stacked cell (``.ci/run`` on a clean clone of
 2b97e76 with an empty HOME, started 2026-12-24 00:07 UTC) was stopped after
 40 minutes, when the osc, div, presc, model, inlock and pfdcp benches had
-started and settle, agree, the flow and the other benches had not. By then
-the model bench had taken 5,856 CPU seconds of ngspice over its three
-corners, against 2,377 in the whole run of 9cc6668, and inlock at tt 2,160
-against 881 (the mean of a corner there). The osc bench, which holds no
-pump, took 4,675 CPU seconds against 2,661, so the host ran about 1.76
-times slower that day than on 9cc6668's. Taken against that, the stacked
-pump costs the model bench and inlock at tt about 1.4 times their ngspice
-time, and pfdcp at tt about 1.2 times (846 against 405). On that day's host
-a whole run would have taken about 70 minutes, and the loop benches at ss
-and ff would have had their first run in it, with no time left in the same
-session for a second whole run had one of them failed. The single-device
-cell therefore went back in. Of the rows read before the stop, inlock at ss
-gave a spur of -48.31 dBc and corrections of 0.191 and 0.172 mV, and the
-model bench at ss and tt the figures of the table above.
+started and settle, agree, the flow and the other benches had not. At the
+stop its model bench had taken more than twice the ngspice time of the
+whole run of 9cc6668, and that comparison, with the osc bench's rise taken
+for the host's speed, put the stacked pump at 1.2 to 1.4 times the ngspice
+time of every bench that holds it. With a whole run of about 70 minutes
+ahead, in which the loop benches at ss and ff would have had their first
+run and no time was left for a second whole run had one failed, the
+single-device cell went back in.
+
+The whole run of f3ea9c7 with the single-device cell, started on the same
+host 41 minutes later, gives the fairer comparison. Its benches took the
+ngspice CPU seconds below, against the corners that had ended in the
+stopped run.
+
+=========  =============  ===============
+Bench      Stacked cell   Single devices
+=========  =============  ===============
+model ss   2,024          1,882
+model tt   1,923          1,805
+inlock ss  2,006          1,896
+inlock tt  2,160          2,021
+=========  =============  ===============
+
+The stacked pump therefore costs 6 to 8 % more on the same host, and the
+rest of the rise was the host's speed that day. Of the rows read before
+the stop, inlock at ss gave a spur of -48.31 dBc and corrections of 0.191
+and 0.172 mV, and the model bench at ss and tt the figures of the table
+above.
 
 Where it stands
 ---------------
@@ -315,7 +329,6 @@ circuit, stacked mirrors with a leakage hold. With it the model bench meets
 phase_margin at all three corners, the least margin being 57.73 deg at ss,
 N = 13, seed 4111, and the loop benches at tt meet their rows, so the row
 is within reach. Before it goes into the cell, the loop benches at ss and
-ff must run with it, and its ngspice cost (about 1.2 to 1.4 times in every
-bench that holds the pump) must fit in CI's time. Until then phase_margin
+ff must run with it, in a whole sign-off run. Until then phase_margin
 stays in ``signoff/pending`` as unmet, with the committed pump's 48.2
 degrees at ff, N = 10, seed 4113.

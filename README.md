@@ -224,7 +224,7 @@ time. `make wireload` takes as long as a whole sign-off (31 to 39 minutes on
 sign-off in `build/signoff/puttick` (`BASE=` and `BASE_NAME=` name another);
 it fails where a row that is built has no figure at one of its corners.
 `make flow` needs OpenROAD-flow-scripts in `$FLOW_HOME` (its asap7 platform,
-OpenROAD, Yosys with its slang front end and KLayout) and takes 6 to 10
+OpenROAD, Yosys with its slang front end and KLayout) and takes 6 to 14
 minutes on 4 threads (Implementation of the logic). `make datasheet` writes
 the tables from the whole sign-off in `build/signoff/puttick` (`BASE=` and
 `BASE_NAME=` name another, and `BASE_NAME` heads both tables).
