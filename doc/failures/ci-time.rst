@@ -283,7 +283,7 @@ the other decks 1,367) against 14,366 for the same benches in the whole run
 of 9cc6668, and its faults 1,790 against 2,000. The osc bench, whose cells
 and deck did not change between the two commits, took 5,177 CPU seconds
 against 2,661, so the host ran about twice as slow per run that day. The
-flow bench started 64 minutes in, when a slot freed, and ran beside settle
+flow bench started 54 to 64 minutes in, when a slot freed, and ran beside settle
 and agree at the end. On 8 cores that is at least 73 minutes of ngspice,
 and on 2 cores 292. CI's 45 minutes and the 12,000 s target stay unmet,
 and no step was cut after this run.
