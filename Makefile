@@ -17,18 +17,18 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# Closed loop at one corner and divide ratio, its figures and the
+# The loop bench at one corner and divide ratio, its figures and the
 # lock-transient plot (make lock N=10 CORNER=ff). The bench runs outside
-# signoff, which would hold its log until the end, so that each calibration
-# step and the loop's progress print as they come.
+# signoff, which would hold its log until the end, so that the calibration
+# and the loop's progress print as they come.
 N ?= 16
 CORNER ?= tt
 LOCK_PNG = $(if $(filter 16-tt,$(N)-$(CORNER)),doc/lock_transient.png,doc/lock_n$(N)_$(CORNER).png)
 
 lock: $(VENV)/ready
-	$(PY) benches/settle.py --corner $(CORNER) --n $(N)
-	$(PY) scripts/plot_lock.py build/work/settle/n$(N)/$(CORNER) $(LOCK_PNG) \
-	  --title "Lock through the preset tap, N = $(N), $(CORNER) (settle bench, fitted ring)"
+	$(PY) benches/model.py --loop --corner $(CORNER) --n $(N)
+	$(PY) scripts/plot_lock.py build/work/loop/n$(N)/$(CORNER)/fitted $(LOCK_PNG) \
+	  --title "Lock through the preset tap, N = $(N), $(CORNER) (loop bench, fitted ring)"
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q tests

@@ -14,9 +14,11 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+from model import params as model_params  # noqa: E402
 import calibrate  # noqa: E402
-import inlock  # noqa: E402
+import inlock_run  # noqa: E402
+import loop_bench  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
@@ -255,24 +257,17 @@ def drift(t, v, t0, t1):
 
 
 def lock_point(corner):
-    """Band, code, vi in lock, static offset and the first feedback edge, as inlock finds them."""
-    band, seen, code, kv, low, high = calibrate.sequence(corner, log=log, ahead=False)
-    vi_lock = inlock.lock_voltage(corner, band, (low, seen[band], high), N / T_REF)
-    log(f"band {band}, code {code}, Kv {kv / 1e9:.2f} GHz/V, vi in lock {vi_lock:.4f} V")
-    probes = ["v(fb)", "v(xpll.ck)"]
-    common = dict(psel=1, preset=False, rstb_release=inlock.RSTB_RELEASE)
-    start = {"xpll.vi": vi_lock, "xpll.vx": vi_lock}
+    """Band, code, vi in lock, static offset and the first feedback edge, calibrated as the loop bench does."""
+    setup = model_params.Setup(corner.corner, work=corner.work / "model")
+    params = model_params.measure_all(setup, log=log, seeds=(), n_range=(N,))
+    cal = loop_bench.sequencer_calibration(params, N)
+    log(f"band {cal.band}, code {cal.code}, Kv {cal.kv / 1e9:.2f} GHz/V, vi in lock {cal.vi_lock:.4f} V")
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        aligned = pool.submit(corner.simulate, "align", loopdeck.sources(N, band, code, release=None, **common),
-                              inlock.RSTB_RELEASE + 2.25 * T_REF, TMAX, probes, ic=start)
-        offset = inlock.static_offset(corner, code, vi_lock)
-        data = aligned.result()
+        aligned = pool.submit(loop_bench.first_feedback_edge, corner, cal)
+        offset = inlock_run.static_offset(corner, cal.code, cal.vi_lock)
+        first = aligned.result()
     log(f"static offset {offset * 1e12:+.2f} ps")
-    fb = measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2, "rise")
-    fb = fb[fb > inlock.RSTB_RELEASE]
-    if fb.size < 2:
-        raise HoldoverError("the divider gave fewer than two feedback edges after release")
-    return band, code, vi_lock, offset, float(fb[0])
+    return cal.band, cal.code, cal.vi_lock, offset, first
 
 
 def hold_drift(corner):
@@ -320,7 +315,7 @@ def run_case(corner, name, band, code, vi_lock, times, program, restart):
     vdd = corner.vdd
     tstop = case_stop(times, restart)
     lines = loopdeck.sources(N, band, code, release=times["release"], ref_delay=times["delay"], psel=1,
-                             preset=False, rstb_release=inlock.RSTB_RELEASE)
+                             preset=False, rstb_release=inlock_run.RSTB_RELEASE)
     edges = reference_edges(times["delay"], times["last"], times["back"], tstop)
     lines = replace(lines, "Vrefsrc ", reference_line(edges, vdd))
 
@@ -333,7 +328,7 @@ def run_case(corner, name, band, code, vi_lock, times, program, restart):
     if restart:
         lines = replace(lines, "Vpreset ", [step_line("preset", "preset_src", vdd, [(preset, 1)])])
         lines = replace(lines, "Vrstb ", [step_line("rstb", "rstb_src", vdd,
-                                                    [(inlock.RSTB_RELEASE, 1), (opened, 0)])])
+                                                    [(inlock_run.RSTB_RELEASE, 1), (opened, 0)])])
     began = time.monotonic()
     corner.simulate(name, lines, tstop, TMAX, PROBES, ic={"xpll.vi": vi_lock, "xpll.vx": vi_lock})
     log(f"{name}: {tstop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s")

@@ -15,6 +15,7 @@ import numpy as np
 # The project's root in place of this folder, whose model.py would hide the model package
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
+sys.path.insert(1, str(ROOT / "scripts"))
 from model import loop  # noqa: E402
 from model import params as model_params  # noqa: E402
 import spice  # noqa: E402
@@ -240,15 +241,42 @@ def coldstart_figures(params, work, workers=COLDSTART_WORKERS):
     return {"coldstart_max_us": worst[0], "coldstart_nominal_max_us": nominal[0]}
 
 
+def loop_main(args):
+    """The loop bench: the blocks that the model needs at N, one calibration, then the loop decks."""
+    calibrate = importlib.import_module("calibrate")
+    loop_bench = importlib.import_module("loop_bench")
+    started = time.monotonic()
+    run = calibrate.open_corner(f"loop/n{args.n}", args.corner)
+    setup = model_params.Setup(args.corner, work=run.work / "model")
+    log(f"loop bench at N = {args.n}, corner {setup.corner}, runs in {run.work}")
+
+    # Block runs for the nominal loop at N alone
+    params = model_params.measure_all(setup, log=log, seeds=(), n_range=(args.n,))
+    (setup.work / "params.json").write_text(json.dumps(params, indent=1))
+    log(f"block runs took {time.monotonic() - started:.0f} s")
+
+    figures = loop_bench.run_loop(run, params, args.n, log=loop_bench.log)
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}", flush=True)
+    log(f"done in {time.monotonic() - started:.0f} s")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff")
+    parser.add_argument("--loop", action="store_true",
+                        help="the loop bench: one calibration, then the lock, in-lock and step decks")
+    parser.add_argument("--n", type=int, default=16, help="divide ratio of the loop bench")
     parser.add_argument("--params", help="development only: parameters from this JSON file, no block runs")
     parser.add_argument("--workers", type=int, default=COLDSTART_WORKERS,
                         help="cold starts run side by side, at most 8")
     args = parser.parse_args()
     if not 1 <= args.workers <= COLDSTART_WORKERS:
         parser.error(f"--workers must lie from 1 to {COLDSTART_WORKERS}")
+    if args.loop:
+        spice.lower_priority("loop")
+        return loop_main(args)
     spice.lower_priority("model")
     started = time.monotonic()
 

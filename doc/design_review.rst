@@ -5,9 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it,
 each working concrete cases through it to break it. A second review of the
 plan and the specification added DR-11 to DR-15, and a review of the first
 loop on transistors added DR-16 to DR-22, a review of the logic, the
-loop model and the corners added DR-23 to DR-28, and a review of their
-repairs added DR-29 to DR-31. Every finding up to DR-22 has been folded into
-the design; DR-23 to DR-31 are marked where they are not yet. A finding is closed only by the test or run named in
+loop model and the corners added DR-23 to DR-28, a review of their
+repairs added DR-29 to DR-31, and a review of the built specification
+(the flow, the wire-load report, the holdover run and the datasheet) added
+DR-32 to DR-36. Every finding up to DR-22 has been folded into the design;
+DR-23 to DR-36 are marked where they are not yet. A finding is closed only by the test or run named in
 its last column. Where that part is not built yet, the finding is marked not
 yet covered and the part stands in ``signoff/pending``.
 
@@ -367,6 +369,65 @@ yet covered and the part stands in ``signoff/pending``.
        the whole run of f1195e0 took 33 minutes on 8 cores, with 13,148 CPU
        seconds of ngspice in the spec checks, still over their 12,000, and
        836 in the faults. Not yet closed for the spec checks' budget.
+
+   * - DR-32
+     - serious
+     - ``seq`` changes ``n`` from 16 to ``n_cfg`` while the ring runs, and
+       ``refwatch`` takes ``n`` into the ``ck8`` domain bit by bit. With bits
+       arriving 40 ps apart, 14 of 2000 changes from 16 to 11 raised
+       ``ref_dead`` with the reference running (Icarus), and the cold start
+       then visits ``S_NO_REF``, about 3.4 us against 3 us.
+     - None yet. A changing bus must cross through the register port's
+       handshake or be acted on only when two successive samples agree.
+     - Not yet covered: a logic bench case with per-bit delays on every
+       multi-bit crossing, swept over the ``ck8`` phase (``signoff/pending``,
+       ``bus_crossings``).
+   * - DR-33
+     - minor
+     - The agreement runs ended once the last 20 cycles' difference, raised by
+       its slope, stayed under the largest so far. A difference that crosses
+       zero and grows again escapes that rule (with R 1.3 and alpha 0.6 times
+       the model's, 12.6 % at cycle 19 and 18.8 % at cycle 59, the rule
+       stopping at cycle 40).
+     - The loop bench runs each step for a fixed length of three integral
+       time constants, R Ci gP / (gI alpha) at the corner's code (163 ns, so
+       123 cycles, at tt), whatever its figures.
+     - model_phase_step and model_freq_step at every corner (loop bench).
+   * - DR-34
+     - serious
+     - The SDC declares ``pclk``, ``ref_clk`` and ``ck8`` asynchronous and
+       bounds none of the crossings that the monitor relies on (the Gray
+       count may lag the Johnson state by three ring cycles, 347 ps), and the
+       outputs carry no load although ``band3`` drives about 3,140 fins.
+     - None yet. ``set_max_delay -datapath_only`` on every crossing,
+       ``set_load`` on each output from the analog top.
+     - Not yet covered: the flow rows with the crossings constrained and the
+       outputs loaded (``signoff/pending``, ``flow_crossings``).
+   * - DR-35
+     - serious
+     - The whole run of 8fb93ef took 166 minutes under ``taskset -c 0,1``
+       (17,613 CPU seconds of ngspice in the spec checks), past CI's 120.
+     - The loop's rows come from one bench, ``loop``, after one calibration a
+       corner taken from its own block runs. Its lock, phase step and
+       frequency step share one fitted transient, and its static, late and
+       early in-lock cases one transistor transient. Every run's maximum step
+       comes from the fastest period it holds. ``scripts/slots.py`` counts
+       the cores that the process may use, and the cost table states the
+       host's speed in units of a reference deck.
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` within 100
+       minutes, and ``make cost`` on that run (Simulator speed, Cuts for a
+       two-core host).
+   * - DR-36
+     - serious
+     - ``clk_out`` is the ring through the buffer with no gate, so during
+       calibration, at every restart and in holdover the system's clock tree
+       receives clocks up to 8.65 GHz and runts at band changes.
+     - None yet. A glitch-free gate and a switch to the reference in the
+       ring's domain, and the detector held within two reference periods of
+       a missing edge.
+     - Not yet covered: an output-gate bench on transistors at every corner
+       and the holdover run with its frequency step (``signoff/pending``,
+       ``output_gate``).
 
 Findings from the project's own runs
 ------------------------------------

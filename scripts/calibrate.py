@@ -5,6 +5,7 @@ import concurrent.futures
 import math
 import os
 import pathlib
+import re
 
 import numpy as np
 
@@ -30,6 +31,9 @@ UNIT_IR = 2e-6 * 1.5e3
 SPAN_RATIO = 20
 PRESET_SPAN = SPAN_RATIO * UNIT_IR
 
+
+# A vector's last value as ngspice prints it, "v(node)[last] = value"
+FINAL_VALUE = re.compile(r"^v\(([^)]+)\)\[last\]\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # ngspice runs that one bench keeps going at once; PUTTICK_JOBS sets fewer
 # on a shared host
@@ -127,12 +131,16 @@ class Corner:
 
     def simulate_until(self, name, source_lines, tstop, tmax, stops, judge, watch=("v(ref)", "v(fb)"),
                        probes=loopdeck.PROBES, ic=None, timeout=3 * 3600, state=None,
-                       options=loopdeck.OPTIONS):
+                       options=loopdeck.OPTIONS, fallback=None, state_nodes=None):
         """A transient that pauses at each time in stops and ends early once judge says so.
 
         At each pause judge(data, time) gets the watched vectors so far, and
         returns True to end the run there. The run otherwise ends at tstop.
-        Returns the probes up to the end and the time the run reached.
+        Returns the probes up to the end and the time the run reached. A
+        stall is retried once with fallback, a (maximum step, options line)
+        pair, or else at a smaller step with the loop decks' options. With
+        state_nodes, the nodes' voltages at the run's last point come back
+        too, as a third value, for a deck that continues this one.
         """
         folder, lines = self.start(name, source_lines, ic, state=state)
         pauses = [time for time in stops if time < tstop] + [tstop]
@@ -142,8 +150,9 @@ class Corner:
         # nanosecond; the transient's operating point instead solves them
         # with every node held at its state.
         start = " uic" if state is None else ""
-        for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
-            deck = "\n".join(lines + [options if attempt == 0 else loopdeck.OPTIONS, ".end"]) + "\n"
+        retry = fallback or (min(0.6 * tmax, RING_STEP), loopdeck.OPTIONS)
+        for attempt, (step, chosen) in enumerate(((tmax, options), retry)):
+            deck = "\n".join(lines + [chosen, ".end"]) + "\n"
             try:
                 with session.Session(deck, folder, "run", timeout) as run:
                     run.command("set wr_singlescale", "set wr_vecnames")
@@ -157,7 +166,9 @@ class Corner:
                         run.command("wrdata watch.dat " + " ".join(watch))
                         if judge(waves.read(folder / "watch.dat", pause, watch), pause) or pause >= tstop:
                             break
-                    run.command("wrdata waves.dat " + " ".join(probes), "rusage all")
+                    run.command("wrdata waves.dat " + " ".join(probes))
+                    final = self._final_state(run, state_nodes) if state_nodes else None
+                    run.command("rusage all")
                 break
             except spice.SpiceError as error:
                 # Retry once with a smaller step, as simulate() does
@@ -165,7 +176,57 @@ class Corner:
                     raise
                 (folder / "run.log").rename(folder / "run.stalled.log")
                 print(f"{name}: the step stalled, running again with a smaller maximum step", flush=True)
-        return waves.read(folder / "waves.dat", pause, probes), pause
+        data = waves.read(folder / "waves.dat", pause, probes)
+        return (data, pause, final) if state_nodes else (data, pause)
+
+    @staticmethod
+    def _final_state(run, nodes, chunk=40):
+        """Voltages of nodes at the last point of a paused or ended run in a session."""
+        run.command("let last = length(time) - 1")
+        state = {}
+        nodes = list(nodes)
+        for start in range(0, len(nodes), chunk):
+            part = nodes[start:start + chunk]
+            text = run.command("print " + " ".join(f"v({node})[last]" for node in part))
+            found = dict(FINAL_VALUE.findall(text))
+            for node in part:
+                if node.lower() not in found:
+                    raise spice.SpiceError(f"the run printed no final value of {node}")
+                state[node] = float(found[node.lower()])
+        return state
+
+    def simulate_altered(self, name, source_lines, tstop, tmax, pauses, watch=("v(ref)", "v(fb)"),
+                         probes=loopdeck.PROBES, ic=None, timeout=3 * 3600):
+        """A transient whose sources are altered at pauses, its probes read back.
+
+        pauses lists (time, act) in rising order. At each pause act(data,
+        time) gets the watched vectors so far and returns the control lines
+        (alter commands) to send before the run resumes. A stall is retried
+        once at a smaller step from the start, as simulate() does.
+        """
+        folder, lines = self.start(name, source_lines, ic)
+        for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
+            deck = "\n".join(lines + [loopdeck.OPTIONS, ".end"]) + "\n"
+            try:
+                with session.Session(deck, folder, "run", timeout) as run:
+                    run.command("set wr_singlescale", "set wr_vecnames")
+                    command = f"tran {step:.3e} {tstop:.9e} 0 {step:.3e} uic"
+                    for pause, act in pauses:
+                        run.command("delete all", f"stop when time > {pause:.9e}", command)
+                        command = "resume"
+                        run.command("wrdata watch.dat " + " ".join(watch))
+                        changes = act(waves.read(folder / "watch.dat", pause, watch), pause)
+                        if changes:
+                            run.command(*changes)
+                    run.command("delete all", command)
+                    run.command("wrdata waves.dat " + " ".join(probes), "rusage all")
+                break
+            except spice.SpiceError as error:
+                if attempt or "Timestep too small" not in str(error):
+                    raise
+                (folder / "run.log").rename(folder / "run.stalled.log")
+                print(f"{name}: the step stalled, running again with a smaller maximum step", flush=True)
+        return waves.read(folder / "waves.dat", tstop, probes)
 
     def frequency(self, band, psel, code=16):
         """Open-loop oscillator frequency with vi held at a preset.

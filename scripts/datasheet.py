@@ -72,6 +72,7 @@ TITLES = {
     "pfd_reset_up": "pump gate with rst held, up",
     "pfd_reset_down": "pump gate with rst held, down",
     "settle_start": "phase error at the first feedback edge",
+    "lock_time": "release to lock, fitted loop",
     "div_runts": "runts on fb over the release sweep",
     "seq_restart": "restarts and reference stops in every state of seq",
 }
@@ -84,10 +85,8 @@ WORDS = {
     "presc": "transistors",
     "reg": "transistors",
     "pfd": "transistors",
-    "inlock": "transistors",
     "pfdcp": "transistors: detector, pumps, filter, bias",
-    "settle": "transistors, ring, converter and dividers fitted",
-    "agree": "z-domain model and L(s) against transistors, ring, converter and dividers fitted",
+    "loop": "transistors, ring, converter and dividers fitted",
     "model": "model from the corner's block runs, worst of N = 10..18 and 20 seeds, and of the parameters "
              "about vpre_mid and at the lock point (Kv there from the ring alone)",
     "logic": "logic on Icarus and Verilator around the z-domain model, plan numbers",
@@ -95,6 +94,14 @@ WORDS = {
 }
 # Rows whose bench measures them otherwise than its other rows
 ROW_WORDS = {
+    "ref_spur": "transistors",
+    "power": "transistors",
+    "power_stretch": "transistors",
+    "inlock_count": "transistors",
+    "inlock_correction_up": "transistors",
+    "inlock_correction_down": "transistors",
+    "model_phase_step": "z-domain model and L(s) against transistors, ring, converter and dividers fitted",
+    "model_freq_step": "z-domain model and L(s) against transistors, ring, converter and dividers fitted",
     "ring_start": "transistors",
     "ring_latch": "transistors",
     "pump_dac_carry": "transistors: pumps and bias",

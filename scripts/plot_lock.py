@@ -1,4 +1,4 @@
-"""Lock-transient plot from a settle run"""
+"""Lock-transient plot from the loop bench's fitted loop"""
 
 import argparse
 import pathlib
@@ -16,7 +16,7 @@ import waves  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="the settle run's folder (its loop/ holds the waveforms)")
+    parser.add_argument("run", help="the fitted loop's folder (its loop/ holds the waveforms)")
     parser.add_argument("png")
     parser.add_argument("--title", default="Closed loop from the preset tap")
     args = parser.parse_args()
@@ -32,7 +32,7 @@ def main():
 
     # Thin the waveforms to one point a nanosecond
     t = data["time"]
-    grid = np.arange(t[0], t[-1], 1e-9)
+    grid = np.arange(t[0], errors[-1, 0], 1e-9)
     start = errors[0, 0]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))

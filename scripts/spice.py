@@ -21,23 +21,21 @@ osdi {osdi}
 """
 
 # Scheduling priority of each bench's process and its ngspice runs under a
-# whole sign-off run, which is bound by the machine's cores throughout and
-# runs at most 8 bench runs at a time, in the order of the limits' rows.
-# The loop benches (settle, then agree) come late in that order and end the
-# run with their long single chains, so they wait for 21 and 23 earlier
-# runs to end. The earlier runs that end soonest for their work (osc, pfdcp
-# and signoff's own decks) keep the default priority, so that the slots
-# turn over; the long model and inlock runs, which hold six slots for most
-# of the run, run 4 below it, and the short logic bench 8 below. No figure
+# whole sign-off run, which is bound by the machine's cores throughout. The
+# loop bench comes late in the limits' order and ends the run with its long
+# single chain (the fitted loop and the transistor run in lock), so it keeps
+# the default priority, as do the benches whose runs end soonest for their
+# work (osc, pfdcp and signoff's own decks), so that the slots turn over. The
+# model bench runs 4 below it, and the short logic bench 8 below. No figure
 # depends on it.
-NICENESS = {"settle": 0, "agree": 0, "osc": 0, "pfdcp": 0, "model": 4, "inlock": 4}
+NICENESS = {"loop": 0, "osc": 0, "pfdcp": 0, "model": 4}
 BACKGROUND = 8
 
 
 # Order in which the benches' ngspice runs take a free slot (scripts/slots.py),
-# 0 first: settle, whose loop at ss is the longest single run and ends a whole
-# run, then the benches with chains of runs, then pfdcp's runs side by side.
-SLOT_PRIORITY = {"settle": 0, "agree": 1, "inlock": 1, "osc": 1, "model": 1, "pfdcp": 2}
+# 0 first: the loop bench, whose fitted loop is the longest single run, then
+# the benches with chains of runs, then pfdcp's runs side by side.
+SLOT_PRIORITY = {"loop": 0, "osc": 1, "model": 1, "pfdcp": 2}
 SLOT_BACKGROUND = 3
 
 # A run without a transient (an operating point, a DC sweep, .ac or .noise)

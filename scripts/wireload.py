@@ -100,12 +100,15 @@ def run(out, benches):
 # Where each bench's figures come from
 SOURCE = {
     "osc": "schematic", "div": "schematic", "presc": "schematic", "reg": "schematic",
-    "ring_history": "schematic", "pfd": "schematic", "pfdcp": "schematic", "inlock": "schematic",
-    "settle": "fitted loop", "agree": "fitted loop against the model", "model": "model",
+    "ring_history": "schematic", "pfd": "schematic", "pfdcp": "schematic", "loop": "fitted loop",
+    "model": "model",
     "logic": "RTL around the model",
 }
 # Rows whose bench measures them otherwise than its other rows
-ROW_SOURCE = {"pump_dac_carry": "schematic"}
+ROW_SOURCE = {"pump_dac_carry": "schematic", "ref_spur": "schematic", "power": "schematic",
+              "power_stretch": "schematic", "inlock_count": "schematic", "inlock_correction_up": "schematic",
+              "inlock_correction_down": "schematic", "model_phase_step": "fitted loop against the model",
+              "model_freq_step": "fitted loop against the model"}
 
 # Block figures that no row reads, by the block they describe; each at the
 # corner's own temperature where its bench runs at several
@@ -131,9 +134,9 @@ BLOCK_FIGURES = (
     ("pfdcp", "rst_charge_prop_ac", "pumps: charge into vp with the detector in reset"),
     ("pfdcp", "rst_charge_int_ac", "pumps: charge into vi with the detector in reset"),
     ("pfdcp", "spe_worst_ps", "pumps: worst static phase error"),
-    ("inlock", "power_mw", "loop in lock: supply power"),
-    ("inlock", "static_offset_ps", "loop in lock: static offset"),
-    ("settle", "final_error_ps", "loop: error over the last 10 cycles"),
+    ("loop", "power_mw", "loop in lock: supply power"),
+    ("loop", "static_offset_ps", "loop in lock: static offset"),
+    ("loop", "final_error_ps", "loop: error over the last 10 cycles"),
 )
 FIGURE_LINE = re.compile(r"^([A-Za-z][A-Za-z0-9_]*) = (\S+)\s*$")
 WIRE_TAG = re.compile(r"(^| )cwire=\S+")

@@ -1,0 +1,458 @@
+"""Loop decks after one calibration a corner"""
+
+import concurrent.futures
+import math
+import pathlib
+import sys
+import time
+from typing import NamedTuple
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+from model import calibration  # noqa: E402
+from model import loop  # noqa: E402
+import calibrate  # noqa: E402
+import fit  # noqa: E402
+import inlock_run  # noqa: E402
+import loopdeck  # noqa: E402
+import measure  # noqa: E402
+import steps  # noqa: E402
+import tap_lock  # noqa: E402
+
+N = calibrate.N
+F_REF = calibrate.F_REF
+T_REF = 1 / F_REF
+
+# Lock rows: their limit, the cycles judged, and the cycles that must stay
+# within the limit after the lock time
+LIMIT = 60e-12
+JUDGED = 10
+HOLD = 30
+
+# The lock segment runs this many reference cycles after the detector's
+# release, whatever its figures, so a loop that is not within LIMIT for HOLD
+# cycles by its end fails the bench
+LOCK_CYCLES = 150
+
+# Time from release to lock, from the sequencer's settling share of the
+# cold-start budget (Architecture, Logic)
+LOCK_BUDGET = 0.9e-6
+
+# Each step runs at least this many integral time constants
+TAIL_CONSTANTS = 3
+
+# The fitted loop holds no clock faster than the reference, so its step is a
+# fiftieth of a reference period. With chgtol near this kit's charges the
+# truncation test still takes 2 ps steps at every detector edge. At tt the
+# fitted step deck gave feedback edges within 1.3 ps of a 20 ps run over
+# 100 ns, in 77 % of its CPU time.
+FITTED_STEP = T_REF / 50
+FITTED_OPTIONS = ".options method=trap trtol=2 chgtol=1e-17"
+
+# The first cycles after the release take the release's own 5 ps step and
+# the loop decks' options: with the fitted step the run stalled 6 ns after
+# the release at tt, while the detector's pulses were hundreds of ps wide.
+# The rest continues from the last point of that run.
+RELEASE_CYCLES = 40
+
+# Progress is read every this many reference cycles
+REPORT = 10
+
+# In-lock segments: static, feedback late, feedback early, each of
+# inlock_run.CYCLES detector events, the sources altered while the
+# reference is low between them
+SEGMENTS = ("static", "late", "early")
+QUIET = 0.75
+
+
+class LoopBenchError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"loop: {text}", flush=True)
+
+
+# Calibration from the block runs
+
+class Calibration(NamedTuple):
+    n: int
+    band: int
+    code: int
+    counts: tuple
+    freq_lo: float
+    freq_hi: float
+    kv: float
+    tap: int
+    psel: int
+    ptap: int
+    vi_tap: float
+    vreg_tap: float
+    vi_lock: float
+    vreg_lock: float
+
+
+def sequencer_calibration(params, n=N):
+    """Band, code and preset tap as the sequencer finds them from the corner's tuning table.
+
+    The counts are the sequencer's, rounded down, from the frequencies that
+    the block runs measured at vpre_mid, vpre_lo and vpre_hi. Kv is the
+    ring's gain from vreg at the band's lock point.
+    """
+    lo, mid, hi = (loop.number(params, key) for key in ("vpre_lo", "vpre_mid", "vpre_hi"))
+
+    def count_at(window, band, vi):
+        return loop.count(window, loop.frequency(params, band, vi), F_REF, math.floor)
+
+    band, _ = calibration.band_search(lambda trial: count_at(calibration.SEARCH_WINDOW, trial, mid), n)
+    band, code, failure = calibration.gain_calibration(
+        lambda trial: (count_at(calibration.GAIN_WINDOW, trial, lo), count_at(calibration.GAIN_WINDOW, trial, hi)),
+        band, n)
+    if failure in (calibration.FAIL_ABOVE, calibration.FAIL_BELOW):
+        where = "above" if failure == calibration.FAIL_ABOVE else "below"
+        raise LoopBenchError(f"gain calibration fails in band {band}, the target lies {where} its reach")
+    if failure == calibration.FAIL_CLAMP:
+        log(f"the pump code clamps at {code}")
+    counts = (count_at(calibration.GAIN_WINDOW, band, lo), count_at(calibration.GAIN_WINDOW, band, hi))
+    tap = calibration.preset_tap(n, *counts)
+    psel, ptap = calibration.preset_select(n, *counts)
+    curve = params["ring"][str(band)]
+    vi_tap = lo + (tap - calibration.LO_TAP) * (hi - lo) / calibration.TAP_STEPS
+    vi_lock, kv = loop.lock_point(params, n, band)
+    return Calibration(n, band, code, counts, loop.frequency(params, band, lo), loop.frequency(params, band, hi),
+                       kv, tap, psel, ptap, vi_tap, float(np.interp(vi_tap, curve["vi"], curve["vreg"])),
+                       vi_lock, float(np.interp(vi_lock, curve["vi"], curve["vreg"])))
+
+
+def tail_cycles(params, code):
+    """Reference cycles of TAIL_CONSTANTS integral time constants, R Ci gP / (gI alpha), at the code."""
+    alpha = loop.integral_ratio(params, code)
+    values = {key: loop.positive(params, key) for key in ("g_p", "g_i", "r_ohm", "ci_f")}
+    constant = values["r_ohm"] * values["ci_f"] * values["g_p"] / (values["g_i"] * alpha)
+    return math.ceil(TAIL_CONSTANTS * constant / T_REF), constant
+
+
+# Lock figures
+
+def lock_figures(ref, errors, detector):
+    """Initial and final error, the cycles judged, and the time from release to lock.
+
+    ref and errors are the lock segment's reference edges and their phase
+    errors. Lock is the first edge from which every error to the
+    segment's end stays within LIMIT, and HOLD edges must follow it.
+    """
+    ref = np.asarray(ref, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref.shape != errors.shape or ref.ndim != 1 or ref.size < max(JUDGED, HOLD):
+        raise LoopBenchError(f"the lock segment gave {errors.size} cycles, at least {max(JUDGED, HOLD)} needed")
+    settled = measure.settled_index(errors, LIMIT)
+    if settled is None or errors.size - settled < HOLD:
+        held = 0 if settled is None else errors.size - settled
+        raise LoopBenchError(f"the loop was within {LIMIT * 1e12:.0f} ps for {held} cycles at the end of its "
+                             f"{errors.size}-cycle lock segment, {HOLD} needed to read its lock time")
+    return {"initial_error_ps": abs(errors[0]) * 1e12,
+            "final_error_ps": float(np.max(np.abs(errors[-JUDGED:]))) * 1e12,
+            "lock_ns": (ref[settled] - detector) * 1e9,
+            "lock_cycles": int(settled)}
+
+
+def in_lock_moves(vi_at):
+    """Integral control moved by each segment, and the corrections against the static one, in volts.
+
+    vi_at holds vi at the start of the static segment and at the end of each
+    segment in SEGMENTS order.
+    """
+    values = np.asarray(vi_at, dtype=float)
+    if values.shape != (len(SEGMENTS) + 1,) or not np.all(np.isfinite(values)):
+        raise LoopBenchError(f"vi at the {len(SEGMENTS) + 1} segment ends is {vi_at!r}")
+    moved = dict(zip(SEGMENTS, np.diff(values)))
+    return moved, moved["late"] - moved["static"], moved["static"] - moved["early"]
+
+
+# The loop on transistors, in lock
+
+def first_feedback_edge(corner, cal):
+    """First feedback edge after rstb's release with the detector held, vi at its lock value (transistors)."""
+    common = dict(psel=1, preset=False, rstb_release=inlock_run.RSTB_RELEASE)
+    data = corner.simulate("align", loopdeck.sources(cal.n, cal.band, cal.code, release=None, **common),
+                           inlock_run.RSTB_RELEASE + 2.25 * T_REF, inlock_run.TMAX, ["v(fb)", "v(xpll.ck)"],
+                           ic={"xpll.vi": cal.vi_lock, "xpll.vx": cal.vi_lock})
+    fb = measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2, "rise")
+    fb = fb[fb > inlock_run.RSTB_RELEASE]
+    if fb.size < 2:
+        raise LoopBenchError("the divider gave fewer than two feedback edges after release")
+    return float(fb[0])
+
+
+def in_lock(corner, cal, offset, log=log):
+    """Static, late and early segments of the all-transistor loop in one transient.
+
+    The loop starts at the static offset. After the static segment the
+    reference moves STEP earlier, so the feedback comes late; after the late
+    segment it moves so that the feedback comes STEP early of the static
+    offset, from where the late segment left it. Each change falls while
+    the reference is low, QUIET of a period after a rising edge.
+    """
+    step, cycles, vdd = inlock_run.STEP, inlock_run.CYCLES, corner.vdd
+    common = dict(psel=1, preset=False, rstb_release=inlock_run.RSTB_RELEASE)
+    start = {"xpll.vi": cal.vi_lock, "xpll.vx": cal.vi_lock}
+
+    first = first_feedback_edge(corner, cal)
+
+    # Plan the segments on the static grid
+    delay = (first - offset) % T_REF
+    release = first - offset - delay - T_REF
+    edge = release + delay
+    ends = [edge + (cycles * index + QUIET) * T_REF for index in range(len(SEGMENTS) + 1)]
+    shifts = {"td": delay}
+
+    def pulse(td):
+        return [f"alter @vrefsrc[pulse] = [ 0 {vdd:.6g} {td:.9e} 20e-12 20e-12 1.98e-9 4e-9 ]"]
+
+    def to_late(data, now):
+        log(f"in lock: static segment done at {now * 1e9:.1f} ns; the reference moves {step * 1e12:.0f} ps earlier")
+        shifts["td"] -= step
+        return pulse(shifts["td"])
+
+    def to_early(data, now):
+        ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+        fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+        last = float(measure.phase_errors(ref[-1:], fb)[0])
+        shifts["td"] += step + last - offset
+        log(f"in lock: late segment done at {now * 1e9:.1f} ns, its last error {last * 1e12:+.2f} ps; the reference "
+            f"moves {(step + last - offset) * 1e12:.1f} ps later")
+        return pulse(shifts["td"])
+
+    # Shift the later segments' ends with their reference
+    ends[2] -= step
+    lines = loopdeck.sources(cal.n, cal.band, cal.code, release=release, ref_delay=delay, **common)
+    began = time.monotonic()
+    log(f"in lock: {len(SEGMENTS)} segments of {cycles} cycles from {edge * 1e9:.2f} ns, transistors")
+    pauses = [(ends[1], to_late), (ends[2], to_early)]
+    tstop = ends[3] + 2 * T_REF
+    result = corner.simulate_altered("inlock", lines, tstop, inlock_run.TMAX, pauses, ic=start)
+    log(f"in lock: {tstop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s")
+    shift = shifts["td"] - delay
+    ends[3] += shift
+    return in_lock_figures(result, cal, edge, ends, offset, vdd)
+
+
+def in_lock_figures(data, cal, edge, ends, offset, vdd):
+    """Figures of the in-lock run: count, phase error, spur and power of the static segment, and the corrections."""
+    t = data["time"]
+    t0, t1 = edge + T_REF, edge + (inlock_run.CYCLES + 1) * T_REF - inlock_run.STEP
+    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    ck = measure.crossings(t, data["v(xpll.ck)"], vdd / 2, "rise")
+    window = (fb >= t0 - T_REF / 2) & (fb <= t1 - T_REF / 2)
+    count = measure.count_error(ck, fb[window], cal.n)
+    errors = measure.phase_errors(ref[(ref >= t0 - T_REF / 4) & (ref < t1 - T_REF / 2)], fb)
+    out = measure.crossings(t, data["v(clk_out)"], vdd / 2, "rise")
+    spur = measure.spur_dbc(out[(out >= t0) & (out < t1)], F_REF)
+    power = measure.average_power(t, data["i(vsupply)"], vdd, t0, t1)
+    vi_at = np.interp(ends, t, data["v(xpll.vi)"])
+    moved, up, down = in_lock_moves(vi_at)
+    for name in SEGMENTS:
+        log(f"in lock: vi moves {moved[name] * 1e3:+.4f} mV over the {name} segment")
+
+    # Error at the first edge of each stepped segment
+    starts = {}
+    for name, end in zip(SEGMENTS[1:], ends[1:3]):
+        edges = ref[ref > end]
+        starts[name] = float(measure.phase_errors(edges[:1], fb)[0]) if edges.size else math.nan
+    return {"static_offset_ps": offset * 1e12, "phase_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
+            "count_error": abs(count.worst), "vi_drift_static_mv": moved["static"] * 1e3,
+            "correction_up_mv": up * 1e3, "correction_dn_mv": down * 1e3,
+            "late_start_ps": starts["late"] * 1e12, "early_start_ps": starts["early"] * 1e12,
+            "spur_dbc": spur, "power_mw": power * 1e3}
+
+
+# The fitted loop from the tap, and its steps
+
+def fitted_loop(run, cal, params, tail, log=log):
+    """Lock from the preset tap and the two steps in one transient of the fitted loop.
+
+    The lead-in settles the tap on transistors with the detector held; the
+    loop is then released on the sequencer's timing, runs LOCK_CYCLES,
+    takes the phase step and, `tail` cycles later, the frequency step, and
+    runs `tail` cycles more. Returns the lock figures, the loop's response
+    from the phase step and its times, and the baseline.
+    """
+    n, vdd, target = cal.n, run.vdd, cal.n * F_REF
+    latency = fit.divider_latency(run.params)
+    delay = run.params["beh_fit_div_delay"]
+
+    # Step from vpre_lo to the tap, up to just before the release
+    release = tap_lock.SELECT + calibration.tap_settle_cycles(cal.tap) * T_REF
+    handover = release - tap_lock.LEAD
+    lead, state = tap_lock.lead_in(run, n, cal.band, cal.code, (tap_lock.SELECT, cal.psel, cal.ptap), handover)
+    vi_release = float(lead["v(xpll.vi)"][-1])
+    edges = fit.clock_edges(run.behavioural, lead["time"], lead["v(xpll.ck)"], vdd)
+    phase, cycle = tap_lock.ring_phase(edges, handover + tap_lock.LEAD + loopdeck.FLOP_DELAY + 10e-12)
+    offset = 1 / (cycle * target) - 1
+    log(f"{tap_lock.LEAD * 1e9:.0f} ns before release vi is {vi_release:.4f} V, "
+        f"{(vi_release - cal.vi_tap) * 1e3:+.1f} mV from the tap, and the ring runs {offset * 100:+.2f} % "
+        f"from the target")
+
+    # Put rstb's crossing AHEAD of a ring cycle before a ring edge
+    share = tap_lock.release_share(phase)
+    for node in tap_lock.PHASE_NODES:
+        state[node] += share
+    log(f"first feedback edge expected {tap_lock.first_error(offset, latency, delay, n) * 1e12:+.0f} ps from its "
+        f"reference edge, divider latency {latency} cycles")
+
+    # Reference: the lock segment, then both steps
+    ref_delay = tap_lock.LEAD
+    detector = loopdeck.release_times(0.0, ref_delay)[1]
+    phase_index = LOCK_CYCLES + 1
+    freq_index = phase_index + tail
+    count = freq_index + tail + 2
+    starts, periods = steps.stepped_edges(ref_delay, count, phase_index, freq_index)
+    step_time = starts[phase_index] - T_REF / 4
+    tstop = starts[count - 1] - T_REF / 4
+    split = starts[RELEASE_CYCLES] + 0.75 * T_REF
+    pauses = [starts[index] + 0.75 * T_REF for index in range(REPORT, count - 1, REPORT)]
+    looped = time.monotonic()
+
+    def report(data, now, shift=0.0):
+        ref = measure.crossings(data["time"] + shift, data["v(ref)"], vdd / 2, "rise")
+        fb = measure.crossings(data["time"] + shift, data["v(fb)"], vdd / 2, "rise")
+        ref, errors = tap_lock.errors_after(ref, fb, detector, now + shift)
+        cycles = 0 if errors is None else errors.size
+        last = "" if errors is None else f", last error {errors[-1] * 1e12:+.1f} ps"
+        log(f"fitted loop: {cycles} cycles after release ({time.monotonic() - looped:.0f} s){last}")
+        return False
+
+    log(f"fitted loop: lock segment of {LOCK_CYCLES} cycles, then the phase and frequency steps of {tail} "
+        f"cycles each, {tstop * 1e9:.0f} ns; the first {RELEASE_CYCLES} cycles at a {tap_lock.TMAX * 1e12:.0f} ps "
+        f"maximum step, the rest at {FITTED_STEP * 1e12:.0f} ps")
+    lines = loopdeck.sources(n, cal.band, cal.code, 0.0, ref_delay=ref_delay, psel=cal.psel, ptap=cal.ptap)
+    lines = steps.with_reference(lines, steps.reference_source(starts, periods))
+    first, _, state = run.simulate_until("loop", lines, split, tap_lock.TMAX, [t for t in pauses if t < split],
+                                         report, state=state, state_nodes=sorted(state))
+
+    # Go on from the release run's last point, its sources released and its reference rebased
+    later = starts > split
+    lines = released(loopdeck.sources(n, cal.band, cal.code, None, psel=cal.psel, ptap=cal.ptap), vdd)
+    lines = steps.with_reference(lines, steps.reference_source(starts[later] - split, periods[later]))
+    second, _ = run.simulate_until("loop_steps", lines, tstop - split, FITTED_STEP,
+                                   [t - split for t in pauses if t > split],
+                                   lambda data, now: report(data, now, split), state=state,
+                                   options=FITTED_OPTIONS, fallback=(tap_lock.TMAX, loopdeck.OPTIONS))
+    data = joined(first, second, split)
+    log(f"fitted loop: {tstop * 1e9:.0f} ns in {time.monotonic() - looped:.0f} s")
+
+    # Lock segment
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    lock_ref, lock_errors = tap_lock.errors_after(ref, fb, detector, step_time)
+    if lock_errors is None:
+        raise LoopBenchError("no feedback edge followed the detector's release")
+    figures = lock_figures(lock_ref, lock_errors, detector)
+    figures.update({"release_vi_v": vi_release, "start_offset_pct": offset * 100})
+    (run.work / "loop" / "errors.csv").write_text(
+        "".join(f"{a:.6e},{b:.6e}\n" for a, b in zip(lock_ref, lock_errors)))
+
+    # Steps
+    times, response, baseline = steps.loop_response(ref[ref > detector], fb, step_time, tstop)
+    if response.size < 2 * tail:
+        raise LoopBenchError(f"the steps gave {response.size} cycles, {2 * tail} needed")
+    return figures, times[:2 * tail], response[:2 * tail], baseline, starts[phase_index:freq_index + tail]
+
+
+def released(lines, vdd):
+    """Loop deck source lines with the detector, the preset and the divider released from the start."""
+    held = {"Vpfdrst ": "Vpfdrst pfdrst_src 0 0", "Vpreset ": "Vpreset preset_src 0 0",
+            "Vrstb ": f"Vrstb rstb_src 0 {vdd:.6g}"}
+    out = []
+    for line in lines:
+        key = next((key for key in held if line.startswith(key)), None)
+        out.append(held.pop(key) if key else line)
+    if held:
+        raise LoopBenchError(f"the deck holds no {', '.join(key.strip() for key in held)}")
+    return out
+
+
+def joined(first, second, shift):
+    """Two runs' probes as one run, the second's times moved by shift and its first point dropped."""
+    if set(first) != set(second):
+        raise LoopBenchError("the two runs saved different probes")
+    keep = second["time"] + shift > first["time"][-1]
+    return {key: np.concatenate((first[key], (second[key] + shift if key == "time" else second[key])[keep]))
+            for key in first}
+
+
+def step_figures(run, params, cal, tail, times, response, stepped, log=log):
+    """The loop's step responses against the z-domain model and L(s)."""
+    model_times, model_response = steps.sampled_sequence(params, cal.band, cal.code, cal.vi_lock, tail, tail, cal.n)
+    drift = np.max(np.abs(model_times - times))
+    if drift > 2e-12:
+        raise LoopBenchError(f"the loop's reference edges stray {drift * 1e12:.2f} ps from the model's")
+    expected = np.asarray(stepped) - stepped[0]
+    if np.max(np.abs(expected - times)) > 2e-12:
+        raise LoopBenchError("the loop's reference edges stray from the planned steps")
+    open_loop = loop.open_loop(params, cal.n, cal.code, band=cal.band)
+    laplace = steps.transfer_sequence(open_loop, times, tail)
+    _, freq_alone = steps.sampled_response(params, cal.band, cal.code, cal.vi_lock, "freq", steps.FREQ_STEP, tail,
+                                          cal.n)
+    scales = {"phase": steps.PHASE_STEP, "freq": steps.freq_scale(freq_alone)}
+    log(f"model: frequency step peak {scales['freq'] * 1e12:.1f} ps")
+    (run.work / "loop" / "response.csv").write_text(
+        "".join(f"{t:.6e},{a:.6e},{b:.6e},{c:.6e}\n" for t, a, b, c in zip(times, response, model_response, laplace)))
+
+    figures = {}
+    for kind, window in (("phase", slice(0, tail)), ("freq", slice(tail, 2 * tail))):
+        measured = response[window]
+        sampled = steps.step_error_pct(measured, model_response[window], scales[kind])
+        continuous = steps.step_error_pct(measured, laplace[window], scales[kind])
+        figures[f"{kind}_step_err_pct"] = steps.worse_model(sampled, continuous)
+        figures[f"{kind}_step_err_zdomain_pct"] = sampled
+        figures[f"{kind}_step_err_laplace_pct"] = continuous
+        figures[f"{kind}_step_peak_ps"] = float(np.max(np.abs(measured))) * 1e12
+        figures[f"{kind}_step_model_peak_ps"] = float(np.max(np.abs(model_response[window]))) * 1e12
+        for label, modelled in (("z-domain", model_response[window]), ("L(s)", laplace[window])):
+            worst = int(np.argmax(np.abs(measured - modelled)))
+            log(f"{kind} step, {label} model: largest difference at cycle {worst}, loop "
+                f"{measured[worst] * 1e12:+.2f} ps, model {modelled[worst] * 1e12:+.2f} ps")
+        log(f"{kind} step: z-domain {sampled:.2f} %, L(s) {continuous:.2f} % of the scale")
+    return figures
+
+
+def run_loop(run, params, n=N, log=log):
+    """Every loop deck of one corner after one calibration: figures by name."""
+    began = time.monotonic()
+    cal = sequencer_calibration(params, n)
+    tail, constant = tail_cycles(params, cal.code)
+    log(f"N = {n}: band {cal.band}, code {cal.code}, counts {cal.counts[0]} and {cal.counts[1]} against "
+        f"{calibration.GAIN_WINDOW * n}, tap {cal.tap} (psel {cal.psel}, ptap {cal.ptap}) at vi {cal.vi_tap:.4f} V, "
+        f"lock at vi {cal.vi_lock:.4f} V and vreg {cal.vreg_lock:.4f} V, Kv {cal.kv / 1e9:.2f} GHz/V")
+    log(f"integral time constant {constant * 1e9:.1f} ns, so each step runs {tail} cycles")
+    figures = {"n": n, "band": cal.band, "code": cal.code, "kv_ghz_per_v": cal.kv / 1e9, "tap": cal.tap,
+               "tap_vi_v": cal.vi_tap, "vi_lock_v": cal.vi_lock, "tail_cycles": tail}
+
+    # Static offset and the fits, side by side
+    fitted = calibrate.Corner(run.corner, behavioural=dict(fit.MODELS))
+    fitted.vdd, fitted.work = run.vdd, run.work / "fitted"
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        offset_job = pool.submit(inlock_run.static_offset, run, cal.code, cal.vi_lock)
+        fit_job = pool.submit(fit.fit_loop, run, cal.band, cal.vreg_lock, n, n * F_REF)
+        offset = offset_job.result()
+        log(f"static offset {offset * 1e12:+.2f} ps")
+        fitted.params.update(fit_job.result())
+        log("fitted " + ", ".join(f"{key} {value:.4g}" for key, value in fitted.params.items()))
+
+    # The transistor loop in lock beside the fitted loop
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        inlock_job = pool.submit(in_lock, run, cal, offset)
+        fitted_job = pool.submit(fitted_loop, fitted, cal, params, tail)
+        figures.update(inlock_job.result())
+        lock, times, response, baseline, stepped = fitted_job.result()
+    figures.update(lock)
+    figures["step_baseline_ps"] = baseline * 1e12
+    figures.update(step_figures(fitted, params, cal, tail, times, response, stepped))
+    log(f"loop decks took {time.monotonic() - began:.0f} s")
+    return figures
