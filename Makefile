@@ -36,11 +36,21 @@ test: $(VENV)/ready
 signoff: $(VENV)/ready
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG)
 
-# ngspice seconds of the last whole sign-off by bench, corner and fault. It
-# reads logs only, so it needs no Python environment.
+# ngspice seconds of the last whole sign-off by bench, corner and fault, and
+# the same in units of the reference deck timed before it (make reference, or
+# make cost REFERENCE_SECONDS=8.1 for a run without one). It reads logs only,
+# so it needs no Python environment.
+REFERENCE_SECONDS ?=
 .PHONY: cost
 cost:
-	$(PYTHON) scripts/cost.py build/signoff/puttick
+	$(PYTHON) scripts/cost.py build/signoff/puttick --reference build/reference.log \
+	  $(if $(REFERENCE_SECONDS),--reference-seconds $(REFERENCE_SECONDS))
+
+# The host's speed: CPU seconds of the reference deck, the median of three
+# runs, to build/reference.log, which a sign-off does not empty
+.PHONY: reference
+reference:
+	$(PYTHON) scripts/reference.py --out build/reference.log
 
 # Device tables at every corner
 tables: $(VENV)/ready

@@ -17,8 +17,10 @@ import time
 # to end. Waiting runs go by their bench's priority, the lower number first, and each
 # AGEING seconds of waiting counts as one step up, so that no run waits
 # forever. The slots live in one file for the whole machine, so that the
-# copies in which signoff plants its faults share them too.
-SLOTS = max(1, int(os.environ.get("PUTTICK_SLOTS", os.cpu_count() or 1)))
+# copies in which signoff plants its faults share them too. The cores are
+# those that this process may run on, as signoff and nproc count them: under
+# taskset, os.cpu_count() still counts the whole host's.
+SLOTS = max(1, int(os.environ.get("PUTTICK_SLOTS", len(os.sched_getaffinity(0)))))
 POOL = pathlib.Path(os.environ.get("PUTTICK_POOL", "/tmp/puttick-ngspice-slots.json"))
 AGEING = 60.0
 POLL = 0.25

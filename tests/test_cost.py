@@ -8,6 +8,8 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import cost  # noqa: E402
 
+CASE = pathlib.Path(__file__).resolve().parent / "cases" / "cost"
+REFERENCE = cost.Reference(10.0, "a test's")
 DECK_COMMAND = "cd {folder} && stdbuf -oL ngspice -b {folder}/run.sp\n"
 
 
@@ -58,7 +60,7 @@ def test_known_tree(tmp_path):
     runs = cost.read_runs(tmp_path)
     spec = [run for run in runs if run.fault is None]
     faults = [run for run in runs if run.fault is not None]
-    print(cost.report(runs))
+    print(cost.report(runs, REFERENCE))
     assert sum(run.seconds for run in spec) == pytest.approx(363.0)
     assert len(spec) == 7
     assert sum(run.seconds for run in faults) == pytest.approx(40.0)
@@ -74,7 +76,7 @@ def test_known_tree(tmp_path):
 
 def test_report_totals(tmp_path):
     whole_run(tmp_path)
-    text = cost.report(cost.read_runs(tmp_path))
+    text = cost.report(cost.read_runs(tmp_path), REFERENCE)
     assert "363 s against 12,000 s: within (3 %)" in text
     assert "40 s against 2,000 s: within (2 %)" in text
     lines = text.splitlines()
@@ -90,9 +92,9 @@ def test_report_totals(tmp_path):
 
 def test_over_budget(tmp_path):
     bench_run(tmp_path / "spec" / "inlock" / "ss" / "static", 13000.0)
-    text = cost.report(cost.read_runs(tmp_path))
+    text = cost.report(cost.read_runs(tmp_path), REFERENCE)
     assert "13,000 s against 12,000 s: over (108 %)" in text
-    assert "Faults: no ngspice run" in text
+    assert "Faults, ngspice seconds: no ngspice run" in text
 
 
 def test_estimate_spreads_or_takes_longest():
@@ -158,9 +160,102 @@ def test_missing_or_empty_folder_fails(tmp_path):
 def test_main_fails_on_a_bad_tree(tmp_path, capsys):
     bench_run(tmp_path / "spec" / "osc" / "tt", 1.0)
     (tmp_path / "spec" / "osc" / "tt" / "run.log").write_text("Circuit: deck\n")
-    sys.argv = ["cost.py", str(tmp_path)]
+    sys.argv = ["cost.py", str(tmp_path), "--reference", str(CASE / "reference.log")]
     assert cost.main() == 1
     assert "FAILED" in capsys.readouterr().err
     bench_run(tmp_path / "spec" / "osc" / "tt", 1.0)
     assert cost.main() == 0
     assert "1 s against 12,000 s" in capsys.readouterr().out
+
+
+# Reference deck
+
+def row(text, start):
+    return next(line for line in text.splitlines() if line.startswith(start)).split()
+
+
+def test_known_answer_in_reference_decks(capsys):
+    sys.argv = ["cost.py", str(CASE / "run"), "--reference", str(CASE / "reference.log")]
+    assert cost.main() == 0
+    text = capsys.readouterr().out
+    print(text)
+    assert text.startswith("Reference deck: 7.000 CPU s (median of 7.300, 6.900, 7.000 s, "
+                           "timed 2026-12-01 08:00 UTC, ")
+    spec_seconds, spec_units = text.split("Spec checks, ")[1:3]
+    fault_units = text.split("Faults, ")[2]
+
+    # Seconds as before, then seconds over 7 s
+    assert row(spec_seconds, "loop ") == ["loop", "CPU", "300", "(1)", "500", "(1)", "800", "(2)"]
+    assert "960 s against 12,000 s: within (8 %)" in spec_seconds
+    assert row(spec_units, "loop ") == ["loop", "CPU", "42.9", "(1)", "71.4", "(1)", "114.3", "(2)"]
+    assert row(spec_units, "osc ") == ["osc", "CPU", "17.1", "(1)", "-", "17.1", "(1)"]
+    assert row(spec_units, "pfd ") == ["pfd", "elapsed", "5.7", "(1)", "-", "5.7", "(1)"]
+    assert row(spec_units, "all ") == ["all", "CPU+elapsed", "65.7", "(3)", "71.4", "(1)", "137.1", "(4)"]
+    assert "137.1 reference decks in all" in spec_units
+    assert row(fault_units, "slow_ring ") == ["slow_ring", "(osc)", "CPU", "11.4", "(1)", "11.4", "(1)"]
+    assert "11.4 reference decks in all" in fault_units
+
+    # Spec 960 s over 2 cores is 480 s, under loop's 500 s; faults 80 s
+    assert "On 2 cores at least 9.7 minutes of ngspice" in text
+    assert "On 8 cores at least 9.7 minutes of ngspice" in text
+
+
+def test_bench_names_are_not_fixed(tmp_path):
+    bench_run(tmp_path / "spec" / "anything_new" / "ff", 30.0)
+    text = cost.report(cost.read_runs(tmp_path), cost.Reference(3.0, "a test's"))
+    assert row(text.split("reference decks (runs)")[1], "anything_new ")[-2:] == ["10.0", "(1)"]
+
+
+def test_reference_named_on_the_command_line(capsys):
+    sys.argv = ["cost.py", str(CASE / "run"), "--reference", str(CASE / "absent.log"),
+                "--reference-seconds", "14.0"]
+    assert cost.main() == 0
+    text = capsys.readouterr().out
+    assert text.startswith("Reference deck: 14.000 CPU s (named on the command line)")
+    assert "68.6 reference decks in all" in text
+
+
+@pytest.mark.parametrize("figure", ["0", "-2.0", "fast", ""])
+def test_garbled_reference_on_the_command_line_fails(capsys, figure):
+    sys.argv = ["cost.py", str(CASE / "run"), "--reference-seconds", figure]
+    assert cost.main() == 1
+    assert "FAILED" in capsys.readouterr().err
+
+
+def test_missing_reference_file_fails(tmp_path, capsys):
+    with pytest.raises(cost.CostError, match="no reference file"):
+        cost.read_reference(tmp_path / "reference.log")
+    sys.argv = ["cost.py", str(CASE / "run"), "--reference", str(tmp_path / "reference.log")]
+    assert cost.main() == 1
+    error = capsys.readouterr().err
+    assert "FAILED" in error and "make reference" in error
+
+
+GOOD = "timed: 2026-12-01 08:00 UTC\nruns CPU seconds: 7.300 6.900 7.000\nreference CPU seconds: 7.000\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 'timed' lines"),
+    (GOOD.replace("reference CPU seconds: 7.000", "reference CPU seconds: seven"), "not a number"),
+    (GOOD.replace("reference CPU seconds: 7.000", "reference CPU seconds: 0.000"), "above zero"),
+    (GOOD.replace("reference CPU seconds: 7.000\n", ""), "0 'seconds' lines"),
+    (GOOD + "reference CPU seconds: 7.000\n", "2 'seconds' lines"),
+    (GOOD.replace("7.300 6.900 7.000", "7.300 6.900"), "odd number"),
+    (GOOD.replace("7.300 6.900 7.000", "7.300 6.900 7.0x0"), "not a number"),
+    (GOOD.replace("reference CPU seconds: 7.000", "reference CPU seconds: 6.900"), "not the median"),
+    (GOOD.replace("reference CPU seconds: 7.000", "reference CPU seconds: 7.300"), "not the median"),
+])
+def test_garbled_reference_file_fails(tmp_path, capsys, text, message):
+    path = tmp_path / "reference.log"
+    path.write_text(text)
+    with pytest.raises(cost.CostError, match=message):
+        cost.read_reference(path)
+    sys.argv = ["cost.py", str(CASE / "run"), "--reference", str(path)]
+    assert cost.main() == 1
+    assert "FAILED" in capsys.readouterr().err
+
+
+def test_good_reference_file_reads(tmp_path):
+    path = tmp_path / "reference.log"
+    path.write_text(GOOD)
+    assert cost.read_reference(path).seconds == pytest.approx(7.0)

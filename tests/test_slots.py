@@ -1,6 +1,7 @@
 """The machine-wide ngspice slots"""
 
 import json
+import os
 import pathlib
 import subprocess
 import sys
@@ -111,3 +112,28 @@ def test_the_slot_is_given_back_on_an_error(tmp_path):
 def test_set_priority_refuses_a_garbled_value(value):
     with pytest.raises(slots.SlotError):
         slots.set_priority(value)
+
+
+# Slot count
+
+def slots_in_child(cores, environment):
+    """SLOTS as a fresh process counts it with its affinity set to cores."""
+    code = (f"import os, sys; os.sched_setaffinity(0, {sorted(cores)!r}); "
+            f"sys.path.insert(0, {str(pathlib.Path(slots.__file__).parent)!r}); "
+            "import slots; print(slots.SLOTS)")
+    done = subprocess.run([sys.executable, "-c", code], env=environment, capture_output=True, text=True,
+                          check=True)
+    return int(done.stdout)
+
+
+def test_default_follows_the_affinity(monkeypatch):
+    monkeypatch.delenv("PUTTICK_SLOTS", raising=False)
+    allowed = sorted(os.sched_getaffinity(0))
+    for count in sorted({1, min(2, len(allowed))}):
+        print(f"slots: affinity of {count} core(s)")
+        assert slots_in_child(allowed[:count], dict(os.environ)) == count
+
+
+def test_puttick_slots_overrides_the_affinity(monkeypatch):
+    monkeypatch.setenv("PUTTICK_SLOTS", "5")
+    assert slots_in_child(sorted(os.sched_getaffinity(0))[:1], dict(os.environ)) == 5

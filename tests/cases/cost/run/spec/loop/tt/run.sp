@@ -1,0 +1,2 @@
+* deck
+.end

@@ -1,0 +1,1 @@
+cd spec/pfd/tt && stdbuf -oL ngspice -b run.sp
