@@ -51,8 +51,26 @@ SWEEPS = (Sweep(VI_LOW, lead=12e-9, floor=0.67e9, stub_ohms=380),
 
 # Steps of 2.5 and 3 ps stopped with a time step too small at ff, at nodes vd
 # and x of the bias cell and at p1 of the ring, so every run keeps 2 ps, which
-# also covers 10 GHz at 50 steps
+# also covers 10 GHz at 50 steps. Band groups each at their own step gain
+# nothing for that reason: at ff -40 C, vi low, whose fastest band (4.18 GHz)
+# would allow 4.4 ps with 8 % margin, the tuning run stopped the same way at
+# 3.5 and 4.4 ps (xbias.vd, within 1.3 ns of the start), with gear, with xmu
+# 0.3 and 0.4, with steps held to 2 ps by breakpoints over its first 2 ns, and
+# with chgtol 1e-16 at the default trtol; chgtol 1e-17 at the default trtol
+# stopped at 12 ns, with KLU or without. The start run stopped at 4 ps at
+# xring.p1. chgtol=1e-17 trtol=2 ran at 4.4 ps in 57,007 points and
+# 296 CPU s, and chgtol=1e-16 trtol=2 in 38,640 points and 209 s, against
+# 44,842 points and 195 s at 2 ps with the defaults: the truncation test then
+# holds the step under 2 ps at the ring's edges (median 1.0 and 1.7 ps over
+# the upper bands), and each point costs more iterations.
 TMAX = 2e-12
+
+# KLU gives the tuning runs the same band figures (frequencies within 1e-9,
+# vreg within 2 nV) for less CPU time: at ff -40 C 177.6 against 195.4 s at vi
+# low and 139.5 against 142.0 s at vi high. The start runs, without the bias
+# and the regulator, gained nothing from it (27.6 against 27.7 s for the
+# four), so they keep the default solver.
+TUNING_OPTIONS = ".options method=trap klu"
 EDGE = 15e-12
 SETTLE = 1.5e-9
 CYCLES = 3
@@ -309,7 +327,7 @@ def tuning_deck(header, netlist, sweep, starts, tstop, ic):
     return f"""osc bench, vi = {sweep.vi} V
 {header}
 {netlist}
-.options method=trap
+{TUNING_OPTIONS}
 
 {tuning_bench(sweep, starts, RING)}
 * Start from the operating point with the ring already running

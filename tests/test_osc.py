@@ -530,3 +530,21 @@ def test_figures_from_the_ends_of_vi_alone():
     assert "kv_ghz_per_v" not in figures and "step_min_pct" not in figures
     with pytest.raises(measure.MeasureError):
         osc.figures(table)
+
+
+# Solver and step of the decks
+
+def test_tuning_runs_use_klu_and_start_runs_the_default_solver():
+    starts, tstop = osc.schedule(SWEEP)
+    tuning = osc.tuning_deck("* header", "* cells", SWEEP, starts, tstop, {"vreg": 0.4})
+    start = osc.start_deck("* header", "* cells", 15, ramp=True)
+    assert re.search(r"^\.options method=trap klu$", tuning, re.MULTILINE)
+    assert re.search(r"^\.options method=trap$", start, re.MULTILINE)
+    assert "klu" not in start
+    for deck in (tuning, start):
+        assert re.search(rf"^\.tran {osc.TMAX} \S+ 0 {osc.TMAX} uic$", deck, re.MULTILINE)
+
+
+def test_step_covers_the_fastest_band_with_margin():
+    # Band 15 at vi high, ff -40 C (8.65 GHz, 8fb93ef), with 8 % to spare
+    osc.check_steps(8.65e9 * 1.08, osc.TMAX, "ff -40 C, band 15")
