@@ -52,8 +52,12 @@ SWEEPS = (Sweep(VI_LOW, lead=12e-9, floor=0.67e9, stub_ohms=380),
 # Steps of 2.5 and 3 ps stopped with a time step too small at ff, at nodes vd
 # and x of the bias cell and at p1 of the ring, so every run keeps 2 ps, which
 # also covers 10 GHz at 50 steps. Band groups each at their own step gain
-# nothing for that reason: at ff -40 C, vi low, whose fastest band (4.18 GHz)
-# would allow 4.4 ps with 8 % margin, the tuning run stopped the same way at
+# nothing for that reason. At ff -40 C the top band at vi high (8.65 GHz)
+# allows 2.14 ps with 8 % margin and band 7 (5.74 GHz) 3.2 ps, so that bands
+# 0 to 7 at 3.2 ps in a transient of their own, with its own operating point
+# and 8 ns lead, would save under a fifth of that sweep's points even if such
+# a step ran. At vi low,
+# whose fastest band (4.18 GHz) would allow 4.4 ps, the tuning run stopped at
 # 3.5 and 4.4 ps (xbias.vd, within 1.3 ns of the start), with gear, with xmu
 # 0.3 and 0.4, with steps held to 2 ps by breakpoints over its first 2 ns, and
 # with chgtol 1e-16 at the default trtol; chgtol 1e-17 at the default trtol
@@ -66,10 +70,12 @@ SWEEPS = (Sweep(VI_LOW, lead=12e-9, floor=0.67e9, stub_ohms=380),
 TMAX = 2e-12
 
 # KLU gives the tuning runs the same band figures (frequencies within 1e-9,
-# vreg within 2 nV) for less CPU time: at ff -40 C 177.6 against 195.4 s at vi
-# low and 139.5 against 142.0 s at vi high. The start runs, without the bias
-# and the regulator, gained nothing from it (27.6 against 27.7 s for the
-# four), so they keep the default solver.
+# vreg within 2 nV) for a little less CPU time, each pair run side by side:
+# at ff -40 C 177.6 against 195.4 s at vi low and 139.5 against 142.0 s at vi
+# high; at tt -40 and 25 C 202.8 and 204.2 against 209.7 and 207.3 s at vi
+# low, 154.7 and 150.4 against 151.3 and 151.5 s at vi high, 3 % in all. The
+# start runs, without the bias and the regulator, gained nothing from it
+# (27.6 against 27.7 s for the four at ff), so they keep the default solver.
 TUNING_OPTIONS = ".options method=trap klu"
 EDGE = 15e-12
 SETTLE = 1.5e-9
