@@ -31,10 +31,12 @@ SOURCE_OHMS = 500
 # 50 ps there. With the default chgtol (1e-14 C) the truncation test never sees
 # this kit's charges, a step crosses an edge at full length and Newton diverges
 # (a 5 ps maximum stalled at ff). With chgtol=1e-17 and trtol=2 the test
-# shortens the step at each edge, and at ff three seeds' zeros lay within
-# 0.04 ps of a run at a 1 ps maximum, where a 3 ps maximum was up to 0.65 ps
-# off. A run that stalls all the same is run once more at a 2 ps maximum with
-# the default tolerances, and a second stall fails it.
+# shortens the step at each edge. At ff three seeds' zeros lay within 0.04 ps
+# of a run at a 1 ps maximum, where a 3 ps maximum was up to 0.65 ps off; at
+# ss the worst seed's zero lay 0.08 ps from it. A run that stalls all the
+# same is run once more at a 2 ps maximum with the default tolerances, and a
+# second stall fails it. KLU took 15 % off the worst seed's run at ss, with
+# its zero 0.005 ps away.
 TSTEP = 1e-12
 TMAX = 50e-12
 STEP_OPTIONS = "chgtol=1e-17 trtol=2"
@@ -351,7 +353,7 @@ def deck(title, header, netlist, lines, tstop, state, tstep=TSTEP, tmax=TMAX, op
     return "\n".join([
         title, header, netlist, *lines,
         ".ic " + " ".join(f"v({name})={value:.9g}" for name, value in sorted(keep.items())),
-        f".options method=trap itl1=1000 {options}".rstrip(),
+        f".options method=trap klu itl1=1000 {options}".rstrip(),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -76,7 +76,17 @@ cring3 vreg3 0 {cring}
 set num_threads=1
 
 * Measure the ring's mean current over ten whole cycles at each vreg
-tran 2p 15n
+* A 3 ps maximum is 70 points a cycle of band 8 at ff (4.7 GHz). There it
+* read the ring's current and frequency within 0.1 % and the loaded bandwidth
+* within 0.3 % of a 2 ps maximum. A 4 ps maximum stopped without a message on
+* the ff models at 0.7 V, so a run that ends early stops the bench before a
+* figure is printed. chgtol=1e-17 doubled the time points of this ring.
+tran 3p 15n
+let tran_end = time[length(time) - 1]
+if tran_end lt 14.99e-9
+  echo "the ring's transient ended at $&tran_end s, not at 15 ns"
+  quit
+end
 meas tran lo_start when v(ckpm)=0.2 rise=1 td=3n
 meas tran lo_stop when v(ckpm)=0.2 rise=11 td=3n
 meas tran hi_start when v(ckpm)=0.2 rise=1 td=10.5n

@@ -185,7 +185,7 @@ def test_mismatch_refuses_a_missing_cell_or_fin_count():
 
 def test_deck_opens_the_step_with_charge_tolerance():
     text = pfdcp.deck("pfdcp trial", "* header", "", ["* bench"], 20e-9, {"vx": 0.4})
-    assert ".options method=trap itl1=1000 chgtol=1e-17 trtol=2\n" in text
+    assert ".options method=trap klu itl1=1000 chgtol=1e-17 trtol=2\n" in text
     assert "tran 1.000e-12 2.000000e-08 0 5.000e-11\n" in text
     assert ".ic v(vx)=0.4\n" in text
 
@@ -193,6 +193,6 @@ def test_deck_opens_the_step_with_charge_tolerance():
 def test_retry_deck_keeps_fine_step_and_default_tolerances():
     text = pfdcp.deck("pfdcp trial", "* header", "", ["* bench"], 20e-9, {"vx": 0.4},
                       pfdcp.TMAX_RETRY, pfdcp.TMAX_RETRY, "")
-    assert ".options method=trap itl1=1000\n" in text
+    assert ".options method=trap klu itl1=1000\n" in text
     assert "chgtol" not in text and "trtol" not in text
     assert "tran 2.000e-12 2.000000e-08 0 2.000e-12\n" in text
