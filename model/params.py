@@ -34,8 +34,7 @@ PRESET_FLOOR = (0.38, 0.43)
 # where the chain sets the run's end.
 WORKERS = 8
 
-# Tuning transients: maximum step, wait after each band change, cycles counted
-TMAX = osc.TMAX
+# Tuning transients: wait after each band change, cycles counted
 LEAD = 8e-9
 SETTLE = 2.5e-9
 CYCLES = 3
@@ -49,6 +48,35 @@ BAND_RATIO = 1.07
 
 # A band whose frequency moves more than this within its window is not settled
 DRIFT_LIMIT = 0.002
+
+# Maximum step of a ring transient: this many points a cycle at the fastest
+# frequency that the run can reach, rounded down to the grid
+STEPS_PER_CYCLE = 50
+STEP_GRID = 0.1e-12
+
+# Longest maximum step of a ring transient. At 4 ps and more, Newton diverged
+# on the bias cell's divider node in the tuning runs at tt (vi 0.3 V and
+# vpre_mid), and chgtol=1e-17 with trtol 1 or 2 made those runs slower than
+# at 2 ps. At 3 to 3.5 ps they ran, and their bands moved by 0.03 % at most.
+STEP_LIMIT = 3e-12
+
+# Highest frequency of band 0 and of band 15 at vpre_mid at any corner, with
+# margin. Between them the bands rise by a near-constant ratio whose log bends
+# upwards, so the straight line in log frequency lies above every band.
+MID_TOP_HZ = (3.2e9, 7.8e9)
+
+# Runs after vpre_mid take their top from that band's vpre_mid reading. A band
+# rises by at most this share a volt of vi above vpre_mid (2.8 at tt from
+# vpre_mid to 0.55 V), and by at most TOP_MARGIN more between runs.
+RISE_PER_VOLT = 3.5
+TOP_MARGIN = 1.03
+
+# A preset in the tuning runs lies within this of its value in the pump runs
+PRESET_REACH = 0.005
+
+# KLU took 18 to 21 % off the CPU time of two tuning runs at tt against
+# ngspice's default solver side by side, with the same bands to 1e-5
+TRAN_OPTIONS = "klu"
 
 # Kv at a lock point from the ring alone: vreg this far either side of the
 # lock point's, the lead before the first level, the wait after each step,
@@ -477,6 +505,31 @@ def floor_hz(vi, band):
     return float(np.interp(vi, FLOOR_VI, FLOOR_HZ)) * BAND_RATIO ** band
 
 
+def ring_step(top_hz):
+    """Maximum step that gives STEPS_PER_CYCLE points a cycle at top_hz, on the grid, STEP_LIMIT at most."""
+    if not (math.isfinite(top_hz) and top_hz > 0):
+        raise ParamsError(f"no step for a top frequency of {top_hz!r} Hz")
+    step = min(math.floor(1 / (STEPS_PER_CYCLE * top_hz) / STEP_GRID + 1e-9) * STEP_GRID, STEP_LIMIT)
+    if step <= 0:
+        raise ParamsError(f"{top_hz / 1e9:.3f} GHz needs a step under {STEP_GRID * 1e12:g} ps")
+    return step
+
+
+def mid_top_hz(bands):
+    """Highest frequency that any of the bands can reach at vpre_mid, at any corner."""
+    low, high = MID_TOP_HZ
+    return max(low * (high / low) ** (band / 15) for band in bands)
+
+
+def rise_top_hz(mid, bands, vi_top):
+    """Highest frequency that any of the bands can reach at vi_top, from their points at vpre_mid."""
+    missing = [band for band in bands if band not in mid]
+    if missing:
+        raise ParamsError(f"bands {missing} have no point at vpre_mid")
+    return max(mid[band]["freq_hz"] * (1 + RISE_PER_VOLT * max(0.0, vi_top - mid[band]["vi"]))
+               for band in bands) * TOP_MARGIN
+
+
 def schedule(bands, vi):
     """Start of each band's dwell, and the end of the run.
 
@@ -544,10 +597,11 @@ def read_state(log):
     return state
 
 
-def ring_transient(setup, label, stubbed, running, tstop, probes, band=0):
+def ring_transient(setup, label, stubbed, running, tstop, probes, step, band=0, options=""):
     """A ring deck's transient from the operating point of its stubbed copy, as waves of probes.
 
-    band is the run's first band, which sets where its load nodes start.
+    step is the maximum time step. band is the run's first band, which sets
+    where its load nodes start.
     """
     op_log, _ = setup.run(f"{label}/op", setup.netlist + f"""
 .options noopiter {DC_OPTIONS}
@@ -561,10 +615,10 @@ print all
 """)
     ic = osc.start_state(read_state(op_log), setup.netlist, band)
     _, folder = setup.run(label, setup.netlist + f"""
-.options method=trap
+.options method=trap {options}
 {running}
 {osc.ic_lines(ic)}
-.tran {TMAX} {tstop:.6e} 0 {TMAX} uic
+.tran {step:.4g} {tstop:.6e} 0 {step:.4g} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -577,14 +631,20 @@ wrdata waves.dat {' '.join(probes)}
     return waves.read(folder / "waves.dat", tstop, probes)
 
 
-def tuning_run(setup, label, vi, vi_volts, bands):
-    """Frequency, vreg, vi and ring current of each band at one vi, in one transient."""
+def tuning_run(setup, label, vi, vi_volts, bands, top_hz):
+    """Frequency, vreg, vi and ring current of each band at one vi, in one transient.
+
+    top_hz is the highest frequency that the bands can reach there, which
+    sets the run's maximum step.
+    """
+    step = ring_step(top_hz)
     starts, tstop = schedule(bands, vi_volts)
     ohms = float(np.interp(vi_volts, FLOOR_VI, STUB_OHMS))
     stubbed = tuning_bench(vi, bands, starts, osc.RING_STUB.format(ohms=ohms))
     data = ring_transient(setup, f"tune_{label}", stubbed, tuning_bench(vi, bands, starts, osc.RING), tstop,
-                          ("v(ck)", "v(vreg)", "v(vreg_out)", "v(vi)"), band=min(bands))
-    return band_points(data, bands, starts, tstop, setup.vdd, label)
+                          ("v(ck)", "v(vreg)", "v(vreg_out)", "v(vi)"), step, band=min(bands),
+                          options=TRAN_OPTIONS)
+    return band_points(data, bands, starts, tstop, setup.vdd, label, step)
 
 
 def halves(bands):
@@ -596,15 +656,17 @@ def halves(bands):
     return [part for part in (bands[:cut], bands[cut:]) if part]
 
 
-def tuning_jobs(pool, setup, label, vi, vi_volts, bands):
+def tuning_jobs(pool, setup, label, vi, vi_volts, bands, top_hz):
     """Tuning runs of one vi, its bands in halves side by side: a list of futures.
 
     Each half starts from its own operating point and waits LEAD before its
-    first band, as a whole run does.
+    first band, as a whole run does. top_hz gives the highest frequency
+    that a list of bands can reach at this vi, and so each half's step.
     """
     parts = halves(bands)
     names = [label] if len(parts) == 1 else [f"{label}_{part[0]}to{part[-1]}" for part in parts]
-    return [pool.submit(tuning_run, setup, name, vi, vi_volts, part) for name, part in zip(names, parts)]
+    return [pool.submit(tuning_run, setup, name, vi, vi_volts, part, top_hz(part))
+            for name, part in zip(names, parts)]
 
 
 def tuning_result(futures):
@@ -618,7 +680,7 @@ def tuning_result(futures):
     return points
 
 
-def band_points(data, bands, starts, tstop, vdd, label):
+def band_points(data, bands, starts, tstop, vdd, label, step):
     t = data["time"]
     ends = list(starts[1:]) + [tstop]
     points = {}
@@ -632,7 +694,7 @@ def band_points(data, bands, starts, tstop, vdd, label):
             raise ParamsError(f"{label}, band {band}: frequency still moving, {moved * 100:+.3f} % "
                               f"within its window")
         frequency = measure.edge_rate(times)
-        osc.check_steps(frequency, TMAX, f"{label}, band {band}")
+        osc.check_steps(frequency, step, f"{label}, band {band}")
         cycle = (t >= times[0]) & (t <= times[-1])
         # Current into the ring, read across the meter
         shunt = (data["v(vreg_out)"] - data["v(vreg)"]) / osc.METER_OHMS
@@ -712,13 +774,15 @@ def kv_run(setup, band, vreg, freq_hz, label):
     """
     levels = [vreg - KV_STEP, vreg + KV_STEP, vreg - KV_STEP]
     starts, tstop = kv_schedule(freq_hz)
+    step = ring_step(freq_hz * (1 + KV_REACH) * TOP_MARGIN)
     data = ring_transient(setup, label, kv_bench(band, levels, starts, KV_STUB),
-                          kv_bench(band, levels, starts, osc.RING), tstop, ("v(ck)", "v(vreg)"), band=band)
-    readings = kv_points(data, starts, tstop, setup.vdd, f"{label}, band {band}")
+                          kv_bench(band, levels, starts, osc.RING), tstop, ("v(ck)", "v(vreg)"), step,
+                          band=band, options=TRAN_OPTIONS)
+    readings = kv_points(data, starts, tstop, setup.vdd, f"{label}, band {band}", step)
     return kv_slope(readings, freq_hz, f"{label}, band {band}")
 
 
-def kv_points(data, starts, tstop, vdd, label):
+def kv_points(data, starts, tstop, vdd, label, step):
     """Frequency and mean vreg at each level, counted after its lead or wait."""
     t = data["time"]
     ends = list(starts[1:]) + [tstop]
@@ -730,7 +794,7 @@ def kv_points(data, starts, tstop, vdd, label):
         if times.size < 3:
             raise ParamsError(f"{label}, level {index}: {times.size} rising edges after the wait")
         frequency = measure.edge_rate(times)
-        osc.check_steps(frequency, TMAX, f"{label}, level {index}")
+        osc.check_steps(frequency, step, f"{label}, level {index}")
         cycle = (t >= times[0]) & (t <= times[-1])
         readings.append((float(frequency), float(np.mean(data["v(vreg)"][cycle]))))
     return readings
@@ -1092,8 +1156,8 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
         # needs its vi only roughly, for the dwell at the slowest band floor,
         # so the runs at the presets start before the presets are known.
         log("tuning of every band at vpre_mid, pumps, divider and mismatch seeds")
-        presets = (("lo", "vpre_lo", PRESET_FLOOR[0]), ("hi", "vpre_hi", PRESET_FLOOR[1]))
-        jobs = {"mid": tuning_jobs(pool, setup, "mid", "vpre_mid", 0.45, every)}
+        preset_runs = (("lo", "vpre_lo", PRESET_FLOOR[0]), ("hi", "vpre_hi", PRESET_FLOOR[1]))
+        jobs = {"mid": tuning_jobs(pool, setup, "mid", "vpre_mid", 0.45, every, mid_top_hz)}
         nominal_jobs = [pool.submit(pump_sweep, setup, setup.netlist, "nominal", direction, (PUMP_CODE,))
                         for direction in ("up", "dn")]
         divider_job = pool.submit(divider_delay, setup)
@@ -1103,6 +1167,7 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
         # so their sweeps wait for the tuning runs.
         nominal = [job.result() for job in nominal_jobs]
         states = dict(zip(("up", "dn"), (table["state"] for table in nominal)))
+        presets, prop, integral = pump_figures(*nominal, (PUMP_CODE,), "nominal")
 
         # Bands that calibration visits, at the ends of vi too. These runs are
         # queued ahead of the seeds, because they end the longest chain.
@@ -1113,16 +1178,19 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
         found = search_bands(mid_hz, n_range or loop.N_RANGE)
         log(f"bands that band search finds, and their neighbours, run at {VI_ENDS[0]} and {VI_ENDS[1]} V too: "
             f"{found}")
-        jobs.update({label: tuning_jobs(pool, setup, label, volts, volts, found)
-                     for label, volts in (("vi300", VI_ENDS[0]), ("vi550", VI_ENDS[1]))})
+        # Step each run after vpre_mid from its bands' readings there
+        for label, volts in (("vi300", VI_ENDS[0]), ("vi550", VI_ENDS[1])):
+            jobs[label] = tuning_jobs(pool, setup, label, volts, volts, found,
+                                      lambda part, top=volts: rise_top_hz(mid, part, top))
         counted = sorted(set(found) | search_visits(mid_hz, n_range or loop.N_RANGE)[1])
         log(f"bands that calibration counts at N = {', '.join(map(str, n_range or loop.N_RANGE))}, and their "
             f"neighbours, run at the presets: {counted}")
-        jobs.update({label: tuning_jobs(pool, setup, label, vi, volts, counted)
-                     for label, vi, volts in presets})
+        for label, vi, volts in preset_runs:
+            top = presets[vi] + PRESET_REACH
+            jobs[label] = tuning_jobs(pool, setup, label, vi, volts, counted,
+                                      lambda part, top=top: rise_top_hz(mid, part, top))
         seed_jobs = [pool.submit(seed_figures, setup, seed, states) for seed in seeds]
 
-        presets, prop, integral = pump_figures(*nominal, (PUMP_CODE,), "nominal")
         params.update(presets)
         params["ip_code_a"] = code_table(prop, CODES)
         params["ii_code_a"] = code_table(integral, CODES)

@@ -106,7 +106,7 @@ def test_band_points_read_frequency_and_current():
     vreg = np.full_like(t, 0.45)
     data = {"time": t, "v(ck)": ck, "v(vreg)": vreg, "v(vreg_out)": vreg + 2e-3 * params.osc.METER_OHMS,
             "v(vi)": np.full_like(t, 0.42)}
-    points = params.band_points(data, bands, starts, tstop, 0.7, "test")
+    points = params.band_points(data, bands, starts, tstop, 0.7, "test", 2e-12)
     assert points[3]["freq_hz"] == pytest.approx(2.5e9, rel=1e-3)
     assert points[7]["freq_hz"] == pytest.approx(3.2e9, rel=1e-3)
     assert points[7]["i_a"] == pytest.approx(2e-3, rel=1e-6)
@@ -133,7 +133,7 @@ def test_band_points_open_each_window_after_its_own_wait():
     ck = 0.35 + 0.35 * np.sin(2 * math.pi * np.cumsum(freq) * 0.5e-12)
     flat = np.full_like(t, 0.45)
     data = {"time": t, "v(ck)": ck, "v(vreg)": flat, "v(vreg_out)": flat, "v(vi)": flat}
-    points = params.band_points(data, bands, starts, tstop, 0.7, "test")
+    points = params.band_points(data, bands, starts, tstop, 0.7, "test", 2e-12)
     assert points[8]["freq_hz"] == pytest.approx(3.2e9, rel=1e-3)
 
 
@@ -146,7 +146,7 @@ def test_band_points_refuse_a_drifting_band():
     data = {"time": t, "v(ck)": ck, "v(vreg)": ck * 0 + 0.45, "v(vreg_out)": ck * 0 + 0.45,
             "v(vi)": ck * 0 + 0.45}
     with pytest.raises(params.ParamsError):
-        params.band_points(data, bands, starts, tstop, 0.7, "test")
+        params.band_points(data, bands, starts, tstop, 0.7, "test", 2e-12)
 
 
 def test_mismatch_touches_only_the_named_cells():

@@ -50,7 +50,7 @@ def test_schedule_refuses_no_frequency(freq):
 def test_slope_of_a_known_ring():
     print("Kv of a ring at 20 GHz/V, read from its waveforms")
     data, starts, tstop = data_at(20e9)
-    readings = params.kv_points(data, starts, tstop, 0.7, "test")
+    readings = params.kv_points(data, starts, tstop, 0.7, "test", 2e-12)
     result = params.kv_slope(readings, 3.25e9, "test")
     assert result["kv_hz_per_v"] == pytest.approx(20e9, rel=0.01)
     assert result["vreg_v"] == pytest.approx([0.445, 0.455])
@@ -61,26 +61,26 @@ def test_slope_of_a_known_ring():
 def test_slope_takes_out_a_steady_drift():
     # 0.2 MHz a ns moves the readings below by about 2 % of the step's change, and their mean takes it out
     data, starts, tstop = data_at(20e9, drift_per_s=2e14)
-    result = params.kv_slope(params.kv_points(data, starts, tstop, 0.7, "test"), 3.25e9, "test")
+    result = params.kv_slope(params.kv_points(data, starts, tstop, 0.7, "test", 2e-12), 3.25e9, "test")
     assert result["kv_hz_per_v"] == pytest.approx(20e9, rel=0.01)
 
 
 def test_slope_refuses_a_falling_frequency():
     data, starts, tstop = data_at(-20e9)
     with pytest.raises(params.ParamsError, match="does not rise"):
-        params.kv_slope(params.kv_points(data, starts, tstop, 0.7, "test"), 3.25e9, "test")
+        params.kv_slope(params.kv_points(data, starts, tstop, 0.7, "test", 2e-12), 3.25e9, "test")
 
 
 def test_slope_refuses_a_band_that_drifts():
     data, starts, tstop = data_at(20e9, drift_per_s=2e16)
     with pytest.raises(params.ParamsError, match="moved"):
-        params.kv_slope(params.kv_points(data, starts, tstop, 0.7, "test"), 3.25e9, "test")
+        params.kv_slope(params.kv_points(data, starts, tstop, 0.7, "test", 2e-12), 3.25e9, "test")
 
 
 def test_slope_refuses_a_ring_far_from_the_lock_frequency():
     data, starts, tstop = data_at(20e9)
     with pytest.raises(params.ParamsError, match="not near"):
-        params.kv_slope(params.kv_points(data, starts, tstop, 0.7, "test"), 4.0e9, "test")
+        params.kv_slope(params.kv_points(data, starts, tstop, 0.7, "test", 2e-12), 4.0e9, "test")
 
 
 @pytest.mark.parametrize("readings", [
@@ -101,7 +101,7 @@ def test_points_refuse_a_ring_that_stopped():
     data, starts, tstop = data_at(20e9)
     data["v(ck)"] = np.where(data["time"] > starts[1], 0.0, data["v(ck)"])
     with pytest.raises(params.ParamsError, match="rising edges"):
-        params.kv_points(data, starts, tstop, 0.7, "test")
+        params.kv_points(data, starts, tstop, 0.7, "test", 2e-12)
 
 
 def test_bench_steps_vreg_and_holds_the_band():
