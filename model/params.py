@@ -54,10 +54,10 @@ DRIFT_LIMIT = 0.002
 STEPS_PER_CYCLE = 50
 STEP_GRID = 0.1e-12
 
-# Longest maximum step of a ring transient. At 4 ps and more, Newton diverged
-# on the bias cell's divider node in the tuning runs at tt (vi 0.3 V and
-# vpre_mid), and chgtol=1e-17 with trtol 1 or 2 made those runs slower than
-# at 2 ps. At 3 to 3.5 ps they ran, and their bands moved by 0.03 % at most.
+# Longest maximum step of a ring transient. From 4 ps up, Newton diverged on
+# the bias cell's divider node in tuning runs at tt, and chgtol=1e-17 with a
+# trtol of 1 or 2 made them slower than at 2 ps. At 3 ps a run needs a third
+# fewer iterations than at 2 ps, and its bands read up to 0.1 % slower.
 STEP_LIMIT = 3e-12
 
 # Highest frequency of band 0 and of band 15 at vpre_mid at any corner, with
@@ -73,10 +73,6 @@ TOP_MARGIN = 1.03
 
 # A preset in the tuning runs lies within this of its value in the pump runs
 PRESET_REACH = 0.005
-
-# KLU took 18 to 21 % off the CPU time of two tuning runs at tt against
-# ngspice's default solver side by side, with the same bands to 1e-5
-TRAN_OPTIONS = "klu"
 
 # Kv at a lock point from the ring alone: vreg this far either side of the
 # lock point's, the lead before the first level, the wait after each step,
@@ -597,7 +593,7 @@ def read_state(log):
     return state
 
 
-def ring_transient(setup, label, stubbed, running, tstop, probes, step, band=0, options=""):
+def ring_transient(setup, label, stubbed, running, tstop, probes, step, band=0):
     """A ring deck's transient from the operating point of its stubbed copy, as waves of probes.
 
     step is the maximum time step. band is the run's first band, which sets
@@ -615,7 +611,7 @@ print all
 """)
     ic = osc.start_state(read_state(op_log), setup.netlist, band)
     _, folder = setup.run(label, setup.netlist + f"""
-.options method=trap {options}
+.options method=trap
 {running}
 {osc.ic_lines(ic)}
 .tran {step:.4g} {tstop:.6e} 0 {step:.4g} uic
@@ -642,8 +638,7 @@ def tuning_run(setup, label, vi, vi_volts, bands, top_hz):
     ohms = float(np.interp(vi_volts, FLOOR_VI, STUB_OHMS))
     stubbed = tuning_bench(vi, bands, starts, osc.RING_STUB.format(ohms=ohms))
     data = ring_transient(setup, f"tune_{label}", stubbed, tuning_bench(vi, bands, starts, osc.RING), tstop,
-                          ("v(ck)", "v(vreg)", "v(vreg_out)", "v(vi)"), step, band=min(bands),
-                          options=TRAN_OPTIONS)
+                          ("v(ck)", "v(vreg)", "v(vreg_out)", "v(vi)"), step, band=min(bands))
     return band_points(data, bands, starts, tstop, setup.vdd, label, step)
 
 
@@ -777,7 +772,7 @@ def kv_run(setup, band, vreg, freq_hz, label):
     step = ring_step(freq_hz * (1 + KV_REACH) * TOP_MARGIN)
     data = ring_transient(setup, label, kv_bench(band, levels, starts, KV_STUB),
                           kv_bench(band, levels, starts, osc.RING), tstop, ("v(ck)", "v(vreg)"), step,
-                          band=band, options=TRAN_OPTIONS)
+                          band=band)
     readings = kv_points(data, starts, tstop, setup.vdd, f"{label}, band {band}", step)
     return kv_slope(readings, freq_hz, f"{label}, band {band}")
 
