@@ -13,6 +13,8 @@ import time
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+# Take this folder off the path, because its model.py would hide the model package
+sys.path[:] = [entry for entry in sys.path if pathlib.Path(entry or ".").resolve() != ROOT / "benches"]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 from model import params as model_params  # noqa: E402
@@ -265,7 +267,7 @@ def lock_point(corner):
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         aligned = pool.submit(loop_bench.first_feedback_edge, corner, cal)
         offset = inlock_run.static_offset(corner, cal.code, cal.vi_lock)
-        first = aligned.result()
+        first, _ = aligned.result()
     log(f"static offset {offset * 1e12:+.2f} ps")
     return cal.band, cal.code, cal.vi_lock, offset, first
 

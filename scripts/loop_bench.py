@@ -58,6 +58,12 @@ FITTED_OPTIONS = ".options method=trap trtol=2 chgtol=1e-17"
 # The rest continues from the last point of that run.
 RELEASE_CYCLES = 40
 
+# Alignment of the fitted loop for its steps: the run's length, step and
+# options, with which its align run at 50 ps stalled
+FITTED_ALIGN_CYCLES = 6
+FITTED_ALIGN_STEP = 20e-12
+FITTED_ALIGN_OPTIONS = ".options method=trap trtol=1 chgtol=1e-17"
+
 # Progress is read every this many reference cycles
 REPORT = 10
 
@@ -66,6 +72,13 @@ REPORT = 10
 # reference is low between them
 SEGMENTS = ("static", "late", "early")
 QUIET = 0.75
+
+# Alignment runs of the loop in lock: their end, the start of the
+# frequency reading, and the frequency error that takes another run
+ALIGN_STOP = inlock_run.RSTB_RELEASE + 2.25 * T_REF
+ALIGN_FROM = 10e-9
+REALIGN = 2e-4
+ALIGNS = 3
 
 
 class LoopBenchError(RuntimeError):
@@ -174,20 +187,43 @@ def in_lock_moves(vi_at):
 
 # The loop on transistors, in lock
 
-def first_feedback_edge(corner, cal):
-    """First feedback edge after rstb's release with the detector held, vi at its lock value (transistors)."""
+def first_feedback_edge(corner, cal, vi=None, name="align"):
+    """First feedback edge after rstb's release with the detector held, and the ring's frequency (transistors).
+
+    vi is held at the lock value of the calibration unless given.
+    """
+    vi = cal.vi_lock if vi is None else vi
     common = dict(psel=1, preset=False, rstb_release=inlock_run.RSTB_RELEASE)
-    data = corner.simulate("align", loopdeck.sources(cal.n, cal.band, cal.code, release=None, **common),
-                           inlock_run.RSTB_RELEASE + 2.25 * T_REF, inlock_run.TMAX, ["v(fb)", "v(xpll.ck)"],
-                           ic={"xpll.vi": cal.vi_lock, "xpll.vx": cal.vi_lock})
+    data = corner.simulate(name, loopdeck.sources(cal.n, cal.band, cal.code, release=None, **common),
+                           ALIGN_STOP, inlock_run.TMAX, ["v(fb)", "v(xpll.ck)"], ic={"xpll.vi": vi, "xpll.vx": vi})
     fb = measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2, "rise")
     fb = fb[fb > inlock_run.RSTB_RELEASE]
     if fb.size < 2:
         raise LoopBenchError("the divider gave fewer than two feedback edges after release")
-    return float(fb[0])
+    ck = measure.crossings(data["time"], data["v(xpll.ck)"], corner.vdd / 2, "rise")
+    return float(fb[0]), measure.edge_rate(ck[ck > ALIGN_FROM])
 
 
-def in_lock(corner, cal, offset, log=log):
+def aligned_lock(corner, cal, kv_vi, log=log):
+    """vi at which the transistor loop runs at N f_ref with the detector held, and its first feedback edge.
+
+    The tuning table's lock point comes from the ring with its own load, and
+    the loop deck's ring runs up to 0.2 % away from it there, which drifts
+    the static segment by 70 ps, so vi is corrected by the band's gain.
+    """
+    vi, target = cal.vi_lock, cal.n * F_REF
+    for attempt in range(ALIGNS):
+        first, frequency = first_feedback_edge(corner, cal, vi, f"align_{attempt + 1}")
+        miss = frequency / target - 1
+        log(f"in lock: vi {vi:.5f} V runs {miss * 100:+.4f} % from the target, first feedback edge at "
+            f"{first * 1e9:.4f} ns")
+        if abs(miss) <= REALIGN:
+            return vi, first
+        vi -= (frequency - target) / kv_vi
+    raise LoopBenchError(f"the loop still runs {miss * 100:+.3f} % off after {ALIGNS} alignments")
+
+
+def in_lock(corner, cal, offset, kv_vi, log=log):
     """Static, late and early segments of the all-transistor loop in one transient.
 
     The loop starts at the static offset. After the static segment the
@@ -237,7 +273,9 @@ def in_lock(corner, cal, offset, log=log):
     log(f"in lock: {tstop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s")
     shift = shifts["td"] - delay
     ends[3] += shift
-    return in_lock_figures(result, cal, edge, ends, offset, vdd)
+    figures = in_lock_figures(result, cal, edge, ends, offset, vdd)
+    figures["vi_inlock_v"] = vi
+    return figures
 
 
 def in_lock_figures(data, cal, edge, ends, offset, vdd):
@@ -272,14 +310,13 @@ def in_lock_figures(data, cal, edge, ends, offset, vdd):
 
 # The fitted loop from the tap, and its steps
 
-def fitted_loop(run, cal, params, tail, log=log):
-    """Lock from the preset tap and the two steps in one transient of the fitted loop.
+def fitted_lock(run, cal, log=log):
+    """Lock from the preset tap in the fitted loop, LOCK_CYCLES after the release.
 
     The lead-in settles the tap on transistors with the detector held; the
-    loop is then released on the sequencer's timing, runs LOCK_CYCLES,
-    takes the phase step and, `tail` cycles later, the frequency step, and
-    runs `tail` cycles more. Returns the lock figures, the loop's response
-    from the phase step and its times, and the baseline.
+    loop is then released on the sequencer's timing. The first
+    RELEASE_CYCLES take the release's own step, and the rest goes on from
+    that run's last point at the fitted step. Returns the lock figures.
     """
     n, vdd, target = cal.n, run.vdd, cal.n * F_REF
     latency = fit.divider_latency(run.params)
@@ -304,15 +341,13 @@ def fitted_loop(run, cal, params, tail, log=log):
     log(f"first feedback edge expected {tap_lock.first_error(offset, latency, delay, n) * 1e12:+.0f} ps from its "
         f"reference edge, divider latency {latency} cycles")
 
-    # Reference: the lock segment, then both steps
+    # Reference edges of the lock segment
     ref_delay = tap_lock.LEAD
     detector = loopdeck.release_times(0.0, ref_delay)[1]
-    phase_index = LOCK_CYCLES + 1
-    freq_index = phase_index + tail
-    count = freq_index + tail + 2
-    starts, periods = steps.stepped_edges(ref_delay, count, phase_index, freq_index)
-    step_time = starts[phase_index] - T_REF / 4
-    tstop = starts[count - 1] - T_REF / 4
+    count = LOCK_CYCLES + 2
+    starts = ref_delay + np.arange(count) * T_REF
+    periods = np.full(count, T_REF)
+    tstop = starts[-1] - T_REF / 4
     split = starts[RELEASE_CYCLES] + 0.75 * T_REF
     pauses = [starts[index] + 0.75 * T_REF for index in range(REPORT, count - 1, REPORT)]
     looped = time.monotonic()
@@ -323,14 +358,12 @@ def fitted_loop(run, cal, params, tail, log=log):
         ref, errors = tap_lock.errors_after(ref, fb, detector, now + shift)
         cycles = 0 if errors is None else errors.size
         last = "" if errors is None else f", last error {errors[-1] * 1e12:+.1f} ps"
-        log(f"fitted loop: {cycles} cycles after release ({time.monotonic() - looped:.0f} s){last}")
+        log(f"lock: {cycles} cycles after release ({time.monotonic() - looped:.0f} s){last}")
         return False
 
-    log(f"fitted loop: lock segment of {LOCK_CYCLES} cycles, then the phase and frequency steps of {tail} "
-        f"cycles each, {tstop * 1e9:.0f} ns; the first {RELEASE_CYCLES} cycles at a {tap_lock.TMAX * 1e12:.0f} ps "
-        f"maximum step, the rest at {FITTED_STEP * 1e12:.0f} ps")
+    log(f"lock: {LOCK_CYCLES} cycles from the release, the first {RELEASE_CYCLES} at a "
+        f"{tap_lock.TMAX * 1e12:.0f} ps maximum step and the rest at {FITTED_STEP * 1e12:.0f} ps")
     lines = loopdeck.sources(n, cal.band, cal.code, 0.0, ref_delay=ref_delay, psel=cal.psel, ptap=cal.ptap)
-    lines = steps.with_reference(lines, steps.reference_source(starts, periods))
     first, _, state = run.simulate_until("loop", lines, split, tap_lock.TMAX, [t for t in pauses if t < split],
                                          report, state=state, state_nodes=sorted(state))
 
@@ -338,30 +371,108 @@ def fitted_loop(run, cal, params, tail, log=log):
     later = starts > split
     lines = released(loopdeck.sources(n, cal.band, cal.code, None, psel=cal.psel, ptap=cal.ptap), vdd)
     lines = steps.with_reference(lines, steps.reference_source(starts[later] - split, periods[later]))
-    second, _ = run.simulate_until("loop_steps", lines, tstop - split, FITTED_STEP,
+    second, _ = run.simulate_until("loop_held", lines, tstop - split, FITTED_STEP,
                                    [t - split for t in pauses if t > split],
                                    lambda data, now: report(data, now, split), state=state,
                                    options=FITTED_OPTIONS, fallback=(tap_lock.TMAX, loopdeck.OPTIONS))
     data = joined(first, second, split)
-    log(f"fitted loop: {tstop * 1e9:.0f} ns in {time.monotonic() - looped:.0f} s")
+    log(f"lock: {tstop * 1e9:.0f} ns in {time.monotonic() - looped:.0f} s")
 
-    # Lock segment
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    lock_ref, lock_errors = tap_lock.errors_after(ref, fb, detector, step_time)
+    lock_ref, lock_errors = tap_lock.errors_after(ref, fb, detector, tstop + 2e-9 - T_REF / 2)
     if lock_errors is None:
         raise LoopBenchError("no feedback edge followed the detector's release")
     figures = lock_figures(lock_ref, lock_errors, detector)
     figures.update({"release_vi_v": vi_release, "start_offset_pct": offset * 100})
     (run.work / "loop" / "errors.csv").write_text(
         "".join(f"{a:.6e},{b:.6e}\n" for a, b in zip(lock_ref, lock_errors)))
+    (run.work / "loop" / "waves.dat").unlink(missing_ok=True)
+    waves_path = run.work / "loop" / "lock.dat"
+    waves_path.write_text("time " + " ".join(key for key in data if key != "time") + "\n" + "".join(
+        " ".join(f"{data[key][index]:.9e}" for key in ["time"] + [key for key in data if key != "time"]) + "\n"
+        for index in range(data["time"].size)))
+    return figures
 
-    # Steps
+
+def fitted_align(run, cal, vi, kv_vi, log=log):
+    """vi at which the fitted loop runs at N f_ref with the detector held, its first feedback edge and the reference's delay.
+
+    The delay is that from the reference source's edge to its crossing at
+    the detector's input, which the static offset, found with both inputs
+    driven alike, leaves out.
+    """
+    target = cal.n * F_REF
+    for attempt in range(ALIGNS):
+        data = run.simulate(f"align_{attempt + 1}", loopdeck.sources(
+            cal.n, cal.band, cal.code, release=None, psel=1, preset=False, rstb_release=inlock_run.RSTB_RELEASE),
+            inlock_run.RSTB_RELEASE + FITTED_ALIGN_CYCLES * T_REF, FITTED_ALIGN_STEP, ["v(ref)", "v(fb)", "v(xpll.ck)"],
+            ic={"xpll.vi": vi, "xpll.vx": vi}, options=FITTED_ALIGN_OPTIONS)
+        t = data["time"]
+        fb = measure.crossings(t, data["v(fb)"], run.vdd / 2, "rise")
+        fb = fb[fb > inlock_run.RSTB_RELEASE]
+        ref = measure.crossings(t, data["v(ref)"], run.vdd / 2, "rise")
+        if fb.size < 2 or ref.size < 2:
+            raise LoopBenchError("the fitted loop gave fewer than two feedback or reference edges")
+        delay = float(np.mean(ref - np.round(ref / T_REF) * T_REF))
+        if not 0 < delay < T_REF / 4:
+            raise LoopBenchError(f"the reference reaches the detector {delay * 1e12:.1f} ps after its source")
+        frequency = measure.edge_rate(fit.clock_edges(run.behavioural, t, data["v(xpll.ck)"], run.vdd), ALIGN_FROM)
+        miss = frequency / target - 1
+        log(f"steps: vi {vi:.5f} V runs {miss * 100:+.4f} % from the target, first feedback edge at "
+            f"{fb[0] * 1e9:.4f} ns")
+        if abs(miss) <= REALIGN:
+            return vi, float(fb[0]), delay
+        vi -= (frequency - target) / kv_vi
+    raise LoopBenchError(f"the fitted loop still runs {miss * 100:+.3f} % off after {ALIGNS} alignments")
+
+
+def fitted_steps(run, cal, offset, kv_vi, tail, log=log):
+    """The phase step and, tail cycles later, the frequency step, in one run of the fitted loop started in lock.
+
+    The detector is released half a period before the reference edge that
+    the first feedback edge follows by the static offset, as the loop in
+    lock starts. Returns the loop's response from the phase step, its
+    times, the baseline and the planned edges from the phase step on.
+    """
+    vi, first, delay = fitted_align(run, cal, cal.vi_lock, kv_vi, log)
+    offset += delay
+    ref_delay = (first - offset) % T_REF
+    release = first - offset - ref_delay - T_REF
+    lines = loopdeck.sources(cal.n, cal.band, cal.code, release=release, ref_delay=ref_delay, psel=1,
+                             preset=False, rstb_release=inlock_run.RSTB_RELEASE)
+    phase_index = round((first - offset - ref_delay) / T_REF) + steps.LEAD
+    freq_index = phase_index + tail
+    count = freq_index + tail + 3
+    starts, periods = steps.stepped_edges(ref_delay, count, phase_index, freq_index)
+    lines = steps.with_reference(lines, steps.reference_source(starts, periods))
+    detector = loopdeck.release_times(release, ref_delay)[1]
+    step_time = starts[phase_index] - T_REF / 4
+    tstop = starts[count - 1] - T_REF / 4
+    pauses = [starts[index] + 0.75 * periods[index] for index in range(phase_index + REPORT, count - 1, REPORT)]
+    began = time.monotonic()
+
+    def report(data, now):
+        ref = measure.crossings(data["time"], data["v(ref)"], run.vdd / 2, "rise")
+        fb = measure.crossings(data["time"], data["v(fb)"], run.vdd / 2, "rise")
+        _, response, baseline = steps.loop_response(ref[ref > detector], fb, step_time, now)
+        log(f"steps: {response.size} cycles after the phase step ({time.monotonic() - began:.0f} s), "
+            f"baseline {baseline * 1e12:+.2f} ps, last {response[-1] * 1e12:+.2f} ps")
+        return False
+
+    log(f"steps: {steps.PHASE_STEP * 1e12:.0f} ps phase step, then a {steps.FREQ_STEP * 100:.2f} % frequency step "
+        f"{tail} cycles later, {tail} cycles more, at a {FITTED_STEP * 1e12:.0f} ps maximum step")
+    data, _ = run.simulate_until("steps", lines, tstop, FITTED_STEP, pauses, report,
+                                 ic={"xpll.vi": vi, "xpll.vx": vi}, options=FITTED_OPTIONS,
+                                 fallback=(FITTED_ALIGN_STEP, FITTED_ALIGN_OPTIONS))
+    log(f"steps: {tstop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s")
+    ref = measure.crossings(data["time"], data["v(ref)"], run.vdd / 2, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], run.vdd / 2, "rise")
     times, response, baseline = steps.loop_response(ref[ref > detector], fb, step_time, tstop)
     if response.size < 2 * tail:
         raise LoopBenchError(f"the steps gave {response.size} cycles, {2 * tail} needed")
-    return figures, times[:2 * tail], response[:2 * tail], baseline, starts[phase_index:freq_index + tail]
+    return times[:2 * tail], response[:2 * tail], baseline, starts[phase_index:freq_index + tail], vi
 
 
 def released(lines, vdd):
@@ -401,7 +512,7 @@ def step_figures(run, params, cal, tail, times, response, stepped, log=log):
                                           cal.n)
     scales = {"phase": steps.PHASE_STEP, "freq": steps.freq_scale(freq_alone)}
     log(f"model: frequency step peak {scales['freq'] * 1e12:.1f} ps")
-    (run.work / "loop" / "response.csv").write_text(
+    (run.work / "steps" / "response.csv").write_text(
         "".join(f"{t:.6e},{a:.6e},{b:.6e},{c:.6e}\n" for t, a, b, c in zip(times, response, model_response, laplace)))
 
     figures = {}
@@ -437,22 +548,28 @@ def run_loop(run, params, n=N, log=log):
     # Static offset and the fits, side by side
     fitted = calibrate.Corner(run.corner, behavioural=dict(fit.MODELS))
     fitted.vdd, fitted.work = run.vdd, run.work / "fitted"
+    stepped = calibrate.Corner(run.corner, behavioural=dict(fit.MODELS))
+    stepped.vdd, stepped.work = run.vdd, run.work / "steps"
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         offset_job = pool.submit(inlock_run.static_offset, run, cal.code, cal.vi_lock)
         fit_job = pool.submit(fit.fit_loop, run, cal.band, cal.vreg_lock, n, n * F_REF)
         offset = offset_job.result()
         log(f"static offset {offset * 1e12:+.2f} ps")
         fitted.params.update(fit_job.result())
+        stepped.params.update(fitted.params)
         log("fitted " + ", ".join(f"{key} {value:.4g}" for key, value in fitted.params.items()))
 
-    # The transistor loop in lock beside the fitted loop
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        inlock_job = pool.submit(in_lock, run, cal, offset)
-        fitted_job = pool.submit(fitted_loop, fitted, cal, params, tail)
+    # The transistor loop in lock, the fitted lock from the tap and the fitted steps, side by side
+    kv_vi = cal.kv * loop.positive(params, "g_i")
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        inlock_job = pool.submit(in_lock, run, cal, offset, kv_vi)
+        lock_job = pool.submit(fitted_lock, fitted, cal)
+        steps_job = pool.submit(fitted_steps, stepped, cal, offset, kv_vi, tail)
         figures.update(inlock_job.result())
-        lock, times, response, baseline, stepped = fitted_job.result()
-    figures.update(lock)
+        figures.update(lock_job.result())
+        times, response, baseline, planned, vi = steps_job.result()
+    figures["step_vi_v"] = vi
     figures["step_baseline_ps"] = baseline * 1e12
-    figures.update(step_figures(fitted, params, cal, tail, times, response, stepped))
+    figures.update(step_figures(stepped, params, cal, tail, times, response, planned))
     log(f"loop decks took {time.monotonic() - began:.0f} s")
     return figures

@@ -1,5 +1,6 @@
 """Watchdog rule and holdover figures of the holdover bench"""
 
+import importlib.util
 import pathlib
 import shutil
 import subprocess
@@ -10,8 +11,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-sys.path.insert(0, str(ROOT / "benches"))
-import holdover  # noqa: E402
+sys.path.insert(0, str(ROOT))
+HOLDOVER = importlib.util.spec_from_file_location("holdover", ROOT / "benches" / "holdover.py")
+holdover = importlib.util.module_from_spec(HOLDOVER)
+HOLDOVER.loader.exec_module(holdover)
 
 NS = 1e-9
 

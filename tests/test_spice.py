@@ -97,12 +97,11 @@ def test_completion_before_the_warning_does_not_count():
 def test_lower_priority_keeps_the_loop_benches_first(monkeypatch):
     steps = []
     monkeypatch.setattr(spice.os, "nice", steps.append)
-    for bench in ("settle", "agree", "osc", "pfdcp"):
+    for bench in ("loop", "osc", "pfdcp"):
         assert spice.lower_priority(bench) == 0
     assert spice.lower_priority("model") == 4
-    assert spice.lower_priority("inlock") == 4
     assert spice.lower_priority("logic") == spice.BACKGROUND
-    assert steps == [4, 4, spice.BACKGROUND]
+    assert steps == [4, spice.BACKGROUND]
     assert 0 < spice.NICENESS["model"] < spice.BACKGROUND
 
 
@@ -110,7 +109,7 @@ def test_lower_priority_orders_the_slots(monkeypatch):
     monkeypatch.setattr(spice.os, "nice", lambda step: None)
     taken = []
     monkeypatch.setattr(spice.slots, "set_priority", taken.append)
-    for bench in ("settle", "inlock", "pfdcp", "logic"):
+    for bench in ("loop", "model", "pfdcp", "logic"):
         spice.lower_priority(bench)
     assert taken == [0, 1, 2, spice.SLOT_BACKGROUND]
     assert taken == sorted(taken)
