@@ -388,11 +388,11 @@ def fitted_lock(run, cal, log=log):
     figures.update({"release_vi_v": vi_release, "start_offset_pct": offset * 100})
     (run.work / "loop" / "errors.csv").write_text(
         "".join(f"{a:.6e},{b:.6e}\n" for a, b in zip(lock_ref, lock_errors)))
-    (run.work / "loop" / "waves.dat").unlink(missing_ok=True)
-    waves_path = run.work / "loop" / "lock.dat"
-    waves_path.write_text("time " + " ".join(key for key in data if key != "time") + "\n" + "".join(
-        " ".join(f"{data[key][index]:.9e}" for key in ["time"] + [key for key in data if key != "time"]) + "\n"
-        for index in range(data["time"].size)))
+
+    # Keep the whole lock in the release run's waveform file, which make lock plots
+    names = ["time"] + [key for key in data if key != "time"]
+    (run.work / "loop" / "waves.dat").write_text(" ".join(names) + "\n" + "".join(
+        " ".join(f"{data[key][index]:.9e}" for key in names) + "\n" for index in range(data["time"].size)))
     return figures
 
 

@@ -177,11 +177,11 @@ def one_band(params, band):
     return copied
 
 
-def sampled_response(params, band, code, vi, kind, size, cycles, n=N):
-    """The time-stepped model's phase error per reference edge after a step, less its locked baseline.
+def locked_model(params, band, code, vi, n=N):
+    """The time-stepped loop run PULL_IN from vi into lock, stopped after a falling reference edge.
 
-    The loop is started at vi in the band and code, run PULL_IN to lock,
-    and stepped at the rising reference edge after the next falling one.
+    Returns the model and the time a quarter period before its next rising
+    edge, where a step is placed.
     """
     model = zdomain.Loop(one_band(params, band), n=n)
     model.set_controls(band=band, code=code, en=1, preset=0, pfdrst=0, rstb=1)
@@ -189,13 +189,20 @@ def sampled_response(params, band, code, vi, kind, size, cycles, n=N):
     model.vreg = model.vreg_of_vi[band](vi)
     model.run_until(PULL_IN)
     model.run_to_reference_edge()
-
-    # Step at the rising edge after the next falling one
     while True:
         _, kind_seen = model.step()
         if kind_seen == "ref" and not model.ref_level:
             break
-    step_time = model.next_ref - T_REF / 4
+    return model, model.next_ref - T_REF / 4
+
+
+def sampled_response(params, band, code, vi, kind, size, cycles, n=N):
+    """The time-stepped model's phase error per reference edge after a step, less its locked baseline.
+
+    The loop is started at vi in the band and code, run PULL_IN to lock,
+    and stepped at the rising reference edge after the next falling one.
+    """
+    model, step_time = locked_model(params, band, code, vi, n)
     if kind == "phase":
         model.next_ref += size
     elif kind == "freq":
@@ -220,19 +227,9 @@ def sampled_sequence(params, band, code, vi, phase_cycles, freq_cycles, n=N):
     Returns the times from the phase-stepped edge and the error less its
     locked baseline, phase_cycles + freq_cycles edges in all.
     """
-    model = zdomain.Loop(one_band(params, band), n=n)
-    model.set_controls(band=band, code=code, en=1, preset=0, pfdrst=0, rstb=1)
-    model.vi = vi
-    model.vreg = model.vreg_of_vi[band](vi)
-    model.run_until(PULL_IN)
-    model.run_to_reference_edge()
+    model, step_time = locked_model(params, band, code, vi, n)
 
     # Step the phase at the rising edge after the next falling one
-    while True:
-        _, kind_seen = model.step()
-        if kind_seen == "ref" and not model.ref_level:
-            break
-    step_time = model.next_ref - T_REF / 4
     before = len(model.ref_edges)
     model.next_ref += PHASE_STEP
 
