@@ -610,11 +610,13 @@ print all
 .end
 """)
     ic = osc.start_state(read_state(op_log), setup.netlist, band)
-    _, folder = setup.run(label, setup.netlist + f"""
+
+    def attempt(maximum):
+        return setup.run(label, setup.netlist + f"""
 .options method=trap
 {running}
 {osc.ic_lines(ic)}
-.tran {step:.4g} {tstop:.6e} 0 {step:.4g} uic
+.tran {maximum:.4g} {tstop:.6e} 0 {maximum:.4g} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -623,7 +625,12 @@ run
 wrdata waves.dat {' '.join(probes)}
 .endc
 .end
-""", expect=("waves.dat",))
+""", expect=("waves.dat",))[1]
+
+    # A run that stalls at its step (at ff, 3 ps stalled on the bias cell's
+    # divider node in a tuning run) runs again at 0.6 of it
+    folder = spice.retry_stall(label, setup.work / label,
+                               (lambda: attempt(step), lambda: attempt(0.6 * step)))
     return waves.read(folder / "waves.dat", tstop, probes)
 
 

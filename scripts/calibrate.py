@@ -109,24 +109,16 @@ class Corner:
         """
         folder, lines = self.start(name, source_lines, ic, behavioural)
         chosen = {key: value for key, value in (("options", options), ("tstep", tstep)) if value is not None}
-        for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
-            control = loopdeck.control(tstop, step, "waves.dat", probes, tstart, **({} if attempt else chosen))
-            deck = "\n".join(lines + control) + "\n"
-            try:
-                spice.run(deck, folder, "run", timeout=timeout, expect=["waves.dat"])
-                break
-            except spice.SpiceError as error:
-                # Retry once with a smaller step, because ngspice's step
-                # control can stall at an isolated point of these decks
-                # (design failure "Loop decks stall on the time step"). The
-                # start state does not depend on the step, so it is kept.
-                if attempt or "Timestep too small" not in str(error):
-                    raise
-                # Keep the stalled attempt's log beside the retry's
-                log = folder / "run.log"
-                if log.exists():
-                    log.rename(folder / "run.stalled.log")
-                print(f"{name}: the step stalled, running again with a smaller maximum step", flush=True)
+
+        def attempt(step, settings):
+            control = loopdeck.control(tstop, step, "waves.dat", probes, tstart, **settings)
+            spice.run("\n".join(lines + control) + "\n", folder, "run", timeout=timeout, expect=["waves.dat"])
+
+        # A retry at a smaller step, because ngspice's step control can stall
+        # at an isolated point of these decks. The start state does not
+        # depend on the step, so it is kept.
+        spice.retry_stall(name, folder, (lambda: attempt(tmax, chosen),
+                                         lambda: attempt(min(0.6 * tmax, RING_STEP), {})))
         return waves.read(folder / "waves.dat", tstop, [probe for probe in probes])
 
     def simulate_until(self, name, source_lines, tstop, tmax, stops, judge, watch=("v(ref)", "v(fb)"),
@@ -151,31 +143,27 @@ class Corner:
         # with every node held at its state.
         start = " uic" if state is None else ""
         retry = fallback or (min(0.6 * tmax, RING_STEP), loopdeck.OPTIONS)
-        for attempt, (step, chosen) in enumerate(((tmax, options), retry)):
+
+        def attempt(step, chosen):
             deck = "\n".join(lines + [chosen, ".end"]) + "\n"
-            try:
-                with session.Session(deck, folder, "run", timeout) as run:
-                    run.command("set wr_singlescale", "set wr_vecnames")
-                    command = f"tran {step:.3e} {tstop:.9e} 0 {step:.3e}{start}"
-                    for pause in pauses:
-                        if pause < tstop:
-                            run.command("delete all", f"stop when time > {pause:.9e}", command)
-                        else:
-                            run.command("delete all", command)
-                        command = "resume"
-                        run.command("wrdata watch.dat " + " ".join(watch))
-                        if judge(waves.read(folder / "watch.dat", pause, watch), pause) or pause >= tstop:
-                            break
-                    run.command("wrdata waves.dat " + " ".join(probes))
-                    final = self._final_state(run, state_nodes) if state_nodes else None
-                    run.command("rusage all")
-                break
-            except spice.SpiceError as error:
-                # Retry once with a smaller step, as simulate() does
-                if attempt or "Timestep too small" not in str(error):
-                    raise
-                (folder / "run.log").rename(folder / "run.stalled.log")
-                print(f"{name}: the step stalled, running again with a smaller maximum step", flush=True)
+            with session.Session(deck, folder, "run", timeout) as run:
+                run.command("set wr_singlescale", "set wr_vecnames")
+                command = f"tran {step:.3e} {tstop:.9e} 0 {step:.3e}{start}"
+                for pause in pauses:
+                    if pause < tstop:
+                        run.command("delete all", f"stop when time > {pause:.9e}", command)
+                    else:
+                        run.command("delete all", command)
+                    command = "resume"
+                    run.command("wrdata watch.dat " + " ".join(watch))
+                    if judge(waves.read(folder / "watch.dat", pause, watch), pause) or pause >= tstop:
+                        break
+                run.command("wrdata waves.dat " + " ".join(probes))
+                final = self._final_state(run, state_nodes) if state_nodes else None
+                run.command("rusage all")
+            return pause, final
+
+        pause, final = spice.retry_stall(name, folder, (lambda: attempt(tmax, options), lambda: attempt(*retry)))
         data = waves.read(folder / "waves.dat", pause, probes)
         return (data, pause, final) if state_nodes else (data, pause)
 
@@ -205,27 +193,23 @@ class Corner:
         once at a smaller step from the start, as simulate() does.
         """
         folder, lines = self.start(name, source_lines, ic)
-        for attempt, step in enumerate((tmax, min(0.6 * tmax, RING_STEP))):
-            deck = "\n".join(lines + [loopdeck.OPTIONS, ".end"]) + "\n"
-            try:
-                with session.Session(deck, folder, "run", timeout) as run:
-                    run.command("set wr_singlescale", "set wr_vecnames")
-                    command = f"tran {step:.3e} {tstop:.9e} 0 {step:.3e} uic"
-                    for pause, act in pauses:
-                        run.command("delete all", f"stop when time > {pause:.9e}", command)
-                        command = "resume"
-                        run.command("wrdata watch.dat " + " ".join(watch))
-                        changes = act(waves.read(folder / "watch.dat", pause, watch), pause)
-                        if changes:
-                            run.command(*changes)
-                    run.command("delete all", command)
-                    run.command("wrdata waves.dat " + " ".join(probes), "rusage all")
-                break
-            except spice.SpiceError as error:
-                if attempt or "Timestep too small" not in str(error):
-                    raise
-                (folder / "run.log").rename(folder / "run.stalled.log")
-                print(f"{name}: the step stalled, running again with a smaller maximum step", flush=True)
+        deck = "\n".join(lines + [loopdeck.OPTIONS, ".end"]) + "\n"
+
+        def attempt(step):
+            with session.Session(deck, folder, "run", timeout) as run:
+                run.command("set wr_singlescale", "set wr_vecnames")
+                command = f"tran {step:.3e} {tstop:.9e} 0 {step:.3e} uic"
+                for pause, act in pauses:
+                    run.command("delete all", f"stop when time > {pause:.9e}", command)
+                    command = "resume"
+                    run.command("wrdata watch.dat " + " ".join(watch))
+                    changes = act(waves.read(folder / "watch.dat", pause, watch), pause)
+                    if changes:
+                        run.command(*changes)
+                run.command("delete all", command)
+                run.command("wrdata waves.dat " + " ".join(probes), "rusage all")
+
+        spice.retry_stall(name, folder, (lambda: attempt(tmax), lambda: attempt(min(0.6 * tmax, RING_STEP))))
         return waves.read(folder / "waves.dat", tstop, probes)
 
     def frequency(self, band, psel, code=16):

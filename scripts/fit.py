@@ -18,7 +18,7 @@ def _run(corner, name, lines, tstop, tmax, probes, grid=None):
     """One transient of a fit; grid, if given, resamples the probes on that uniform step."""
     folder = corner.work / name
     folder.mkdir(parents=True, exist_ok=True)
-    for attempt, step in enumerate((tmax, 0.6 * tmax)):
+    def attempt(step):
         control = loopdeck.control(tstop, step, "waves.dat", probes)
         if grid:
             # Resample, because the behavioural divider's events force steps of
@@ -28,16 +28,10 @@ def _run(corner, name, lines, tstop, tmax, probes, grid=None):
             control.insert(at + 1, "linearize " + " ".join(probes))
         deck = "\n".join([f"puttick fit {name}"] + loopdeck.cell_lines(corner.corner) + lines +
                          control) + "\n"
-        try:
-            spice.run(deck, folder, "run", expect=["waves.dat"])
-            break
-        except spice.SpiceError as error:
-            # Run once more at a smaller step, as the loop decks do (design
-            # failure "Loop decks stall on the time step")
-            if attempt or "Timestep too small" not in str(error):
-                raise
-            (folder / "run.log").rename(folder / "run.stalled.log")
-            print(f"{name}: the step stalled, running again with a smaller maximum step", flush=True)
+        spice.run(deck, folder, "run", expect=["waves.dat"])
+
+    # Once more at a smaller step, as the loop decks do
+    spice.retry_stall(name, folder, (lambda: attempt(tmax), lambda: attempt(0.6 * tmax)))
     return waves.read(folder / "waves.dat", tstop, probes)
 
 

@@ -218,3 +218,33 @@ def run(deck, folder, name="run", timeout=3600, expect=(), recovered=False):
         if not (folder / item).is_file():
             raise SpiceError(f"{path}: the run wrote no {item}; see {log_path}")
     return log
+
+
+def stalled(error):
+    """True where a SpiceError is ngspice's step control giving up ("Timestep too small")."""
+    return isinstance(error, SpiceError) and "Timestep too small" in str(error)
+
+
+def retry_stall(label, folder, attempts, name="run"):
+    """Call each of attempts in turn until one returns without a stall, and return its value.
+
+    attempts are functions of no argument, each a run of the same deck at a
+    smaller step than the one before (design failure "Loop decks stall on
+    the time step"). A stalled attempt's log is kept beside the next as
+    NAME.stalled.log. Any other error, and a stall of the last attempt, is
+    raised.
+    """
+    attempts = list(attempts)
+    if not attempts:
+        raise SpiceError(f"{label}: no attempt to run")
+    folder = pathlib.Path(folder)
+    for index, attempt in enumerate(attempts):
+        try:
+            return attempt()
+        except SpiceError as error:
+            if index == len(attempts) - 1 or not stalled(error):
+                raise
+            log = folder / f"{name}.log"
+            if log.exists():
+                log.rename(folder / f"{name}.stalled.log")
+            print(f"{label}: the step stalled, running again with a smaller maximum step", flush=True)

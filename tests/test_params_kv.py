@@ -122,6 +122,7 @@ class KvSetup:
 
     def __init__(self, folder, kv):
         self.folder = folder
+        self.work = folder
         self.kv = kv
         self.vdd = 0.7
         self.netlist = (ROOT / "cells" / "ring.sp").read_text()

@@ -170,3 +170,41 @@ def test_cpu_seconds_refuses_a_log_without_one_line():
     with pytest.raises(spice.SpiceError):
         spice.cpu_seconds("ngspice CPU seconds: lots\n")
     assert spice.cpu_seconds("x\nngspice CPU seconds: 12.500\n") == 12.5
+
+
+def test_retry_stall_runs_again_after_a_stall_and_keeps_the_stalled_log(tmp_path):
+    (tmp_path / "run.log").write_text("first\n")
+    steps = []
+
+    def stalls():
+        steps.append(3)
+        raise spice.SpiceError("run.sp: ngspice reported 'Timestep too small; time = 1e-9'")
+
+    def runs():
+        steps.append(1.8)
+        return "done"
+
+    assert spice.retry_stall("tune", tmp_path, (stalls, runs)) == "done"
+    assert steps == [3, 1.8]
+    assert (tmp_path / "run.stalled.log").read_text() == "first\n"
+
+
+def test_retry_stall_raises_other_errors_and_a_last_stall(tmp_path):
+    calls = []
+
+    def fails():
+        calls.append("fails")
+        raise spice.SpiceError("run.sp: ngspice exited 1")
+
+    def stalls():
+        calls.append("stalls")
+        raise spice.SpiceError("Timestep too small")
+
+    with pytest.raises(spice.SpiceError, match="exited 1"):
+        spice.retry_stall("tune", tmp_path, (fails, stalls))
+    assert calls == ["fails"]
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        spice.retry_stall("tune", tmp_path, (stalls, stalls))
+    assert calls == ["fails", "stalls", "stalls"]
+    with pytest.raises(spice.SpiceError, match="no attempt"):
+        spice.retry_stall("tune", tmp_path, ())
