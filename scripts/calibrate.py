@@ -123,14 +123,15 @@ class Corner:
 
     def simulate_until(self, name, source_lines, tstop, tmax, stops, judge, watch=("v(ref)", "v(fb)"),
                        probes=loopdeck.PROBES, ic=None, timeout=3 * 3600, state=None,
-                       options=loopdeck.OPTIONS, fallback=None, state_nodes=None):
+                       options=loopdeck.OPTIONS, fallbacks=None, state_nodes=None):
         """A transient that pauses at each time in stops and ends early once judge says so.
 
         At each pause judge(data, time) gets the watched vectors so far, and
         returns True to end the run there. The run otherwise ends at tstop.
         Returns the probes up to the end and the time the run reached. A
-        stall is retried once with fallback, a (maximum step, options line)
-        pair, or else at a smaller step with the loop decks' options. With
+        stall is retried with each of fallbacks in turn, (maximum step,
+        options line) pairs, or else once at a smaller step with the loop
+        decks' options. With
         state_nodes, the nodes' voltages at the run's last point come back
         too, as a third value, for a deck that continues this one.
         """
@@ -142,7 +143,7 @@ class Corner:
         # nanosecond; the transient's operating point instead solves them
         # with every node held at its state.
         start = " uic" if state is None else ""
-        retry = fallback or (min(0.6 * tmax, RING_STEP), loopdeck.OPTIONS)
+        retries = list(fallbacks or [(min(0.6 * tmax, RING_STEP), loopdeck.OPTIONS)])
 
         def attempt(step, chosen):
             deck = "\n".join(lines + [chosen, ".end"]) + "\n"
@@ -163,7 +164,8 @@ class Corner:
                 run.command("rusage all")
             return pause, final
 
-        pause, final = spice.retry_stall(name, folder, (lambda: attempt(tmax, options), lambda: attempt(*retry)))
+        tries = [(tmax, options)] + retries
+        pause, final = spice.retry_stall(name, folder, [lambda pair=pair: attempt(*pair) for pair in tries])
         data = waves.read(folder / "waves.dat", pause, probes)
         return (data, pause, final) if state_nodes else (data, pause)
 

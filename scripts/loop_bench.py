@@ -52,6 +52,13 @@ TAIL_CONSTANTS = 3
 FITTED_STEP = T_REF / 50
 FITTED_OPTIONS = ".options method=trap trtol=2 chgtol=1e-17"
 
+# A fitted run that stalls runs again at this step with the same options
+# before it falls back to its slow step: at tt the lock's continuation and
+# the steps' run each stalled once at 80 ps on the reference's input node,
+# at an isolated point, and a whole run at the slow step costs several times
+# the fitted one
+FITTED_RETRY_STEP = T_REF / 80
+
 # The first cycles after the release take the release's own 5 ps step and
 # the loop decks' options: with the fitted step the run stalled 6 ns after
 # the release at tt, while the detector's pulses were hundreds of ps wide.
@@ -234,9 +241,8 @@ def in_lock(corner, cal, offset, kv_vi, log=log):
     """
     step, cycles, vdd = inlock_run.STEP, inlock_run.CYCLES, corner.vdd
     common = dict(psel=1, preset=False, rstb_release=inlock_run.RSTB_RELEASE)
-    start = {"xpll.vi": cal.vi_lock, "xpll.vx": cal.vi_lock}
-
-    first = first_feedback_edge(corner, cal)
+    vi, first = aligned_lock(corner, cal, kv_vi, log)
+    start = {"xpll.vi": vi, "xpll.vx": vi}
 
     # Plan the segments on the static grid
     delay = (first - offset) % T_REF
@@ -374,7 +380,8 @@ def fitted_lock(run, cal, log=log):
     second, _ = run.simulate_until("loop_held", lines, tstop - split, FITTED_STEP,
                                    [t - split for t in pauses if t > split],
                                    lambda data, now: report(data, now, split), state=state,
-                                   options=FITTED_OPTIONS, fallback=(tap_lock.TMAX, loopdeck.OPTIONS))
+                                   options=FITTED_OPTIONS,
+                                   fallbacks=[(FITTED_RETRY_STEP, FITTED_OPTIONS), (tap_lock.TMAX, loopdeck.OPTIONS)])
     data = joined(first, second, split)
     log(f"lock: {tstop * 1e9:.0f} ns in {time.monotonic() - looped:.0f} s")
 
@@ -465,7 +472,8 @@ def fitted_steps(run, cal, offset, kv_vi, tail, log=log):
         f"{tail} cycles later, {tail} cycles more, at a {FITTED_STEP * 1e12:.0f} ps maximum step")
     data, _ = run.simulate_until("steps", lines, tstop, FITTED_STEP, pauses, report,
                                  ic={"xpll.vi": vi, "xpll.vx": vi}, options=FITTED_OPTIONS,
-                                 fallback=(FITTED_ALIGN_STEP, FITTED_ALIGN_OPTIONS))
+                                 fallbacks=[(FITTED_RETRY_STEP, FITTED_OPTIONS),
+                                            (FITTED_ALIGN_STEP, FITTED_ALIGN_OPTIONS)])
     log(f"steps: {tstop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s")
     ref = measure.crossings(data["time"], data["v(ref)"], run.vdd / 2, "rise")
     fb = measure.crossings(data["time"], data["v(fb)"], run.vdd / 2, "rise")
