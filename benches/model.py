@@ -251,9 +251,13 @@ def loop_main(args):
     log(f"loop bench at N = {args.n}, corner {setup.corner}, runs in {run.work}")
 
     # Block runs for the nominal loop at N alone
-    params = model_params.measure_all(setup, log=log, seeds=(), n_range=(args.n,))
-    (setup.work / "params.json").write_text(json.dumps(params, indent=1))
-    log(f"block runs took {time.monotonic() - started:.0f} s")
+    if args.params:
+        params = json.loads(pathlib.Path(args.params).read_text())
+        log(f"development run: parameters from {args.params}, no block runs")
+    else:
+        params = model_params.measure_all(setup, log=log, seeds=(), n_range=(args.n,))
+        (setup.work / "params.json").write_text(json.dumps(params, indent=1))
+        log(f"block runs took {time.monotonic() - started:.0f} s")
 
     figures = loop_bench.run_loop(run, params, args.n, log=loop_bench.log)
     for key, value in figures.items():

@@ -60,6 +60,12 @@ STEP_GRID = 0.1e-12
 # fewer iterations than at 2 ps, and its bands read up to 0.1 % slower.
 STEP_LIMIT = 3e-12
 
+# Step of a ring transient's second attempt after a stall at its own. At ff
+# every tuning and Kv run at 3 ps stalled on the bias cell's divider node
+# within its first 7 ns (1 % of its CPU time); 2 ps is the step at which
+# every corner's tuning runs ran before.
+RETRY_STEP = 2e-12
+
 # Highest frequency of band 0 and of band 15 at vpre_mid at any corner, with
 # margin. Between them the bands rise by a near-constant ratio whose log bends
 # upwards, so the straight line in log frequency lies above every band.
@@ -627,10 +633,10 @@ wrdata waves.dat {' '.join(probes)}
 .end
 """, expect=("waves.dat",))[1]
 
-    # A run that stalls at its step (at ff, 3 ps stalled on the bias cell's
-    # divider node in a tuning run) runs again at 0.6 of it
-    folder = spice.retry_stall(label, setup.work / label,
-                               (lambda: attempt(step), lambda: attempt(0.6 * step)))
+    # A run that stalls at its step runs again at RETRY_STEP, or at 0.6 of a
+    # step that is already as short
+    retry = RETRY_STEP if step > RETRY_STEP else 0.6 * step
+    folder = spice.retry_stall(label, setup.work / label, (lambda: attempt(step), lambda: attempt(retry)))
     return waves.read(folder / "waves.dat", tstop, probes)
 
 

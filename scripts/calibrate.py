@@ -185,34 +185,52 @@ class Corner:
                 state[node] = float(found[node.lower()])
         return state
 
-    def simulate_altered(self, name, source_lines, tstop, tmax, pauses, watch=("v(ref)", "v(fb)"),
-                         probes=loopdeck.PROBES, ic=None, timeout=3 * 3600):
-        """A transient whose sources are altered at pauses, its probes read back.
+    def simulate_driven(self, name, source_lines, tstop, tmax, controller, watch=("v(ref)", "v(fb)"),
+                        probes=loopdeck.PROBES, ic=None, timeout=3 * 3600, options=loopdeck.OPTIONS,
+                        fallbacks=None):
+        """A transient steered at pauses that a controller sets: its probes, and the time it reached.
 
-        pauses lists (time, act) in rising order. At each pause act(data,
-        time) gets the watched vectors so far and returns the control lines
-        (alter commands) to send before the run resumes. A stall is retried
-        once at a smaller step from the start, as simulate() does.
+        controller() makes a fresh act for each attempt, so that a retry
+        starts from the act's own beginning. act(data, now) is called once
+        with None before the run starts and then at each pause with the
+        watched vectors so far; it returns the control lines to send before
+        the run resumes (alter commands) and the next pause, or None to end
+        the run where it stands. The run ends at tstop at the latest. A stall
+        is retried with each of fallbacks, (maximum step, options line)
+        pairs, or else once at a smaller step with the loop decks' options.
         """
         folder, lines = self.start(name, source_lines, ic)
-        deck = "\n".join(lines + [loopdeck.OPTIONS, ".end"]) + "\n"
+        retries = list(fallbacks or [(min(0.6 * tmax, RING_STEP), loopdeck.OPTIONS)])
 
-        def attempt(step):
+        def attempt(step, chosen):
+            act = controller()
+            deck = "\n".join(lines + [chosen, ".end"]) + "\n"
             with session.Session(deck, folder, "run", timeout) as run:
                 run.command("set wr_singlescale", "set wr_vecnames")
+                changes, pause = act(None, 0.0)
+                if changes:
+                    run.command(*changes)
                 command = f"tran {step:.3e} {tstop:.9e} 0 {step:.3e} uic"
-                for pause, act in pauses:
+                reached = 0.0
+                while pause is not None and pause < tstop:
+                    if pause <= reached:
+                        raise spice.SpiceError(f"{name}: a pause at {pause:.6e} s does not follow {reached:.6e} s")
                     run.command("delete all", f"stop when time > {pause:.9e}", command)
                     command = "resume"
+                    reached = pause
                     run.command("wrdata watch.dat " + " ".join(watch))
-                    changes = act(waves.read(folder / "watch.dat", pause, watch), pause)
+                    changes, pause = act(waves.read(folder / "watch.dat", reached, watch), reached)
                     if changes:
                         run.command(*changes)
-                run.command("delete all", command)
+                if pause is not None:
+                    run.command("delete all", command)
+                    reached = tstop
                 run.command("wrdata waves.dat " + " ".join(probes), "rusage all")
+            return reached
 
-        spice.retry_stall(name, folder, (lambda: attempt(tmax), lambda: attempt(min(0.6 * tmax, RING_STEP))))
-        return waves.read(folder / "waves.dat", tstop, probes)
+        tries = [(tmax, options)] + retries
+        reached = spice.retry_stall(name, folder, [lambda pair=pair: attempt(*pair) for pair in tries])
+        return waves.read(folder / "waves.dat", reached, probes), reached
 
     def frequency(self, band, psel, code=16):
         """Open-loop oscillator frequency with vi held at a preset.

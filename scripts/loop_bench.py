@@ -44,32 +44,31 @@ LOCK_BUDGET = 0.9e-6
 # Each step runs at least this many integral time constants
 TAIL_CONSTANTS = 3
 
-# The fitted loop holds no clock faster than the reference, so its step is a
-# fiftieth of a reference period. With chgtol near this kit's charges the
-# truncation test still takes 2 ps steps at every detector edge. At tt the
-# fitted step deck gave feedback edges within 1.3 ps of a 20 ps run over
-# 100 ns, in 77 % of its CPU time.
-FITTED_STEP = T_REF / 50
+# The fitted loop holds no clock faster than the reference. Its runs step
+# at up to 20 ps with the truncation test's charge tolerance near this
+# kit's charges (Known tool facts, "Seen in the third review"), as the step
+# runs of the model agreement did at every corner. At 80 ps and at 50 ps
+# the same decks stalled on the reference's input node at tt at the first
+# wide detector pulses, after the release's handover and after the phase
+# step, and a 20 ps run costs only about a third more a cycle.
+FITTED_STEP = 20e-12
 FITTED_OPTIONS = ".options method=trap trtol=2 chgtol=1e-17"
-
-# A fitted run that stalls runs again at this step with the same options
-# before it falls back to its slow step: at tt the lock's continuation and
-# the steps' run each stalled once at 80 ps on the reference's input node,
-# at an isolated point, and a whole run at the slow step costs several times
-# the fitted one
-FITTED_RETRY_STEP = T_REF / 80
-
-# The first cycles after the release take the release's own 5 ps step and
-# the loop decks' options: with the fitted step the run stalled 6 ns after
-# the release at tt, while the detector's pulses were hundreds of ps wide.
-# The rest continues from the last point of that run.
-RELEASE_CYCLES = 40
 
 # Alignment of the fitted loop for its steps: the run's length, step and
 # options, with which its align run at 50 ps stalled
 FITTED_ALIGN_CYCLES = 6
 FITTED_ALIGN_STEP = 20e-12
 FITTED_ALIGN_OPTIONS = ".options method=trap trtol=1 chgtol=1e-17"
+
+# A fitted run that stalls runs again at the align runs' step and tighter
+# truncation tolerance before it falls back to the release's step
+FITTED_RETRY = (FITTED_ALIGN_STEP, FITTED_ALIGN_OPTIONS)
+
+# The first cycles after the release take the release's own 5 ps step and
+# the loop decks' options: with an 80 ps step the run stalled 6 ns after
+# the release at tt, while the detector's pulses were hundreds of ps wide.
+# The rest continues from the last point of that run.
+RELEASE_CYCLES = 40
 
 # Progress is read every this many reference cycles
 REPORT = 10
@@ -249,36 +248,40 @@ def in_lock(corner, cal, offset, kv_vi, log=log):
     release = first - offset - delay - T_REF
     edge = release + delay
     ends = [edge + (cycles * index + QUIET) * T_REF for index in range(len(SEGMENTS) + 1)]
-    shifts = {"td": delay}
-
-    def pulse(td):
-        return [f"alter @vrefsrc[pulse] = [ 0 {vdd:.6g} {td:.9e} 20e-12 20e-12 1.98e-9 4e-9 ]"]
-
-    def to_late(data, now):
-        log(f"in lock: static segment done at {now * 1e9:.1f} ns; the reference moves {step * 1e12:.0f} ps earlier")
-        shifts["td"] -= step
-        return pulse(shifts["td"])
-
-    def to_early(data, now):
-        ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-        fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-        last = float(measure.phase_errors(ref[-1:], fb)[0])
-        shifts["td"] += step + last - offset
-        log(f"in lock: late segment done at {now * 1e9:.1f} ns, its last error {last * 1e12:+.2f} ps; the reference "
-            f"moves {(step + last - offset) * 1e12:.1f} ps later")
-        return pulse(shifts["td"])
-
     # Shift the later segments' ends with their reference
     ends[2] -= step
+    tstop = ends[3] + 2 * T_REF
+    moved = {}
+
+    def controller():
+        td, stage = delay, 0
+
+        def act(data, now):
+            nonlocal td, stage
+            stage += 1
+            if data is None:
+                return [], ends[1]
+            if stage == 2:
+                log(f"in lock: static segment done at {now * 1e9:.1f} ns; the reference moves "
+                    f"{step * 1e12:.0f} ps earlier")
+                td -= step
+                return steps.pulse(vdd, td), ends[2]
+            ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+            fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+            last = float(measure.phase_errors(ref[-1:], fb)[0])
+            td += step + last - offset
+            moved["td"] = td
+            log(f"in lock: late segment done at {now * 1e9:.1f} ns, its last error {last * 1e12:+.2f} ps; the "
+                f"reference moves {(step + last - offset) * 1e12:.1f} ps later")
+            return steps.pulse(vdd, td), tstop
+        return act
+
     lines = loopdeck.sources(cal.n, cal.band, cal.code, release=release, ref_delay=delay, **common)
     began = time.monotonic()
     log(f"in lock: {len(SEGMENTS)} segments of {cycles} cycles from {edge * 1e9:.2f} ns, transistors")
-    pauses = [(ends[1], to_late), (ends[2], to_early)]
-    tstop = ends[3] + 2 * T_REF
-    result = corner.simulate_altered("inlock", lines, tstop, inlock_run.TMAX, pauses, ic=start)
+    result, _ = corner.simulate_driven("inlock", lines, tstop, inlock_run.TMAX, controller, ic=start)
     log(f"in lock: {tstop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s")
-    shift = shifts["td"] - delay
-    ends[3] += shift
+    ends[3] += moved["td"] - delay
     figures = in_lock_figures(result, cal, edge, ends, offset, vdd)
     figures["vi_inlock_v"] = vi
     return figures
@@ -381,7 +384,7 @@ def fitted_lock(run, cal, log=log):
                                    [t - split for t in pauses if t > split],
                                    lambda data, now: report(data, now, split), state=state,
                                    options=FITTED_OPTIONS,
-                                   fallbacks=[(FITTED_RETRY_STEP, FITTED_OPTIONS), (tap_lock.TMAX, loopdeck.OPTIONS)])
+                                   fallbacks=[FITTED_RETRY, (tap_lock.TMAX, loopdeck.OPTIONS)])
     data = joined(first, second, split)
     log(f"lock: {tstop * 1e9:.0f} ns in {time.monotonic() - looped:.0f} s")
 
@@ -435,13 +438,46 @@ def fitted_align(run, cal, vi, kv_vi, log=log):
     raise LoopBenchError(f"the fitted loop still runs {miss * 100:+.3f} % off after {ALIGNS} alignments")
 
 
-def fitted_steps(run, cal, offset, kv_vi, tail, log=log):
-    """The phase step and, tail cycles later, the frequency step, in one run of the fitted loop started in lock.
+class StepModels(NamedTuple):
+    """A step's planned edge times from the step on, its two models' responses there, and its scale."""
+    kind: str
+    size: float
+    times: np.ndarray
+    sampled: np.ndarray
+    laplace: np.ndarray
+    scale: float
+
+
+def step_models(params, cal, tail):
+    """Both steps' responses from the z-domain model and L(s), tail cycles each, at the planned edges."""
+    open_loop = loop.open_loop(params, cal.n, cal.code, band=cal.band)
+    models = {}
+    for kind, size, period in (("phase", steps.PHASE_STEP, T_REF), ("freq", steps.FREQ_STEP,
+                                                                    T_REF / (1 + steps.FREQ_STEP))):
+        times, sampled = steps.sampled_response(params, cal.band, cal.code, cal.vi_lock, kind, size, tail, cal.n)
+        planned = np.arange(tail) * period
+        drift = np.max(np.abs(times - planned))
+        if drift > 2e-12:
+            raise LoopBenchError(f"the model's {kind}-step edges stray {drift * 1e12:.2f} ps from the plan")
+        laplace = steps.transfer_response(open_loop, planned, kind, size)
+        scale = size if kind == "phase" else steps.freq_scale(sampled)
+        models[kind] = StepModels(kind, size, planned, sampled, laplace, scale)
+    log(f"model: frequency step peak {models['freq'].scale * 1e12:.1f} ps")
+    return models
+
+
+def fitted_steps(run, cal, offset, kv_vi, tail, models, log=log):
+    """The phase step and then the frequency step, in one run of the fitted loop started in lock.
 
     The detector is released half a period before the reference edge that
     the first feedback edge follows by the static offset, as the loop in
-    lock starts. Returns the loop's response from the phase step, its
-    times, the baseline and the planned edges from the phase step on.
+    lock starts. The reference's pulse is moved while it is low: STEPS.LEAD
+    edges after the release it comes PHASE_STEP late, and once the phase
+    response has settled (steps.settled) or run tail cycles, its period
+    shortens by FREQ_STEP from its next edge on. The run ends once the
+    frequency response has settled too, or after tail cycles of it.
+    Returns, by kind, the times from the stepped edge, the response and
+    its baseline.
     """
     vi, first, delay = fitted_align(run, cal, cal.vi_lock, kv_vi, log)
     offset += delay
@@ -449,38 +485,63 @@ def fitted_steps(run, cal, offset, kv_vi, tail, log=log):
     release = first - offset - ref_delay - T_REF
     lines = loopdeck.sources(cal.n, cal.band, cal.code, release=release, ref_delay=ref_delay, psel=1,
                              preset=False, rstb_release=inlock_run.RSTB_RELEASE)
-    phase_index = round((first - offset - ref_delay) / T_REF) + steps.LEAD
-    freq_index = phase_index + tail
-    count = freq_index + tail + 3
-    starts, periods = steps.stepped_edges(ref_delay, count, phase_index, freq_index)
-    lines = steps.with_reference(lines, steps.reference_source(starts, periods))
     detector = loopdeck.release_times(release, ref_delay)[1]
-    step_time = starts[phase_index] - T_REF / 4
-    tstop = starts[count - 1] - T_REF / 4
-    pauses = [starts[index] + 0.75 * periods[index] for index in range(phase_index + REPORT, count - 1, REPORT)]
+    phase_index = round((first - offset - ref_delay) / T_REF) + steps.LEAD
+    tstop = ref_delay + (phase_index + 2 * (tail + REPORT) + 2) * T_REF
+    vdd = run.vdd
     began = time.monotonic()
+    found = {}
 
-    def report(data, now):
-        ref = measure.crossings(data["time"], data["v(ref)"], run.vdd / 2, "rise")
-        fb = measure.crossings(data["time"], data["v(fb)"], run.vdd / 2, "rise")
-        _, response, baseline = steps.loop_response(ref[ref > detector], fb, step_time, now)
-        log(f"steps: {response.size} cycles after the phase step ({time.monotonic() - began:.0f} s), "
-            f"baseline {baseline * 1e12:+.2f} ps, last {response[-1] * 1e12:+.2f} ps")
-        return False
+    def responses(data, now, kind, step_time):
+        ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+        fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+        return steps.loop_response(ref[ref > detector], fb, step_time, now)
 
-    log(f"steps: {steps.PHASE_STEP * 1e12:.0f} ps phase step, then a {steps.FREQ_STEP * 100:.2f} % frequency step "
-        f"{tail} cycles later, {tail} cycles more, at a {FITTED_STEP * 1e12:.0f} ps maximum step")
-    data, _ = run.simulate_until("steps", lines, tstop, FITTED_STEP, pauses, report,
-                                 ic={"xpll.vi": vi, "xpll.vx": vi}, options=FITTED_OPTIONS,
-                                 fallbacks=[(FITTED_RETRY_STEP, FITTED_OPTIONS),
-                                            (FITTED_ALIGN_STEP, FITTED_ALIGN_OPTIONS)])
-    log(f"steps: {tstop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s")
-    ref = measure.crossings(data["time"], data["v(ref)"], run.vdd / 2, "rise")
-    fb = measure.crossings(data["time"], data["v(fb)"], run.vdd / 2, "rise")
-    times, response, baseline = steps.loop_response(ref[ref > detector], fb, step_time, tstop)
-    if response.size < 2 * tail:
-        raise LoopBenchError(f"the steps gave {response.size} cycles, {2 * tail} needed")
-    return times[:2 * tail], response[:2 * tail], baseline, starts[phase_index:freq_index + tail], vi
+    def controller():
+        # The source's edges lie at td + k period; each pause falls QUIET of a
+        # period after one of them, while the reference is low
+        state = {"kind": None, "td": ref_delay, "period": T_REF, "step_time": None}
+
+        def pause_after(edge):
+            return edge + QUIET * state["period"]
+
+        def act(data, now):
+            if data is None:
+                return [], pause_after(ref_delay + (phase_index - 1) * T_REF)
+            edge = state["td"] + math.floor((now - state["td"]) / state["period"]) * state["period"]
+            nxt = edge + state["period"]
+            kind = state["kind"]
+            if kind is None:
+                state.update(kind="phase", td=nxt + steps.PHASE_STEP, step_time=nxt - T_REF / 4)
+                log(f"steps: {steps.PHASE_STEP * 1e12:.0f} ps phase step at {state['td'] * 1e9:.3f} ns")
+                return steps.pulse(vdd, state["td"]), pause_after(state["td"] + (REPORT - 1) * T_REF)
+            times, response, baseline = responses(data, now, kind, state["step_time"])
+            model = models[kind]
+            done = response.size >= tail or steps.settled(response, (model.sampled, model.laplace), model.scale)
+            log(f"steps: {response.size} cycles after the {kind} step ({time.monotonic() - began:.0f} s), "
+                f"baseline {baseline * 1e12:+.2f} ps, last {response[-1] * 1e12:+.2f} ps"
+                f"{', settled' if done and response.size < tail else ''}")
+            if not done:
+                return [], pause_after(edge + REPORT * state["period"])
+            found[kind] = (times, response, baseline)
+            if kind == "freq":
+                return [], None
+            period = T_REF / (1 + steps.FREQ_STEP)
+            state.update(kind="freq", td=nxt, period=period, step_time=nxt - T_REF / 4)
+            log(f"steps: {steps.FREQ_STEP * 100:.2f} % frequency step from {nxt * 1e9:.3f} ns")
+            return steps.pulse(vdd, nxt, period), pause_after(nxt + (REPORT - 1) * period)
+        return act
+
+    log(f"steps: a {steps.PHASE_STEP * 1e12:.0f} ps phase step, then a {steps.FREQ_STEP * 100:.2f} % frequency "
+        f"step, each until it settles or for {tail} cycles, at a {FITTED_STEP * 1e12:.0f} ps maximum step")
+    _, reached = run.simulate_driven("steps", lines, tstop, FITTED_STEP, controller,
+                                     ic={"xpll.vi": vi, "xpll.vx": vi}, options=FITTED_OPTIONS,
+                                     fallbacks=[FITTED_RETRY, (tap_lock.TMAX, loopdeck.OPTIONS)])
+    log(f"steps: {reached * 1e9:.0f} ns in {time.monotonic() - began:.0f} s")
+    if set(found) != set(steps.KINDS):
+        raise LoopBenchError(f"the step run ended at {reached * 1e9:.1f} ns with responses to "
+                             f"{', '.join(sorted(found)) or 'no step'}")
+    return found, vi
 
 
 def released(lines, vdd):
@@ -505,39 +566,34 @@ def joined(first, second, shift):
             for key in first}
 
 
-def step_figures(run, params, cal, tail, times, response, stepped, log=log):
-    """The loop's step responses against the z-domain model and L(s)."""
-    model_times, model_response = steps.sampled_sequence(params, cal.band, cal.code, cal.vi_lock, tail, tail, cal.n)
-    drift = np.max(np.abs(model_times - times))
-    if drift > 2e-12:
-        raise LoopBenchError(f"the loop's reference edges stray {drift * 1e12:.2f} ps from the model's")
-    expected = np.asarray(stepped) - stepped[0]
-    if np.max(np.abs(expected - times)) > 2e-12:
-        raise LoopBenchError("the loop's reference edges stray from the planned steps")
-    open_loop = loop.open_loop(params, cal.n, cal.code, band=cal.band)
-    laplace = steps.transfer_sequence(open_loop, times, tail)
-    _, freq_alone = steps.sampled_response(params, cal.band, cal.code, cal.vi_lock, "freq", steps.FREQ_STEP, tail,
-                                          cal.n)
-    scales = {"phase": steps.PHASE_STEP, "freq": steps.freq_scale(freq_alone)}
-    log(f"model: frequency step peak {scales['freq'] * 1e12:.1f} ps")
-    (run.work / "steps" / "response.csv").write_text(
-        "".join(f"{t:.6e},{a:.6e},{b:.6e},{c:.6e}\n" for t, a, b, c in zip(times, response, model_response, laplace)))
-
+def step_figures(run, models, found, log=log):
+    """Each step's response against the z-domain model and L(s), over the cycles that its run gave."""
     figures = {}
-    for kind, window in (("phase", slice(0, tail)), ("freq", slice(tail, 2 * tail))):
-        measured = response[window]
-        sampled = steps.step_error_pct(measured, model_response[window], scales[kind])
-        continuous = steps.step_error_pct(measured, laplace[window], scales[kind])
-        figures[f"{kind}_step_err_pct"] = steps.worse_model(sampled, continuous)
-        figures[f"{kind}_step_err_zdomain_pct"] = sampled
-        figures[f"{kind}_step_err_laplace_pct"] = continuous
+    for kind in steps.KINDS:
+        times, response, baseline = found[kind]
+        model = models[kind]
+        cycles = min(response.size, model.times.size)
+        times, measured = times[:cycles], response[:cycles]
+        sampled, laplace = model.sampled[:cycles], model.laplace[:cycles]
+        drift = np.max(np.abs(times - model.times[:cycles]))
+        if drift > 2e-12:
+            raise LoopBenchError(f"the loop's {kind}-step edges stray {drift * 1e12:.2f} ps from the plan")
+        (run.work / "steps" / f"{kind}.csv").write_text("".join(
+            f"{t:.6e},{a:.6e},{b:.6e},{c:.6e}\n" for t, a, b, c in zip(times, measured, sampled, laplace)))
+        zdomain_pct = steps.step_error_pct(measured, sampled, model.scale)
+        laplace_pct = steps.step_error_pct(measured, laplace, model.scale)
+        figures[f"{kind}_step_err_pct"] = steps.worse_model(zdomain_pct, laplace_pct)
+        figures[f"{kind}_step_err_zdomain_pct"] = zdomain_pct
+        figures[f"{kind}_step_err_laplace_pct"] = laplace_pct
+        figures[f"{kind}_step_cycles"] = cycles
+        figures[f"{kind}_step_baseline_ps"] = baseline * 1e12
         figures[f"{kind}_step_peak_ps"] = float(np.max(np.abs(measured))) * 1e12
-        figures[f"{kind}_step_model_peak_ps"] = float(np.max(np.abs(model_response[window]))) * 1e12
-        for label, modelled in (("z-domain", model_response[window]), ("L(s)", laplace[window])):
+        figures[f"{kind}_step_model_peak_ps"] = float(np.max(np.abs(model.sampled))) * 1e12
+        for label, modelled in (("z-domain", sampled), ("L(s)", laplace)):
             worst = int(np.argmax(np.abs(measured - modelled)))
             log(f"{kind} step, {label} model: largest difference at cycle {worst}, loop "
                 f"{measured[worst] * 1e12:+.2f} ps, model {modelled[worst] * 1e12:+.2f} ps")
-        log(f"{kind} step: z-domain {sampled:.2f} %, L(s) {continuous:.2f} % of the scale")
+        log(f"{kind} step over {cycles} cycles: z-domain {zdomain_pct:.2f} %, L(s) {laplace_pct:.2f} % of the scale")
     return figures
 
 
@@ -567,17 +623,19 @@ def run_loop(run, params, n=N, log=log):
         stepped.params.update(fitted.params)
         log("fitted " + ", ".join(f"{key} {value:.4g}" for key, value in fitted.params.items()))
 
+    # The models' step responses, which the step run reads to end
+    models = step_models(params, cal, tail)
+
     # The transistor loop in lock, the fitted lock from the tap and the fitted steps, side by side
     kv_vi = cal.kv * loop.positive(params, "g_i")
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         inlock_job = pool.submit(in_lock, run, cal, offset, kv_vi)
         lock_job = pool.submit(fitted_lock, fitted, cal)
-        steps_job = pool.submit(fitted_steps, stepped, cal, offset, kv_vi, tail)
+        steps_job = pool.submit(fitted_steps, stepped, cal, offset, kv_vi, tail, models)
         figures.update(inlock_job.result())
         figures.update(lock_job.result())
-        times, response, baseline, planned, vi = steps_job.result()
+        found, vi = steps_job.result()
     figures["step_vi_v"] = vi
-    figures["step_baseline_ps"] = baseline * 1e12
-    figures.update(step_figures(stepped, params, cal, tail, times, response, planned))
+    figures.update(step_figures(stepped, models, found))
     log(f"loop decks took {time.monotonic() - began:.0f} s")
     return figures

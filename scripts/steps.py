@@ -41,6 +41,12 @@ GRID_TOP = 2e9
 
 KINDS = ("phase", "freq")
 
+# A step run may end once the loop and the models have lain within SHARE of
+# the step's scale for SETTLED_CYCLES cycles, and no model's later value
+# can raise the figure (settled); else it runs its full length
+SHARE = 0.02
+SETTLED_CYCLES = 10
+
 
 class StepError(RuntimeError):
     pass
@@ -86,6 +92,41 @@ def worse_model(sampled, continuous):
     return float(max(errors))
 
 
+def settled(loop_response, model_responses, scale, share=SHARE, cycles=SETTLED_CYCLES):
+    """True once no later cycle of a step run can raise its figure.
+
+    loop_response holds the cycles run so far; each of model_responses
+    holds every cycle that the run may reach. That is so when, over the last
+    `cycles` cycles, the loop and every model lie within share of scale, and
+    each model's largest |value| over the cycles still to come, plus that
+    share, lies below the figure so far (the larger error of the models).
+    A later difference is then at most the share plus that largest, while
+    the loop, settled, stays within the share.
+    """
+    measured = _series("loop", loop_response)
+    if not (isinstance(scale, (int, float)) and math.isfinite(scale) and scale > 0):
+        raise StepError(f"the scale {scale!r} is not a positive number")
+    models = [_series("model", model) for model in model_responses]
+    if not models:
+        raise StepError("no model to compare")
+    done = measured.size
+    if any(model.size < done for model in models):
+        raise StepError(f"a model holds fewer than the loop's {done} cycles")
+    if done < cycles:
+        return False
+    figure = max(step_error_pct(measured, model[:done], scale) for model in models)
+    bound = share * scale
+    if np.any(np.abs(measured[-cycles:]) > bound):
+        return False
+    for model in models:
+        if np.any(np.abs(model[done - cycles:done]) > bound):
+            return False
+        later = float(np.max(np.abs(model[done:]))) if model.size > done else 0.0
+        if (later + bound) / scale * 100 >= figure:
+            return False
+    return True
+
+
 def freq_scale(model_response):
     """The model's peak |phase error| after a frequency step."""
     peak = float(np.max(np.abs(_series("model", model_response))))
@@ -94,24 +135,7 @@ def freq_scale(model_response):
     return peak
 
 
-# Reference with a step
-
-def stepped_edges(first, count, phase_index, freq_index, phase=PHASE_STEP, freq=FREQ_STEP):
-    """Start times and periods of `count` reference cycles from `first`, with both steps.
-
-    Every edge from phase_index on comes `phase` seconds late, and every
-    cycle from freq_index on is shorter, at (1 + freq) times the reference
-    frequency.
-    """
-    if not 0 < phase_index < freq_index < count:
-        raise StepError(f"the steps at edges {phase_index} and {freq_index} do not fall in order "
-                        f"within the {count} edges")
-    index = np.arange(count)
-    periods = np.where(index >= freq_index, T_REF / (1 + freq), T_REF)
-    starts = first + np.concatenate(([0.0], np.cumsum(periods[:-1])))
-    starts[index >= phase_index] += phase
-    return starts, periods
-
+# The reference
 
 def reference_source(starts, periods):
     """The reference source as a PWL with edges at starts, high for half of each period."""
@@ -126,6 +150,18 @@ def reference_source(starts, periods):
         lines.append("+ " + " ".join(points[at:at + 8]))
     lines.append("+ )")
     return lines
+
+
+def pulse(vdd, td, period=T_REF):
+    """The control line that moves the pulse reference's first edge to td and sets its period.
+
+    Before td the source holds its low level, so an alter sent while the
+    reference is low moves its next edge to td.
+    """
+    if not (td > 0 and period > 2 * EDGE):
+        raise StepError(f"no reference pulse from {td!r} s with a period of {period!r} s")
+    high = period / 2 - EDGE
+    return [f"alter @vrefsrc[pulse] = [ 0 {vdd:.6g} {td:.9e} {EDGE:.3e} {EDGE:.3e} {high:.9e} {period:.9e} ]"]
 
 
 def with_reference(lines, source):
@@ -216,49 +252,6 @@ def sampled_response(params, band, code, vi, kind, size, cycles, n=N):
     if response.size < cycles:
         raise StepError(f"the model gave {response.size} cycles after its step, {cycles} needed")
     return times[:cycles], response[:cycles]
-
-
-def sampled_sequence(params, band, code, vi, phase_cycles, freq_cycles, n=N):
-    """The time-stepped model's response to the phase step and then the frequency step.
-
-    The loop is started at vi, run PULL_IN to lock and stepped in phase at
-    the rising reference edge after the next falling one; the frequency
-    step starts phase_cycles edges later, as stepped_edges places it.
-    Returns the times from the phase-stepped edge and the error less its
-    locked baseline, phase_cycles + freq_cycles edges in all.
-    """
-    model, step_time = locked_model(params, band, code, vi, n)
-
-    # Step the phase at the rising edge after the next falling one
-    before = len(model.ref_edges)
-    model.next_ref += PHASE_STEP
-
-    # Step the frequency after the falling edge of the last phase-step cycle
-    while True:
-        _, kind_seen = model.step()
-        if kind_seen == "ref" and not model.ref_level and len(model.ref_edges) >= before + phase_cycles:
-            break
-    model.t_ref = T_REF / (1 + FREQ_STEP)
-    model.run_until(model.next_ref + (freq_cycles + 0.5) * T_REF)
-
-    total = phase_cycles + freq_cycles
-    ref = np.array(model.ref_edges)
-    ref = ref[ref > step_time - (LEAD + 0.5) * T_REF]
-    times, response, _ = loop_response(ref, np.array(model.fb_edges), step_time, model.t)
-    if response.size < total:
-        raise StepError(f"the model gave {response.size} cycles after its steps, {total} needed")
-    return times[:total], response[:total]
-
-
-def transfer_sequence(open_loop, times, phase_cycles):
-    """L(s)'s response to both steps at the same times: the phase step's, and the frequency step's from its edge."""
-    times = np.asarray(times, dtype=float)
-    if not 0 < phase_cycles < times.size:
-        raise StepError(f"the frequency step at cycle {phase_cycles} lies outside the {times.size} cycles")
-    response = transfer_response(open_loop, times, "phase", PHASE_STEP)
-    later = times[phase_cycles:] - times[phase_cycles]
-    response[phase_cycles:] += transfer_response(open_loop, later, "freq", FREQ_STEP)
-    return response
 
 
 def transfer_response(open_loop, times, kind, size):

@@ -200,3 +200,61 @@ def test_sequencer_calibration_moves_off_a_narrow_band():
 def test_a_target_beyond_every_band_fails(f0, n, where):
     with pytest.raises(loop_bench.LoopBenchError, match=where):
         loop_bench.sequencer_calibration(tuning_params(f0), n)
+
+
+# Step figures
+
+class StepRun:
+    """Stands in for the step run's Corner: its work folder alone."""
+
+    def __init__(self, folder):
+        self.work = folder
+        (folder / "steps").mkdir()
+
+
+def step_models(cycles=60):
+    times = np.arange(cycles) * T
+    decay = np.exp(-np.arange(cycles) / 8)
+    phase = loop_bench.StepModels("phase", 200 * PS, times, -200 * PS * decay, -190 * PS * decay, 200 * PS)
+    freq_times = np.arange(cycles) * T / 1.005
+    bump = 80 * PS * np.arange(cycles) / 8 * decay
+    freq = loop_bench.StepModels("freq", 0.005, freq_times, bump, 0.9 * bump, float(np.max(bump)))
+    return {"phase": phase, "freq": freq}
+
+
+def test_step_figures_read_the_worse_model_over_the_cycles_run(tmp_path):
+    models = step_models()
+    phase = models["phase"].sampled[:40].copy()
+    phase[2] += 30 * PS
+    freq = models["freq"].sampled[:50].copy()
+    found = {"phase": (models["phase"].times[:40], phase, 1 * PS),
+             "freq": (models["freq"].times[:50], freq, 2 * PS)}
+    figures = loop_bench.step_figures(StepRun(tmp_path), models, found, log=lambda text: None)
+    assert figures["phase_step_cycles"] == 40 and figures["freq_step_cycles"] == 50
+    # z-domain: 30 ps at cycle 2; L(s): 10 ps less model at cycle 0 plus 30 ps at cycle 2
+    decay2 = math.exp(-2 / 8)
+    assert figures["phase_step_err_zdomain_pct"] == pytest.approx(15.0)
+    assert figures["phase_step_err_laplace_pct"] == pytest.approx((30 - 10 * decay2) / 2)
+    assert figures["phase_step_err_pct"] == pytest.approx(15.0)
+    assert figures["freq_step_err_zdomain_pct"] == pytest.approx(0.0)
+    assert figures["freq_step_err_pct"] == pytest.approx(10.0)
+    assert (tmp_path / "steps" / "phase.csv").read_text().count("\n") == 40
+
+
+def test_step_figures_keep_to_the_models_length(tmp_path):
+    models = step_models(30)
+    found = {kind: (np.arange(45) * (T if kind == "phase" else T / 1.005),
+                    np.concatenate((models[kind].sampled, np.full(15, 50 * PS))), 0.0)
+             for kind in ("phase", "freq")}
+    figures = loop_bench.step_figures(StepRun(tmp_path), models, found, log=lambda text: None)
+    assert figures["phase_step_cycles"] == 30
+    assert figures["phase_step_err_zdomain_pct"] == pytest.approx(0.0)
+
+
+def test_step_figures_refuse_edges_off_the_plan(tmp_path):
+    models = step_models()
+    times = models["phase"].times[:40] + 3 * PS
+    found = {"phase": (times, models["phase"].sampled[:40], 0.0),
+             "freq": (models["freq"].times[:40], models["freq"].sampled[:40], 0.0)}
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.step_figures(StepRun(tmp_path), models, found, log=lambda text: None)

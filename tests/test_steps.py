@@ -150,40 +150,10 @@ def test_row_reads_the_worse_model_in_either_order():
         steps.worse_model(None, 4.0)
 
 
-# Reference schedule
-
-def test_phase_step_delays_every_edge_from_its_index():
-    starts, periods = steps.stepped_edges(1e-9, 12, 4, 8)
-    nominal = 1e-9 + np.arange(12) * T
-    assert np.allclose(starts[:4], nominal[:4], rtol=0, atol=1e-18)
-    assert np.allclose(starts[4:9] - nominal[4:9], STEP, rtol=0, atol=1e-18)
-    assert np.allclose(periods[:8], T, rtol=0, atol=1e-18)
-
-
-def test_freq_step_shortens_every_cycle_from_its_index():
-    starts, periods = steps.stepped_edges(1e-9, 12, 4, 8)
-    assert np.allclose(np.diff(starts[4:9]), T, rtol=0, atol=1e-18)
-    assert np.allclose(np.diff(starts[8:]), T / (1 + steps.FREQ_STEP), rtol=0, atol=1e-18)
-    assert np.allclose(periods[8:], T / (1 + steps.FREQ_STEP), rtol=0, atol=1e-18)
-
-
-def test_both_steps_in_one_reference_with_given_sizes():
-    starts, periods = steps.stepped_edges(2e-9, 10, 3, 6, phase=-50e-12, freq=0.01)
-    index = np.arange(10)
-    expected = 2e-9 + np.minimum(index, 6) * T + np.maximum(index - 6, 0) * T / 1.01
-    expected[3:] -= 50e-12
-    assert np.allclose(starts, expected, rtol=0, atol=1e-18)
-    assert np.allclose(periods, np.where(index >= 6, T / 1.01, T), rtol=0, atol=1e-18)
-
-
-@pytest.mark.parametrize("phase_index, freq_index", [(0, 4), (-1, 4), (4, 4), (6, 4), (4, 10), (4, 11)])
-def test_steps_out_of_order_are_refused(phase_index, freq_index):
-    with pytest.raises(steps.StepError):
-        steps.stepped_edges(1e-9, 10, phase_index, freq_index)
-
+# The reference
 
 def test_reference_source_replaces_the_pulse():
-    starts, periods = steps.stepped_edges(1e-9, 3, 1, 2)
+    starts, periods = 1e-9 + np.array([0.0, T + STEP, 2 * T + STEP]), np.full(3, T)
     source = steps.reference_source(starts, periods)
     values = " ".join(line.lstrip("+ ") for line in source[1:-1]).split()
     times = [float(text) for text in values[0::2]]
@@ -198,6 +168,77 @@ def test_reference_source_replaces_the_pulse():
         steps.with_reference(lines[:1], source)
     with pytest.raises(steps.StepError):
         steps.reference_source(starts - 2e-9, periods)
+
+
+def test_pulse_moves_the_first_edge_and_keeps_half_a_period_high():
+    (line,) = steps.pulse(0.7, 10.2e-9)
+    values = line.split("= [")[1].split("]")[0].split()
+    assert line.startswith("alter @vrefsrc[pulse] = [")
+    assert [float(value) for value in values] == pytest.approx([0, 0.7, 10.2e-9, 20e-12, 20e-12, 1.98e-9, 4e-9])
+    (line,) = steps.pulse(0.7, 10.2e-9, T / 1.005)
+    values = [float(value) for value in line.split("= [")[1].split("]")[0].split()]
+    assert values[6] == pytest.approx(T / 1.005) and values[5] == pytest.approx(T / 2 / 1.005 - 20e-12)
+
+
+@pytest.mark.parametrize("td, period", [(0.0, T), (-1e-9, T), (1e-9, 30e-12)])
+def test_pulse_refuses_a_start_or_period_out_of_range(td, period):
+    with pytest.raises(steps.StepError):
+        steps.pulse(0.7, td, period)
+
+
+# End of a step run
+
+def decaying(cycles, peak, constant):
+    return -peak * np.exp(-np.arange(cycles) / constant)
+
+
+def test_settled_once_both_lie_within_the_share_and_the_model_can_no_longer_raise_the_figure():
+    model = decaying(120, STEP, 8)
+    loop_response = 1.05 * model
+    loop_response[3] += 0.06 * STEP
+    # A 6 % figure; by cycle 60 both lie within 2 %, and the model's later values are far smaller
+    assert steps.settled(loop_response[:60], [model], STEP)
+    assert not steps.settled(loop_response[:12], [model], STEP)
+
+
+def test_not_settled_while_the_model_may_still_reach_the_figure():
+    model = decaying(120, STEP, 8)
+    model[90] = -0.05 * STEP
+    loop_response = model.copy()
+    loop_response[3] += 0.06 * STEP
+    assert not steps.settled(loop_response[:60], [model], STEP)
+    assert steps.settled(loop_response[:110], [model], STEP)
+
+
+def test_not_settled_while_the_loop_lies_outside_the_share():
+    model = decaying(120, STEP, 8)
+    loop_response = model.copy()
+    loop_response[3] += 0.06 * STEP
+    loop_response[55] += 0.03 * STEP
+    assert not steps.settled(loop_response[:60], [model], STEP)
+    loop_response[55] -= 0.06 * STEP
+    assert not steps.settled(loop_response[:60], [model], STEP)
+
+
+def test_settled_reads_every_model_in_either_order():
+    quick, slow = decaying(120, STEP, 8), decaying(120, STEP, 30)
+    loop_response = quick.copy()
+    loop_response[3] += 0.06 * STEP
+    assert steps.settled(loop_response[:60], [quick], STEP)
+    assert not steps.settled(loop_response[:60], [quick, slow], STEP)
+    assert not steps.settled(loop_response[:60], [slow, quick], STEP)
+
+
+def test_settled_refuses_a_short_model_or_a_garbled_input():
+    model = decaying(50, STEP, 8)
+    with pytest.raises(steps.StepError):
+        steps.settled(model[:40], [model[:30]], STEP)
+    with pytest.raises(steps.StepError):
+        steps.settled(model[:40], [], STEP)
+    with pytest.raises(steps.StepError):
+        steps.settled(np.full(40, np.nan), [model], STEP)
+    with pytest.raises(steps.StepError):
+        steps.settled(model[:40], [model], 0.0)
 
 
 # Response from edges
@@ -271,25 +312,6 @@ def test_transfer_response_refuses_bad_input():
         steps.transfer_response(lambda f: np.full(np.shape(f), np.nan), TIMES, "phase", STEP)
 
 
-def test_transfer_sequence_is_the_phase_response_before_the_freq_step():
-    found = steps.transfer_sequence(second_order(), TIMES, 40)
-    assert np.max(np.abs(found[:40] - phase_step(TIMES[:40]))) < 0.005 * STEP
-
-
-def test_transfer_sequence_adds_the_freq_response_from_its_edge():
-    found = steps.transfer_sequence(second_order(), TIMES, 40)
-    freq = freq_step(TIMES[40:] - TIMES[40])
-    expected = phase_step(TIMES[40:]) + freq
-    assert abs(found[40] - phase_step(TIMES[40])) < 0.005 * STEP
-    assert np.max(np.abs(found[40:] - expected)) < 0.005 * STEP + 0.005 * np.max(np.abs(freq))
-
-
-@pytest.mark.parametrize("phase_cycles", [0, -1, 80])
-def test_transfer_sequence_refuses_a_freq_step_outside_the_cycles(phase_cycles):
-    with pytest.raises(steps.StepError):
-        steps.transfer_sequence(second_order(), TIMES, phase_cycles)
-
-
 # The time-stepped model
 
 def plan_lock():
@@ -318,24 +340,3 @@ def test_both_models_agree_within_the_limit():
         laplace = steps.transfer_response(locked["open_loop"], times, kind, size)
         scale = STEP if kind == "phase" else steps.freq_scale(sampled)
         assert steps.step_error_pct(laplace, sampled, scale) < 20
-
-
-def test_sampled_sequence_takes_both_steps_on_the_planned_edges():
-    params, locked = plan_lock()
-    times, response = steps.sampled_sequence(params, locked["band"], locked["code"], locked["vi"], 150, 100)
-    assert times.size == response.size == 250
-    starts, _ = steps.stepped_edges(0.0, 252, 1, 151)
-    assert np.allclose(times, starts[1:251] - starts[1], rtol=0, atol=1e-13)
-    assert response[0] == pytest.approx(-STEP, abs=0.5e-12)
-    assert abs(response[149]) < 0.02 * STEP
-
-
-def test_sampled_sequence_freq_part_moves_against_the_phase_start():
-    params, locked = plan_lock()
-    _, response = steps.sampled_sequence(params, locked["band"], locked["code"], locked["vi"], 150, 100)
-    freq = response[150:]
-    assert abs(freq[0]) < 0.02 * STEP
-    assert freq[np.argmax(np.abs(freq))] > 50e-12
-    _, alone = steps.sampled_response(params, locked["band"], locked["code"], locked["vi"], "freq",
-                                      steps.FREQ_STEP, 100)
-    assert np.max(np.abs(freq - alone)) < 0.02 * STEP
