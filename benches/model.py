@@ -255,7 +255,10 @@ def loop_main(args):
         params = json.loads(pathlib.Path(args.params).read_text())
         log(f"development run: parameters from {args.params}, no block runs")
     else:
-        params = model_params.measure_all(setup, log=log, seeds=(), n_range=(args.n,))
+        # The loop at N alone stays between the presets (sequencer_calibration
+        # fails where its tap or lock point does not), so no band runs at the
+        # ends of vi
+        params = model_params.measure_all(setup, log=log, seeds=(), n_range=(args.n,), vi_ends=False)
         (setup.work / "params.json").write_text(json.dumps(params, indent=1))
         log(f"block runs took {time.monotonic() - started:.0f} s")
 

@@ -1140,7 +1140,7 @@ def tap_settling(setup, taps):
     return result
 
 
-def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
+def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None, vi_ends=True):
     """Every parameter of the loop model at one corner, from its own runs.
 
     A caller that judges the nominal loop alone passes no seeds. A caller
@@ -1150,7 +1150,8 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
     tables hold only the codes from the nominal one to those that
     calibration gives at the ratios judged (with every seed, and a code
     to spare either side, where seeds are judged), and NaN elsewhere, so
-    that a read of any other code fails.
+    that a read of any other code fails. Without vi_ends the bands run at
+    the three presets alone, for a caller whose loop stays between them.
     """
     params = {"corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp, "f_ref": calibration.F_REF}
     params["r_ohm"], params["cp_f"], params["ci_f"] = filter_elements(setup.netlist, setup.rscale,
@@ -1184,12 +1185,15 @@ def measure_all(setup, log=print, workers=WORKERS, seeds=SEEDS, n_range=None):
             + " GHz")
         mid_hz = {band: point["freq_hz"] for band, point in mid.items()}
         found = search_bands(mid_hz, n_range or loop.N_RANGE)
-        log(f"bands that band search finds, and their neighbours, run at {VI_ENDS[0]} and {VI_ENDS[1]} V too: "
-            f"{found}")
-        # Step each run after vpre_mid from its bands' readings there
-        for label, volts in (("vi300", VI_ENDS[0]), ("vi550", VI_ENDS[1])):
-            jobs[label] = tuning_jobs(pool, setup, label, volts, volts, found,
-                                      lambda part, top=volts: rise_top_hz(mid, part, top))
+        if vi_ends:
+            log(f"bands that band search finds, and their neighbours, run at {VI_ENDS[0]} and {VI_ENDS[1]} V "
+                f"too: {found}")
+            # Step each run after vpre_mid from its bands' readings there
+            for label, volts in (("vi300", VI_ENDS[0]), ("vi550", VI_ENDS[1])):
+                jobs[label] = tuning_jobs(pool, setup, label, volts, volts, found,
+                                          lambda part, top=volts: rise_top_hz(mid, part, top))
+        else:
+            log(f"no runs at {VI_ENDS[0]} and {VI_ENDS[1]} V: the bands hold the presets' points alone")
         counted = sorted(set(found) | search_visits(mid_hz, n_range or loop.N_RANGE)[1])
         log(f"bands that calibration counts at N = {', '.join(map(str, n_range or loop.N_RANGE))}, and their "
             f"neighbours, run at the presets: {counted}")

@@ -140,6 +140,10 @@ def sequencer_calibration(params, n=N):
     psel, ptap = calibration.preset_select(n, *counts)
     curve = params["ring"][str(band)]
     vi_tap = lo + (tap - calibration.LO_TAP) * (hi - lo) / calibration.TAP_STEPS
+    # A tap below vpre_lo needs the band's points at the low end of vi
+    if not min(curve["vi"]) <= vi_tap <= max(curve["vi"]):
+        raise LoopBenchError(f"band {band}'s tap at vi {vi_tap:.4f} V lies outside its tuning points "
+                             f"{min(curve['vi']):.4f} to {max(curve['vi']):.4f} V")
     vi_lock, kv = loop.lock_point(params, n, band)
     return Calibration(n, band, code, counts, loop.frequency(params, band, lo), loop.frequency(params, band, hi),
                        kv, tap, psel, ptap, vi_tap, float(np.interp(vi_tap, curve["vi"], curve["vreg"])),
@@ -250,7 +254,9 @@ def in_lock(corner, cal, offset, kv_vi, log=log):
     ends = [edge + (cycles * index + QUIET) * T_REF for index in range(len(SEGMENTS) + 1)]
     # Shift the later segments' ends with their reference
     ends[2] -= step
-    tstop = ends[3] + 2 * T_REF
+    # The run ends a quarter period after the early segment's end, which the
+    # late segment's last error moves by tens of ps
+    tstop = ends[3] + T_REF / 4
     moved = {}
 
     def controller():

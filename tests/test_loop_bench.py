@@ -202,6 +202,20 @@ def test_a_target_beyond_every_band_fails(f0, n, where):
         loop_bench.sequencer_calibration(tuning_params(f0), n)
 
 
+def test_a_tap_beyond_the_tuning_points_fails():
+    # Band 0 runs 4.05 GHz at vpre_lo, above the 4 GHz target, so the
+    # sequencer takes a tap below vpre_lo; with the band's points from
+    # vpre_lo up that tap lies outside them
+    params = tuning_params(4.25 * GHZ)
+    cal = loop_bench.sequencer_calibration(params, 16)
+    assert cal.band == 0 and cal.tap < calibration.LO_TAP and cal.vi_tap < 0.35
+    curve = params["ring"]["0"]
+    keep = [index for index, vi in enumerate(curve["vi"]) if vi >= 0.35]
+    params["ring"]["0"] = {key: [values[index] for index in keep] for key, values in curve.items()}
+    with pytest.raises(loop_bench.LoopBenchError, match="tap at vi 0.3[0-9]+ V lies outside its tuning points"):
+        loop_bench.sequencer_calibration(params, 16)
+
+
 # Step figures
 
 class StepRun:
