@@ -389,10 +389,16 @@ yet covered and the part stands in ``signoff/pending``.
        zero and grows again escapes that rule (with R 1.3 and alpha 0.6 times
        the model's, 12.6 % at cycle 19 and 18.8 % at cycle 59, the rule
        stopping at cycle 40).
-     - The loop bench runs each step for a fixed length of three integral
-       time constants, R Ci gP / (gI alpha) at the corner's code (163 ns, so
-       123 cycles, at tt), whatever its figures.
-     - model_phase_step and model_freq_step at every corner (loop bench).
+     - The loop bench's step run ends a step only once no later cycle can
+       raise its figure: over the last 10 cycles the loop and both models
+       lie within 2 % of the step's scale, and each model's largest value
+       over the cycles still to come, plus that 2 %, lies below the figure
+       so far. Otherwise the step runs three integral time constants,
+       R Ci gP / (gI alpha) at the corner's code (164 ns, so 124 cycles, at
+       tt). The rule assumes that the settled loop stays within the 2 %.
+     - model_phase_step and model_freq_step at every corner (loop bench);
+       the rule's own cases in ``tests/test_steps.py``, among them a model
+       whose later value could still reach the figure.
    * - DR-34
      - serious
      - The SDC declares ``pclk``, ``ref_clk`` and ``ck8`` asynchronous and
@@ -408,15 +414,18 @@ yet covered and the part stands in ``signoff/pending``.
      - The whole run of 8fb93ef took 166 minutes under ``taskset -c 0,1``
        (17,613 CPU seconds of ngspice in the spec checks), past CI's 120.
      - The loop's rows come from one bench, ``loop``, after one calibration a
-       corner taken from its own block runs. Its lock, phase step and
-       frequency step share one fitted transient, and its static, late and
-       early in-lock cases one transistor transient. Every run's maximum step
-       comes from the fastest period it holds. ``scripts/slots.py`` counts
-       the cores that the process may use, and the cost table states the
-       host's speed in units of a reference deck.
-     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` within 100
-       minutes, and ``make cost`` on that run (Simulator speed, Cuts for a
-       two-core host).
+       corner taken from its own block runs. Its phase and frequency steps
+       share one fitted transient, its static, late and early in-lock cases
+       one transistor transient; the lock from the tap runs on its own,
+       because in one transient with the steps its tail moved the phase
+       step's figure from 6.33 to 9.77 % at tt. The model's tuning runs step
+       from their fastest band's period. ``scripts/slots.py`` counts the
+       cores that the process may use, and the cost table states the host's
+       speed in units of a reference deck.
+     - Not yet met: ``.ci/run`` on a clean clone under ``taskset -c 0,1``
+       within 100 minutes, and ``make cost`` on that run. The attempts and
+       the cuts that remain are in Simulator speed, Cuts for a two-core
+       host.
    * - DR-36
      - serious
      - ``clk_out`` is the ring through the buffer with no gate, so during

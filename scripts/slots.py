@@ -16,12 +16,15 @@ import time
 # here for a core of its own, so that a chain's run keeps its core from start
 # to end. Waiting runs go by their bench's priority, the lower number first, and each
 # AGEING seconds of waiting counts as one step up, so that no run waits
-# forever. The slots live in one file for the whole machine, so that the
-# copies in which signoff plants its faults share them too. The cores are
-# those that this process may run on, as signoff and nproc count them: under
-# taskset, os.cpu_count() still counts the whole host's.
-SLOTS = max(1, int(os.environ.get("PUTTICK_SLOTS", len(os.sched_getaffinity(0)))))
-POOL = pathlib.Path(os.environ.get("PUTTICK_POOL", "/tmp/puttick-ngspice-slots.json"))
+# forever. The slots live in one file for the cores that this process may
+# run on, as signoff and nproc count them (under taskset, os.cpu_count()
+# still counts the whole host's), so that the copies in which signoff plants
+# its faults share them too, and a run held to other cores of the same host
+# waits for none of its slots.
+CORES = sorted(os.sched_getaffinity(0))
+SLOTS = max(1, int(os.environ.get("PUTTICK_SLOTS", len(CORES))))
+POOL = pathlib.Path(os.environ.get("PUTTICK_POOL", "/tmp/puttick-ngspice-slots-cores-"
+                                   + "_".join(map(str, CORES)) + ".json"))
 AGEING = 60.0
 POLL = 0.25
 

@@ -116,14 +116,25 @@ def test_set_priority_refuses_a_garbled_value(value):
 
 # Slot count
 
-def slots_in_child(cores, environment):
-    """SLOTS as a fresh process counts it with its affinity set to cores."""
+def slots_in_child(cores, environment, name="SLOTS"):
+    """SLOTS (or another of the module's names) as a fresh process sees it with its affinity set to cores."""
     code = (f"import os, sys; os.sched_setaffinity(0, {sorted(cores)!r}); "
             f"sys.path.insert(0, {str(pathlib.Path(slots.__file__).parent)!r}); "
-            "import slots; print(slots.SLOTS)")
+            f"import slots; print(slots.{name})")
     done = subprocess.run([sys.executable, "-c", code], env=environment, capture_output=True, text=True,
                           check=True)
-    return int(done.stdout)
+    return done.stdout.strip() if name != "SLOTS" else int(done.stdout)
+
+
+def test_the_pool_file_follows_the_cores(monkeypatch):
+    monkeypatch.delenv("PUTTICK_POOL", raising=False)
+    allowed = sorted(os.sched_getaffinity(0))
+    first = slots_in_child(allowed[:1], dict(os.environ), "POOL")
+    assert first == f"/tmp/puttick-ngspice-slots-cores-{allowed[0]}.json"
+    if len(allowed) > 1:
+        assert slots_in_child(allowed[1:2], dict(os.environ), "POOL") != first
+        both = slots_in_child(allowed[:2], dict(os.environ), "POOL")
+        assert both == f"/tmp/puttick-ngspice-slots-cores-{allowed[0]}_{allowed[1]}.json"
 
 
 def test_default_follows_the_affinity(monkeypatch):
