@@ -1,12 +1,14 @@
 Model agreement
 ===============
 
-The agree bench checks the loop model against the loop in ngspice. Both are
-locked at N = 16 in the band and with the pump code that the model's
-calibration picks at the corner, and both are given the same two steps of the
-reference: a phase step and a frequency step. The phase error of every
-reference cycle after the step is compared, and the largest difference is the
-bench's figure for that step.
+The loop bench (``loop``) checks the loop model against the loop in ngspice.
+Both are locked at N = 16 in the band and with the pump code that the
+sequencer's arithmetic picks from the bench's own block runs at the corner,
+and both are given the same two steps of the reference: a phase step and a
+frequency step. The phase error of every reference cycle after the step is
+compared, and the largest difference is the bench's figure for that step.
+Up to 8fb93ef the same comparison was its own bench, ``agree``, with its own
+calibration; its method and results are kept below where they still hold.
 
 Steps
 -----
@@ -43,7 +45,7 @@ both (rows model_phase_step and model_freq_step). The signed errors are
 compared, so a response of the wrong sign reads 200 %.
 
 The figure fails a loop whose bandwidth is off by a factor of 2, or whose
-stabilising zero is missing. The bench's tests (``tests/test_agree.py``)
+stabilising zero is missing. The tests of ``scripts/steps.py`` (``tests/test_steps.py``)
 show this on the closed forms of a second-order type-2 loop at 5 MHz with a
 damping of 0.7, sampled every 4 ns:
 
@@ -85,81 +87,65 @@ step's peak over 60 cycles.
 The loop in ngspice
 -------------------
 
-Detector, pumps, filter, regulator, bias, converter and output buffer run as
-transistors. The ring and both counters are the behavioural models that the
-settle bench uses, fitted at the corner to transistor runs of the ring in the
-chosen band and of the divider at N = 16, because the two step runs with the
-ring as transistors would take about an hour a corner (Simulator speed). Each
-figure from such a run says "fitted loop". ``--transistors`` runs the ring and
-counters as transistors too.
+Detector, pumps, filter, regulator and bias run as transistors. The ring,
+its converter and the divider are the behavioural models of the fitted lock,
+fitted at the corner to transistor runs of the ring in the chosen band and
+of the divider at N = 16 (Simulator speed, Fitted models in the phase
+domain). Each figure from such a run says "fitted loop".
 
-The run starts in lock, as the inlock bench starts:
+The run starts in lock:
 
 1. The static offset is found with the detector, pumps and filter on their
-   own (inlock's method), at the model's lock point.
+   own, at the calibration's lock point (``inlock_run.static_offset``).
 2. The loop is run with the detector held, from vi at the lock point. The
-   ring's frequency is measured, and vi is corrected by the model's Kv until
-   the ring runs within 0.1 % of 4 GHz (three runs at most). The same run
+   fitted ring's frequency is measured, and vi is corrected by Kv g_I until
+   the ring runs within 0.02 % of 4 GHz (three runs at most). The same run
    gives the time of the first feedback edge, and the delay from the
    reference source's edge to its crossing at the detector's input.
 3. The reference source is placed so that the reference crosses at the
    detector's input one static offset before that feedback edge, and the
    detector is released half a reference period earlier.
 
-The static offset is found with both detector inputs driven from like
-sources, so it leaves out the reference's own delay of about 10 ps. Without
-step 3's correction the loop would start that far from its equilibrium and
-drift back during the comparison.
+Both steps then run in one transient (``fitted_steps`` in
+``scripts/loop_bench.py``), at a 20 ps maximum step with ``chgtol=1e-17
+trtol=2``. The run pauses every 10 reference cycles while the reference is
+low. Four locked edges after the release the reference's pulse is moved so
+that its next edge comes 200 ps late. Each later pause reads the response so
+far. The phase step ends once it has settled (below), or after three
+integral time constants, R Ci gP / (gI alpha) at the corner's code (164 ns,
+124 cycles, at tt). The pulse's period then shortens by 0.5 % from its next
+edge on, and the frequency step ends by the same rule. Its baseline is the
+mean error of the four edges before it.
 
-The static offset's three runs take ``chgtol=1e-17 trtol=2`` and a 50 ps
-maximum step, because between the detector's edges only leakage moves and the
-step can grow there. At ss the offset moved from -3.778 to -3.770 ps, and the
-three runs took 50 CPU s in place of 108 (hand runs of the same decks side by
-side, schematic). The align run takes ``chgtol=1e-17 trtol=1`` and a 20 ps
-maximum step. At ss its first feedback edge moved by 0.09 ps and its
-frequency by 0.0004 %. With ``trtol=2``, or at a 50 ps maximum, it stalled on
-the time step at a feedback edge.
+A step has settled once no later cycle can raise its figure
+(``steps.settled``): over the last 10 cycles the loop and both models lie
+within 2 % of the step's scale, and each model's largest value over the
+cycles still to come, plus that 2 %, lies below the figure so far. A later
+difference is then at most the 2 % plus that largest value, as long as the
+settled loop stays within the 2 %. The models' responses are computed
+before the run, for every cycle that it may reach. At tt the models stay
+above 2 % of the phase step until cycle 98 and above 2 % of the frequency
+step's peak for all 124 cycles, so the phase step ended at 110 cycles and
+the frequency step ran its full length (development run below).
 
-The two step runs then go side by side, with ``chgtol=1e-17 trtol=2`` and a
-maximum step of 20 ps. Each is read every 10 reference cycles. It ends once
-its error has stayed within 2 % of S for the last 10 cycles, or once the
-figure holds against both models, or after 60 cycles from the step. The
-figure holds against a model when the largest difference of the last 20
-cycles, raised by the slope of a line fitted to those 20 differences (where
-it rises) times the cycles left to the 60th, stays under the largest
-difference before them. The locked loop wanders by 3.5 to 7.3 ps, more than
-2 % of the step, so the first rule seldom ends a run. The second ends a run
-once both differences have passed their peak and stopped growing, and it
-never ends one within 20 cycles of a model's largest difference. A
-difference that still grows, as the time-stepped model's phase-step
-difference at tt does up to cycle 53, keeps the run going to 60 cycles.
-``phase_step_figure_held`` and ``freq_step_figure_held`` are 1 where the rule
-held at the end.
-
-The truncation test places time points at the fitted divider's edges. Over
-the first 23 reference edges of the phase-step run at ss, the phase errors
-with these options lay within 0.26 ps of the same deck at a 5 ps maximum
-step with the loop decks' options, and the run took 80 CPU s in place of 98
-(both by hand, side by side). Over the 40 cycles of each step in the bench
-run at ss, the loop's response lay within 0.27 ps of the earlier run's. The
-fitted divider turns the clock into a digital event at a time point, so its
-feedback edges come in steps of up to the time step at that point, and that
-is part of each figure.
+The fitted runs stalled at 80 and 50 ps at the phase step, on the
+reference's input node (design failure "Fitted loop runs stalled at the
+first wide detector pulses"). A stall runs the whole transient again at
+20 ps with ``trtol=1``, and then at 5 ps.
 
 Running it
 ----------
 
 ::
 
-   signoff sim signoff/puttick.toml agree --corner tt
-   build/venv/bin/python benches/agree.py --corner tt
+   signoff sim signoff/puttick.toml loop --corner tt
+   build/venv/bin/python benches/model.py --loop --corner tt
 
-The second form works in ``build/work/agree/tt``. Both write each step's
+The second form works in ``build/work/loop/n16/tt``. Both write each step's
 response, with the loop, the time-stepped model and L(s) side by side, to
-``loop/step_phase/response.csv`` and ``loop/step_freq/response.csv`` in the
-work folder.
+``steps/phase.csv`` and ``steps/freq.csv`` in the work folder.
 
-.. table:: Figures printed
+.. table:: Step figures printed by the loop bench
 
    ============================== =====================================================
    Figure                         Meaning
@@ -168,19 +154,24 @@ work folder.
    freq_step_err_pct              Error figure, frequency step, worse model (row model_freq_step)
    \*_err_zdomain_pct             The same for the time-stepped model
    \*_err_laplace_pct             The same for L(s)
-   band, code, kv_ghz_per_v       The model's calibration at N = 16
-   bandwidth_mhz, margin_deg      The model's closed-loop bandwidth and phase margin there
-   fitted_loop                    1 when the ring and counters are fitted
-   static_offset_ps, vi_start_v   The start in lock
+   band, code, kv_ghz_per_v       The calibration at N = 16
+   tail_cycles                    Three integral time constants, in reference cycles
+   static_offset_ps, step_vi_v    The start in lock
    \*_step_cycles                 Cycles compared after the step
-   \*_step_settled                1 when the run ended within 2 %
-   \*_step_figure_held            1 when the largest difference held against both models
+   \*_step_baseline_ps            Mean error of the four edges before the step
    \*_step_peak_ps                Largest error of the loop after the step
-   \*_step_model_peak_ps          The same for the model
+   \*_step_model_peak_ps          The same for the time-stepped model
    ============================== =====================================================
 
-Results
--------
+A development run of the loop bench at tt on 5f6b411 (``benches/model.py
+--loop --corner tt`` with the block runs' parameters of an earlier run of the
+same code, schematic, fitted loop) gave 6.38 % for the phase step (z-domain
+3.62 %, L(s) 6.38 %) over 110 cycles and 6.48 % for the frequency step
+(6.48 % and 6.48 %) over 124, against 6.33 % and 7.93 % from the agree bench
+of the whole run of f1195e0 below. Its step run took 914 CPU s.
+
+Results of the agree bench
+--------------------------
 
 The whole run of commit f1195e0 (``.ci/run`` on a clean clone, schematic,
 fitted loop, 23 December 2026) gave these figures at each corner, with the

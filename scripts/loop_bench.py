@@ -182,17 +182,21 @@ def lock_figures(ref, errors, detector):
             "lock_cycles": int(settled)}
 
 
-def in_lock_moves(vi_at):
-    """Integral control moved by each segment, and the corrections against the static one, in volts.
+def in_lock_moves(vi_at, middle):
+    """Integral control moved by each segment, and the corrections against the loop's own drift, in volts.
 
     vi_at holds vi at the start of the static segment and at the end of each
-    segment in SEGMENTS order.
+    segment in SEGMENTS order, and middle vi halfway through the static
+    segment. The static segment starts at the detector's release, and its
+    first cycles kick vi (0.1 mV at tt); its second half, twice over, is the
+    drift that the late and early segments would show without their step.
     """
     values = np.asarray(vi_at, dtype=float)
-    if values.shape != (len(SEGMENTS) + 1,) or not np.all(np.isfinite(values)):
-        raise LoopBenchError(f"vi at the {len(SEGMENTS) + 1} segment ends is {vi_at!r}")
+    if values.shape != (len(SEGMENTS) + 1,) or not np.all(np.isfinite(values)) or not math.isfinite(middle):
+        raise LoopBenchError(f"vi at the {len(SEGMENTS) + 1} segment ends is {vi_at!r}, halfway {middle!r}")
     moved = dict(zip(SEGMENTS, np.diff(values)))
-    return moved, moved["late"] - moved["static"], moved["static"] - moved["early"]
+    drift = 2 * (values[1] - middle)
+    return moved, drift, moved["late"] - drift, drift - moved["early"]
 
 
 # The loop on transistors, in lock
@@ -237,10 +241,14 @@ def in_lock(corner, cal, offset, kv_vi, log=log):
     """Static, late and early segments of the all-transistor loop in one transient.
 
     The loop starts at the static offset. After the static segment the
-    reference moves STEP earlier, so the feedback comes late; after the late
-    segment it moves so that the feedback comes STEP early of the static
-    offset, from where the late segment left it. Each change falls while
-    the reference is low, QUIET of a period after a rising edge.
+    reference moves so that the feedback comes STEP late of the static
+    offset, from where the static segment left it; after the late segment
+    it moves so that the feedback comes STEP early of the static offset,
+    from where the late segment left it. Each change falls while the
+    reference is low, QUIET of a period after a rising edge. At ss the
+    static segment, which starts at the detector's release, ended 31 ps
+    from the static offset, and a plain STEP moved the first late edge only
+    65 ps.
     """
     step, cycles, vdd = inlock_run.STEP, inlock_run.CYCLES, corner.vdd
     common = dict(psel=1, preset=False, rstb_release=inlock_run.RSTB_RELEASE)
@@ -252,10 +260,8 @@ def in_lock(corner, cal, offset, kv_vi, log=log):
     release = first - offset - delay - T_REF
     edge = release + delay
     ends = [edge + (cycles * index + QUIET) * T_REF for index in range(len(SEGMENTS) + 1)]
-    # Shift the later segments' ends with their reference
-    ends[2] -= step
     # The run ends a quarter period after the early segment's end, which the
-    # late segment's last error moves by tens of ps
+    # references' moves shift by tens of ps
     tstop = ends[3] + T_REF / 4
     moved = {}
 
@@ -267,18 +273,21 @@ def in_lock(corner, cal, offset, kv_vi, log=log):
             stage += 1
             if data is None:
                 return [], ends[1]
-            if stage == 2:
-                log(f"in lock: static segment done at {now * 1e9:.1f} ns; the reference moves "
-                    f"{step * 1e12:.0f} ps earlier")
-                td -= step
-                return steps.pulse(vdd, td), ends[2]
             ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
             fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
             last = float(measure.phase_errors(ref[-1:], fb)[0])
-            td += step + last - offset
-            moved["td"] = td
+            if stage == 2:
+                # Earlier by this much, so that the feedback comes STEP late of the offset
+                moved["late"] = step + offset - last
+                td -= moved["late"]
+                log(f"in lock: static segment done at {now * 1e9:.1f} ns, its last error {last * 1e12:+.2f} ps; "
+                    f"the reference moves {moved['late'] * 1e12:.1f} ps earlier")
+                return steps.pulse(vdd, td), ends[2] - moved["late"]
+            # Later by this much, so that the feedback comes STEP early of the offset
+            moved["early"] = step + last - offset
+            td += moved["early"]
             log(f"in lock: late segment done at {now * 1e9:.1f} ns, its last error {last * 1e12:+.2f} ps; the "
-                f"reference moves {(step + last - offset) * 1e12:.1f} ps later")
+                f"reference moves {moved['early'] * 1e12:.1f} ps later")
             return steps.pulse(vdd, td), tstop
         return act
 
@@ -287,7 +296,9 @@ def in_lock(corner, cal, offset, kv_vi, log=log):
     log(f"in lock: {len(SEGMENTS)} segments of {cycles} cycles from {edge * 1e9:.2f} ns, transistors")
     result, _ = corner.simulate_driven("inlock", lines, tstop, inlock_run.TMAX, controller, ic=start)
     log(f"in lock: {tstop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s")
-    ends[3] += moved["td"] - delay
+    # Shift the later segments' ends with their reference
+    ends[2] -= moved["late"]
+    ends[3] += moved["early"] - moved["late"]
     figures = in_lock_figures(result, cal, edge, ends, offset, vdd)
     figures["vi_inlock_v"] = vi
     return figures
@@ -307,7 +318,9 @@ def in_lock_figures(data, cal, edge, ends, offset, vdd):
     spur = measure.spur_dbc(out[(out >= t0) & (out < t1)], F_REF)
     power = measure.average_power(t, data["i(vsupply)"], vdd, t0, t1)
     vi_at = np.interp(ends, t, data["v(xpll.vi)"])
-    moved, up, down = in_lock_moves(vi_at)
+    middle = float(np.interp((ends[0] + ends[1]) / 2, t, data["v(xpll.vi)"]))
+    moved, drift, up, down = in_lock_moves(vi_at, middle)
+    log(f"in lock: vi drifts {drift * 1e3:+.4f} mV over ten cycles in the static segment's second half")
     for name in SEGMENTS:
         log(f"in lock: vi moves {moved[name] * 1e3:+.4f} mV over the {name} segment")
 
@@ -317,7 +330,8 @@ def in_lock_figures(data, cal, edge, ends, offset, vdd):
         edges = ref[ref > end]
         starts[name] = float(measure.phase_errors(edges[:1], fb)[0]) if edges.size else math.nan
     return {"static_offset_ps": offset * 1e12, "phase_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
-            "count_error": abs(count.worst), "vi_drift_static_mv": moved["static"] * 1e3,
+            "count_error": abs(count.worst), "vi_move_static_mv": moved["static"] * 1e3,
+            "vi_drift_static_mv": drift * 1e3,
             "correction_up_mv": up * 1e3, "correction_dn_mv": down * 1e3,
             "late_start_ps": starts["late"] * 1e12, "early_start_ps": starts["early"] * 1e12,
             "spur_dbc": spur, "power_mw": power * 1e3}

@@ -101,28 +101,32 @@ def test_garbled_lock_segments_fail(garble):
 # In-lock moves
 
 def test_in_lock_moves_known_answer():
-    moved, up, down = loop_bench.in_lock_moves([0.4000, 0.4003, 0.4013, 0.3995])
+    # The static segment kicks 0.2 mV and then drifts -0.05 mV over its second half
+    moved, drift, up, down = loop_bench.in_lock_moves([0.4000, 0.4002, 0.4012, 0.3994], 0.40025)
     assert list(moved) == list(loop_bench.SEGMENTS)
-    assert moved["static"] == pytest.approx(0.3e-3, rel=1e-6)
+    assert moved["static"] == pytest.approx(0.2e-3, rel=1e-6)
     assert moved["late"] == pytest.approx(1.0e-3, rel=1e-6)
     assert moved["early"] == pytest.approx(-1.8e-3, rel=1e-6)
-    assert up == pytest.approx(0.7e-3, rel=1e-6)
-    assert down == pytest.approx(2.1e-3, rel=1e-6)
+    assert drift == pytest.approx(-0.1e-3, rel=1e-6)
+    assert up == pytest.approx(1.1e-3, rel=1e-6)
+    assert down == pytest.approx(1.7e-3, rel=1e-6)
 
 
-def test_in_lock_moves_with_the_late_and_early_moves_swapped():
-    moved, up, down = loop_bench.in_lock_moves([0.4000, 0.4003, 0.3985, 0.4005])
+def test_in_lock_moves_with_the_late_and_early_moves_swapped_and_a_rising_drift():
+    moved, drift, up, down = loop_bench.in_lock_moves([0.4000, 0.4003, 0.3985, 0.4005], 0.40025)
     assert moved["late"] == pytest.approx(-1.8e-3, rel=1e-6)
     assert moved["early"] == pytest.approx(2.0e-3, rel=1e-6)
-    assert up == pytest.approx(-2.1e-3, rel=1e-6)
-    assert down == pytest.approx(-1.7e-3, rel=1e-6)
+    assert drift == pytest.approx(0.1e-3, rel=1e-6)
+    assert up == pytest.approx(-1.9e-3, rel=1e-6)
+    assert down == pytest.approx(-1.9e-3, rel=1e-6)
 
 
-@pytest.mark.parametrize("vi_at", [[0.4, 0.4, 0.4], [0.4] * 5, [[0.4] * 4], [0.4, math.nan, 0.4, 0.4],
-                                   [0.4, 0.4, math.inf, 0.4]])
-def test_in_lock_moves_refuse_a_wrong_length_or_a_value_that_is_not_finite(vi_at):
+@pytest.mark.parametrize("vi_at, middle", [([0.4, 0.4, 0.4], 0.4), ([0.4] * 5, 0.4), ([[0.4] * 4], 0.4),
+                                           ([0.4, math.nan, 0.4, 0.4], 0.4), ([0.4, 0.4, math.inf, 0.4], 0.4),
+                                           ([0.4] * 4, math.nan)])
+def test_in_lock_moves_refuse_a_wrong_length_or_a_value_that_is_not_finite(vi_at, middle):
     with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.in_lock_moves(vi_at)
+        loop_bench.in_lock_moves(vi_at, middle)
 
 
 # Step length
