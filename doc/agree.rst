@@ -112,8 +112,8 @@ trtol=2``. The run pauses every 10 reference cycles while the reference is
 low. Four locked edges after the release the reference's pulse is moved so
 that its next edge comes 200 ps late. Each later pause reads the response so
 far. The phase step ends once it has settled (below), or after three
-integral time constants, R Ci gP / (gI alpha) at the corner's code (164 ns,
-124 cycles, at tt). The pulse's period then shortens by 0.5 % from its next
+integral time constants, R Ci gP / (gI alpha) at the corner's code (about
+164 ns, 123 to 124 cycles, at tt, 157 at ss). The pulse's period then shortens by 0.5 % from its next
 edge on, and the frequency step ends by the same rule. Its baseline is the
 mean error of the four edges before it.
 

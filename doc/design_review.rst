@@ -394,8 +394,8 @@ yet covered and the part stands in ``signoff/pending``.
        lie within 2 % of the step's scale, and each model's largest value
        over the cycles still to come, plus that 2 %, lies below the figure
        so far. Otherwise the step runs three integral time constants,
-       R Ci gP / (gI alpha) at the corner's code (164 ns, so 124 cycles, at
-       tt). The rule assumes that the settled loop stays within the 2 %.
+       R Ci gP / (gI alpha) at the corner's code (about 164 ns, 123 to 124
+       cycles, at tt). The rule assumes that the settled loop stays within the 2 %.
      - model_phase_step and model_freq_step at every corner (loop bench);
        the rule's own cases in ``tests/test_steps.py``, among them a model
        whose later value could still reach the figure.

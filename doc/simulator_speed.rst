@@ -254,3 +254,109 @@ the figures before it:
 The slot scheduler (``scripts/slots.py``) still orders every ngspice run of
 the benches, settle's first. A whole run without it was not made, so which
 benches need it is not measured; it stays for all of them.
+
+Cuts for a two-core host
+------------------------
+
+A build host may have two cores, and past 120 minutes of CI nothing lands.
+The whole run of 8fb93ef took 166 minutes under ``taskset -c 0,1``, with
+17,613 CPU seconds of ngspice in the spec checks and 1,138 in the faults
+(Design review, DR-35). Its benches at tt, in CPU seconds: agree 882, inlock
+990, model 946, osc 994, settle 765, pfdcp 511, div 441 (elapsed). These are
+the cuts made since, each measured on its own bench at one corner against
+the figures before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Bench
+     - Change
+     - Measured
+   * - loop (settle, inlock and agree before)
+     - One calibration a corner from the bench's own block runs at N = 16,
+       at the presets alone (the loop stays between them, and the bench
+       fails where its tap does not): band, code, tap, static offset and
+       alignment once, where agree made its own tuning and pump runs and
+       settle its own band, code, offset and alignment runs.
+     - Block runs 366 CPU s at tt with the ends of ``vi``, about 290
+       without, against agree's own tuning and pumps of about 450 and
+       settle's 200.
+   * - loop
+     - The static, late and early in-lock cases in one all-transistor
+       transient, the reference's pulse moved at pauses while it is low.
+     - 790 CPU s and 151 for its two align runs at tt (development run on
+       5f6b411), against inlock's 990 for three runs.
+   * - loop
+     - The lock from the tap at a fixed 150 cycles, the first 40 at 5 ps
+       and the rest from that run's last node voltages at 20 ps.
+     - 701 CPU s at tt (lead-in 51, release 185, the rest 465), against
+       settle's 765, which ended on its own figure.
+   * - loop
+     - Both steps in one fitted transient, each ending once it has settled
+       or after three integral time constants (DR-33; Model agreement).
+     - 914 CPU s at tt for 110 and 124 cycles, against agree's two runs of
+       about 350 for 50 and 60 cycles: the rule that can be shown runs
+       longer, because both models' tails stay above 2 % of the step
+       until cycle 98 (phase) and through 124 (frequency).
+   * - model
+     - Each tuning run's maximum step from its fastest band's period
+       (50 points a cycle, 3 ps at most), a stall run again at 2 ps.
+     - 706 CPU s at tt against 946 (CI of 2f39765); at ff every tuning and
+       Kv run stalled at 3 ps within its first 7 ns (design failure "Model
+       tuning runs stalled at ff at a 3 ps step").
+   * - pfdcp, osc
+     - KLU in pfdcp's transients and osc's tuning runs.
+     - 15 % and 3 % at one corner each, the same figures.
+   * - reg
+     - The ring transient at 3 ps with an end check.
+     - The same figures at tt.
+
+The fitted runs were tried at 80 and 50 ps. They stalled at the first wide
+detector pulses (design failure "Fitted loop runs stalled at the first wide
+detector pulses"), and a run that stalls is run again from its start, so
+they take 20 ps.
+
+Attempts
+~~~~~~~~
+
+1. 8fb93ef: 166 minutes under ``taskset -c 0,1``, 17,613 CPU s in the spec
+   checks, SIGNOFF OPEN.
+2. 2f39765, CI's own run on its host (43 minutes on that host's cores): the
+   model bench stopped at ff on the 3 ps stall and the loop bench's in-lock
+   run stopped at every corner on a fault in the bench's code, so its
+   15,000 CPU s in the spec checks left out about 3,500.
+3. 9ce907f, ``.ci/run`` on a clean clone under ``taskset -c 2-7`` (six
+   cores, beside the 2-core run below): the spec checks took 19,051 CPU s,
+   60 minutes, with every row measured. By bench over the three corners:
+   loop 9,845, osc 2,893, model 2,733, pfdcp 1,599, div 1,291 (elapsed)
+   and the other decks 690. ``make cost`` puts that at 159 minutes of
+   ngspice on 2 cores at least. The same commit under ``taskset -c 0,1``
+   started beside it on a clean clone; its result is under attempt 5.
+4. 3c4a538, the whole run that the README's table comes from (``.ci/run``
+   on a clean clone with an empty HOME under ``taskset -c 2-7``, 68
+   minutes, SIGNOFF OPEN, faults 5 of 5): 17,707 CPU s in the spec checks
+   and 847 in the faults, the reference deck 8.224 CPU s (2,153 and 103
+   reference decks). By bench: loop 8,889 (tt 2,857, ss 2,735, ff 3,297),
+   osc 2,979, model 2,559, pfdcp 1,534, div 1,170 and the other decks 575.
+   ``make cost`` puts that at 155 minutes of ngspice on 2 cores at least.
+
+The loop bench is now the largest, 2,735 to 3,297 CPU s a corner in
+attempt 4, and within it the step run (914 at tt), the in-lock run (790)
+and the lock (701). The cuts that remain, none of them made or measured yet:
+
+* The fitted runs at a longer step where they do not stall, continuing
+  from the stalled point at 20 ps rather than from the start: the 80 ps
+  deck took 77 % of the 20 ps deck's CPU time where it ran through.
+* The frequency step over fewer cycles: its models' tails stay above 2 %
+  of the peak through three integral time constants, so the rule cannot
+  end it sooner; a smaller share needs a quieter fitted loop.
+* Band search's visits alone in the loop's block runs, one band at a time
+  (about 90 CPU s a corner of the 135 of its runs at ``vpre_mid``).
+* One align run of the loop in lock where the first correction is taken
+  on trust (76 CPU s a corner).
+
+Holding the bias cell at its operating point in the fitted decks would save
+about a quarter of their cost, but the proportional path's gain depends on
+the source impedance of ``vcm`` (design failure "Loop faster than the model
+by the source impedance of vcm"), so that cut is not open.

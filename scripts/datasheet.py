@@ -262,6 +262,10 @@ def doc_part(found, corners, base_name, folder):
 
 # ---- the README ------------------------------------------------------------
 
+# A row that the wire-load report does not hold
+ABSENT = "absent"
+
+
 def wire_figures(text, rows):
     """Row -> (value, place) or None for a row not built, from the wire-load
     report's generated rows table."""
@@ -308,9 +312,10 @@ def wire_figures(text, rows):
             raise DatasheetError(f"the wire-load report's 0.3 fF figure of {name} is unparsed: {wire!r}")
         found[name] = (value, match[2])
 
-    missing = [row["name"] for row in rows if row["name"] not in found]
-    if missing:
-        raise DatasheetError(f"the wire-load report has no row {', '.join(missing)}")
+    # A row that the specification gained after the 0.3 fF run has no figure
+    # there; it is marked, and the README's head names it
+    for row in rows:
+        found.setdefault(row["name"], ABSENT)
     return found
 
 
@@ -348,7 +353,9 @@ def readme_table(found, wire):
             worst_cell = with_unit(result.worst[2], row) + ("" if result.met else ", **missed**")
             where = where_words(result)
         doubled = wire[result.name]
-        if doubled is None:
+        if doubled is ABSENT:
+            wire_cell = "not in the 0.3 fF run"
+        elif doubled is None:
             wire_cell = "not run"
         else:
             wire_cell = f"{with_unit(doubled[0], row)}, {'RTL' if result.bench == 'logic' else place_words(doubled[1])}"
@@ -362,6 +369,7 @@ def readme_table(found, wire):
 
 
 def readme_part(found, wire, wire_name, rows, corners, base_name):
+    absent = [row["name"] for row in rows if wire.get(row["name"]) is ABSENT]
     hot = sorted({bench for row in rows if row.get("at", {}).get("temp")
                   for bench in [row["figure"].split(".")[0]]})
     temps = sorted({temp for row in rows for temp in row.get("at", {}).get("temp", [])})
@@ -372,8 +380,10 @@ def readme_part(found, wire, wire_name, rows, corners, base_name):
             f"{', '.join(corners[:-1])} and {corners[-1]} corners unless a corner is named.{runs} "
             "The column \"At 0.3 fF\" is each row's worst at its own corners with every wire load "
             f"doubled, from the 0.3 fF run that `doc/wire_loads.rst` names (on {wire_name}), and that "
-            "report gives every row's change and the margin left. This paragraph and the table are "
-            "written by `make datasheet` (`scripts/datasheet.py`).")
+            "report gives every row's change and the margin left."
+            + ((f" That run came before the row {absent[0]}, which has no figure there." if len(absent) == 1 else
+                f" That run came before the rows {', '.join(absent)}, which have no figure there.") if absent else "")
+            + " This paragraph and the table are written by `make datasheet` (`scripts/datasheet.py`).")
     return [README_BEGIN, "", *wrap(head), "", *readme_table(found, wire), "", README_END]
 
 

@@ -171,14 +171,14 @@ def test_a_garbled_line_fails(tmp_path):
         make_report(tmp_path, run)
 
 
-def test_wire_loads_without_a_row_fails(tmp_path):
+def test_a_row_that_the_wire_loads_lack_is_marked_and_named():
     text = (CASES / "wire_loads.rst").read_text()
     start = text.index("   * - power\n")
     end = text.index("   * - jitter\n")
-    wire = tmp_path / "wire_loads.rst"
-    wire.write_text(text[:start] + text[end:])
-    with pytest.raises(datasheet.DatasheetError, match="no row power"):
-        make_report(tmp_path, wire_doc=wire)
+    rows = [{"name": "power"}, {"name": "jitter"}]
+    found = datasheet.wire_figures(text[:start] + text[end:], rows)
+    assert found["power"] is datasheet.ABSENT
+    assert found["jitter"] is not datasheet.ABSENT
 
 
 def test_wire_loads_garbled_fails(tmp_path):
