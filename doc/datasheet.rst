@@ -684,10 +684,12 @@ Plots
 .. figure:: lock_transient.png
 
    Phase error (``fb - ref``) and the control voltages ``vi``, ``vp`` and
-   ``vreg`` of a lock through the preset tap at N = 16 and tt, from
-   ``make lock`` (``benches/settle.py --corner tt --n 16``) on f1195e0,
-   committed in d893380 on 2026-12-23 at 09:29 UTC (fitted loop, with the
-   tap's own settling). The run's own start time is not recorded.
+   ``vreg`` of a lock through the preset tap at N = 16 and tt, from a
+   development run of the loop bench (``benches/model.py --loop --corner
+   tt``) on 5f6b411 on 2026-12-24, started at 16:10 UTC, with the block
+   runs' parameters of an earlier run of the same code (fitted loop, with
+   the tap's own settling; lock in 354 ns, 9.85 ps over the last 10
+   cycles).
 
 .. figure:: phase_noise.png
 
