@@ -340,6 +340,12 @@ Attempts
    reference decks). By bench: loop 8,889 (tt 2,857, ss 2,735, ff 3,297),
    osc 2,979, model 2,559, pfdcp 1,534, div 1,170 and the other decks 575.
    ``make cost`` puts that at 155 minutes of ngspice on 2 cores at least.
+5. 9ce907f, ``.ci/run`` on a clean clone with an empty HOME under
+   ``taskset -c 0,1``, from 16:30 UTC, beside attempts 3 and 4 on the other
+   six cores: the spec checks alone took 9,505 s (158 minutes), and ended
+   FAIL on inlock_correction_up at ss, as attempt 3 did (design failure
+   "Late in-lock edge came 65 ps late at ss, not 100"). Past 120 minutes
+   nothing lands, so the faults that followed were not waited for.
 
 The loop bench is now the largest, 2,735 to 3,297 CPU s a corner in
 attempt 4, and within it the step run (914 at tt), the in-lock run (790)

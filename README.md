@@ -196,9 +196,10 @@ Known weaknesses:
   by hand, because `signoff sim` refuses `--at rscale` for a deck that does
   not name it (corner crossings).
 * The spec checks need 17,707 CPU seconds of ngspice (whole run of
-  3c4a538, six cores), half of them in the loop bench, so a 2-core host
-  would take at least 155 minutes against the 100 that the design review
-  asks (Simulator speed, Cuts for a two-core host).
+  3c4a538, six cores), half of them in the loop bench; under
+  `taskset -c 0,1` the spec checks of 9ce907f alone took 158 minutes,
+  against the 100 that the design review asks for the whole run (Simulator
+  speed, Cuts for a two-core host).
 * With every wire load doubled to 0.3 fF the static phase error at ss
   doubles, from 25.1 to 53 ps against 60, and its spread over the seeds with
   it, while the detector's reset pulse widens by a third; the divider needed
