@@ -170,6 +170,30 @@ same code, schematic, fitted loop) gave 6.38 % for the phase step (z-domain
 (6.48 % and 6.48 %) over 124, against 6.33 % and 7.93 % from the agree bench
 of the whole run of f1195e0 below. Its step run took 914 CPU s.
 
+Results of the loop bench
+-------------------------
+
+The whole run of 3c4a538 (``.ci/run`` on a clean clone under ``taskset -c
+2-7``, schematic, fitted loop) gave these figures; each row reads the worse
+of the two models.
+
+.. table:: Agreement in the whole run of 3c4a538
+
+   ======= ============ ============ ============ ============ ==============
+   Corner  Phase, z     Phase, L(s)  Freq., z     Freq., L(s)  Cycles
+   ======= ============ ============ ============ ============ ==============
+   tt      3.64 %       6.53 %       6.43 %       6.32 %       110 and 123
+   ss      5.51 %       4.35 %       6.14 %       6.09 %       130 and 157
+   ff      7.80 %       7.42 %       6.97 %       6.14 %       80 and 80
+   ======= ============ ============ ============ ============ ==============
+
+tt and ss lie within about a point of the agree bench's figures below, but
+the frequency step at ff reads 6.97 % where agree read 16.47 % (L(s)) and
+13.34 % (z). The loop's own calibration at ff gives band 3 and code 14,
+where the model's calibration in agree gave code 15, and the step now runs
+its full 80 cycles from a lock aligned on the fitted ring; which of these
+moved the figure was not run apart in this session.
+
 Results of the agree bench
 --------------------------
 
