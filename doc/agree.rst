@@ -190,7 +190,7 @@ of the two models.
 tt and ss lie within about a point of the agree bench's figures below, but
 the frequency step at ff reads 6.97 % where agree read 16.47 % (L(s)) and
 13.34 % (z). The loop's own calibration at ff gives band 3 and code 14,
-where the model's calibration in agree gave code 15, and the step now runs
+where settle's calibration in the whole run of f1195e0 gave code 15, and the step now runs
 its full 80 cycles from a lock aligned on the fitted ring; which of these
 moved the figure was not run apart in this session.
 
