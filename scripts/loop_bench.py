@@ -37,10 +37,6 @@ HOLD = 30
 # cycles by its end fails the bench
 LOCK_CYCLES = 150
 
-# Time from release to lock, from the sequencer's settling share of the
-# cold-start budget (Architecture, Logic)
-LOCK_BUDGET = 0.9e-6
-
 # Each step runs at least this many integral time constants
 TAIL_CONSTANTS = 3
 

@@ -230,9 +230,9 @@ def retry_stall(label, folder, attempts, name="run"):
 
     attempts are functions of no argument, each a run of the same deck at a
     smaller step than the one before (design failure "Loop decks stall on
-    the time step"). A stalled attempt's log is kept beside the next as
-    NAME.stalled.log. Any other error, and a stall of the last attempt, is
-    raised.
+    the time step"). Each stalled attempt's log is kept beside the next,
+    the first as NAME.stalled.log and any later one as NAME.stalled2.log
+    and so on. Any other error, and a stall of the last attempt, is raised.
     """
     attempts = list(attempts)
     if not attempts:
@@ -246,5 +246,5 @@ def retry_stall(label, folder, attempts, name="run"):
                 raise
             log = folder / f"{name}.log"
             if log.exists():
-                log.rename(folder / f"{name}.stalled.log")
+                log.rename(folder / f"{name}.stalled{index + 1 if index else ''}.log")
             print(f"{label}: the step stalled, running again with a smaller maximum step", flush=True)

@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 import calibrate  # noqa: E402
 import measure  # noqa: E402
 
-from model import loop  # noqa: E402
 from model import zdomain  # noqa: E402
 
 N = calibrate.N

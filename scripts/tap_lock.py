@@ -47,10 +47,6 @@ LEAD_PROBES = ["v(xpll.ck)", "v(xpll.vi)", "v(xpll.vreg)", "v(xpll.vpre_tap)"]
 PHASE_NODES = ("xpll.xring.phase", "xpll.ckp", "xpll.ck", "xpll.xdiv.held")
 
 
-def log(text):
-    print(f"loop: {text}", flush=True)
-
-
 def preset_counts(low, high):
     """Gain counts that the sequencer takes at vpre_lo and vpre_hi."""
     window = calibration.GAIN_WINDOW
@@ -106,19 +102,15 @@ def lead_in(run, n, band, code, select, tstop, fitted=True):
     attempts = [(LEAD_OPTIONS, 1e-12, LEAD_STEP), (".options method=trap trtol=1", TMAX, TMAX)]
     if not fitted:
         attempts = [(".options method=trap trtol=1", calibrate.RING_STEP, calibrate.RING_STEP)]
-    for attempt, (options, step, tmax) in enumerate(attempts):
+
+    def attempt(options, step, tmax):
         deck = "\n".join(lines + [options, ".control", "set wr_singlescale", "set wr_vecnames",
                                    f"tran {step:.3e} {tstop:.9e} {saved:.9e} {tmax:.3e} uic",
                                    "wrdata state.dat all", "wrdata lead.dat " + " ".join(LEAD_PROBES),
                                    "rusage all", ".endc", ".end"]) + "\n"
-        try:
-            spice.run(deck, folder, "run", timeout=3600, expect=["lead.dat"])
-            break
-        except spice.SpiceError as error:
-            if attempt == len(attempts) - 1 or "Timestep too small" not in str(error):
-                raise
-            (folder / "run.log").rename(folder / "run.stalled.log")
-            log("the lead-in's step stalled, running it again at the loop's step")
+        spice.run(deck, folder, "run", timeout=3600, expect=["lead.dat"])
+
+    spice.retry_stall("lead-in", folder, [lambda chosen=chosen: attempt(*chosen) for chosen in attempts])
     state = loopdeck._last_row(folder / "state.dat", tstop)
     return waves.read(folder / "lead.dat", tstop, LEAD_PROBES), state
 

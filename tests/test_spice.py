@@ -208,3 +208,15 @@ def test_retry_stall_raises_other_errors_and_a_last_stall(tmp_path):
     assert calls == ["fails", "stalls", "stalls"]
     with pytest.raises(spice.SpiceError, match="no attempt"):
         spice.retry_stall("tune", tmp_path, ())
+
+
+def test_retry_stall_keeps_every_stalled_log_of_a_chain(tmp_path):
+    logs = iter(["first\n", "second\n"])
+
+    def stalls():
+        (tmp_path / "run.log").write_text(next(logs))
+        raise spice.SpiceError("Timestep too small")
+
+    assert spice.retry_stall("chain", tmp_path, (stalls, stalls, lambda: "done")) == "done"
+    assert (tmp_path / "run.stalled.log").read_text() == "first\n"
+    assert (tmp_path / "run.stalled2.log").read_text() == "second\n"
