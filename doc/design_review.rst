@@ -396,7 +396,8 @@ yet covered and the part stands in ``signoff/pending``.
        so far. Otherwise the step runs three integral time constants,
        R Ci gP / (gI alpha) at the corner's code (about 164 ns, 123 to 124
        cycles, at tt). The rule assumes that the settled loop stays within the 2 %.
-     - model_phase_step and model_freq_step at every corner (loop bench);
+     - model_phase_step and model_freq_step at every corner (loop bench,
+       whole run of 3c4a538: 7.80 % and 6.97 % at worst, both at ff);
        the rule's own cases in ``tests/test_steps.py``, among them a model
        whose later value could still reach the figure.
    * - DR-34

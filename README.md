@@ -178,8 +178,9 @@ Known weaknesses:
   so the loop starts up to about a tap step (1 to 2 % of frequency) from its
   lock point where the band bows between its presets: at tt the ring ran
   1.6 % fast at the release and the loop took 354 ns to settle within 60 ps
-  (loop bench of the whole run). `vi` itself lay within 1.4 mV of its tap
-  at every corner there, against half a tap of 3.5 to 3.9 mV.
+  (loop bench of the whole run of 3c4a538, fitted loop). In the settle bench
+  of the whole run of f1195e0, `vi` lay within 1.4 mV of its tap at every
+  corner, against half a tap of 3.5 to 3.9 mV.
 * A band step that switches loads on dips `vreg` while the connected plates
   charge, and a band whose step switches loads off reads up to about 0.6 %
   slow for a few ns while its open plates settle. The sequencer waits 32 ns
