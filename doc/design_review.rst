@@ -468,6 +468,12 @@ Findings from the project's own runs
        on transistors at tt after falling 15 % (``make holdover``).
      - None yet.
      - selftest_deadref reads the flag; the offset is not a row.
+   * - STATUS while the reference is stopped
+     - minor
+     - STATUS keeps LOCKED and bit 4, as its handshake runs on the stopped
+       reference (read in the RTL).
+     - Documents: Datasheet, section Registers.
+     - None: the logic bench reads only the flag.
    * - Band 0 above 2.5 GHz at the presets at ff
      - serious
      - At ff and -40 C band 0 runs at 3.12 GHz at ``vpre_lo``, so
