@@ -140,9 +140,10 @@ handshake, so they lag the sequencer by about six clock cycles. While the
 reference is stopped they keep the values that they had when it stopped, so
 STATUS can read LOCKED with bit 4 set. Bit 5 and FLAGS bit 1 show the stop,
 and the ``lock`` port is low. The loss-of-lock and reference-dead flags set on
-the event itself, so a short event is never missed. The states that STATUS reads and the failure codes that FAIL reads are
-listed in the document Logic, section Sequence. MONITOR reads the output
-frequency as ``count * 250 MHz / 256``.
+the event itself, so a short event is never missed. The states that STATUS
+reads and the failure codes that FAIL reads are listed in the document Logic,
+section Sequence. MONITOR reads the output frequency as
+``count * 250 MHz / 256``.
 
 Operating conditions
 --------------------

@@ -6,9 +6,9 @@ and then watches the output frequency and the reference. It is synthesisable
 SystemVerilog with three clocks. ``pclk`` is the system's bus clock and runs
 the register port, so the flags and STATUS bit 5 stay current when the
 reference is lost. ``ref_clk`` (the 250 MHz reference) runs the sequencer, the
-count windows and the lock detector. ``ck8`` (the prescaler's output, an eighth of the ring's
-frequency, up to 1.08 GHz in the fastest band) runs the coarse ring-cycle
-counts and the reference watchdog. Each clock has its own
+count windows and the lock detector. ``ck8`` (the prescaler's output, an
+eighth of the ring's frequency, up to 1.08 GHz in the fastest band) runs the
+coarse ring-cycle counts and the reference watchdog. Each clock has its own
 reset synchroniser, which asserts asynchronously and releases on the second
 edge of its clock. Every signal that crosses between clocks goes through a
 two-flop synchroniser, a Gray count or a request and acknowledge handshake.
